@@ -1,0 +1,129 @@
+"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...` (architecture sections 2 and 10).
+
+Every argument is checked before anything is drawn or written: a bad one prints one line,
+`rhizogrid: error: ...`, and exits 2 with no file or folder made.
+"""
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from rhizogrid import kit
+from rhizogrid.layout.prims.pattern import PatternError, check_pair, mirror_pattern, parse_ratio
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # argparse's own errors (missing option, unknown subcommand) in the same one-line form
+        raise UsageError(message)
+
+
+def _positive(text, what):
+    try:
+        v = float(text)
+    except ValueError:
+        raise UsageError(f"{what} {text!r} is not a number (um, without a unit)") from None
+    if not math.isfinite(v) or v <= 0:
+        raise UsageError(f"{what} {text!r} must be a positive number")
+    return v
+
+
+def _integer(text, what, low):
+    try:
+        v = int(text)
+    except ValueError:
+        raise UsageError(f"{what} {text!r} is not an integer") from None
+    if v < low:
+        raise UsageError(f"{what} {v} must be {low} or more")
+    return v
+
+
+def _common(args):
+    """Device, W, L, nf, dummies, name and out, in the order a user would fix them."""
+    dev = kit.device(args.device)
+    w = _positive(args.w, "--w")
+    l = _positive(args.l, "--l")
+    # sizes below the smallest bin have no model (lmin, wmin of the kit's models_fet.spice);
+    # 1e-9 um absorbs float residue only, so a value 0.01 um short still fails
+    if w < dev.w_min_um - 1e-9:
+        raise UsageError(f"--w {w:g} um is below {dev.name}'s minimum W of {dev.w_min_um:g} um")
+    if l < dev.l_min_um - 1e-9:
+        raise UsageError(f"--l {l:g} um is below {dev.name}'s minimum L of {dev.l_min_um:g} um")
+    nf = _integer(args.nf, "--nf", 1)
+    if nf % 2:
+        raise UsageError(f"--nf {nf} is odd; use an even nf, so that each unit starts and ends on "
+                         "a source and neighbouring units share diffusion")
+    dummies = _integer(args.dummies, "--dummies", 0)
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.name):
+        raise UsageError(f"--name {args.name!r} is not a plain identifier (letters, digits, _)")
+    out = Path(args.out)
+    if out.exists() and not out.is_dir():
+        raise UsageError(f"--out {out} exists and is not a folder")
+    return {"device": dev.name, "w": w, "l": l, "nf": nf, "dummies": dummies, "name": args.name}, out
+
+
+def _diffpair(args):
+    params, out = _common(args)
+    params["pattern"] = check_pair(args.pattern)
+    return params, out
+
+
+def _mirror(args):
+    params, out = _common(args)
+    params["ratio"] = parse_ratio(args.ratio)
+    params["pattern"] = mirror_pattern(params["ratio"])
+    return params, out
+
+
+def parser():
+    p = Parser(prog="rhizogrid", description="Readout front ends for MEMS capacitive sensors on sky130A.")
+    sub = p.add_subparsers(dest="command", required=True, metavar="COMMAND", parser_class=Parser)
+    prim = sub.add_parser("prim", help="draw one layout primitive: NAME.gds, NAME.spice, NAME.json")
+    kinds = prim.add_subparsers(dest="prim", required=True, metavar="PRIM", parser_class=Parser)
+    for name, help_, extra in (
+            ("diffpair", "common-centroid differential pair", ("--pattern", "ABBA",
+                                                               "unit pattern over A and B")),
+            ("mirror", "interdigitated current mirror", ("--ratio", "1:1",
+                                                         "unit ratio, input first (1:2, 1:1:2)"))):
+        k = kinds.add_parser(name, help=help_)
+        k.add_argument("--device", required=True, help=f"kit device: {', '.join(kit.DEVICES)}")
+        k.add_argument("--w", required=True, help="width per finger, um")
+        k.add_argument("--l", required=True, help="length, um")
+        k.add_argument("--nf", default="2", help="fingers per unit, even (default 2)")
+        k.add_argument(extra[0], default=extra[1], help=f"{extra[2]} (default {extra[1]})")
+        k.add_argument("--dummies", default="2", help="dummy devices at each end (default 2)")
+        k.add_argument("--name", default=name, help=f"cell name (default {name})")
+        k.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
+        k.set_defaults(check=_diffpair if name == "diffpair" else _mirror)
+    return p
+
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+        params, out = args.check(args)
+        from rhizogrid.layout import BackendError, backend
+        try:
+            backend()
+        except BackendError as exc:
+            raise UsageError(str(exc)) from None
+    except (UsageError, kit.KitError, PatternError) as exc:
+        print(f"rhizogrid: error: {exc}", file=sys.stderr)
+        return 2
+    if args.prim == "diffpair":
+        from rhizogrid.layout.prims import diffpair as prim
+    else:
+        from rhizogrid.layout.prims import mirror as prim
+    out.mkdir(parents=True, exist_ok=True)
+    for key, path in prim.build(params, out).items():
+        print(f"{key} = {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

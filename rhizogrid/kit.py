@@ -1,0 +1,136 @@
+"""sky130A facts, read from the kit under $PDK_ROOT.
+
+No size or corner is written into this module: each is read from the kit's own files, named below,
+so that a different kit release changes them here without an edit.
+- minimum W and L of a device: the binned .model cards (lmin, wmin, in metres) inside the device's
+  .subckt in libs.tech/combined/continuous/models_fet.spice; the minimum over the bins, since a size
+  outside every bin has no model;
+- corners: the `.lib NAME` sections of libs.tech/combined/sky130.lib.spice.
+"""
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "sky130A"
+
+# model file, relative to the kit root: libs.tech/combined/sky130.lib.spice includes it in every
+# corner section (.include continuous/models_fet.spice)
+MODEL_LIBRARY = Path("libs.tech/combined/sky130.lib.spice")
+MODELS_FET = Path("libs.tech/combined/continuous/models_fet.spice")
+
+# devices rhizogrid draws, by the kit's short name; the polarity is checked against the cards' type
+DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt")
+PREFIX = "sky130_fd_pr__"
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str          # kit short name, e.g. pfet_01v8_lvt
+    polarity: str      # 'n' or 'p', from the .model cards' type (nmos / pmos)
+    model: str         # subcircuit name in the kit, e.g. sky130_fd_pr__pfet_01v8_lvt
+    w_min_um: float    # min wmin over the bins, models_fet.spice
+    l_min_um: float    # min lmin over the bins, models_fet.spice
+
+
+def pdk_root():
+    """The kit root, $PDK_ROOT/sky130A; KitError when it is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    pdk = os.environ.get("PDK")
+    if pdk and pdk != KIT:
+        raise KitError(f"PDK is {pdk!r}; rhizogrid is written for {KIT} only")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no {KIT} folder ({path} does not exist)")
+    return path
+
+
+def _kit_file(rel):
+    path = pdk_root() / rel
+    if not path.is_file():
+        raise KitError(f"kit file {path} is missing (PDK_ROOT={os.environ.get('PDK_ROOT')})")
+    return path
+
+
+def model_library():
+    return _kit_file(MODEL_LIBRARY)
+
+
+@lru_cache(maxsize=None)
+def _sections(path):
+    names = [m.group(1) for m in re.finditer(r"^[ \t]*\.lib[ \t]+(\S+)[ \t]*$", path.read_text(),
+                                             re.MULTILINE | re.IGNORECASE)]
+    if not names:
+        raise KitError(f"{path} has no '.lib NAME' section")
+    return tuple(names)
+
+
+def corner_sections():
+    """Section names of the model library in file order (tt, sf, ff, ss, fs, ..., mc)."""
+    return list(_sections(model_library()))
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+_ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
+_MODEL = re.compile(r"^\.model\s+(\S+)\s+(nmos|pmos)\b", re.IGNORECASE)
+_BIN = re.compile(r"\b(lmin|wmin)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def _metres(value, path, lineno):
+    try:
+        return float(value)
+    except ValueError:
+        raise KitError(f"{path}:{lineno}: cannot read {value!r} as a size in metres") from None
+
+
+@lru_cache(maxsize=None)
+def _bins(path):
+    """{subckt: [(type, lmin_m, wmin_m), ...]} for every binned .model card inside a .subckt."""
+    out, subckt, card = {}, None, None
+    for lineno, line in enumerate(path.read_text().splitlines(), 1):
+        s = line.strip()
+        if m := _SUBCKT.match(s):
+            subckt, card = m.group(1), None
+            out.setdefault(subckt, [])
+        elif _ENDS.match(s):
+            subckt, card = None, None
+        elif m := _MODEL.match(s):
+            card = None
+            if subckt is not None:
+                card = {"type": m.group(2).lower(), "at": lineno}
+                out[subckt].append(card)
+        elif card is not None and not s.startswith("+"):
+            card = None                 # the card ends at its first line that does not continue it
+        if card is not None:
+            for key, value in _BIN.findall(s):
+                card[key.lower()] = _metres(value, path, lineno)
+    return out
+
+
+def device(name):
+    """The Device for a kit short name; KitError for a name rhizogrid does not know."""
+    if name not in DEVICES:
+        raise KitError(f"unknown device {name!r}; known devices: {', '.join(DEVICES)}")
+    path = _kit_file(MODELS_FET)
+    model = PREFIX + name
+    cards = _bins(path).get(model)
+    if not cards:
+        raise KitError(f"{path} has no binned .model card inside .subckt {model}")
+    for c in cards:
+        if "lmin" not in c or "wmin" not in c:
+            raise KitError(f"{path}:{c['at']}: .model card in {model} has no lmin or wmin")
+    types = {c["type"] for c in cards}
+    want = {"n": "nmos", "p": "pmos"}[name[0]]
+    if types != {want}:
+        raise KitError(f"{path}: {model} has .model cards of type {sorted(types)}, expected {want}")
+    # metres (the kit's unit) -> um, rounded to 1 pm to drop the float residue of 1e6 * 3.5e-7
+    return Device(name=name, polarity=name[0], model=model,
+                  w_min_um=round(min(c["wmin"] for c in cards) * 1e6, 6),
+                  l_min_um=round(min(c["lmin"] for c in cards) * 1e6, 6))

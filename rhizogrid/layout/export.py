@@ -1,0 +1,85 @@
+"""laygo2 Design -> GDS through klayout.db (architecture, section 5.2).
+
+Rects are drawn at xy widened by their extensions (laygo2 keeps a routed wire as its centre line and
+half-width). Each VirtualInstance becomes a GDS subcell named after its template and a digest of its
+parameters, so equal parameters give one cell and different ones different cells. Every Pin becomes a
+pin shape on its layer's pin purpose and a label on its label purpose, in the top cell. Units: laygo2
+integers are nm; the GDS database unit is 1 nm (user unit 1 um).
+"""
+import hashlib
+import json
+
+import klayout.db as db
+import numpy as np
+from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
+
+from .tech.sky130a.layers import gds
+
+# laygo2 transform names -> KLayout simple transformations (rotation code, mirror about x)
+_TRANSFORMS = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180,
+               "R270": db.Trans.R270, "MX": db.Trans.M0, "MY": db.Trans.M90}
+
+
+def subcell_name(template, params):
+    """Template name plus a digest of its parameters: equal parameters, equal name."""
+    canon = json.dumps(params or {}, sort_keys=True, default=str)
+    return f"{template}_{hashlib.sha1(canon.encode()).hexdigest()[:10]}"
+
+
+def _box(rect):
+    xy = np.sort(np.asarray(rect.xy), axis=0)
+    hx, vx = getattr(rect, "hextension", 0), getattr(rect, "vextension", 0)  # a Pin has none
+    ext = np.array([[-hx, -vx], [hx, vx]])
+    (x0, y0), (x1, y1) = (xy + ext).astype(int).tolist()
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"{rect.layer} shape {x0},{y0};{x1},{y1} has no area")
+    return db.Box(x0, y0, x1, y1)
+
+
+class Writer:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self._layers = {}
+        self._cells = {}
+
+    def layer(self, name, purpose="drawing"):
+        key = (name, purpose)
+        if key not in self._layers:
+            self._layers[key] = self.layout.layer(*gds(name, purpose))
+        return self._layers[key]
+
+    def _subcell(self, vinst):
+        name = subcell_name(vinst.cellname, vinst.params)
+        if name not in self._cells:
+            cell = self.layout.create_cell(name)
+            for e in vinst.native_elements.values():
+                if not isinstance(e, Rect):
+                    raise TypeError(f"template {vinst.cellname} holds a {type(e).__name__}")
+                cell.shapes(self.layer(*e.layer)).insert(_box(e))
+            self._cells[name] = cell
+        return self._cells[name]
+
+    def write(self, design, top_name, path):
+        top = self.layout.create_cell(top_name)
+        for _, obj in design.items():
+            if isinstance(obj, VirtualInstance):
+                sub = self._subcell(obj)
+                x, y = (int(v) for v in obj.xy)
+                trans = db.Trans(_TRANSFORMS[obj.transform], x, y)
+                top.insert(db.CellInstArray(sub.cell_index(), trans))
+            elif isinstance(obj, Pin):
+                box = _box(obj)
+                name = obj.layer[0]
+                top.shapes(self.layer(name, "pin")).insert(box)
+                top.shapes(self.layer(name, "label")).insert(
+                    db.Text(obj.netname, db.Trans(box.center().x, box.center().y)))
+            elif isinstance(obj, Text):
+                x, y = (int(v) for v in obj.xy)
+                top.shapes(self.layer(obj.layer[0], "label")).insert(db.Text(obj.text, db.Trans(x, y)))
+            elif isinstance(obj, Rect):
+                top.shapes(self.layer(*obj.layer)).insert(_box(obj))
+            else:
+                raise TypeError(f"{type(obj).__name__} in design {design.name} is not exported")
+        self.layout.write(str(path))
+        return top

@@ -1,0 +1,1 @@
+"""Layout primitives: each writes NAME.gds, NAME.spice and NAME.json."""

@@ -1,0 +1,86 @@
+"""Every width, spacing and enclosure the sky130A geometry uses, in integer nm.
+
+Each number is a rule of the kit's periphery rules, named as the kit's KLayout deck names it
+(libs.tech/klayout/drc, the sky130A manufacturing rules); where the geometry takes more than the
+minimum, the comment says why. Every value is a multiple of the 5 nm manufacturing grid.
+"""
+
+GRID = 5                 # manufacturing grid, nm
+
+# --- diffusion and tap
+DIFF_W_MIN = 150         # difftap.1_a: min diff width in periphery
+DIFFTAP_SPACE = 270      # difftap.3: min difftap spacing
+NWELL_ENC_NTAP = 180     # difftap.10: nwell enclosure of n-tap
+NWELL_ENC_PDIFF = 180    # difftap.8: nwell enclosure of p+ diff
+NWELL_W = 840            # nwell.1: min nwell width
+TAP_W = 290              # > difftap.1_c (0.15): wide enough for a licon with 60 nm on each side
+
+# --- poly
+POLY_W = 150             # poly.1a: min poly width
+POLY_SPACE = 210         # poly.2: min poly spacing
+POLY_ENDCAP = 130        # poly.7: poly extension beyond diff
+SD_EXT = 250             # poly.8: diff extension beyond poly (source/drain)
+
+# --- licon (contact to diff, tap and poly)
+LICON = 170              # licon.3 (and licon.1: square 0.17)
+LICON_SPACE = 170        # licon.2: min licon spacing in periphery
+LICON_DIFF_ENC = 40      # licon.5a: diff enclosure of licon
+LICON_DIFF_ENC2 = 60     # licon.5c: diff enclosure of licon on one of two adjacent sides
+LICON_TAP_ENC = 120      # licon.7: tap enclosure of licon in one direction (both sides)
+LICON_GATE_SPACE = 55    # licon.11: licon on diff to gate spacing
+LICON_POLY_ENC = 50      # licon.8: poly enclosure of poly licon
+LICON_POLY_ENC2 = 80     # licon.8a: poly enclosure of poly licon on one of two adjacent sides
+NPC_ENC_LICON = 100      # licon.9: npc enclosure of poly licon
+LICON_POLY_DIFF = 190    # licon.14: poly licon to diff spacing
+NPC_GATE_SPACE = 90      # npc.4: npc to gate spacing
+NPC_W = 270              # npc.1: min npc width
+
+# --- li1 and mcon
+LI_W = 170               # li.1: min li width
+LI_SPACE = 170           # li.3: min li spacing
+LI_ENC_LICON2 = 80       # li.5: li enclosure of licon on two adjacent edges
+MCON = 170               # ct.1_a/b: mcon is 0.17 square
+MCON_SPACE = 190         # ct.2: min mcon spacing
+
+# --- met1, via, met2
+M1_W = 140               # m1.1
+M1_SPACE = 140           # m1.2
+M1_ENC_MCON = 30         # m1.4
+M1_ENC_MCON2 = 60        # m1.5: on two adjacent edges
+M1_AREA = 83000          # m1.6: min area, nm^2 (0.083 um^2)
+VIA = 150                # via.1a: via is 0.15 square
+VIA_SPACE = 170          # via.2
+M1_ENC_VIA = 55          # via.4a
+M1_ENC_VIA2 = 85         # via.5a: on two adjacent edges
+M2_W = 140               # m2.1
+M2_SPACE = 140           # m2.2
+M2_ENC_VIA = 55          # m2.4
+M2_ENC_VIA2 = 85         # m2.5: on two adjacent edges
+M2_AREA = 67600          # m2.6: min area, nm^2
+
+# --- implants and thresholds
+IMPLANT_ENC = 125        # psd.5a / nsd.5a: implant enclosure of diff or tap
+IMPLANT_W = 380          # nsd.1 / psd.1: min implant width
+LVTN_ENC_GATE = 180      # lvtn.4b: lvtn enclosure of the pfet_01v8_lvt gate
+LVTN_W = 380             # lvtn.1a: min lvtn width
+
+# --- derived pitches of this library (chosen, not kit rules)
+SD = 290                 # source/drain region between gates: licon + 2 x 60 (licon.11 asks 55)
+M1_COL = 290             # met1 over a source/drain column: a via1 fits with 70 nm (via.4a) each side
+M2_TRACK_W = 300         # met2 bus: via1 + 75 nm each side (m2.4), long in x (m2.5)
+M2_TRACK_PITCH = 500     # 300 wide + 200 apart (m2.2 asks 140)
+BAR_H = 350              # poly gate bar: licon + 90 each side (licon.8, licon.8a)
+LI_BAR_H = 250           # li1 over the gate bar: licon + 40 each side, 80 at the ends (li.5)
+M1_BAR_H = 290           # met1 over the gate bar: mcon + 60 each side (m1.5)
+RING_GAP = 400           # from any drawn shape of the core to the guard ring's tap (difftap.3 + margin)
+
+
+def snap(v):
+    """Round a length in nm to the 5 nm manufacturing grid."""
+    return int(round(v / GRID)) * GRID
+
+
+def check_grid(*values):
+    for v in values:
+        if int(v) % GRID:
+            raise ValueError(f"{v} nm is off the {GRID} nm manufacturing grid")

@@ -1,0 +1,205 @@
+"""laygo2 templates of sky130A: the MOS unit, tap strips and via stacks.
+
+Each template is a laygo2 UserDefinedTemplate whose generate function returns a VirtualInstance of
+native Rects in integer nm (laygo2 scale 1e-9). Every rule number comes from rules.py, which names
+the kit's rule.
+
+MOS unit frame: x = 0 at the centre of the left source region, columns (source/drain regions) at
+x = k P for k = 0..nf with P = L + SD, the diffusion from y = 0 to y = W. A unit starts and ends on a
+source, so units placed at a pitch of nf P share their end regions (the shapes coincide).
+"""
+import numpy as np
+from laygo2.object.physical import Rect, Pin, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import rules as R
+
+DEVICES = {
+    # name: (implant over diffusion, in an N-well, threshold layer)
+    "nfet_01v8": ("nsdm", False, None),
+    "pfet_01v8": ("psdm", True, None),
+    "pfet_01v8_lvt": ("psdm", True, "lvtn"),
+}
+
+
+def _rect(x0, y0, x1, y1, layer):
+    R.check_grid(x0, y0, x1, y1)
+    return Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"])
+
+
+def _cuts(lo, hi, size, space, inset):
+    """Centres of cuts of `size` at pitch size+space, centred in [lo+inset, hi-inset]."""
+    span = hi - lo - 2 * inset
+    if span < size:
+        return []
+    n = (span - size) // (size + space) + 1
+    used = n * size + (n - 1) * space
+    start = lo + inset + R.snap((span - used) / 2 - R.GRID / 2) + size // 2
+    return [start + i * (size + space) for i in range(n)]
+
+
+class Elements(dict):
+    """Named Rects of one template instance."""
+
+    def add(self, layer, x0, y0, x1, y1):
+        self[f"{layer}_{len(self)}"] = _rect(x0, y0, x1, y1, layer)
+
+    def box(self, layer, cx, cy, w, h):
+        self.add(layer, cx - w // 2, cy - h // 2, cx + w // 2, cy + h // 2)
+
+
+# ---------------------------------------------------------------- MOS unit
+
+def mos_geometry(p):
+    """Frame numbers of a MOS unit: pitch, columns, gate edges, bar position."""
+    w, l, nf = p["w"], p["l"], p["nf"]
+    pitch = l + R.SD
+    cols = [k * pitch for k in range(nf + 1)]
+    gates = [(k * pitch + R.SD // 2, k * pitch + R.SD // 2 + l) for k in range(nf)]
+    gap = p["bar_gap"]                       # diffusion edge to the gate bar
+    if p["bar"] == "top":
+        bar = (w + gap, w + gap + R.BAR_H)
+    else:
+        bar = (-gap - R.BAR_H, -gap)
+    return dict(pitch=pitch, cols=cols, gates=gates, bar=bar, width=nf * pitch)
+
+
+def bar_shortfall(p):
+    """How much a unit's gate bar lacks of one licon with licon.8a's 80 nm at both ends."""
+    g = mos_geometry(p)
+    return max(0, R.LICON + 2 * R.LICON_POLY_ENC2 - (g["gates"][-1][1] - g["gates"][0][0]))
+
+
+def sd_contacts(w):
+    """y centres of the licons in a source/drain column of a diffusion W tall."""
+    return _cuts(0, w, R.LICON, R.LICON_SPACE, R.LICON_DIFF_ENC)
+
+
+def mos_column_span(w):
+    """(bottom, top) of the li1 over a source/drain column (li.5: 80 nm past the end licons)."""
+    ys = sd_contacts(w)
+    return ys[0] - R.LICON // 2 - R.LI_ENC_LICON2, ys[-1] + R.LICON // 2 + R.LI_ENC_LICON2
+
+
+def _mos_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    p = params
+    implant, in_well, vt = DEVICES[p["device"]]
+    g = mos_geometry(p)
+    w, half = p["w"], R.SD // 2
+    e = Elements()
+    x0, x1 = -half, g["width"] + half
+    e.add("diff", x0, 0, x1, w)
+    e.add(implant, x0 - R.IMPLANT_ENC, -R.IMPLANT_ENC, x1 + R.IMPLANT_ENC, w + R.IMPLANT_ENC)
+    if vt:
+        # lvtn.4b: the threshold implant encloses every gate by 180 nm
+        e.add(vt, x0 - R.LVTN_ENC_GATE, -R.LVTN_ENC_GATE, x1 + R.LVTN_ENC_GATE, w + R.LVTN_ENC_GATE)
+    # source/drain columns: licon, li1, mcon, met1
+    lb, lt = mos_column_span(w)
+    mcons = _cuts(lb, lt, R.MCON, R.MCON_SPACE, 0)
+    for x in g["cols"]:
+        for y in sd_contacts(w):
+            e.box("licon1", x, y, R.LICON, R.LICON)
+        e.add("li1", x - R.LICON // 2, lb, x + R.LICON // 2, lt)
+        for y in mcons:
+            e.box("mcon", x, y, R.MCON, R.MCON)
+        e.add("met1", x - R.M1_COL // 2, mcons[0] - R.MCON // 2 - R.M1_ENC_MCON2,
+              x + R.M1_COL // 2, mcons[-1] + R.MCON // 2 + R.M1_ENC_MCON2)
+    # gates: poly fingers, joined by a bar on one side; the far end stops at the endcap (poly.7)
+    b0, b1 = g["bar"]
+    for gl, gr in g["gates"]:
+        if p["bar"] == "top":
+            e.add("poly", gl, -R.POLY_ENDCAP, gr, b1)
+        else:
+            e.add("poly", gl, b0, gr, w + R.POLY_ENDCAP)
+    # a bar too short for one licon (licon.8a) grows outward by bar_ext (a one-finger dummy at a
+    # row's end, where nothing lies beyond it)
+    ext_l, ext_r = p.get("bar_ext", (0, 0))
+    bl, br = g["gates"][0][0] - ext_l, g["gates"][-1][1] + ext_r
+    e.add("poly", bl, b0, br, b1)
+    yc = (b0 + b1) // 2
+    licons = _cuts(bl, br, R.LICON, R.LICON_SPACE, R.LICON_POLY_ENC2)
+    for x in licons:
+        e.box("licon1", x, yc, R.LICON, R.LICON)
+    lic0, lic1 = licons[0] - R.LICON // 2, licons[-1] + R.LICON // 2
+    # npc reaches half a source/drain region past the bar, so that the npc of neighbouring bars
+    # abuts and merges (npc.2 would refuse the 250 nm gap that licon.9's 100 nm alone leaves)
+    e.add("npc", min(bl - R.SD // 2, lic0 - R.NPC_ENC_LICON), yc - R.LICON // 2 - R.NPC_ENC_LICON,
+          max(br + R.SD // 2, lic1 + R.NPC_ENC_LICON), yc + R.LICON // 2 + R.NPC_ENC_LICON)
+    li0, li1 = lic0 - R.LI_ENC_LICON2, lic1 + R.LI_ENC_LICON2
+    e.add("li1", li0, yc - R.LI_BAR_H // 2, li1, yc + R.LI_BAR_H // 2)
+    bar_mcons = _cuts(li0, li1, R.MCON, R.MCON_SPACE, 0)
+    for x in bar_mcons:
+        e.box("mcon", x, yc, R.MCON, R.MCON)
+    e.add("met1", bar_mcons[0] - R.MCON // 2 - R.M1_ENC_MCON2, yc - R.M1_BAR_H // 2,
+          bar_mcons[-1] + R.MCON // 2 + R.M1_ENC_MCON2, yc + R.M1_BAR_H // 2)
+    return VirtualInstance(name=name, libname="rhizogrid", cellname="mos", xy=np.array([0, 0]),
+                           native_elements=e, transform=transform, params=params,
+                           pins=_mos_pins(params))
+
+
+def _mos_bbox(params):
+    g = mos_geometry(params)
+    half = R.SD // 2
+    lo = min(0, g["bar"][0])
+    hi = max(params["w"], g["bar"][1])
+    return np.array([[-half, lo], [g["width"] + half, hi]])
+
+
+def _mos_pins(params):
+    g = mos_geometry(params)
+    b0, b1 = g["bar"]
+    return {"g": Pin(xy=[[g["gates"][0][0], b0], [g["gates"][-1][1], b1]],
+                     layer=["met1", "pin"], netname="g")}
+
+
+mos = UserDefinedTemplate(bbox_func=_mos_bbox, pins_func=_mos_pins, generate_func=_mos_generate,
+                          name="mos")
+
+
+# ---------------------------------------------------------------- tap strip
+
+def _tap_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """A straight tap strip along x (length, kind 'ntap' or 'ptap'), origin at its lower left.
+
+    licon, li1, mcon and met1 run along it; `inset` keeps the cuts away from the ends where the
+    strip meets another one at a ring corner.
+    """
+    p = params
+    implant = "nsdm" if p["kind"] == "ntap" else "psdm"
+    n, t, inset = p["length"], R.TAP_W, p.get("inset", 0)
+    e = Elements()
+    e.add("tap", 0, 0, n, t)
+    e.add(implant, -R.IMPLANT_ENC, -R.IMPLANT_ENC, n + R.IMPLANT_ENC, t + R.IMPLANT_ENC)
+    yc = t // 2
+    for x in _cuts(0, n, R.LICON, R.LICON_SPACE, inset + R.LICON_DIFF_ENC2):
+        e.box("licon1", x, yc, R.LICON, R.LICON)
+    e.add("li1", 0, 0, n, t)
+    for x in _cuts(0, n, R.MCON, R.MCON_SPACE, inset + R.M1_ENC_MCON2):
+        e.box("mcon", x, yc, R.MCON, R.MCON)
+    e.add("met1", 0, 0, n, t)
+    return VirtualInstance(name=name, libname="rhizogrid", cellname=f"{p['kind']}",
+                           xy=np.array([0, 0]), native_elements=e, transform=transform,
+                           params=params, pins={})
+
+
+tap = UserDefinedTemplate(
+    bbox_func=lambda params: np.array([[0, 0], [params["length"], R.TAP_W]]),
+    pins_func=lambda params: {}, generate_func=_tap_generate, name="tap")
+
+
+# ---------------------------------------------------------------- via stacks
+
+def _via1_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """met1-to-met2 via centred on its origin: one 150 nm cut (via.1a), pads for via.4a/5a, m2.4/5."""
+    e = Elements()
+    e.box("via", 0, 0, R.VIA, R.VIA)
+    e.box("met1", 0, 0, R.M1_COL, R.VIA + 2 * R.M1_ENC_VIA2)
+    e.box("met2", 0, 0, R.VIA + 2 * R.M2_ENC_VIA2, R.M2_TRACK_W)
+    return VirtualInstance(name=name, libname="rhizogrid", cellname="via1", xy=np.array([0, 0]),
+                           native_elements=e, transform=transform, params=params, pins={})
+
+
+via1 = UserDefinedTemplate(
+    bbox_func=lambda params: np.array([[-R.M1_COL // 2, -R.M2_TRACK_W // 2],
+                                       [R.M1_COL // 2, R.M2_TRACK_W // 2]]),
+    pins_func=lambda params: {}, generate_func=_via1_generate, name="via1")

@@ -1,0 +1,92 @@
+"""Bad input to `rhizogrid prim` (architecture section 10): exit 2, one line, no file or folder."""
+import subprocess
+import sys
+
+import pytest
+
+from rhizogrid import cli, kit
+
+GOOD = {"diffpair": ["--device", "pfet_01v8_lvt", "--w", "2", "--l", "1"],
+        "mirror": ["--device", "nfet_01v8", "--w", "2", "--l", "1"]}
+
+
+def run(tmp_path, prim, *extra):
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", prim, *GOOD[prim], *extra,
+                        "--out", str(out)], cwd=tmp_path, capture_output=True, text=True)
+    return r, out
+
+
+def refused(tmp_path, prim, *extra, says):
+    r, out = run(tmp_path, prim, *extra)
+    assert r.returncode == 2, r.stderr
+    lines = r.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("rhizogrid: error:"), r.stderr
+    assert says in lines[0]
+    assert not out.exists() and sorted(p.name for p in tmp_path.iterdir()) == []
+
+
+def checked(tmp_path, prim, *extra):
+    # the checks alone: build is not called, so nothing may appear either
+    args = cli.parser().parse_args(["prim", prim, *GOOD[prim], *extra, "--out", str(tmp_path / "o")])
+    params, out = args.check(args)
+    assert list(tmp_path.iterdir()) == [] and out == tmp_path / "o"
+    assert (params["nf"], params["dummies"], params["w"], params["l"]) == (2, 2, 2.0, 1.0)
+    return params
+
+
+def test_valid_pattern_passes(tmp_path):
+    assert checked(tmp_path, "diffpair", "--pattern", "BAAB")["pattern"] == "BAAB"
+
+
+def test_valid_ratio_passes(tmp_path):
+    params = checked(tmp_path, "mirror", "--ratio", "1:2")
+    # 1:2 has one odd term, so the palindrome needs no doubling: A at the centre
+    assert (params["ratio"], params["pattern"]) == ([1, 2], "BAB")
+
+
+@pytest.mark.parametrize("pattern,says", [("AAB", "counts"), ("AABB", "centroid"), ("", "empty"),
+                                          ("ABCA", "only A and B")])
+def test_bad_pattern(tmp_path, pattern, says):
+    refused(tmp_path, "diffpair", "--pattern", pattern, says=says)
+
+
+def test_negative_dummies(tmp_path):
+    refused(tmp_path, "diffpair", "--dummies", "-1", says="--dummies")
+
+
+def test_w_just_below_minimum(tmp_path):
+    w = kit.device("pfet_01v8_lvt").w_min_um - 0.01
+    refused(tmp_path, "diffpair", "--w", f"{w:.4f}", says="minimum W")
+
+
+def test_lvt_l_034(tmp_path):
+    refused(tmp_path, "diffpair", "--l", "0.34", says="minimum L")
+
+
+def test_unknown_device(tmp_path):
+    refused(tmp_path, "diffpair", "--device", "nokit_pfet", says="nokit_pfet")
+
+
+def test_odd_nf(tmp_path):
+    refused(tmp_path, "mirror", "--nf", "3", says="share diffusion")
+
+
+@pytest.mark.parametrize("value", ["0", "-2", "abc", "nan"])
+def test_bad_w(tmp_path, value):
+    refused(tmp_path, "diffpair", "--w", value, says="--w")
+
+
+def test_bad_name(tmp_path):
+    refused(tmp_path, "diffpair", "--name", "dp-1", says="identifier")
+
+
+@pytest.mark.parametrize("ratio", ["1:0", "1:x", "2"])
+def test_bad_ratio(tmp_path, ratio):
+    refused(tmp_path, "mirror", "--ratio", ratio, says="ratio")
+
+
+def test_help_lists_prim_only():
+    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
+    assert r.returncode == 0 and "prim" in r.stdout
+    assert "fit" not in r.stdout and "size" not in r.stdout

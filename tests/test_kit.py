@@ -1,0 +1,104 @@
+"""kit.py against the kit under $PDK_ROOT, and its parser against a two-bin case file."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rhizogrid import kit
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_lvt_pair_lmin():
+    # architecture section 1: pfet_01v8_lvt has no model below L = 0.35 um
+    assert kit.device("pfet_01v8_lvt").l_min_um == pytest.approx(0.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("name,pol", [("nfet_01v8", "n"), ("pfet_01v8", "p")])
+def test_core_minima(name, pol):
+    d = kit.device(name)
+    assert d.polarity == pol and d.model == "sky130_fd_pr__" + name
+    assert 0.15 <= d.l_min_um <= 0.5
+    assert 0.3 <= d.w_min_um <= 0.5
+
+
+def test_corners():
+    assert {"tt", "ss", "ff", "sf", "fs"} <= set(kit.corner_sections())
+    assert kit.model_library().name == "sky130.lib.spice"
+
+
+def test_unknown_device():
+    with pytest.raises(kit.KitError, match="pfet_01v8_lvt"):
+        kit.device("nokit_pfet")
+
+
+def test_no_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.device("pfet_01v8")
+
+
+def test_empty_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.pdk_root()
+
+
+def test_other_kit(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.pdk_root()
+
+
+def _fake_kit(monkeypatch, tmp_path, text):
+    cont = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    cont.mkdir(parents=True)
+    if text is not None:
+        (cont / "models_fet.spice").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return cont / "models_fet.spice"
+
+
+def test_min_over_bins(monkeypatch, tmp_path):
+    _fake_kit(monkeypatch, tmp_path, (CASES / "models_fet_two_bins.spice").read_text())
+    d = kit.device("pfet_01v8_lvt")
+    assert (d.l_min_um, d.w_min_um, d.polarity) == (0.35, 0.42, "p")
+
+
+def test_missing_model_file(monkeypatch, tmp_path):
+    path = _fake_kit(monkeypatch, tmp_path, None)
+    with pytest.raises(kit.KitError, match=str(path)):
+        kit.device("pfet_01v8_lvt")
+
+
+def test_card_without_lmin(monkeypatch, tmp_path):
+    text = (CASES / "models_fet_two_bins.spice").read_text().replace("lmin = 3.5E-7 ", "")
+    _fake_kit(monkeypatch, tmp_path, text)
+    with pytest.raises(kit.KitError, match="lmin"):
+        kit.device("pfet_01v8_lvt")
+
+
+def test_unreadable_size(monkeypatch, tmp_path):
+    text = (CASES / "models_fet_two_bins.spice").read_text().replace("3.5E-7", "{lmin_x}")
+    _fake_kit(monkeypatch, tmp_path, text)
+    with pytest.raises(kit.KitError, match="lmin_x"):
+        kit.device("pfet_01v8_lvt")
+
+
+def test_device_not_in_file(monkeypatch, tmp_path):
+    _fake_kit(monkeypatch, tmp_path, (CASES / "models_fet_two_bins.spice").read_text())
+    with pytest.raises(kit.KitError, match="sky130_fd_pr__nfet_01v8"):
+        kit.device("nfet_01v8")
+
+
+def test_cli_without_pdk_root(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "diffpair",
+                        "--device", "pfet_01v8_lvt", "--w", "2", "--l", "1", "--out", str(out)],
+                       cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert r.returncode == 2
+    assert r.stderr.startswith("rhizogrid: error:") and "PDK_ROOT" in r.stderr
+    assert not out.exists() and not (tmp_path / "build").exists()

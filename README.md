@@ -1,0 +1,60 @@
+# rhizogrid
+
+rhizogrid designs readout front ends for MEMS capacitive sensors on SKY130 (sky130A), from a reusable
+Python library of layout primitives. Its first block is a transimpedance amplifier (TIA) after *Cryogenic
+transimpedance amplifier for micromechanical capacitive sensors* (Fig. 2 and Fig. 4): it holds a sensor
+plate at a fixed bias V_b and turns the plate's displacement current near 50 kHz into a voltage, through a
+two-stage op-amp with a pfet_01v8_lvt input pair and a feedback network of R_f (res_xhigh_po) and C_f (MiM).
+
+The flow goes from measured devices to signed-off layout: `rhizogrid fit` extracts square-law K, V_t and
+V_A per corner, `rhizogrid size tia` applies Allen and Holberg's two-stage procedure and writes the
+schematic netlists, and `rhizogrid prim ...` draws the matched primitives (common-centroid pair,
+interdigitated mirror, MiM array, poly resistor array, guard rings) from which the op-amp and the TIA are
+placed and routed. Today the pair and the mirror exist; the rest follows the order of work in the
+architecture, section 12. The next release adds a programmable charge integrator with a comparator, after
+*Design of Programmable Electron Counter for Charge Sensing Applications*, built from the same primitives.
+
+## Set up, build, test
+
+On a fresh machine, from the clone's root:
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+    make tia
+
+`make tia` writes every layout and netlist that exists (today the op-amp's input pair and its mirror) into
+build/. The test command, the one CI runs:
+
+    make test
+
+It runs, in this order (the design review, R4): the unit tests, `make tia`, then `signoff run
+signoff/tia.toml` whole, and prints signoff/pending. `make signoff` runs the sign-off alone.
+
+`signoff` is a tool the project needs and does not contain: it is on the machine's PATH, with ngspice,
+Magic, Netgen and KLayout, and the sky130A kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` (exit 0, so `make test` passes) means that every failing item is listed on
+signoff/pending, with its reason; `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make test`.
+
+## Stage times on 2 CPUs
+
+The budget is set on 2 CPUs (the architecture, section 9: whole CI within 50 minutes there). Times are
+taken with the project's processes pinned by `taskset -c 0,1`; none has been measured yet.
+
+| stage | minutes |
+|---|---|
+| unit tests | TBD (not yet measured) |
+| make tia | TBD (not yet measured) |
+| signoff run | TBD (not yet measured) |
+| whole CI | TBD (not yet measured) |
+
+## Layout
+
+- laygo2 0.6.9 supplies the layout objects (Design, templates, grids, Instance, Rect, Pin). It declares no
+  dependencies, so pyproject.toml pins numpy, pyyaml and matplotlib beside it (the design review, R5).
+  When laygo2 does not import, rhizogrid says so and stops; the klayout.db fallback is a later issue.
+- The sky130A technology is in rhizogrid/layout/tech/sky130a: layers, MOS, tap and via templates, grids,
+  and rules.py, where every number carries the name of the kit's rule it comes from. Coordinates are
+  integer nm on the 5 nm grid (the architecture, section 5.1).
+- GDS is written through klayout.db, with every port labelled on metal in the top cell (the architecture,
+  section 5.2).
+
+The review table in docs/ names, for each finding of the design review, the test or run that holds it.
