@@ -12,7 +12,7 @@ PRIMS := build/prims
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Every target runs its command each time: each build takes a second, and a stale GDS is worse.
-.PHONY: tia pair mirror signoff unit test clean
+.PHONY: tia pair mirror prims signoff unit test clean
 
 # Every layout and netlist that exists today, from source; the fault pair_cut_spacing rebuilds `pair` alone.
 tia: pair mirror
@@ -29,6 +29,18 @@ mirror:
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 2 --l 2 --nf 2 --ratio 1:1 --dummies 2 \
 		--name ota_mirror --out $(PRIMS)
 
+# Variants of the primitives over sizes, devices, patterns and ratios, signed off by signoff/prims.toml.
+SWEEP := build/sweep
+prims:
+	@mkdir -p $(SWEEP)
+	$(RHIZOGRID) prim diffpair --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 --pattern BAAB --dummies 1 --name dp_nfet_min --out $(SWEEP)
+	$(RHIZOGRID) prim diffpair --device pfet_01v8 --w 1 --l 0.5 --nf 4 --pattern ABBAABBA --dummies 3 --name dp_pfet_abba8 --out $(SWEEP)
+	$(RHIZOGRID) prim diffpair --device pfet_01v8_lvt --w 0.42 --l 0.35 --nf 2 --pattern ABBA --dummies 0 --name dp_lvt_min --out $(SWEEP)
+	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 2 --l 2 --nf 2 --ratio 1:2 --dummies 2 --name mr_nfet_12 --out $(SWEEP)
+	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 --ratio 2:3 --dummies 1 --name mr_nfet_23_min --out $(SWEEP)
+	$(RHIZOGRID) prim mirror --device pfet_01v8 --w 1.5 --l 0.5 --nf 4 --ratio 1:1:2 --dummies 2 --name mr_pfet_112 --out $(SWEEP)
+	$(RHIZOGRID) prim mirror --device pfet_01v8_lvt --w 3 --l 1 --nf 2 --ratio 1:1 --dummies 0 --name mr_lvt_11 --out $(SWEEP)
+
 # The whole sign-off: SIGNOFF FAIL (exit 1) and ERROR (exit 2) stop make; SIGNOFF OPEN exits 0.
 signoff:
 	signoff run signoff/tia.toml
@@ -43,6 +55,8 @@ test:
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory tia
 	signoff run signoff/tia.toml
+	@$(MAKE) --no-print-directory prims
+	signoff run signoff/prims.toml
 	@echo "== signoff/pending =="
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending: nothing open)"; fi
 

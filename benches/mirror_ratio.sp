@@ -1,0 +1,18 @@
+* mirror_ratio: current ratio of the extracted 1:2 mirror mr_nfet_12 (the primitives' sign-off)
+* The input takes 10 uA from vdd; the output is held at the input's voltage by an ideal follower, so
+* both sides see the same V_DS and the ratio shows only what the layout adds (extraction, placement).
+* Ideal sources belong to the bench, not to the cell. Prints ratio and its error from 2 in percent.
+.param iin = 10u
+Vdd vdd 0 {vdd}
+Iin vdd din {iin}
+Eout dout 0 din 0 1
+Xm din dout 0 0 mr_nfet_12
+.control
+op
+let iout = -i(eout)
+let ratio = iout / 10u
+let ratio_err_pct = (ratio / 2 - 1) * 100
+print ratio
+print ratio_err_pct
+.endc
+.end
