@@ -54,6 +54,11 @@ def _common(args):
         raise UsageError(f"--w {w:g} um is below {dev.name}'s minimum W of {dev.w_min_um:g} um")
     if l < dev.l_min_um - 1e-9:
         raise UsageError(f"--l {l:g} um is below {dev.name}'s minimum L of {dev.l_min_um:g} um")
+    # the layout draws in integer nm on the 5 nm manufacturing grid: a size off it is refused
+    # rather than snapped, so that the netlist and the layout carry the size the user asked for
+    for opt, v in (("--w", w), ("--l", l)):
+        if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
+            raise UsageError(f"{opt} {v:g} um is off the 5 nm manufacturing grid")
     nf = _integer(args.nf, "--nf", 1)
     if nf % 2:
         raise UsageError(f"--nf {nf} is odd; use an even nf, so that each unit starts and ends on "

@@ -90,3 +90,15 @@ def test_help_lists_prim_only():
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
     assert r.returncode == 0 and "prim" in r.stdout
     assert "fit" not in r.stdout and "size" not in r.stdout
+
+
+@pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])
+def test_size_off_grid(tmp_path, opt, value):
+    # 3 nm and 2.5 nm past a 5 nm step: refused rather than snapped (the layout is integer nm on 5)
+    refused(tmp_path, "diffpair", opt, value, says="5 nm")
+
+
+def test_size_on_grid_passes(tmp_path):
+    args = cli.parser().parse_args(["prim", "diffpair", "--device", "pfet_01v8_lvt", "--w", "2.005",
+                                    "--l", "1", "--out", str(tmp_path / "o")])
+    assert args.check(args)[0]["w"] == 2.005

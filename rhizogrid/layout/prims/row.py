@@ -128,6 +128,9 @@ def build(spec):
         g = mos_geometry(dict(w=w, l=spec.l, nf=2, bar=side, bar_gap=gap))
         return (g["bar"][0] + g["bar"][1]) // 2
 
+    bar_sides = ["bottom", "top"]
+    ggrid = grids.gates(pitch, spec.l, [bar_y(side) for side in bar_sides])
+
     # columns: met1 over the full bus span, a via1 onto the column's own bus
     for c, net in enumerate(colnet):
         x = c * pitch
@@ -150,10 +153,12 @@ def build(spec):
         sides = {spec.groups[l].bar for l, _, _ in us}
         if len(sides) != 1:
             raise ValueError(f"gate {net} has bars on both sides")
-        yc = bar_y(sides.pop())
+        side = sides.pop()
+        yc = bar_y(side)
         xa = us[0][1] * pitch + R.SD // 2
-        xb = (us[-1][1] + us[-1][2]) * pitch - R.SD // 2
-        _rect(dsn, xa, yc - half, xb, yc + half, "met1")
+        # from the first unit's first gate (column 2 c0) to the last unit's last gate (2 c_end - 1)
+        dsn.route(grid=ggrid, mn=[[2 * us[0][1], bar_sides.index(side)],
+                                  [2 * (us[-1][1] + us[-1][2]) - 1, bar_sides.index(side)]])
         _pin(dsn, xa, yc - half, xa + R.M2_TRACK_W, yc + half, "met1", net)
         for letter, c0, n in us:
             if spec.groups[letter].diode:

@@ -41,6 +41,7 @@ LI_SPACE = 170           # li.3: min li spacing
 LI_ENC_LICON2 = 80       # li.5: li enclosure of licon on two adjacent edges
 MCON = 170               # ct.1_a/b: mcon is 0.17 square
 MCON_SPACE = 190         # ct.2: min mcon spacing
+LI_ENC_MCON2 = 0         # ct.4: mcon covered by li (no enclosure asked)
 
 # --- met1, via, met2
 M1_W = 140               # m1.1
@@ -57,6 +58,14 @@ M2_SPACE = 140           # m2.2
 M2_ENC_VIA = 55          # m2.4
 M2_ENC_VIA2 = 85         # m2.5: on two adjacent edges
 M2_AREA = 67600          # m2.6: min area, nm^2
+VIA2 = 200               # via2.1a: via2 is 0.2 square
+M2_ENC_VIA2_LO = 40      # via2.4: m2 enclosure of via2
+M2_ENC_VIA2_HI = 85      # chosen (no rule asks it): met2 under via2 long in y, as met1 under via1
+M3_ENC_VIA2 = 65         # m3.4: m3 enclosure of via2
+M3_ENC_VIA2_HI = 85      # via2.5: m3 enclosure of via2 on two adjacent edges
+M3_W = 300               # m3.1: min m3 width
+LI_AREA = 56100          # li.6: min li area, nm^2
+M3_AREA = 240000         # m3.6: min m3 area, nm^2
 
 # --- implants and thresholds
 IMPLANT_ENC = 125        # psd.5a / nsd.5a: implant enclosure of diff or tap

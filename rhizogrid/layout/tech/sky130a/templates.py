@@ -90,6 +90,11 @@ def _mos_generate(name=None, shape=None, pitch=None, transform="R0", params=None
     x0, x1 = -half, g["width"] + half
     e.add("diff", x0, 0, x1, w)
     e.add(implant, x0 - R.IMPLANT_ENC, -R.IMPLANT_ENC, x1 + R.IMPLANT_ENC, w + R.IMPLANT_ENC)
+    if in_well:
+        # difftap.8: the N-well encloses the p+ diffusion by 180 nm (nwell.1: at least 840 nm wide);
+        # the row's own N-well, around its ntap ring, merges with this one
+        ey = max(R.NWELL_ENC_PDIFF, R.snap((R.NWELL_W - w) / 2 + R.GRID / 2))
+        e.add("nwell", x0 - R.NWELL_ENC_PDIFF, -ey, x1 + R.NWELL_ENC_PDIFF, w + ey)
     if vt:
         # lvtn.4b: the threshold implant encloses every gate by 180 nm
         e.add(vt, x0 - R.LVTN_ENC_GATE, -R.LVTN_ENC_GATE, x1 + R.LVTN_ENC_GATE, w + R.LVTN_ENC_GATE)
@@ -189,17 +194,65 @@ tap = UserDefinedTemplate(
 
 # ---------------------------------------------------------------- via stacks
 
-def _via1_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    """met1-to-met2 via centred on its origin: one 150 nm cut (via.1a), pads for via.4a/5a, m2.4/5."""
-    e = Elements()
-    e.box("via", 0, 0, R.VIA, R.VIA)
-    e.box("met1", 0, 0, R.M1_COL, R.VIA + 2 * R.M1_ENC_VIA2)
-    e.box("met2", 0, 0, R.VIA + 2 * R.M2_ENC_VIA2, R.M2_TRACK_W)
-    return VirtualInstance(name=name, libname="rhizogrid", cellname="via1", xy=np.array([0, 0]),
-                           native_elements=e, transform=transform, params=params, pins={})
+# metal stack, bottom up, and the cut between each layer and the next:
+# (cut layer, cut size, enclosure below (lo, hi), enclosure above (lo, hi)), nm
+STACK = ["li1", "met1", "met2", "met3"]
+CUTS = {
+    "li1": ("mcon", R.MCON, (0, R.LI_ENC_MCON2), (R.M1_ENC_MCON, R.M1_ENC_MCON2)),   # ct.1, ct.4, m1.4/m1.5
+    "met1": ("via", R.VIA, (R.M1_ENC_VIA, R.M1_ENC_VIA2), (R.M2_ENC_VIA, R.M2_ENC_VIA2)),  # via.1a, via.4a/5a, m2.4/5
+    "met2": ("via2", R.VIA2, (R.M2_ENC_VIA2_LO, R.M2_ENC_VIA2_HI), (R.M3_ENC_VIA2, R.M3_ENC_VIA2_HI)),  # via2.1a, via2.4, m3.4/via2.5
+}
 
 
-via1 = UserDefinedTemplate(
-    bbox_func=lambda params: np.array([[-R.M1_COL // 2, -R.M2_TRACK_W // 2],
-                                       [R.M1_COL // 2, R.M2_TRACK_W // 2]]),
-    pins_func=lambda params: {}, generate_func=_via1_generate, name="via1")
+MIN_AREA = {"li1": R.LI_AREA, "met1": R.M1_AREA, "met2": R.M2_AREA, "met3": R.M3_AREA}
+
+
+def _via_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """Cuts from params['bottom'] up to params['top'], centred on the origin.
+
+    The metal under a cut is long in y and the metal over it long in x (each takes its larger
+    enclosure on both sides of one direction, which the rules ask for), so a stack meets vertical
+    met1 columns and horizontal met2 buses as the routing grid runs them. A layer between two cuts
+    takes the union of both pads.
+    """
+    lo, hi = STACK.index(params["bottom"]), STACK.index(params["top"])
+    if not lo < hi:
+        raise ValueError(f"a via goes up: {params['bottom']} to {params['top']}")
+    e, pads = Elements(), {}
+    for layer in STACK[lo:hi]:
+        cut, size, below, above = CUTS[layer]
+        e.box(cut, 0, 0, size, size)
+        upper = STACK[STACK.index(layer) + 1]
+        for metal, (ex, ey) in ((layer, (below[0], below[1])), (upper, (above[1], above[0]))):
+            w, h = pads.get(metal, (0, 0))
+            pads[metal] = (max(w, size + 2 * ex), max(h, size + 2 * ey))
+    for metal, (w, h) in pads.items():
+        # a pad under its layer's minimum area (li.6, m1.6, m2.6, m3.6) grows along its long side,
+        # by 10 nm steps so that its centred edges stay on the 5 nm grid
+        while w * h < MIN_AREA[metal]:
+            w, h = (w + 10, h) if w >= h else (w, h + 10)
+        e.box(metal, 0, 0, w, h)
+    return VirtualInstance(name=name, libname="rhizogrid", cellname=f"via_{params['bottom']}_{params['top']}",
+                           xy=np.array([0, 0]), native_elements=e, transform=transform,
+                           params=params, pins={})
+
+
+def _via_bbox(params):
+    vi = _via_generate(params=params)
+    boxes = np.array([r.xy for r in vi.native_elements.values()])
+    return np.array([boxes[:, 0].min(axis=0), boxes[:, 1].max(axis=0)])
+
+
+via = UserDefinedTemplate(bbox_func=_via_bbox, pins_func=lambda params: {},
+                          generate_func=_via_generate, name="via")
+
+
+def via_stack(bottom, top):
+    """The via template bound to one stack, for a routing grid's via map (which passes no params)."""
+    fixed = dict(bottom=bottom, top=top)
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return _via_generate(name, shape, pitch, transform, fixed)
+
+    return UserDefinedTemplate(bbox_func=lambda params: _via_bbox(fixed), pins_func=lambda params: {},
+                               generate_func=generate, name=f"via_{bottom}_{top}")

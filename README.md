@@ -26,8 +26,11 @@ build/. The test command, the one CI runs:
 
     make test
 
-It runs, in this order (the design review, R4): the unit tests, `make tia`, then `signoff run
-signoff/tia.toml` whole, and prints signoff/pending. `make signoff` runs the sign-off alone.
+It runs, in this order (the design review, R4): the unit tests (each builds its inputs in a temporary
+folder), `make tia`, `signoff run signoff/tia.toml` whole, then `make prims` and `signoff run
+signoff/prims.toml` (the primitives over sizes, devices, patterns and ratios: drc, lvs, pex and a 1:2
+mirror's ratio on its extracted netlist), and prints signoff/pending. `make signoff` runs the TIA's
+sign-off alone.
 
 `signoff` is a tool the project needs and does not contain: it is on the machine's PATH, with ngspice,
 Magic, Netgen and KLayout, and the sky130A kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
@@ -36,15 +39,20 @@ signoff/pending, with its reason; `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make 
 
 ## Stage times on 2 CPUs
 
-The budget is set on 2 CPUs (the architecture, section 9: whole CI within 50 minutes there). Times are
-taken with the project's processes pinned by `taskset -c 0,1`; none has been measured yet.
+The budget is set on 2 CPUs (the architecture, section 9: whole CI within 50 minutes there). Times below
+come from one run on 2026-12-24 of `.ci/run` on a fresh clone of commit 8a41df0 (the commit that
+added the primitives' sweep), with every process pinned by `taskset -c 0,1` and HOME empty, and then of
+each stage alone in that clone, pinned the same way. They are a benchmark, not a test.
 
-| stage | minutes |
+| stage | seconds |
 |---|---|
-| unit tests | TBD (not yet measured) |
-| make tia | TBD (not yet measured) |
-| signoff run | TBD (not yet measured) |
-| whole CI | TBD (not yet measured) |
+| venv and `pip install -e ".[test]"` (from the registry, empty cache) | 18 |
+| unit tests (`make unit`, 108 tests) | 25 |
+| `make tia` (pair and mirror) | 3 |
+| `signoff run signoff/tia.toml` (drc, lvs, pex, the fault pair_cut_spacing) | 18 |
+| `make prims` (7 variants) | 9 |
+| `signoff run signoff/prims.toml` | 6 |
+| whole CI (`.ci/run`) | 67 |
 
 ## Layout
 
@@ -54,6 +62,11 @@ taken with the project's processes pinned by `taskset -c 0,1`; none has been mea
 - The sky130A technology is in rhizogrid/layout/tech/sky130a: layers, MOS, tap and via templates, grids,
   and rules.py, where every number carries the name of the kit's rule it comes from. Coordinates are
   integer nm on the 5 nm grid (the architecture, section 5.1).
+- `rhizogrid prim diffpair` and `rhizogrid prim mirror` take W per finger and L in um, nf fingers per
+  unit (even, so that each unit starts and ends on a source and neighbours share diffusion) and
+  `--dummies N`, the dummy fingers at each end of the row, tied off to s. Each writes NAME.gds,
+  NAME.spice (ports da db ga gb s b for the pair; din dout s b for the mirror) and NAME.json (its
+  parameters, ports and promised dummies and ring).
 - GDS is written through klayout.db, with every port labelled on metal in the top cell (the architecture,
   section 5.2).
 
