@@ -4,8 +4,10 @@ Every argument is checked before anything is drawn or written: a bad one prints 
 `rhizogrid: error: ...`, and exits 2 with no file or folder made.
 """
 import argparse
+from importlib import metadata
 import math
 import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -114,7 +116,7 @@ def main(argv=None):
         params, out = args.check(args)
         from rhizogrid.layout import BackendError, backend
         try:
-            backend()
+            laygo2 = backend()
         except BackendError as exc:
             raise UsageError(str(exc)) from None
     except (UsageError, kit.KitError, PatternError) as exc:
@@ -125,7 +127,10 @@ def main(argv=None):
     else:
         from rhizogrid.layout.prims import mirror as prim
     out.mkdir(parents=True, exist_ok=True)
-    for key, path in prim.build(params, out).items():
+    # the backend in use is said, never chosen silently (the architecture, section 5.2)
+    print(f"backend = {laygo2.__name__} {metadata.version(laygo2.__name__)}")
+    command = "rhizogrid " + shlex.join(sys.argv[1:] if argv is None else argv)
+    for key, path in prim.build(params, out, command).items():
         print(f"{key} = {path}")
     return 0
 

@@ -28,5 +28,5 @@ def _nm(um):
     return snap(float(um) * 1000)
 
 
-def build(params, out_dir):
-    return emit(spec(params), "diffpair", params, out_dir)
+def build(params, out_dir, command=None):
+    return emit(spec(params), "diffpair", params, out_dir, command)

@@ -1,5 +1,4 @@
 """Write a primitive's three views: NAME.gds, NAME.spice (one subcircuit) and NAME.json (promises)."""
-import sys
 from pathlib import Path
 
 from .. import promises as promise_file
@@ -26,10 +25,9 @@ def spice(spec, devices, command):
     return "\n".join(lines)
 
 
-def emit(spec, prim, params, out_dir):
+def emit(spec, prim, params, out_dir, command=None):
     """Draw the row and write its views into out_dir; returns the paths written."""
-    command = "rhizogrid " + " ".join(sys.argv[1:]) if sys.argv and sys.argv[0].endswith("rhizogrid") \
-        else f"rhizogrid prim {prim} ({', '.join(f'{k}={v}' for k, v in params.items())})"
+    command = command or f"rhizogrid prim {prim} ({', '.join(f'{k}={v}' for k, v in params.items())})"
     dsn, devices, promised = row.build(spec)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)

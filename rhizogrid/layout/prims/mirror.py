@@ -27,5 +27,5 @@ def spec(params):
                    groups=groups, ports=names)
 
 
-def build(params, out_dir):
-    return emit(spec(params), "mirror", params, out_dir)
+def build(params, out_dir, command=None):
+    return emit(spec(params), "mirror", params, out_dir, command)
