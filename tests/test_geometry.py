@@ -4,7 +4,6 @@ Each primitive is built by the CLI into a temporary folder; the GDS is then meas
 apart from the generator's own list of fingers (rhizogrid.checks.gates).
 """
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path

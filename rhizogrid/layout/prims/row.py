@@ -15,7 +15,7 @@ from laygo2.object.physical import Pin, Rect
 from ..tech.sky130a import grids
 from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import DEVICES, bar_shortfall, mos, mos_column_span, mos_geometry, tap
-from ..export import Writer, _box
+from ..export import _box
 
 
 @dataclass
@@ -85,7 +85,7 @@ def build(spec):
     """Draw the row. Returns (design, devices, promises): devices as SPICE-ready tuples."""
     if spec.nf % 2:
         raise ValueError(f"nf = {spec.nf}: a unit must start and end on a source, so nf is even")
-    implant, in_well, _ = DEVICES[spec.device]
+    in_well = DEVICES[spec.device][1]
     w, pitch = spec.w, spec.l + R.SD
     units, ncols = _units(spec)
     colnet = _column_nets(spec, units, ncols)
@@ -111,7 +111,6 @@ def build(spec):
     pgrid = grids.placement(pitch)
     rgrid = grids.m1m2(pitch, tracks)
 
-    unit_params = []
     for i, (letter, c0, n) in enumerate(units):
         bar = "top" if letter is None else spec.groups[letter].bar
         params = dict(device=spec.device, w=w, l=spec.l, nf=n, bar=bar, bar_gap=gap)
@@ -122,7 +121,6 @@ def build(spec):
             params["bar_ext"] = (short, 0) if c0 == 0 else (0, short)
         inst = mos.generate(name=f"u{i}_{letter or 'dummy'}", params=params)
         dsn.place(inst, pgrid, [c0, 0])
-        unit_params.append(params)
 
     def bar_y(side):
         g = mos_geometry(dict(w=w, l=spec.l, nf=2, bar=side, bar_gap=gap))
