@@ -1,10 +1,15 @@
-# rhizogrid: the flow of the TIA, from source into build/ (the architecture, sections 2, 7 and 9).
+# rhizogrid: the flow of the TIA, from source into build/.
 
-# The README's set-up makes .venv: take it when it is there, so `make tia` needs no activated venv.
-VENV_PY := $(wildcard .venv/bin/python)
-PYTHON ?= $(if $(VENV_PY),.venv/bin/python,python3)
+# The project's venv, made by the first target that needs it (pip install of this package and its test
+# extra). An absolute path, exported: signoff plants a fault in a copy of the project and runs its
+# `build` there, and that copy has no venv of its own.
+VENV := $(CURDIR)/.venv
+PYTHON ?= $(VENV)/bin/python
+export PYTHON
 # the CLI as a module of this tree's package (PYTHONPATH below), so no console script on PATH is needed
 RHIZOGRID ?= $(PYTHON) -m rhizogrid.cli
+# made only when it is the Python in use; a PYTHON given from outside is taken as it is
+BOOT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 
 PRIMS := build/prims
 
@@ -17,21 +22,24 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # Every layout and netlist that exists today, from source; the fault pair_cut_spacing rebuilds `pair` alone.
 tia: pair mirror
 
-# The op-amp's lvt input pair: L 1 um for tail headroom, 2 x 6 x 10 x 1 = 120 um2 a side for offset (R9).
-pair:
+# The op-amp's lvt input pair: L 1 um keeps the tail's headroom at V_b = 0.9 V, and 2 units x 6 fingers
+# x 10 um x 1 um = 120 um2 of gate a side keeps 3 sigma of the pair's mismatch (10.89 mV um, the kit's
+# mismatch model for pfet_01v8_lvt) near 3 mV.
+pair: | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) prim diffpair --device pfet_01v8_lvt --w 10 --l 1 --nf 6 --pattern ABBA --dummies 2 \
 		--name ota_pair --out $(PRIMS)
 
-# The op-amp's NMOS load mirror (M3/M4, the architecture, section 4.3), 1:1; L 2 um for its matching and r_o.
-mirror:
+# The op-amp's NMOS load mirror M3/M4 (Cryogenic transimpedance amplifier for micromechanical
+# capacitive sensors, Fig. 4), 1:1; L 2 um for its matching and r_o.
+mirror: | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 2 --l 2 --nf 2 --ratio 1:1 --dummies 2 \
 		--name ota_mirror --out $(PRIMS)
 
 # Variants of the primitives over sizes, devices, patterns and ratios, signed off by signoff/prims.toml.
 SWEEP := build/sweep
-prims:
+prims: | $(BOOT)
 	@mkdir -p $(SWEEP)
 	$(RHIZOGRID) prim diffpair --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 --pattern BAAB --dummies 1 --name dp_nfet_min --out $(SWEEP)
 	$(RHIZOGRID) prim diffpair --device pfet_01v8 --w 1 --l 0.5 --nf 4 --pattern ABBAABBA --dummies 3 --name dp_pfet_abba8 --out $(SWEEP)
@@ -46,20 +54,30 @@ signoff:
 	signoff run signoff/tia.toml
 
 # pytest exits 5 when it collects no test: that is a failure here, and it says so.
-unit:
+unit: | $(BOOT)
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make unit: pytest collected no test" >&2; fi; exit $$rc
 
-# The design review's order (R4), as recipe lines so that -j cannot reorder unit, build and sign-off.
+# Unit tests before anything is built, so that none of them can read a stale build/; then the build,
+# then its sign-off. Recipe lines, so that -j cannot reorder them.
 test:
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory tia
 	signoff run signoff/tia.toml
 	@$(MAKE) --no-print-directory prims
 	signoff run signoff/prims.toml
-	@echo "== signoff/pending =="
-	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending: nothing open)"; fi
 
-# Everything generated lives in build/ (the architecture, section 3); the venv stays.
+# The package wants Python 3.11 (pyproject.toml): python3.11, else python3 where it is 3.11. The stamp
+# is written last, so a pip install that failed half-way is run again, not taken as done.
+$(VENV)/.installed: pyproject.toml
+	@py=""; for c in python3.11 python3; do \
+		if command -v $$c >/dev/null && $$c -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))'; \
+		then py=$$c; break; fi; done; \
+	if [ -z "$$py" ]; then echo "make: no Python 3.11 (python3.11, or python3 at 3.11)" >&2; exit 1; fi; \
+	echo "$$py -m venv $(VENV)"; $$py -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+	@touch $@
+
+# Everything generated lives in build/; the venv stays.
 clean:
 	rm -rf build

@@ -1,85 +1,129 @@
-Second review of the plan: R_f's temperature coefficient in the noise and loop benches
-======================================================================================
+Design review table
+===================
 
-The second review of the plan (issue 7) raised two cases. Both are about the same kit fact: in ngspice 45
-the kit's res_xhigh_po has no temperature coefficient and no thermal noise (*rhizogrid: architecture*,
-section 1). At ss_hot it simulates as 574 kOhm. The card's own body coefficients give less: tc1 =
--1.47e-3 - 5e-7 rs, with rs = 2300 Ohm/sq at res high, so tc1 = -2.62e-3/K; tc2 = 2.7e-6; tnom 25 C.
-From 574 kOhm at 125 C that gives R_f(T) = 439.1 kOhm.
+One row for each finding of the design review of the plan (R1 to R9 and its two lower findings) and
+for each case of its second review (S1, S2). Severity: *high* where the finding lets a binding row or a
+fault pass that should fail; *medium* where a check or a budget would fail, skip or run on the wrong
+thing, with no wrong figure signed off; *low* where a reported figure that gates no row would be
+off. A row stays open until the part it guards is built and its test or run passes in
+``make test``. The longer study behind S1 and S2 is its own document, *R_f's temperature coefficient in
+the noise and loop benches*.
 
-Both cases were run at one corner, ss_hot (125 C, R_f at res high), on a behavioural op-amp. No
-transistor op-amp exists yet. The op-amp is a two-pole macro-model with the case's numbers: GBW 17 MHz
-(magnitude 1 at 15.5 MHz, because of the second pole); p2 35 MHz, which gives 2.0 deg of lag at 1.22 MHz;
-A0 7000 V/V. The node ``in`` carries 6 pF to ground (C_s + C_in), C_f is 0.4 pF, and ``out`` carries a
-2 pF load. The decks are in ``tests/cases/review7``. They are macro-model studies and not signed-off
-benches. Not run: tt, ff_cold, the transistor op-amp, the kit resistor's parasitic capacitance in the
-loop, and 1/f noise.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 23 10
 
-Case 1: the noise bench refers the op-amp's noise through the simulated R_f
-------------------------------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - R1
+     - C_c cut to a quarter cannot fail the TIA's loop margin: with 5 pF at ``in`` the loop crosses far
+       below p2, so a faster op-amp raises that margin while its own unity-gain margin falls to about
+       30 deg.
+     - high
+     - Locked row pm_ol (op-amp in unity gain into 2 pF, >= 60 deg); ``size`` sets C_c from it.
+     - Fault cc_quarter must fail spec:pm_ol, tried on the schematic first.
+     - open: the op-amp is not sized or drawn
+   * - R2
+     - The kit's res_xhigh_po in ngspice 45 has no thermal noise and no temperature coefficient: the
+       noise row would leave out R_f's 0.18 to 0.22 pA/rtHz, and Z_t is off when hot or cold.
+     - high
+     - noise adds 4kT/R_f(T) in quadrature; zt prints the tc-corrected figure, R_f(T) from the card's
+       tc1 and tc2.
+     - A test holds the kit resistor's noise low against 4kT/R; one run against a noisy G-element
+       injection.
+     - open: no bench yet
+   * - R3
+     - CI on 2 CPUs would run past 60 min: a pool of nproc workers is 4x slower there than on 8 cores,
+       and each fault rebuilt everything.
+     - medium
+     - Budgets set on 2 CPUs; each fault's build remakes only what its patch touches (pair_cut_spacing:
+       ``make pair``).
+     - README, stage times: ``.ci/run`` on a fresh clone pinned to 2 CPUs.
+     - holds for the pair and mirror; taken again as cells are added
+   * - R4
+     - The project's own checks would run in pytest before build/ exists on a clean clone, and fail,
+       skip or read stale files.
+     - medium
+     - ``make test`` runs the unit tests (inputs built in temporary folders), then ``make tia``, then
+       ``signoff run``; own checks on built views come after it.
+     - ``make test`` in ``.ci/run`` on a clean clone; ``make unit`` fails when pytest collects nothing.
+     - holds (no own check on built views exists yet)
+   * - R5
+     - laygo2 0.6.9 declares no dependencies but imports numpy, pyyaml and matplotlib: without them the
+       chooser would fall back silently and CI would never run laygo2.
+     - medium
+     - numpy, pyyaml and matplotlib pinned beside laygo2; only laygo2 itself missing counts as an
+       absent backend.
+     - ``tests/test_deps.py``: requirements, laygo2 blocked gives BackendError, yaml blocked is raised
+       as it is. The XOR of both backends comes with the fallback.
+     - holds; the XOR is open until the fallback exists
+   * - R6
+     - A slew step of 0.6 to 1.2 V drives the lvt pair out of its input range at ff_cold: the tail
+       leaves saturation and the measure times a starved tail.
+     - medium
+     - ``size`` prints the input common-mode range per corner and refuses V_b outside it; the slew step
+       is 0.5 to 1.0 V.
+     - ``size``'s range printout; slew bench at three corners.
+     - open: no ``size``, no slew bench
+   * - R7
+     - Z_t peaking cannot be the second phase-margin measurement: Z_f's own pole lies at or below the
+       crossover, so a 47 deg loop shows no peaking.
+     - high
+     - Second measurement on the whole TIA: H = v(out)/v(vb), beta from tia_fb with C_s and the op-amp's
+       input capacitance, T = H beta / (1 - H beta).
+     - Its margin against the Tian probe's, within 3 deg, at tt.
+     - open: no loop bench yet
+   * - R8
+     - The promises rule knew only MOS dummies, while resarray promises poly dummies and capmim MiM
+       dummies; a plain union of promises checks the wrong place and net inside a block.
+     - medium
+     - One recogniser per dummy and ring kind; a block's promises built per instance with its
+       transform and net mapping.
+     - Tests of the promises rule: each kind found, broken, missing, garbled; a primitive placed twice.
+     - open: the rule is not built
+   * - R9
+     - The lvt pair's mismatch (10.89 mV um) puts 3 sigma over the offset budget at W/L = 40/1, and a
+       longer L eats the tail's headroom.
+     - high
+     - The pair's area comes first: W L >= 120 um2 a side at L = 1 um; the tail's headroom is checked at
+       ff_cold.
+     - Row offset (3 sigma of 40 samples); the Pelgrom estimate against the 40-sample figure. ``make
+       pair`` draws 120 um2 a side at L = 1 um.
+     - open: no offset bench, no ``size``
+   * - V_A
+     - Under eq. 1 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*
+       (Sec. III.A), I_D/g_ds = V_A + V_DS, so a V_A cross-check that does not subtract V_DS is off.
+     - low
+     - The cross-check subtracts \|V_DS\|.
+     - ``fit``'s test: V_A against I_D/g_ds - \|V_DS\| from ngspice's operating point, within 25 %.
+     - open: no ``fit``
+   * - p2 fit
+     - Reading p2 at the -135 deg point is biased by the Miller right-half-plane zero.
+     - low
+     - ``size`` fits a two-pole, one-zero model to the AC response.
+     - A synthetic response recovered within 1 %; the written netlist's fit against ngspice's .pz
+       within 5 % at tt.
+     - open: no ``size``
+   * - S1
+     - The noise bench refers the op-amp's noise through the simulated R_f (574 kOhm at ss_hot), not
+       R_f(T) (about 439 kOhm), so a hot miss passes: 0.306 pA/rtHz as planned against 0.327.
+     - high
+     - The in_sim run carries a noiseless G-element of 1/R_f(T) - 1/R_f,sim between in and out.
+     - Macro-model run at ss_hot (``tests/cases/review7/noise_rf_tc.sp``); the rule stands in the
+       pending row of spec:noise.
+     - case holds; open until the noise bench carries the rule
+   * - S2
+     - The loop bench measures the margin with the simulated R_f and reads 5 deg high when hot: 60.6 deg
+       as planned against 55.5.
+     - high
+     - The same G-element across tia_fb in the Tian run and in both runs of the whole-TIA method.
+     - Macro-model run at ss_hot (``tests/cases/review7/loop_rf_tc.sp``); the rule stands in the
+       pending row of spec:pm.
+     - case holds; open until the loop bench carries the rule
 
-Deck ``noise_rf_tc.sp``. It runs .noise at 50 kHz with a current source into ``in``. R_f is noiseless,
-as the kit's resistor is. e_n is the thermal noise of a series resistor at the non-inverting input, and
-the run measures it as 78.6 nV/rtHz. R_f(T)'s own noise, sqrt(4kT/R_f(T)), is 0.224 pA/rtHz.
-
-============================================  =========  ============  ==========
-run                                           R_f        in_sim_pa     in_pa
-============================================  =========  ============  ==========
-as planned (kit value, no correction)         574 k      0.209         0.306
-real R_f in the circuit                       439.1 k    0.239         0.327
-kit value + G-element (0.535 uS)              574 k      0.239         0.327
-plain noisy R_f(T), one run, no sum           439.1 k    (none)        0.327
-============================================  =========  ============  ==========
-
-- The case holds. The op-amp's part of in_sim is e_n times the magnitude of
-  1/R_f + jw (C_s + C_in + C_f). Referred through 574 kOhm instead of 439 kOhm, it reads 12 % low: 2.66
-  against 3.04 uS, and the run agrees with this closed form to the printed digits.
-- The case's example numbers leave C_f out of the admittance (2.57 uS). With C_f in, the bench as
-  planned already fails at 78.6 nV/rtHz (0.306 pA/rtHz). A hot miss still passes for any e_n between
-  65.8 nV/rtHz (the real limit) and 75.1 nV/rtHz (the planned bench's limit). At 72 nV/rtHz the planned
-  bench reads 0.295 pA/rtHz and the fixed one 0.313. The real limit matches the plan's budget of about
-  65 nV/rtHz.
-- The G-element fix gives the same in_sim as putting R_f(T) in the circuit. Its quadrature sum equals a
-  single run with a plain, noisy R_f(T).
-
-Rule for the noise bench: the run that gives in_sim carries a noiseless G-element (a VCCS, not a
-resistor) between ``in`` and ``out`` of conductance 1/R_f(T) - 1/R_f,sim. R_f,sim is the run's
-low-frequency Z_t. R_f(T) is R_f,sim times 1 + tc1 dT + tc2 dT^2, with tc1 taken from the corner's own
-sheet resistance. Then in_pa = sqrt(in_sim^2 + 4kT/R_f(T)). At ff_cold the conductance comes out
-negative; that corner was not run here.
-
-Case 2: the loop margin is measured with the simulated R_f
-------------------------------------------------------------
-
-Deck ``loop_rf_tc.sp``. It measures the margin in three ways, and all three agree in every run:
-
-- a Tian probe between the op-amp's output and tia_fb;
-- the loop broken at the op-amp's inverting input;
-- the whole-TIA method of the architecture (section 6), H = v(out)/v(vb) on the TIA and beta from
-  tia_fb with the 6 pF alone.
-
-=========================================  ========  ==========  =============  =========
-run                                        R_f       fz_mhz      loop_ugf_mhz   pm_deg
-=========================================  ========  ==========  =============  =========
-as planned (kit value)                     574 k     0.693       1.220          60.6
-real R_f in the circuit                    439.1 k   0.906       1.295          55.5
-kit value + G-element (0.535 uS)           574 k     0.906       1.295          55.5
-the case's own R_f(T)                      446 k     0.892       1.290          55.8
-=========================================  ========  ==========  =============  =========
-
-- The case holds. With the kit value, the feedback zero sits too low and the loop crosses over early,
-  so the margin reads 5.0 deg high: 60.6 deg, a pass, against 55.5 deg, under the 60 deg row.
-- The G-element across tia_fb gives the margin of the real R_f in the Tian run, the broken loop and the
-  whole-TIA method alike.
-- If the G-element is put in the H run of the whole-TIA method but left out of its beta run, the method
-  reads 62.8 deg against 55.5 deg from the probe, which is outside the 3 deg agreement the plan asks for.
-
-Rule for the loop bench: the Tian run, the whole-TIA H run and its beta run each carry the same
-noiseless G-element of 1/R_f(T) - 1/R_f,sim across tia_fb, with R_f(T) found as in the noise bench.
-pm_deg is read with the G-element in place.
-
-Where the cases stand
----------------------
-
-Neither bench is built yet. Each rule above is written into the pending row of its figure (noise and pm
-in the sign-off's list of open items), which stays open until the bench exists and follows it.
+Run for this table: the macro-model decks of S1 and S2 at ss_hot, and ``make test`` in ``.ci/run``.
+None of the open rows' tests exists yet, so none of them was run.

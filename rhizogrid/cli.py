@@ -1,4 +1,4 @@
-"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...` (architecture sections 2 and 10).
+"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...`.
 
 Every argument is checked before anything is drawn or written: a bad one prints one line,
 `rhizogrid: error: ...`, and exits 2 with no file or folder made.
@@ -127,7 +127,7 @@ def main(argv=None):
     else:
         from rhizogrid.layout.prims import mirror as prim
     out.mkdir(parents=True, exist_ok=True)
-    # the backend in use is said, never chosen silently (the architecture, section 5.2)
+    # the backend in use is said, so that a run drawn by another backend can be told apart
     print(f"backend = {laygo2.__name__} {metadata.version(laygo2.__name__)}")
     command = "rhizogrid " + shlex.join(sys.argv[1:] if argv is None else argv)
     for key, path in prim.build(params, out, command).items():

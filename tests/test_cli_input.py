@@ -1,4 +1,4 @@
-"""Bad input to `rhizogrid prim` (architecture section 10): exit 2, one line, no file or folder."""
+"""Bad input to `rhizogrid prim`: exit 2, one line, no file or folder."""
 import subprocess
 import sys
 

@@ -1,10 +1,15 @@
-"""Design review R5: laygo2 0.6.9 declares no dependencies, so rhizogrid declares them beside it."""
+"""laygo2 0.6.9 declares no dependencies, so rhizogrid declares them beside it; the backend chooser
+reports laygo2 missing, and nothing else, as an absent backend."""
+import ast
 import importlib
 import importlib.metadata
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
+
+import rhizogrid
 
 BLOCK = """
 import sys
@@ -50,3 +55,24 @@ def test_no_laygo2():
 
 def test_no_yaml_is_not_a_fallback():
     assert blocked("yaml") == "ModuleNotFoundError: yaml"
+
+
+def test_no_laygo2_for_a_layout_object():
+    script = BLOCK.format(mod="laygo2").replace("    backend()\n", "    from rhizogrid.layout import Design\n")
+    r = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.startswith("BackendError:"), r.stdout
+
+
+def test_one_module_imports_laygo2():
+    # the klayout.db fallback is to replace one module: every other takes its layout objects from it
+    package = Path(rhizogrid.__file__).parent
+    importers = []
+    for path in sorted(package.rglob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            names = [a.name for a in node.names] if isinstance(node, ast.Import) else \
+                [node.module or ""] if isinstance(node, ast.ImportFrom) and not node.level else []
+            if any(n == "laygo2" or n.startswith("laygo2.") for n in names):
+                importers.append(path)
+    # rhizogrid.layout names laygo2's modules as strings, for importlib, and no module imports them
+    assert importers == [], importers

@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_lvt_pair_lmin():
-    # architecture section 1: pfet_01v8_lvt has no model below L = 0.35 um
+    # pfet_01v8_lvt has no model below L = 0.35 um (the kit's models_fet.spice, lmin of its bins)
     assert kit.device("pfet_01v8_lvt").l_min_um == pytest.approx(0.35, abs=1e-6)
 
 

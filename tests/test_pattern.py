@@ -1,4 +1,4 @@
-"""Common-centroid checks of the pair and palindromes of the mirror (architecture 5.3)."""
+"""Common-centroid checks of the pair and palindromes of the mirror."""
 from fractions import Fraction
 
 import pytest

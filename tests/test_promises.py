@@ -1,4 +1,4 @@
-"""Promise files NAME.json (architecture 5.4): round trip and every kind of refusal."""
+"""Promise files NAME.json: round trip and every kind of refusal."""
 import json
 
 import pytest

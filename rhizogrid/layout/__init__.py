@@ -1,10 +1,28 @@
-"""Layout backend chooser.
+"""The layout objects that primitives, blocks and the sky130A technology draw with, from one place.
 
-laygo2 supplies the layout objects (Design, templates, grids). The klayout.db fallback is a later
-issue: until it exists, a missing laygo2 is an error that says so, never a silent fallback. Only a
-missing laygo2 itself is reported this way; any other import error (numpy, yaml, matplotlib, which
-laygo2 imports but does not declare: design review, R5) is raised as it is.
+laygo2 supplies them. Nothing else in rhizogrid imports laygo2, so that a backend on klayout.db alone
+can later stand in by changing this module only. That backend does not exist yet: a missing laygo2 is
+an error that says so, never a silent switch. Only laygo2 itself missing is reported this way; numpy,
+yaml or matplotlib missing (laygo2 imports them but does not declare them) is raised as it is, so a
+broken install never passes for an absent backend.
 """
+import importlib
+
+# the objects drawn with, and the laygo2 module that holds each
+OBJECTS = {
+    "Design": "laygo2.object.database",
+    "Instance": "laygo2.object.physical",
+    "VirtualInstance": "laygo2.object.physical",
+    "Rect": "laygo2.object.physical",
+    "Pin": "laygo2.object.physical",
+    "Text": "laygo2.object.physical",
+    "UserDefinedTemplate": "laygo2.object.template",
+    "OneDimGrid": "laygo2.object.grid",
+    "PlacementGrid": "laygo2.object.grid",
+    "RoutingGrid": "laygo2.object.grid",
+    "CircularMapping": "laygo2.object.grid",
+    "CircularMappingArray": "laygo2.object.grid",
+}
 
 
 class BackendError(RuntimeError):
@@ -14,13 +32,22 @@ class BackendError(RuntimeError):
 def backend():
     """Return the laygo2 module, or raise BackendError when laygo2 itself does not import."""
     try:
-        import laygo2  # noqa: F401
-        import laygo2.object.database  # noqa: F401
-        import laygo2.object.template  # noqa: F401
+        for module in sorted(set(OBJECTS.values())):
+            importlib.import_module(module)
     except ModuleNotFoundError as exc:
         if exc.name == "laygo2":
             raise BackendError(
                 "laygo2 does not import (pip install laygo2==0.6.9); "
                 "the klayout.db fallback is not built yet, so nothing is drawn") from exc
         raise
-    return laygo2
+    return importlib.import_module("laygo2")
+
+
+def __getattr__(name):
+    # loaded on first use, so that the CLI refuses bad arguments before laygo2 and matplotlib load
+    if name not in OBJECTS:
+        raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+    backend()
+    value = getattr(importlib.import_module(OBJECTS[name]), name)
+    globals()[name] = value
+    return value

@@ -1,4 +1,4 @@
-"""laygo2 Design -> GDS through klayout.db (architecture, section 5.2).
+"""laygo2 Design -> GDS through klayout.db.
 
 Rects are drawn at xy widened by their extensions (laygo2 keeps a routed wire as its centre line and
 half-width). Each VirtualInstance becomes a GDS subcell named after its template and a digest of its
@@ -11,7 +11,8 @@ import json
 
 import klayout.db as db
 import numpy as np
-from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
+
+from . import Pin, Rect, Text, VirtualInstance
 
 from .tech.sky130a.layers import gds
 

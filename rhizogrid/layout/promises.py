@@ -1,12 +1,13 @@
-"""Promise files (NAME.json): what a primitive says its layout holds (architecture 5.4).
+"""Promise files (NAME.json): what a primitive says its layout holds.
 
     {"cell": str, "prim": "diffpair" | "mirror", "params": {...}, "ports": [str, ...],
      "promises": {"dummies": [{"kind": "mos", "place": str, "x_um": num, "count": int, "tie": port}],
                   "rings":   [{"kind": "ntap" | "ptap", "net": port, "box_um": [x0, y0, x1, y1]}]}}
 
-`ports` is in subcircuit order. The layout rule (checks/promises.py) finds each promise in the GDS,
-so a file that is garbled, incomplete or names a net that is not a port is refused here, on write
-and on read: an unknown key is refused too, since a misspelt promise would otherwise never be checked.
+`ports` is in subcircuit order. The layout rule that finds each promise in the GDS is not built
+yet; so that it can rely on every promise it reads, a file that is garbled, incomplete or names a
+net that is not a port is refused here, on write and on read. An unknown key is refused too, since a
+misspelt promise would otherwise never be checked.
 """
 import json
 import math

@@ -1,10 +1,12 @@
-"""Common-centroid differential pair (architecture, section 5.3).
+"""Common-centroid differential pair.
 
-Units A and B in the user's pattern (equal counts, equal centroids: pattern.check_pair), dummies at
-both ends tied to the common source s, A gates on a top bar and B gates on a bottom bar. Ports, in
-this order: da db ga gb s b (b: the N-well's or the substrate's tap). The op-amp ties a PMOS pair's
-b to s, as the reference paper does (Cryogenic transimpedance amplifier for micromechanical
-capacitive sensors, Sec. III.B).
+A linear gradient across the row shifts V_t of the two sides equally only when their units share a
+centroid, so the pattern is checked for that before anything is drawn (ABBA, BAAB, ...). The A
+gates join above the row and the B gates below it, so that each gate's met1 strip runs the length
+of the row without meeting the other's. The body is a port of its own, b: the op-amp ties a PMOS
+pair's body to its common source in the pair's own N-well, which spares M1 and M2 the backgate
+effect (*Cryogenic transimpedance amplifier for micromechanical capacitive sensors*, Sec. III.B).
+Ports, in subcircuit order: da db ga gb s b.
 """
 from .emit import emit
 from .pattern import check_pair

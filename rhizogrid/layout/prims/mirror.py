@@ -1,9 +1,10 @@
-"""Interdigitated current mirror (architecture, section 5.3).
+"""Interdigitated current mirror.
 
-Ratio terms a:b[:c...] become unit counts; mirror_pattern() lays them out as a palindrome so every
-output shares the input's centroid. A is the diode-connected input (din), B, C, ... the outputs.
-All gates are one strip joined to din; dummies at both ends are tied to s; the tap ring is b.
-Ports, in this order: din dout s b (or din dout1 dout2 ... s b for more than one output).
+The ratio a:b[:c...] is set by unit counts, not by W, so every unit carries the same current
+density and the ratio holds over corners. The units are laid as a palindrome, which gives every
+output the input's centroid, so that a gradient across the row does not enter the ratio. A is the
+diode-connected input (din); B, C, ... are the outputs.
+Ports, in subcircuit order: din dout s b (din dout1 dout2 ... s b for more than one output).
 """
 from .diffpair import _nm
 from .emit import emit

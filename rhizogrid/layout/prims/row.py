@@ -1,21 +1,20 @@
-"""A row of MOS units on one diffusion, shared by diffpair and mirror.
+"""One row of MOS fingers on a shared diffusion: the matched devices of a pair or a mirror.
 
-The row holds dummy units at both ends and the pattern's units between them, each unit starting and
-ending on a source so that neighbours share diffusion. Source/drain columns carry met1; each net of
-the columns has a met2 bus across the row, reached by via1 where bus and column meet. Each gate net
-is a met1 strip over its units' poly bars (top or bottom). Dummies have all terminals on the tie
-net. A tap ring (ntap in an N-well for PMOS, ptap for NMOS) is the body port.
+Matched devices share one row, so that they see the same gradients of oxide and implant, and one
+diffusion with dummy fingers at both ends, so that the stress and etch effects that shift V_t and
+mobility at a row's ends fall on the dummies and every active finger has the same surroundings.
+The units of a group are spread along the row for a common centroid, so each net has its own met2
+bus the length of the row. The tap ring around the row is the body contact, near every finger.
 """
 from dataclasses import dataclass, field
 
 import klayout.db as db
-from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
 
+from .. import Design, Pin, Rect
+from ..export import _box
 from ..tech.sky130a import grids
 from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import DEVICES, bar_shortfall, mos, mos_column_span, mos_geometry, tap
-from ..export import _box
 
 
 @dataclass

@@ -4,7 +4,7 @@
 * signed off with it (the transistor ota does not exist yet).
 *
 * Question: at ss_hot (125 C, ss, res high) the kit's res_xhigh_po simulates as 574 kOhm with no tc
-* (architecture, section 1); the real R_f is R_f(T) from the card's tc1/tc2. Does the loop bench,
+* (a behavioural resistor in ngspice 45); the real R_f is R_f(T) from the card's tc1/tc2. Does the loop bench,
 * built with the kit value, read a higher margin than the circuit has, and does a noiseless
 * G-element of 1/R_f(T) - 1/R_f,sim across tia_fb (the suggested fix) bring it to the real one?
 *
@@ -13,7 +13,7 @@
 *            current part on (tb); T from the two, Tian's formula
 *   br     : the loop broken at the op-amp's inverting input (exact here: the model's input draws
 *            no current and its capacitance is in the 6 pF), T = -v(in_br)/v(x_br)
-*   h, bt  : the whole-TIA cross-check of the architecture (section 6): AC on vb gives
+*   h, bt  : the second measurement of the margin on the whole TIA: AC on vb gives
 *            H = v(out)/v(vb); beta = v(in)/v(out) of tia_fb and the 6 pF alone; T = H beta/(1 - H beta)
 * Runs: R_f,sim; R_f(T); R_f,sim + G-element (also in the beta copy); R_f,sim + G-element in the
 * H copy only; and 446 kOhm, the case's own figure for R_f(T).
@@ -21,7 +21,7 @@
 
 .param pi = 3.141592653589793
 * op-amp, as the case states: GBW 17 MHz; p2 at 35 MHz gives 2.0 deg of lag at a 1.22 MHz
-* crossover; A0 7000 V/V, the low end of the prototype's 6,900 to 8,500 (architecture, section 1)
+* crossover; A0 7000 V/V, the low end of a schematic prototype's 6,900 to 8,500 over three corners
 .param gbw = 17meg
 .param p2 = 35meg
 .param a0 = 7000
@@ -91,7 +91,7 @@ Cin_bt in_bt 0 6p
 
 .control
 * R_f as ngspice 45 gives the kit's res_xhigh_po (w 0.35, l 67.7) at res high: 574 kOhm, with
-* no tc (architecture, section 1)
+* no tc (its body value depends on v(t1,t2), so ngspice makes it behavioural)
 let rfsim = 574e3
 * the card's body coefficients (models_resistors.spice, .model resbody): tc1 = -1.47e-3 - 5e-7 rs,
 * tc2 = 2.7e-6, tnom 25; rs at res high = 2000 + 300 Ohm/sq (parameters_res_high.spice)

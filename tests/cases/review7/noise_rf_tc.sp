@@ -4,7 +4,7 @@
 * signed off with it (the transistor ota does not exist yet).
 *
 * Question: at ss_hot (125 C, ss, res high) the kit's res_xhigh_po simulates as 574 kOhm with no tc
-* and no thermal noise (architecture, section 1). If the noise bench corrects only R_f's own noise,
+* and no thermal noise (a behavioural resistor in ngspice 45). If the noise bench corrects only R_f's own noise,
 * is the op-amp's part of in_sim referred through the wrong R_f, and does the suggested G-element
 * (conductance 1/R_f(T) - 1/R_f,sim, noiseless, between in and out) put it right?
 *
@@ -15,12 +15,12 @@
 *   noisy: R_f = R_f(T) as a plain resistor, with noise   -> the whole answer in one run, to hold the
 *          quadrature sum of the fix run against
 *   plan and fix again at e_n = 72 nV/rtHz, inside the band where the two disagree on pass/fail
-* in_pa = sqrt(in_sim^2 + 4kT/R_f(T)), as the architecture's noise bench defines it (section 6).
+* in_pa = sqrt(in_sim^2 + 4kT/R_f(T)), as the noise bench is to print it.
 * Run, in this folder: OMP_NUM_THREADS=1 ngspice -b noise_rf_tc.sp  (.spiceinit here sets num_threads=1)
 
 .param pi = 3.141592653589793
 * op-amp, as the case states: GBW 17 MHz; p2 at 35 MHz gives 2.0 deg of lag at the 1.22 MHz loop
-* crossover; A0 7000 V/V, the low end of the prototype's 6,900 to 8,500 (architecture, section 1)
+* crossover; A0 7000 V/V, the low end of a schematic prototype's 6,900 to 8,500 over three corners
 .param gbw = 17meg
 .param p2 = 35meg
 .param a0 = 7000
@@ -68,7 +68,7 @@ CL out 0 2p
 
 .control
 * R_f as ngspice 45 gives the kit's res_xhigh_po (w 0.35, l 67.7) at res high: 574 kOhm,
-* the same at 25 C and 125 C (architecture, section 1)
+* the same at 25 C and 125 C (its body value depends on v(t1,t2), so ngspice makes it behavioural)
 let rfsim = 574e3
 * the card's body coefficients (models_resistors.spice, .model resbody): tc1 = -1.47e-3 - 5e-7 rs,
 * tc2 = 2.7e-6, tnom 25; rs at res high = 2000 + 300 Ohm/sq (parameters_res_high.spice)

@@ -1,1 +1,1 @@
-"""laygo2 technology for sky130A: layers, rules, templates and grids (architecture, section 5.1)."""
+"""laygo2 technology for sky130A: layers, rules, templates and grids."""

@@ -5,8 +5,7 @@ columns. The routing grid pairs met1 columns (vertical, on every source/drain re
 tracks (horizontal buses); its via map puts a via1 wherever a bus meets a column. The gate grid
 pairs li1 columns on the gate edges with the met1 strips over the poly bars. Widths and spacings come from rules.py.
 """
-from laygo2.object.grid import (CircularMapping as CM, CircularMappingArray as CMA, OneDimGrid,
-                                PlacementGrid, RoutingGrid)
+from ... import CircularMapping as CM, CircularMappingArray as CMA, OneDimGrid, PlacementGrid, RoutingGrid
 
 from . import rules as R
 from .templates import via_stack

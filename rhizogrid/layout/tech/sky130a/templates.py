@@ -9,8 +9,7 @@ x = k P for k = 0..nf with P = L + SD, the diffusion from y = 0 to y = W. A unit
 source, so units placed at a pitch of nf P share their end regions (the shapes coincide).
 """
 import numpy as np
-from laygo2.object.physical import Rect, Pin, VirtualInstance
-from laygo2.object.template import UserDefinedTemplate
+from ... import Pin, Rect, UserDefinedTemplate, VirtualInstance
 
 from . import rules as R
 

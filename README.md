@@ -10,27 +10,29 @@ The flow goes from measured devices to signed-off layout: `rhizogrid fit` extrac
 V_A per corner, `rhizogrid size tia` applies Allen and Holberg's two-stage procedure and writes the
 schematic netlists, and `rhizogrid prim ...` draws the matched primitives (common-centroid pair,
 interdigitated mirror, MiM array, poly resistor array, guard rings) from which the op-amp and the TIA are
-placed and routed. Today the pair and the mirror exist; the rest follows the order of work in the
-architecture, section 12. The next release adds a programmable charge integrator with a comparator, after
-*Design of Programmable Electron Counter for Charge Sensing Applications*, built from the same primitives.
+placed and routed. Today the pair and the mirror exist; `fit`, `size`, the passive primitives, the op-amp
+and the TIA come next, in that order. The next release adds a programmable charge integrator with a
+comparator, after *Design of Programmable Electron Counter for Charge Sensing Applications*, built from the
+same primitives.
 
 ## Set up, build, test
 
-On a fresh machine, from the clone's root:
+On a fresh machine, from the clone's root, two commands:
 
-    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make tia
-
-`make tia` writes every layout and netlist that exists (today the op-amp's input pair and its mirror) into
-build/. The test command, the one CI runs:
-
     make test
 
-It runs, in this order (the design review, R4): the unit tests (each builds its inputs in a temporary
-folder), `make tia`, `signoff run signoff/tia.toml` whole, then `make prims` and `signoff run
-signoff/prims.toml` (the primitives over sizes, devices, patterns and ratios: drc, lvs, pex and a 1:2
-mirror's ratio on its extracted netlist), and prints signoff/pending. `make signoff` runs the TIA's
-sign-off alone.
+`make tia` is the main job: it writes every layout and netlist that exists (today the op-amp's input pair
+and its mirror) into build/. The first time, it makes the project's venv in .venv (Python 3.11, then
+`pip install -e ".[test]"` from the registry); later runs reuse it, and a changed pyproject.toml installs
+again. Nothing needs to be activated.
+
+`make test` is the test command, the one CI runs. It runs, in this order: the unit tests (each builds its
+inputs in a temporary folder, so none reads a stale build/), `make tia`, `signoff run signoff/tia.toml`
+whole, then `make prims` and `signoff run signoff/prims.toml` (the primitives over sizes, devices, patterns
+and ratios: drc, lvs, pex and a 1:2 mirror's ratio on its extracted netlist). `make signoff` runs the TIA's
+sign-off alone. CI (`.ci/run`) checks the machine's tools, runs `make test` and then prints
+signoff/pending, the list of what is still open.
 
 `signoff` is a tool the project needs and does not contain: it is on the machine's PATH, with ngspice,
 Magic, Netgen and KLayout, and the sky130A kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
@@ -39,7 +41,7 @@ signoff/pending, with its reason; `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make 
 
 ## Stage times on 2 CPUs
 
-The budget is set on 2 CPUs (the architecture, section 9: whole CI within 50 minutes there). Times below
+The budget is whole CI within 50 minutes on 2 CPUs, the smallest machine CI may get. Times below
 come from one run on 2026-12-24 of `.ci/run` on a fresh clone of commit 8a41df0 (the commit that
 added the primitives' sweep), with every process pinned by `taskset -c 0,1` and HOME empty, and then of
 each stage alone in that clone, pinned the same way. They are a benchmark, not a test.
@@ -56,18 +58,22 @@ each stage alone in that clone, pinned the same way. They are a benchmark, not a
 
 ## Layout
 
-- laygo2 0.6.9 supplies the layout objects (Design, templates, grids, Instance, Rect, Pin). It declares no
-  dependencies, so pyproject.toml pins numpy, pyyaml and matplotlib beside it (the design review, R5).
-  When laygo2 does not import, rhizogrid says so and stops; the klayout.db fallback is a later issue.
+- laygo2 0.6.9 supplies the layout objects (Design, templates, grids, Instance, Rect, Pin), and every
+  module takes them from `rhizogrid.layout`, the one module that loads laygo2: a backend on klayout.db
+  alone, still to come, is to stand in there. laygo2 declares no dependencies, so pyproject.toml pins
+  numpy, pyyaml and matplotlib beside it. When laygo2 does not import, rhizogrid says so and stops.
 - The sky130A technology is in rhizogrid/layout/tech/sky130a: layers, MOS, tap and via templates, grids,
   and rules.py, where every number carries the name of the kit's rule it comes from. Coordinates are
-  integer nm on the 5 nm grid (the architecture, section 5.1).
+  integer nm on the 5 nm manufacturing grid.
 - `rhizogrid prim diffpair` and `rhizogrid prim mirror` take W per finger and L in um, nf fingers per
   unit (even, so that each unit starts and ends on a source and neighbours share diffusion) and
   `--dummies N`, the dummy fingers at each end of the row, tied off to s. Each writes NAME.gds,
   NAME.spice (ports da db ga gb s b for the pair; din dout s b for the mirror) and NAME.json (its
   parameters, ports and promised dummies and ring).
-- GDS is written through klayout.db, with every port labelled on metal in the top cell (the architecture,
-  section 5.2).
+- GDS is written through klayout.db, with every port labelled on metal in the top cell, where Magic's
+  extraction finds the port names.
 
-The review table in docs/ names, for each finding of the design review, the test or run that holds it.
+## Documents
+
+doc/ holds the *Design review table* (each finding of the design review, its severity, its fix and the
+test or run that holds it) and the studies behind its rows, each its own short document.
