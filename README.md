@@ -41,20 +41,20 @@ signoff/pending, with its reason; `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make 
 
 ## Stage times on 2 CPUs
 
-The budget is whole CI within 50 minutes on 2 CPUs, the smallest machine CI may get. Times below
-come from one run on 2026-12-24 of `.ci/run` on a fresh clone of commit 8a41df0 (the commit that
-added the primitives' sweep), with every process pinned by `taskset -c 0,1` and HOME empty, and then of
-each stage alone in that clone, pinned the same way. They are a benchmark, not a test.
+The budget is whole CI within 50 minutes on 2 CPUs, the smallest machine CI may get. Times below come
+from one run on 2026-12-24 of `.ci/run` on a fresh clone of commit 8ab943a, with every process pinned by
+`taskset -c 0,1` and HOME empty, and then of each stage alone in that clone (venv and build/ removed
+first), pinned the same way. They are a benchmark, not a test.
 
 | stage | seconds |
 |---|---|
-| venv and `pip install -e ".[test]"` (from the registry, empty cache) | 18 |
-| unit tests (`make unit`, 108 tests) | 25 |
-| `make tia` (pair and mirror) | 3 |
-| `signoff run signoff/tia.toml` (drc, lvs, pex, the fault pair_cut_spacing) | 18 |
-| `make prims` (7 variants) | 9 |
+| venv and `pip install -e ".[test]"` (made by `make tia` or `make test`; from the registry, no cache) | 18 |
+| unit tests (`make unit`, 74 tests) | 15 |
+| `make tia` (pair and mirror) | 2 |
+| `signoff run signoff/tia.toml` (drc, lvs, pex, the fault pair_cut_spacing) | 10 |
+| `make prims` (7 variants) | 7 |
 | `signoff run signoff/prims.toml` | 6 |
-| whole CI (`.ci/run`) | 67 |
+| whole CI (`.ci/run`) | 59 |
 
 ## Layout
 
