@@ -1,11 +1,9 @@
 # rhizogrid: the flow of the TIA, from source into build/.
 
 # The project's venv, made by the first target that needs it (pip install of this package and its test
-# extra). An absolute path, exported: signoff plants a fault in a copy of the project and runs its
-# `build` there, and that copy has no venv of its own.
+# extra). signoff plants a fault in a copy of the project, venv included, and runs its `build` there.
 VENV := $(CURDIR)/.venv
 PYTHON ?= $(VENV)/bin/python
-export PYTHON
 # the CLI as a module of this tree's package (PYTHONPATH below), so no console script on PATH is needed
 RHIZOGRID ?= $(PYTHON) -m rhizogrid.cli
 # made only when it is the Python in use; a PYTHON given from outside is taken as it is
