@@ -58,13 +58,15 @@ def test_no_yaml_is_not_a_fallback():
 
 
 def test_no_laygo2_for_a_layout_object():
-    script = BLOCK.format(mod="laygo2").replace("    backend()\n", "    from rhizogrid.layout import Design\n")
+    script = BLOCK.format(mod="laygo2")
+    assert "    backend()\n" in script
+    script = script.replace("    backend()\n", "    from rhizogrid.layout import Design\n")
     r = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert r.stdout.startswith("BackendError:"), r.stdout
 
 
-def test_one_module_imports_laygo2():
+def test_laygo2_loaded_only_by_rhizogrid_layout():
     # the klayout.db fallback is to replace one module: every other takes its layout objects from it
     package = Path(rhizogrid.__file__).parent
     importers = []
