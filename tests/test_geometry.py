@@ -1,6 +1,6 @@
-"""What each drawn primitive gives the tools after it: a label on a pin for every port, subcell names
-that follow the parameters, and a promise file that reads back. Each primitive is built by the CLI
-into a temporary folder.
+"""What the GDS writer and each drawn primitive give the tools after them: every Pin labelled on its
+own metal, subcell names that follow the parameters, and a promise file that reads back. Each
+primitive is built by the CLI into a temporary folder.
 """
 import subprocess
 import sys
