@@ -15,7 +15,7 @@ PRIMS := build/prims
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Every target runs its command each time: each build takes a second, and a stale GDS is worse.
-.PHONY: tia pair mirror prims signoff unit test clean
+.PHONY: tia pair mirror prims fit signoff unit test clean
 
 # Every layout and netlist that exists today, from source; the fault pair_cut_spacing rebuilds `pair` alone.
 tia: pair mirror
@@ -46,6 +46,19 @@ prims: | $(BOOT)
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 --ratio 2:3 --dummies 1 --name mr_nfet_23_min --out $(SWEEP)
 	$(RHIZOGRID) prim mirror --device pfet_01v8 --w 1.5 --l 0.5 --nf 4 --ratio 1:1:2 --dummies 2 --name mr_pfet_112 --out $(SWEEP)
 	$(RHIZOGRID) prim mirror --device pfet_01v8_lvt --w 3 --l 1 --nf 2 --ratio 1:1 --dummies 0 --name mr_lvt_11 --out $(SWEEP)
+
+# Square-law K, V_t and V_A of the devices the op-amp uses (the lvt input pair, the NMOS mirror and
+# second stage, the PMOS tail and load) at the specification's corners, then doc/fit.md from them.
+# One target a device, so that `make -j fit` runs them side by side; each runs its corners in a pool.
+FIT := build/fit
+FIT_DEVICES := pfet_01v8_lvt nfet_01v8 pfet_01v8
+fit: $(FIT_DEVICES:%=fit-%)
+	$(PYTHON) -m rhizogrid.fit.doc --out doc/fit.md $(FIT_DEVICES:%=$(FIT)/%.json)
+
+# a pattern rule, so not phony (make skips the pattern search for phony targets); no file of the name
+# is ever made, so it runs each time
+fit-%: | $(BOOT)
+	$(RHIZOGRID) fit --device $* --corners tt,ss,ff --out $(FIT)
 
 # The whole sign-off: SIGNOFF FAIL (exit 1) and ERROR (exit 2) stop make; SIGNOFF OPEN exits 0.
 signoff:

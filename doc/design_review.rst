@@ -99,8 +99,10 @@ the noise and loop benches*.
        (Sec. III.A), I_D/g_ds = V_A + V_DS, so a V_A cross-check that does not subtract V_DS is off.
      - low
      - The cross-check subtracts \|V_DS\|.
-     - ``fit``'s test: V_A against I_D/g_ds - \|V_DS\| from ngspice's operating point, within 25 %.
-     - open: no ``fit``
+     - ``tests/test_fit_kit.py``, ``test_va_against_id_over_gds``: the V_A of ``rhizogrid fit`` against
+       I_D/g_ds - \|V_DS\| from ngspice's operating point at the tangent's bias, within 25 %, for each of
+       the five devices at tt and L = 1 um.
+     - holds (``make unit``)
    * - p2 fit
      - Reading p2 at the -135 deg point is biased by the Miller right-half-plane zero.
      - low
@@ -125,5 +127,6 @@ the noise and loop benches*.
        pending row of spec:pm.
      - case holds; open until the loop bench carries the rule
 
-Run for this table: the macro-model decks of S1 and S2 at ss_hot, and ``make test`` in ``.ci/run``.
-None of the open rows' tests exists yet, so none of them was run.
+Run for this table: the macro-model decks of S1 and S2 at ss_hot, and ``make test`` in ``.ci/run``
+(which holds V_A through ``make unit``). None of the open rows' tests exists yet, so none of them was
+run.

@@ -1,4 +1,4 @@
-"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...`.
+"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...` and `rhizogrid fit ...`.
 
 Every argument is checked before anything is drawn or written: a bad one prints one line,
 `rhizogrid: error: ...`, and exits 2 with no file or folder made.
@@ -11,7 +11,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from rhizogrid import kit
+from rhizogrid import corners, kit
 from rhizogrid.layout.prims.pattern import PatternError, check_pair, mirror_pattern, parse_ratio
 
 
@@ -45,22 +45,24 @@ def _integer(text, what, low):
     return v
 
 
+def _size(dev, opt, text, minimum, what):
+    v = _positive(text, opt)
+    # sizes below the smallest bin have no model (lmin, wmin of the kit's models_fet.spice);
+    # 1e-9 um absorbs float residue only, so a value 0.01 um short still fails
+    if v < minimum - 1e-9:
+        raise UsageError(f"{opt} {v:g} um is below {dev.name}'s minimum {what} of {minimum:g} um")
+    # the layout draws in integer nm on the 5 nm manufacturing grid: a size off it is refused
+    # rather than snapped, so that the netlist and the layout carry the size the user asked for
+    if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
+        raise UsageError(f"{opt} {v:g} um is off the 5 nm manufacturing grid")
+    return v
+
+
 def _common(args):
     """Device, W, L, nf, dummies, name and out, in the order a user would fix them."""
     dev = kit.device(args.device)
-    w = _positive(args.w, "--w")
-    l = _positive(args.l, "--l")
-    # sizes below the smallest bin have no model (lmin, wmin of the kit's models_fet.spice);
-    # 1e-9 um absorbs float residue only, so a value 0.01 um short still fails
-    if w < dev.w_min_um - 1e-9:
-        raise UsageError(f"--w {w:g} um is below {dev.name}'s minimum W of {dev.w_min_um:g} um")
-    if l < dev.l_min_um - 1e-9:
-        raise UsageError(f"--l {l:g} um is below {dev.name}'s minimum L of {dev.l_min_um:g} um")
-    # the layout draws in integer nm on the 5 nm manufacturing grid: a size off it is refused
-    # rather than snapped, so that the netlist and the layout carry the size the user asked for
-    for opt, v in (("--w", w), ("--l", l)):
-        if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
-            raise UsageError(f"{opt} {v:g} um is off the 5 nm manufacturing grid")
+    w = _size(dev, "--w", args.w, dev.w_min_um, "W")
+    l = _size(dev, "--l", args.l, dev.l_min_um, "L")
     nf = _integer(args.nf, "--nf", 1)
     if nf % 2:
         raise UsageError(f"--nf {nf} is odd; use an even nf, so that each unit starts and ends on "
@@ -68,10 +70,25 @@ def _common(args):
     dummies = _integer(args.dummies, "--dummies", 0)
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.name):
         raise UsageError(f"--name {args.name!r} is not a plain identifier (letters, digits, _)")
-    out = Path(args.out)
+    return {"device": dev.name, "w": w, "l": l, "nf": nf, "dummies": dummies, "name": args.name}, \
+        _out(args.out)
+
+
+def _out(text):
+    out = Path(text)
     if out.exists() and not out.is_dir():
         raise UsageError(f"--out {out} exists and is not a folder")
-    return {"device": dev.name, "w": w, "l": l, "nf": nf, "dummies": dummies, "name": args.name}, out
+    return out
+
+
+def _fit(args):
+    dev = kit.device(args.device)
+    names = corners.parse(args.corners)
+    ls = [_size(dev, "--l", t.strip(), dev.l_min_um, "L") for t in args.l.split(",")]
+    if len(set(ls)) != len(ls):
+        raise UsageError(f"--l {args.l!r} names a length twice")
+    w = _size(dev, "--w", args.w, dev.w_min_um, "W")
+    return {"device": dev, "corners": names, "ls": ls, "w": w}, _out(args.out)
 
 
 def _diffpair(args):
@@ -107,21 +124,35 @@ def parser():
         k.add_argument("--name", default=name, help=f"cell name (default {name})")
         k.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
         k.set_defaults(check=_diffpair if name == "diffpair" else _mirror)
+    f = sub.add_parser("fit", help="square-law K, V_t and V_A of a device over corners: "
+                                   "OUT/DEVICE.json, OUT/DEVICE.png")
+    f.add_argument("--device", required=True, help=f"kit device: {', '.join(kit.DEVICES)}")
+    f.add_argument("--corners", default="tt,ss,ff",
+                   help=f"comma-separated, of {', '.join(corners.TEMP_C)} (default tt,ss,ff)")
+    f.add_argument("--l", default="0.5,1,2,4", help="lengths, um, comma-separated (default 0.5,1,2,4)")
+    f.add_argument("--w", default="10", help="width, um (default 10)")
+    f.add_argument("--out", default="build/fit", help="output folder (default build/fit)")
+    f.set_defaults(check=_fit)
     return p
 
 
 def main(argv=None):
+    command = "rhizogrid " + shlex.join(sys.argv[1:] if argv is None else argv)
     try:
         args = parser().parse_args(argv)
         params, out = args.check(args)
-        from rhizogrid.layout import BackendError, backend
-        try:
-            laygo2 = backend()
-        except BackendError as exc:
-            raise UsageError(str(exc)) from None
-    except (UsageError, kit.KitError, PatternError) as exc:
+        if args.command == "prim":
+            from rhizogrid.layout import BackendError, backend
+            try:
+                laygo2 = backend()
+            except BackendError as exc:
+                raise UsageError(str(exc)) from None
+    except (UsageError, kit.KitError, PatternError, corners.CornerError) as exc:
         print(f"rhizogrid: error: {exc}", file=sys.stderr)
         return 2
+    if args.command == "fit":
+        from rhizogrid.fit import command as fit
+        return fit.main(params, out, command)
     if args.prim == "diffpair":
         from rhizogrid.layout.prims import diffpair as prim
     else:
@@ -129,7 +160,6 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     # the backend in use is said, so that a run drawn by another backend can be told apart
     print(f"backend = {laygo2.__name__} {metadata.version(laygo2.__name__)}")
-    command = "rhizogrid " + shlex.join(sys.argv[1:] if argv is None else argv)
     for key, path in prim.build(params, out, command).items():
         print(f"{key} = {path}")
     return 0

@@ -86,10 +86,11 @@ def test_bad_ratio(tmp_path, ratio):
     refused(tmp_path, "mirror", "--ratio", ratio, says="ratio")
 
 
-def test_help_lists_prim_only():
+def test_help_lists_what_is_built():
+    # no command is offered before it exists: prim and fit are built, size is not yet
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
-    assert r.returncode == 0 and "prim" in r.stdout
-    assert "fit" not in r.stdout and "size" not in r.stdout
+    assert r.returncode == 0 and "prim" in r.stdout and "fit" in r.stdout
+    assert "size" not in r.stdout
 
 
 @pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])

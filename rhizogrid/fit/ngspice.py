@@ -1,0 +1,84 @@
+"""One ngspice run in its own folder, one thread, and the table it wrote with wrdata.
+
+A run that exits non-zero, a data file that is missing, a header that names other vectors, a line that
+does not parse or a row count other than the sweep's raises RunError with the log's last lines.
+"""
+import math
+import os
+import subprocess
+from pathlib import Path
+
+
+class RunError(Exception):
+    pass
+
+
+def _tail(log, n=8):
+    try:
+        return "\n".join(Path(log).read_text(errors="replace").splitlines()[-n:])
+    except OSError:
+        return "(no log)"
+
+
+def run(folder, deck_text, data, vectors, rows):
+    """Run deck_text in folder; return the columns of data as lists of floats, the sweep first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (folder / data, folder / "ngspice.log"):
+        stale.unlink(missing_ok=True)
+    (folder / "fit.sp").write_text(deck_text)
+    # one thread a run: the pool runs several at once, and BSIM4's OpenMP would share the cores again
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            rc = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env).returncode
+        except FileNotFoundError:
+            raise RunError("ngspice is not on PATH") from None
+    where = f"{folder / 'fit.sp'}"
+    if rc != 0:
+        raise RunError(f"ngspice exited {rc} on {where}:\n{_tail(folder / 'ngspice.log')}")
+    if not (folder / data).is_file():
+        raise RunError(f"ngspice wrote no {data} for {where}:\n{_tail(folder / 'ngspice.log')}")
+    return read(folder / data, vectors, rows)
+
+
+def read(path, vectors, rows):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not Path(path).is_file():
+        raise RunError(f"{path} is missing")
+    lines = [ln for ln in Path(path).read_text().splitlines() if ln.strip()]
+    if not lines:
+        raise RunError(f"{path} is empty")
+    head = lines[0].split()
+    if [h.lower() for h in head[1:]] != [v.lower() for v in vectors]:
+        raise RunError(f"{path}: header {head[1:]} names other vectors than {vectors}")
+    columns = [[] for _ in head]
+    for n, line in enumerate(lines[1:], 2):
+        cells = line.split()
+        if len(cells) != len(head):
+            raise RunError(f"{path}:{n}: {len(cells)} columns, expected {len(head)}")
+        for c, cell in enumerate(cells):
+            try:
+                v = float(cell)
+            except ValueError:
+                raise RunError(f"{path}:{n}: {cell!r} is not a number") from None
+            if not math.isfinite(v):
+                raise RunError(f"{path}:{n}: {cell!r} is not a finite number")
+            columns[c].append(v)
+    if len(lines) - 1 != rows:
+        raise RunError(f"{path}: {len(lines) - 1} rows, expected {rows}")
+    return columns
+
+
+def version():
+    """'ngspice-45' from `ngspice -v`; RunError when it cannot be read."""
+    try:
+        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    except FileNotFoundError:
+        raise RunError("ngspice is not on PATH") from None
+    for word in text.split():
+        if word.startswith("ngspice-"):
+            return word
+    raise RunError(f"`ngspice -v` printed no version: {text.strip()[:200]!r}")

@@ -1,0 +1,169 @@
+"""The fit on synthetic square-law data with known K, V_t and V_A (eq. 1 of *Cryogenic transimpedance
+amplifier for micromechanical capacitive sensors*), for both signs; and garbled sweeps, which must
+raise, never give a number."""
+import math
+
+import numpy as np
+import pytest
+
+from rhizogrid.fit import deck, run, squarelaw
+from rhizogrid.kit import Device
+
+NMOS = Device("nfet_01v8", "n", "m", 0.42, 0.15)
+PMOS = Device("pfet_01v8_lvt", "p", "m", 0.42, 0.35)
+W, L = 10.0, 1.0
+
+
+def ids(vgs, vds, k, vt, va):
+    """eq. 1 in magnitudes, with the triode region below V_DS,sat and no current below V_t."""
+    vov = np.clip(vgs - vt, 0.0, None)
+    sat = np.minimum(vds, vov)
+    return k * W / L * (vov * sat - sat ** 2 / 2) * (1 + vds / va)
+
+
+def sweeps(device, k, vt, va, step=deck.VGS_STEP_V, subthreshold=True):
+    """Signed columns as ngspice writes them: (transfer), (output in the order of run.biases)."""
+    s = -1.0 if device.polarity == "p" else 1.0
+    vgs = np.arange(0, round(1.8 / step) + 1) * step
+    i = ids(vgs, deck.VDS_SAT_V, k, vt, va)
+    if subthreshold:
+        # a weak-inversion tail below V_t, far under the square law where the window lies
+        i = i + np.where(vgs < vt, 1e-9 * np.exp((vgs - vt) / 0.04), 0.0)
+    transfer = [s * vgs, s * i]
+    vds = np.arange(0, 181) * deck.VDS_STEP_V
+    output = [s * vds] + [s * ids(vt + ov, vds, k, vt, va) for ov in run.OVERDRIVES_V]
+    return transfer, output
+
+
+def fitted(device, transfer, output):
+    fits, curves = run.transfer_fits(device, "tt", [L], transfer)
+    return run.records(device, "tt", W, [L], fits, curves, output)[0]
+
+
+@pytest.mark.parametrize("device, vt", [(NMOS, 0.55), (PMOS, 0.45)])
+def test_synthetic_square_law_recovered(device, vt):
+    k, va = 120e-6, 8.0
+    r = fitted(device, *sweeps(device, k, vt, va))
+    sign = -1 if device.polarity == "p" else 1
+    assert r["vt_v"] == pytest.approx(sign * vt, rel=1e-3)
+    assert r["k_a_per_v2"] == pytest.approx(k, rel=1e-3)
+    assert r["va_v"] == pytest.approx(va, rel=1e-3)
+    assert r["lambda_per_v"] == pytest.approx(1 / va, rel=1e-3)
+    # 2 L s^2 / W is K at the sweep's |V_DS| (eq. 1's 1 + lambda V_DS): not K itself
+    assert r["k_sat_a_per_v2"] == pytest.approx(k * (1 + deck.VDS_SAT_V / va), rel=1e-3)
+    lo, hi = sorted(abs(v) for v in r["window_vgs_v"])
+    assert lo == pytest.approx(vt + 0.1, abs=deck.VGS_STEP_V) and hi == pytest.approx(vt + 0.5, abs=deck.VGS_STEP_V)
+    assert all(math.copysign(1, v) == sign for v in r["window_vgs_v"])
+    # 0.4 V at 5 mV steps: 81 points when V_t falls on the sweep's grid, as here
+    assert r["window_points"] == 81 and r["r2"] > 0.999999
+
+
+def test_vt_sign_follows_the_device_not_the_data():
+    # the same magnitudes read as NMOS and as PMOS columns give V_t of opposite sign
+    tn = fitted(NMOS, *sweeps(NMOS, 100e-6, 0.5, 10.0))
+    tp = fitted(PMOS, *sweeps(PMOS, 100e-6, 0.5, 10.0))
+    assert tn["vt_v"] == pytest.approx(-tp["vt_v"]) and tn["vt_v"] > 0
+
+
+def test_pmos_columns_read_as_nmos_are_refused():
+    transfer, output = sweeps(PMOS, 100e-6, 0.5, 10.0)
+    with pytest.raises(run.FitFailed, match="does not rise"):
+        fitted(NMOS, transfer, output)
+
+
+def test_current_of_the_wrong_sign_is_refused():
+    transfer, output = sweeps(NMOS, 100e-6, 0.5, 10.0)
+    with pytest.raises(run.FitFailed, match="transfer sweep: a current of the wrong sign"):
+        fitted(NMOS, [transfer[0], -transfer[1]], output)
+    with pytest.raises(run.FitFailed, match="output sweep: a current of the wrong sign"):
+        fitted(NMOS, transfer, [output[0]] + [-c for c in output[1:]])
+
+
+def test_nan_in_sweep_is_an_error():
+    transfer, output = sweeps(NMOS, 100e-6, 0.5, 10.0)
+    transfer[1][150] = float("nan")
+    with pytest.raises(run.FitFailed, match="NaN"):
+        fitted(NMOS, transfer, output)
+    transfer, output = sweeps(NMOS, 100e-6, 0.5, 10.0)
+    output[2][90] = float("nan")
+    with pytest.raises(run.FitFailed, match="NaN"):
+        fitted(NMOS, transfer, output)
+
+
+@pytest.mark.parametrize("current, refused", [(-1.1e-15, True), (-0.9e-15, False)])
+def test_negative_current_just_past_the_limit(current, refused):
+    transfer, output = sweeps(NMOS, 100e-6, 0.5, 10.0, subthreshold=False)
+    transfer[1][0] = current
+    output[2][0] = current
+    if refused:
+        with pytest.raises(run.FitFailed, match="wrong sign"):
+            fitted(NMOS, transfer, output)
+    else:
+        assert fitted(NMOS, transfer, output)["vt_v"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("step, vt, refused", [(0.1, 0.5, False), (0.1, 0.45, True)])
+def test_window_of_five_points_fits_and_of_four_fails(step, vt, refused):
+    # window V_t + 0.1 to V_t + 0.5 V at 0.1 V steps: 5 points when V_t is on the grid, 4 when between
+    v = np.arange(0, 19) * step
+    i = ids(v, deck.VDS_SAT_V, 100e-6, vt, 10.0)
+    if refused:
+        with pytest.raises(squarelaw.FitError, match="4 points in the window"):
+            squarelaw.kvt(v, i)
+    else:
+        f = squarelaw.kvt(v, i)
+        assert f["points"] == 5 and f["vt_v"] == pytest.approx(vt, rel=1e-3)
+
+
+@pytest.mark.parametrize("step, refused", [(0.15, False), (0.2, True)])
+def test_tangent_of_five_points_fits_and_of_four_fails(step, refused):
+    v = np.arange(0, round(1.8 / step) + 1) * step
+    i = ids(0.7, v, 100e-6, 0.5, 10.0)
+    if refused:
+        with pytest.raises(squarelaw.FitError, match="4 points"):
+            squarelaw.early(v, i)
+    else:
+        f = squarelaw.early(v, i)
+        assert f["points"] == 5 and f["va_v"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_flat_or_falling_output_is_an_error():
+    v = np.arange(0, 181) * 0.01
+    with pytest.raises(squarelaw.FitError, match="does not rise"):
+        squarelaw.early(v, np.full_like(v, 1e-5))
+
+
+def test_no_conduction_is_an_error():
+    v = np.arange(0, 361) * 0.005
+    with pytest.raises(squarelaw.FitError, match="never rises"):
+        squarelaw.kvt(v, np.zeros_like(v))
+
+
+def test_columns_of_unequal_length_are_an_error():
+    with pytest.raises(squarelaw.FitError, match="equal length"):
+        squarelaw.kvt([0.0, 0.1, 0.2], [0.0, 1e-6])
+
+
+def _degraded(theta):
+    # sqrt(I_DS) bent by mobility reduction, so that the window moves from fit to fit before it settles
+    v = np.arange(0, 361) * 0.005
+    vov = np.clip(v - 0.5, 0.0, None)
+    return v, 100e-6 * vov ** 2 / (1 + theta * vov)
+
+
+@pytest.mark.parametrize("limit, refused", [(3, True), (4, False)])
+def test_window_settling_at_the_iteration_limit(monkeypatch, limit, refused):
+    # this curve settles after 4 fits: a limit of 4 takes it, a limit of 3 refuses it
+    monkeypatch.setattr(squarelaw, "MAX_ITERATIONS", limit)
+    v, i = _degraded(2.0)
+    if refused:
+        with pytest.raises(squarelaw.FitError, match="still moved after 3 fits"):
+            squarelaw.kvt(v, i)
+    else:
+        assert squarelaw.kvt(v, i)["iterations"] == 4
+
+
+def test_window_that_never_settles_is_an_error():
+    v, i = _degraded(3.0)
+    with pytest.raises(squarelaw.FitError, match="still moved after 10 fits"):
+        squarelaw.kvt(v, i)

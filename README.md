@@ -10,7 +10,7 @@ The flow goes from measured devices to signed-off layout: `rhizogrid fit` extrac
 V_A per corner, `rhizogrid size tia` applies Allen and Holberg's two-stage procedure and writes the
 schematic netlists, and `rhizogrid prim ...` draws the matched primitives (common-centroid pair,
 interdigitated mirror, MiM array, poly resistor array, guard rings) from which the op-amp and the TIA are
-placed and routed. Today the pair and the mirror exist; `fit`, `size`, the passive primitives, the op-amp
+placed and routed. Today `fit`, the pair and the mirror exist; `size`, the passive primitives, the op-amp
 and the TIA come next, in that order. The next release adds a programmable charge integrator with a
 comparator, after *Design of Programmable Electron Counter for Charge Sensing Applications*, built from the
 same primitives.
@@ -55,6 +55,20 @@ first), pinned the same way. They are a benchmark, not a test.
 | `make prims` (7 variants) | 7 |
 | `signoff run signoff/prims.toml` | 6 |
 | whole CI (`.ci/run`) | 59 |
+
+## Device fit
+
+    .venv/bin/rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff [--l 0.5,1,2,4] [--w 10] [--out build/fit]
+
+sweeps one of the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt)
+in ngspice at each corner (tt at 27 C, ss at 125 C, ff at -40 C; sf and fs at 27 C) and fits the square
+law of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors* (Sec. III.A, eq. 1):
+V_t and K from sqrt(I_DS) against V_GS at |V_DS| = 0.9 V, over a window from V_t + 0.1 V to V_t + 0.5 V
+found by iteration; V_A from the tangent to I_DS against V_DS between 0.6 and 1.2 V at |V_t| + 0.2 V.
+It prints the table and writes OUT/DEVICE.json (every figure per corner and L, units in the key names)
+and OUT/DEVICE.png. Each corner runs in its own folder under OUT/runs, one ngspice thread each, in a
+pool as wide as the CPUs the process may use. `make fit` fits the three devices the op-amp uses and
+writes doc/fit.md from them, a generated report that names its run; `make test` does not run it.
 
 ## Layout
 
