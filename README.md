@@ -42,19 +42,21 @@ signoff/pending, with its reason; `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make 
 ## Stage times on 2 CPUs
 
 The budget is whole CI within 50 minutes on 2 CPUs, the smallest machine CI may get. Times below come
-from one run on 2026-12-24 of `.ci/run` on a fresh clone of commit 8ab943a, with every process pinned by
+from one run on 2026-12-24 of `.ci/run` on a fresh clone of commit 97e5b11, with every process pinned by
 `taskset -c 0,1` and HOME empty, and then of each stage alone in that clone (venv and build/ removed
 first), pinned the same way. They are a benchmark, not a test.
 
 | stage | seconds |
 |---|---|
 | venv and `pip install -e ".[test]"` (made by `make tia` or `make test`; from the registry, no cache) | 18 |
-| unit tests (`make unit`, 74 tests) | 15 |
+| unit tests (`make unit`, 138 tests; the fit's second measurement runs ngspice on five devices) | 60 |
 | `make tia` (pair and mirror) | 2 |
 | `signoff run signoff/tia.toml` (drc, lvs, pex, the fault pair_cut_spacing) | 10 |
 | `make prims` (7 variants) | 7 |
 | `signoff run signoff/prims.toml` | 6 |
-| whole CI (`.ci/run`) | 59 |
+| whole CI (`.ci/run`) | 107 |
+| not in CI: `rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff` | 17 |
+| not in CI: `make fit` (three devices, one after another) | 44 |
 
 ## Device fit
 
