@@ -29,10 +29,11 @@ def main(params, out, command):
             "corner_temp_c": {c: corners.TEMP_C[c] for c in params["corners"]}}
     json_path, png_path = out / f"{dev.name}.json", out / f"{dev.name}.png"
     report.plot(png_path, dev.name, curves)
-    report.write_json(json_path, head, records)
+    worst = report.worst_corners(records)
+    report.write_json(json_path, head, records, worst)
     print(f"{dev.name}, W {params['w']:g} um, {version}")
     print(report.table(records))
-    for fig, per_l in report.worst_corners(records).items():
+    for fig, per_l in worst.items():
         how = report.WORST[fig][0]
         print(f"worst corner, {how}: " + ", ".join(f"{c} at L {l} um" for l, c in per_l.items()))
     print(f"json = {json_path}")

@@ -39,8 +39,8 @@ UNITS = {"vt_v": "V, signed as the device's", "k_a_per_v2": "A/V^2, eq. 1 (at V_
          "temp_c": "C"}
 
 
-def write_json(path, head, records):
-    doc = dict(head, units=UNITS, worst=worst_corners(records), points=records)
+def write_json(path, head, records, worst):
+    doc = dict(head, units=UNITS, worst=worst, points=records)
     Path(path).write_text(json.dumps(doc, indent=1) + "\n")
 
 
