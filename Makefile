@@ -15,7 +15,7 @@ PRIMS := build/prims
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Every target runs its command each time: each build takes a second, and a stale GDS is worse.
-.PHONY: tia pair mirror prims fit signoff unit test clean
+.PHONY: tia pair mirror prims fit size signoff unit test clean
 
 # Every layout and netlist that exists today, from source; the fault pair_cut_spacing rebuilds `pair` alone.
 tia: pair mirror
@@ -59,6 +59,11 @@ fit: $(FIT_DEVICES:%=fit-%)
 # is ever made, so it runs each time
 fit-%: | $(BOOT)
 	$(RHIZOGRID) fit --device $* --corners tt,ss,ff --out $(FIT)
+
+# The op-amp and the TIA sized from the fits in build/fit (fitted first when missing): cells/ota.spice,
+# cells/tia_fb.spice, cells/tia.spice and doc/sizing.md, all committed. Not part of `make test`.
+size: | $(BOOT)
+	$(RHIZOGRID) size tia --rf 500k --cs 5p --vb 0.9
 
 # The whole sign-off: SIGNOFF FAIL (exit 1) and ERROR (exit 2) stop make; SIGNOFF OPEN exits 0.
 signoff:

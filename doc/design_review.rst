@@ -24,9 +24,13 @@ the noise and loop benches*.
        below p2, so a faster op-amp raises that margin while its own unity-gain margin falls to about
        30 deg.
      - high
-     - Locked row pm_ol (op-amp in unity gain into 2 pF, >= 60 deg); ``size`` sets C_c from it.
-     - Fault cc_quarter must fail spec:pm_ol, tried on the schematic first.
-     - open: the op-amp is not sized or drawn
+     - Locked row pm_ol (op-amp in unity gain into 2 pF, >= 60 deg); ``size`` sets C_c for GBW and
+       then M6's current for p2 >= 3 GB and z >= 20 GB, refuses a design whose predicted margin is
+       under 60 deg, and prints ngspice's margin at the ol bench beside it.
+     - Fault cc_quarter must fail spec:pm_ol, tried on the schematic first. ``size``'s report
+       (*Sizing of the TIA*) gives ngspice's own margin per corner; the row itself is judged by the
+       ol bench, which does not exist yet.
+     - open: sized; no ol bench, no fault yet
    * - R2
      - The kit's res_xhigh_po in ngspice 45 has no thermal noise and no temperature coefficient: the
        noise row would leave out R_f's 0.18 to 0.22 pA/rtHz, and Z_t is off when hot or cold.
@@ -67,8 +71,11 @@ the noise and loop benches*.
      - medium
      - ``size`` prints the input common-mode range per corner and refuses V_b outside it; the slew step
        is 0.5 to 1.0 V.
-     - ``size``'s range printout; slew bench at three corners.
-     - open: no ``size``, no slew bench
+     - ``tests/test_size_input.py``, ``test_vb_above_the_input_range_refused_with_the_range`` (1.2 V
+       refused with the range, nothing written); ``tests/test_size_kit.py``,
+       ``test_written_tia_in_saturation_inside_the_range`` (every finger saturated and ``in`` inside
+       the printed range at tt, ss and ff); slew bench at three corners.
+     - holds for ``size``; open: no slew bench
    * - R7
      - Z_t peaking cannot be the second phase-margin measurement: Z_f's own pole lies at or below the
        crossover, so a 47 deg loop shows no peaking.
@@ -89,11 +96,14 @@ the noise and loop benches*.
      - The lvt pair's mismatch (10.89 mV um) puts 3 sigma over the offset budget at W/L = 40/1, and a
        longer L eats the tail's headroom.
      - high
-     - The pair's area comes first: W L >= 120 um2 a side at L = 1 um; the tail's headroom is checked at
-       ff_cold.
-     - Row offset (3 sigma of 40 samples); the Pelgrom estimate against the 40-sample figure. ``make
-       pair`` draws 120 um2 a side at L = 1 um.
-     - open: no offset bench, no ``size``
+     - The pair's area comes first, from a 5 mV budget for the pair and the mirror together; ``size``
+       gives 127 um2 a side at L = 4 um (the longest fitted L: at a fixed GB it needs the least gm1,
+       so the least second-stage current for the Miller zero), and checks the tail's headroom at
+       every corner through the input range.
+     - ``tests/test_size_design.py``, ``test_design_pair_meets_the_offset_budget_by_pelgrom``; row
+       offset (3 sigma of 40 samples) and the Pelgrom estimate against it come with the offset bench.
+       ``make pair`` still draws the earlier 120 um2 at L = 1 um, to be redrawn with the op-amp's layout.
+     - open: no offset bench
    * - V_A
      - Under eq. 1 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*
        (Sec. III.A), I_D/g_ds = V_A + V_DS, so a V_A cross-check that does not subtract V_DS is off.
@@ -107,9 +117,11 @@ the noise and loop benches*.
      - Reading p2 at the -135 deg point is biased by the Miller right-half-plane zero.
      - low
      - ``size`` fits a two-pole, one-zero model to the AC response.
-     - A synthetic response recovered within 1 %; the written netlist's fit against ngspice's .pz
-       within 5 % at tt.
-     - open: no ``size``
+     - ``tests/test_size_design.py``, ``test_pole_fit_recovers_synthetic_response`` (within 1 %);
+       ``tests/test_size_kit.py``, the written netlist's fit against ngspice's .pz within 5 % at tt:
+       p1 holds, p2 and z are listed misses (*Test cases that fail against the product*: .pz puts
+       p2 and the mirror's pole together at 68 MHz, beyond what a two-pole, one-zero model can hold).
+     - p1 holds; p2 and z listed misses
    * - S1
      - The noise bench refers the op-amp's noise through the simulated R_f (574 kOhm at ss_hot), not
        R_f(T) (about 439 kOhm), so a hot miss passes: 0.306 pA/rtHz as planned against 0.327.

@@ -1,4 +1,5 @@
-"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...` and `rhizogrid fit ...`.
+"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...`, `rhizogrid fit ...` and
+`rhizogrid size tia ...`.
 
 Every argument is checked before anything is drawn or written: a bad one prints one line,
 `rhizogrid: error: ...`, and exits 2 with no file or folder made.
@@ -11,7 +12,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from rhizogrid import corners, kit
+from rhizogrid import corners, kit, units
 from rhizogrid.layout.prims.pattern import PatternError, check_pair, mirror_pattern, parse_ratio
 
 
@@ -91,6 +92,28 @@ def _fit(args):
     return {"device": dev, "corners": names, "ls": ls, "w": w}, _out(args.out)
 
 
+def _file(text, opt):
+    path = Path(text)
+    if path.is_dir():
+        raise UsageError(f"{opt} {path} is a folder, not a file")
+    return path
+
+
+def _size_block(args):
+    if args.block != "tia":
+        raise UsageError(f"unknown block {args.block!r}; `size` sizes: tia")
+    v = {"rf": units.positive(args.rf, "--rf"), "cs": units.positive(args.cs, "--cs"),
+         "cl": units.positive(args.cl, "--cl"), "gbw": units.positive(args.gbw, "--gbw"),
+         "vb": units.value(args.vb, "--vb")}
+    # the pair's gates sit at V_b: a value outside the supply is refused before any fit is read;
+    # the input range at each corner is checked once the design is known
+    if not 0 < v["vb"] < corners.VDD_V:
+        raise UsageError(f"--vb {args.vb} is outside the supply, 0 to {corners.VDD_V:g} V")
+    v.update({"fit": _out(args.fit), "out": _out(args.out), "cells": _out(args.cells),
+              "report": _file(args.report, "--report")})
+    return v, v["out"]
+
+
 def _diffpair(args):
     params, out = _common(args)
     params["pattern"] = check_pair(args.pattern)
@@ -133,13 +156,44 @@ def parser():
     f.add_argument("--w", default="10", help="width, um (default 10)")
     f.add_argument("--out", default="build/fit", help="output folder (default build/fit)")
     f.set_defaults(check=_fit)
+    z = sub.add_parser("size", help="size a block from the fit: cells/*.spice, the predicted poles "
+                                    "and their gap to ngspice")
+    z.add_argument("block", help="the block to size: tia")
+    z.add_argument("--rf", required=True, help="feedback resistance, e.g. 500k")
+    z.add_argument("--cs", required=True, help="sensor (source) capacitance at in, e.g. 5p")
+    z.add_argument("--vb", required=True, help="bias of the sensor plate, V, e.g. 0.9")
+    z.add_argument("--cl", default="2p", help="load on out (default 2p)")
+    z.add_argument("--gbw", default="5M", help="the op-amp's least GBW, Hz (default 5M)")
+    z.add_argument("--fit", default="build/fit", help="the fits' folder, run there when missing "
+                                                      "(default build/fit)")
+    z.add_argument("--out", default="build/size", help="run folders and tia.json (default build/size)")
+    z.add_argument("--cells", default="cells", help="where ota, tia_fb and tia.spice go (default cells)")
+    z.add_argument("--report", default="doc/sizing.md", help="the generated report (default doc/sizing.md)")
+    z.set_defaults(check=_size_block)
     return p
+
+
+VALUE_OPTIONS = ("--rf", "--cs", "--vb", "--cl", "--gbw")
+
+
+def _signed(argv):
+    """`--rf -5k` as `--rf=-5k`: argparse reads a value that starts with '-' and is not a plain
+    number as an option, so a negative value would be refused for the wrong reason."""
+    out, it = [], iter(range(len(argv)))
+    for n in it:
+        a = argv[n]
+        if a in VALUE_OPTIONS and n + 1 < len(argv) and re.match(r"-[\d.]", argv[n + 1]):
+            out.append(f"{a}={argv[n + 1]}")
+            next(it)
+        else:
+            out.append(a)
+    return out
 
 
 def main(argv=None):
     command = "rhizogrid " + shlex.join(sys.argv[1:] if argv is None else argv)
     try:
-        args = parser().parse_args(argv)
+        args = parser().parse_args(_signed(sys.argv[1:] if argv is None else argv))
         params, out = args.check(args)
         if args.command == "prim":
             from rhizogrid.layout import BackendError, backend
@@ -147,12 +201,15 @@ def main(argv=None):
                 laygo2 = backend()
             except BackendError as exc:
                 raise UsageError(str(exc)) from None
-    except (UsageError, kit.KitError, PatternError, corners.CornerError) as exc:
+    except (UsageError, units.UnitError, kit.KitError, PatternError, corners.CornerError) as exc:
         print(f"rhizogrid: error: {exc}", file=sys.stderr)
         return 2
     if args.command == "fit":
         from rhizogrid.fit import command as fit
         return fit.main(params, out, command)
+    if args.command == "size":
+        from rhizogrid.size import command as size
+        return size.main(params, command)
     if args.prim == "diffpair":
         from rhizogrid.layout.prims import diffpair as prim
     else:

@@ -8,6 +8,11 @@ from rhizogrid import kit
 
 TEMP_C = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "sf": 27.0, "fs": 27.0}
 
+# resistor and capacitor corner that the specification takes with each process corner (its corner
+# table: the slow corner with high resistance and capacitance, the fast one with low); the skewed
+# corners keep the nominal passives, as the kit's own sf and fs sections do
+PASSIVES = {"tt": "nom", "ss": "high", "ff": "low", "sf": "nom", "fs": "nom"}
+
 # V_DD of every corner of the specification
 VDD_V = 1.8
 
@@ -31,3 +36,32 @@ def parse(text):
         if n not in sections:
             raise CornerError(f"corner {n!r} has no .lib section in {kit.model_library()}")
     return names
+
+
+def header(name):
+    """Deck lines that load the kit's models at the corner and its temperature.
+
+    The kit's `.lib NAME` section is copied with its nominal resistor and capacitor files swapped
+    for the corner's (PASSIVES), its include paths made absolute; tt loads the section as it is.
+    """
+    lib = kit.model_library()
+    lines = [f"* corner {name}: process {name}, res and cap {PASSIVES[name]}, {TEMP_C[name]:g} C"]
+    section = kit.section_text(name)
+    passive = PASSIVES[name]
+    if passive != "nom":
+        for nominal, corner in (("parameters_res_nom", f"parameters_res_{passive}"),
+                                ("parameters_cap_nom", f"parameters_cap_{passive}"),
+                                ("res_typical__cap_typical", f"res_{passive}__cap_{passive}")):
+            if nominal not in section:
+                raise CornerError(f"section {name} of {lib} names no {nominal} to swap for "
+                                  f"{corner}")
+            section = section.replace(nominal, corner)
+    for line in section.splitlines():
+        s = line.strip()
+        if s.lower().startswith(".include"):
+            rel = s.split(None, 1)[1].strip().strip('"')
+            lines.append(f'.include "{lib.parent / rel}"')
+        elif s.lower().startswith(".param"):
+            lines.append(s)
+    lines.append(f".temp {TEMP_C[name]:g}")
+    return lines

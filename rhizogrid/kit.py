@@ -72,6 +72,16 @@ def _sections(path):
     return tuple(names)
 
 
+def section_text(name):
+    """The lines between `.lib NAME` and `.endl NAME` of the model library."""
+    path = model_library()
+    m = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^[ \t]*\.endl\b", path.read_text(),
+                  re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not m:
+        raise KitError(f"{path} has no section .lib {name} ... .endl")
+    return m.group(1)
+
+
 def corner_sections():
     """Section names of the model library in file order (tt, sf, ff, ss, fs, ..., mc)."""
     return list(_sections(model_library()))
@@ -134,3 +144,43 @@ def device(name):
     return Device(name=name, polarity=name[0], model=model,
                   w_min_um=round(min(c["wmin"] for c in cards) * 1e6, 6),
                   l_min_um=round(min(c["lmin"] for c in cards) * 1e6, 6))
+
+
+# ---- parameters of the kit's cards, read where the kit defines them ----
+CONTINUOUS = Path("libs.tech/combined/continuous")
+MODELS_GLOBAL = CONTINUOUS / "models_global.spice"
+
+# `.param NAME = {A+corner_factor*B} + process_mc_factor*MC_PR_SWITCH*...`: every corner section of
+# the model library sets corner_factor = 1 and the MC switches to 0, so the value is A + B
+_CORNER_PARAM = r"^\s*(?:\.param|\+)\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}"
+# `+ NAME = 1.089e-02 ;  comment` in models_global.spice's .param block
+_PLAIN_PARAM = r"^\s*\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*(?:;|$)"
+
+
+def _param(rel, name, pattern):
+    path = _kit_file(rel)
+    m = re.search(pattern.format(name=re.escape(name)), path.read_text(), re.MULTILINE)
+    if not m:
+        raise KitError(f"{path} has no parameter {name} in the form rhizogrid reads")
+    try:
+        return sum(float(g) for g in m.groups())
+    except ValueError:
+        raise KitError(f"{path}: {name} = {m.group(0).strip()!r} is not a number") from None
+
+
+def corner_param(file_name, name):
+    """A corner file's parameter (A + B of {A+corner_factor*B}), e.g.
+    corner_param('parameters_res_high.spice', 'sw_sky130_fd_pr__res_xhigh_po_rs') = 2300."""
+    return _param(CONTINUOUS / file_name, name, _CORNER_PARAM)
+
+
+def global_param(name):
+    """A value of models_global.spice's .param block, e.g. sw_tox_lv_nom = 4.148e-9 (m)."""
+    return _param(MODELS_GLOBAL, name, _PLAIN_PARAM)
+
+
+def avt_v_um(device_name):
+    """Pelgrom V_t coefficient of one device, V um: the kit's matching constant
+    sw_mm_vth0_<model> (models_global.spice); the models draw each device's V_t offset with
+    sigma = A / sqrt(W L), W and L in um, so two devices differ by A sqrt(2 / (W L))."""
+    return global_param(f"sw_mm_vth0_{PREFIX}{device_name}")

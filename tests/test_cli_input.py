@@ -87,10 +87,14 @@ def test_bad_ratio(tmp_path, ratio):
 
 
 def test_help_lists_what_is_built():
-    # no command is offered before it exists: prim and fit are built, size is not yet
+    # no command is offered before it exists: prim, fit and size are built; of the primitives,
+    # diffpair and mirror (capmim, resarray and guardring are not yet)
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
-    assert r.returncode == 0 and "prim" in r.stdout and "fit" in r.stdout
-    assert "size" not in r.stdout
+    assert r.returncode == 0 and all(c in r.stdout for c in ("prim", "fit", "size"))
+    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "--help"], capture_output=True,
+                       text=True)
+    assert r.returncode == 0 and "diffpair" in r.stdout and "mirror" in r.stdout
+    assert not any(p in r.stdout for p in ("capmim", "resarray", "guardring"))
 
 
 @pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])

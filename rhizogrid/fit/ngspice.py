@@ -20,23 +20,23 @@ def _tail(log, n=8):
         return "(no log)"
 
 
-def run(folder, deck_text, data, vectors, rows):
+def run(folder, deck_text, data, vectors, rows, deck="fit.sp"):
     """Run deck_text in folder; return the columns of data as lists of floats, the sweep first."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in (folder / data, folder / "ngspice.log"):
         stale.unlink(missing_ok=True)
-    (folder / "fit.sp").write_text(deck_text)
+    (folder / deck).write_text(deck_text)
     # one thread a run: the pool runs several at once, and BSIM4's OpenMP would share the cores again
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
         try:
-            rc = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, stdout=log,
+            rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=env).returncode
         except FileNotFoundError:
             raise RunError("ngspice is not on PATH") from None
-    where = f"{folder / 'fit.sp'}"
+    where = f"{folder / deck}"
     if rc != 0:
         raise RunError(f"ngspice exited {rc} on {where}:\n{_tail(folder / 'ngspice.log')}")
     if not (folder / data).is_file():
@@ -82,3 +82,26 @@ def version():
         if word.startswith("ngspice-"):
             return word
     raise RunError(f"`ngspice -v` printed no version: {text.strip()[:200]!r}")
+
+
+def values(log, names):
+    """{name: value} from the lines `name = value` that a deck echoed into its log; RunError when a
+    name is missing, printed twice, or its value does not parse."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        left, eq, right = line.partition("=")
+        key = left.strip()
+        if eq and key in names:
+            if key in found:
+                raise RunError(f"{log}: {key} is printed twice")
+            try:
+                v = float(right.split()[0])
+            except (ValueError, IndexError):
+                raise RunError(f"{log}: {line.strip()!r} does not parse as {key} = number") from None
+            if not math.isfinite(v):
+                raise RunError(f"{log}: {key} = {right.strip()} is not a finite number")
+            found[key] = v
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise RunError(f"{log}: no value for {', '.join(missing)}:\n{_tail(log)}")
+    return found

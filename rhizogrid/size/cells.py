@@ -1,0 +1,66 @@
+"""The schematic netlists that `size` writes: ota, tia_fb and tia, one subcircuit each, every device
+of the kit as the layout will draw it: a transistor as its fingers (one instance a finger, nf=1, as
+the primitives write them, so that each finger draws its own mismatch in ngspice), C_c and C_f as
+square cap_mim_m3_1 units with the top plate (the first pin) on the high-impedance side, R_f as equal
+res_xhigh_po_0p69 segments in series.
+
+tia_fb has a third pin, sub: the resistor's body terminal, which the kit's res_xhigh_po carries and
+which the TIA ties to vss.
+"""
+from rhizogrid import kit
+
+PORTS = {"ota": "inp inn out ibias vdd vss", "tia_fb": "a b sub", "tia": "in vb out ibias vdd vss"}
+
+# the op-amp's nets (Fig. 4 of *Cryogenic transimpedance amplifier for micromechanical capacitive
+# sensors*): drain, gate, source, bulk of each device; the pair's bulk is its own source (its own well)
+NETS = {"M1": "d1 inn tail tail", "M2": "d2 inp tail tail", "M3": "d1 d1 vss vss",
+        "M4": "d2 d1 vss vss", "M5": "tail ibias vdd vdd", "M6": "out d2 vss vss",
+        "M7": "out ibias vdd vdd", "M8": "ibias ibias vdd vdd"}
+
+
+def _num(v):
+    return f"{v:.4f}".rstrip("0").rstrip(".")
+
+
+def finger(name, k):
+    return f"X{name}_{k}"
+
+
+def _head(cell, command, about):
+    return [f"* {cell}: {about}",
+            f"* written by `{command}`; do not edit, rerun the command",
+            f".subckt {cell} {PORTS[cell]}"]
+
+
+def ota(design, command):
+    lines = _head("ota", command, "two-stage Miller op-amp, lvt PMOS pair (Cryogenic transimpedance "
+                  "amplifier for micromechanical capacitive sensors, Fig. 4)")
+    for name, d in design["sizes"].items():
+        model = kit.PREFIX + d["device"]
+        for k in range(d["m"]):
+            lines.append(f"{finger(name, k)} {NETS[name]} {model} W={_num(d['w_finger_um'])} "
+                         f"L={_num(d['l_um'])} nf=1")
+    u = _num(design["mim_unit_um"])
+    for k in range(design["cc_units"]):
+        lines.append(f"XCc_{k} d2 out sky130_fd_pr__cap_mim_m3_1 W={u} L={u}")
+    return "\n".join(lines + [".ends", ""])
+
+
+def tia_fb(design, command):
+    lines = _head("tia_fb", command, "R_f parallel C_f, from a (in) to b (out)")
+    n = design["rf_segments"]
+    nodes = ["a"] + [f"r{k}" for k in range(1, n)] + ["b"]
+    w = f"{design['rf_w_um']:.2f}".replace(".", "p")
+    for k in range(n):
+        lines.append(f"XRf_{k} {nodes[k]} {nodes[k + 1]} sub sky130_fd_pr__res_xhigh_po_{w} "
+                     f"l={_num(design['rf_l_um'])}")
+    u = _num(design["mim_unit_um"])
+    for k in range(design["cf_units"]):
+        lines.append(f"XCf_{k} a b sky130_fd_pr__cap_mim_m3_1 W={u} L={u}")
+    return "\n".join(lines + [".ends", ""])
+
+
+def tia(command):
+    lines = _head("tia", command, "transimpedance amplifier: ota with inp at vb, tia_fb from in to out")
+    lines += ["Xota vb in out ibias vdd vss ota", "Xfb in out vss tia_fb"]
+    return "\n".join(lines + [".ends", ""])

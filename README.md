@@ -10,8 +10,8 @@ The flow goes from measured devices to signed-off layout: `rhizogrid fit` extrac
 V_A per corner, `rhizogrid size tia` applies Allen and Holberg's two-stage procedure and writes the
 schematic netlists, and `rhizogrid prim ...` draws the matched primitives (common-centroid pair,
 interdigitated mirror, MiM array, poly resistor array, guard rings) from which the op-amp and the TIA are
-placed and routed. Today `fit`, the pair and the mirror exist; `size`, the passive primitives, the op-amp
-and the TIA come next, in that order. The next release adds a programmable charge integrator with a
+placed and routed. Today `fit`, `size` (with the op-amp's and the TIA's schematics in cells/), the pair
+and the mirror exist; the benches, the passive primitives and the op-amp's and TIA's layouts come next. The next release adds a programmable charge integrator with a
 comparator, after *Design of Programmable Electron Counter for Charge Sensing Applications*, built from the
 same primitives.
 
@@ -71,6 +71,24 @@ It prints the table and writes OUT/DEVICE.json (every figure per corner and L, u
 and OUT/DEVICE.png. Each corner runs in its own folder under OUT/runs, one ngspice thread each, in a
 pool as wide as the CPUs the process may use. `make fit` fits the three devices the op-amp uses and
 writes doc/fit.md from them, a generated report that names its run; `make test` does not run it.
+
+## Sizing
+
+    .venv/bin/rhizogrid size tia --rf 500k --cs 5p --vb 0.9 [--cl 2p] [--gbw 5M]
+
+reads the fits of pfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss and ff from build/fit (and runs them
+first when they are missing), sizes the two-stage op-amp by Allen and Holberg's procedure in the order
+the plan fixes (the pair's area from the offset budget, I_bias and gm1, C_c from GBW at the slowest
+corner, M6 and M7 from p2, the Miller zero and the balance condition, C_f for the loop margin with C_s,
+then the noise with R_f's temperature coefficient), and prints the sizes, the input common-mode range
+per corner and, per corner, p1 (eq. 3), p2 (eq. 4) and z against a two-pole, one-zero fit of ngspice's
+AC response of the written op-amp, as ratios. Values take SPICE suffixes (M is mega). A V_b outside the
+input range is refused with the range (exit 2). It writes cells/ota.spice (pins inp inn out ibias vdd
+vss), cells/tia_fb.spice (a b sub: R_f in eight res_xhigh_po segments and C_f in MiM units; sub is the
+resistor's body terminal, tied to vss in the TIA) and cells/tia.spice (in vb out ibias vdd vss), each
+headed with the command that wrote it, then doc/sizing.md, the generated report, and
+build/size/tia.json. `make size` runs it as above; `make test` does not (its tests run it on the fits
+committed in tests/cases/fit).
 
 ## Layout
 
