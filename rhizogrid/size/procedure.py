@@ -131,6 +131,8 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
             raise DesignError(f"the pair's overdrive {v:.3f} V at {c} is outside the fit window "
                               f"{squarelaw.WINDOW_V[0]:g} to {squarelaw.WINDOW_V[1]:g} V")
     gm1 = {c: 2 * id1 / vov1[c] for c in CORNERS}
+    steps.append(f"I_bias = {ibias * 1e6:g} uA = I5: the pair at {PAIR_VOV_V:g} V of overdrive at tt ("
+                 + ", ".join(f"{vov1[c]:.3f} V at {c}" for c in CORNERS) + ", inside the fit window)")
 
     # 3. C_c from GBW with margin at the slowest corner (least gm1 over the unit's capacitance there)
     unit = {c: passives.mim_f(MIM_UNIT_UM, MIM_UNIT_UM, c) for c in CORNERS}
@@ -153,6 +155,8 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
     m5 = _device(PMOS, L_SOURCE_UM, wl5 * L_SOURCE_UM)
     wl5 = m5["w_um"] / L_SOURCE_UM
     m8 = dict(m5)
+    steps.append(f"M3/M4 at {MIRROR_VOV_V:g} V and L {lmax:g} um, M5/M8 at {SOURCE_VOV_V:g} V and "
+                 f"L {L_SOURCE_UM:g} um (overdrives at tt); M8 = M5, so I5 = I_bias")
 
     # 4. M6 from p2 and z, its current density from the balance condition V_GS6 = V_GS4 (no
     # systematic offset), at tt; C1 is M6's gate (2/3 C_ox W L), C2 the load
@@ -245,6 +249,8 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
                         "in_a": math.sqrt(in2),
                         "zt_ohm": rf_c[c] / math.sqrt(1 + (w * rf_c[c] * cf) ** 2)})
     noisy = pick({c: pred[c]["in_a"] for c in CORNERS}, max)
+    steps.append(f"noise at {F_SIGNAL_HZ / 1e3:g} kHz, thermal only: {pred[noisy]['in_a'] * 1e12:.3f} "
+                 f"pA/rtHz at {noisy}, the noisiest corner, against {NOISE_MAX_A * 1e12:g}")
     if pred[noisy]["in_a"] > NOISE_MAX_A:
         raise DesignError(f"noise {pred[noisy]['in_a'] * 1e12:.3f} pA/rtHz at {noisy} is over "
                           f"{NOISE_MAX_A * 1e12:g}")
