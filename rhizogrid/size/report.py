@@ -112,9 +112,13 @@ def doc(design, sims, head):
         "margin read from the response itself.", "",
         markdown(gap_rows(design, sims)), "",
         "## Saturation", "",
-        "|V_DS| - V_DSAT of each device's first finger at the ol bench's operating point (ngspice's "
-        "BSIM4 values); every device is meant to be in saturation.", "",
-        markdown(region_rows(sims)), ""])
+        "The margin of V_DS over V_DSAT (magnitudes, V) of each device's first finger at the ol "
+        "bench's operating point (ngspice's BSIM4 values); every device is meant to be in saturation.",
+        "", markdown(region_rows(sims)), "",
+        "## Not run here", "",
+        "The loop margin, Z_t and noise above are the model's; ngspice ran the op-amp alone (the ol "
+        "bench). The TIA's own benches (loop, zt, noise, offset) and mismatch are not run by `size`. "
+        "The pole fit is held against ngspice's .pz at tt only, by the unit tests.", ""])
 
 
 def write_json(path, head, design, sims):
