@@ -35,7 +35,7 @@ def test_eq4_against_hand_calculation():
 
 def test_margin_of_a_known_two_pole_loop():
     # A = 1e4 / ((1 + s/p1)(1 + s/p2)), p1 = 100 Hz, p2 = 1 MHz: |A| = 1 near 0.786 MHz
-    # (x^2 (1 + x^2/1e12 ...) solved by hand: f_u^2 sqrt(1 + (f_u/1e6)^2) = 1e12), margin
+    # (with x = f_u / 1 MHz, 1 / x^2 = 1 + x^2 in closed form: x^2 = 0.618, x = 0.786), margin
     # 90 - atan(0.786) = 51.8 deg
     f = eq.grid_hz(1, 1e9, 400)
     a = eq.opamp(2j * np.pi * f, 1e4, TWO_PI * 100, TWO_PI * 1e6, TWO_PI * 1e15)

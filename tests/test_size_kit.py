@@ -118,7 +118,7 @@ def _one(folder, body, names):
 
 def test_written_rf_against_the_card_and_by_hand(sized):
     d = sized["design"]
-    # by hand, at 25 C: 8 x (2000 Ohm/sq x (19.815 - 0.0592) um / 0.634 um + 2 x 188.2 / (0.634 + 1.41))
+    # written out, at 25 C: 8 x (2000 Ohm/sq x (19.815 - 0.0592) um / 0.634 um + 2 x 188.2 / (0.634 + 1.41))
     # = 8 x (62321.1 + 184.1) = 500.04 kOhm
     assert d["rf_l_um"] == pytest.approx(19.815)
     by_card = d["rf_segments"] * passives.xhigh_po_ohm(d["rf_w_um"], d["rf_l_um"], "tt")
@@ -132,7 +132,7 @@ def test_written_rf_against_the_card_and_by_hand(sized):
 
 def test_one_mim_unit_against_the_card_and_by_hand(sized):
     u = sized["design"]["mim_unit_um"]
-    # by hand: 2 fF/um2 x (10 + 0.15)^2 um2 = 206.0 fF (ca and dw of the nominal cap corner)
+    # written out: 2 fF/um2 x (10 + 0.15)^2 um2 = 206.0 fF (ca and dw of the nominal cap corner)
     assert passives.mim_f(u, u, "tt") == pytest.approx(206.045e-15, rel=1e-4)
     v = _one(sized["root"] / "mim", ["* one C_f unit"] + corners.header("tt") + [
         f"Va a 0 dc 0 ac 1", f"XC a 0 sky130_fd_pr__cap_mim_m3_1 W={u:g} L={u:g}",

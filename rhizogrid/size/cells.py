@@ -32,6 +32,12 @@ def _head(cell, command, about):
             f".subckt {cell} {PORTS[cell]}"]
 
 
+def _mim(name, top, bottom, n, side_um):
+    """n square cap_mim_m3_1 units, the top plate (the kit's first pin) on `top`."""
+    u = _num(side_um)
+    return [f"X{name}_{k} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={u} L={u}" for k in range(n)]
+
+
 def ota(design, command):
     lines = _head("ota", command, "two-stage Miller op-amp, lvt PMOS pair (Cryogenic transimpedance "
                   "amplifier for micromechanical capacitive sensors, Fig. 4)")
@@ -40,9 +46,7 @@ def ota(design, command):
         for k in range(d["m"]):
             lines.append(f"{finger(name, k)} {NETS[name]} {model} W={_num(d['w_finger_um'])} "
                          f"L={_num(d['l_um'])} nf=1")
-    u = _num(design["mim_unit_um"])
-    for k in range(design["cc_units"]):
-        lines.append(f"XCc_{k} d2 out sky130_fd_pr__cap_mim_m3_1 W={u} L={u}")
+    lines += _mim("Cc", "d2", "out", design["cc_units"], design["mim_unit_um"])
     return "\n".join(lines + [".ends", ""])
 
 
@@ -54,9 +58,7 @@ def tia_fb(design, command):
     for k in range(n):
         lines.append(f"XRf_{k} {nodes[k]} {nodes[k + 1]} sub sky130_fd_pr__res_xhigh_po_{w} "
                      f"l={_num(design['rf_l_um'])}")
-    u = _num(design["mim_unit_um"])
-    for k in range(design["cf_units"]):
-        lines.append(f"XCf_{k} a b sky130_fd_pr__cap_mim_m3_1 W={u} L={u}")
+    lines += _mim("Cf", "a", "b", design["cf_units"], design["mim_unit_um"])
     return "\n".join(lines + [".ends", ""])
 
 
