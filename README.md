@@ -58,6 +58,11 @@ first), pinned the same way. They are a benchmark, not a test.
 | not in CI: `rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff` | 17 |
 | not in CI: `make fit` (three devices, one after another) | 44 |
 
+A later run of `.ci/run`, on a fresh clone of commit d5347e5 (with `rhizogrid size`), pinned the same way:
+unit tests 83 s (204 tests, of which 2 are listed misses), whole CI 131 s; the other stages were not timed
+alone again. In that clone, pinned the same way: `rhizogrid size tia --rf 500k --cs 5p --vb 0.9` took 61 s
+with no fit in build/fit (it runs the three fits first) and 1.9 s once they were there.
+
 ## Device fit
 
     .venv/bin/rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff [--l 0.5,1,2,4] [--w 10] [--out build/fit]
