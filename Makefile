@@ -51,7 +51,7 @@ prims: | $(BOOT)
 # second stage, the PMOS tail and load) at the specification's corners, then doc/fit.md from them.
 # One target a device, so that `make -j fit` runs them side by side; each runs its corners in a pool.
 FIT := build/fit
-FIT_DEVICES := pfet_01v8_lvt nfet_01v8 pfet_01v8
+FIT_DEVICES := pfet_01v8_lvt nfet_01v8_lvt pfet_01v8
 fit: $(FIT_DEVICES:%=fit-%)
 	$(PYTHON) -m rhizogrid.fit.doc --out doc/fit.md $(FIT_DEVICES:%=$(FIT)/%.json)
 

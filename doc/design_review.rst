@@ -27,19 +27,23 @@ the noise and loop benches*.
      - Locked row pm_ol (op-amp in unity gain into 2 pF, >= 60 deg); ``size`` sets C_c for GBW and
        then M6's current for p2 >= 3 GB and z >= 20 GB, refuses a design whose predicted margin is
        under 60 deg, and prints ngspice's margin at the ol bench beside it.
-     - Fault cc_quarter must fail spec:pm_ol, tried on the schematic first. ``size``'s report
-       (*Sizing of the TIA*) gives ngspice's own margin per corner; the row itself is judged by the
-       ol bench, which does not exist yet.
-     - open: sized; no ol bench, no fault yet
+     - Fault cc_quarter must fail spec:pm_ol. Tried on the schematic with ``signoff sim`` (ol and
+       loop, three corners) on a copy whose seven C_c units were cut to a quarter of their
+       capacitance each (10 um squares to 4.925 um): pm_ol_deg fell from 67.7 / 67.9 / 66.5 deg to
+       15.6 / 19.0 / 9.2 deg (tt, ss_hot, ff_cold), while the loop's pm_deg rose from 69.5 / 67.3 /
+       69.5 to 72.8 / 71.3 / 73.1 deg. The [[fault]] entry comes with the op-amp's layout.
+     - case holds on the schematic; open: no layout, no [[fault]] entry
    * - R2
      - The kit's res_xhigh_po in ngspice 45 has no thermal noise and no temperature coefficient: the
        noise row would leave out R_f's 0.18 to 0.22 pA/rtHz, and Z_t is off when hot or cold.
      - high
      - noise adds 4kT/R_f(T) in quadrature; zt prints the tc-corrected figure, R_f(T) from the card's
        tc1 and tc2.
-     - A test holds the kit resistor's noise low against 4kT/R; one run against a noisy G-element
-       injection.
-     - open: no bench yet
+     - ``tests/test_benches.py``: ``test_kit_resistor_makes_no_thermal_noise`` (tia_fb under a tenth of
+       sqrt(4kTR) at 1 kHz); ``test_in_pa_against_a_noisy_plain_resistor`` (in_pa within 3 % of one
+       .noise run with R_f(T)'s noise from a plain resistor through a G-element);
+       ``test_zt_against_rf_and_cf_by_formula``.
+     - holds on the schematic (``make unit``); the extracted TIA waits for its layout
    * - R3
      - CI on 2 CPUs would run past 60 min: a pool of nproc workers is 4x slower there than on 8 cores,
        and each fault rebuilt everything.
@@ -74,16 +78,21 @@ the noise and loop benches*.
      - ``tests/test_size_input.py``, ``test_vb_above_the_input_range_refused_with_the_range`` (1.2 V
        refused with the range, nothing written); ``tests/test_size_kit.py``,
        ``test_written_tia_in_saturation_inside_the_range`` (every finger saturated and ``in`` inside
-       the printed range at tt, ss and ff); slew bench at three corners.
-     - holds for ``size``; open: no slew bench
+       the printed range at tt, ss and ff); the slew bench steps 0.5 to 1.0 V, inside the range at
+       every corner, and ``tests/test_benches.py``, ``test_slew_against_tail_current_over_cc``.
+     - holds on the schematic
    * - R7
      - Z_t peaking cannot be the second phase-margin measurement: Z_f's own pole lies at or below the
        crossover, so a 47 deg loop shows no peaking.
      - high
      - Second measurement on the whole TIA: H = v(out)/v(vb), beta from tia_fb with C_s and the op-amp's
        input capacitance, T = H beta / (1 - H beta).
-     - Its margin against the Tian probe's, within 3 deg, at tt.
-     - open: no loop bench yet
+     - ``tests/test_benches.py``, ``test_loop_margin_against_the_whole_tia``: within 3 deg of the
+       Tian probe at tt, with beta from tia_fb and C_s alone. With the op-amp's input in beta too (a
+       biased copy of ota loading tia_fb's end), as the plan words it, the method reads about 4 deg
+       over the probe: a listed miss (``test_loop_margin_whole_tia_with_the_opamp_input_in_beta``),
+       since in the H run vb drives the pair's tail and so bootstraps its gate capacitance.
+     - holds on the schematic without the op-amp's input in beta; the extracted TIA waits
    * - R8
      - The promises rule knew only MOS dummies, while resarray promises poly dummies and capmim MiM
        dummies; a plain union of promises checks the wrong place and net inside a block.
@@ -100,10 +109,11 @@ the noise and loop benches*.
        gives 127 um2 a side at L = 4 um (the longest fitted L: at a fixed GB it needs the least gm1,
        so the least second-stage current for the Miller zero), and checks the tail's headroom at
        every corner through the input range.
-     - ``tests/test_size_design.py``, ``test_design_pair_meets_the_offset_budget_by_pelgrom``; row
-       offset (3 sigma of 40 samples) and the Pelgrom estimate against it come with the offset bench.
-       ``make pair`` still draws the earlier 120 um2 at L = 1 um, to be redrawn with the op-amp's layout.
-     - open: no offset bench
+     - ``tests/test_size_design.py``, ``test_design_pair_meets_the_offset_budget_by_pelgrom``; the
+       offset row (3 sigma of 40 samples) met on the schematic at every corner, and
+       ``tests/test_benches.py``, ``test_offset_sigma_against_pelgrom`` (within a factor of 2). ``make
+       pair`` still draws the earlier 120 um2 at L = 1 um, to be redrawn with the op-amp's layout.
+     - holds on the schematic; the extracted TIA waits
    * - V_A
      - Under eq. 1 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*
        (Sec. III.A), I_D/g_ds = V_A + V_DS, so a V_A cross-check that does not subtract V_DS is off.
@@ -119,26 +129,29 @@ the noise and loop benches*.
      - ``size`` fits a two-pole, one-zero model to the AC response.
      - ``tests/test_size_design.py``, ``test_pole_fit_recovers_synthetic_response`` (within 1 %);
        ``tests/test_size_kit.py``, the written netlist's fit against ngspice's .pz within 5 % at tt:
-       p1 holds, p2 and z are listed misses (*Test cases that fail against the product*: .pz puts
-       p2 and the mirror's pole together at 68 MHz, beyond what a two-pole, one-zero model can hold).
+       p1 holds, p2 and z are listed misses (*Test cases that fail against the product*: .pz has a
+       third pole close to p2, which a two-pole, one-zero model lumps with it).
      - p1 holds; p2 and z listed misses
    * - S1
      - The noise bench refers the op-amp's noise through the simulated R_f (574 kOhm at ss_hot), not
        R_f(T) (about 439 kOhm), so a hot miss passes: 0.306 pA/rtHz as planned against 0.327.
      - high
      - The in_sim run carries a noiseless G-element of 1/R_f(T) - 1/R_f,sim between in and out.
-     - Macro-model run at ss_hot (``tests/cases/review7/noise_rf_tc.sp``); the rule stands in the
-       pending row of spec:noise.
-     - case holds; open until the noise bench carries the rule
+     - Macro-model run at ss_hot (``tests/cases/review7/noise_rf_tc.sp``). The noise bench carries the
+       rule (its .noise run has the G-element, R_f,sim from its own low-frequency Z_t);
+       ``test_in_pa_against_a_noisy_plain_resistor`` holds it at tt.
+     - holds on the schematic
    * - S2
      - The loop bench measures the margin with the simulated R_f and reads 5 deg high when hot: 60.6 deg
        as planned against 55.5.
      - high
      - The same G-element across tia_fb in the Tian run and in both runs of the whole-TIA method.
-     - Macro-model run at ss_hot (``tests/cases/review7/loop_rf_tc.sp``); the rule stands in the
-       pending row of spec:pm.
-     - case holds; open until the loop bench carries the rule
+     - Macro-model run at ss_hot (``tests/cases/review7/loop_rf_tc.sp``). The loop bench carries the
+       rule in both Tian copies, and ``test_loop_margin_against_the_whole_tia`` puts the same
+       G-element in its H and beta runs.
+     - holds on the schematic
 
-Run for this table: the macro-model decks of S1 and S2 at ss_hot, and ``make test`` in ``.ci/run``
-(which holds V_A through ``make unit``). None of the open rows' tests exists yet, so none of them was
-run.
+Run for this table: the macro-model decks of S1 and S2 at ss_hot; ``make test`` in ``.ci/run``
+(``make unit`` holds the tests named above, ``signoff run signoff/tia.toml`` every row on the
+schematic); and, for R1, ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a quarter,
+run once, not in CI. The extracted TIA does not exist, so no row was run on it.

@@ -1,7 +1,7 @@
 """Values of the kit's resistor and MiM capacitor, from their model cards, at a corner.
 
 res_xhigh_po (models_resistors.spice, subcircuit sky130_fd_pr__res_xhigh_po), at 0 V across the body:
-    leff = l - 0.0592, weff = w - 0.056 + 2 polycd, wc = weff - 0.0672 max(0.69 - w, 0)
+    leff = l - 0.0592, weff = w - 0.056 + 2 sw_polycd, wc = weff - 0.0672 max(0.69 - w, 0)
     R = rs leff / wc + 2 * 188.2 / (wc + 1.41) * head          (um; rs, head from the res corner)
 and the body's temperature coefficients tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 about 25 C (the
 head's are small and left out). The card's voltage terms (body bias and v(t1,t2)) move R by under
@@ -25,7 +25,9 @@ def _res_corner(corner):
     f = f"parameters_res_{corners.PASSIVES[corner]}.spice"
     return (kit.corner_param(f, "sw_sky130_fd_pr__res_xhigh_po_rs"),
             kit.corner_param(f, "sw_poly_head_res"),
-            kit.corner_param(f"parameters_fet_{corner}.spice", "sw_polycd") * 1e6)
+            # as the card has it: sw_polycd is in metres but added to w in um, so it moves R by
+            # about 1e-8 of a part; the card, not the physics, is what ngspice simulates
+            kit.corner_param(f"parameters_fet_{corner}.spice", "sw_polycd"))
 
 
 def _wc(w_um, polycd_um):

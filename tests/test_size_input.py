@@ -87,8 +87,8 @@ def test_garbled_fit_fails(tmp_path, text):
 
 def test_fit_of_another_device_or_corner_set_fails(tmp_path):
     from rhizogrid.size import fitdata
-    shutil.copy(FITS / "nfet_01v8.json", tmp_path / "pfet_01v8_lvt.json")
+    shutil.copy(FITS / "nfet_01v8_lvt.json", tmp_path / "pfet_01v8_lvt.json")
     with pytest.raises(fitdata.FitDataError, match="not pfet_01v8_lvt"):
         fitdata.load(tmp_path, "pfet_01v8_lvt", ["tt"], run_missing=False)
     with pytest.raises(fitdata.FitDataError, match="no fit at corner sf"):
-        fitdata.load(FITS, "nfet_01v8", ["tt", "sf"], run_missing=False)
+        fitdata.load(FITS, "nfet_01v8_lvt", ["tt", "sf"], run_missing=False)

@@ -15,7 +15,7 @@ import pytest
 
 from rhizogrid import corners, kit, passives
 from rhizogrid.fit import ngspice
-from rhizogrid.size import gap, sim
+from rhizogrid.size import cells, gap, sim
 
 FITS = Path(__file__).parent / "cases" / "fit"
 ARGS = ["size", "tia", "--rf", "500k", "--cs", "5p", "--vb", "0.9"]
@@ -49,7 +49,11 @@ def test_prints_sizes_and_the_gap(sized):
 def pz(sized):
     folder = sized["root"] / "pz"
     folder.mkdir()
-    (folder / "pz.sp").write_text(sim.pz_deck(sized["design"], sized["root"] / "cells", "tt"))
+    v_inn = sized["json"]["ngspice"]["tt"]["op"]["v_inn"]
+    # the written ota with its fingers folded into m (the same circuit): the pole search stalls on
+    # separate fingers
+    (folder / "ota.spice").write_text(cells.ota(sized["design"], "folded for .pz", fold=True))
+    (folder / "pz.sp").write_text(sim.pz_deck(sized["design"], folder, "tt", v_inn))
     with open(folder / "ngspice.log", "w") as log:
         rc = subprocess.run(["ngspice", "-b", "pz.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     assert rc == 0
@@ -60,8 +64,8 @@ def test_fitted_p1_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["p1_hz"] == pytest.approx(pz["p1_hz"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: .pz finds p2 as a complex pair "
-                   "with the mirror's pole, which a two-pole, one-zero model cannot hold")
+@pytest.mark.xfail(strict=True, reason="listed miss: .pz has a third pole close to p2, "
+                   "which a two-pole, one-zero model lumps with it")
 def test_fitted_p2_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["p2_hz"] == pytest.approx(pz["p2_hz"], rel=0.05)
 
@@ -114,6 +118,18 @@ def _one(folder, body, names):
         assert subprocess.run(["ngspice", "-b", "d.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT).returncode == 0
     return ngspice.values(folder / "ngspice.log", names)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_written_rf_against_the_card_at_each_corner(sized, corner):
+    # the card's value at the corner's res (the res corner's sheet and heads; its sw_polycd, in
+    # metres added to um, moves nothing) against ngspice's
+    d = sized["design"]
+    by_card = d["rf_segments"] * passives.xhigh_po_ohm(d["rf_w_um"], d["rf_l_um"], corner)
+    v = _one(sized["root"] / f"rf_{corner}", ["* R_f as written"] + corners.header(corner) + [
+        f'.include "{sized["root"] / "cells" / "tia_fb.spice"}"', "Va a 0 0.01", "X1 a 0 0 tia_fb",
+        ".control", "op", "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""], ["r_ohm"])
+    assert v["r_ohm"] == pytest.approx(by_card, rel=0.01)
 
 
 def test_written_rf_against_the_card_and_by_hand(sized):

@@ -32,21 +32,32 @@ def _head(cell, command, about):
             f".subckt {cell} {PORTS[cell]}"]
 
 
-def _mim(name, top, bottom, n, side_um):
+def _mim(name, top, bottom, n, side_um, fold=False):
     """n square cap_mim_m3_1 units, the top plate (the kit's first pin) on `top`."""
     u = _num(side_um)
+    if fold:
+        return [f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={u} L={u} m={n}"]
     return [f"X{name}_{k} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={u} L={u}" for k in range(n)]
 
 
-def ota(design, command):
+def ota(design, command, fold=False):
+    """The op-amp's netlist; fold=True writes each device as one instance of m fingers (ngspice's m:
+    the same circuit), which ngspice's pole-zero search needs: it stalls on the many equal poles of
+    separate fingers. The written cell is never folded."""
     lines = _head("ota", command, "two-stage Miller op-amp, lvt PMOS pair (Cryogenic transimpedance "
                   "amplifier for micromechanical capacitive sensors, Fig. 4)")
+    # the benches sink this from ibias; a test holds each bench's source to it
+    lines.insert(2, f"* I_bias = {design['ibias_a'] * 1e6:g} uA")
     for name, d in design["sizes"].items():
         model = kit.PREFIX + d["device"]
+        if fold:
+            lines.append(f"X{name} {NETS[name]} {model} W={_num(d['w_finger_um'])} "
+                         f"L={_num(d['l_um'])} nf=1 m={d['m']}")
+            continue
         for k in range(d["m"]):
             lines.append(f"{finger(name, k)} {NETS[name]} {model} W={_num(d['w_finger_um'])} "
                          f"L={_num(d['l_um'])} nf=1")
-    lines += _mim("Cc", "d2", "out", design["cc_units"], design["mim_unit_um"])
+    lines += _mim("Cc", "d2", "out", design["cc_units"], design["mim_unit_um"], fold)
     return "\n".join(lines + [".ends", ""])
 
 

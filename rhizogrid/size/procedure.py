@@ -1,8 +1,8 @@
 """Allen and Holberg's two-stage procedure (*CMOS Analog Circuit Design*), in the order the
 architecture fixes, on the square law fitted at tt, ss and ff. The op-amp is that of Fig. 4 of
 *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*: M1/M2 pfet_01v8_lvt pair
-with its bulk on its source, M3/M4 nfet_01v8 mirror, M5 pfet_01v8 tail, M6 nfet_01v8 second stage,
-M7 pfet_01v8 load, M8 pfet_01v8 diode of the bias mirror; C_c a MiM array.
+with its bulk on its source, M3/M4 nfet_01v8_lvt mirror, M5 pfet_01v8 tail, M6 nfet_01v8_lvt second
+stage, M7 pfet_01v8 load, M8 pfet_01v8 diode of the bias mirror; C_c a MiM array.
 
 Each step's choice is a constant below with its reason. A step that cannot be met raises
 DesignError with the figure that failed; V_b outside the input range raises RangeError.
@@ -17,34 +17,40 @@ from rhizogrid.fit.report import pick
 from rhizogrid.layout.tech.sky130a import rules
 from rhizogrid.size import equations as eq
 
-PAIR, NMOS, PMOS = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
+# the NMOS are lvt: at 50 kHz the mirror's 1/f noise is most of the op-amp's e_n, and the kit's
+# nfet_01v8_lvt has about half the e_n of nfet_01v8 at the same sizes (ngspice .noise of the op-amp as a
+# follower at tt: 47 against 85 nV/rtHz), for a second stage of lower V_A (9 V at 1 um, fit at tt)
+PAIR, NMOS, PMOS = "pfet_01v8_lvt", "nfet_01v8_lvt", "pfet_01v8"
 CORNERS = ("tt", "ss", "ff")
 
-# 3 sigma of the pair's and the mirror's V_t mismatch, referred to the input: 5 mV of the offset
-# row's 6 mV, the rest for the systematic offset and the scatter of a 40-sample estimate
-OFFSET_3SIGMA_V = 5e-3
-# the pair's overdrive at tt: low for gm/I and the tail's headroom, yet at ff (largest K, least
-# overdrive) still above the fit window's lower edge, where the square law holds
-PAIR_VOV_V = 0.15
+# 3 sigma of the pair's and the mirror's V_t mismatch, referred to the input, by this square law: 4 mV
+# of the offset row's 6 mV. ngspice's 40 samples read about a quarter more (the pair's gm1 in moderate
+# inversion is under the square law's, so the mirror's share is larger), and the systematic offset
+# takes the rest
+OFFSET_3SIGMA_V = 4e-3
+# the pair's overdrive at tt: low for gm/I, the tail's headroom and the mirror's share of the offset
+# and of the 1/f noise (both fall as the pair's W/L rises at a given current), yet at ff (largest K,
+# least overdrive) still on the fit window's lower edge, where the square law holds
+PAIR_VOV_V = 0.12
 # the mirror's overdrive at tt: at a fixed L and current its referred mismatch does not depend on it,
 # while its pole, K V_ov / (4/3 C_ox L^2), rises with it, away from p2
 MIRROR_VOV_V = 0.35
 # the PMOS current sources' overdrive at tt: the tail's V_SD,sat comes off the input range's top
 SOURCE_VOV_V = 0.15
-# the PMOS current sources at 2 um, where the fit's V_A is about four times M6's, so the second
-# stage's output resistance is M6's; M6 at 1 um, where the NMOS V_A is already that of 2 um at a
-# quarter of the gate area (C1 in eq. 4)
+# the PMOS current sources at 2 um, where the fit's V_A is several times M6's, so the second stage's
+# output resistance is M6's; M6 at 1 um, a quarter of the gate area of 2 um (C1 in eq. 4) for 20 %
+# less V_A (the fit at tt)
 L_SOURCE_UM = 2.0
 L6_UM = 1.0
 # GBW at the slowest corner is the specification's times this (the square law reads g_m high in
 # moderate inversion; the pole gap is printed)
 GBW_MARGIN = 1.5
-# p2 >= 3 GB and z >= 20 GB at every corner: 90 - atan(1/3) - atan(1/20) = 69 deg of the op-amp's own
-# margin by the two-pole, one-zero model. A and Holberg's z >= 10 GB gave 59 deg in ngspice at ff:
-# there the fitted z reads a third of gm6/C_c and p2 two thirds of eq. 4 (the gap table of the
-# sizing report), so z is set twice as far; that brings ngspice's margin to about 66 deg
+# p2 >= 3 GB and z >= 12 GB at every corner: 90 - atan(1/3) - atan(1/12) = 67 deg of the op-amp's own
+# margin by the two-pole, one-zero model. ngspice's p2 and z fall well short of eq. 4 and gm6/C_c (the
+# sizing report's gap table); z at 12 GB rather than A and Holberg's 10 keeps ngspice's own margin
+# over 65 deg at ff
 P2_OVER_GB = 3.0
-Z_OVER_GB = 20.0
+Z_OVER_GB = 12.0
 # A and Holberg's floor, C_c >= 0.22 C_L (p2 >= 2.2 GB with z = 10 GB)
 CC_OVER_CL_MIN = 0.22
 # the TIA loop's margin by the model, at every corner: the row's 60 deg and 5 for the layout

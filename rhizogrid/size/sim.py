@@ -50,7 +50,7 @@ def ac_deck(design, cells_dir, corner):
     for n in design["sizes"]:
         for f in OP_FIGURES:
             lines.append(f'echo "{n.lower()}_{f} = $&{probe(design, n)}[{f}]"')
-    lines += [f"echo \"idd_a = $&i(vdd)\"",
+    lines += [f"echo \"idd_a = $&i(vdd)\"", 'echo "v_inn = $&v(inn)"',
               f"ac dec {AC_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
               "let hr = real(v(out))", "let hi = imag(v(out))",
               "wrdata ac.txt hr hi", ".endc", ".end", ""]
@@ -65,13 +65,17 @@ def run_ac(design, cells_dir, corner, folder):
     """(op values {name: value}, f_hz, complex A) at the corner; RunError on a failed run."""
     cols = ngspice.run(folder, ac_deck(design, cells_dir, corner), "ac.txt", ["hr", "hi"],
                        ac_points(), deck="ol.sp")
-    op = ngspice.values(Path(folder) / "ngspice.log", op_names(design) + ["idd_a"])
+    op = ngspice.values(Path(folder) / "ngspice.log", op_names(design) + ["idd_a", "v_inn"])
     return op, np.asarray(cols[0]), np.asarray(cols[1]) + 1j * np.asarray(cols[2])
 
 
-def pz_deck(design, cells_dir, corner):
-    return "\n".join(_bench(design, cells_dir, corner)
-                     + [".control", "op", "pz inp 0 out 0 vol pz", "print all", ".endc", ".end", ""])
+def pz_deck(design, cells_dir, corner, v_inn):
+    """The ol bench with inn held at v_inn (the DC loop's own operating point) in place of the 1 GOhm
+    and 1 F: the loop's pole near a microhertz, eleven decades under p2, stalls ngspice's pole
+    search."""
+    lines = [ln for ln in _bench(design, cells_dir, corner) if not ln.startswith(("Rdc", "Cdc"))]
+    return "\n".join(lines + [f"Vinn inn 0 {v_inn:.9g}", ".control", "op", "pz inp 0 out 0 vol pz",
+                               "print all", ".endc", ".end", ""])
 
 
 def read_pz(log):

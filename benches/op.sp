@@ -1,0 +1,17 @@
+* op: the TIA's supply current, bias branch included (all the current from vdd), and its output
+* voltage; 5 pF at in, 2 pF at out. I_bias is the design's constant, 12 uA (*Sizing of the TIA*), sunk
+* from ibias: it flows from vdd through the bias diode, so i(vdd) holds it.
+Vdd vdd 0 {vdd}
+Ib ibias 0 12.0u
+Vb vb 0 0.9
+Cs in 0 5p
+Xtia in vb out ibias vdd 0 tia
+CL out 0 2p
+.control
+op
+let idd_ua = -i(vdd)*1e6
+let vout_v = v(out)
+echo "idd_ua = $&idd_ua"
+echo "vout_v = $&vout_v"
+.endc
+.end

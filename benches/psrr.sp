@@ -1,0 +1,17 @@
+* psrr: the TIA's rejection of its supply at 50 kHz, psrr_db = -20 log10 |v(out)/v(vdd)| with AC on
+* vdd and in held only by its 5 pF (the sensor), 2 pF at out. I_bias is the design's constant, 12 uA,
+* referred to ground as the bench's sink is.
+Vdd vdd 0 dc {vdd} ac 1
+Ib ibias 0 12.0u
+Vb vb 0 0.9
+Cs in 0 5p
+Xtia in vb out ibias vdd 0 tia
+CL out 0 2p
+.control
+ac dec 50 1k 1meg
+let g = abs(v(out)/v(vdd))
+meas ac gsup find g at=50k
+let psrr_db = -20*log10(gsup)
+echo "psrr_db = $&psrr_db"
+.endc
+.end

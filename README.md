@@ -81,7 +81,7 @@ writes doc/fit.md from them, a generated report that names its run; `make test` 
 
     .venv/bin/rhizogrid size tia --rf 500k --cs 5p --vb 0.9 [--cl 2p] [--gbw 5M]
 
-reads the fits of pfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss and ff from build/fit (and runs them
+reads the fits of pfet_01v8_lvt, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff from build/fit (and runs them
 first when they are missing), sizes the two-stage op-amp by Allen and Holberg's procedure in the order
 the plan fixes (the pair's area from the offset budget, I_bias and gm1, C_c from GBW at the slowest
 corner, M6 and M7 from p2, the Miller zero and the balance condition, C_f for the loop margin with C_s,
