@@ -1,5 +1,5 @@
 * slew: the op-amp as a follower into 2 pF, inp stepped 0.5 V to 1.0 V and back, inside the input range
-* at every corner (*Sizing of the TIA*: 0.56 to 1.03 V over the three); each edge's slope from 20 % to
+* at every corner (*Sizing of the TIA*: 0.45 to 1.06 V over the three); each edge's slope from 20 % to
 * 80 % of the step, and slew_vus the slower of the two. I_bias is the design's constant, 12 uA.
 Vdd vdd 0 {vdd}
 Ib ibias 0 12.0u
