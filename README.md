@@ -10,8 +10,9 @@ The flow goes from measured devices to signed-off layout: `rhizogrid fit` extrac
 V_A per corner, `rhizogrid size tia` applies Allen and Holberg's two-stage procedure and writes the
 schematic netlists, and `rhizogrid prim ...` draws the matched primitives (common-centroid pair,
 interdigitated mirror, MiM array, poly resistor array, guard rings) from which the op-amp and the TIA are
-placed and routed. Today `fit`, `size` (with the op-amp's and the TIA's schematics in cells/), the pair
-and the mirror exist; the benches, the passive primitives and the op-amp's and TIA's layouts come next. The next release adds a programmable charge integrator with a
+placed and routed. Today `fit`, `size` (with the op-amp's and the TIA's schematics in cells/), every
+bench of the specification (met on the schematics at every corner), the pair and the mirror exist; the
+passive primitives and the op-amp's and TIA's layouts come next. The next release adds a programmable charge integrator with a
 comparator, after *Design of Programmable Electron Counter for Charge Sensing Applications*, built from the
 same primitives.
 
@@ -94,6 +95,16 @@ resistor's body terminal, tied to vss in the TIA) and cells/tia.spice (in vb out
 headed with the command that wrote it, then doc/sizing.md, the generated report, and
 build/size/tia.json. `make size` runs it as above; `make test` does not (its tests run it on the fits
 committed in tests/cases/fit).
+
+## Benches
+
+benches/ holds one ngspice deck a bench of the specification (ol, loop, op, zt, noise, offset, slew,
+psrr), each printing its figures as `name = value`; signoff/tia.toml lists them with the cells ota,
+tia_fb and tia, whose layouts do not exist yet, so `signoff run signoff/tia.toml` holds every row to
+the schematics (ROW/schematic) and leaves the rows on extracted netlists open in signoff/pending.
+`signoff sim signoff/tia.toml BENCH --corner tt --schematic` prints one bench. The decks say how they
+correct for R_f's missing temperature coefficient and noise in ngspice. doc/benches.md gives the
+figures of one run and the second measurement that holds each bench (tests/test_benches.py).
 
 ## Layout
 
