@@ -103,7 +103,7 @@ psrr), each printing its figures as `name = value`; signoff/tia.toml lists them 
 tia_fb and tia, whose layouts do not exist yet, so `signoff run signoff/tia.toml` holds every row to
 the schematics (ROW/schematic) and leaves the rows on extracted netlists open in signoff/pending.
 `signoff sim signoff/tia.toml BENCH --corner tt --schematic` prints one bench. The decks say how they
-correct for R_f's missing temperature coefficient and noise in ngspice. doc/benches.md gives the
+correct for R_f's missing temperature coefficient and noise in ngspice. *Benches on the schematic* (in doc/) gives the
 figures of one run and the second measurement that holds each bench (tests/test_benches.py).
 
 ## Layout
