@@ -196,6 +196,8 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
     c1 = 2 / 3 * cox * m6["w_um"] * L6_UM
     cin = 2 / 3 * cox * m1["w_um"] * lmax / 2      # the pair's two C_gs in series, seen from `in`
     pred = {}
+    f = eq.grid_hz()
+    s = 2j * np.pi * f
     for c in CORNERS:
         gm6 = eq.gm(i6, f6[c].k, wl6)
         gm3 = eq.gm(id1, f3[c].k, wl3)
@@ -204,8 +206,7 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
         p2 = eq.p2_rad(gm6, cc[c], c1, cl)
         z = eq.z_rad(gm6, cc[c])
         a0 = eq.gain_vv(gm1[c], id1 * lam2, id1 * lam4, gm6, i6 * lam6, i6 * lam7)
-        f = eq.grid_hz()
-        pm, ugf = eq.margin_deg(f, eq.opamp(2j * np.pi * f, a0, p1, p2, z))
+        pm, ugf = eq.margin_deg(f, eq.opamp(s, a0, p1, p2, z))
         vov5 = eq.overdrive(i5, f5[c].k, wl5)
         vsg1 = abs(f1[c].vt) + vov1[c]
         pred[c] = {"temp_c": corners.TEMP_C[c], "gm1_s": gm1[c], "gm3_s": gm3, "gm6_s": gm6,
@@ -227,8 +228,6 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
     l_seg = snap_up(passives.xhigh_po_length_um(rf / RF_SEGMENTS, RF_WIDTH_UM))
     rf_c = {c: RF_SEGMENTS * passives.xhigh_po_ohm(RF_WIDTH_UM, l_seg, c, corners.TEMP_C[c])
             for c in CORNERS}
-    f = eq.grid_hz()
-    s = 2j * np.pi * f
     for n_cf in range(1, MAX_CF_UNITS + 1):
         loop = {}
         for c in CORNERS:
