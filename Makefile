@@ -20,16 +20,18 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # Every layout and netlist that exists today, from source; the fault pair_cut_spacing rebuilds `pair` alone.
 tia: pair mirror
 
-# The op-amp's lvt input pair: L 1 um keeps the tail's headroom at V_b = 0.9 V, and 2 units x 6 fingers
-# x 10 um x 1 um = 120 um2 of gate a side keeps 3 sigma of the pair's mismatch (10.89 mV um, the kit's
-# mismatch model for pfet_01v8_lvt) near 3 mV.
+# The op-amp's lvt input pair as guessed before the sizing: L 1 um, and 2 units x 6 fingers x 10 um x
+# 1 um = 120 um2 of gate a side for 3 sigma of the pair's mismatch (10.89 mV um, the kit's mismatch
+# model for pfet_01v8_lvt) near 3 mV. The sizing (*Sizing of the TIA*) gives 297 um2 a side at L 4 um;
+# the pair is redrawn to it with the op-amp's layout.
 pair: | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) prim diffpair --device pfet_01v8_lvt --w 10 --l 1 --nf 6 --pattern ABBA --dummies 2 \
 		--name ota_pair --out $(PRIMS)
 
 # The op-amp's NMOS load mirror M3/M4 (Cryogenic transimpedance amplifier for micromechanical
-# capacitive sensors, Fig. 4), 1:1; L 2 um for its matching and r_o.
+# capacitive sensors, Fig. 4), 1:1; L 2 um for its matching and r_o, as guessed before the sizing,
+# which gives an nfet_01v8_lvt mirror at L 4 um; redrawn to it with the op-amp's layout.
 mirror: | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 2 --l 2 --nf 2 --ratio 1:1 --dummies 2 \
