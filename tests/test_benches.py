@@ -3,6 +3,7 @@ simulation in a deck written here, on the committed cells. The bench's figures a
 `signoff sim signoff/tia.toml BENCH --corner tt --schematic` prints. Each tolerance catches a factor of
 2, a swapped edge or a sign.
 """
+import functools
 import math
 import re
 import subprocess
@@ -19,8 +20,9 @@ BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 K_B = 1.380649e-23
 
 
+@functools.lru_cache(maxsize=None)
 def bench(name):
-    """{figure: value} of one bench at tt, as signoff prints it."""
+    """The figures of one bench at tt as signoff prints them (one run a bench in a session)."""
     r = subprocess.run(["signoff", "sim", "signoff/tia.toml", name, "--corner", "tt", "--schematic"],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr

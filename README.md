@@ -66,7 +66,7 @@ fits first) and 1.9 s once they were there.
 
 The newest run of `.ci/run`, on a fresh clone of commit 128f578 (every bench on the schematic), pinned the
 same way: unit tests 112 s (225 tests, of which 3 are listed misses; tests/test_benches.py calls
-`signoff sim` nine times), whole CI 195 s; `signoff run signoff/tia.toml` alone in that clone, with the
+`signoff sim` eight times), whole CI 195 s; `signoff run signoff/tia.toml` alone in that clone, with the
 benches at three corners and 40 offset samples, 41 s. The other stages were not timed alone again.
 
 ## Device fit
