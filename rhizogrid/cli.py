@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from rhizogrid import corners, kit, units
+from rhizogrid.fit import DEFAULT_LS_UM
 from rhizogrid.layout.prims.pattern import PatternError, check_pair, mirror_pattern, parse_ratio
 
 
@@ -152,7 +153,8 @@ def parser():
     f.add_argument("--device", required=True, help=f"kit device: {', '.join(kit.DEVICES)}")
     f.add_argument("--corners", default="tt,ss,ff",
                    help=f"comma-separated, of {', '.join(corners.TEMP_C)} (default tt,ss,ff)")
-    f.add_argument("--l", default="0.5,1,2,4", help="lengths, um, comma-separated (default 0.5,1,2,4)")
+    ls = ",".join(f"{l:g}" for l in DEFAULT_LS_UM)
+    f.add_argument("--l", default=ls, help=f"lengths, um, comma-separated (default {ls})")
     f.add_argument("--w", default="10", help="width, um (default 10)")
     f.add_argument("--out", default="build/fit", help="output folder (default build/fit)")
     f.set_defaults(check=_fit)

@@ -158,7 +158,12 @@ _PLAIN_PARAM = r"^\s*\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*(?:;|$)"
 
 
 def _param(rel, name, pattern):
-    path = _kit_file(rel)
+    return _search(_kit_file(rel), name, pattern)
+
+
+@lru_cache(maxsize=None)
+def _search(path, name, pattern):
+    # one read a kit file and parameter: the sizing asks for the same few many times
     m = re.search(pattern.format(name=re.escape(name)), path.read_text(), re.MULTILINE)
     if not m:
         raise KitError(f"{path} has no parameter {name} in the form rhizogrid reads")

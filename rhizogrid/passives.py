@@ -9,8 +9,6 @@ head's are small and left out). The card's voltage terms (body bias and v(t1,t2)
 cap_mim_m3_1 (models_capacitors.spice): C = ca (w + dw)(l + dw), ca and dw from the cap corner.
 The value a written netlist really has is held against ngspice in the tests.
 """
-import math
-
 from rhizogrid import corners, kit
 
 RES_FIXED_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)   # the kit's res_xhigh_po_<w> subcircuits
@@ -30,8 +28,8 @@ def _res_corner(corner):
             kit.corner_param(f"parameters_fet_{corner}.spice", "sw_polycd"))
 
 
-def _wc(w_um, polycd_um):
-    return w_um - 0.056 + 2 * polycd_um - 0.0672 * max(0.69 - w_um, 0.0)
+def _wc(w_um, polycd):
+    return w_um - 0.056 + 2 * polycd - 0.0672 * max(0.69 - w_um, 0.0)
 
 
 def head_ohm(w_um, corner="tt"):
@@ -75,11 +73,3 @@ def mim_f(w_um, l_um, corner="tt"):
     ca = kit.corner_param(f, "sw_cap_mim_ca")          # F/um2
     dw = kit.corner_param(f, "sw_cap_mim_dw") * 1e6    # um
     return ca * (w_um + dw) * (l_um + dw)
-
-
-def mim_side_um(c_f, corner="tt"):
-    """Side of a square cap_mim_m3_1 of c_f at the corner, before snapping."""
-    f = f"parameters_cap_{corners.PASSIVES[corner]}.spice"
-    ca = kit.corner_param(f, "sw_cap_mim_ca")
-    dw = kit.corner_param(f, "sw_cap_mim_dw") * 1e6
-    return math.sqrt(c_f / ca) - dw

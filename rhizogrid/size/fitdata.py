@@ -57,11 +57,11 @@ def load(fit_dir, device, corner_names, run_missing=True):
         if not run_missing:
             raise FitDataError(f"{path} is missing; run `rhizogrid fit --device {device} "
                                f"--corners {','.join(corner_names)} --out {fit_dir}`")
-        from rhizogrid.fit import command
+        from rhizogrid.fit import DEFAULT_LS_UM, command
         dev = kit.device(device)
         cmd = f"rhizogrid fit --device {device} --corners {','.join(corner_names)} --out {fit_dir}"
         print(f"fit missing: {cmd}")
-        params = {"device": dev, "corners": list(corner_names), "ls": [0.5, 1.0, 2.0, 4.0], "w": 10.0}
+        params = {"device": dev, "corners": list(corner_names), "ls": list(DEFAULT_LS_UM), "w": 10.0}
         if command.main(params, fit_dir, cmd) != 0:
             raise FitDataError(f"{cmd} failed")
     return _load(path, device, corner_names)

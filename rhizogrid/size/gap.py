@@ -47,7 +47,8 @@ def regions(op, names):
 # a left-half-plane pole and zero closer than this (relative) cancel: the bias line's and the
 # tail's pole-zero pairs, which the two-pole model leaves out
 DOUBLET = 0.03
-# poles and zeros below this are the ol bench's DC loop (1 GOhm, 1 F), not the op-amp's
+# poles and zeros below this belong to the ol bench's DC loop (1 GOhm, 1 F) where the deck has it,
+# not to the op-amp
 DC_LOOP_HZ = 1.0
 
 
