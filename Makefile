@@ -37,7 +37,10 @@ mirror: | $(BOOT)
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 2 --l 2 --nf 2 --ratio 1:1 --dummies 2 \
 		--name ota_mirror --out $(PRIMS)
 
-# Variants of the primitives over sizes, devices, patterns and ratios, signed off by signoff/prims.toml.
+# Variants of the primitives over sizes, devices, patterns and ratios, signed off by signoff/prims.toml:
+# the MOS rows; MiM arrays of 1:1 and 1:4 and of the kit's smallest unit, and the op-amp's Miller
+# capacitor (7 units, *Sizing of the TIA*); the TIA's R_f (8 segments, as the sizing gives it) and a
+# short resistor on another width.
 SWEEP := build/sweep
 prims: | $(BOOT)
 	@mkdir -p $(SWEEP)
@@ -48,6 +51,12 @@ prims: | $(BOOT)
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 --ratio 2:3 --dummies 1 --name mr_nfet_23_min --out $(SWEEP)
 	$(RHIZOGRID) prim mirror --device pfet_01v8 --w 1.5 --l 0.5 --nf 4 --ratio 1:1:2 --dummies 2 --name mr_pfet_112 --out $(SWEEP)
 	$(RHIZOGRID) prim mirror --device pfet_01v8_lvt --w 3 --l 1 --nf 2 --ratio 1:1 --dummies 0 --name mr_lvt_11 --out $(SWEEP)
+	$(RHIZOGRID) prim capmim --unit 10x10 --groups 2,2 --dummies 1 --name mim_11_u10 --out $(SWEEP)
+	$(RHIZOGRID) prim capmim --unit 10x10 --groups 1,4 --dummies 1 --name mim_14_u10 --out $(SWEEP)
+	$(RHIZOGRID) prim capmim --unit 2x2 --groups 2,2 --dummies 1 --name mim_11_u2 --out $(SWEEP)
+	$(RHIZOGRID) prim capmim --unit 10x10 --groups 7 --dummies 1 --name mim_cc_u10 --out $(SWEEP)
+	$(RHIZOGRID) prim resarray --r 500k --w 0.69 --segments 8 --dummies 1 --name rf_500k --out $(SWEEP)
+	$(RHIZOGRID) prim resarray --r 20k --w 1.41 --segments 2 --dummies 1 --name rpo_20k_w141 --out $(SWEEP)
 
 # Square-law K, V_t and V_A of the devices the op-amp uses (the lvt input pair, the NMOS mirror and
 # second stage, the PMOS tail and load) at the specification's corners, then doc/fit.md from them.

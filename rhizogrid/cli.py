@@ -1,5 +1,5 @@
-"""rhizogrid command line: `rhizogrid prim diffpair|mirror ...`, `rhizogrid fit ...` and
-`rhizogrid size tia ...`.
+"""rhizogrid command line: `rhizogrid prim diffpair|mirror|capmim|resarray ...`, `rhizogrid fit ...`
+and `rhizogrid size tia ...`.
 
 Every argument is checked before anything is drawn or written: a bad one prints one line,
 `rhizogrid: error: ...`, and exits 2 with no file or folder made.
@@ -12,8 +12,9 @@ import shlex
 import sys
 from pathlib import Path
 
-from rhizogrid import corners, kit, units
+from rhizogrid import corners, kit, passives, units
 from rhizogrid.fit import DEFAULT_LS_UM
+from rhizogrid.layout.prims import centroid
 from rhizogrid.layout.prims.pattern import PatternError, check_pair, mirror_pattern, parse_ratio
 
 
@@ -60,6 +61,12 @@ def _size(dev, opt, text, minimum, what):
     return v
 
 
+def _name(text):
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+        raise UsageError(f"--name {text!r} is not a plain identifier (letters, digits, _)")
+    return text
+
+
 def _common(args):
     """Device, W, L, nf, dummies, name and out, in the order a user would fix them."""
     dev = kit.device(args.device)
@@ -70,10 +77,8 @@ def _common(args):
         raise UsageError(f"--nf {nf} is odd; use an even nf, so that each unit starts and ends on "
                          "a source and neighbouring units share diffusion")
     dummies = _integer(args.dummies, "--dummies", 0)
-    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.name):
-        raise UsageError(f"--name {args.name!r} is not a plain identifier (letters, digits, _)")
-    return {"device": dev.name, "w": w, "l": l, "nf": nf, "dummies": dummies, "name": args.name}, \
-        _out(args.out)
+    return {"device": dev.name, "w": w, "l": l, "nf": nf, "dummies": dummies,
+            "name": _name(args.name)}, _out(args.out)
 
 
 def _out(text):
@@ -128,6 +133,62 @@ def _mirror(args):
     return params, out
 
 
+MIM = "cap_mim_m3_1"
+
+
+def _capmim(args):
+    m = re.fullmatch(r"\s*([^x\s]+)\s*x\s*([^x\s]+)\s*", args.unit)
+    if not m:
+        raise UsageError(f"--unit {args.unit!r} is not W x L in um, such as 10x10")
+    size = []
+    for text, key in zip(m.groups(), ("w", "l")):
+        v = _positive(text, f"--unit {key.upper()}")
+        # the kit's MiM generator draws units from wmin/lmin to wmax/lmax (sky130A.tcl)
+        lo, hi = kit.generator_limit(MIM, f"{key}min"), kit.generator_limit(MIM, f"{key}max")
+        if not lo - 1e-9 <= v <= hi + 1e-9:
+            raise UsageError(f"--unit {key.upper()} {v:g} um is outside the kit's {MIM}, "
+                             f"{lo:g} to {hi:g} um")
+        if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
+            raise UsageError(f"--unit {key.upper()} {v:g} um is off the 5 nm manufacturing grid")
+        size.append(v)
+    try:
+        groups = [int(t) for t in args.groups.split(",")]
+    except ValueError:
+        raise UsageError(f"--groups {args.groups!r} is not unit counts joined by ',' "
+                         "(such as 1,4)") from None
+    if any(n < 1 for n in groups):
+        raise UsageError(f"--groups {args.groups!r}: every group needs one or more units")
+    params = {"w": size[0], "l": size[1], "groups": groups,
+              "pattern": "/".join(centroid.check(centroid.parse(args.pattern), groups)
+                                  if args.pattern else centroid.grid(groups)),
+              "dummies": _integer(args.dummies, "--dummies", 0), "name": _name(args.name)}
+    return params, _out(args.out)
+
+
+def _resarray(args):
+    r = units.positive(args.r, "--r")
+    w = _positive(args.w, "--w")
+    fixed = [x for x in passives.RES_FIXED_WIDTHS_UM if abs(x - w) < 1e-9]
+    if not fixed:
+        raise UsageError(f"--w {w:g} um is not one of the kit's res_xhigh_po widths "
+                         f"({', '.join(f'{x:g}' for x in passives.RES_FIXED_WIDTHS_UM)})")
+    w = fixed[0]
+    segments = _integer(args.segments, "--segments", 1)
+    # each segment carries its two heads: a value under them has no body to draw
+    heads = 2 * passives.head_ohm(w, "tt")
+    if r / segments <= heads:
+        raise UsageError(f"--r {args.r} over {segments} segments is {r / segments:.0f} Ohm a segment, "
+                         f"not more than its two heads ({heads:.0f} Ohm at tt)")
+    l = passives.segment_length_um(r, w, segments)
+    lmin = kit.generator_limit(passives.xhigh_po_model(w)[len(kit.PREFIX):], "lmin")
+    if l < lmin - 1e-9:
+        raise UsageError(f"--r {args.r} over {segments} segments needs l = {l:g} um a segment, under "
+                         f"the kit's lmin of {lmin:g} um; use fewer segments")
+    params = {"r": r, "w": w, "segments": segments, "l": l,
+              "dummies": _integer(args.dummies, "--dummies", 0), "name": _name(args.name)}
+    return params, _out(args.out)
+
+
 def parser():
     p = Parser(prog="rhizogrid", description="Readout front ends for MEMS capacitive sensors on sky130A.")
     sub = p.add_subparsers(dest="command", required=True, metavar="COMMAND", parser_class=Parser)
@@ -148,6 +209,24 @@ def parser():
         k.add_argument("--name", default=name, help=f"cell name (default {name})")
         k.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
         k.set_defaults(check=_diffpair if name == "diffpair" else _mirror)
+    k = kinds.add_parser("capmim", help="unit MiM capacitor array, ratio groups on a common centroid")
+    k.add_argument("--unit", required=True, help="one unit's capm, W x L in um, such as 10x10")
+    k.add_argument("--groups", required=True, help="units of each capacitor, such as 1,4")
+    k.add_argument("--pattern", default="", help="the groups' grid, rows joined by '/', top first, "
+                                                 "'.' a dummy (default: made from --groups)")
+    k.add_argument("--dummies", default="1", help="rings of dummy units around the array (default 1)")
+    k.add_argument("--name", default="capmim", help="cell name (default capmim)")
+    k.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
+    k.set_defaults(check=_capmim)
+    k = kinds.add_parser("resarray", help="res_xhigh_po of equal straight segments joined in metal")
+    k.add_argument("--r", required=True, help="resistance at tt, such as 500k")
+    k.add_argument("--w", required=True, help="poly width, um: "
+                                              f"{', '.join(f'{x:g}' for x in passives.RES_FIXED_WIDTHS_UM)}")
+    k.add_argument("--segments", default="1", help="segments in series (default 1)")
+    k.add_argument("--dummies", default="1", help="dummy segments at each end (default 1)")
+    k.add_argument("--name", default="resarray", help="cell name (default resarray)")
+    k.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
+    k.set_defaults(check=_resarray)
     f = sub.add_parser("fit", help="square-law K, V_t and V_A of a device over corners: "
                                    "OUT/DEVICE.json, OUT/DEVICE.png")
     f.add_argument("--device", required=True, help=f"kit device: {', '.join(kit.DEVICES)}")
@@ -175,7 +254,7 @@ def parser():
     return p
 
 
-VALUE_OPTIONS = ("--rf", "--cs", "--vb", "--cl", "--gbw")
+VALUE_OPTIONS = ("--rf", "--cs", "--vb", "--cl", "--gbw", "--r")
 
 
 def _signed(argv):
@@ -203,7 +282,8 @@ def main(argv=None):
                 laygo2 = backend()
             except BackendError as exc:
                 raise UsageError(str(exc)) from None
-    except (UsageError, units.UnitError, kit.KitError, PatternError, corners.CornerError) as exc:
+    except (UsageError, units.UnitError, kit.KitError, PatternError, corners.CornerError,
+            passives.PassiveError) as exc:
         print(f"rhizogrid: error: {exc}", file=sys.stderr)
         return 2
     if args.command == "fit":
@@ -212,14 +292,12 @@ def main(argv=None):
     if args.command == "size":
         from rhizogrid.size import command as size
         return size.main(params, command)
-    if args.prim == "diffpair":
-        from rhizogrid.layout.prims import diffpair as prim
-    else:
-        from rhizogrid.layout.prims import mirror as prim
+    import importlib
+    prim = importlib.import_module(f"rhizogrid.layout.prims.{args.prim}")
     out.mkdir(parents=True, exist_ok=True)
     # the backend in use is said, so that a run drawn by another backend can be told apart
     print(f"backend = {laygo2.__name__} {metadata.version(laygo2.__name__)}")
-    for key, path in prim.build(params, out, command).items():
+    for key, path in prim.build_views(params, out, command).items():
         print(f"{key} = {path}")
     return 0
 

@@ -189,3 +189,33 @@ def avt_v_um(device_name):
     sw_mm_vth0_<model> (models_global.spice); the models draw each device's V_t offset with
     sigma = A / sqrt(W L), W and L in um, so two devices differ by A sqrt(2 / (W L))."""
     return global_param(f"sw_mm_vth0_{PREFIX}{device_name}")
+
+
+# the kit's Magic device generators: `proc sky130::sky130_fd_pr__DEVICE_defaults {} {return {...}}`
+MAGIC_TCL = Path("libs.tech/magic/sky130A.tcl")
+
+
+@lru_cache(maxsize=None)
+def _generator_defaults(path, device):
+    text = path.read_text()
+    m = re.search(r"proc\s+sky130::" + re.escape(PREFIX + device) + r"_defaults\s*\{\s*\}\s*\{\s*"
+                  r"return\s*\{(.*?)\}\s*\}", text.replace("\\\n", " "), re.DOTALL)
+    if not m:
+        raise KitError(f"{path} has no device generator defaults for {device}")
+    # a Tcl list of key value pairs; a braced value ({a b c}) is one item
+    items = re.findall(r"\{[^{}]*\}|\S+", m.group(1))
+    if len(items) % 2:
+        raise KitError(f"{path}: the defaults of {device} are not key-value pairs")
+    return dict(zip(items[0::2], items[1::2]))
+
+
+def generator_limit(device, key):
+    """A size limit of the kit's device generator, um: e.g. generator_limit('cap_mim_m3_1', 'wmin')
+    = 2.0 (sky130A.tcl); the generator draws no device outside its limits."""
+    value = _generator_defaults(_kit_file(MAGIC_TCL), device).get(key)
+    if value is None:
+        raise KitError(f"{MAGIC_TCL}: the generator of {device} gives no {key}")
+    try:
+        return float(value)
+    except ValueError:
+        raise KitError(f"{MAGIC_TCL}: {device} {key} = {value!r} is not a number") from None

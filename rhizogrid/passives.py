@@ -67,6 +67,20 @@ def xhigh_po_length_um(r_ohm, w_um, corner="tt"):
     return body * _wc(w_um, polycd) / rs + 0.0592
 
 
+def xhigh_po_model(w_um):
+    """The kit's subcircuit of one fixed width: 0.69 -> sky130_fd_pr__res_xhigh_po_0p69."""
+    if w_um not in RES_FIXED_WIDTHS_UM:
+        raise PassiveError(f"res_xhigh_po width {w_um:g} um is not one of the kit's "
+                           f"{', '.join(f'{w:g}' for w in RES_FIXED_WIDTHS_UM)}")
+    return f"{kit.PREFIX}res_xhigh_po_{w_um:g}".replace(".", "p")
+
+
+def segment_length_um(r_ohm, w_um, segments):
+    """Body length of each of `segments` equal segments in series for r_ohm at tt, on the 5 nm
+    manufacturing grid."""
+    return round(xhigh_po_length_um(r_ohm / segments, w_um, "tt") * 200) / 200
+
+
 def mim_f(w_um, l_um, corner="tt"):
     """One cap_mim_m3_1 of w x l at the corner's cap."""
     f = f"parameters_cap_{corners.PASSIVES[corner]}.spice"

@@ -7,6 +7,7 @@ import functools
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,9 @@ from rhizogrid.fit import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
-BENCHES = sorted((ROOT / "benches").glob("*.sp"))
+# the TIA's benches, as signoff/tia.toml lists them (the primitives' benches bias nothing)
+BENCHES = sorted(ROOT / b["deck"]
+                 for b in tomllib.loads((ROOT / "signoff" / "tia.toml").read_text())["bench"])
 K_B = 1.380649e-23
 
 
@@ -74,9 +77,6 @@ def run(folder, lines, names):
 def test_bench_sinks_the_designs_bias(deck):
     # every bias source of a bench is the design's I_bias, the same at every corner
     sources = re.findall(r"^Ib\S* \S+ 0 ([0-9.]+)u$", deck.read_text(), re.MULTILINE)
-    if deck.name == "mirror_ratio.sp":
-        assert not sources
-        return
     assert sources and all(float(s) * 1e-6 == pytest.approx(ibias_a(), rel=1e-9) for s in sources)
 
 

@@ -4,10 +4,12 @@ import sys
 
 import pytest
 
-from rhizogrid import cli, kit
+from rhizogrid import cli, kit, passives
 
 GOOD = {"diffpair": ["--device", "pfet_01v8_lvt", "--w", "2", "--l", "1"],
-        "mirror": ["--device", "nfet_01v8", "--w", "2", "--l", "1"]}
+        "mirror": ["--device", "nfet_01v8", "--w", "2", "--l", "1"],
+        "capmim": ["--unit", "10x10", "--groups", "1,4"],
+        "resarray": ["--r", "500k", "--w", "0.69", "--segments", "8"]}
 
 
 def run(tmp_path, prim, *extra):
@@ -88,13 +90,14 @@ def test_bad_ratio(tmp_path, ratio):
 
 def test_help_lists_what_is_built():
     # no command is offered before it exists: prim, fit and size are built; of the primitives,
-    # diffpair and mirror (capmim, resarray and guardring are not yet)
+    # diffpair, mirror, capmim and resarray (guardring is not yet)
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
     assert r.returncode == 0 and all(c in r.stdout for c in ("prim", "fit", "size"))
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "--help"], capture_output=True,
                        text=True)
-    assert r.returncode == 0 and "diffpair" in r.stdout and "mirror" in r.stdout
-    assert not any(p in r.stdout for p in ("capmim", "resarray", "guardring"))
+    assert r.returncode == 0
+    assert all(p in r.stdout for p in ("diffpair", "mirror", "capmim", "resarray"))
+    assert "guardring" not in r.stdout
 
 
 @pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])
@@ -107,3 +110,73 @@ def test_size_on_grid_passes(tmp_path):
     args = cli.parser().parse_args(["prim", "diffpair", "--device", "pfet_01v8_lvt", "--w", "2.005",
                                     "--l", "1", "--out", str(tmp_path / "o")])
     assert args.check(args)[0]["w"] == 2.005
+
+
+# --- capmim: the unit within the kit's generator (2 to 30 um, sky130A.tcl), counts, centroid
+
+@pytest.mark.parametrize("unit", ["1.995x10", "10x1.995", "30.005x10"])
+def test_mim_unit_just_outside_the_kit(tmp_path, unit):
+    refused(tmp_path, "capmim", "--unit", unit, says="outside the kit's cap_mim_m3_1")
+
+
+def test_mim_unit_at_the_kit_minimum_passes(tmp_path):
+    args = cli.parser().parse_args(["prim", "capmim", "--unit", "2x2", "--groups", "2,2",
+                                    "--out", str(tmp_path / "o")])
+    params, _ = args.check(args)
+    assert (params["w"], params["l"], params["pattern"]) == (2.0, 2.0, "AB/BA")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("unit,says", [("10", "W x L"), ("10x", "W x L"), ("ax10", "not a number"),
+                                       ("10.003x10", "5 nm")])
+def test_mim_unit_garbled(tmp_path, unit, says):
+    refused(tmp_path, "capmim", "--unit", unit, says=says)
+
+
+@pytest.mark.parametrize("groups,says", [("1,0", "one or more"), ("1;4", "unit counts"),
+                                         ("", "unit counts"), ("1,1", "odd count")])
+def test_mim_bad_groups(tmp_path, groups, says):
+    refused(tmp_path, "capmim", "--groups", groups, says=says)
+
+
+def test_mim_pattern_just_off_centroid(tmp_path):
+    # one B moved one cell from the cross .B./BAB/.B.: its centroid leaves A's by a quarter cell
+    refused(tmp_path, "capmim", "--pattern", "..B/BAB/.B.", says="centroid")
+
+
+@pytest.mark.parametrize("pattern,says", [(".B./BAB/.B", "lengths"), ("BBB/BAB/...", "5 B"),
+                                          (".B./BCB/.B.", "'C'"), ("BAB//BAB", "empty row")])
+def test_mim_bad_pattern(tmp_path, pattern, says):
+    refused(tmp_path, "capmim", "--pattern", pattern, says=says)
+
+
+def test_mim_negative_dummies(tmp_path):
+    refused(tmp_path, "capmim", "--dummies", "-1", says="--dummies")
+
+
+# --- resarray: a kit width, a value over the heads, a segment no shorter than the kit's lmin
+
+@pytest.mark.parametrize("w", ["0.5", "0.7", "0.68", "x"])
+def test_res_width_not_the_kits(tmp_path, w):
+    refused(tmp_path, "resarray", "--w", w, says="--w")
+
+
+@pytest.mark.parametrize("r,says", [("5x", "--r"), ("-5k", "--r"), ("0", "--r"), ("", "--r")])
+def test_res_garbled_value(tmp_path, r, says):
+    refused(tmp_path, "resarray", "--r", r, says=says)
+
+
+def test_res_value_at_the_heads(tmp_path):
+    # just under two heads of a 0.69 um segment at tt (184.1 Ohm) a segment, over 8: no body left
+    heads = 8 * 2 * passives.head_ohm(0.69)
+    refused(tmp_path, "resarray", "--r", f"{heads * 0.999:.3f}", says="two heads")
+
+
+def test_res_segment_just_under_lmin(tmp_path):
+    # 1 % over the heads passes that check, but its body is far under the kit's lmin of 0.5 um
+    heads = 8 * 2 * passives.head_ohm(0.69)
+    refused(tmp_path, "resarray", "--r", f"{heads * 1.01:.3f}", says="lmin")
+
+
+def test_res_segments_zero(tmp_path):
+    refused(tmp_path, "resarray", "--segments", "0", says="--segments")

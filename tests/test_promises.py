@@ -68,3 +68,43 @@ def test_write_refuses(tmp_path):
     with pytest.raises(PromiseError, match="net"):
         write(tmp_path / "diffpair.json", data)
     assert not (tmp_path / "diffpair.json").exists()
+
+
+def boxed():
+    return {"cell": "rf", "prim": "resarray",
+            "params": {"r": 500e3, "w": 0.69, "segments": 8, "l": 19.815, "dummies": 1, "name": "rf"},
+            "ports": ["a", "b", "sub"],
+            "promises": {"dummies": [{"kind": "poly", "place": "left end",
+                                      "box_um": [0.0, 2.08, 0.69, 21.895], "tie": "sub"},
+                                     {"kind": "mim", "place": "ring row 0 col 0",
+                                      "box_um": [0.0, 0.0, 10.0, 10.0], "tie": "sub"}],
+                         "rings": [{"kind": "ptap", "net": "sub", "box_um": [-1.0, -1.0, 12.0, 25.0]}]}}
+
+
+def test_boxed_dummies_round_trip(tmp_path):
+    path = write(tmp_path / "rf.json", boxed())
+    assert read(path) == boxed()
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda d: d.update(kind="via"), "kind"),
+    (lambda d: d.pop("box_um"), "box_um"),
+    (lambda d: d.update(box_um=[0.69, 2.08, 0.0, 21.895]), "x0 < x1"),
+    (lambda d: d.update(x_um=1.0), "unknown key x_um"),
+])
+def test_boxed_dummy_refused(tmp_path, change, says):
+    data = boxed()
+    change(data["promises"]["dummies"][0])
+    path = tmp_path / "rf.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(PromiseError, match=says):
+        read(path)
+    assert not write_ok(tmp_path / "w.json", data)
+
+
+def write_ok(path, data):
+    try:
+        write(path, data)
+    except PromiseError:
+        return path.exists()
+    return True

@@ -30,5 +30,5 @@ def _nm(um):
     return snap(float(um) * 1000)
 
 
-def build(params, out_dir, command=None):
+def build_views(params, out_dir, command=None):
     return emit(spec(params), "diffpair", params, out_dir, command)

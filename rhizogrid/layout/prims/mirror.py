@@ -28,5 +28,5 @@ def spec(params):
                    groups=groups, ports=names)
 
 
-def build(params, out_dir, command=None):
+def build_views(params, out_dir, command=None):
     return emit(spec(params), "mirror", params, out_dir, command)

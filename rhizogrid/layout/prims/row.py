@@ -8,13 +8,12 @@ bus the length of the row. The tap ring around the row is the body contact, near
 """
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
-from .. import Design, Pin, Rect
-from ..export import _box
+from .. import Design
 from ..tech.sky130a import grids
 from ..tech.sky130a import rules as R
-from ..tech.sky130a.templates import DEVICES, bar_shortfall, mos, mos_column_span, mos_geometry, tap
+from ..tech.sky130a.templates import DEVICES, bar_shortfall, mos, mos_column_span, mos_geometry
+from . import ring
+from .shapes import pin, rect
 
 
 @dataclass
@@ -40,15 +39,6 @@ class RowSpec:
     tie: str = "s"                # net of every dummy terminal
     body: str = "b"
     ports: list = field(default_factory=list)
-
-
-def _rect(design, x0, y0, x1, y1, layer):
-    R.check_grid(x0, y0, x1, y1)
-    design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"]))
-
-
-def _pin(design, x0, y0, x1, y1, layer, net):
-    design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net))
 
 
 def _units(spec):
@@ -131,13 +121,13 @@ def build(spec):
     # columns: met1 over the full bus span, a via1 onto the column's own bus
     for c, net in enumerate(colnet):
         x = c * pitch
-        _rect(dsn, x - R.M1_COL // 2, col_lo, x + R.M1_COL // 2, col_hi, "met1")
+        rect(dsn, x - R.M1_COL // 2, col_lo, x + R.M1_COL // 2, col_hi, "met1")
         dsn.via(grid=rgrid, mn=[c, bus_nets.index(net)])
     for t, net in enumerate(bus_nets):
         cs = [c for c, n in enumerate(colnet) if n == net]
         dsn.route(grid=rgrid, mn=[[cs[0], t], [cs[-1], t]])
         xl = cs[0] * pitch - grids.PAD
-        _pin(dsn, xl, tracks[t] - R.M2_TRACK_W // 2, xl + R.M2_TRACK_W, tracks[t] + R.M2_TRACK_W // 2,
+        pin(dsn, xl, tracks[t] - R.M2_TRACK_W // 2, xl + R.M2_TRACK_W, tracks[t] + R.M2_TRACK_W // 2,
              "met2", net)
 
     # gate strips: met1 over the poly bars of every unit of one gate net
@@ -156,14 +146,14 @@ def build(spec):
         # from the first unit's first gate (column 2 c0) to the last unit's last gate (2 c_end - 1)
         dsn.route(grid=ggrid, mn=[[2 * us[0][1], bar_sides.index(side)],
                                   [2 * (us[-1][1] + us[-1][2]) - 1, bar_sides.index(side)]])
-        _pin(dsn, xa, yc - half, xa + R.M2_TRACK_W, yc + half, "met1", net)
+        pin(dsn, xa, yc - half, xa + R.M2_TRACK_W, yc + half, "met1", net)
         for letter, c0, n in us:
             if spec.groups[letter].diode:
                 # the input's drain columns reach up to its gate strip
                 for c in range(c0 + 1, c0 + n, 2):
                     x = c * pitch
                     lo, hi = (col_hi - R.M1_COL, yc) if yc > 0 else (yc, col_lo + R.M1_COL)
-                    _rect(dsn, x - R.M1_COL // 2, lo, x + R.M1_COL // 2, hi, "met1")
+                    rect(dsn, x - R.M1_COL // 2, lo, x + R.M1_COL // 2, hi, "met1")
 
     # dummies: the outer column's met1 climbs to the dummy bar's met1 (all on the tie net)
     dummies = []
@@ -173,38 +163,15 @@ def build(spec):
             continue
         outer = c0 if c0 == 0 else c0 + n
         x = outer * pitch
-        _rect(dsn, x - R.M1_COL // 2, col_hi - R.M1_COL, x + R.M1_COL // 2, yt + half, "met1")
+        rect(dsn, x - R.M1_COL // 2, col_hi - R.M1_COL, x + R.M1_COL // 2, yt + half, "met1")
         xa, xb = (x - R.M1_COL // 2, (c0 + n) * pitch - R.SD // 2) if outer == c0 else \
                  (c0 * pitch + R.SD // 2, x + R.M1_COL // 2)
-        _rect(dsn, xa, yt - half, xb, yt + half, "met1")
+        rect(dsn, xa, yt - half, xb, yt + half, "met1")
         dummies.append(dict(kind="mos", place="left end" if c0 == 0 else "right end",
                             x_um=round(((c0 + n / 2) * pitch) / 1000, 3), count=n, tie=spec.tie))
 
-    # guard ring of taps around everything drawn so far
-    box = _design_box(dsn)
-    x0, y0b = box.left - R.RING_GAP, box.bottom - R.RING_GAP
-    x1, y1 = box.right + R.RING_GAP, box.top + R.RING_GAP
-    x0, y0b, x1, y1 = (R.snap(v) for v in (x0, y0b, x1, y1))
-    t = R.TAP_W
-    kind = "ntap" if in_well else "ptap"
-    # the end cuts of the long strips sit at a corner, where only their own strip encloses them:
-    # 60 nm more inset gives licon.7's 120 nm of tap and li.5's 80 nm of li1 along the strip
-    corner = R.LICON_TAP_ENC - R.LICON_DIFF_ENC2
-    strips = [((x0 - t, y0b - t), "R0", x1 - x0 + 2 * t, corner),
-              ((x0 - t, y1), "R0", x1 - x0 + 2 * t, corner),
-              ((x0, y0b), "R90", y1 - y0b, 200),
-              ((x1 + t, y0b), "R90", y1 - y0b, 200)]
-    for i, (xy, tf, length, inset) in enumerate(strips):
-        inst = tap.generate(name=f"ring{i}", transform=tf,
-                            params=dict(kind=kind, length=length, inset=inset))
-        inst.xy = list(xy)
-        dsn.append(inst)
-    if in_well:
-        e = R.NWELL_ENC_NTAP
-        _rect(dsn, x0 - t - e, y0b - t - e, x1 + t + e, y1 + t + e, "nwell")
-    _pin(dsn, x0, y1, x0 + R.M2_TRACK_W, y1 + t, "met1", spec.body)
-    rings = [dict(kind=kind, net=spec.body,
-                  box_um=[round(v / 1000, 3) for v in (x0 - t, y0b - t, x1 + t, y1 + t)])]
+    # the ring of taps around everything drawn so far is the body contact
+    rings = [ring.around(dsn, "ntap" if in_well else "ptap", spec.body)]
 
     devices = []
     for letter, c0, n in units:
@@ -218,14 +185,3 @@ def build(spec):
             devices.append((letter or "dummy", d, g, s, spec.body))
     return dsn, devices, dict(dummies=dummies, rings=rings)
 
-
-def _design_box(dsn):
-    box = db.Box()
-    for _, obj in dsn.items():
-        if isinstance(obj, Rect):
-            box += _box(obj)
-        elif hasattr(obj, "native_elements"):
-            x, y = (int(v) for v in obj.xy)
-            for e in obj.native_elements.values():
-                box += _box(e).moved(x, y)
-    return box

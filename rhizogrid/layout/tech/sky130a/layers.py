@@ -1,15 +1,16 @@
 """GDS layer map of sky130A: name -> {purpose: (layer, datatype)}.
 
 Numbers from the kit's layer table (the sky130A GDS layer map shipped with the kit's KLayout
-technology, libs.tech/klayout/tech). Purposes: 'drawing', 'pin' (pin shapes LVS reads) and
-'label' (text). laygo2 names a layer as [name, purpose].
+technology, libs.tech/klayout/tech). Purposes: 'drawing', 'pin' (pin shapes LVS reads),
+'label' (text) and, on poly, 'res' (the poly resistor's body marker, poly.rs). laygo2 names a
+layer as [name, purpose].
 """
 
 LAYERS = {
     "nwell": {"drawing": (64, 20), "pin": (64, 16), "label": (64, 5)},
     "diff": {"drawing": (65, 20)},
     "tap": {"drawing": (65, 44)},
-    "poly": {"drawing": (66, 20), "pin": (66, 16), "label": (66, 5)},
+    "poly": {"drawing": (66, 20), "pin": (66, 16), "label": (66, 5), "res": (66, 13)},
     "licon1": {"drawing": (66, 44)},
     "npc": {"drawing": (95, 20)},
     "nsdm": {"drawing": (93, 44)},
@@ -22,6 +23,10 @@ LAYERS = {
     "met2": {"drawing": (69, 20), "pin": (69, 16), "label": (69, 5)},
     "via2": {"drawing": (69, 44)},
     "met3": {"drawing": (70, 20), "pin": (70, 16), "label": (70, 5)},
+    "via3": {"drawing": (70, 44)},
+    "met4": {"drawing": (71, 20), "pin": (71, 16), "label": (71, 5)},
+    "capm": {"drawing": (89, 44)},
+    "urpm": {"drawing": (79, 20)},
     "prbndry": {"drawing": (235, 4)},
 }
 

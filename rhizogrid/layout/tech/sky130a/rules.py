@@ -67,6 +67,36 @@ M3_W = 300               # m3.1: min m3 width
 LI_AREA = 56100          # li.6: min li area, nm^2
 M3_AREA = 240000         # m3.6: min m3 area, nm^2
 
+# --- via3, met4 and the MiM capacitor (capm); where Magic's full rules ask more than the KLayout
+# deck, Magic's number is taken, since signoff runs both
+VIA3 = 200               # via3.1_a: via3 is 0.2 square
+VIA3_SPACE = 200         # via3.2
+M3_ENC_VIA3 = 60         # via3.4
+M3_ENC_VIA3_2 = 90       # via3.5: on two adjacent edges
+M4_ENC_VIA3 = 65         # m4.3
+M4_W = 300               # m4.1
+M4_AREA = 240000         # m4.4a: min area, nm^2
+M3_SPACE = 300           # m3.2
+M3_WIDE_SPACE = 400      # m3.3cd: to met3 over 3 um wide (a MiM bottom plate)
+CAPM_M3_ENC = 140        # capm.3: met3 (the bottom plate) encloses capm
+CAPM_VIA3_ENC = 140      # capm.4: capm encloses via3
+CAPM_VIA3_SPACE = 140    # capm.5: capm to a via3 outside it
+CAPM_VIA2_SPACE = 100    # capm.8 (Magic): via2 to capm
+CAPM_M3_SPACE = 1340     # capm.11 (Magic): capm to met3 that is not its own plate (KLayout: 0.5)
+BOT_PLATE_SPACE = 1200   # capm.2b, capm.2b_a: a bottom plate to another plate or to other met3
+
+# --- the precision poly resistor (res_xhigh_po: poly under urpm, body marked poly.rs)
+RPO_LICON_W = 190        # licon.1b: the resistor head's contact slot is 0.19 wide
+RPO_LICON_L = 2000       # licon.1c: and 2.0 long
+RPO_POLY_ENC = 80        # licon.8a: poly past the slot at the resistor's end
+RPO_HEAD = RPO_LICON_L + RPO_POLY_ENC   # poly of one head, outside the body marker
+RPO_LI_PAST = 80         # li.5: li1 past the slot's ends (Magic: licon.1c + li.5 = 2.16 um)
+URPM_ENC = 200           # rpm.3: urpm encloses the resistor's poly
+URPM_W = 1270            # urpm.1a: min urpm width
+NPC_ENC_RPO = 95         # npc over the resistor's poly, as Magic's GDS output draws it around xpc
+RPO_SPACE = 210          # poly.2 (Magic: between precision resistors)
+RPO_DIFF_SPACE = 480     # poly.9 (Magic): resistor poly to diffusion or tap
+
 # --- implants and thresholds
 IMPLANT_ENC = 125        # psd.5a / nsd.5a: implant enclosure of diff or tap
 IMPLANT_W = 380          # nsd.1 / psd.1: min implant width

@@ -255,3 +255,87 @@ def via_stack(bottom, top):
 
     return UserDefinedTemplate(bbox_func=lambda params: _via_bbox(fixed), pins_func=lambda params: {},
                                generate_func=generate, name=f"via_{bottom}_{top}")
+
+
+# ---------------------------------------------------------------- MiM unit
+
+def mim_geometry(p):
+    """Frame numbers of a cap_mim_m3_1 unit, capm from (0, 0) to (w, l), nm: its met3 plate
+    (capm.3) and the centre of its one via3 (capm.4), at x = p['via_x'] on the lower edge."""
+    w, l, m = p["w"], p["l"], R.CAPM_M3_ENC
+    return dict(plate=(-m, -m, w + m, l + m), via3=(p["via_x"], R.CAPM_VIA3_ENC + R.VIA3 // 2))
+
+
+def _mim_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """capm (the top plate) over its met3 bottom plate, and one via3 on the capm with its met4.
+
+    One via3, in the corner: the top plate carries only the unit's displacement current
+    (microamperes at the TIA's slew rate), and every square micron of met4 over the bottom plate, and
+    every micron of its edge, is capacitance that Magic's extraction adds between the plates, even
+    where capm, the same net as met4, screens the met3 below (*Passive primitives* gives the
+    figures).
+    """
+    g = mim_geometry(params)
+    e = Elements()
+    e.add("met3", *g["plate"])
+    e.add("capm", 0, 0, params["w"], params["l"])
+    x, y = g["via3"]
+    e.box("via3", x, y, R.VIA3, R.VIA3)
+    h = R.VIA3 + 2 * R.M4_ENC_VIA3
+    e.box("met4", x, y, h, h)
+    return VirtualInstance(name=name, libname="rhizogrid", cellname="mim", xy=np.array([0, 0]),
+                           native_elements=e, transform=transform, params=params, pins={})
+
+
+mim = UserDefinedTemplate(
+    bbox_func=lambda params: np.array([mim_geometry(params)["plate"][:2],
+                                       mim_geometry(params)["plate"][2:]]),
+    pins_func=lambda params: {}, generate_func=_mim_generate, name="mim")
+
+
+# ---------------------------------------------------------------- precision poly resistor segment
+
+def rpo_geometry(p):
+    """Frame numbers of a res_xhigh_po segment: poly from (0, 0) to (w, l + 2 head), body marker
+    (poly.rs) over l between the heads, nm; each head's met1 as (x0, y0, x1, y1)."""
+    w, l, h = p["w"], p["l"], R.RPO_HEAD
+    top = l + 2 * h
+    mx = _cuts(0, w, R.MCON, R.MCON_SPACE, 0)
+    # mcon rows over the li1 of a head, which reaches li.5's 80 nm past the slot's inner end
+    my = _cuts(0, h + R.RPO_LI_PAST, R.MCON, R.MCON_SPACE, R.M1_ENC_MCON2)
+    ex, ey = R.MCON // 2 + R.M1_ENC_MCON, R.MCON // 2 + R.M1_ENC_MCON2
+    lo = (mx[0] - ex, my[0] - ey, mx[-1] + ex, my[-1] + ey)
+    hi = (lo[0], top - lo[3], lo[2], top - lo[1])
+    return dict(top=top, mcon=(mx, my), met1=(lo, hi))
+
+
+def _rpo_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """Poly of width w with a head at each end: a 0.19 x 2.0 um licon slot (licon.1b, licon.1c)
+    80 nm in from the poly's end (licon.8a) and ending where the body marker starts, li1 over the
+    head, mcons and met1. The implants that make it res_xhigh_po (urpm, psdm, npc) are drawn over
+    the whole array by the primitive, so that neighbouring segments share them."""
+    w, l, h = params["w"], params["l"], R.RPO_HEAD
+    g = rpo_geometry(params)
+    top = g["top"]
+    e = Elements()
+    e.add("poly", 0, 0, w, top)
+    e["poly_res"] = Rect(xy=[[0, h], [w, h + l]], layer=["poly", "res"])
+    cx = w // 2
+    mx, my = g["mcon"]
+    for y0, y1 in ((R.RPO_POLY_ENC, h), (h + l, top - R.RPO_POLY_ENC)):
+        e.add("licon1", cx - R.RPO_LICON_W // 2, y0, cx + R.RPO_LICON_W // 2, y1)
+    for y0, y1 in ((0, h + R.RPO_LI_PAST), (h + l - R.RPO_LI_PAST, top)):
+        e.add("li1", 0, y0, w, y1)
+    for x in mx:
+        for y in my:
+            e.box("mcon", x, y, R.MCON, R.MCON)
+            e.box("mcon", x, top - y, R.MCON, R.MCON)
+    for box in g["met1"]:
+        e.add("met1", *box)
+    return VirtualInstance(name=name, libname="rhizogrid", cellname="rpo", xy=np.array([0, 0]),
+                           native_elements=e, transform=transform, params=params, pins={})
+
+
+rpo = UserDefinedTemplate(
+    bbox_func=lambda params: np.array([[0, 0], [params["w"], rpo_geometry(params)["top"]]]),
+    pins_func=lambda params: {}, generate_func=_rpo_generate, name="rpo")

@@ -1,0 +1,128 @@
+"""capmim: its common-centroid grid, its views, and its value against the kit's card and ngspice."""
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from rhizogrid import corners, passives
+from rhizogrid.fit import ngspice
+from rhizogrid.layout.prims import centroid
+from rhizogrid.layout.prims.pattern import PatternError
+from rhizogrid.layout.promises import read
+
+
+def draw(out, *args):
+    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "capmim", *args, "--out",
+                        str(out)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return out
+
+
+def swap(rows):
+    return [r.translate(str.maketrans("AB", "BA")) for r in rows]
+
+
+@pytest.mark.parametrize("counts", [[1, 4], [2, 2], [7, 4], [2, 4, 2], [7], [3]])
+def test_grid_holds_its_counts_on_one_centroid(counts):
+    rows = centroid.grid(counts)
+    assert centroid.check(rows, counts) == rows
+
+
+@pytest.mark.parametrize("counts", [[1, 4], [7, 4], [6, 1], [2, 4]])
+def test_grid_in_both_orders_is_the_same_up_to_naming(counts):
+    assert centroid.grid(counts) == swap(centroid.grid(counts[::-1]))
+
+
+def test_shape_takes_the_smallest_grid():
+    # 5 units with a centre: 3 x 3, not 1 x 5 (over twice as long as wide); 4 without: 2 x 2
+    assert centroid._shape(5, True) == (3, 3)
+    assert centroid._shape(4, False) == (2, 2)
+    assert centroid._shape(2, False) == (1, 2)
+    assert centroid._shape(11, True) == (3, 5)
+
+
+def test_pattern_just_off_centroid_is_refused():
+    with pytest.raises(PatternError, match="centroid"):
+        centroid.check(centroid.parse("..B/BAB/.B."), [1, 4])
+
+
+def _shapes(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    shapes, labels = {}, {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        # read out while the layout lives: a Region over it is empty once the layout is freed
+        polygons = sorted(str(p) for p in db.Region(top.begin_shapes_rec(li)).merged().each())
+        if polygons:
+            shapes[(info.layer, info.datatype)] = polygons
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            if it.shape().is_text():
+                t = it.shape().text
+                labels[t.string] = (t.x, t.y)
+            it.next()
+    return shapes, labels
+
+
+def test_layout_in_both_orders_is_the_same_up_to_naming(tmp_path):
+    a = draw(tmp_path / "a", "--unit", "2x2", "--groups", "1,4", "--name", "m")
+    b = draw(tmp_path / "b", "--unit", "2x2", "--groups", "4,1", "--name", "m")
+    (sa, la), (sb, lb) = _shapes(a / "m.gds"), _shapes(b / "m.gds")
+    assert sa.keys() >= {(70, 20), (71, 20), (89, 44), (69, 20)}
+    assert sa == sb
+    rename = {"top1": "top2", "top2": "top1", "bot1": "bot2", "bot2": "bot1", "tie": "tie"}
+    assert {rename[k]: v for k, v in la.items()} == lb
+
+
+def test_views_of_a_1_to_4_array(tmp_path):
+    out = draw(tmp_path, "--unit", "10x10", "--groups", "1,4", "--name", "m")
+    text = (out / "m.spice").read_text()
+    # the top plate first, as the kit's cap_mim_m3_1 has it (c0 the top)
+    assert text.count("top1 bot1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10") == 1
+    assert text.count("top2 bot2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10") == 4
+    # 3 x 3 with a ring: 25 units, 5 active, 4 fillers in the corners of the cross, 16 in the ring
+    assert text.count("tie tie sky130_fd_pr__cap_mim_m3_1") == 20
+    data = read(out / "m.json")
+    assert data["ports"] == ["top1", "bot1", "top2", "bot2", "tie"]
+    dummies = data["promises"]["dummies"]
+    assert len(dummies) == 20 and {d["kind"] for d in dummies} == {"mim"}
+    assert sum(d["place"].startswith("ring") for d in dummies) == 16
+    assert {d["tie"] for d in dummies} == {"tie"}
+    assert all(round(d["box_um"][2] - d["box_um"][0], 3) == 10 for d in dummies)
+
+
+def test_no_dummy_no_tie_port(tmp_path):
+    out = draw(tmp_path, "--unit", "2x2", "--groups", "2,2", "--dummies", "0", "--name", "m")
+    assert read(out / "m.json")["ports"] == ["top1", "bot1", "top2", "bot2"]
+    assert ".subckt m top1 bot1 top2 bot2\n" in (out / "m.spice").read_text()
+    assert "tie" not in (out / "m.spice").read_text().split("\n", 1)[1]
+
+
+def _run(folder, body, names):
+    folder.mkdir(parents=True)
+    (folder / "d.sp").write_text("\n".join(body))
+    with open(folder / "ngspice.log", "w") as log:
+        assert subprocess.run(["ngspice", "-b", "d.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode == 0
+    return ngspice.values(folder / "ngspice.log", names)
+
+
+def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
+    # written out: 2 fF/um2 x (2 + 0.15)^2 um2 = 9.245 fF a 2 um unit (ca and dw of the nominal corner)
+    assert passives.mim_f(2, 2, "tt") == pytest.approx(9.245e-15, rel=1e-4)
+    out = draw(tmp_path / "v", "--unit", "2x2", "--groups", "2,2", "--name", "m")
+    v = _run(tmp_path / "sim", ["* one kit unit, and group 1 of the written array"]
+             + corners.header("tt") + [
+                 f'.include "{out / "m.spice"}"',
+                 "Vu u 0 dc 0 ac 1", "XC u 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2",
+                 "Vg g 0 dc 0 ac 1", "Xm g 0 0 0 0 m",
+                 ".control", "ac lin 1 1meg 1meg",
+                 "let cu = imag(-i(vu)) / (2 * pi * 1e6)", "let cg = imag(-i(vg)) / (2 * pi * 1e6)",
+                 'echo "c_unit = $&cu"', 'echo "c_group = $&cg"', ".endc", ".end", ""],
+             ["c_unit", "c_group"])
+    assert v["c_unit"] == pytest.approx(passives.mim_f(2, 2, "tt"), rel=0.005)
+    # group 1 is two units; a unit counted twice or missed would be 50 % off
+    assert v["c_group"] == pytest.approx(2 * v["c_unit"], rel=0.005)

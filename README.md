@@ -11,8 +11,9 @@ V_A per corner, `rhizogrid size tia` applies Allen and Holberg's two-stage proce
 schematic netlists, and `rhizogrid prim ...` draws the matched primitives (common-centroid pair,
 interdigitated mirror, MiM array, poly resistor array, guard rings) from which the op-amp and the TIA are
 placed and routed. Today `fit`, `size` (with the op-amp's and the TIA's schematics in cells/), every
-bench of the specification (met on the schematics at every corner), the pair and the mirror exist; the
-passive primitives and the op-amp's and TIA's layouts come next. The next release adds a programmable charge integrator with a
+bench of the specification (met on the schematics at every corner), the pair, the mirror, the MiM
+capacitor array and the poly resistor array exist; the guard rings and the op-amp's and TIA's layouts
+come next. The next release adds a programmable charge integrator with a
 comparator, after *Design of Programmable Electron Counter for Charge Sensing Applications*, built from the
 same primitives.
 
@@ -31,7 +32,8 @@ again. Nothing needs to be activated.
 `make test` is the test command, the one CI runs. It runs, in this order: the unit tests (each builds its
 inputs in a temporary folder, so none reads a stale build/), `make tia`, `signoff run signoff/tia.toml`
 whole, then `make prims` and `signoff run signoff/prims.toml` (the primitives over sizes, devices, patterns
-and ratios: drc, lvs, pex and a 1:2 mirror's ratio on its extracted netlist). `make signoff` runs the TIA's
+and ratios: drc, lvs, pex, a 1:2 mirror's ratio, each MiM array's group values and ratios and each
+resistor array's value, all on extracted netlists). `make signoff` runs the TIA's
 sign-off alone. CI (`.ci/run`) checks the machine's tools, runs `make test` and then prints
 signoff/pending, the list of what is still open.
 
@@ -125,6 +127,15 @@ figures of one run and the second measurement that holds each bench (tests/test_
   `--dummies N`, the dummy fingers at each end of the row, tied off to s. Each writes NAME.gds,
   NAME.spice (ports da db ga gb s b for the pair; din dout s b for the mirror) and NAME.json (its
   parameters, ports and promised dummies and ring).
+- `rhizogrid prim capmim --unit 10x10 --groups 1,4` draws cap_mim_m3_1 units of W x L um (the kit's
+  generator allows 2 to 30 um), one group of units a capacitor, placed on a common centroid (or as
+  `--pattern ".B./BAB/.B."` gives them, checked), with `--dummies N` rings of dummy units whose plates
+  are tied to `tie`. Ports: top1 bot1 top2 bot2 ... tie, the top plate (capm, met4) first.
+- `rhizogrid prim resarray --r 500k --w 0.69 --segments 8` draws res_xhigh_po as equal straight
+  segments joined in met1, each as long as the kit's card asks at tt (sheet, width correction and
+  heads), with `--dummies N` segments at each end tied to the ptap ring. Ports: a b sub. The width is
+  one of the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um.
+- *Passive primitives* (in doc/) gives each variant's area, wiring capacitance and value error.
 - GDS is written through klayout.db, with every port labelled on metal in the top cell, where Magic's
   extraction finds the port names.
 
