@@ -100,7 +100,8 @@ the noise and loop benches*.
      - One recogniser per dummy and ring kind; a block's promises built per instance with its
        transform and net mapping.
      - Tests of the promises rule: each kind found, broken, missing, garbled; a primitive placed twice.
-     - open: the rule is not built
+     - open: resarray and capmim promise their poly and MiM dummies (a box and a tie each,
+       ``tests/test_promises.py``); the rule that finds them in the geometry is not built
    * - R9
      - The lvt pair's mismatch (10.89 mV um) puts 3 sigma over the offset budget at W/L = 40/1, and a
        longer L eats the tail's headroom.
