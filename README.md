@@ -66,10 +66,14 @@ unit tests 83 s (204 tests, of which 2 are listed misses), whole CI 131 s. In th
 way: `rhizogrid size tia --rf 500k --cs 5p --vb 0.9` took 61 s with no fit in build/fit (it runs the three
 fits first) and 1.9 s once they were there.
 
-The newest run of `.ci/run`, on a fresh clone of commit 128f578 (every bench on the schematic), pinned the
+A run of `.ci/run`, on a fresh clone of commit 128f578 (every bench on the schematic), pinned the
 same way: unit tests 112 s (225 tests, of which 3 are listed misses; tests/test_benches.py calls
 `signoff sim` eight times), whole CI 195 s; `signoff run signoff/tia.toml` alone in that clone, with the
 benches at three corners and 40 offset samples, 41 s. The other stages were not timed alone again.
+
+The newest run of `.ci/run`, on a fresh clone of commit 98b0148 (with capmim and resarray, 13 variants in
+`make prims`), pinned the same way: unit tests 87 s (278 tests, of which 3 are listed misses), whole CI
+147 s. No stage was timed alone in that clone.
 
 ## Device fit
 
