@@ -15,7 +15,7 @@ PRIMS := build/prims
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Every target runs its command each time: each build takes a second, and a stale GDS is worse.
-.PHONY: tia pair mirror prims fit size signoff unit test clean
+.PHONY: tia pair mirror prims fit size signoff unit check test clean
 
 # Every layout and netlist that exists today, from source; the fault pair_cut_spacing rebuilds `pair` alone.
 tia: pair mirror
@@ -40,7 +40,8 @@ mirror: | $(BOOT)
 # Variants of the primitives over sizes, devices, patterns and ratios, signed off by signoff/prims.toml:
 # the MOS rows; MiM arrays of 1:1 and 1:4 and of the kit's smallest unit, and the op-amp's Miller
 # capacitor (7 units, *Sizing of the TIA*); the TIA's R_f (8 segments, as the sizing gives it) and a
-# short resistor on another width.
+# short resistor on another width; a guard ring alone of each kind (the N-well one two cuts wide), and
+# one primitive of each kind inside a guard ring.
 SWEEP := build/sweep
 prims: | $(BOOT)
 	@mkdir -p $(SWEEP)
@@ -57,6 +58,12 @@ prims: | $(BOOT)
 	$(RHIZOGRID) prim capmim --unit 10x10 --groups 7 --dummies 1 --name mim_cc_u10 --out $(SWEEP)
 	$(RHIZOGRID) prim resarray --r 500k --w 0.69 --segments 8 --dummies 1 --name rf_500k --out $(SWEEP)
 	$(RHIZOGRID) prim resarray --r 20k --w 1.41 --segments 2 --dummies 1 --name rpo_20k_w141 --out $(SWEEP)
+	$(RHIZOGRID) prim guardring --kind ptap --box 0,0,10,10 --name gr_ptap --out $(SWEEP)
+	$(RHIZOGRID) prim guardring --kind ntap --box 0,0,10,5 --width 0.8 --name gr_ntap_w08 --out $(SWEEP)
+	$(RHIZOGRID) prim diffpair --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 --pattern BAAB --dummies 1 --ring ntap --name dp_nfet_min_gn --out $(SWEEP)
+	$(RHIZOGRID) prim mirror --device pfet_01v8 --w 1.5 --l 0.5 --nf 4 --ratio 1:1:2 --dummies 2 --ring ptap --name mr_pfet_112_gp --out $(SWEEP)
+	$(RHIZOGRID) prim capmim --unit 2x2 --groups 2,2 --dummies 1 --ring ptap --name mim_11_u2_gp --out $(SWEEP)
+	$(RHIZOGRID) prim resarray --r 20k --w 1.41 --segments 2 --dummies 1 --ring ntap --name rpo_20k_w141_gn --out $(SWEEP)
 
 # Square-law K, V_t and V_A of the devices the op-amp uses (the lvt input pair, the NMOS mirror and
 # second stage, the PMOS tail and load) at the specification's corners, then doc/fit.md from them.
@@ -85,6 +92,16 @@ unit: | $(BOOT)
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make unit: pytest collected no test" >&2; fi; exit $$rc
 
+# The promises rule on every primitive that `make tia` and `make prims` built: each promised guard ring
+# and dummy is found in its GDS. Every file is checked, then make fails if any one failed.
+check: | $(BOOT)
+	@n=0; rc=0; for j in $(PRIMS)/*.json $(SWEEP)/*.json; do \
+		[ -f "$$j" ] || continue; n=$$((n + 1)); \
+		$(RHIZOGRID) check promises "$${j%.json}.gds" "$$j" || rc=1; \
+	done; \
+	if [ $$n -eq 0 ]; then echo "make check: no promise file in $(PRIMS) or $(SWEEP)" >&2; exit 1; fi; \
+	exit $$rc
+
 # Unit tests before anything is built, so that none of them can read a stale build/; then the build,
 # then its sign-off. Recipe lines, so that -j cannot reorder them.
 test:
@@ -93,6 +110,7 @@ test:
 	signoff run signoff/tia.toml
 	@$(MAKE) --no-print-directory prims
 	signoff run signoff/prims.toml
+	@$(MAKE) --no-print-directory check
 
 # The package wants Python 3.11 (pyproject.toml): python3.11, else python3 where it is 3.11. The stamp
 # is written last, so a pip install that failed half-way is run again, not taken as done.

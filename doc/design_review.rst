@@ -97,11 +97,17 @@ the noise and loop benches*.
      - The promises rule knew only MOS dummies, while resarray promises poly dummies and capmim MiM
        dummies; a plain union of promises checks the wrong place and net inside a block.
      - medium
-     - One recogniser per dummy and ring kind; a block's promises built per instance with its
-       transform and net mapping.
-     - Tests of the promises rule: each kind found, broken, missing, garbled; a primitive placed twice.
-     - open: resarray and capmim promise their poly and MiM dummies (a box and a tie each,
-       ``tests/test_promises.py``); the rule that finds them in the geometry is not built
+     - One recogniser per dummy and ring kind (``rhizogrid check promises``); every promise carries
+       a box, and a block's file lists its instances, whose transform moves the boxes and whose own
+       port labels give the nets, so a primitive placed twice is checked twice.
+     - ``tests/test_promises_rule.py``: each kind found as drawn; a ring with a 5 nm gap, of the
+       wrong implant, in or out of the wrong well, or bare of contacts on a side; a MOS dummy with
+       its gate cut off or removed; a poly dummy with a head untied or removed; a MiM dummy with its
+       top plate floating or removed; a diffpair placed twice, once mirrored, with the dummy removed
+       from either instance; a missing GDS, a missing or garbled file, a kind not known. ``make
+       check`` runs the rule on every primitive that ``make tia`` and ``make prims`` build.
+     - holds (``make unit``, ``make check``); no block is laid out yet, so the block case is the
+       test's own
    * - R9
      - The lvt pair's mismatch (10.89 mV um) puts 3 sigma over the offset budget at W/L = 40/1, and a
        longer L eats the tail's headroom.

@@ -1,5 +1,5 @@
-"""rhizogrid command line: `rhizogrid prim diffpair|mirror|capmim|resarray ...`, `rhizogrid fit ...`
-and `rhizogrid size tia ...`.
+"""rhizogrid command line: `rhizogrid prim diffpair|mirror|capmim|resarray|guardring ...`, `rhizogrid fit ...`,
+`rhizogrid size tia ...` and `rhizogrid check promises GDS JSON`.
 
 Every argument is checked before anything is drawn or written: a bad one prints one line,
 `rhizogrid: error: ...`, and exits 2 with no file or folder made.
@@ -120,20 +120,30 @@ def _size_block(args):
     return v, v["out"]
 
 
+def _ring(args, params):
+    """--ring, when given, goes into params after the primitive's own (so a drawing without it keeps
+    the parameters it had)."""
+    if args.ring:
+        params["ring"] = args.ring
+    return params
+
+
 def _diffpair(args):
     params, out = _common(args)
     params["pattern"] = check_pair(args.pattern)
-    return params, out
+    return _ring(args, params), out
 
 
 def _mirror(args):
     params, out = _common(args)
     params["ratio"] = parse_ratio(args.ratio)
     params["pattern"] = mirror_pattern(params["ratio"])
-    return params, out
+    return _ring(args, params), out
 
 
 MIM = "cap_mim_m3_1"
+RING_KINDS = ("ptap", "ntap")
+TAP_W_UM = 0.29         # the tap strip of templates.tap (rules TAP_W)
 
 
 def _capmim(args):
@@ -162,7 +172,7 @@ def _capmim(args):
               "pattern": "/".join(centroid.check(centroid.parse(args.pattern), groups)
                                   if args.pattern else centroid.grid(groups)),
               "dummies": _integer(args.dummies, "--dummies", 0), "name": _name(args.name)}
-    return params, _out(args.out)
+    return _ring(args, params), _out(args.out)
 
 
 def _resarray(args):
@@ -186,7 +196,43 @@ def _resarray(args):
                          f"the kit's lmin of {lmin:g} um; use fewer segments")
     params = {"r": r, "w": w, "segments": segments, "l": l,
               "dummies": _integer(args.dummies, "--dummies", 0), "name": _name(args.name)}
+    return _ring(args, params), _out(args.out)
+
+
+def _grid_um(text, opt):
+    """A length in um on the 5 nm manufacturing grid, any sign."""
+    try:
+        v = float(text)
+    except ValueError:
+        raise UsageError(f"{opt} {text!r} is not a number (um, without a unit)") from None
+    if not math.isfinite(v):
+        raise UsageError(f"{opt} {text!r} is not a finite number")
+    if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
+        raise UsageError(f"{opt} {v:g} um is off the 5 nm manufacturing grid")
+    return v
+
+
+def _guardring(args):
+    parts = args.box.split(",")
+    if len(parts) != 4:
+        raise UsageError(f"--box {args.box!r} is not X0,Y0,X1,Y1 in um")
+    box = [_grid_um(t.strip(), "--box") for t in parts]
+    if not (box[0] < box[2] and box[1] < box[3]):
+        raise UsageError(f"--box {args.box!r}: X0 < X1 and Y0 < Y1, please")
+    width = _grid_um(args.width, "--width")
+    # the tap strip must hold a licon with licon.5c's 60 nm of tap on each side (templates.tap)
+    if width < TAP_W_UM - 1e-9:
+        raise UsageError(f"--width {width:g} um is under the ring's least, {TAP_W_UM:g} um "
+                         "(a licon and 60 nm of tap each side)")
+    params = {"kind": args.kind, "box": box, "width": width, "name": _name(args.name)}
     return params, _out(args.out)
+
+
+def _check_promises(args):
+    for text, what in ((args.gds, "GDS"), (args.json, "promise file")):
+        if not Path(text).is_file():
+            raise UsageError(f"{what} {text} does not exist")
+    return {"gds": Path(args.gds), "json": Path(args.json)}, None
 
 
 def parser():
@@ -227,6 +273,19 @@ def parser():
     k.add_argument("--name", default="resarray", help="cell name (default resarray)")
     k.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
     k.set_defaults(check=_resarray)
+    k = kinds.add_parser("guardring", help="P+ substrate or N-well guard ring around a box")
+    k.add_argument("--kind", required=True, choices=RING_KINDS, help="ptap or ntap")
+    k.add_argument("--box", required=True, help="the box it surrounds, X0,Y0,X1,Y1 in um; no shape "
+                                                "of the ring enters it")
+    k.add_argument("--width", default=f"{TAP_W_UM:g}",
+                   help=f"the tap strip's width, um (default and least {TAP_W_UM:g})")
+    k.add_argument("--name", default="guardring", help="cell name (default guardring)")
+    k.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
+    k.set_defaults(check=_guardring)
+    for name in ("diffpair", "mirror", "capmim", "resarray"):
+        kinds.choices[name].add_argument(
+            "--ring", choices=RING_KINDS, default=None,
+            help="a guard ring around it all, ptap or ntap (default none)")
     f = sub.add_parser("fit", help="square-law K, V_t and V_A of a device over corners: "
                                    "OUT/DEVICE.json, OUT/DEVICE.png")
     f.add_argument("--device", required=True, help=f"kit device: {', '.join(kit.DEVICES)}")
@@ -251,10 +310,17 @@ def parser():
     z.add_argument("--cells", default="cells", help="where ota, tia_fb and tia.spice go (default cells)")
     z.add_argument("--report", default="doc/sizing.md", help="the generated report (default doc/sizing.md)")
     z.set_defaults(check=_size_block)
+    c = sub.add_parser("check", help="the project's own layout rules")
+    rules = c.add_subparsers(dest="rule", required=True, metavar="RULE", parser_class=Parser)
+    r = rules.add_parser("promises", help="every guard ring and dummy that a promise file names is in "
+                                          "the GDS: one line a promise; exit 1 when one is missing")
+    r.add_argument("gds", help="the layout, GDS")
+    r.add_argument("json", help="its promise file: a primitive's NAME.json or a block's")
+    r.set_defaults(check=_check_promises)
     return p
 
 
-VALUE_OPTIONS = ("--rf", "--cs", "--vb", "--cl", "--gbw", "--r")
+VALUE_OPTIONS = ("--rf", "--cs", "--vb", "--cl", "--gbw", "--r", "--box")
 
 
 def _signed(argv):
@@ -292,6 +358,9 @@ def main(argv=None):
     if args.command == "size":
         from rhizogrid.size import command as size
         return size.main(params, command)
+    if args.command == "check":
+        from rhizogrid.checks import promises as rule
+        return rule.main(params["gds"], params["json"])
     import importlib
     prim = importlib.import_module(f"rhizogrid.layout.prims.{args.prim}")
     out.mkdir(parents=True, exist_ok=True)

@@ -9,7 +9,8 @@ from rhizogrid import cli, kit, passives
 GOOD = {"diffpair": ["--device", "pfet_01v8_lvt", "--w", "2", "--l", "1"],
         "mirror": ["--device", "nfet_01v8", "--w", "2", "--l", "1"],
         "capmim": ["--unit", "10x10", "--groups", "1,4"],
-        "resarray": ["--r", "500k", "--w", "0.69", "--segments", "8"]}
+        "resarray": ["--r", "500k", "--w", "0.69", "--segments", "8"],
+        "guardring": ["--kind", "ptap"]}
 
 
 def run(tmp_path, prim, *extra):
@@ -89,15 +90,14 @@ def test_bad_ratio(tmp_path, ratio):
 
 
 def test_help_lists_what_is_built():
-    # no command is offered before it exists: prim, fit and size are built; of the primitives,
-    # diffpair, mirror, capmim and resarray (guardring is not yet)
+    # no command is offered before it exists: prim, fit, size and check are built, with every
+    # primitive of the plan
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
-    assert r.returncode == 0 and all(c in r.stdout for c in ("prim", "fit", "size"))
+    assert r.returncode == 0 and all(c in r.stdout for c in ("prim", "fit", "size", "check"))
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "--help"], capture_output=True,
                        text=True)
     assert r.returncode == 0
-    assert all(p in r.stdout for p in ("diffpair", "mirror", "capmim", "resarray"))
-    assert "guardring" not in r.stdout
+    assert all(p in r.stdout for p in ("diffpair", "mirror", "capmim", "resarray", "guardring"))
 
 
 @pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])
@@ -180,3 +180,46 @@ def test_res_segment_just_under_lmin(tmp_path):
 
 def test_res_segments_zero(tmp_path):
     refused(tmp_path, "resarray", "--segments", "0", says="--segments")
+
+
+# --- guardring: a box X0,Y0,X1,Y1 on the grid, a width no narrower than a licon's tap; --ring
+
+def test_ring_box_on_grid_passes(tmp_path):
+    # a box that starts with '-' is a value, as main reads it
+    args = cli.parser().parse_args(cli._signed(["prim", "guardring", "--kind", "ntap", "--box",
+                                                "-1,0,2.005,3", "--width", "0.295",
+                                                "--out", str(tmp_path / "o")]))
+    params, _ = args.check(args)
+    assert params["box"] == [-1.0, 0.0, 2.005, 3.0] and params["width"] == 0.295
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("box,says", [("0,0,10", "X0,Y0,X1,Y1"), ("0,0,10,10,1", "X0,Y0,X1,Y1"),
+                                      ("0,0,a,10", "not a number"), ("0,0,10.002,10", "grid"),
+                                      ("10,0,0,10", "X0 < X1"), ("0,10,10,10", "Y0 < Y1"),
+                                      ("0,0,nan,10", "finite")])
+def test_ring_bad_box(tmp_path, box, says):
+    refused(tmp_path, "guardring", "--box", box, says=says)
+
+
+def test_ring_width_just_under_the_least(tmp_path):
+    refused(tmp_path, "guardring", "--box", "0,0,5,5", "--width", "0.285", says="least")
+
+
+def test_ring_width_off_grid(tmp_path):
+    refused(tmp_path, "guardring", "--box", "0,0,5,5", "--width", "0.292", says="grid")
+
+
+def test_ring_unknown_kind(tmp_path):
+    refused(tmp_path, "guardring", "--box", "0,0,5,5", "--kind", "nokit", says="--kind")
+
+
+@pytest.mark.parametrize("prim", ["diffpair", "mirror", "capmim", "resarray"])
+def test_prim_unknown_ring(tmp_path, prim):
+    refused(tmp_path, prim, "--ring", "nwell", says="--ring")
+
+
+def test_check_promises_missing_files(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "check", "promises", "a.gds", "a.json"],
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 2 and r.stderr.startswith("rhizogrid: error: GDS a.gds does not exist")

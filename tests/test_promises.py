@@ -11,10 +11,10 @@ def sample():
             "params": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 1.0, "nf": 2, "pattern": "ABBA",
                        "dummies": 2, "name": "diffpair"},
             "ports": ["da", "db", "ga", "gb", "s", "b"],
-            "promises": {"dummies": [{"kind": "mos", "place": "left end", "x_um": 0.0, "count": 2,
-                                      "tie": "s"},
-                                     {"kind": "mos", "place": "right end", "x_um": 12.5, "count": 2,
-                                      "tie": "s"}],
+            "promises": {"dummies": [{"kind": "mos", "place": "left end",
+                                      "box_um": [0.145, 0.0, 1.025, 1.0], "count": 2, "tie": "s"},
+                                     {"kind": "mos", "place": "right end",
+                                      "box_um": [11.745, 0.0, 12.625, 1.0], "count": 2, "tie": "s"}],
                          "rings": [{"kind": "ntap", "net": "b", "box_um": [-1.0, -1.0, 14.0, 5.0]}]}}
 
 

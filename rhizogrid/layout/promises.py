@@ -1,24 +1,35 @@
 """Promise files (NAME.json): what a primitive says its layout holds.
 
-    {"cell": str, "prim": "diffpair" | "mirror" | "capmim" | "resarray", "params": {...},
+    {"cell": str, "prim": "diffpair" | "mirror" | "capmim" | "resarray" | "guardring", "params": {...},
      "ports": [str, ...],
-     "promises": {"dummies": [{"kind": "mos", "place": str, "x_um": num, "count": int, "tie": port}
+     "promises": {"dummies": [{"kind": "mos", "place": str, "box_um": [...], "count": int, "tie": port}
                               | {"kind": "poly" | "mim", "place": str, "box_um": [...], "tie": port}],
                   "rings":   [{"kind": "ntap" | "ptap", "net": port, "box_um": [x0, y0, x1, y1]}]}}
 
-A MOS dummy is a count of fingers at a place along the row; a poly dummy is one resistor segment,
-boxed by its body; a MiM dummy is one unit, boxed by its capm.
+A MOS dummy is a count of fingers, boxed by their gates over the diffusion; a poly dummy is one
+resistor segment, boxed by its body; a MiM dummy is one unit, boxed by its capm; a ring is boxed by
+its tap's outer edge.
 
-`ports` is in subcircuit order. The layout rule that finds each promise in the GDS is not built
-yet; so that it can rely on every promise it reads, a file that is garbled, incomplete or names a
-net that is not a port is refused here, on write and on read. An unknown key is refused too, since a
-misspelt promise would otherwise never be checked.
+A block's file places primitives and says how each is connected:
+
+    {"cell": str, "instances": [{"name": str, "cell": str, "promises": path, "x_um": num,
+                                 "y_um": num, "rot": 0 | 90 | 180 | 270, "mirror": bool,
+                                 "nets": {port: block net, ...}}, ...]}
+
+`cell` of an instance is its cell in the block's GDS; `promises` is its primitive's file, relative to
+the block's; the transform is GDS's (mirror about x, then rotate, then move); `nets` names a block net
+for every port of the primitive.
+
+`ports` is in subcircuit order. So that the promises rule (rhizogrid.checks) can rely on every
+promise it reads, a file that is garbled, incomplete or names a net that is not a port is refused
+here, on write and on read. An unknown key is refused too, since a misspelt promise would otherwise
+never be checked.
 """
 import json
 import math
 from pathlib import Path
 
-PRIMS = ("diffpair", "mirror", "capmim", "resarray")
+PRIMS = ("diffpair", "mirror", "capmim", "resarray", "guardring")
 DUMMY_KINDS = ("mos", "poly", "mim")
 RING_KINDS = ("ntap", "ptap")
 
@@ -68,7 +79,7 @@ def check(data, where="promise file"):
     kind = (lambda v: v in DUMMY_KINDS, f"one of {', '.join(DUMMY_KINDS)}")
     place = (lambda v: isinstance(v, str) and v != "", "a place such as 'left end'")
     fields = {
-        "mos": {"kind": kind, "place": place, "x_um": (_num, "a number"),
+        "mos": {"kind": kind, "place": place, "box_um": BOX,
                 "count": (lambda v: isinstance(v, int) and not isinstance(v, bool) and v >= 1,
                           "a positive integer"),
                 "tie": is_port},
@@ -88,6 +99,31 @@ def check(data, where="promise file"):
     return data
 
 
+def check_block(data, where="block file"):
+    """Raise PromiseError unless data is a block's file (above); return data."""
+    _fields(data, {"cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
+                   "instances": (lambda v: isinstance(v, list) and v != [], "a list of instances")},
+            where)
+    names = set()
+    for i, inst in enumerate(data["instances"]):
+        at = f"{where}: instances[{i}]"
+        _fields(inst, {
+            "name": (lambda v: isinstance(v, str) and v != "", "an instance name"),
+            "cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
+            "promises": (lambda v: isinstance(v, str) and v != "", "a promise file's path"),
+            "x_um": (_num, "a number"), "y_um": (_num, "a number"),
+            "rot": (lambda v: v in (0, 90, 180, 270) and not isinstance(v, bool), "0, 90, 180 or 270"),
+            "mirror": (lambda v: isinstance(v, bool), "true or false"),
+            "nets": (lambda v: isinstance(v, dict) and all(isinstance(k, str) and isinstance(n, str)
+                                                           and n for k, n in v.items()),
+                     "an object of port: net"),
+        }, at)
+        if inst["name"] in names:
+            raise PromiseError(f"{at}.name: {inst['name']!r} is named twice")
+        names.add(inst["name"])
+    return data
+
+
 def write(path, data):
     path = Path(path)
     check(data, str(path))
@@ -95,14 +131,26 @@ def write(path, data):
     return path
 
 
-def read(path):
+def _load(path):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as exc:
         raise PromiseError(f"{path}: cannot read the promise file ({exc.strerror})") from None
     try:
-        data = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as exc:
         raise PromiseError(f"{path}: not JSON ({exc})") from None
+
+
+def read(path):
+    """A primitive's file, checked."""
+    return check(_load(path), str(path))
+
+
+def read_any(path):
+    """A primitive's or a block's file, checked: a block's has instances."""
+    data = _load(path)
+    if isinstance(data, dict) and "instances" in data:
+        return check_block(data, str(path))
     return check(data, str(path))

@@ -14,14 +14,14 @@ meet a met3 collector, which carries the port: the top plates' and tie at the ar
 bottom plates' at its right. Every metal3 that is not a plate keeps capm.11's 1.34 um from each
 capm (Magic's rule), and plates keep capm.2b's 1.2 um apart.
 Ports, in subcircuit order: top1 bot1 top2 bot2 ... tie (group i as given by --groups; tie only
-when the array has a dummy).
+when the array has a dummy), then the guard ring's net when there is one (sub or well).
 """
 from dataclasses import dataclass
 
 from .. import Design
 from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import mim, mim_geometry
-from . import centroid
+from . import centroid, ring
 from .emit import command_line, header, write
 from .shapes import box, pin, rect
 
@@ -43,6 +43,7 @@ class Spec:
     counts: list            # units of each group, as given
     rows: list              # the groups' grid (centroid.py), top row first
     dummies: int            # rings of dummy units around it
+    ring: str = None        # a guard ring around it all: ptap or ntap
 
     @property
     def groups(self):
@@ -54,7 +55,8 @@ class Spec:
 
     def ports(self):
         tie = ["tie"] if self.has_dummies else []
-        return [p for g in range(1, self.groups + 1) for p in (f"top{g}", f"bot{g}")] + tie
+        guard = [ring.guard_net(self.ring)] if self.ring else []
+        return [p for g in range(1, self.groups + 1) for p in (f"top{g}", f"bot{g}")] + tie + guard
 
     def nets(self):
         """Track order in a channel: top plates, tie (when there are dummies), bottom plates; the
@@ -82,7 +84,7 @@ def spec(params):
     rows = centroid.check(centroid.parse(params["pattern"]), counts) if params.get("pattern") \
         else centroid.grid(counts)
     return Spec(name=params["name"], w=_nm(params["w"]), l=_nm(params["l"]), counts=counts,
-                rows=rows, dummies=params["dummies"])
+                rows=rows, dummies=params["dummies"], ring=params.get("ring"))
 
 
 def _nm(um):
@@ -115,7 +117,7 @@ def build(sp):
     units, dummies, tracks = [], [], {}         # tracks: (channel, net) -> users' x
     for r, row in enumerate(cells):
         y = r * py + channel + m
-        for j, (group, ring) in enumerate(row):
+        for j, (group, of_ring) in enumerate(row):
             x = j * px
             inst = mim.generate(name=f"c{r}_{j}", params=unit)
             inst.xy = [x, y]
@@ -124,7 +126,7 @@ def build(sp):
             top, bot = (f"top{group + 1}", f"bot{group + 1}") if group is not None else ("tie", "tie")
             if group is None:
                 i = nrow - 1 - r
-                dummies.append(dict(kind="mim", place=f"{'ring' if ring else 'fill'} row {i} col {j}",
+                dummies.append(dict(kind="mim", place=f"{'ring' if of_ring else 'fill'} row {i} col {j}",
                                     box_um=[round(v / 1000, 3) for v in (x, y, x + sp.w, y + sp.l)],
                                     tie="tie"))
             # the top plate's met4 tab down into the channel under the row, to a pad on its
@@ -161,7 +163,9 @@ def build(sp):
         x0, x1 = min(xs + [xc]), max(xs + [xc])
         rect(dsn, x0 - PAD // 2, y - TRACK_W // 2, x1 + PAD // 2, y + TRACK_W // 2, "met2")
         box(dsn, "via2", xc, y, R.VIA2, R.VIA2)
-    return dsn, units, dict(dummies=dummies, rings=[])
+    # a guard ring: the array has no tap of its own, so a ptap ring's net is a port of its own
+    rings = [ring.guard_around(dsn, sp.ring, ring.guard_net(sp.ring))] if sp.ring else []
+    return dsn, units, dict(dummies=dummies, rings=rings)
 
 
 def netlist(sp, units, command):

@@ -4,9 +4,10 @@ The ratio a:b[:c...] is set by unit counts, not by W, so every unit carries the 
 density and the ratio holds over corners. The units are laid as a palindrome, which gives every
 output the input's centroid, so that a gradient across the row does not enter the ratio. A is the
 diode-connected input (din); B, C, ... are the outputs.
-Ports, in subcircuit order: din dout s b (din dout1 dout2 ... s b for more than one output).
+Ports, in subcircuit order: din dout s b (din dout1 dout2 ... s b for more than one output), and
+the guard ring's net last when it has its own.
 """
-from .diffpair import _nm
+from .diffpair import _nm, with_guard
 from .emit import emit
 from .pattern import mirror_pattern
 from .row import Group, RowSpec
@@ -23,9 +24,10 @@ def spec(params):
     names = ports(terms)
     groups = {chr(ord("A") + i): Group(gate="din", drain=net, bar="top", diode=(i == 0))
               for i, net in enumerate(names[:-2])}
-    return RowSpec(name=params["name"], device=params["device"], w=_nm(params["w"]),
-                   l=_nm(params["l"]), nf=params["nf"], pattern=pattern, dummies=params["dummies"],
-                   groups=groups, ports=names)
+    return with_guard(RowSpec(name=params["name"], device=params["device"], w=_nm(params["w"]),
+                              l=_nm(params["l"]), nf=params["nf"], pattern=pattern,
+                              dummies=params["dummies"], groups=groups, ports=names,
+                              ring=params.get("ring")))
 
 
 def build_views(params, out_dir, command=None):

@@ -6,7 +6,8 @@ the array is a serpentine in metal; a dummy segment at each end gives the outer 
 neighbours that the inner ones have, and ties both its heads to the substrate ring (sub). The
 segment length comes from the kit's model card at tt (passives.py: sheet resistance, width
 correction and head resistance), snapped to the 5 nm grid.
-Ports, in subcircuit order: a b sub (sub: the body of every segment, tied by the ring of ptap).
+Ports, in subcircuit order: a b sub (sub: the body of every segment, tied by the ring of ptap), and
+well when an ntap guard ring is asked for (a ptap guard ring is on sub).
 """
 from dataclasses import dataclass
 
@@ -30,6 +31,12 @@ class Spec:
     l: int              # body of one segment, nm (between the heads)
     segments: int
     dummies: int        # dummy segments at each end
+    ring: str = None    # a guard ring outside the substrate ring: ptap or ntap
+
+    @property
+    def ports(self):
+        guard = ring.guard_net(self.ring, "sub") if self.ring else None
+        return PORTS + ([guard] if guard and guard not in PORTS else [])
 
     @property
     def w_um(self):
@@ -38,7 +45,7 @@ class Spec:
 
 def spec(params):
     return Spec(name=params["name"], w=R.snap(params["w"] * 1000), l=R.snap(params["l"] * 1000),
-                segments=params["segments"], dummies=params["dummies"])
+                segments=params["segments"], dummies=params["dummies"], ring=params.get("ring"))
 
 
 def build(sp):
@@ -102,11 +109,14 @@ def build(sp):
                     rect(dsn, rx0 + R.TAP_W // 2, box[1], k * pitch + box[2], box[3], "met1")
                 else:
                     rect(dsn, k * pitch + box[0], box[1], rx1 - R.TAP_W // 2, box[3], "met1")
-    return dsn, segments, dict(dummies=dummies, rings=[rng])
+    rings = [rng]
+    if sp.ring:
+        rings.append(ring.guard_around(dsn, sp.ring, ring.guard_net(sp.ring, "sub")))
+    return dsn, segments, dict(dummies=dummies, rings=rings)
 
 
 def netlist(sp, segments, command):
-    lines = header(sp.name, PORTS, command)
+    lines = header(sp.name, sp.ports, command)
     count = {}
     for kind, r0, r1 in segments:
         key = "R" if kind == "active" else "Rdummy"
@@ -120,5 +130,5 @@ def build_views(params, out_dir, command=None):
     command = command_line("resarray", params, command)
     sp = spec(params)
     dsn, segments, promised = build(sp)
-    return write(dsn, sp.name, "resarray", params, PORTS, netlist(sp, segments, command), promised,
+    return write(dsn, sp.name, "resarray", params, sp.ports, netlist(sp, segments, command), promised,
                  out_dir)

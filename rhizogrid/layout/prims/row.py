@@ -39,6 +39,14 @@ class RowSpec:
     tie: str = "s"                # net of every dummy terminal
     body: str = "b"
     ports: list = field(default_factory=list)
+    ring: str = None              # a guard ring outside the body ring: ptap or ntap
+
+    @property
+    def guard_net(self):
+        """The guard ring's net: an NMOS row's body is the substrate, which a ptap ring taps."""
+        if not self.ring:
+            return None
+        return ring.guard_net(self.ring, None if DEVICES[self.device][1] else self.body)
 
 
 def _units(spec):
@@ -167,11 +175,16 @@ def build(spec):
         xa, xb = (x - R.M1_COL // 2, (c0 + n) * pitch - R.SD // 2) if outer == c0 else \
                  (c0 * pitch + R.SD // 2, x + R.M1_COL // 2)
         rect(dsn, xa, yt - half, xb, yt + half, "met1")
+        # the box of its gates: from the first finger's gate edge to the last one's, over the diffusion
+        gx0, gx1 = c0 * pitch + R.SD // 2, (c0 + n - 1) * pitch + R.SD // 2 + spec.l
         dummies.append(dict(kind="mos", place="left end" if c0 == 0 else "right end",
-                            x_um=round(((c0 + n / 2) * pitch) / 1000, 3), count=n, tie=spec.tie))
+                            box_um=[round(v / 1000, 3) for v in (gx0, 0, gx1, w)], count=n,
+                            tie=spec.tie))
 
     # the ring of taps around everything drawn so far is the body contact
     rings = [ring.around(dsn, "ntap" if in_well else "ptap", spec.body)]
+    if spec.ring:
+        rings.append(ring.guard_around(dsn, spec.ring, spec.guard_net))
 
     devices = []
     for letter, c0, n in units:

@@ -13,6 +13,8 @@ DIFFTAP_SPACE = 270      # difftap.3: min difftap spacing
 NWELL_ENC_NTAP = 180     # difftap.10: nwell enclosure of n-tap
 NWELL_ENC_PDIFF = 180    # difftap.8: nwell enclosure of p+ diff
 NWELL_W = 840            # nwell.1: min nwell width
+NWELL_SPACE = 1270       # nwell.2a: min spacing of nwells on different nets
+DIFF_NWELL_SPACE = 340   # difftap.9: n+ diff to nwell spacing
 TAP_W = 290              # > difftap.1_c (0.15): wide enough for a licon with 60 nm on each side
 
 # --- poly
@@ -100,6 +102,7 @@ RPO_DIFF_SPACE = 480     # poly.9 (Magic): resistor poly to diffusion or tap
 # --- implants and thresholds
 IMPLANT_ENC = 125        # psd.5a / nsd.5a: implant enclosure of diff or tap
 IMPLANT_W = 380          # nsd.1 / psd.1: min implant width
+IMPLANT_SPACE = 380      # nsd.2 / psd.2: min implant spacing
 LVTN_ENC_GATE = 180      # lvtn.4b: lvtn enclosure of the pfet_01v8_lvt gate
 LVTN_W = 380             # lvtn.1a: min lvtn width
 

@@ -163,23 +163,24 @@ mos = UserDefinedTemplate(bbox_func=_mos_bbox, pins_func=_mos_pins, generate_fun
 # ---------------------------------------------------------------- tap strip
 
 def _tap_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    """A straight tap strip along x (length, kind 'ntap' or 'ptap'), origin at its lower left.
+    """A straight tap strip along x (length, kind 'ntap' or 'ptap', width), origin at its lower left.
 
-    licon, li1, mcon and met1 run along it; `inset` keeps the cuts away from the ends where the
-    strip meets another one at a ring corner.
+    licon, li1, mcon and met1 run along it, the cuts in as many rows as the width holds; `inset`
+    keeps the cuts away from the ends where the strip meets another one at a ring corner.
     """
     p = params
     implant = "nsdm" if p["kind"] == "ntap" else "psdm"
-    n, t, inset = p["length"], R.TAP_W, p.get("inset", 0)
+    n, t, inset = p["length"], p.get("width", R.TAP_W), p.get("inset", 0)
     e = Elements()
     e.add("tap", 0, 0, n, t)
     e.add(implant, -R.IMPLANT_ENC, -R.IMPLANT_ENC, n + R.IMPLANT_ENC, t + R.IMPLANT_ENC)
-    yc = t // 2
-    for x in _cuts(0, n, R.LICON, R.LICON_SPACE, inset + R.LICON_DIFF_ENC2):
-        e.box("licon1", x, yc, R.LICON, R.LICON)
+    for yc in _cuts(0, t, R.LICON, R.LICON_SPACE, R.LICON_DIFF_ENC2):
+        for x in _cuts(0, n, R.LICON, R.LICON_SPACE, inset + R.LICON_DIFF_ENC2):
+            e.box("licon1", x, yc, R.LICON, R.LICON)
     e.add("li1", 0, 0, n, t)
-    for x in _cuts(0, n, R.MCON, R.MCON_SPACE, inset + R.M1_ENC_MCON2):
-        e.box("mcon", x, yc, R.MCON, R.MCON)
+    for yc in _cuts(0, t, R.MCON, R.MCON_SPACE, R.M1_ENC_MCON2):
+        for x in _cuts(0, n, R.MCON, R.MCON_SPACE, inset + R.M1_ENC_MCON2):
+            e.box("mcon", x, yc, R.MCON, R.MCON)
     e.add("met1", 0, 0, n, t)
     return VirtualInstance(name=name, libname="rhizogrid", cellname=f"{p['kind']}",
                            xy=np.array([0, 0]), native_elements=e, transform=transform,
@@ -187,7 +188,7 @@ def _tap_generate(name=None, shape=None, pitch=None, transform="R0", params=None
 
 
 tap = UserDefinedTemplate(
-    bbox_func=lambda params: np.array([[0, 0], [params["length"], R.TAP_W]]),
+    bbox_func=lambda params: np.array([[0, 0], [params["length"], params.get("width", R.TAP_W)]]),
     pins_func=lambda params: {}, generate_func=_tap_generate, name="tap")
 
 

@@ -1,0 +1,89 @@
+"""guardring, and --ring on the other primitives: views, ports and the room the ring leaves."""
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from rhizogrid.layout.promises import read
+
+
+def draw(out, prim, *args):
+    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", prim, *args, "--out", str(out)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return out
+
+
+def shapes(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    out = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        # copied polygon by polygon while the layout lives: a Region over it is empty once it is freed
+        region = db.Region(list(db.Region(top.begin_shapes_rec(li)).each()))
+        if not region.is_empty():
+            out[(info.layer, info.datatype)] = region
+    return out
+
+
+@pytest.mark.parametrize("kind,net", [("ptap", "sub"), ("ntap", "well")])
+def test_ring_leaves_its_box_empty(tmp_path, kind, net):
+    draw(tmp_path, "guardring", "--kind", kind, "--box", "-2,1,8,6", "--name", "g")
+    assert ".subckt g " + net + "\n" in (tmp_path / "g.spice").read_text()
+    data = read(tmp_path / "g.json")
+    assert data["ports"] == [net] and data["promises"]["dummies"] == []
+    (ring,) = data["promises"]["rings"]
+    assert (ring["kind"], ring["net"]) == (kind, net)
+    box = db.Region(db.Box(-2000, 1000, 8000, 6000))
+    for layer, region in shapes(tmp_path / "g.gds").items():
+        assert (region & box).is_empty(), f"layer {layer} enters the box"
+    # the promise's box is the tap's outer edge
+    tap = shapes(tmp_path / "g.gds")[(65, 44)].bbox()
+    assert [tap.left / 1000, tap.bottom / 1000, tap.right / 1000, tap.top / 1000] == ring["box_um"]
+
+
+def test_ntap_ring_well_is_a_loop_as_wide_as_nwell_1(tmp_path):
+    draw(tmp_path, "guardring", "--kind", "ntap", "--box", "0,0,10,10", "--name", "g")
+    well = shapes(tmp_path / "g.gds")[(64, 20)].merged()
+    (loop,) = list(well.each())
+    assert loop.holes() == 1
+    # 840 nm (nwell.1) from the box out: 370 inside the tap, 290 of tap, 180 (difftap.10) past it
+    assert well.bbox() == db.Box(-840, -840, 10840, 10840)
+
+
+def test_wider_ring_takes_two_rows_of_contacts(tmp_path):
+    draw(tmp_path, "guardring", "--kind", "ptap", "--box", "0,0,5,5", "--width", "0.8", "--name", "g")
+    licon = shapes(tmp_path / "g.gds")[(66, 44)]
+    # on the bottom strip, the licons stand in two rows
+    rows = {b.bbox().center().y for b in licon.each() if b.bbox().top < 0}
+    assert len(rows) == 2
+
+
+@pytest.mark.parametrize("prim,args,ports,rings", [
+    ("diffpair", ["--device", "nfet_01v8", "--w", "0.42", "--l", "0.15", "--pattern", "ABBA",
+                  "--ring", "ptap"], ["da", "db", "ga", "gb", "s", "b"], [("ptap", "b"), ("ptap", "b")]),
+    ("diffpair", ["--device", "pfet_01v8", "--w", "1", "--l", "0.5", "--pattern", "ABBA",
+                  "--ring", "ptap"], ["da", "db", "ga", "gb", "s", "b", "sub"],
+     [("ntap", "b"), ("ptap", "sub")]),
+    ("mirror", ["--device", "nfet_01v8", "--w", "1", "--l", "1", "--ring", "ntap"],
+     ["din", "dout", "s", "b", "well"], [("ptap", "b"), ("ntap", "well")]),
+    ("capmim", ["--unit", "2x2", "--groups", "2,2", "--ring", "ptap"],
+     ["top1", "bot1", "top2", "bot2", "tie", "sub"], [("ptap", "sub")]),
+    ("resarray", ["--r", "20k", "--w", "1.41", "--segments", "2", "--ring", "ntap"],
+     ["a", "b", "sub", "well"], [("ptap", "sub"), ("ntap", "well")]),
+])
+def test_ring_option_adds_its_ring_and_its_net(tmp_path, prim, args, ports, rings):
+    # a ptap ring around an NMOS row taps the row's substrate, b: two nets on one substrate would
+    # be shorted, so it adds no port; around a PMOS row or a MiM array it is a port of its own
+    draw(tmp_path, prim, *args, "--name", "p")
+    data = read(tmp_path / "p.json")
+    assert data["ports"] == ports
+    assert f".subckt p {' '.join(ports)}\n" in (tmp_path / "p.spice").read_text()
+    assert [(r["kind"], r["net"]) for r in data["promises"]["rings"]] == rings
+    # the guard ring is outside the body ring
+    if len(rings) == 2:
+        inner, outer = (r["box_um"] for r in data["promises"]["rings"])
+        assert outer[0] < inner[0] and outer[1] < inner[1] and outer[2] > inner[2] and outer[3] > inner[3]

@@ -1,0 +1,263 @@
+"""The promises rule: each kind found when drawn, and missing when its layout is broken one way.
+
+Each test draws its primitives into a temporary folder with `rhizogrid prim`, breaks a copy of the
+GDS with klayout.db (a gap, a wrong implant or well, a cut connection, a removed dummy) and runs the
+rule on it. The block's file is tests/cases/promises/block_twice.json.
+"""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from rhizogrid.checks import promises as rule
+from rhizogrid.layout.tech.sky130a.layers import gds
+
+CASES = Path(__file__).parent / "cases" / "promises"
+
+DRAW = {
+    "dp": ["diffpair", "--device", "nfet_01v8", "--w", "0.42", "--l", "0.15", "--nf", "2",
+           "--pattern", "BAAB", "--dummies", "1", "--ring", "ntap"],
+    "mim": ["capmim", "--unit", "2x2", "--groups", "1", "--dummies", "1"],
+    "res": ["resarray", "--r", "20k", "--w", "1.41", "--segments", "2", "--dummies", "1"],
+    "gp": ["guardring", "--kind", "ptap", "--box", "0,0,10,10"],
+    "gn": ["guardring", "--kind", "ntap", "--box", "0,0,10,10"],
+}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("drawn")
+    for name, args in DRAW.items():
+        r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", *args, "--name", name,
+                            "--out", str(out)], capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+    return out
+
+
+def run(gds_path, json_path):
+    lines = []
+    found, missing = rule.check(gds_path, json_path, out=lines.append)
+    return found, missing, lines
+
+
+def broken(drawn, tmp_path, name, edit):
+    """A copy of NAME's views in tmp_path with its GDS flattened and edited by edit(layout, top)."""
+    ly = db.Layout()
+    ly.read(str(drawn / f"{name}.gds"))
+    top = ly.cell(name)
+    top.flatten(-1, True)
+    edit(ly, top)
+    ly.write(str(tmp_path / f"{name}.gds"))
+    shutil.copy(drawn / f"{name}.json", tmp_path)
+    return run(tmp_path / f"{name}.gds", tmp_path / f"{name}.json")
+
+
+def erase(ly, cell, layer, box_nm):
+    shapes = cell.shapes(ly.layer(*gds(layer)))
+    kept = db.Region(shapes) - db.Region(db.Box(*box_nm))
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def paint(ly, cell, layer, box_nm):
+    cell.shapes(ly.layer(*gds(layer))).insert(db.Box(*box_nm))
+
+
+def promise(drawn, name, kind, index=0):
+    data = json.loads((drawn / f"{name}.json").read_text())
+    items = data["promises"]["rings"] + data["promises"]["dummies"]
+    box = [p["box_um"] for p in items if p["kind"] == kind][index]
+    return [round(v * 1000) for v in box]
+
+
+def the_line(lines, text):
+    hits = [line for line in lines[:-1] if text in line]    # the last line is the summary
+    assert len(hits) == 1, lines
+    return hits[0]
+
+
+@pytest.mark.parametrize("name,count", [("dp", 4), ("mim", 8), ("res", 3), ("gp", 1), ("gn", 1)])
+def test_clean_drawing_is_found(drawn, name, count):
+    found, missing, lines = run(drawn / f"{name}.gds", drawn / f"{name}.json")
+    assert (found, missing) == (count, 0), lines
+
+
+@pytest.mark.parametrize("name", ["gp", "gn"])
+def test_ring_with_a_gap_of_one_grid_step_fails(drawn, tmp_path, name):
+    x0, y0, x1, y1 = promise(drawn, name, "ptap" if name == "gp" else "ntap")
+    # 5 nm of tap cut out of the left side, halfway up
+    ym = (y0 + y1) // 2
+    _, missing, lines = broken(drawn, tmp_path, name,
+                               lambda ly, top: erase(ly, top, "tap", (x0 - 10, ym, x0 + 1000, ym + 5)))
+    assert missing == 1 and "not closed" in the_line(lines, "ring")
+
+
+def test_ring_of_the_wrong_tap_fails(drawn, tmp_path):
+    def swap(ly, top):
+        p, n = ly.layer(*gds("psdm")), ly.layer(*gds("nsdm"))
+        top.shapes(n).insert(top.shapes(p))
+        top.shapes(p).clear()
+    _, missing, lines = broken(drawn, tmp_path, "gp", swap)
+    assert missing == 1 and "under nsdm" in the_line(lines, "ring ptap")
+
+
+def test_ptap_ring_in_n_well_fails(drawn, tmp_path):
+    x0, y0, x1, y1 = promise(drawn, "gp", "ptap")
+    _, missing, lines = broken(drawn, tmp_path, "gp",
+                               lambda ly, top: paint(ly, top, "nwell", (x0 - 500, y0 - 500, x1 + 500, y1 + 500)))
+    assert missing == 1 and "in N-well" in the_line(lines, "ring ptap")
+
+
+def test_ntap_ring_out_of_its_well_fails(drawn, tmp_path):
+    x0, y0, x1, y1 = promise(drawn, "gn", "ntap")
+    # the well's top side taken away, the tap left
+    _, missing, lines = broken(drawn, tmp_path, "gn",
+                               lambda ly, top: erase(ly, top, "nwell", (x0 - 500, y1 - 1000, x1 + 500, y1 + 500)))
+    assert missing == 1 and "outside N-well" in the_line(lines, "ring ntap")
+
+
+def test_ring_without_contacts_on_one_side_fails(drawn, tmp_path):
+    x0, y0, x1, y1 = promise(drawn, "gp", "ptap")
+    _, missing, lines = broken(drawn, tmp_path, "gp",
+                               lambda ly, top: erase(ly, top, "licon1", (x0 - 10, y0 - 10, x0 + 1000, y1 + 10)))
+    assert missing == 1 and "no contact on its left side" in the_line(lines, "ring ptap")
+
+
+def test_mos_dummy_with_its_gate_left_floating_fails(drawn, tmp_path):
+    gx0, gy0, gx1, gy1 = promise(drawn, "dp", "mos")
+    # the left dummy's finger cut from its gate bar above the diffusion
+    _, missing, lines = broken(drawn, tmp_path, "dp",
+                               lambda ly, top: erase(ly, top, "poly", (gx0 - 50, gy1 + 20, gx1 + 50, gy1 + 100)))
+    assert missing == 1 and "gate not on the tie net" in the_line(lines, "mos at left end")
+
+
+def test_mos_dummy_removed_fails(drawn, tmp_path):
+    gx0, gy0, gx1, gy1 = promise(drawn, "dp", "mos", 1)
+    _, missing, lines = broken(drawn, tmp_path, "dp",
+                               lambda ly, top: erase(ly, top, "poly", (gx0, gy0, gx1, gy1)))
+    assert missing == 1 and "0 gate(s)" in the_line(lines, "mos at right end")
+
+
+def test_poly_dummy_with_a_head_untied_fails(drawn, tmp_path):
+    x0, y0, x1, y1 = promise(drawn, "res", "poly")
+    # the licons of the left dummy's lower head
+    _, missing, lines = broken(drawn, tmp_path, "res",
+                               lambda ly, top: erase(ly, top, "licon1", (x0, 0, x1, y0)))
+    assert missing == 1 and "head not on the tie net" in the_line(lines, "poly at left end")
+
+
+def test_poly_dummy_removed_fails(drawn, tmp_path):
+    x0, y0, x1, y1 = promise(drawn, "res", "poly", 1)
+    _, missing, lines = broken(drawn, tmp_path, "res",
+                               lambda ly, top: erase(ly, top, "poly", (x0, y0, x1, y1)))
+    assert missing == 1 and "no resistor body" in the_line(lines, "poly at right end")
+
+
+def test_mim_dummy_with_its_top_plate_floating_fails(drawn, tmp_path):
+    x0, y0, x1, y1 = promise(drawn, "mim", "mim")
+    _, missing, lines = broken(drawn, tmp_path, "mim",
+                               lambda ly, top: erase(ly, top, "via3", (x0, y0, x1, y1)))
+    assert missing == 1 and "top plate" in the_line(lines, "row 2 col 0")
+
+
+def test_mim_dummy_removed_fails(drawn, tmp_path):
+    x0, y0, x1, y1 = promise(drawn, "mim", "mim", 3)
+    _, missing, lines = broken(drawn, tmp_path, "mim",
+                               lambda ly, top: erase(ly, top, "capm", (x0, y0, x1, y1)))
+    assert missing == 1 and "no capm" in the_line(lines, "row 1 col 0")
+
+
+# --- a block: dp placed twice, the second mirrored about x, each in its own copy of the cell so that
+# one can be broken alone
+
+def block(drawn, tmp_path, break_in=None):
+    ly = db.Layout()
+    ly.read(str(drawn / "dp.gds"))
+    a = ly.cell("dp")
+    a.flatten(-1, True)
+    b = a.dup()
+    b.name = "dp_b"
+    top = ly.create_cell("blk")
+    top.insert(db.CellInstArray(a.cell_index(), db.Trans(0, False, 0, 0)))
+    top.insert(db.CellInstArray(b.cell_index(), db.Trans(0, True, 20000, -3000)))
+    if break_in:
+        gx0, gy0, gx1, gy1 = promise(drawn, "dp", "mos")
+        erase(ly, ly.cell(break_in), "poly", (gx0, gy0, gx1, gy1))
+    ly.write(str(tmp_path / "blk.gds"))
+    shutil.copy(drawn / "dp.json", tmp_path)
+    shutil.copy(CASES / "block_twice.json", tmp_path / "blk.json")
+    return run(tmp_path / "blk.gds", tmp_path / "blk.json")
+
+
+def test_block_checks_each_instance(drawn, tmp_path):
+    found, missing, lines = block(drawn, tmp_path)
+    assert (found, missing) == (8, 0), lines
+    # the nets are the block's: each instance's tie on its own net
+    assert any(line.startswith("found    xa (dp): dummy mos at left end, on tail_a") for line in lines)
+    assert any(line.startswith("found    xb (dp_b): dummy mos at left end, on tail_b") for line in lines)
+
+
+@pytest.mark.parametrize("cell,instance,other", [("dp", "xa", "xb"), ("dp_b", "xb", "xa")])
+def test_block_dummy_removed_from_either_instance_fails(drawn, tmp_path, cell, instance, other):
+    found, missing, lines = block(drawn, tmp_path, break_in=cell)
+    assert (found, missing) == (7, 1), lines
+    assert the_line(lines, "MISSING").startswith(f"MISSING  {instance} ")
+    assert f"found    {other} " in "\n".join(lines)
+
+
+def test_block_instance_not_where_it_says_cannot_run(drawn, tmp_path):
+    block(drawn, tmp_path)
+    data = json.loads((tmp_path / "blk.json").read_text())
+    data["instances"][1]["y_um"] += 1
+    (tmp_path / "blk.json").write_text(json.dumps(data))
+    with pytest.raises(rule.RuleError, match="not placed"):
+        run(tmp_path / "blk.gds", tmp_path / "blk.json")
+
+
+# --- inputs the rule cannot use: a clear message and exit 2, never a pass
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "rhizogrid.cli", "check", "promises", *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def test_missing_gds(drawn, tmp_path):
+    r = cli(tmp_path / "none.gds", drawn / "dp.json")
+    assert r.returncode == 2 and "does not exist" in r.stderr
+
+
+def test_gds_without_the_promised_cell(drawn, tmp_path):
+    shutil.copy(drawn / "dp.json", tmp_path / "dp.json")
+    r = cli(drawn / "mim.gds", tmp_path / "dp.json")
+    assert r.returncode == 2 and "no cell 'dp'" in r.stderr
+
+
+def test_missing_promise_file(drawn, tmp_path):
+    r = cli(drawn / "dp.gds", tmp_path / "none.json")
+    assert r.returncode == 2 and "does not exist" in r.stderr
+
+
+def test_garbled_promise_file(drawn, tmp_path):
+    (tmp_path / "dp.json").write_text((drawn / "dp.json").read_text()[:-20])
+    r = cli(drawn / "dp.gds", tmp_path / "dp.json")
+    assert r.returncode == 2 and "not JSON" in r.stderr
+
+
+def test_promise_of_an_unknown_kind(drawn, tmp_path):
+    data = json.loads((drawn / "dp.json").read_text())
+    data["promises"]["dummies"][0]["kind"] = "diode"
+    (tmp_path / "dp.json").write_text(json.dumps(data))
+    r = cli(drawn / "dp.gds", tmp_path / "dp.json")
+    assert r.returncode == 2 and "kind" in r.stderr and "diode" in r.stderr
+
+
+def test_cli_passes_the_clean_drawing_and_fails_a_broken_one(drawn, tmp_path):
+    assert cli(drawn / "gp.gds", drawn / "gp.json").returncode == 0
+    x0, y0, x1, y1 = promise(drawn, "gp", "ptap")
+    broken(drawn, tmp_path, "gp", lambda ly, top: erase(ly, top, "tap", (x0 - 10, y0 + 3000, x0 + 1000, y0 + 3005)))
+    r = cli(tmp_path / "gp.gds", tmp_path / "gp.json")
+    assert r.returncode == 1 and "MISSING" in r.stdout

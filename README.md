@@ -12,8 +12,8 @@ schematic netlists, and `rhizogrid prim ...` draws the matched primitives (commo
 interdigitated mirror, MiM array, poly resistor array, guard rings) from which the op-amp and the TIA are
 placed and routed. Today `fit`, `size` (with the op-amp's and the TIA's schematics in cells/), every
 bench of the specification (met on the schematics at every corner), the pair, the mirror, the MiM
-capacitor array and the poly resistor array exist; the guard rings and the op-amp's and TIA's layouts
-come next. The next release adds a programmable charge integrator with a
+capacitor array, the poly resistor array, the guard rings and the rule that finds every promised ring
+and dummy in a layout exist; the op-amp's and TIA's layouts come next. The next release adds a programmable charge integrator with a
 comparator, after *Design of Programmable Electron Counter for Charge Sensing Applications*, built from the
 same primitives.
 
@@ -33,8 +33,8 @@ again. Nothing needs to be activated.
 inputs in a temporary folder, so none reads a stale build/), `make tia`, `signoff run signoff/tia.toml`
 whole, then `make prims` and `signoff run signoff/prims.toml` (the primitives over sizes, devices, patterns
 and ratios: drc, lvs, pex, a 1:2 mirror's ratio, each MiM array's group values and ratios and each
-resistor array's value, all on extracted netlists). `make signoff` runs the TIA's
-sign-off alone. CI (`.ci/run`) checks the machine's tools, runs `make test` and then prints
+resistor array's value, all on extracted netlists), then `make check`, the promises rule on every
+primitive just built. `make signoff` runs the TIA's sign-off alone. CI (`.ci/run`) checks the machine's tools, runs `make test` and then prints
 signoff/pending, the list of what is still open.
 
 `signoff` is a tool the project needs and does not contain: it is on the machine's PATH, with ngspice,
@@ -130,7 +130,7 @@ figures of one run and the second measurement that holds each bench (tests/test_
   unit (even, so that each unit starts and ends on a source and neighbours share diffusion) and
   `--dummies N`, the dummy fingers at each end of the row, tied off to s. Each writes NAME.gds,
   NAME.spice (ports da db ga gb s b for the pair; din dout s b for the mirror) and NAME.json (its
-  parameters, ports and promised dummies and ring).
+  parameters, ports and promised dummies and rings).
 - `rhizogrid prim capmim --unit 10x10 --groups 1,4` draws cap_mim_m3_1 units of W x L um (the kit's
   generator allows 2 to 30 um), one group of units a capacitor, placed on a common centroid (or as
   `--pattern ".B./BAB/.B."` gives them, checked), with `--dummies N` rings of dummy units whose plates
@@ -139,7 +139,21 @@ figures of one run and the second measurement that holds each bench (tests/test_
   segments joined in met1, each as long as the kit's card asks at tt (sheet, width correction and
   heads), with `--dummies N` segments at each end tied to the ptap ring. Ports: a b sub. The width is
   one of the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um.
+- `rhizogrid prim guardring --kind ptap|ntap --box X0,Y0,X1,Y1 [--width 0.29]` draws a closed ring of
+  P+ substrate taps, or of N-well taps in a loop of N-well at least nwell.1's 0.84 um wide, with li1,
+  met1 and contacts all round and no shape inside the box (um). Port: sub (ptap) or well (ntap).
+  diffpair, mirror, capmim and resarray take `--ring ptap|ntap` for one around all they draw, kept from
+  it by the kit's spacings; a ptap ring around an NMOS row or a resistor array is on its substrate net
+  (b, sub), since two nets on one substrate would be shorted, and any other is a port of its own, last.
 - *Passive primitives* (in doc/) gives each variant's area, wiring capacitance and value error.
+- `rhizogrid check promises GDS JSON` (the promises rule, `make check` on all that was built) finds
+  in the GDS every ring and dummy that NAME.json promises: a ring as a closed loop of its tap, under
+  its implant and in (ntap) or out of (ptap) N-well, with contacts along every side, on its port's
+  net; a MOS dummy as its count of gates over diffusion, gates and sources and drains on the tie net;
+  a poly dummy as a resistor body with both heads on the tie; a MiM dummy as capm over met3 with both
+  plates on the tie. A block's file lists its instances (cell, promise file, transform, nets) and each
+  is checked where it is placed, on its own wiring. One line a promise; exit 1 if one is missing, 2 if
+  a file cannot be read. It checks presence, closure and tie only; spacing and matching are signoff's.
 - GDS is written through klayout.db, with every port labelled on metal in the top cell, where Magic's
   extraction finds the port names.
 

@@ -73,6 +73,6 @@ tests/test_cli_input.py holds the bad inputs of both commands (exit 2, the reaso
 - Wire resistance: parasitics are "c" only, as `signoff help drawn` advises for cells with no MOS; the
   resistor's met1 joints are a few squares each against 62.5 kOhm a segment and are not extracted.
 - The resistors at ss_hot and ff_cold, and at temperatures other than 25 C.
-- A guard ring around capmim, and the layout rule that finds each promised dummy and ring in the
-  geometry: both are the guard-ring work still open (design review row R8).
+- The value benches on the variants with a guard ring (mim_11_u2_gp, rpo_20k_w141_gn, added after
+  this run with `--ring`): they pass drc, lvs and pex in prims.toml, and no bench reads their values.
 - Density rules: no cell in prims.toml sets density, so signoff does not run them on these cells.
