@@ -71,9 +71,13 @@ same way: unit tests 112 s (225 tests, of which 3 are listed misses; tests/test_
 `signoff sim` eight times), whole CI 195 s; `signoff run signoff/tia.toml` alone in that clone, with the
 benches at three corners and 40 offset samples, 41 s. The other stages were not timed alone again.
 
-The newest run of `.ci/run`, on a fresh clone of commit 98b0148 (with capmim and resarray, 13 variants in
+A run of `.ci/run`, on a fresh clone of commit 98b0148 (with capmim and resarray, 13 variants in
 `make prims`), pinned the same way: unit tests 87 s (278 tests, of which 3 are listed misses), whole CI
 147 s. No stage was timed alone in that clone.
+
+The newest run of `.ci/run`, on a fresh clone of commit bed1aa1 (with the guard rings, 19 variants in
+`make prims` and `make check` on all 21 primitives built), pinned the same way: unit tests 88 s (330
+tests, of which 3 are listed misses), whole CI 155 s. No stage was timed alone in that clone.
 
 ## Device fit
 
