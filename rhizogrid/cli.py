@@ -54,10 +54,14 @@ def _size(dev, opt, text, minimum, what):
     # 1e-9 um absorbs float residue only, so a value 0.01 um short still fails
     if v < minimum - 1e-9:
         raise UsageError(f"{opt} {v:g} um is below {dev.name}'s minimum {what} of {minimum:g} um")
-    # the layout draws in integer nm on the 5 nm manufacturing grid: a size off it is refused
-    # rather than snapped, so that the netlist and the layout carry the size the user asked for
+    return _on_grid(v, opt)
+
+
+def _on_grid(v, what):
+    """The layout draws in integer nm on the 5 nm manufacturing grid: a length off it is refused
+    rather than snapped, so that the netlist and the layout carry the length the user asked for."""
     if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
-        raise UsageError(f"{opt} {v:g} um is off the 5 nm manufacturing grid")
+        raise UsageError(f"{what} {v:g} um is off the 5 nm manufacturing grid")
     return v
 
 
@@ -158,9 +162,7 @@ def _capmim(args):
         if not lo - 1e-9 <= v <= hi + 1e-9:
             raise UsageError(f"--unit {key.upper()} {v:g} um is outside the kit's {MIM}, "
                              f"{lo:g} to {hi:g} um")
-        if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
-            raise UsageError(f"--unit {key.upper()} {v:g} um is off the 5 nm manufacturing grid")
-        size.append(v)
+        size.append(_on_grid(v, f"--unit {key.upper()}"))
     try:
         groups = [int(t) for t in args.groups.split(",")]
     except ValueError:
@@ -207,9 +209,7 @@ def _grid_um(text, opt):
         raise UsageError(f"{opt} {text!r} is not a number (um, without a unit)") from None
     if not math.isfinite(v):
         raise UsageError(f"{opt} {text!r} is not a finite number")
-    if abs(v * 1000 / 5 - round(v * 1000 / 5)) > 1e-6:
-        raise UsageError(f"{opt} {v:g} um is off the 5 nm manufacturing grid")
-    return v
+    return _on_grid(v, opt)
 
 
 def _guardring(args):

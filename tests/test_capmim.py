@@ -101,28 +101,18 @@ def test_no_dummy_no_tie_port(tmp_path):
     assert "tie" not in (out / "m.spice").read_text().split("\n", 1)[1]
 
 
-def _run(folder, body, names):
-    folder.mkdir(parents=True)
-    (folder / "d.sp").write_text("\n".join(body))
-    with open(folder / "ngspice.log", "w") as log:
-        assert subprocess.run(["ngspice", "-b", "d.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT).returncode == 0
-    return ngspice.values(folder / "ngspice.log", names)
-
-
 def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
     # written out: 2 fF/um2 x (2 + 0.15)^2 um2 = 9.245 fF a 2 um unit (ca and dw of the nominal corner)
     assert passives.mim_f(2, 2, "tt") == pytest.approx(9.245e-15, rel=1e-4)
     out = draw(tmp_path / "v", "--unit", "2x2", "--groups", "2,2", "--name", "m")
-    v = _run(tmp_path / "sim", ["* one kit unit, and group 1 of the written array"]
-             + corners.header("tt") + [
-                 f'.include "{out / "m.spice"}"',
-                 "Vu u 0 dc 0 ac 1", "XC u 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2",
-                 "Vg g 0 dc 0 ac 1", "Xm g 0 0 0 0 m",
-                 ".control", "ac lin 1 1meg 1meg",
-                 "let cu = imag(-i(vu)) / (2 * pi * 1e6)", "let cg = imag(-i(vg)) / (2 * pi * 1e6)",
-                 'echo "c_unit = $&cu"', 'echo "c_group = $&cg"', ".endc", ".end", ""],
-             ["c_unit", "c_group"])
+    deck = ["* one kit unit, and group 1 of the written array"] + corners.header("tt") + [
+        f'.include "{out / "m.spice"}"',
+        "Vu u 0 dc 0 ac 1", "XC u 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2",
+        "Vg g 0 dc 0 ac 1", "Xm g 0 0 0 0 m",
+        ".control", "ac lin 1 1meg 1meg",
+        "let cu = imag(-i(vu)) / (2 * pi * 1e6)", "let cg = imag(-i(vg)) / (2 * pi * 1e6)",
+        'echo "c_unit = $&cu"', 'echo "c_group = $&cg"', ".endc", ".end", ""]
+    v = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["c_unit", "c_group"])
     assert v["c_unit"] == pytest.approx(passives.mim_f(2, 2, "tt"), rel=0.005)
     # group 1 is two units; a unit counted twice or missed would be 50 % off
     assert v["c_group"] == pytest.approx(2 * v["c_unit"], rel=0.005)

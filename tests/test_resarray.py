@@ -49,15 +49,10 @@ def test_drawn_value_by_ngspice(tmp_path):
     # the written array at tt against the request and against the card (a second simulation of
     # the kit's device, not of the formula)
     out = draw(tmp_path / "v", "--r", "20k", "--w", "1.41", "--segments", "2", "--name", "r")
-    (tmp_path / "sim").mkdir()
-    (tmp_path / "sim" / "d.sp").write_text("\n".join(
-        ["* the written array, 10 mV across"] + corners.header("tt") + [
-            f'.include "{out / "r.spice"}"', "Va a 0 0.01", "X1 a 0 0 r", ".control", "op",
-            "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""]))
-    with open(tmp_path / "sim" / "ngspice.log", "w") as log:
-        assert subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path / "sim", stdout=log,
-                              stderr=subprocess.STDOUT).returncode == 0
-    r = ngspice.values(tmp_path / "sim" / "ngspice.log", ["r_ohm"])["r_ohm"]
+    deck = ["* the written array, 10 mV across"] + corners.header("tt") + [
+        f'.include "{out / "r.spice"}"', "Va a 0 0.01", "X1 a 0 0 r", ".control", "op",
+        "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""]
+    r = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["r_ohm"])["r_ohm"]
     assert r == pytest.approx(20e3, rel=0.01)
     assert r == pytest.approx(2 * passives.xhigh_po_ohm(1.41, 6.735), rel=0.002)
 

@@ -94,14 +94,8 @@ def _tia_deck(design, cells, corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_written_tia_in_saturation_inside_the_range(sized, corner):
-    folder = sized["root"] / "tia" / corner
-    folder.mkdir(parents=True)
     text, names = _tia_deck(sized["design"], sized["root"] / "cells", corner)
-    (folder / "op.sp").write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    assert rc == 0
-    v = ngspice.values(folder / "ngspice.log", names)
+    v = ngspice.measure(sized["root"] / "tia" / corner, text, names, deck="op.sp")
     triode = [n for n in names if n.endswith("_vds") and abs(v[n]) <= abs(v[n[:-3] + "vdsat"])]
     assert not triode
     p = sized["design"]["corners"][corner]
@@ -111,24 +105,15 @@ def test_written_tia_in_saturation_inside_the_range(sized, corner):
     assert v["v_in"] == pytest.approx(0.9, abs=10e-3)
 
 
-def _one(folder, body, names):
-    folder.mkdir(parents=True)
-    (folder / "d.sp").write_text("\n".join(body))
-    with open(folder / "ngspice.log", "w") as log:
-        assert subprocess.run(["ngspice", "-b", "d.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT).returncode == 0
-    return ngspice.values(folder / "ngspice.log", names)
-
-
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_written_rf_against_the_card_at_each_corner(sized, corner):
     # the card's value at the corner's res (the res corner's sheet and heads; its sw_polycd, in
     # metres added to um, moves nothing) against ngspice's
     d = sized["design"]
     by_card = d["rf_segments"] * passives.xhigh_po_ohm(d["rf_w_um"], d["rf_l_um"], corner)
-    v = _one(sized["root"] / f"rf_{corner}", ["* R_f as written"] + corners.header(corner) + [
+    v = ngspice.measure(sized["root"] / f"rf_{corner}", "\n".join(["* R_f as written"] + corners.header(corner) + [
         f'.include "{sized["root"] / "cells" / "tia_fb.spice"}"', "Va a 0 0.01", "X1 a 0 0 tia_fb",
-        ".control", "op", "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""], ["r_ohm"])
+        ".control", "op", "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""]), ["r_ohm"])
     assert v["r_ohm"] == pytest.approx(by_card, rel=0.01)
 
 
@@ -140,9 +125,9 @@ def test_written_rf_against_the_card_and_by_hand(sized):
     by_card = d["rf_segments"] * passives.xhigh_po_ohm(d["rf_w_um"], d["rf_l_um"], "tt")
     assert by_card == pytest.approx(500.04e3, rel=1e-4)
     # ngspice, the written tia_fb with 10 mV across (the card's voltage terms stay under 0.1 %)
-    v = _one(sized["root"] / "rf", ["* R_f as written"] + corners.header("tt") + [
+    v = ngspice.measure(sized["root"] / "rf", "\n".join(["* R_f as written"] + corners.header("tt") + [
         f'.include "{sized["root"] / "cells" / "tia_fb.spice"}"', "Va a 0 0.01", "X1 a 0 0 tia_fb",
-        ".control", "op", "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""], ["r_ohm"])
+        ".control", "op", "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""]), ["r_ohm"])
     assert v["r_ohm"] == pytest.approx(by_card, rel=0.01)
 
 
@@ -150,8 +135,8 @@ def test_one_mim_unit_against_the_card_and_by_hand(sized):
     u = sized["design"]["mim_unit_um"]
     # written out: 2 fF/um2 x (10 + 0.15)^2 um2 = 206.0 fF (ca and dw of the nominal cap corner)
     assert passives.mim_f(u, u, "tt") == pytest.approx(206.045e-15, rel=1e-4)
-    v = _one(sized["root"] / "mim", ["* one C_f unit"] + corners.header("tt") + [
+    v = ngspice.measure(sized["root"] / "mim", "\n".join(["* one C_f unit"] + corners.header("tt") + [
         f"Va a 0 dc 0 ac 1", f"XC a 0 sky130_fd_pr__cap_mim_m3_1 W={u:g} L={u:g}",
         ".control", "ac lin 1 1meg 1meg", "let c = imag(-i(va)) / (2 * pi * 1e6)", 'echo "c_f = $&c"',
-        ".endc", ".end", ""], ["c_f"])
+        ".endc", ".end", ""]), ["c_f"])
     assert v["c_f"] == pytest.approx(passives.mim_f(u, u, "tt"), rel=0.01)

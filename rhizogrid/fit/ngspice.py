@@ -1,4 +1,5 @@
-"""One ngspice run in its own folder, one thread, and the table it wrote with wrdata.
+"""One ngspice run in its own folder, one thread, and the table it wrote with wrdata or the values it
+echoed.
 
 A run that exits non-zero, a data file that is missing, a header that names other vectors, a line that
 does not parse or a row count other than the sweep's raises RunError with the log's last lines.
@@ -20,12 +21,12 @@ def _tail(log, n=8):
         return "(no log)"
 
 
-def run(folder, deck_text, data, vectors, rows, deck="fit.sp"):
-    """Run deck_text in folder; return the columns of data as lists of floats, the sweep first."""
+def _batch(folder, deck_text, deck, stale=()):
+    """Write deck_text as folder/deck and run it, one thread; RunError when ngspice fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in (folder / data, folder / "ngspice.log"):
-        stale.unlink(missing_ok=True)
+    for name in (*stale, "ngspice.log"):
+        (folder / name).unlink(missing_ok=True)
     (folder / deck).write_text(deck_text)
     # one thread a run: the pool runs several at once, and BSIM4's OpenMP would share the cores again
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -36,12 +37,23 @@ def run(folder, deck_text, data, vectors, rows, deck="fit.sp"):
                                 stderr=subprocess.STDOUT, env=env).returncode
         except FileNotFoundError:
             raise RunError("ngspice is not on PATH") from None
-    where = f"{folder / deck}"
     if rc != 0:
-        raise RunError(f"ngspice exited {rc} on {where}:\n{_tail(folder / 'ngspice.log')}")
+        raise RunError(f"ngspice exited {rc} on {folder / deck}:\n{_tail(folder / 'ngspice.log')}")
+    return folder
+
+
+def run(folder, deck_text, data, vectors, rows, deck="fit.sp"):
+    """Run deck_text in folder; return the columns of data as lists of floats, the sweep first."""
+    folder = _batch(folder, deck_text, deck, stale=(data,))
     if not (folder / data).is_file():
-        raise RunError(f"ngspice wrote no {data} for {where}:\n{_tail(folder / 'ngspice.log')}")
+        raise RunError(f"ngspice wrote no {data} for {folder / deck}:\n{_tail(folder / 'ngspice.log')}")
     return read(folder / data, vectors, rows)
+
+
+def measure(folder, deck_text, names, deck="d.sp"):
+    """Run deck_text in folder; return {name: value} of the lines `name = value` it echoed."""
+    folder = _batch(folder, deck_text, deck)
+    return values(folder / "ngspice.log", names)
 
 
 def read(path, vectors, rows):
