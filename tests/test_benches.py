@@ -63,14 +63,9 @@ def sizes():
 
 
 def run(folder, lines, names):
-    folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join(["* second measurement"] + corners.header("tt")
                      + [f'.include "{CELLS / c}.spice"' for c in ("ota", "tia_fb", "tia")] + lines)
-    (folder / "d.sp").write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "d.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    assert rc == 0, (folder / "ngspice.log").read_text()[-2000:]
-    return ngspice.values(folder / "ngspice.log", names)
+    return ngspice.measure(folder, text, names)
 
 
 @pytest.mark.parametrize("deck", BENCHES, ids=lambda p: p.name)

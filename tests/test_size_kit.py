@@ -53,10 +53,7 @@ def pz(sized):
     # the written ota with its fingers folded into m (the same circuit): the pole search stalls on
     # separate fingers
     (folder / "ota.spice").write_text(cells.ota(sized["design"], "folded for .pz", fold=True))
-    (folder / "pz.sp").write_text(sim.pz_deck(sized["design"], folder, "tt", v_inn))
-    with open(folder / "ngspice.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "pz.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    assert rc == 0
+    ngspice.batch(folder, sim.pz_deck(sized["design"], folder, "tt", v_inn), "pz.sp")
     return gap.dominant(*sim.read_pz(folder / "ngspice.log"))
 
 

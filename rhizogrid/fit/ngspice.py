@@ -21,7 +21,7 @@ def _tail(log, n=8):
         return "(no log)"
 
 
-def _batch(folder, deck_text, deck, stale=()):
+def batch(folder, deck_text, deck, stale=()):
     """Write deck_text as folder/deck and run it, one thread; RunError when ngspice fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -44,7 +44,7 @@ def _batch(folder, deck_text, deck, stale=()):
 
 def run(folder, deck_text, data, vectors, rows, deck="fit.sp"):
     """Run deck_text in folder; return the columns of data as lists of floats, the sweep first."""
-    folder = _batch(folder, deck_text, deck, stale=(data,))
+    folder = batch(folder, deck_text, deck, stale=(data,))
     if not (folder / data).is_file():
         raise RunError(f"ngspice wrote no {data} for {folder / deck}:\n{_tail(folder / 'ngspice.log')}")
     return read(folder / data, vectors, rows)
@@ -52,7 +52,7 @@ def run(folder, deck_text, data, vectors, rows, deck="fit.sp"):
 
 def measure(folder, deck_text, names, deck="d.sp"):
     """Run deck_text in folder; return {name: value} of the lines `name = value` it echoed."""
-    folder = _batch(folder, deck_text, deck)
+    folder = batch(folder, deck_text, deck)
     return values(folder / "ngspice.log", names)
 
 
