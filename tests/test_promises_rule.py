@@ -218,6 +218,13 @@ def test_block_instance_not_where_it_says_cannot_run(drawn, tmp_path):
         run(tmp_path / "blk.gds", tmp_path / "blk.json")
 
 
+def test_block_instance_promise_file_missing_cannot_run(drawn, tmp_path):
+    block(drawn, tmp_path)
+    (tmp_path / "dp.json").unlink()
+    with pytest.raises(rule.RuleError, match="instance xa: .*cannot read"):
+        run(tmp_path / "blk.gds", tmp_path / "blk.json")
+
+
 # --- inputs the rule cannot use: a clear message and exit 2, never a pass
 
 def cli(*args):

@@ -45,6 +45,8 @@ class Geometry:
         self.regions = {n: db.Region(top.begin_shapes_rec(self.layout.layer(*gds(n))))
                         for n in DRAWN}
         self.regions["res"] = db.Region(top.begin_shapes_rec(self.layout.layer(*gds("poly", "res"))))
+        # every gate, once: each MOS dummy's recogniser picks those in its box
+        self.regions["gate"] = (self.regions["poly"] & self.regions["diff"]).merged()
         self._connect()
 
     def _connect(self):

@@ -30,7 +30,10 @@ def _instances(data, path):
         return [(data["cell"], data["cell"], data, db.DCplxTrans(), {p: p for p in data["ports"]})]
     out = []
     for inst in data["instances"]:
-        sub = promise_file.read(Path(path).parent / inst["promises"])
+        try:
+            sub = promise_file.read(Path(path).parent / inst["promises"])
+        except promise_file.PromiseError as exc:
+            raise RuleError(f"{path}: instance {inst['name']}: {exc}") from None
         unnamed = [p for p in sub["ports"] if p not in inst["nets"]]
         unknown = [p for p in inst["nets"] if p not in sub["ports"]]
         if unnamed or unknown:

@@ -35,10 +35,10 @@ def _net_of(geo, conductor, region):
 def ring(geo, promise, box, net):
     kind = promise["kind"]
     r = geo.regions
-    taps = [p for p in (r["tap"] & _region(box)).merged().each() if p.bbox() == box]
+    in_box = (r["tap"] & _region(box)).merged()
+    taps = [p for p in in_box.each() if p.bbox() == box]
     if not taps:
-        pieces = (r["tap"] & _region(box)).merged().count()
-        return f"no tap loop whose outer edge is the box ({pieces} piece(s) of tap in it)"
+        return f"no tap loop whose outer edge is the box ({in_box.count()} piece(s) of tap in it)"
     loop = db.Region(taps[0])
     if taps[0].holes() < 1:
         return "the tap is not closed: it has a gap"
@@ -68,9 +68,7 @@ def ring(geo, promise, box, net):
 
 
 def mos(geo, promise, box, net):
-    r = geo.regions
-    gates = (r["poly"] & r["diff"]).merged()
-    inside = gates.interacting(_region(box))
+    inside = geo.regions["gate"].interacting(_region(box))
     if inside.count() != promise["count"]:
         return f"{inside.count()} gate(s) over diffusion in its box, {promise['count']} promised"
     for gate in inside.each():

@@ -15,6 +15,7 @@ from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import tap
 from .shapes import pin, rect
 
+
 def _well_inside(width):
     """A guard ring's N-well past the tap's inner edge: difftap.10's 180 nm, or as far as makes
     the loop nwell.1's 840 nm wide."""
@@ -64,11 +65,16 @@ def _strips(dsn, kind, net, x0, y0, x1, y1, width, tag):
                 box_um=[round(v / 1000, 3) for v in (x0 - t, y0 - t, x1 + t, y1 + t)])
 
 
+def _grown(dsn, gap):
+    """design_box grown by gap nm on every side, on the grid: (x0, y0, x1, y1)."""
+    box = design_box(dsn)
+    return (R.snap(box.left - gap), R.snap(box.bottom - gap), R.snap(box.right + gap),
+            R.snap(box.top + gap))
+
+
 def around(dsn, kind, net, gap=R.RING_GAP):
     """The body ring, `gap` nm outside everything in dsn; an ntap ring's N-well covers it all."""
-    box = design_box(dsn)
-    x0, y0 = R.snap(box.left - gap), R.snap(box.bottom - gap)
-    x1, y1 = R.snap(box.right + gap), R.snap(box.top + gap)
+    x0, y0, x1, y1 = _grown(dsn, gap)
     t = R.TAP_W
     promise = _strips(dsn, kind, net, x0, y0, x1, y1, t, "ring")
     if kind == "ntap":
@@ -100,13 +106,11 @@ def guard_around(dsn, kind, net, width=R.TAP_W):
     ptap's psdm psd.2's 380 nm from the core's implants; ntap's N-well nwell.2a's 1.27 um from a
     core's N-well, or difftap.9's 340 nm from a core's diffusion (whose implant, already in the box,
     reaches 125 nm past it)."""
-    box = design_box(dsn)
     if kind == "ptap":
         gap = R.IMPLANT_SPACE
     else:
         gap = R.NWELL_SPACE if has_layer(dsn, "nwell") else R.DIFF_NWELL_SPACE
-    return guard(dsn, kind, net, (R.snap(box.left - gap), R.snap(box.bottom - gap),
-                                  R.snap(box.right + gap), R.snap(box.top + gap)), width)
+    return guard(dsn, kind, net, _grown(dsn, gap), width)
 
 
 def guard_net(kind, substrate=None):
