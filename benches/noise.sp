@@ -1,44 +1,34 @@
 * noise: the TIA's input-referred current noise at 50 kHz, 5 pF at in (the sensor), 2 pF at out,
 * from .noise with an AC current source into in; and the op-amp's own input-referred voltage noise,
 * as a follower (a copy of ota alone), at 50 kHz and its 1/f corner.
-* R_f's noise and temperature coefficient: the kit's res_xhigh_po makes no thermal noise in ngspice 45
-* and has no tc (its body value depends on v(t1,t2), so ngspice makes it behavioural). R_f,sim is the
-* run's own |Z_t| at 10 Hz; R_f(T) = R_f,sim (1 + tc1 dT + tc2 dT^2), dT from 25 C, with the card's
-* tc1 = -1.47e-3 - 5e-7 rs (rs, the corner's sheet resistance) and tc2 = 2.7e-6. The .noise run carries
-* a noiseless G-element of 1/R_f(T) - 1/R_f,sim between in and out, so that the op-amp's noise is
-* referred through R_f(T) (*R_f's temperature coefficient in the noise and loop benches*, case 1);
-* then in_pa = sqrt(in_sim^2 + 4kT/R_f(T)).
-* fc_khz: where the follower's input noise power is twice its value at 1 MHz (the white floor).
-* I_bias is the design's constant, 12 uA (*Sizing of the TIA*).
+* The kit's res_xhigh_po makes no thermal noise in ngspice 45 and holds its value flat in
+* temperature. R_f,sim is the run's own |Z_t| at 10 Hz; the .noise run carries a noiseless G-element
+* of 1/R_f(T) - 1/R_f,sim between in and out, so that the op-amp's noise is referred through R_f(T)
+* (*R_f's temperature coefficient in the noise and loop benches*, case 1); then
+* in_pa = sqrt(in_sim^2 + 4kT/R_f(T)). fc_khz is where the follower's input noise power is twice its
+* value at 1 MHz (the white floor). I_bias is the design's constant, 12 uA (*Sizing of the TIA*).
 .param dg = 0
 Vdd vdd 0 {vdd}
 Ib ibias 0 12.0u
 Vb vb 0 0.9
 Iin 0 in dc 0 ac 1
 Cs in 0 5p
-Xtia in vb out ibias vdd 0 tia
+Xtia in vb out out ibias vdd 0 tia
 Gfix in out in out {dg}
 CL out 0 2p
 Ibf ibias_f 0 12.0u
 Vinf inp_f 0 dc 0.9 ac 1
 Xotaf inp_f out_f out_f ibias_f vdd 0 ota
 CLf out_f 0 2p
-Brs n_rs 0 v = sw_sky130_fd_pr__res_xhigh_po_rs
-Bt n_t 0 v = temper
+
+.include "$ROOT/benches/rf_temperature.inc"
+
 .control
-op
-* the corner's figures are kept as variables: the vectors of the op plot are gone once ac runs
-let rs = v(n_rs)
-let tk = v(n_t) + 273.15
-let dt = v(n_t) - 25
-set rs = $&rs
-set tk = $&tk
-set dt = $&dt
 ac lin 1 10 10
 let rfsim = vm(out)
-let rft = rfsim*(1 + (-1.47e-3 - 5e-7*$rs)*$dt + 2.7e-6*$dt*$dt)
+let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
 let dgfix = 1/rft - 1/rfsim
-let irf2 = 4*1.380649e-23*$tk/rft
+let irf2 = 4*1.380649e-23*($rf_temp + 273.15)/rft
 set irf2 = $&irf2
 let rf_t_kohm = rft/1e3
 echo "rf_t_kohm = $&rf_t_kohm"

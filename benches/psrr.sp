@@ -5,7 +5,7 @@ Vdd vdd 0 dc {vdd} ac 1
 Ib ibias 0 12.0u
 Vb vb 0 0.9
 Cs in 0 5p
-Xtia in vb out ibias vdd 0 tia
+Xtia in vb out out ibias vdd 0 tia
 CL out 0 2p
 .control
 ac dec 50 1k 1meg

@@ -1,37 +1,27 @@
 * zt: the TIA's transimpedance at 50 kHz with an AC current into in, 5 pF at in (the sensor), 2 pF at
 * out. zt_sim_kohm is |v(out)| as simulated; zt_kohm (the row's) with R_f at its temperature; bw_khz
-* where the corrected |Z_t| falls 3 dB under its low-frequency value.
-* R_f's temperature coefficient: the kit's res_xhigh_po has none in ngspice 45 (its body value depends
-* on v(t1,t2), so ngspice makes it behavioural). R_f,sim is the run's own |Z_t| at 10 Hz; R_f(T) =
-* R_f,sim (1 + tc1 dT + tc2 dT^2), dT from 25 C, tc1 = -1.47e-3 - 5e-7 rs (rs, the corner's sheet
-* resistance) and tc2 = 2.7e-6 (the card's own coefficients). The second run carries a noiseless
-* G-element of 1/R_f(T) - 1/R_f,sim between in and out, as the loop and noise benches do
-* (*R_f's temperature coefficient in the noise and loop benches*). I_bias is the design's constant,
-* 12 uA (*Sizing of the TIA*).
+* where the corrected |Z_t| falls 3 dB under its low-frequency value. R_f,sim is the run's own |Z_t| at
+* 10 Hz; the second run carries a noiseless G-element of 1/R_f(T) - 1/R_f,sim between in and out, as
+* the loop and noise benches do (*R_f's temperature coefficient in the noise and loop benches*).
+* I_bias is the design's constant, 12 uA (*Sizing of the TIA*).
 .param dg = 0
 Vdd vdd 0 {vdd}
 Ib ibias 0 12.0u
 Vb vb 0 0.9
 Iin 0 in dc 0 ac 1
 Cs in 0 5p
-Xtia in vb out ibias vdd 0 tia
+Xtia in vb out out ibias vdd 0 tia
 Gfix in out in out {dg}
 CL out 0 2p
-* what the run needs to know of its corner: the sheet resistance the models hold, the temperature
-Brs n_rs 0 v = sw_sky130_fd_pr__res_xhigh_po_rs
-Bt n_t 0 v = temper
+
+.include "$ROOT/benches/rf_temperature.inc"
+
 .control
-op
-* the corner's figures are kept as variables: the vectors of the op plot are gone once ac runs
-let rs = v(n_rs)
-let dt = v(n_t) - 25
-set rs = $&rs
-set dt = $&dt
 ac dec 100 10 100meg
 meas ac rfsim find vm(out) at=10
 meas ac zsim find vm(out) at=50k
 let zt_sim_kohm = zsim/1e3
-let rft = rfsim*(1 + (-1.47e-3 - 5e-7*$rs)*$dt + 2.7e-6*$dt*$dt)
+let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
 let dgfix = 1/rft - 1/rfsim
 let rf_sim_kohm = rfsim/1e3
 let rf_t_kohm = rft/1e3
@@ -40,6 +30,7 @@ echo "rf_sim_kohm = $&rf_sim_kohm"
 echo "rf_t_kohm = $&rf_t_kohm"
 alterparam dg = $&dgfix
 reset
+
 ac dec 100 10 100meg
 meas ac z0 find vm(out) at=10
 meas ac zt find vm(out) at=50k

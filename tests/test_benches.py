@@ -1,11 +1,8 @@
-"""The benches themselves, each held at tt against a second measurement: a hand calculation or a
-simulation in a deck written here, on the committed cells. The bench's figures are those that
-`signoff sim signoff/tia.toml BENCH --corner tt --schematic` prints. Each tolerance catches a factor of
-2, a swapped edge or a sign.
-"""
+"""Each bench at tt against a second measurement, and against the broken copies it must not pass."""
 import functools
 import math
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -23,15 +20,34 @@ BENCHES = sorted(ROOT / b["deck"]
 K_B = 1.380649e-23
 
 
+def sim(root, names, corner="tt", met=True):
+    """{bench: what `signoff sim` printed of it} at one corner, on the schematics of the tree at root;
+    met: every row the benches print is met (exit 0), or some is not (exit 1), or either (None)."""
+    r = subprocess.run(["signoff", "sim", "signoff/tia.toml", *names, "--corner", corner, "--schematic"],
+                       cwd=root, capture_output=True, text=True)
+    assert r.returncode in {True: (0,), False: (1,), None: (0, 1)}[met], r.stdout + r.stderr
+    printed = {}
+    for name in names:
+        line = next((ln for ln in r.stdout.splitlines() if ln.startswith(f"{name} {corner}:")), None)
+        assert line is not None, r.stdout
+        printed[name] = line.split(":", 1)[1].strip()
+    return printed
+
+
 @functools.lru_cache(maxsize=None)
 def bench(name):
     """The figures of one bench at tt as signoff prints them (one run a bench in a session)."""
-    r = subprocess.run(["signoff", "sim", "signoff/tia.toml", name, "--corner", "tt", "--schematic"],
-                       cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    line = next((ln for ln in r.stdout.splitlines() if ln.startswith(f"{name} tt")), None)
-    assert line is not None, r.stdout
-    return line.split(":", 1)[1].strip()
+    return sim(ROOT, [name])[name]
+
+
+def copy_tree(folder, patch=None):
+    """The cells, benches and sign-off files in folder, with patch (for patch -p1) applied."""
+    for part in ("cells", "benches", "signoff"):
+        shutil.copytree(ROOT / part, folder / part)
+    if patch:
+        r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+        assert r.returncode == 0, r.stdout + r.stderr
+    return folder
 
 
 def figures(text):
@@ -122,7 +138,7 @@ def test_idd_against_the_sum_of_branches(tmp_path):
     f = figures(bench("op"))
     devs, _ = sizes()
     lines = ["Vdd vdd 0 1.8", f"Ib ibias 0 {ibias_a():.6g}", "Vb vb 0 0.9", "Cs in 0 5p",
-             "Xtia in vb out ibias vdd 0 tia", "CL out 0 2p", ".control", "op"]
+             "Xtia in vb out out ibias vdd 0 tia", "CL out 0 2p", ".control", "op"]
     names = []
     for dev in ("M5", "M7", "M8"):
         model = devs[dev][0]
@@ -135,7 +151,7 @@ def test_idd_against_the_sum_of_branches(tmp_path):
 
 def _tia_lines(dg, extra=()):
     return ["Vdd vdd 0 1.8", f"Ib ibias 0 {ibias_a():.6g}", "Vb vb 0 dc 0.9", "Cs in 0 5p",
-            "Xtia in vb out ibias vdd 0 tia", f"Gfix in out in out {dg:.9g}", "CL out 0 2p", *extra]
+            "Xtia in vb out out ibias vdd 0 tia", f"Gfix in out in out {dg:.9g}", "CL out 0 2p", *extra]
 
 
 def _rf_at_27():
@@ -183,7 +199,7 @@ def _h_beta_margin(folder, beta_extra):
     rsim, rt = _rf_at_27()
     dg = 1 / rt - 1 / rsim
     lines = ["Vdd vdd 0 1.8", f"Ib ibias 0 {ibias_a():.6g}", "Vb vb 0 dc 0.9 ac 1", "Cs in 0 5p",
-             "Xtia in vb out ibias vdd 0 tia", f"Gfix in out in out {dg:.9g}", "CL out 0 2p",
+             "Xtia in vb out out ibias vdd 0 tia", f"Gfix in out in out {dg:.9g}", "CL out 0 2p",
              "Vo ob 0 dc 0.9 ac 1", "Xfb inb ob 0 tia_fb", f"Gfb inb ob inb ob {dg:.9g}", "Csb inb 0 5p",
              *beta_extra,
              ".control", "ac dec 200 1e3 1e9", "let hb = v(out)*v(inb)/v(ob)", "let t = hb/(1 - hb)",
@@ -224,3 +240,67 @@ def test_offset_sigma_against_pelgrom(tmp_path):
     s3 = kit.avt_v_um("nfet_01v8_lvt") * math.sqrt(2 / wl["M3"]) * gm3 / gm1
     pelgrom_mv = 3 * math.hypot(s1, s3) * 1e3
     assert 0.5 < 3 * sigma_mv / pelgrom_mv < 2, (3 * sigma_mv, pelgrom_mv)
+
+
+def test_tia_with_swapped_inputs_fails_loop_and_op(tmp_path):
+    # the op-amp's inputs swapped in the TIA (positive feedback): loop gives no margin, op is void
+    for name in ("loop", "op"):
+        assert figures(bench(name))
+    assert figures(bench("loop"))["pm_deg"] >= 60
+    root = copy_tree(tmp_path, ROOT / "tests" / "cases" / "tia_inputs_swapped.patch")
+    printed = sim(root, ["loop", "op"], met=False)
+    assert "pm_deg" not in printed["loop"] and "does not hold its output" in printed["loop"]
+    assert "idd_ua" not in printed["op"] and "does not hold its output" in printed["op"]
+
+
+def _rf_with_tc(folder, tc1):
+    """tia_fb's segments in the copy at folder as plain resistors of the kit's value at tt with the
+    temperature coefficient tc1 (1/K), which the kit's resistor does not have in ngspice 45."""
+    path = folder / "cells" / "tia_fb.spice"
+    text = path.read_text()
+    segment = re.compile(r"^XRf_(\d+) (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po_0p69 l=(\S+)$", re.MULTILINE)
+    assert len(segment.findall(text)) == 8
+    path.write_text(segment.sub(lambda m: f"Rf_{m[1]} {m[2]} {m[3]} "
+                                f"{passives.xhigh_po_ohm(0.69, float(m[4]), 'tt'):.6g} tc1={tc1:g}", text))
+
+
+@pytest.mark.parametrize("tc1, moves", [(-2.62e-3, True), (5.5e-5, True), (4.5e-5, False)])
+def test_rf_correction_stops_when_the_library_moves_rf(tmp_path, tc1, moves):
+    # from 25 to 125 C: the card's own tc1 at res high moves R_f by 26 %, 5.5e-5 by 0.55 %, just past
+    # the 0.5 % the correction allows; 4.5e-5 (0.45 %) runs
+    root = copy_tree(tmp_path)
+    _rf_with_tc(root, tc1)
+    names = ["loop", "zt", "noise"] if moves else ["zt"]
+    # the plain resistor keeps the tt value at ss_hot, so a zt that runs misses its row (at 384 kOhm)
+    for name, text in sim(root, names, "ss_hot", met=False if moves else None).items():
+        if moves:
+            assert "R_f,sim moves by" in text and "pm_deg" not in text and "zt_kohm" not in text, text
+            assert "in_pa" not in text, text
+        else:
+            assert "zt_kohm" in figures(text), text
+
+
+def test_rf_correction_runs_on_the_kit_resistor():
+    # the combined library's res_xhigh_po is flat in temperature, so every corner runs
+    printed = {c: sim(ROOT, ["zt"], c)["zt"] for c in ("ss_hot", "ff_cold")}
+    for text in printed.values():
+        assert "zt_kohm" in text
+
+
+def test_pm_ol_against_middlebrook(tmp_path):
+    # Middlebrook's double injection at the follower's break between out and inn, one run each:
+    # T_v = -v(o)/v(x) with a voltage in series, T_i = -i_d/i_l with a current into x, then
+    # T = (T_v T_i - 1)/(T_v + T_i + 2)
+    f = figures(bench("ol"))
+    ib = f"{ibias_a():.6g}"
+    lines = ["Vdd vdd 0 1.8", "Vin inp 0 0.9",
+             f"Iba iba 0 {ib}", "Xa inp xa oa iba vdd 0 ota", "CLa oa 0 2p", "Vza xa oa dc 0 ac 1",
+             f"Ibb ibb 0 {ib}", "Xb inp xb ob ibb vdd 0 ota", "CLb ob 0 2p", "Vsb ob xb dc 0",
+             "Izb 0 xb dc 0 ac 1",
+             ".control", "ac dec 200 1e3 1e9",
+             "let tv = -v(oa)/v(xa)", "let id = i(vsb)", "let ti = -id/(id + 1)",
+             "let t = (tv*ti - 1)/(tv + ti + 2)", "let tm = abs(t)", "let tp = 180/pi*cph(t)",
+             "meas ac fu when tm=1 fall=1", "meas ac pu find tp at=fu", "let pm = 180 + pu",
+             'echo "pm_mb = $&pm"', ".endc", ".end", ""]
+    v = run(tmp_path, lines, ["pm_mb"])
+    assert f["pm_ol_deg"] == pytest.approx(v["pm_mb"], abs=2.0)

@@ -77,7 +77,7 @@ def _tia_deck(design, cells, corner):
     lines = [f"* the written tia at {corner}: operating point"] + corners.header(corner)
     lines += [f'.include "{cells / n}.spice"' for n in ("ota", "tia_fb", "tia")]
     lines += ["Vdd vdd 0 1.8", f"Ib ibias 0 {design['ibias_a']:.6g}", "Vb vb 0 0.9", "Cs in 0 5p",
-              "X1 in vb out ibias vdd 0 tia", "CL out 0 2p", ".control", "op"]
+              "X1 in vb out out ibias vdd 0 tia", "CL out 0 2p", ".control", "op"]
     names = []
     for name, d in design["sizes"].items():
         for k in range(d["m"]):

@@ -5,11 +5,12 @@ square cap_mim_m3_1 units with the top plate (the first pin) on the high-impedan
 res_xhigh_po_0p69 segments in series.
 
 tia_fb has a third pin, sub: the resistor's body terminal, which the kit's res_xhigh_po carries and
-which the TIA ties to vss.
+which the TIA ties to vss. tia brings tia_fb's output end out as its own pin, fb, which the level above
+joins to out; the loop bench breaks the loop there, on the TIA as drawn.
 """
 from rhizogrid import kit
 
-PORTS = {"ota": "inp inn out ibias vdd vss", "tia_fb": "a b sub", "tia": "in vb out ibias vdd vss"}
+PORTS = {"ota": "inp inn out ibias vdd vss", "tia_fb": "a b sub", "tia": "in vb out fb ibias vdd vss"}
 
 # the op-amp's nets (Fig. 4 of *Cryogenic transimpedance amplifier for micromechanical capacitive
 # sensors*): drain, gate, source, bulk of each device; the pair's bulk is its own source (its own well)
@@ -74,6 +75,7 @@ def tia_fb(design, command):
 
 
 def tia(command):
-    lines = _head("tia", command, "transimpedance amplifier: ota with inp at vb, tia_fb from in to out")
-    lines += ["Xota vb in out ibias vdd vss ota", "Xfb in out vss tia_fb"]
+    lines = _head("tia", command, "transimpedance amplifier: ota with inp at vb, tia_fb from in to fb, "
+                  "fb joined to out above")
+    lines += ["Xota vb in out ibias vdd vss ota", "Xfb in fb vss tia_fb"]
     return "\n".join(lines + [".ends", ""])
