@@ -15,7 +15,7 @@ PRIMS := build/prims
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Every target runs its command each time: each build takes a second, and a stale GDS is worse.
-.PHONY: tia pair mirror prims fit size signoff unit check test clean
+.PHONY: tia pair mirror prims fit size signoff mc unit check test clean
 
 # Every layout and netlist that exists today, from source; the fault pair_cut_spacing rebuilds `pair` alone.
 tia: pair mirror
@@ -86,6 +86,19 @@ size: | $(BOOT)
 # The whole sign-off: SIGNOFF FAIL (exit 1) and ERROR (exit 2) stop make; SIGNOFF OPEN exits 0.
 signoff:
 	signoff run signoff/tia.toml
+
+# The TIA's offset over N mismatch samples at CORNERS (commas between them), on the extracted TIA once
+# it is laid out and on its schematic until then, and doc/offset_mismatch.md from the sample logs. The
+# report is written even when signoff finds the row missed or a sample void; make fails after it then.
+N ?= 200
+CORNERS ?= tt
+MC := build/mc
+mc: | $(BOOT)
+	@rc=0; signoff sim signoff/tia.toml offset --corner $(CORNERS) --samples $(N) --out $(MC) || rc=$$?; \
+	if [ $$rc -gt 1 ]; then exit $$rc; fi; \
+	$(PYTHON) -m rhizogrid.mismatch --runs $(MC) --corners $(CORNERS) --samples $(N) \
+		--command "make mc N=$(N) CORNERS=$(CORNERS)" --out doc/offset_mismatch.md || exit 1; \
+	exit $$rc
 
 # pytest exits 5 when it collects no test: that is a failure here, and it says so.
 unit: | $(BOOT)

@@ -6,8 +6,17 @@ Vdd vdd 0 {vdd}
 Ib ibias 0 12.0u
 Vb vb 0 0.9
 Cs in 0 5p
-Xtia in vb out ibias vdd 0 tia
+Xtia in vb out out ibias vdd 0 tia
 CL out 0 2p
+
+* From all nodes at 0 V, nearly every sample needed gmin stepping, which can drive a resistor body's
+* expression out of range and void the sample; a start near the solution converges directly.
+.nodeset v(in)=0.9 v(out)=0.9 v(xtia.xota.tail)=1.46 v(xtia.xota.d1)=0.78 v(xtia.xota.d2)=0.76
+
+* The default reltol lets V(out) land up to about 0.1 mV from the solution, depending on the start;
+* a tighter one keeps the sample's offset to about 10 uV.
+.option reltol=1e-5 vntol=1e-9
+
 .control
 op
 let vos_mv = (v(out) - v(vb))*1e3

@@ -6,23 +6,14 @@ Exit 2: V_b outside the input range (the range is printed). Exit 1: a fit, a des
 pole fit that failed, or a device out of saturation; nothing is written to --cells or the report.
 """
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
+from rhizogrid import source
 from rhizogrid.fit import ngspice
 from rhizogrid.size import cells, fitdata, gap, polefit, procedure, report, sim
-
-
-def _commit():
-    try:
-        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                           cwd=Path(__file__).resolve().parent)
-        return r.stdout.strip() if r.returncode == 0 and r.stdout.strip() else "not a git checkout"
-    except OSError:
-        return "not a git checkout"
 
 
 def _corner(design, cells_dir, corner, folder):
@@ -65,7 +56,7 @@ def main(params, command):
         print("rhizogrid: error: out of saturation: " + ", ".join(triode), file=sys.stderr)
         return 1
     head = {"generator": f"written by `{command}`; do not edit, rerun the command", "command": command,
-            "run_utc": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"), "commit": _commit(),
+            "run_utc": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"), "commit": source.commit(),
             "ngspice": version, "fits": used}
     cells_dir = Path(params["cells"])
     cells_dir.mkdir(parents=True, exist_ok=True)
