@@ -1,13 +1,14 @@
 Design review table
 ===================
 
-One row for each finding of the design review of the plan (R1 to R9 and its two lower findings) and
-for each case of its second review (S1, S2). Severity: *high* where the finding lets a binding row or a
+One row for each finding of the design review of the plan (R1 to R9 and its two lower findings), for
+each case of its second review (S1, S2), and for each finding of the review of the layout step and
+the schematic's benches (L1 to L5, B1 to B4, M1, C1 to C3). Severity: *high* where the finding lets a binding row or a
 fault pass that should fail; *medium* where a check or a budget would fail, skip or run on the wrong
 thing, with no wrong figure signed off; *low* where a reported figure that gates no row would be
 off. A row stays open until the part it guards is built and its test or run passes in
-``make test``. The longer study behind S1 and S2 is its own document, *R_f's temperature coefficient in
-the noise and loop benches*.
+``make test``. The longer study behind S1, S2 and B4 is its own document, *R_f's temperature
+coefficient in the noise and loop benches*; the run behind M1 is *Offset over mismatch samples*.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +158,130 @@ the noise and loop benches*.
        rule in both Tian copies, and ``test_loop_margin_against_the_whole_tia`` puts the same
        G-element in its H and beta runs.
      - holds on the schematic
+   * - L1
+     - nfet_01v8_lvt, which the sized op-amp uses for M3, M4 and M6, has no layout template:
+       ``rhizogrid prim mirror --device nfet_01v8_lvt`` stops in a KeyError traceback (exit 1).
+     - medium
+     - A template with the lvtn layer and a variant in ``make prims``; a device with no template is
+       refused with a clear message and exit 2.
+     - Comes with the op-amp's device rows.
+     - open: no template
+   * - L2
+     - No primitive draws M7 (56 fingers of 9.885 um at L 2 um), M6 or the bias column; M3 and M4 are
+       written with one finger while the row primitive refuses an odd nf, so the schematic and the
+       layout cannot agree device for device.
+     - medium
+     - A single-device row primitive; ``size`` writes finger counts and widths that the rows draw; every
+       op-amp group is drawn from cells/ota.spice.
+     - Comes with the op-amp's device rows (lvs of each row against its part of cells/ota.spice).
+     - open: no row primitive
+   * - L3
+     - Nothing assembles a block: export places only templates of rectangles, via stacks stop at met3,
+       routing grids exist per row, and there are no top-level pins or ties.
+     - medium
+     - rhizogrid/layout/blocks/: primitives placed as subcells, a block grid on met2 to met4 with via2
+       and via3, pins and substrate ties in the top cell; the promises rule per instance.
+     - Comes with the first block, tia_fb.
+     - open: no block
+   * - L4
+     - A fault that must fail a specification row needs an extracted netlist, and signoff extracts none
+       when a layout's ports are shorted (R_f with a and b shorted), or may refuse one whose sizes
+       differ from the schematic.
+     - high
+     - ota, tia_fb and tia are drawn from the committed ``cells/*.spice``; cc_quarter and pair_lmin patch
+       that source and remake both views. On the schematic, C_c of 2 units gives pm_ol 18.5 to
+       25.4 deg and L 0.35 um gives 555 to 887 V/V (the review's runs).
+     - The [[fault]] entries cc_quarter and pair_lmin, with the op-amp's layout.
+     - open: no layout
+   * - L5
+     - rf_short_zt as a full a-b short cannot fail Z_t, for the reason of L4.
+     - high
+     - rf_short_lvs shorts a to b in the layout (lvs fails); rf_short_zt straps half of R_f's segments
+       in the layout only (Z_t about 250 kOhm), which lvs does not see and zt does.
+     - The [[fault]] entries rf_short_lvs and rf_short_zt, with tia_fb's and the TIA's layouts.
+     - open: no layout
+   * - B1
+     - The loop bench built its loop from ota and tia_fb and never used the tia cell: a copy of
+       cells/tia.spice with the op-amp's inputs swapped (positive feedback) still printed pm_deg =
+       69.5 at tt.
+     - high
+     - ``size`` writes tia with the pin fb, tia_fb's output end; the loop bench puts its Tian probe
+       between out and fb of two tia copies, and every other bench joins fb to out. The loop is void
+       unless both copies hold out within 50 mV of vb. The locked rows name the cell their bench must
+       hold, and signoff refuses a bench that does not.
+     - ``tests/test_benches.py``, ``test_tia_with_swapped_inputs_fails_loop_and_op`` (the patch
+       ``tests/cases/tia_inputs_swapped.patch`` on a copy: loop and op void; without it, pm 69.5 deg);
+       ``test_loop_margin_against_the_whole_tia``.
+     - holds on the schematic; the extracted TIA waits
+   * - B2
+     - The op bench passed idd with the output at the rail: 23.8 uA on the miswired copy of B1.
+     - high
+     - op is void (an error line, no figure) unless \|V(out) - V(vb)\| < 50 mV.
+     - ``test_tia_with_swapped_inputs_fails_loop_and_op``.
+     - holds on the schematic
+   * - B3
+     - pm_ol was read with the loop broken at inn, where out does not drive inn's gate: 67.7 / 67.9 /
+       66.5 deg against 66.6 / 66.7 / 65.3 deg from a closed follower with a probe.
+     - high
+     - ugf_mhz and pm_ol_deg are read in a closed follower with a Tian probe between out and inn; the
+       DC gain is measured as before.
+     - ``tests/test_benches.py``, ``test_pm_ol_against_middlebrook`` (Middlebrook's double injection
+       at tt, within 2 deg: 66.56 against 66.58 deg); ``test_ugf_against_gm1_over_cc``.
+     - holds on the schematic
+   * - B4
+     - The R_f temperature correction rests on the combined library, which puts res_xhigh_po's tc1 and
+       tc2 on a .model card that ngspice ignores for an r= expression; under libs.tech/ngspice the
+       same resistor moves 12 % from 25 to 125 C, so a change of library would apply the coefficient
+       twice.
+     - high
+     - The correction is written once (``benches/rf_temperature.inc``, included by loop, zt and noise),
+       and the run stops with an error when R_f,sim at the corner and at 25 C differ by more than
+       0.5 %. The reason is corrected in *R_f's temperature coefficient in the noise and loop
+       benches*.
+     - ``tests/test_benches.py``, ``test_rf_correction_stops_when_the_library_moves_rf`` (tia_fb's
+       segments as plain resistors with tc1: 26 % and 0.55 % stop loop, zt and noise at ss_hot,
+       0.45 % runs); ``test_rf_correction_runs_on_the_kit_resistor`` (zt at ss_hot and ff_cold).
+     - holds
+   * - M1
+     - Offset at 300 samples: 298 operating points needed gmin stepping and sample 245 ended in an
+       Error line in a resistor body's expression, so signoff voided the whole row.
+     - medium
+     - The offset bench starts its operating point near the solution (.nodeset on in, out and the
+       op-amp's tail, d1 and d2), so every sample converges directly. Its reltol is 1e-5: at the
+       default, a sample's offset landed up to 0.12 mV from the solution, depending on the start.
+       ``make mc N=200`` runs the bench over N samples and writes *Offset over mismatch samples*.
+     - ``make mc N=300`` at tt, not in CI: 300 values, no operating point stepped.
+       ``tests/test_mismatch.py`` holds the report's reader and statistics.
+     - holds on the schematic; the .nodeset names the schematic's inner nets, to be checked on the
+       extracted TIA
+   * - C1
+     - R_f(T) spreads 2.0:1 over the crossings against the Z_t row's 1.5:1: 338 kOhm at 125 C with res
+       low, 670 kOhm at -40 C with res high, 390 kOhm at tt and 125 C.
+     - high
+     - No nominal res_xhigh_po value fits. The crossings study gives the numbers for a trim or a
+       composite resistor, and the case is listed with them.
+     - The crossings, on the schematic and then on the extracted TIA.
+     - open: the crossings are not run
+   * - C2
+     - The loop margin falls to 56.5 to 58.8 deg at 125 C with res and cap low (C_c low, and R_f(T)
+       low moves the feedback zero up), and to 57.2 deg at ff, 125 C and 1.62 V.
+     - high
+     - Mend the op-amp's compensation in the sizing before the op-amp is drawn, and keep the case as
+       a corner.
+     - The crossings.
+     - open: the crossings are not run
+   * - C3
+     - At 1.62 V, -40 C and slow PMOS the tail source leaves saturation (V_DS 11 to 67 mV against
+       V_dsat 117 mV): UGF down to 1.95 MHz, loop margin 48 deg, PSRR 18.7 dB.
+     - high
+     - The sizing checks the tail's headroom at the lowest supply and the slowest cold PMOS; M5
+       widened or the pair's V_SG lowered, or the case listed with its numbers.
+     - The crossings.
+     - open: the crossings are not run
 
 Run for this table: the macro-model decks of S1 and S2 at ss_hot; ``make test`` in ``.ci/run``
 (``make unit`` holds the tests named above, ``signoff run signoff/tia.toml`` every row on the
-schematic); and, for R1, ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a quarter,
-run once, not in CI. The extracted TIA does not exist, so no row was run on it.
+schematic); for R1, ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a quarter,
+run once, not in CI; for M1, ``make mc N=300``, not in CI. The figures of L4, L5 and C1 to C3 are the
+review's own runs and were not run again here. The extracted TIA does not exist, so no row was run on
+it.

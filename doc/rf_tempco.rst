@@ -1,9 +1,11 @@
 R_f's temperature coefficient in the noise and loop benches
 =============================================================
 
-The second review of the plan raised two cases (S1 and S2 of the *Design review table*). Both are
-about the same kit fact: in ngspice 45 the kit's res_xhigh_po has no temperature coefficient and no
-thermal noise (*rhizogrid: architecture*, section 1). At ss_hot it simulates as 574 kOhm. The card's
+The second review of the plan raised two cases (S1 and S2 of the *Design review table*). Both come
+from one kit fact. In the kit's combined model library, which the project loads, the body of
+res_xhigh_po is an r= expression of v(t1,t2), and ngspice 45 turns such a resistor into a behavioural
+one. It then makes no thermal noise, and it ignores the tc1 and tc2 of the .model card (resbody) that
+its line names, so its value stays flat in temperature. At ss_hot it simulates as 574 kOhm. The card's
 own body coefficients give less: tc1 = -1.47e-3 - 5e-7 rs, with rs = 2300 Ohm/sq at res high, so
 tc1 = -2.62e-3/K; tc2 = 2.7e-6; tnom 25 C.
 From 574 kOhm at 125 C that gives R_f(T) = 439.1 kOhm.
@@ -79,8 +81,32 @@ Rule for the loop bench: the Tian run, the whole-TIA H run and its beta run each
 noiseless G-element of 1/R_f(T) - 1/R_f,sim across tia_fb, with R_f(T) found as in the noise bench.
 pm_deg is read with the G-element in place.
 
+Where the correction holds
+--------------------------
+
+The correction is right only while the loaded library leaves R_f flat in temperature. The kit's
+libs.tech/ngspice library writes the same body with tc1 and tc2 on the instance line, where ngspice
+applies them, so under it the benches would apply the coefficients twice. One res_xhigh_po_0p69
+segment of tia_fb (l = 19.815 um) with 0.1 V across, at tt, one ngspice deck a library and temperature
+(run once on 2026-12-25 with ngspice-45; the decks were not kept):
+
+=========================  ===========  ============  ========
+library                    25 C         125 C         change
+=========================  ===========  ============  ========
+libs.tech/combined         62.505 k     62.473 k      -0.05 %
+libs.tech/ngspice          58.002 k     51.048 k      -12.0 %
+=========================  ===========  ============  ========
+
+So the three benches share one file, ``benches/rf_temperature.inc``. It holds the formula for R_f(T),
+and it measures a copy of tia_fb at the corner's temperature and at 25 C. When the two differ by more
+than 0.5 %, the run stops with an error line and prints no figure. ``make unit`` holds the stop with
+tia_fb's segments swapped for plain resistors with a tc1 (26 % and 0.55 % stop, 0.45 % runs at
+ss_hot).
+
 Where the cases stand
 ---------------------
 
-Neither bench is built yet. Each rule above is written into the pending row of its figure (noise and pm
-in the sign-off's list of open items), which stays open until the bench exists and follows it.
+Both benches carry their rule on the schematic (the *Design review table*, S1 and S2): the noise
+bench's .noise run and both Tian copies of the loop bench hold the G-element, and the loop bench now
+measures the tia cell itself, with the probe between its out and fb pins. The extracted TIA does not
+exist yet.

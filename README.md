@@ -98,17 +98,17 @@ writes doc/fit.md from them, a generated report that names its run; `make test` 
     .venv/bin/rhizogrid size tia --rf 500k --cs 5p --vb 0.9 [--cl 2p] [--gbw 5M]
 
 reads the fits of pfet_01v8_lvt, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff from build/fit (and runs them
-first when they are missing), sizes the two-stage op-amp by Allen and Holberg's procedure in the order
-the plan fixes (the pair's area from the offset budget, I_bias and gm1, C_c from GBW at the slowest
+first when they are missing), sizes the two-stage op-amp by Allen and Holberg's procedure in this
+order (the pair's area from the offset budget, I_bias and gm1, C_c from GBW at the slowest
 corner, M6 and M7 from p2, the Miller zero and the balance condition, C_f for the loop margin with C_s,
 then the noise with R_f's temperature coefficient), and prints the sizes, the input common-mode range
 per corner and, per corner, p1 (eq. 3), p2 (eq. 4) and z against a two-pole, one-zero fit of ngspice's
 AC response of the written op-amp, as ratios. Values take SPICE suffixes (M is mega). A V_b outside the
 input range is refused with the range (exit 2). It writes cells/ota.spice (pins inp inn out ibias vdd
 vss), cells/tia_fb.spice (a b sub: R_f in eight res_xhigh_po segments and C_f in MiM units; sub is the
-resistor's body terminal, tied to vss in the TIA) and cells/tia.spice (in vb out ibias vdd vss), each
-headed with the command that wrote it, then doc/sizing.md, the generated report, and
-build/size/tia.json. `make size` runs it as above; `make test` does not (its tests run it on the fits
+resistor's body terminal, tied to vss in the TIA) and cells/tia.spice (in vb out fb ibias vdd vss: fb
+is tia_fb's output end, which the level above joins to out), each headed with the command that
+wrote it, then doc/sizing.md, the generated report, and build/size/tia.json. `make size` runs it as above; `make test` does not (its tests run it on the fits
 committed in tests/cases/fit).
 
 ## Benches
@@ -117,9 +117,29 @@ benches/ holds one ngspice deck a bench of the specification (ol, loop, op, zt, 
 psrr), each printing its figures as `name = value`; signoff/tia.toml lists them with the cells ota,
 tia_fb and tia, whose layouts do not exist yet, so `signoff run signoff/tia.toml` holds every row to
 the schematics (ROW/schematic) and leaves the rows on extracted netlists open in signoff/pending.
-`signoff sim signoff/tia.toml BENCH --corner tt --schematic` prints one bench. The decks say how they
-correct for R_f's missing temperature coefficient and noise in ngspice. *Benches on the schematic* (in doc/) gives the
-figures of one run and the second measurement that holds each bench (tests/test_benches.py).
+`signoff sim signoff/tia.toml BENCH --corner tt --schematic` prints one bench.
+
+- Every bench but loop joins the TIA's fb pin to out. loop puts a Tian probe between out and fb of the
+  tia cell itself, so the cell as drawn is in the margin.
+- ol reads the DC gain with the loop closed only at DC, and the UGF and pm_ol in a closed follower
+  with a Tian probe between out and inn.
+- op and loop are void (an `Error:` line, no figure) unless the TIA holds out within 50 mV of vb.
+- loop, zt and noise correct for R_f's temperature coefficient and noise, which the kit's resistor
+  lacks in ngspice; the correction is written once, in benches/rf_temperature.inc, and stops the run
+  when R_f as simulated moves by more than 0.5 % between 25 C and the corner.
+- offset starts its operating point near the solution, so that every mismatch sample converges
+  without gmin stepping.
+
+*Benches on the schematic* (in doc/) gives the figures of one run and the second measurement that
+holds each bench (tests/test_benches.py).
+
+    make mc [N=200] [CORNERS=tt]
+
+runs the offset bench over N mismatch samples at each corner (`signoff sim ... --samples N`, into
+build/mc), on the extracted TIA once it is laid out and on its schematic until then, and writes
+doc/offset_mismatch.md (*Offset over mismatch samples*): mean, sigma, mean +- 3 sigma, the worst
+sample, the samples that gave no value or needed gmin stepping, and the first 40 samples, the ones
+`signoff run` judges. `make test` does not run it.
 
 ## Layout
 
