@@ -122,7 +122,7 @@ def write(out, runs, corners, count, limits, command):
              "| corner | netlist | samples | with a value | stepped | mean, mV | sigma, mV | "
              "mean - 3 sigma, mV | mean + 3 sigma, mV | worst sample | worst, mV |",
              "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
-    first = []
+    first, short = [], []
     voided_all = []
     for corner in corners:
         values, voided, stepped = read_corner(runs, corner, count)
@@ -136,6 +136,8 @@ def write(out, runs, corners, count, limits, command):
             f = summary(head)
             first.append(f"| {corner} | {_mv(f['low'])} | {_mv(f['high'])} | {_mv(s['low'])} | "
                          f"{_mv(s['high'])} |")
+        elif count >= row_count:
+            short.append(corner)
     if first:
         lines += ["", f"Samples 1 to {row_count} are the ones `signoff run` judges the offset row by (signoff "
                   "draws sample k with the same seed in both commands), so their figure stands beside "
@@ -143,6 +145,9 @@ def write(out, runs, corners, count, limits, command):
                   f"| corner | first {row_count}: mean - 3 sigma, mV | first {row_count}: mean + 3 sigma, mV | "
                   f"all {count}: mean - 3 sigma, mV | all {count}: mean + 3 sigma, mV |",
                   "|---|---:|---:|---:|---:|"] + first
+    if short:
+        lines += ["", f"At {', '.join(short)}, a sample from 1 to {row_count} gave no value, so the figure "
+                  f"of the first {row_count} is not given there."]
     lines += ["", "Samples that gave no value:"]
     if voided_all:
         lines += [""] + [f"- {corner} sample {k}: {reason}" for corner, k, reason in voided_all]

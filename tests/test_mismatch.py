@@ -121,6 +121,14 @@ def test_report_gives_the_rows_samples_only_when_there_are_enough(tmp_path, coun
     assert "Samples that gave no value: none." in text and f"`make mc N={count}`" in text
 
 
+def test_report_gives_no_first_figure_when_one_of_the_rows_samples_is_void(tmp_path):
+    folder = runs(tmp_path / "runs", [1.0, "Error: no convergence\n"] + [float(k % 5) for k in range(39)])
+    r, out = _report(tmp_path, folder, 41)
+    assert r.returncode == 0, r.stderr
+    text = out.read_text()
+    assert "first 40: mean - 3 sigma" not in text and "the figure of the first 40 is not given" in text
+
+
 def test_report_lists_a_void_sample_and_stops_on_a_missing_one(tmp_path):
     folder = runs(tmp_path / "runs", [1.0, "Error: no convergence\n", 2.0, 3.0])
     r, out = _report(tmp_path, folder, 4)
