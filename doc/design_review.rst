@@ -3,7 +3,8 @@ Design review table
 
 One row for each finding of the design review of the plan (R1 to R9 and its two lower findings), for
 each case of its second review (S1, S2), and for each finding of the review of the layout step and
-the schematic's benches (L1 to L5, B1 to B4, M1, C1 to C3). Severity: *high* where the finding lets a binding row or a
+the schematic's benches (L1 to L5, B1 to B4, M1, C1 to C3), and for each finding of the review of the
+project's own tests (T1 to T3). Severity: *high* where the finding lets a binding row or a
 fault pass that should fail; *medium* where a check or a budget would fail, skip or run on the wrong
 thing, with no wrong figure signed off; *low* where a reported figure that gates no row would be
 off. A row stays open until the part it guards is built and its test or run passes in
@@ -278,10 +279,52 @@ coefficient in the noise and loop benches*; the run behind M1 is *Offset over mi
        widened or the pair's V_SG lowered, or the case listed with its numbers.
      - The crossings.
      - open: the crossings are not run
+   * - T1
+     - pytest.approx keeps an absolute tolerance of 1e-12 beside the relative one, so the tests'
+       comparisons of a MiM unit, of e_n^2 and of the TIA's noise current passed whatever the value
+       (8 fF against 9.245 fF at 1e-4).
+     - medium
+     - Those figures are compared in fF, pA, pA^2/Hz and nV^2/Hz. A guard in place of pytest.approx
+       refuses any comparison of a figure under 1e-9 without an absolute tolerance, and the listed
+       misses now count only an AssertionError as their miss.
+     - ``tests/test_approx_guard.py``; every test in ``make unit`` runs through the guard.
+     - holds
+   * - T2
+     - A mutation run on 9def853: 9 of 20 mutants survived ``make unit`` and 2 were killed only by an
+       error in a fixture. Among them were the output sweep's column per L, the worst op-amp margin
+       picked by max, the offset budget's factor of 2, omega taken as f in the TIA's noise, the MiM
+       dw without its m-to-um factor, ss and ff passives swapped, the ring's top contacts, a MOS
+       dummy with more gates than promised, an unlabelled port, resarray's lmin against the whole
+       length and ``size --cl`` not held positive.
+     - medium
+     - A test for each, on the figure or message that changes.
+     - ``test_each_length_reads_its_own_output_columns``, ``test_design_worst_margins_are_the_least``,
+       ``test_design_pair_meets_the_offset_budget_by_pelgrom``, ``test_tia_noise_with_the_opamp_by_hand``,
+       ``test_group_value_by_card_by_formula_and_by_ngspice``,
+       ``test_unit_at_the_slow_and_fast_corners_by_hand``, ``test_ring_without_contacts_on_one_side_fails``,
+       ``test_mos_dummy_with_more_gates_than_promised_fails``, ``test_ring_whose_port_has_no_label_fails``,
+       ``test_res_segment_under_lmin_though_the_whole_is_over_it`` and the ``--cl`` rows of
+       ``test_bad_input_exit_2_nothing_written``. Each failed once on a copy with its mutant.
+     - holds
+   * - T3
+     - A second mutation run, 26 new mutants on the work tree after T2's tests: 6 killed by an
+       assertion, 1 only by a crash, 19 survived. The survivors were boundary checks (a repeated
+       voltage step, a zero current in saturation, the pair's overdrive under the fit window, one
+       mismatch sample, V_b at or under 0 V, a dummy of no gate), figures nothing compared (the fit
+       table's K column, the UGF between grid points, C_f in the noise sum, the saturation margins,
+       a corner's .temp, the G suffix, the C_c floor's unit) and the promises rule's MiM bottom plate,
+       MOS source tie, mirror flag and source/drain split.
+     - medium
+     - A test for each, and the pole fit's garbled-response test now matches each refusal's message.
+     - In ``test_squarelaw.py``, ``test_fit_input.py``, ``test_size_design.py``, ``test_kit.py``,
+       ``test_size_input.py``, ``test_mismatch.py``, ``test_cli_input.py``, ``test_promises.py`` and
+       ``test_promises_rule.py``. Each failed once on a copy with its mutant.
+     - holds
 
 Run for this table: the macro-model decks of S1 and S2 at ss_hot; ``make test`` in ``.ci/run``
 (``make unit`` holds the tests named above, ``signoff run signoff/tia.toml`` every row on the
 schematic); for R1, ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a quarter,
-run once, not in CI; for M1, ``make mc N=300``, not in CI. The figures of L4, L5 and C1 to C3 are the
+run once, not in CI; for M1, ``make mc N=300``, not in CI; for T2 and T3, each mutant on its own
+copy with the test files that hold its case, not in CI. The figures of L4, L5 and C1 to C3 are the
 review's own runs and were not run again here. The extracted TIA does not exist, so no row was run on
 it.

@@ -208,11 +208,12 @@ def _h_beta_margin(folder, beta_extra):
     return run(folder, lines, ["pm_h"])["pm_h"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the op-amp's input in beta, the whole-TIA "
-                   "method reads about 4 deg over the Tian probe")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: with the op-amp's input in beta, the whole-TIA method reads about "
+                   "4 deg over the Tian probe")
 def test_loop_margin_whole_tia_with_the_opamp_input_in_beta(tmp_path):
-    # as the plan words it: beta from tia_fb with C_s and the op-amp's input capacitance, here a biased
-    # copy of ota whose inn loads tia_fb's end
+    # beta from tia_fb with C_s and the op-amp's input capacitance, here a biased copy of ota whose inn
+    # loads tia_fb's end
     f = figures(bench("loop"))
     pm = _h_beta_margin(tmp_path, [f"Ib2 ibias2 0 {ibias_a():.6g}", "Vb2 vb2 0 dc 0.9",
                                    "Xota2 vb2 inb o2 ibias2 vdd 0 ota", "CL2 o2 0 2p"])

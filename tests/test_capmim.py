@@ -103,7 +103,7 @@ def test_no_dummy_no_tie_port(tmp_path):
 
 def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
     # written out: 2 fF/um2 x (2 + 0.15)^2 um2 = 9.245 fF a 2 um unit (ca and dw of the nominal corner)
-    assert passives.mim_f(2, 2, "tt") == pytest.approx(9.245e-15, rel=1e-4)
+    assert passives.mim_f(2, 2, "tt") * 1e15 == pytest.approx(9.245, rel=1e-4)
     out = draw(tmp_path / "v", "--unit", "2x2", "--groups", "2,2", "--name", "m")
     deck = ["* one kit unit, and group 1 of the written array"] + corners.header("tt") + [
         f'.include "{out / "m.spice"}"',
@@ -113,6 +113,13 @@ def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
         "let cu = imag(-i(vu)) / (2 * pi * 1e6)", "let cg = imag(-i(vg)) / (2 * pi * 1e6)",
         'echo "c_unit = $&cu"', 'echo "c_group = $&cg"', ".endc", ".end", ""]
     v = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["c_unit", "c_group"])
-    assert v["c_unit"] == pytest.approx(passives.mim_f(2, 2, "tt"), rel=0.005)
+    assert v["c_unit"] * 1e15 == pytest.approx(passives.mim_f(2, 2, "tt") * 1e15, rel=0.005)
     # group 1 is two units; a unit counted twice or missed would be 50 % off
-    assert v["c_group"] == pytest.approx(2 * v["c_unit"], rel=0.005)
+    assert v["c_group"] * 1e15 == pytest.approx(2 * v["c_unit"] * 1e15, rel=0.005)
+
+
+@pytest.mark.parametrize("corner, femtofarads", [("ss", 234.06), ("ff", 179.96)])
+def test_unit_at_the_slow_and_fast_corners_by_hand(corner, femtofarads):
+    # the slow corner takes the high cap corner, 2.23 fF/um2 x (10 + 0.245)^2 um2 = 234.06 fF; the fast
+    # one the low, 1.78 fF/um2 x (10 + 0.055)^2 um2 = 179.96 fF
+    assert passives.mim_f(10, 10, corner) * 1e15 == pytest.approx(femtofarads, abs=0.01)

@@ -90,8 +90,7 @@ def test_bad_ratio(tmp_path, ratio):
 
 
 def test_help_lists_what_is_built():
-    # no command is offered before it exists: prim, fit, size and check are built, with every
-    # primitive of the plan
+    # no command is offered before it exists
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
     assert r.returncode == 0 and all(c in r.stdout for c in ("prim", "fit", "size", "check"))
     r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "--help"], capture_output=True,
@@ -169,13 +168,19 @@ def test_res_garbled_value(tmp_path, r, says):
 def test_res_value_at_the_heads(tmp_path):
     # just under two heads of a 0.69 um segment at tt (184.1 Ohm) a segment, over 8: no body left
     heads = 8 * 2 * passives.head_ohm(0.69)
-    refused(tmp_path, "resarray", "--r", f"{heads * 0.999:.3f}", says="two heads")
+    refused(tmp_path, "resarray", "--r", f"{heads * 0.999:.3f}", says="Ohm a segment, not more than its two heads")
 
 
 def test_res_segment_just_under_lmin(tmp_path):
     # 1 % over the heads passes that check, but its body is far under the kit's lmin of 0.5 um
     heads = 8 * 2 * passives.head_ohm(0.69)
     refused(tmp_path, "resarray", "--r", f"{heads * 1.01:.3f}", says="lmin")
+
+
+def test_res_segment_under_lmin_though_the_whole_is_over_it(tmp_path):
+    # 7.5 kOhm over 8 is a 0.30 um body a segment, under the kit's lmin of 0.5 um; the 8 together are
+    # 2.4 um, so a check of the whole length would pass it
+    refused(tmp_path, "resarray", "--r", "7.5k", "--segments", "8", says="lmin")
 
 
 def test_res_segments_zero(tmp_path):

@@ -1,5 +1,4 @@
-"""Bad input to `rhizogrid fit` (exit 2, one line, nothing written), garbled ngspice tables, and the
-pick of a worst corner whatever the order of the values."""
+"""Input checks of `rhizogrid fit`, its tables and reports, and its worst-corner pick."""
 import json
 import subprocess
 import sys
@@ -113,6 +112,14 @@ def _doc_json(tmp_path, name="nfet_01v8"):
     p = tmp_path / f"{name}.json"
     p.write_text(json.dumps(doc))
     return p, doc
+
+
+def test_printed_table_row():
+    rec = {"corner": "tt", "temp_c": 27.0, "l_um": 1.0, "vt_v": 0.56, "k_a_per_v2": 212e-6, "va_v": 15.8,
+           "lambda_per_v": 1 / 15.8, "r2": 0.9999, "window_points": 80}
+    lines = report.table([rec]).splitlines()
+    assert "K uA/V2" in lines[0]
+    assert lines[1].split() == ["tt", "27", "1", "0.560", "212.0", "15.80", "0.0633", "0.99990", "80"]
 
 
 def test_fit_report_written(tmp_path):

@@ -1,4 +1,4 @@
-"""kit.py against the kit under $PDK_ROOT, and its parser against a two-bin case file."""
+"""The kit under $PDK_ROOT, the corners' model headers, and the parser on a two-bin case file."""
 import os
 import subprocess
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from rhizogrid import kit
+from rhizogrid import corners, kit
 
 CASES = Path(__file__).parent / "cases"
 
@@ -27,6 +27,17 @@ def test_core_minima(name, pol):
 def test_corners():
     assert {"tt", "ss", "ff", "sf", "fs"} <= set(kit.corner_sections())
     assert kit.model_library().name == "sky130.lib.spice"
+
+
+@pytest.mark.parametrize("corner, temperature, passive", [("tt", "27", "nom"), ("ss", "125", "high"),
+                                                         ("ff", "-40", "low")])
+def test_corner_header_loads_its_passives_at_its_temperature(corner, temperature, passive):
+    lines = corners.header(corner)
+    assert lines[-1] == f".temp {temperature}"
+    files = [line.rsplit("/", 1)[-1].rstrip('"') for line in lines if line.startswith(".include")]
+    for kind in ("res", "cap"):
+        found = [f for f in files if f.startswith(f"parameters_{kind}_")]
+        assert found == [f"parameters_{kind}_{passive}.spice"]
 
 
 def test_unknown_device():

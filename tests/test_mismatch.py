@@ -121,6 +121,17 @@ def test_report_gives_the_rows_samples_only_when_there_are_enough(tmp_path, coun
     assert "Samples that gave no value: none." in text and f"`make mc N={count}`" in text
 
 
+@pytest.mark.parametrize("count, refused", [(1, True), (2, False)])
+def test_one_sample_a_corner_is_refused_and_two_are_reported(tmp_path, count, refused):
+    folder = runs(tmp_path / "runs", [1.0, 2.0][:count])
+    r, out = _report(tmp_path, folder, count)
+    if refused:
+        assert r.returncode == 2 and "--samples must be 2 or more" in r.stderr and not out.exists()
+    else:
+        assert r.returncode == 0, r.stderr
+        assert out.exists()
+
+
 def test_report_gives_no_first_figure_when_one_of_the_rows_samples_is_void(tmp_path):
     folder = runs(tmp_path / "runs", [1.0, "Error: no convergence\n"] + [float(k % 5) for k in range(39)])
     r, out = _report(tmp_path, folder, 41)

@@ -62,6 +62,19 @@ def test_wrong_type(tmp_path):
         read(path)
 
 
+@pytest.mark.parametrize("count, refused", [(0, True), (1, False)])
+def test_dummy_of_no_gate_refused(tmp_path, count, refused):
+    data = sample()
+    data["promises"]["dummies"][0]["count"] = count
+    path = tmp_path / "diffpair.json"
+    path.write_text(json.dumps(data))
+    if refused:
+        with pytest.raises(PromiseError, match="count"):
+            read(path)
+    else:
+        assert read(path)["promises"]["dummies"][0]["count"] == 1
+
+
 def test_write_refuses(tmp_path):
     data = sample()
     data["promises"]["rings"][0]["net"] = "vss"

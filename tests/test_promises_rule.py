@@ -1,9 +1,4 @@
-"""The promises rule: each kind found when drawn, and missing when its layout is broken one way.
-
-Each test draws its primitives into a temporary folder with `rhizogrid prim`, breaks a copy of the
-GDS with klayout.db (a gap, a wrong implant or well, a cut connection, a removed dummy) and runs the
-rule on it. The block's file is tests/cases/promises/block_twice.json.
-"""
+"""The promises rule on clean drawings and on copies of them broken one way each."""
 import json
 import shutil
 import subprocess
@@ -14,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from rhizogrid.checks import promises as rule
+from rhizogrid.checks.geometry import METALS, Geometry
 from rhizogrid.layout.tech.sky130a.layers import gds
 
 CASES = Path(__file__).parent / "cases" / "promises"
@@ -21,6 +17,8 @@ CASES = Path(__file__).parent / "cases" / "promises"
 DRAW = {
     "dp": ["diffpair", "--device", "nfet_01v8", "--w", "0.42", "--l", "0.15", "--nf", "2",
            "--pattern", "BAAB", "--dummies", "1", "--ring", "ntap"],
+    "dp2": ["diffpair", "--device", "nfet_01v8", "--w", "0.42", "--l", "0.15", "--nf", "2",
+            "--pattern", "BAAB", "--dummies", "2", "--ring", "ntap"],
     "mim": ["capmim", "--unit", "2x2", "--groups", "1", "--dummies", "1"],
     "res": ["resarray", "--r", "20k", "--w", "1.41", "--segments", "2", "--dummies", "1"],
     "gp": ["guardring", "--kind", "ptap", "--box", "0,0,10,10"],
@@ -80,7 +78,7 @@ def the_line(lines, text):
     return hits[0]
 
 
-@pytest.mark.parametrize("name,count", [("dp", 4), ("mim", 8), ("res", 3), ("gp", 1), ("gn", 1)])
+@pytest.mark.parametrize("name,count", [("dp", 4), ("dp2", 4), ("mim", 8), ("res", 3), ("gp", 1), ("gn", 1)])
 def test_clean_drawing_is_found(drawn, name, count):
     found, missing, lines = run(drawn / f"{name}.gds", drawn / f"{name}.json")
     assert (found, missing) == (count, 0), lines
@@ -120,11 +118,23 @@ def test_ntap_ring_out_of_its_well_fails(drawn, tmp_path):
     assert missing == 1 and "outside N-well" in the_line(lines, "ring ntap")
 
 
-def test_ring_without_contacts_on_one_side_fails(drawn, tmp_path):
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_ring_without_contacts_on_one_side_fails(drawn, tmp_path, side):
     x0, y0, x1, y1 = promise(drawn, "gp", "ptap")
-    _, missing, lines = broken(drawn, tmp_path, "gp",
-                               lambda ly, top: erase(ly, top, "licon1", (x0 - 10, y0 - 10, x0 + 1000, y1 + 10)))
-    assert missing == 1 and "no contact on its left side" in the_line(lines, "ring ptap")
+    band = {"left": (x0 - 10, y0 - 10, x0 + 1000, y1 + 10), "right": (x1 - 1000, y0 - 10, x1 + 10, y1 + 10),
+            "bottom": (x0 - 10, y0 - 10, x1 + 10, y0 + 1000), "top": (x0 - 10, y1 - 1000, x1 + 10, y1 + 10)}
+    _, missing, lines = broken(drawn, tmp_path, "gp", lambda ly, top: erase(ly, top, "licon1", band[side]))
+    assert missing == 1 and the_line(lines, "ring ptap").endswith(f"no contact on its {side} side")
+
+
+def test_ring_whose_port_has_no_label_fails(drawn, tmp_path):
+    def unlabel(ly, top):
+        for metal in METALS:
+            shapes = top.shapes(ly.layer(*gds(metal, "label")))
+            for shape in [s for s in shapes.each() if s.is_text() and s.text_string == "sub"]:
+                shapes.erase(shape)
+    _, missing, lines = broken(drawn, tmp_path, "gp", unlabel)
+    assert missing == 1 and "has no label" in the_line(lines, "ring ptap")
 
 
 def test_mos_dummy_with_its_gate_left_floating_fails(drawn, tmp_path):
@@ -140,6 +150,34 @@ def test_mos_dummy_removed_fails(drawn, tmp_path):
     _, missing, lines = broken(drawn, tmp_path, "dp",
                                lambda ly, top: erase(ly, top, "poly", (gx0, gy0, gx1, gy1)))
     assert missing == 1 and "0 gate(s)" in the_line(lines, "mos at right end")
+
+
+def test_mos_dummy_with_more_gates_than_promised_fails(drawn, tmp_path):
+    # the drawing keeps its 2 dummy gates at each end, the promise file says 1 at the left end
+    data = json.loads((drawn / "dp2.json").read_text())
+    data["promises"]["dummies"][0]["count"] = 1
+    (tmp_path / "dp2.json").write_text(json.dumps(data))
+    _, missing, lines = run(drawn / "dp2.gds", tmp_path / "dp2.json")
+    line = the_line(lines, "mos at left end")
+    assert missing == 1 and "2 gate(s)" in line and "1 promised" in line
+
+
+def test_mos_dummy_with_a_source_on_another_net_fails(drawn, tmp_path):
+    # the left dummy's outer source (li1 at x -85 to 85 nm) lifted off the s strap, its mcon erased,
+    # and joined in li1 to the ptap ring on b; its gate stays on s
+    def to_ring(ly, top):
+        erase(ly, top, "mcon", (-85, 40, 85, 370))
+        paint(ly, top, "li1", (-700, 150, -85, 250))
+    _, missing, lines = broken(drawn, tmp_path, "dp", to_ring)
+    assert missing == 1 and "source or drain not on the tie net" in the_line(lines, "mos at left end")
+
+
+def test_pair_drains_and_source_are_three_nets(drawn):
+    geo = Geometry(drawn / "dp.gds", "dp")
+    nets = {port: {geo.net_at(metal, point) for metal, point in geo.labels["dp"][port]}
+            for port in ("da", "db", "s")}
+    assert all(len(n) == 1 and None not in n for n in nets.values()), nets
+    assert len({next(iter(n)) for n in nets.values()}) == 3
 
 
 def test_poly_dummy_with_a_head_untied_fails(drawn, tmp_path):
@@ -162,6 +200,14 @@ def test_mim_dummy_with_its_top_plate_floating_fails(drawn, tmp_path):
     _, missing, lines = broken(drawn, tmp_path, "mim",
                                lambda ly, top: erase(ly, top, "via3", (x0, y0, x1, y1)))
     assert missing == 1 and "top plate" in the_line(lines, "row 2 col 0")
+
+
+def test_mim_dummy_with_its_bottom_plate_cut_off_fails(drawn, tmp_path):
+    # the met3 above the dummy of row 2, col 0, which joins its bottom plate to the tie
+    x0, y0, x1, y1 = promise(drawn, "mim", "mim")
+    _, missing, lines = broken(drawn, tmp_path, "mim",
+                               lambda ly, top: erase(ly, top, "met3", (x0 - 500, y1 + 100, x1 + 500, y1 + 300)))
+    assert missing == 1 and "bottom plate" in the_line(lines, "row 2 col 0")
 
 
 def test_mim_dummy_removed_fails(drawn, tmp_path):
@@ -213,6 +259,15 @@ def test_block_instance_not_where_it_says_cannot_run(drawn, tmp_path):
     block(drawn, tmp_path)
     data = json.loads((tmp_path / "blk.json").read_text())
     data["instances"][1]["y_um"] += 1
+    (tmp_path / "blk.json").write_text(json.dumps(data))
+    with pytest.raises(rule.RuleError, match="not placed"):
+        run(tmp_path / "blk.gds", tmp_path / "blk.json")
+
+
+def test_block_instance_not_mirrored_as_it_says_cannot_run(drawn, tmp_path):
+    block(drawn, tmp_path)
+    data = json.loads((tmp_path / "blk.json").read_text())
+    data["instances"][1]["mirror"] = False
     (tmp_path / "blk.json").write_text(json.dumps(data))
     with pytest.raises(rule.RuleError, match="not placed"):
         run(tmp_path / "blk.gds", tmp_path / "blk.json")

@@ -1,5 +1,4 @@
-"""The design equations against hand calculations, the pole fit on synthetic responses, the reading of
-ngspice's pole-zero list, and the corner picks in both orders. No ngspice here."""
+"""The sizing's equations, pole fit and corner picks against hand calculations, without ngspice."""
 import math
 
 import numpy as np
@@ -44,6 +43,16 @@ def test_margin_of_a_known_two_pole_loop():
     assert pm == pytest.approx(90 - math.degrees(math.atan(fu / 1e6)), abs=0.1)
 
 
+def test_crossing_between_grid_points_is_interpolated():
+    # A = 1e4 / (1 + j f / 150 Hz) crosses 1 at 150 x sqrt(1e8 - 1) = 1.500 MHz with 90 deg of margin;
+    # at 10 points a decade the nearest grid point below is 1.259 MHz, 16 % low
+    f = eq.grid_hz(1, 1e9, 10)
+    a = eq.opamp(2j * np.pi * f, 1e4, TWO_PI * 150, 1e18, 1e18)
+    pm, fu = eq.margin_deg(f, a)
+    assert fu == pytest.approx(1.5e6, rel=1e-3)
+    assert pm == pytest.approx(90, abs=0.1)
+
+
 def test_margin_without_a_crossing_fails():
     f = eq.grid_hz(1, 1e3)
     with pytest.raises(ValueError):
@@ -59,10 +68,18 @@ def test_feedback_corners_by_hand():
 
 
 def test_thermal_noise_by_hand():
-    # 27 C, gm1 = 50 uS, gm3 = 25 uS: 2 * 8kT/3 / gm1 * 1.5 = 2 * 1.1046e-20 / 5e-5 * 1.5 = 6.628e-16
-    assert eq.thermal_en2(27, 50e-6, 25e-6) == pytest.approx(6.628e-16, rel=1e-3)
-    # R_f alone: 4kT/R = 1.6569e-20 / 5e5 = 3.314e-26 A^2/Hz, 0.182 pA/rtHz
-    assert math.sqrt(eq.tia_in2(27, 500e3, 0.0, 50e3, 5e-12)) == pytest.approx(0.182e-12, rel=1e-3)
+    # 27 C, gm1 = 50 uS, gm3 = 25 uS: 2 x 8kT/3 / gm1 x 1.5 = 2 x 1.1051e-20 / 5e-5 x 1.5 = 6.630e-16 V^2/Hz
+    assert eq.thermal_en2(27, 50e-6, 25e-6) * 1e18 == pytest.approx(663.0, rel=1e-3)
+    # R_f alone: 4kT/R = 1.6576e-20 / 5e5 = 3.315e-26 A^2/Hz, 0.1821 pA/rtHz
+    assert math.sqrt(eq.tia_in2(27, 500e3, 0.0, 50e3, 5e-12)) * 1e12 == pytest.approx(0.1821, rel=1e-3)
+
+
+def test_tia_noise_with_the_opamp_by_hand():
+    # 27 C, R_f 500 kOhm, e_n^2 = 1e-14 V^2/Hz, 10 pF at `in`, 50 kHz:
+    # 3.315e-26 + 1e-14 x (1 / (5e5)^2 + (2 pi 5e4 x 1e-11)^2) = 3.315e-26 + 1e-14 x (4e-12 + 9.870e-12)
+    # = 1.7185e-25 A^2/Hz. With f in place of omega the capacitive term falls by (2 pi)^2, and the sum
+    # to 0.44 of this
+    assert eq.tia_in2(27, 500e3, 1e-14, 50e3, 10e-12) * 1e24 == pytest.approx(0.17185, rel=1e-3)
 
 
 @pytest.mark.parametrize("p1, p2, z", [(400.0, 30e6, 50e6), (1e3, 5e6, 200e6), (50.0, 80e6, 40e6)])
@@ -102,7 +119,9 @@ def test_pole_fit_of_garbled_response_fails(spoil):
         h[3] = 0
     else:
         h = h[:-1]
-    with pytest.raises(polefit.PoleFitError):
+    says = {"nan": "not finite", "few": "a fit needs", "descending": "ascending", "zero": "zero",
+            "shape": "a fit needs"}[spoil]
+    with pytest.raises(polefit.PoleFitError, match=says):
         polefit.fit(f, h)
 
 
@@ -116,6 +135,12 @@ def test_pole_fit_that_does_not_settle_fails(monkeypatch):
     monkeypatch.setattr(polefit, "MAX_PASSES", 1)
     with pytest.raises(polefit.PoleFitError, match="settle"):
         polefit.fit(f, h)
+
+
+def test_saturation_margins_by_hand():
+    # |V_DS| - |V_DSAT|: M1 0.5 - 0.2 V, M6 0.1 - 0.15 V (in triode)
+    r = gap.regions({"m1_vds": -0.5, "m1_vdsat": -0.2, "m6_vds": 0.1, "m6_vdsat": 0.15}, ["M1", "M6"])
+    assert r == pytest.approx({"M1": 0.3, "M6": -0.05}, abs=1e-12)
 
 
 def test_band_stops_before_the_floor():
@@ -180,12 +205,53 @@ def test_design_and_its_worst_corners_do_not_depend_on_corner_order():
     assert a["worst"]["gbw"] == "ss" and a["worst"]["icmr_top"] == "ff" and a["worst"]["noise"] == "ss"
 
 
-def test_design_pair_meets_the_offset_budget_by_pelgrom():
-    # sigma of the pair alone, A sqrt(2 / W L): with 10.89 mV um and W L of about 127 um2, 1.37 mV;
-    # the pair and the mirror together are held to 5 mV at 3 sigma by construction
-    from rhizogrid import kit
+def test_design_worst_margins_are_the_least():
     d = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
-    m1 = d["sizes"]["M1"]
+    pm = {c: p["pm_deg"] for c, p in d["corners"].items()}
+    loop = {c: p["loop_pm_deg"] for c, p in d["corners"].items()}
+    assert pm == pytest.approx({"tt": 78.31, "ss": 78.85, "ff": 77.61}, abs=0.01)
+    assert loop == pytest.approx({"tt": 75.14, "ss": 72.83, "ff": 75.45}, abs=0.01)
+    assert d["worst"]["pm"] == "ff" and d["worst"]["loop_pm"] == "ss"
+
+
+def test_cc_floor_of_a_large_load_counts_units_at_tt():
+    # 0.22 x 10 pF / 206.045 fF = 10.68, so 11 units; the unit at ss (234.06 fF) would give 10. The GBW
+    # alone asks for 7
+    d = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 10e-12, 5e6)
+    assert d["cc_units"] == 11
+
+
+def test_pair_overdrive_under_the_fit_window_fails(monkeypatch):
+    # 0.08 V at tt is under the window's 0.1 V
+    monkeypatch.setattr(procedure, "PAIR_VOV_V", 0.08)
+    with pytest.raises(procedure.DesignError, match="outside the fit window"):
+        procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
+
+
+def test_design_noise_at_tt_by_hand():
+    # R_f at 27 C 497.585 kOhm, e_n^2 2.972e-16 V^2/Hz, at `in` C_s 5 pF, C_f 0.824 pF and the pair
+    # 0.824 pF: 3.331e-26 + 2.972e-16 x (4.039e-12 + (2 pi 5e4 x 6.648e-12)^2) = 3.581e-26 A^2/Hz,
+    # 0.1892 pA/rtHz. C_f left out of the sum would read 0.1884
+    d = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
+    p = d["corners"]["tt"]
+    assert p["rf_ohm"] * 1e-3 == pytest.approx(497.585, abs=1e-3)
+    assert (p["cf_f"] * 1e12, d["cin_f"] * 1e12) == pytest.approx((0.824, 0.824), abs=1e-3)
+    assert p["in_a"] * 1e12 == pytest.approx(0.18924, rel=2e-4)
+
+
+def test_design_pair_meets_the_offset_budget_by_pelgrom():
+    # pair and mirror referred to the input at L1 = L3, both devices of each counted:
+    # sigma^2 = (2 / W1 L1) (A1^2 + A3^2 K3 / K1). The pair at 74.2 x 4 um = 296.8 um2 gives 4.00 mV at
+    # 3 sigma; without the 2 the pair would be half as wide and read 5.66 mV here
+    from rhizogrid import kit
+    fits = _fits(("tt", "ss", "ff"))
+    d = procedure.design(fits, 500e3, 5e-12, 0.9, 2e-12, 5e6)
+    m1, m3 = d["sizes"]["M1"], d["sizes"]["M3"]
+    assert m1["l_um"] == m3["l_um"]
     area = m1["w_um"] * m1["l_um"]
-    assert area >= 120
-    assert 3 * kit.avt_v_um("pfet_01v8_lvt") * math.sqrt(2 / area) < procedure.OFFSET_3SIGMA_V
+    k1 = fits[procedure.PAIR]["tt"][m1["l_um"]].k
+    k3 = fits[procedure.NMOS]["tt"][m3["l_um"]].k
+    a1, a3 = kit.avt_v_um(procedure.PAIR), kit.avt_v_um(procedure.NMOS)
+    three_sigma_mv = 3e3 * math.sqrt(2 / area * (a1 ** 2 + a3 ** 2 * k3 / k1))
+    assert 3.8 < three_sigma_mv <= procedure.OFFSET_3SIGMA_V * 1e3
+    assert area == pytest.approx(296.8, abs=0.05)

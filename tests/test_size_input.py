@@ -1,6 +1,4 @@
-"""`rhizogrid size` input: values with units, bad values, an unknown block and a V_b outside the
-input range are refused with exit 2 and no file written. The fits are the committed ones of
-tests/cases/fit, so nothing here runs ngspice."""
+"""Input checks of `rhizogrid size`, on the committed fits (no ngspice)."""
 import math
 import shutil
 import subprocess
@@ -15,7 +13,9 @@ FITS = Path(__file__).parent / "cases" / "fit"
 
 
 @pytest.mark.parametrize("text, value", [("500k", 500e3), ("5p", 5e-12), ("0.9", 0.9), ("5M", 5e6),
-                                         ("2.5meg", 2.5e6), ("1e3", 1e3), ("10m", 10e-3), (".5u", 0.5e-6)])
+                                         ("2.5meg", 2.5e6), ("1e3", 1e3), ("10m", 10e-3), (".5u", 0.5e-6),
+                                         ("2G", 2e9), ("3n", 3e-9), ("7f", 7e-15), ("5K", 5e3),
+                                         ("2MEG", 2e6)])
 def test_value_parsed(text, value):
     assert math.isclose(units.value(text, "--x"), value, rel_tol=1e-12)
 
@@ -48,6 +48,10 @@ def _nothing_written(tmp_path):
     (["tia", "--rf", "-5k", "--cs", "5p", "--vb", "0.9"], "--rf '-5k' must be positive"),
     (["tia", "--rf", "500k", "--cs", "5x", "--vb", "0.9"], "--cs '5x' is not a value"),
     (["tia", "--rf", "500k", "--cs", "5p", "--vb", "2.0"], "--vb 2.0 is outside the supply"),
+    (["tia", "--rf", "500k", "--cs", "5p", "--vb", "0"], "--vb 0 is outside the supply"),
+    (["tia", "--rf", "500k", "--cs", "5p", "--vb", "-0.1"], "--vb -0.1 is outside the supply"),
+    (["tia", "--rf", "500k", "--cs", "5p", "--vb", "0.9", "--cl", "0"], "--cl '0' must be positive"),
+    (["tia", "--rf", "500k", "--cs", "5p", "--vb", "0.9", "--cl", "-2p"], "--cl '-2p' must be positive"),
     (["tia", "--rf", "500k", "--cs", "5p", "--vb", "0.9", "--gbw", "5MHz"], "--gbw '5MHz' is not a value"),
     (["ota", "--rf", "500k", "--cs", "5p", "--vb", "0.9"], "unknown block 'ota'"),
     (["nokit", "--rf", "500k", "--cs", "5p", "--vb", "0.9"], "unknown block 'nokit'"),

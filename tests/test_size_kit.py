@@ -1,10 +1,4 @@
-"""`rhizogrid size tia` on the kit, as a user types it (on the committed fits of tests/cases/fit), and
-what it writes held against second simulations in decks written here:
-- the pole fit of the ol bench against ngspice's .pz of the same netlist at tt, within 5 %;
-- the written tia at tt, ss and ff: it simulates, every device is in saturation (|V_DS| over BSIM4's
-  V_DSAT) and `in` sits at V_b inside the input range that `size` printed for the corner;
-- R_f and one C_f unit as written, against the kit-card formulas and a hand calculation.
-"""
+"""`rhizogrid size tia` on the committed fits, and what it writes against second simulations."""
 import json
 import shutil
 import subprocess
@@ -61,13 +55,13 @@ def test_fitted_p1_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["p1_hz"] == pytest.approx(pz["p1_hz"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: .pz has a third pole close to p2, "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: .pz has a third pole close to p2, "
                    "which a two-pole, one-zero model lumps with it")
 def test_fitted_p2_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["p2_hz"] == pytest.approx(pz["p2_hz"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the fitted z lumps the op-amp's "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the fitted z lumps the op-amp's "
                    "higher poles and its second right-half-plane zero")
 def test_fitted_z_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["z_hz"] == pytest.approx(pz["z_hz"], rel=0.05)
@@ -131,9 +125,9 @@ def test_written_rf_against_the_card_and_by_hand(sized):
 def test_one_mim_unit_against_the_card_and_by_hand(sized):
     u = sized["design"]["mim_unit_um"]
     # written out: 2 fF/um2 x (10 + 0.15)^2 um2 = 206.0 fF (ca and dw of the nominal cap corner)
-    assert passives.mim_f(u, u, "tt") == pytest.approx(206.045e-15, rel=1e-4)
+    assert passives.mim_f(u, u, "tt") * 1e15 == pytest.approx(206.045, rel=1e-4)
     v = ngspice.measure(sized["root"] / "mim", "\n".join(["* one C_f unit"] + corners.header("tt") + [
         f"Va a 0 dc 0 ac 1", f"XC a 0 sky130_fd_pr__cap_mim_m3_1 W={u:g} L={u:g}",
         ".control", "ac lin 1 1meg 1meg", "let c = imag(-i(va)) / (2 * pi * 1e6)", 'echo "c_f = $&c"',
         ".endc", ".end", ""]), ["c_f"])
-    assert v["c_f"] == pytest.approx(passives.mim_f(u, u, "tt"), rel=0.01)
+    assert v["c_f"] * 1e15 == pytest.approx(passives.mim_f(u, u, "tt") * 1e15, rel=0.01)

@@ -1,6 +1,4 @@
-"""The fit on synthetic square-law data with known K, V_t and V_A (eq. 1 of *Cryogenic transimpedance
-amplifier for micromechanical capacitive sensors*), for both signs; and garbled sweeps, which must
-raise, never give a number."""
+"""The square-law fit on synthetic data of known K, V_t and V_A, and on garbled sweeps."""
 import math
 
 import numpy as np
@@ -14,11 +12,12 @@ PMOS = Device("pfet_01v8_lvt", "p", "m", 0.42, 0.35)
 W, L = 10.0, 1.0
 
 
-def ids(vgs, vds, k, vt, va):
-    """eq. 1 in magnitudes, with the triode region below V_DS,sat and no current below V_t."""
+def ids(vgs, vds, k, vt, va, l=L):
+    """eq. 1 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors* in
+    magnitudes, with the triode region below V_DS,sat and no current below V_t."""
     vov = np.clip(vgs - vt, 0.0, None)
     sat = np.minimum(vds, vov)
-    return k * W / L * (vov * sat - sat ** 2 / 2) * (1 + vds / va)
+    return k * W / l * (vov * sat - sat ** 2 / 2) * (1 + vds / va)
 
 
 def sweeps(device, k, vt, va, step=deck.VGS_STEP_V, subthreshold=True):
@@ -56,6 +55,21 @@ def test_synthetic_square_law_recovered(device, vt):
     assert all(math.copysign(1, v) == sign for v in r["window_vgs_v"])
     # 0.4 V at 5 mV steps: 81 points when V_t falls on the sweep's grid, as here
     assert r["window_points"] == 81 and r["r2"] > 0.999999
+
+
+def test_each_length_reads_its_own_output_columns():
+    # L 1 and 2 um with V_A 8 and 16 V in one pair of sweeps, columns in the order of run.biases: a
+    # column index without its step per L would read the 1 um curves twice and give 8 and 8 V
+    k, vt, lengths, early_v = 100e-6, 0.5, [1.0, 2.0], {1.0: 8.0, 2.0: 16.0}
+    vgs = np.arange(0, round(1.8 / deck.VGS_STEP_V) + 1) * deck.VGS_STEP_V
+    transfer = [vgs] + [ids(vgs, deck.VDS_SAT_V, k, vt, early_v[l], l) for l in lengths]
+    vds = np.arange(0, 181) * deck.VDS_STEP_V
+    fits, curves = run.transfer_fits(NMOS, "tt", lengths, transfer)
+    output = [vds] + [ids(vt + ov, vds, k, vt, early_v[l], l) for l in lengths for ov in run.OVERDRIVES_V]
+    records = run.records(NMOS, "tt", W, lengths, fits, curves, output)
+    assert [r["l_um"] for r in records] == lengths
+    assert [r["va_v"] for r in records] == pytest.approx([8.0, 16.0], rel=1e-3)
+    assert [r["k_a_per_v2"] for r in records] == pytest.approx([k, k], rel=1e-3)
 
 
 def test_vt_sign_follows_the_device_not_the_data():
@@ -125,6 +139,28 @@ def test_tangent_of_five_points_fits_and_of_four_fails(step, refused):
     else:
         f = squarelaw.early(v, i)
         assert f["points"] == 5 and f["va_v"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_repeated_voltage_step_is_an_error():
+    v = np.arange(0, 361) * 0.005
+    v[200] = v[199]
+    with pytest.raises(squarelaw.FitError, match="does not rise at every step"):
+        squarelaw.kvt(v, ids(v, deck.VDS_SAT_V, 100e-6, 0.5, 10.0))
+
+
+def test_zero_current_in_saturation_is_an_error():
+    # 0.9 V, inside the tangent's 0.6 to 1.2 V
+    v = np.arange(0, 181) * 0.01
+    i = ids(0.7, v, 100e-6, 0.5, 10.0)
+    i[90] = 0.0
+    with pytest.raises(squarelaw.FitError, match="a current of zero in saturation"):
+        squarelaw.early(v, i)
+
+
+def test_biases_run_over_the_overdrives_within_each_length():
+    biases = run.biases([1.0, 2.0], {1.0: {"vt_v": 0.5}, 2.0: {"vt_v": 0.6}})
+    assert [l for l, _ in biases] == [1.0, 1.0, 1.0, 2.0, 2.0, 2.0]
+    assert [v for _, v in biases] == pytest.approx([0.6, 0.7, 0.8, 0.7, 0.8, 0.9], abs=1e-9)
 
 
 def test_flat_or_falling_output_is_an_error():

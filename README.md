@@ -37,6 +37,11 @@ resistor array's value, all on extracted netlists), then `make check`, the promi
 primitive just built. `make signoff` runs the TIA's sign-off alone. CI (`.ci/run`) checks the machine's tools, runs `make test` and then prints
 signoff/pending, the list of what is still open.
 
+In the unit tests, `pytest.approx` is replaced by a guard (tests/conftest.py) that refuses a figure under
+1e-9 compared without an absolute tolerance. pytest keeps an absolute tolerance of 1e-12 beside the
+relative one, so 8 fF would pass against 9.245 fF. Such figures are compared in fF, pA or uS, or with
+`abs=0`.
+
 `signoff` is a tool the project needs and does not contain: it is on the machine's PATH, with ngspice,
 Magic, Netgen and KLayout, and the sky130A kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` (exit 0, so `make test` passes) means that every failing item is listed on

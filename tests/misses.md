@@ -1,7 +1,8 @@
 # Test cases that fail against the product
 
-Each row: test id, what fails, why. A missed case is marked `xfail(strict=True)` so CI stays green
-and the day it passes, strict xfail turns it red and the row comes out.
+Each row: test id, what fails, why. A missed case is marked `xfail(strict=True, raises=AssertionError)`
+so CI stays green. The day it passes, strict xfail turns it red and the row comes out, and any other
+error in it (a crash, a refused comparison) fails CI as in any other test.
 
 | test id | what fails | why |
 |---|---|---|
