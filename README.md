@@ -84,9 +84,13 @@ A run of `.ci/run`, on a fresh clone of commit bed1aa1 (with the guard rings, 19
 `make prims` and `make check` on all 21 primitives built), pinned the same way: unit tests 88 s (330
 tests, of which 3 are listed misses), whole CI 155 s. No stage was timed alone in that clone.
 
-The newest run of `.ci/run`, on a fresh clone of commit 72d9165 (the benches' repairs and `make mc`),
-pinned the same way: unit tests 131 s (356 tests, of which 3 are listed misses), whole CI 214 s. In
-that clone, pinned the same way, `make mc N=200` took 35 s. No other stage was timed alone.
+A run of `.ci/run`, on a fresh clone of commit 72d9165 (the benches' repairs and `make mc`), pinned
+the same way: unit tests 131 s (356 tests, of which 3 are listed misses), whole CI 214 s. In that
+clone, pinned the same way, `make mc N=200` took 35 s. No other stage was timed alone.
+
+The newest run of `.ci/run`, on a fresh clone of commit 652218c (the approx guard and the mutants'
+cases), pinned the same way with an empty HOME: unit tests 118 s (416 tests, of which 3 are listed
+misses), whole CI 190 s. No stage was timed alone in that clone.
 
 ## Device fit
 
