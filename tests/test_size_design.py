@@ -196,17 +196,25 @@ def _fits(order):
     return out
 
 
+DEFAULT = (500e3, 5e-12, 0.9, 2e-12, 5e6)
+
+
+@pytest.fixture(scope="module")
+def designed():
+    return procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
+
+
 def test_design_and_its_worst_corners_do_not_depend_on_corner_order():
-    a = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
-    b = procedure.design(_fits(("ff", "ss", "tt")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
+    a = procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
+    b = procedure.design(_fits(("ff", "ss", "tt")), *DEFAULT)
     assert a == b
     # the slow corner for GBW is ss (least K, highest temperature, cap high), the tightest input range
     # top is ff (largest |V_t|), the noisiest ss (R_f hot and low)
     assert a["worst"]["gbw"] == "ss" and a["worst"]["icmr_top"] == "ff" and a["worst"]["noise"] == "ss"
 
 
-def test_design_worst_margins_are_the_least():
-    d = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
+def test_design_worst_margins_are_the_least(designed):
+    d = designed
     pm = {c: p["pm_deg"] for c, p in d["corners"].items()}
     loop = {c: p["loop_pm_deg"] for c, p in d["corners"].items()}
     assert pm == pytest.approx({"tt": 78.31, "ss": 78.85, "ff": 77.61}, abs=0.01)
@@ -225,28 +233,27 @@ def test_pair_overdrive_under_the_fit_window_fails(monkeypatch):
     # 0.08 V at tt is under the window's 0.1 V
     monkeypatch.setattr(procedure, "PAIR_VOV_V", 0.08)
     with pytest.raises(procedure.DesignError, match="outside the fit window"):
-        procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
+        procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
 
 
-def test_design_noise_at_tt_by_hand():
+def test_design_noise_at_tt_by_hand(designed):
     # R_f at 27 C 497.585 kOhm, e_n^2 2.972e-16 V^2/Hz, at `in` C_s 5 pF, C_f 0.824 pF and the pair
     # 0.824 pF: 3.331e-26 + 2.972e-16 x (4.039e-12 + (2 pi 5e4 x 6.648e-12)^2) = 3.581e-26 A^2/Hz,
     # 0.1892 pA/rtHz. C_f left out of the sum would read 0.1884
-    d = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 2e-12, 5e6)
+    d = designed
     p = d["corners"]["tt"]
     assert p["rf_ohm"] * 1e-3 == pytest.approx(497.585, abs=1e-3)
     assert (p["cf_f"] * 1e12, d["cin_f"] * 1e12) == pytest.approx((0.824, 0.824), abs=1e-3)
     assert p["in_a"] * 1e12 == pytest.approx(0.18924, rel=2e-4)
 
 
-def test_design_pair_meets_the_offset_budget_by_pelgrom():
+def test_design_pair_meets_the_offset_budget_by_pelgrom(designed):
     # pair and mirror referred to the input at L1 = L3, both devices of each counted:
     # sigma^2 = (2 / W1 L1) (A1^2 + A3^2 K3 / K1). The pair at 74.2 x 4 um = 296.8 um2 gives 4.00 mV at
     # 3 sigma; without the 2 the pair would be half as wide and read 5.66 mV here
     from rhizogrid import kit
     fits = _fits(("tt", "ss", "ff"))
-    d = procedure.design(fits, 500e3, 5e-12, 0.9, 2e-12, 5e6)
-    m1, m3 = d["sizes"]["M1"], d["sizes"]["M3"]
+    m1, m3 = designed["sizes"]["M1"], designed["sizes"]["M3"]
     assert m1["l_um"] == m3["l_um"]
     area = m1["w_um"] * m1["l_um"]
     k1 = fits[procedure.PAIR]["tt"][m1["l_um"]].k

@@ -55,14 +55,16 @@ def test_fitted_p1_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["p1_hz"] == pytest.approx(pz["p1_hz"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: .pz has a third pole close to p2, "
-                   "which a two-pole, one-zero model lumps with it")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: .pz has a third pole close to p2, which a two-pole, one-zero model "
+                   "lumps with it")
 def test_fitted_p2_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["p2_hz"] == pytest.approx(pz["p2_hz"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the fitted z lumps the op-amp's "
-                   "higher poles and its second right-half-plane zero")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the fitted z lumps the op-amp's higher poles and its second "
+                   "right-half-plane zero")
 def test_fitted_z_against_pz(sized, pz):
     assert sized["json"]["ngspice"]["tt"]["measured"]["z_hz"] == pytest.approx(pz["z_hz"], rel=0.05)
 
