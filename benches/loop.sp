@@ -1,8 +1,4 @@
-* loop: the TIA's loop margin by a Tian probe between out and fb of the tia cell, 5 pF at in, 2 pF at out
-* Two copies of the TIA: ta with the probe's voltage part on, tb with its current part on (Tian's
-* formula for this orientation: vi + at out, ii into fb). R_f's temperature coefficient is missing in
-* ngspice 45, so each copy carries a noiseless G-element of 1/R_f(T) - 1/R_f,sim across in and fb, and
-* pm_deg is read with it (*R_f's temperature coefficient in the noise and loop benches*, case 2).
+* loop: the TIA's loop margin by a Tian probe between out and fb, 5 pF at in, 2 pF at out
 .param dg = 0
 Vdd vdd 0 {vdd}
 Vb vb 0 0.9
@@ -28,7 +24,7 @@ Gfix_tb in_tb fb_tb in_tb fb_tb {dg}
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control
-* no loop to measure unless both copies hold out at V_b
+* output held at V_b
 op
 let hold_ta_mv = 1e3*(v(out_ta) - v(vb))
 let hold_tb_mv = 1e3*(v(out_tb) - v(vb))
@@ -37,6 +33,10 @@ if abs(hold_ta_mv) >= 50 | abs(hold_tb_mv) >= 50
   quit 1
 end
 
+* R_f at the corner's temperature
+* ngspice 45 holds the kit's res_xhigh_po flat in temperature, so each copy carries a noiseless
+* G-element of 1/R_f(T) - 1/R_f,sim across in and fb (*R_f's temperature coefficient in the noise and
+* loop benches*).
 let rfsim = $rf_probe_ohm
 let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
 let dgfix = 1/rft - 1/rfsim
@@ -47,6 +47,7 @@ echo "rf_t_kohm = $&rf_t_kohm"
 alterparam dg = $&dgfix
 reset
 
+* Tian's formula for this orientation, vi + at out and ii into fb
 ac dec 200 1e3 1e9
 let ta_v = v(fb_ta)
 let ta_i = i(vi_ta)

@@ -1,10 +1,9 @@
-* mirror_ratio: current ratio of the extracted 1:2 mirror mr_nfet_12 (the primitives' sign-off)
-* The input takes 10 uA from vdd; the output is held at the input's voltage by an ideal follower, so
-* both sides see the same V_DS and the ratio shows only what the layout adds (extraction, placement).
-* Ideal sources belong to the bench, not to the cell. Prints ratio and its error from 2 in percent.
+* mirror_ratio: current ratio of the extracted 1:2 mirror mr_nfet_12
 .param iin = 10u
 Vdd vdd 0 {vdd}
 Iin vdd din {iin}
+* An ideal follower holds the output at the input's voltage, so both sides see the same V_DS and
+* the ratio shows only what the layout adds.
 Eout dout 0 din 0 1
 Xm din dout 0 0 mr_nfet_12
 .control

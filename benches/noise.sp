@@ -1,14 +1,8 @@
-* noise: the TIA's input-referred current noise at 50 kHz, 5 pF at in (the sensor), 2 pF at out,
-* from .noise with an AC current source into in; and the op-amp's own input-referred voltage noise,
-* as a follower (a copy of ota alone), at 50 kHz and its 1/f corner.
-* The kit's res_xhigh_po makes no thermal noise in ngspice 45 and holds its value flat in
-* temperature. R_f,sim is the run's own |Z_t| at 10 Hz; the .noise run carries a noiseless G-element
-* of 1/R_f(T) - 1/R_f,sim between in and out, so that the op-amp's noise is referred through R_f(T)
-* (*R_f's temperature coefficient in the noise and loop benches*, case 1); then
-* in_pa = sqrt(in_sim^2 + 4kT/R_f(T)). fc_khz is where the follower's input noise power is twice its
-* value at 1 MHz (the white floor). I_bias is the design's constant, 12 uA (*Sizing of the TIA*).
+* noise: the TIA's input-referred current noise at 50 kHz, and the op-amp's voltage noise and 1/f corner
 .param dg = 0
 Vdd vdd 0 {vdd}
+
+* TIA, 5 pF sensor at in
 Ib ibias 0 12.0u
 Vb vb 0 0.9
 Iin 0 in dc 0 ac 1
@@ -16,6 +10,8 @@ Cs in 0 5p
 Xtia in vb out out ibias vdd 0 tia
 Gfix in out in out {dg}
 CL out 0 2p
+
+* op-amp alone, as a follower
 Ibf ibias_f 0 12.0u
 Vinf inp_f 0 dc 0.9 ac 1
 Xotaf inp_f out_f out_f ibias_f vdd 0 ota
@@ -24,6 +20,10 @@ CLf out_f 0 2p
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control
+* R_f,sim from |Z_t| at 10 Hz
+* ngspice 45 holds the kit's res_xhigh_po flat in temperature, so a noiseless G-element of
+* 1/R_f(T) - 1/R_f,sim between in and out refers the op-amp's noise through R_f(T)
+* (*R_f's temperature coefficient in the noise and loop benches*).
 ac lin 1 10 10
 let rfsim = vm(out)
 let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
@@ -34,41 +34,51 @@ let rf_t_kohm = rft/1e3
 echo "rf_t_kohm = $&rf_t_kohm"
 alterparam dg = $&dgfix
 reset
-* ngspice's meas does not read noise plots: each figure is read from the spectrum (setplot
-* previous: the plot before the integrated one), at a sweep point or by interpolation in log f
+
+* ngspice's meas does not read noise plots, so each figure is read from the spectrum, at a sweep
+* point or by interpolation in log f (setplot previous: the plot before the integrated one).
+* TIA at 50 kHz
 noise v(out) Iin lin 3 40k 60k
 setplot previous
-let isp = inoise_spectrum
-let in_sim = isp[1]
+let tia_spectrum = inoise_spectrum
+let in_sim = tia_spectrum[1]
 set in_sim = $&in_sim
+
+* follower at 50 kHz
 noise v(out_f) Vinf lin 3 40k 60k
 setplot previous
-let vsp = inoise_spectrum
-let vn = vsp[1]
+let follower_spectrum = inoise_spectrum
+let vn = follower_spectrum[1]
 set vn = $&vn
+
+* The 1/f corner is where the follower's noise power is twice its value at 1 MHz, the white floor.
 noise v(out_f) Vinf dec 20 10 10meg
 setplot previous
-let fr = real(frequency)
-let vsp = inoise_spectrum
-let n = length(fr)
-* 10 Hz at point 0, 20 points a decade: 1 MHz is point 100
-let vw = vsp[100]
-let vc = vw*sqrt(2)
+let f = real(frequency)
+let follower_spectrum = inoise_spectrum
+let n = length(f)
+* 10 Hz at point 0, 20 points a decade, so 1 MHz is point 100
+let v_white = follower_spectrum[100]
+let v_corner = v_white*sqrt(2)
+
+* first fall through v_corner
 let k = 1
 let fc = -1
 while k < n
-  let v1 = vsp[k-1]
-  let v2 = vsp[k]
+  let v1 = follower_spectrum[k-1]
+  let v2 = follower_spectrum[k]
   if fc < 0
-    if v1 > vc
-      if v2 <= vc
-        let t = (log(vc) - log(v1))/(log(v2) - log(v1))
-        let fc = fr[k-1]*exp(t*(log(fr[k]) - log(fr[k-1])))
+    if v1 > v_corner
+      if v2 <= v_corner
+        let t = (log(v_corner) - log(v1))/(log(v2) - log(v1))
+        let fc = f[k-1]*exp(t*(log(f[k]) - log(f[k-1])))
       end
     end
   end
   let k = k + 1
 end
+
+* R_f(T)'s thermal noise in quadrature, the kit's resistor making none in ngspice 45
 let in_sim_pa = $in_sim*1e12
 let in_pa = sqrt($in_sim^2 + $irf2)*1e12
 let vn_nv = $vn*1e9

@@ -1,7 +1,5 @@
-* offset: the TIA's input offset, signed, V(out) - V(vb) at the operating point: no DC current flows
-* in R_f, so out stands where the loop holds in, at V_b plus the op-amp's offset. signoff runs it once
-* a mismatch sample (the specification's 40). I_bias is the design's constant, 12 uA (*Sizing of the
-* TIA*).
+* offset: the TIA's signed input offset, V(out) - V(vb) at the operating point
+* No DC current flows in R_f, so out stands at V_b plus the op-amp's offset.
 Vdd vdd 0 {vdd}
 Ib ibias 0 12.0u
 Vb vb 0 0.9
@@ -9,12 +7,12 @@ Cs in 0 5p
 Xtia in vb out out ibias vdd 0 tia
 CL out 0 2p
 
-* From all nodes at 0 V, nearly every sample needed gmin stepping, which can drive a resistor body's
-* expression out of range and void the sample; a start near the solution converges directly.
+* Started near the solution, because gmin stepping from 0 V can drive a resistor body's expression out
+* of range and void the sample.
 .nodeset v(in)=0.9 v(out)=0.9 v(xtia.xota.tail)=1.46 v(xtia.xota.d1)=0.78 v(xtia.xota.d2)=0.76
 
 * The default reltol lets V(out) land up to about 0.1 mV from the solution, depending on the start;
-* a tighter one keeps the sample's offset to about 10 uV.
+* this one keeps it to about 10 uV.
 .option reltol=1e-5 vntol=1e-9
 
 .control

@@ -1,12 +1,8 @@
 * ol: the op-amp's DC gain, and its unity-gain frequency and phase margin as a follower into 2 pF
-* gain_vv: the loop closed at DC through 1 GOhm and 1 F (inn follows out below a nanohertz), so the
-* op-amp sits at its own operating point; AC on inp, |v(out)| at 1 Hz. ugf_mhz and pm_ol_deg: a closed
-* follower with a Tian probe between out and inn, so that out drives inn's gate as in unity gain; two
-* copies, ta with the probe's voltage part on, tb with its current part on (vi + at out, ii into
-* inn). I_bias is the design's constant, 12 uA sunk from ibias at every corner (*Sizing of the TIA*).
 Vdd vdd 0 {vdd}
 
 * open loop, closed at DC
+* 1 GOhm and 1 F close the loop below a nanohertz, so the op-amp sits at its own operating point.
 Ib ibias 0 12.0u
 Vin inp 0 dc 0.9 ac 1
 Xota inp inn out ibias vdd 0 ota
@@ -30,11 +26,13 @@ Vi_tb out_tb inn_tb dc 0 ac 0
 Ii_tb 0 inn_tb dc 0 ac 1
 
 .control
+* DC gain at 1 Hz
 ac dec 100 1 1G
 let mag = abs(v(out))
 meas ac a_dc find mag at=1
 let gain_vv = a_dc
 
+* Tian's formula for this orientation, vi + at out and ii into inn
 let ta_v = v(inn_ta)
 let ta_i = i(vi_ta)
 let tb_v = v(inn_tb)

@@ -1,7 +1,6 @@
-* psrr: the TIA's rejection of its supply at 50 kHz, psrr_db = -20 log10 |v(out)/v(vdd)| with AC on
-* vdd and in held only by its 5 pF (the sensor), 2 pF at out. I_bias is the design's constant, 12 uA,
-* referred to ground as the bench's sink is.
+* psrr: the TIA's supply rejection at 50 kHz, AC on vdd, in held only by its 5 pF sensor
 Vdd vdd 0 dc {vdd} ac 1
+* bias sunk to ground
 Ib ibias 0 12.0u
 Vb vb 0 0.9
 Cs in 0 5p

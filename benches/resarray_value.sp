@@ -1,13 +1,12 @@
 * resarray_value: the extracted poly resistor arrays between their ports, against the request
-* 10 mV across a to b, both near 0 V, with sub at 0 V, so that the card's voltage terms stay under
-* 0.1 %; the request is the value the array was drawn for (the kit's card at tt, 25 C).
-* Prints, per array: r_kohm and r_err_pct (from the request).
+* 10 mV across each array near 0 V, so that the card's voltage terms stay under 0.1 %.
 Va a 0 dc 0.01
 Xr1 a 0 0 rf_500k
 Vb b 0 dc 0.01
 Xr2 b 0 0 rpo_20k_w141
 .control
 op
+* request: the kit's card at tt, 25 C
 let rf_500k_r_kohm = 0.01 / -i(va) / 1e3
 let rf_500k_r_err_pct = (rf_500k_r_kohm / 500 - 1) * 100
 let rpo_20k_w141_r_kohm = 0.01 / -i(vb) / 1e3

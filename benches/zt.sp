@@ -1,9 +1,4 @@
-* zt: the TIA's transimpedance at 50 kHz with an AC current into in, 5 pF at in (the sensor), 2 pF at
-* out. zt_sim_kohm is |v(out)| as simulated; zt_kohm (the row's) with R_f at its temperature; bw_khz
-* where the corrected |Z_t| falls 3 dB under its low-frequency value. R_f,sim is the run's own |Z_t| at
-* 10 Hz; the second run carries a noiseless G-element of 1/R_f(T) - 1/R_f,sim between in and out, as
-* the loop and noise benches do (*R_f's temperature coefficient in the noise and loop benches*).
-* I_bias is the design's constant, 12 uA (*Sizing of the TIA*).
+* zt: the TIA's transimpedance at 50 kHz and its bandwidth, 5 pF at in, 2 pF at out
 .param dg = 0
 Vdd vdd 0 {vdd}
 Ib ibias 0 12.0u
@@ -17,10 +12,16 @@ CL out 0 2p
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control
+* as simulated, R_f,sim from |Z_t| at 10 Hz
 ac dec 100 10 100meg
 meas ac rfsim find vm(out) at=10
 meas ac zsim find vm(out) at=50k
 let zt_sim_kohm = zsim/1e3
+
+* R_f at the corner's temperature
+* ngspice 45 holds the kit's res_xhigh_po flat in temperature, so a noiseless G-element of
+* 1/R_f(T) - 1/R_f,sim between in and out corrects it, as in the loop and noise benches
+* (*R_f's temperature coefficient in the noise and loop benches*).
 let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
 let dgfix = 1/rft - 1/rfsim
 let rf_sim_kohm = rfsim/1e3
@@ -31,6 +32,7 @@ echo "rf_t_kohm = $&rf_t_kohm"
 alterparam dg = $&dgfix
 reset
 
+* with R_f at its temperature, bandwidth 3 dB under |Z_t| at 10 Hz
 ac dec 100 10 100meg
 meas ac z0 find vm(out) at=10
 meas ac zt find vm(out) at=50k

@@ -1,15 +1,14 @@
 Design review table
 ===================
 
-One row for each finding of the design review of the plan (R1 to R9 and its two lower findings), for
-each case of its second review (S1, S2), and for each finding of the review of the layout step and
-the schematic's benches (L1 to L5, B1 to B4, M1, C1 to C3), and for each finding of the review of the
-project's own tests (T1 to T3). Severity: *high* where the finding lets a binding row or a
-fault pass that should fail; *medium* where a check or a budget would fail, skip or run on the wrong
-thing, with no wrong figure signed off; *low* where a reported figure that gates no row would be
-off. A row stays open until the part it guards is built and its test or run passes in
-``make test``. The longer study behind S1, S2 and B4 is its own document, *R_f's temperature
-coefficient in the noise and loop benches*; the run behind M1 is *Offset over mismatch samples*.
+Each row is a finding of a review of the TIA's design: the plan's first review (R1 to R9, V_A and
+p2 fit), its second review (S1, S2), the review of the layout step and the schematic's benches (L1 to
+L5, B1 to B4, M1, C1 to C3) and the review of the project's own tests (T1 to T3). A finding is *high*
+where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
+would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
+figure that gates no row would be off. A row stays open until the part it guards is built and its
+test or run passes in ``make test``. The study behind S1, S2 and B4 is *R_f's temperature coefficient
+in the noise and loop benches*, and the run behind M1 is *Offset over mismatch samples*.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +25,9 @@ coefficient in the noise and loop benches*; the run behind M1 is *Offset over mi
        below p2, so a faster op-amp raises that margin while its own unity-gain margin falls to about
        30 deg.
      - high
-     - Locked row pm_ol (op-amp in unity gain into 2 pF, >= 60 deg); ``size`` sets C_c for GBW and
-       then M6's current for p2 >= 3 GB and z >= 20 GB, refuses a design whose predicted margin is
-       under 60 deg, and prints ngspice's margin at the ol bench beside it.
+     - Locked row pm_ol (op-amp in unity gain into 2 pF, >= 60 deg). ``size`` sets C_c for GBW, then
+       M6's current for p2 and z at multiples of GB (*Sizing of the TIA*, Procedure), refuses a design
+       whose predicted margin is under 60 deg, and prints ngspice's margin at the ol bench beside it.
      - Fault cc_quarter must fail spec:pm_ol. Tried on the schematic with ``signoff sim`` (ol and
        loop, three corners) on a copy whose seven C_c units were cut to a quarter of their
        capacitance each (10 um squares to 4.925 um): pm_ol_deg fell from 67.7 / 67.9 / 66.5 deg to
@@ -91,7 +90,7 @@ coefficient in the noise and loop benches*; the run behind M1 is *Offset over mi
        input capacitance, T = H beta / (1 - H beta).
      - ``tests/test_benches.py``, ``test_loop_margin_against_the_whole_tia``: within 3 deg of the
        Tian probe at tt, with beta from tia_fb and C_s alone. With the op-amp's input in beta too (a
-       biased copy of ota loading tia_fb's end), as the plan words it, the method reads about 4 deg
+       biased copy of ota loading tia_fb's end), the method reads about 4 deg
        over the probe: a listed miss (``test_loop_margin_whole_tia_with_the_opamp_input_in_beta``),
        since in the H run vb drives the pair's tail and so bootstraps its gate capacitance.
      - holds on the schematic without the op-amp's input in beta; the extracted TIA waits
@@ -114,14 +113,14 @@ coefficient in the noise and loop benches*; the run behind M1 is *Offset over mi
      - The lvt pair's mismatch (10.89 mV um) puts 3 sigma over the offset budget at W/L = 40/1, and a
        longer L eats the tail's headroom.
      - high
-     - The pair's area comes first, from a 5 mV budget for the pair and the mirror together; ``size``
-       gives 127 um2 a side at L = 4 um (the longest fitted L: at a fixed GB it needs the least gm1,
-       so the least second-stage current for the Miller zero), and checks the tail's headroom at
-       every corner through the input range.
+     - The pair's area comes first, from an offset budget for the pair and the mirror together, at
+       L = 4 um, the longest fitted L (at a fixed GB it needs the least gm1, so the least second-stage
+       current for the Miller zero). ``size`` checks the tail's headroom at every corner through the
+       input range. The budget and the area it gives are in *Sizing of the TIA*, Procedure.
      - ``tests/test_size_design.py``, ``test_design_pair_meets_the_offset_budget_by_pelgrom``; the
        offset row (3 sigma of 40 samples) met on the schematic at every corner, and
        ``tests/test_benches.py``, ``test_offset_sigma_against_pelgrom`` (within a factor of 2). ``make
-       pair`` still draws the earlier 120 um2 at L = 1 um, to be redrawn with the op-amp's layout.
+       pair`` still draws the guess from before the sizing, to be redrawn with the op-amp's layout.
      - holds on the schematic; the extracted TIA waits
    * - V_A
      - Under eq. 1 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*
@@ -143,7 +142,7 @@ coefficient in the noise and loop benches*; the run behind M1 is *Offset over mi
      - p1 holds; p2 and z listed misses
    * - S1
      - The noise bench refers the op-amp's noise through the simulated R_f (574 kOhm at ss_hot), not
-       R_f(T) (about 439 kOhm), so a hot miss passes: 0.306 pA/rtHz as planned against 0.327.
+       R_f(T) (about 439 kOhm), so a hot miss passes: 0.306 pA/rtHz uncorrected against 0.327.
      - high
      - The in_sim run carries a noiseless G-element of 1/R_f(T) - 1/R_f,sim between in and out.
      - Macro-model run at ss_hot (``tests/cases/review7/noise_rf_tc.sp``). The noise bench carries the
@@ -152,7 +151,7 @@ coefficient in the noise and loop benches*; the run behind M1 is *Offset over mi
      - holds on the schematic
    * - S2
      - The loop bench measures the margin with the simulated R_f and reads 5 deg high when hot: 60.6 deg
-       as planned against 55.5.
+       uncorrected against 55.5.
      - high
      - The same G-element across tia_fb in the Tian run and in both runs of the whole-TIA method.
      - Macro-model run at ss_hot (``tests/cases/review7/loop_rf_tc.sp``). The loop bench carries the

@@ -1,14 +1,17 @@
 R_f's temperature coefficient in the noise and loop benches
 =============================================================
 
-The second review of the plan raised two cases (S1 and S2 of the *Design review table*). Both come
-from one kit fact. In the kit's combined model library, which the project loads, the body of
-res_xhigh_po is an r= expression of v(t1,t2), and ngspice 45 turns such a resistor into a behavioural
-one. It then makes no thermal noise, and it ignores the tc1 and tc2 of the .model card (resbody) that
-its line names, so its value stays flat in temperature. At ss_hot it simulates as 574 kOhm. The card's
-own body coefficients give less: tc1 = -1.47e-3 - 5e-7 rs, with rs = 2300 Ohm/sq at res high, so
-tc1 = -2.62e-3/K; tc2 = 2.7e-6; tnom 25 C.
-From 574 kOhm at 125 C that gives R_f(T) = 439.1 kOhm.
+The TIA's R_f is eight res_xhigh_po segments, and three benches (noise, zt and loop) depend on its
+value and its noise at each corner. In the PDK's combined model library, which the project loads, the
+body of res_xhigh_po is an r= expression of v(t1,t2), and ngspice 45 turns such a resistor into a
+behavioural one. It then makes no thermal noise, and it ignores the tc1 and tc2 of the .model card
+(resbody) that its line names, so its value stays flat in temperature. At ss_hot it simulates as
+574 kOhm. The card's own body coefficients give less. With tc1 = -1.47e-3 - 5e-7 rs and rs = 2300
+Ohm/sq at res high, tc1 = -2.62e-3/K, and with tc2 = 2.7e-6 and tnom 25 C, R_f(T) at 125 C is
+439.1 kOhm.
+
+This study runs the two cases that follow from it (S1 and S2 of the *Design review table*) and gives
+the rule each bench now carries.
 
 Both cases were run at one corner, ss_hot (125 C, R_f at res high), on a behavioural op-amp. No
 transistor op-amp exists yet. The op-amp is a two-pole macro-model with the case's numbers: GBW 17 MHz
@@ -28,7 +31,7 @@ the run measures it as 78.6 nV/rtHz. R_f(T)'s own noise, sqrt(4kT/R_f(T)), is 0.
 ============================================  =========  ============  ==========
 run                                           R_f        in_sim_pa     in_pa
 ============================================  =========  ============  ==========
-as planned (kit value, no correction)         574 k      0.209         0.306
+uncorrected (kit value)                       574 k      0.209         0.306
 real R_f in the circuit                       439.1 k    0.239         0.327
 kit value + G-element (0.535 uS)              574 k      0.239         0.327
 plain noisy R_f(T), one run, no sum           439.1 k    (none)        0.327
@@ -37,11 +40,11 @@ plain noisy R_f(T), one run, no sum           439.1 k    (none)        0.327
 - The case holds. The op-amp's part of in_sim is e_n times the magnitude of
   1/R_f + jw (C_s + C_in + C_f). Referred through 574 kOhm instead of 439 kOhm, it reads 12 % low: 2.66
   against 3.04 uS, and the run agrees with this closed form to the printed digits.
-- The case's example numbers leave C_f out of the admittance (2.57 uS). With C_f in, the bench as
-  planned already fails at 78.6 nV/rtHz (0.306 pA/rtHz). A hot miss still passes for any e_n between
-  65.8 nV/rtHz (the real limit) and 75.1 nV/rtHz (the planned bench's limit). At 72 nV/rtHz the planned
-  bench reads 0.295 pA/rtHz and the fixed one 0.313. The real limit matches the plan's budget of about
-  65 nV/rtHz.
+- The case's example numbers leave C_f out of the admittance (2.57 uS). With C_f in, the uncorrected
+  bench already fails at 78.6 nV/rtHz (0.306 pA/rtHz). A hot miss still passes for any e_n between
+  65.8 nV/rtHz (the real limit) and 75.1 nV/rtHz (the uncorrected bench's limit). At 72 nV/rtHz the
+  uncorrected bench reads 0.295 pA/rtHz and the fixed one 0.313. This real limit matches the
+  e_n budget of about 65 nV/rtHz that the design started from.
 - The G-element fix gives the same in_sim as putting R_f(T) in the circuit. Its quadrature sum equals a
   single run with a plain, noisy R_f(T).
 
@@ -56,15 +59,15 @@ Case 2: the loop margin is measured with the simulated R_f
 
 Deck ``loop_rf_tc.sp``. It measures the margin in three ways, and all three agree in every run:
 
-- a Tian probe between the op-amp's output and tia_fb;
-- the loop broken at the op-amp's inverting input;
-- the whole-TIA method of the architecture (section 6), H = v(out)/v(vb) on the TIA and beta from
-  tia_fb with the 6 pF alone.
+- a Tian probe between the op-amp's output and tia_fb
+- the loop broken at the op-amp's inverting input
+- the whole-TIA method, T = H beta / (1 - H beta), with H = v(out)/v(vb) on the TIA and beta from
+  tia_fb with the 6 pF alone
 
 =========================================  ========  ==========  =============  =========
 run                                        R_f       fz_mhz      loop_ugf_mhz   pm_deg
 =========================================  ========  ==========  =============  =========
-as planned (kit value)                     574 k     0.693       1.220          60.6
+uncorrected (kit value)                    574 k     0.693       1.220          60.6
 real R_f in the circuit                    439.1 k   0.906       1.295          55.5
 kit value + G-element (0.535 uS)           574 k     0.906       1.295          55.5
 the case's own R_f(T)                      446 k     0.892       1.290          55.8
@@ -75,7 +78,7 @@ the case's own R_f(T)                      446 k     0.892       1.290          
 - The G-element across tia_fb gives the margin of the real R_f in the Tian run, the broken loop and the
   whole-TIA method alike.
 - If the G-element is put in the H run of the whole-TIA method but left out of its beta run, the method
-  reads 62.8 deg against 55.5 deg from the probe, which is outside the 3 deg agreement the plan asks for.
+  reads 62.8 deg against 55.5 deg from the probe, which is outside the 3 deg agreement asked of the second measurement.
 
 Rule for the loop bench: the Tian run, the whole-TIA H run and its beta run each carry the same
 noiseless G-element of 1/R_f(T) - 1/R_f,sim across tia_fb, with R_f(T) found as in the noise bench.

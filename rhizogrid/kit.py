@@ -1,11 +1,9 @@
 """sky130A facts, read from the kit under $PDK_ROOT.
 
-No size or corner is written into this module: each is read from the kit's own files, named below,
-so that a different kit release changes them here without an edit.
-- minimum W and L of a device: the binned .model cards (lmin, wmin, in metres) inside the device's
-  .subckt in libs.tech/combined/continuous/models_fet.spice; the minimum over the bins, since a size
-  outside every bin has no model;
-- corners: the `.lib NAME` sections of libs.tech/combined/sky130.lib.spice.
+No size or corner is written into this module, so a new kit release changes them without an edit.
+The minimum W and L of a device are the least wmin and lmin over the binned .model cards of its
+.subckt in models_fet.spice, since a size outside every bin has no model. The corners are the
+`.lib` sections of sky130.lib.spice.
 """
 import os
 import re
@@ -15,12 +13,11 @@ from pathlib import Path
 
 KIT = "sky130A"
 
-# model file, relative to the kit root: libs.tech/combined/sky130.lib.spice includes it in every
-# corner section (.include continuous/models_fet.spice)
+# model files, from the kit root
 MODEL_LIBRARY = Path("libs.tech/combined/sky130.lib.spice")
 MODELS_FET = Path("libs.tech/combined/continuous/models_fet.spice")
 
-# devices rhizogrid draws, by the kit's short name; the polarity is checked against the cards' type
+# devices drawn, by kit short name
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt")
 PREFIX = "sky130_fd_pr__"
 
@@ -32,14 +29,14 @@ class KitError(Exception):
 @dataclass(frozen=True)
 class Device:
     name: str          # kit short name, e.g. pfet_01v8_lvt
-    polarity: str      # 'n' or 'p', from the .model cards' type (nmos / pmos)
+    polarity: str      # 'n' or 'p'
     model: str         # subcircuit name in the kit, e.g. sky130_fd_pr__pfet_01v8_lvt
-    w_min_um: float    # min wmin over the bins, models_fet.spice
-    l_min_um: float    # min lmin over the bins, models_fet.spice
+    w_min_um: float    # least wmin over the bins
+    l_min_um: float    # least lmin over the bins
 
 
 def pdk_root():
-    """The kit root, $PDK_ROOT/sky130A; KitError when it is not there."""
+    """The kit root, $PDK_ROOT/sky130A."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
@@ -52,8 +49,8 @@ def pdk_root():
     return path
 
 
-def _kit_file(rel):
-    path = pdk_root() / rel
+def _kit_file(relative):
+    path = pdk_root() / relative
     if not path.is_file():
         raise KitError(f"kit file {path} is missing (PDK_ROOT={os.environ.get('PDK_ROOT')})")
     return path
@@ -65,8 +62,8 @@ def model_library():
 
 @lru_cache(maxsize=None)
 def _sections(path):
-    names = [m.group(1) for m in re.finditer(r"^[ \t]*\.lib[ \t]+(\S+)[ \t]*$", path.read_text(),
-                                             re.MULTILINE | re.IGNORECASE)]
+    names = [match.group(1) for match in re.finditer(r"^[ \t]*\.lib[ \t]+(\S+)[ \t]*$",
+                                                     path.read_text(), re.MULTILINE | re.IGNORECASE)]
     if not names:
         raise KitError(f"{path} has no '.lib NAME' section")
     return tuple(names)
@@ -75,15 +72,15 @@ def _sections(path):
 def section_text(name):
     """The lines between `.lib NAME` and `.endl NAME` of the model library."""
     path = model_library()
-    m = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^[ \t]*\.endl\b", path.read_text(),
-                  re.MULTILINE | re.IGNORECASE | re.DOTALL)
-    if not m:
+    match = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^[ \t]*\.endl\b",
+                      path.read_text(), re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
         raise KitError(f"{path} has no section .lib {name} ... .endl")
-    return m.group(1)
+    return match.group(1)
 
 
 def corner_sections():
-    """Section names of the model library in file order (tt, sf, ff, ss, fs, ..., mc)."""
+    """Section names of the model library, in file order."""
     return list(_sections(model_library()))
 
 
@@ -102,30 +99,30 @@ def _metres(value, path, lineno):
 
 @lru_cache(maxsize=None)
 def _bins(path):
-    """{subckt: [(type, lmin_m, wmin_m), ...]} for every binned .model card inside a .subckt."""
-    out, subckt, card = {}, None, None
+    """The binned .model cards of each .subckt: type, line, and lmin and wmin in metres."""
+    bins, subckt, card = {}, None, None
     for lineno, line in enumerate(path.read_text().splitlines(), 1):
-        s = line.strip()
-        if m := _SUBCKT.match(s):
-            subckt, card = m.group(1), None
-            out.setdefault(subckt, [])
-        elif _ENDS.match(s):
+        text = line.strip()
+        if match := _SUBCKT.match(text):
+            subckt, card = match.group(1), None
+            bins.setdefault(subckt, [])
+        elif _ENDS.match(text):
             subckt, card = None, None
-        elif m := _MODEL.match(s):
+        elif match := _MODEL.match(text):
             card = None
             if subckt is not None:
-                card = {"type": m.group(2).lower(), "at": lineno}
-                out[subckt].append(card)
-        elif card is not None and not s.startswith("+"):
-            card = None                 # the card ends at its first line that does not continue it
+                card = {"type": match.group(2).lower(), "at": lineno}
+                bins[subckt].append(card)
+        elif card is not None and not text.startswith("+"):
+            card = None                 # end of the card
         if card is not None:
-            for key, value in _BIN.findall(s):
+            for key, value in _BIN.findall(text):
                 card[key.lower()] = _metres(value, path, lineno)
-    return out
+    return bins
 
 
 def device(name):
-    """The Device for a kit short name; KitError for a name rhizogrid does not know."""
+    """The Device of a kit short name."""
     if name not in DEVICES:
         raise KitError(f"unknown device {name!r}; known devices: {', '.join(DEVICES)}")
     path = _kit_file(MODELS_FET)
@@ -133,85 +130,80 @@ def device(name):
     cards = _bins(path).get(model)
     if not cards:
         raise KitError(f"{path} has no binned .model card inside .subckt {model}")
-    for c in cards:
-        if "lmin" not in c or "wmin" not in c:
-            raise KitError(f"{path}:{c['at']}: .model card in {model} has no lmin or wmin")
-    types = {c["type"] for c in cards}
-    want = {"n": "nmos", "p": "pmos"}[name[0]]
-    if types != {want}:
-        raise KitError(f"{path}: {model} has .model cards of type {sorted(types)}, expected {want}")
-    # metres (the kit's unit) -> um, rounded to 1 pm to drop the float residue of 1e6 * 3.5e-7
+    for card in cards:
+        if "lmin" not in card or "wmin" not in card:
+            raise KitError(f"{path}:{card['at']}: .model card in {model} has no lmin or wmin")
+    types = {card["type"] for card in cards}
+    expected = {"n": "nmos", "p": "pmos"}[name[0]]
+    if types != {expected}:
+        raise KitError(f"{path}: {model} has .model cards of type {sorted(types)}, expected {expected}")
+    # Metres to um, rounded to 1 pm to drop the float residue of 1e6 * 3.5e-7.
     return Device(name=name, polarity=name[0], model=model,
-                  w_min_um=round(min(c["wmin"] for c in cards) * 1e6, 6),
-                  l_min_um=round(min(c["lmin"] for c in cards) * 1e6, 6))
+                  w_min_um=round(min(card["wmin"] for card in cards) * 1e6, 6),
+                  l_min_um=round(min(card["lmin"] for card in cards) * 1e6, 6))
 
 
-# ---- parameters of the kit's cards, read where the kit defines them ----
+# card parameters
 CONTINUOUS = Path("libs.tech/combined/continuous")
 MODELS_GLOBAL = CONTINUOUS / "models_global.spice"
 
-# `.param NAME = {A+corner_factor*B} + process_mc_factor*MC_PR_SWITCH*...`: every corner section of
-# the model library sets corner_factor = 1 and the MC switches to 0, so the value is A + B
+# `.param NAME = {A+corner_factor*B} + process_mc_factor*MC_PR_SWITCH*...` is read as A + B, because
+# every corner section sets corner_factor = 1 and the MC switches to 0.
 _CORNER_PARAM = r"^\s*(?:\.param|\+)\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}"
-# `+ NAME = 1.089e-02 ;  comment` in models_global.spice's .param block
+# `+ NAME = 1.089e-02 ;  comment`
 _PLAIN_PARAM = r"^\s*\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*(?:;|$)"
 
 
-def _param(rel, name, pattern):
-    return _search(_kit_file(rel), name, pattern)
+def _param(relative, name, pattern):
+    return _search(_kit_file(relative), name, pattern)
 
 
 @lru_cache(maxsize=None)
 def _search(path, name, pattern):
-    # one read a kit file and parameter: the sizing asks for the same few many times
-    m = re.search(pattern.format(name=re.escape(name)), path.read_text(), re.MULTILINE)
-    if not m:
+    match = re.search(pattern.format(name=re.escape(name)), path.read_text(), re.MULTILINE)
+    if not match:
         raise KitError(f"{path} has no parameter {name} in the form rhizogrid reads")
     try:
-        return sum(float(g) for g in m.groups())
+        return sum(float(group) for group in match.groups())
     except ValueError:
-        raise KitError(f"{path}: {name} = {m.group(0).strip()!r} is not a number") from None
+        raise KitError(f"{path}: {name} = {match.group(0).strip()!r} is not a number") from None
 
 
 def corner_param(file_name, name):
-    """A corner file's parameter (A + B of {A+corner_factor*B}), e.g.
-    corner_param('parameters_res_high.spice', 'sw_sky130_fd_pr__res_xhigh_po_rs') = 2300."""
+    """A + B of a corner file's {A+corner_factor*B} parameter."""
     return _param(CONTINUOUS / file_name, name, _CORNER_PARAM)
 
 
 def global_param(name):
-    """A value of models_global.spice's .param block, e.g. sw_tox_lv_nom = 4.148e-9 (m)."""
+    """A value of models_global.spice's .param block."""
     return _param(MODELS_GLOBAL, name, _PLAIN_PARAM)
 
 
 def avt_v_um(device_name):
-    """Pelgrom V_t coefficient of one device, V um: the kit's matching constant
-    sw_mm_vth0_<model> (models_global.spice); the models draw each device's V_t offset with
-    sigma = A / sqrt(W L), W and L in um, so two devices differ by A sqrt(2 / (W L))."""
+    """Pelgrom coefficient A of a device's V_t, V um: sigma = A / sqrt(W L), W and L in um."""
     return global_param(f"sw_mm_vth0_{PREFIX}{device_name}")
 
 
-# the kit's Magic device generators: `proc sky130::sky130_fd_pr__DEVICE_defaults {} {return {...}}`
+# Magic device generators
 MAGIC_TCL = Path("libs.tech/magic/sky130A.tcl")
 
 
 @lru_cache(maxsize=None)
-def _generator_defaults(path, device):
+def _generator_defaults(path, cell):
     text = path.read_text()
-    m = re.search(r"proc\s+sky130::" + re.escape(PREFIX + device) + r"_defaults\s*\{\s*\}\s*\{\s*"
-                  r"return\s*\{(.*?)\}\s*\}", text.replace("\\\n", " "), re.DOTALL)
-    if not m:
-        raise KitError(f"{path} has no device generator defaults for {device}")
-    # a Tcl list of key value pairs; a braced value ({a b c}) is one item
-    items = re.findall(r"\{[^{}]*\}|\S+", m.group(1))
+    match = re.search(r"proc\s+sky130::" + re.escape(PREFIX + cell) + r"_defaults\s*\{\s*\}\s*\{\s*"
+                      r"return\s*\{(.*?)\}\s*\}", text.replace("\\\n", " "), re.DOTALL)
+    if not match:
+        raise KitError(f"{path} has no device generator defaults for {cell}")
+    # A braced Tcl value ({a b c}) is one item of the key-value list.
+    items = re.findall(r"\{[^{}]*\}|\S+", match.group(1))
     if len(items) % 2:
-        raise KitError(f"{path}: the defaults of {device} are not key-value pairs")
+        raise KitError(f"{path}: the defaults of {cell} are not key-value pairs")
     return dict(zip(items[0::2], items[1::2]))
 
 
 def generator_limit(device, key):
-    """A size limit of the kit's device generator, um: e.g. generator_limit('cap_mim_m3_1', 'wmin')
-    = 2.0 (sky130A.tcl); the generator draws no device outside its limits."""
+    """A size limit of the kit's device generator, um."""
     value = _generator_defaults(_kit_file(MAGIC_TCL), device).get(key)
     if value is None:
         raise KitError(f"{MAGIC_TCL}: the generator of {device} gives no {key}")

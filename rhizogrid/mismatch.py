@@ -1,9 +1,9 @@
-"""The offset over mismatch samples, from a `signoff sim` run of the offset bench, as a generated report.
+"""The TIA's offset over mismatch samples, as the report doc/offset_mismatch.md.
 
-`make mc` runs signoff's offset bench with N samples into one folder and then this module, which reads
-each sample's log and writes the mean, sigma, mean +- 3 sigma and worst sample per corner. A sample
-whose run was voided is listed with its reason; a missing sample, a garbled value or a run with more
-samples than asked stops the report.
+`make mc` runs signoff's offset bench with N samples into one folder, then this module. It reads each
+sample's log and writes the mean, sigma, mean +- 3 sigma and worst sample of every corner. A voided
+sample is listed with its reason, while a missing or garbled sample, or more samples than asked, stops
+the report.
 """
 import argparse
 import csv
@@ -30,18 +30,18 @@ def sample_folder(runs, corner, k):
 
 
 def read_sample(log):
-    """(value in mV, None, stepped) or (None, the reason the run gave no value, stepped); stepped: the
-    operating point needed gmin or source stepping, rather than converging from its start."""
+    """(mV, None, stepped) or (None, the reason for no value, stepped) of one sample's log."""
     try:
         text = Path(log).read_text(errors="replace")
     except OSError:
         raise ReportError(f"{log} is missing") from None
-    found = [ln for ln in text.splitlines() if ln.split("=")[0].strip() == FIGURE and "=" in ln]
+    found = [line for line in text.splitlines() if line.split("=")[0].strip() == FIGURE and "=" in line]
+    # operating point not reached from its start
     stepped = bool(re.search(r"(gmin|source) stepping", text, re.IGNORECASE))
     if len(found) > 1:
         raise ReportError(f"{log}: {FIGURE} is printed {len(found)} times")
     if not found:
-        errors = [ln.strip() for ln in text.splitlines() if "error" in ln.lower()]
+        errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
         return None, errors[0] if errors else f"no {FIGURE} printed", stepped
     right = found[0].split("=", 1)[1].split()
     try:
@@ -54,30 +54,29 @@ def read_sample(log):
 
 
 def read_corner(runs, corner, count):
-    """[(sample, mV)], [(sample, reason)] and the count of stepped operating points, of samples 1 to
-    count; a missing or extra sample stops."""
-    values, voided, stepped = [], [], 0
+    """[(sample, mV)], [(sample, reason)] and the stepped count of samples 1 to count."""
+    values, voided, stepped_count = [], [], 0
     for k in range(1, count + 1):
-        value, reason, steps = read_sample(sample_folder(runs, corner, k) / "run.log")
-        stepped += steps
+        value, reason, stepped = read_sample(sample_folder(runs, corner, k) / "run.log")
+        stepped_count += stepped
         if reason is None:
             values.append((k, value))
         else:
             voided.append((k, reason))
     if sample_folder(runs, corner, count + 1).exists():
         raise ReportError(f"{runs} holds more than {count} samples at {corner}")
-    return values, voided, stepped
+    return values, voided, stepped_count
 
 
 def summary(values):
-    """mean, sigma (of a sample, n - 1), mean - 3 sigma, mean + 3 sigma and the worst sample, the one
-    farthest from zero (the first of equals), of [(sample, mV)]."""
+    """Mean, sigma (n - 1), mean +- 3 sigma and the worst sample of [(sample, mV)]."""
     if len(values) < 2:
         raise ReportError(f"{len(values)} values: a sigma needs two or more")
-    x = [v for _, v in values]
-    mean = statistics.fmean(x)
-    sigma = statistics.stdev(x)
-    worst = max(values, key=lambda kv: abs(kv[1]))
+    millivolts = [mv for _, mv in values]
+    mean = statistics.fmean(millivolts)
+    sigma = statistics.stdev(millivolts)
+    # farthest from zero, the first of equals
+    worst = max(values, key=lambda sample: abs(sample[1]))
     return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma,
             "worst": worst}
 
@@ -97,62 +96,78 @@ def netlist(runs, corner, count):
 
 
 def row_samples(limits):
-    """The sample count of the specification's offset row."""
+    """The sample count of the offset row in the limits file."""
     try:
         spec = tomllib.loads(Path(limits).read_text())["spec"]
-        return next(int(r["samples"]) for r in spec if r.get("name") == "offset")
+        return next(int(row["samples"]) for row in spec if row.get("name") == "offset")
     except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration, TypeError, ValueError):
         raise ReportError(f"{limits} gives no sample count for the offset row") from None
 
 
-def _mv(v):
-    return f"{v:.3f}"
+def _mv(value):
+    return f"{value:.3f}"
 
 
-def write(out, runs, corners, count, limits, command):
-    row_count = row_samples(limits)
-    lines = ["# Offset over mismatch samples", "",
-             "Generated by `make mc` (the module rhizogrid.mismatch, from the sample logs of `signoff sim`); "
-             "do not edit, run `make mc` again.", "",
-             f"Run: `{command}`, {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, source commit "
-             f"{source.commit()}, {ngspice.version()}, kit {kit.KIT}.", "",
-             "The offset is V(out) - V(vb) of the TIA at its operating point, one mismatch sample a run; "
-             "sigma is the sample's (n - 1). The worst sample is the one farthest from zero. Stepped "
-             "counts the samples whose operating point needed gmin or source stepping.", "",
-             "| corner | netlist | samples | with a value | stepped | mean, mV | sigma, mV | "
-             "mean - 3 sigma, mV | mean + 3 sigma, mV | worst sample | worst, mV |",
-             "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
-    first, short = [], []
-    voided_all = []
-    for corner in corners:
-        values, voided, stepped = read_corner(runs, corner, count)
-        s = summary(values)
-        lines.append(f"| {corner} | {netlist(runs, corner, count)} | {count} | {len(values)} | {stepped} | "
-                     f"{_mv(s['mean'])} | {_mv(s['sigma'])} | {_mv(s['low'])} | {_mv(s['high'])} | "
-                     f"{s['worst'][0]} | {_mv(s['worst'][1])} |")
-        voided_all += [(corner, k, reason) for k, reason in voided]
-        head = [kv for kv in values if kv[0] <= row_count]
-        if count >= row_count and len(head) == row_count:
-            f = summary(head)
-            first.append(f"| {corner} | {_mv(f['low'])} | {_mv(f['high'])} | {_mv(s['low'])} | "
-                         f"{_mv(s['high'])} |")
-        elif count >= row_count:
-            short.append(corner)
-    if first:
-        lines += ["", f"Samples 1 to {row_count} are the ones `signoff run` judges the offset row by (signoff "
-                  "draws sample k with the same seed in both commands), so their figure stands beside "
-                  f"the run's {count}:", "",
+def _opening(command):
+    return ["# Offset over mismatch samples", "",
+            "Generated by `make mc` (the module rhizogrid.mismatch, from the sample logs of `signoff sim`). "
+            "Do not edit it by hand, but run `make mc` again.", "",
+            "We measure the TIA's offset as V(out) - V(vb) at its operating point, with one mismatch sample "
+            "a run. Sigma is the sample's standard deviation (n - 1), and the worst sample is the one "
+            "farthest from zero. The stepped column counts the samples whose operating point needed gmin "
+            "or source stepping.", "",
+            f"This report comes from `{command}`, run at {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC "
+            f"on source commit {source.commit()} with {ngspice.version()} and the kit {kit.KIT}.", "",
+            "| corner | netlist | samples | with a value | stepped | mean, mV | sigma, mV | "
+            "mean - 3 sigma, mV | mean + 3 sigma, mV | worst sample | worst, mV |",
+            "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+
+
+def _first_samples(row_count, count, first_rows, short_corners):
+    lines = []
+    if first_rows:
+        lines += ["", f"Samples 1 to {row_count} are the ones `signoff run` judges the offset row by, "
+                  "because signoff draws sample k with the same seed in both commands. Their figure is "
+                  f"given beside that of all {count}.", "",
                   f"| corner | first {row_count}: mean - 3 sigma, mV | first {row_count}: mean + 3 sigma, mV | "
                   f"all {count}: mean - 3 sigma, mV | all {count}: mean + 3 sigma, mV |",
-                  "|---|---:|---:|---:|---:|"] + first
-    if short:
-        lines += ["", f"At {', '.join(short)}, a sample from 1 to {row_count} gave no value, so the figure "
-                  f"of the first {row_count} is not given there."]
-    lines += ["", "Samples that gave no value:"]
+                  "|---|---:|---:|---:|---:|"] + first_rows
+    if short_corners:
+        lines += ["", f"At {', '.join(short_corners)}, a sample from 1 to {row_count} gave no value, so the "
+                  f"figure of the first {row_count} is not given there."]
+    return lines
+
+
+def _voided(voided_all):
+    lines = ["", "Samples that gave no value:"]
     if voided_all:
         lines += [""] + [f"- {corner} sample {k}: {reason}" for corner, k, reason in voided_all]
     else:
         lines[-1] += " none."
+    return lines
+
+
+def write(out, runs, corners, count, limits, command):
+    row_count = row_samples(limits)
+    lines = _opening(command)
+    first_rows, short_corners, voided_all = [], [], []
+    for corner in corners:
+        values, voided, stepped = read_corner(runs, corner, count)
+        stats = summary(values)
+        lines.append(f"| {corner} | {netlist(runs, corner, count)} | {count} | {len(values)} | {stepped} | "
+                     f"{_mv(stats['mean'])} | {_mv(stats['sigma'])} | {_mv(stats['low'])} | "
+                     f"{_mv(stats['high'])} | {stats['worst'][0]} | {_mv(stats['worst'][1])} |")
+        voided_all += [(corner, k, reason) for k, reason in voided]
+
+        # the row's own samples, when all gave a value
+        head = [sample for sample in values if sample[0] <= row_count]
+        if count >= row_count and len(head) == row_count:
+            first = summary(head)
+            first_rows.append(f"| {corner} | {_mv(first['low'])} | {_mv(first['high'])} | "
+                              f"{_mv(stats['low'])} | {_mv(stats['high'])} |")
+        elif count >= row_count:
+            short_corners.append(corner)
+    lines += _first_samples(row_count, count, first_rows, short_corners) + _voided(voided_all)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
 
@@ -166,7 +181,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command the report names as its run")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    corners = [c.strip() for c in args.corners.split(",")]
+    corners = [corner.strip() for corner in args.corners.split(",")]
     if args.samples < 2 or not all(corners):
         parser.error("--samples must be 2 or more and --corners a list of names")
     try:

@@ -1,8 +1,7 @@
-"""Values as a designer types them: 500k, 5p, 0.9, 5M, 2.5meg.
+"""Values as a designer types them (500k, 5p, 0.9, 5M, 2.5meg).
 
-The suffixes are SPICE's, with one difference a designer expects on a command line: M is mega
-(5M for 5 MHz), m is milli. meg is also mega. No unit letters may follow (5pF is refused, not read
-as 5p), so that a typo cannot pass as a value.
+The suffixes are SPICE's, except that M is mega (5M for 5 MHz) and m is milli. No unit letters may
+follow, so 5pF is refused rather than read as 5p and a typo cannot pass as a value.
 """
 import math
 import re
@@ -18,19 +17,19 @@ class UnitError(ValueError):
 
 
 def value(text, what):
-    """The number text stands for; UnitError for anything else."""
-    m = _VALUE.fullmatch(text.strip())
-    if not m:
+    """The number text stands for."""
+    match = _VALUE.fullmatch(text.strip())
+    if not match:
         raise UnitError(f"{what} {text!r} is not a value (a number with an optional suffix "
                         f"f p n u m k M meg G, such as 500k or 5p)")
-    v = float(m.group(1)) * SCALE[m.group(2)]
-    if not math.isfinite(v):
+    number = float(match.group(1)) * SCALE[match.group(2)]
+    if not math.isfinite(number):
         raise UnitError(f"{what} {text!r} is not a finite value")
-    return v
+    return number
 
 
 def positive(text, what):
-    v = value(text, what)
-    if v <= 0:
+    number = value(text, what)
+    if number <= 0:
         raise UnitError(f"{what} {text!r} must be positive")
-    return v
+    return number

@@ -7,7 +7,7 @@ import pytest
 
 ORIGINAL = pytest.approx
 # pytest keeps an absolute tolerance of 1e-12 beside the relative one, so a figure in farads, amps or
-# A^2/Hz passes whatever its value: 8e-15 == pytest.approx(9.245e-15, rel=1e-4) holds
+# A^2/Hz passes whatever its value (8e-15 == pytest.approx(9.245e-15, rel=1e-4) holds).
 SMALLEST_WITHOUT_ABS = 1e-9
 
 
@@ -18,11 +18,11 @@ class ApproxError(Exception):
 def magnitudes(expected):
     """Every number in expected (a number, or a dict, sequence or array of them), as magnitudes."""
     if isinstance(expected, dict):
-        return [m for v in expected.values() for m in magnitudes(v)]
+        return [size for value in expected.values() for size in magnitudes(value)]
     if isinstance(expected, np.ndarray):
-        return [m for v in expected.ravel().tolist() for m in magnitudes(v)]
+        return [size for value in expected.ravel().tolist() for size in magnitudes(value)]
     if isinstance(expected, (list, tuple, set, frozenset)):
-        return [m for v in expected for m in magnitudes(v)]
+        return [size for value in expected for size in magnitudes(value)]
     if isinstance(expected, numbers.Number) and not isinstance(expected, bool):
         return [abs(complex(expected))]
     return []
@@ -30,7 +30,7 @@ def magnitudes(expected):
 
 def approx(expected, rel=None, abs=None, nan_ok=False):
     if abs is None:
-        small = [m for m in magnitudes(expected) if not math.isnan(m) and m < SMALLEST_WITHOUT_ABS]
+        small = [size for size in magnitudes(expected) if not math.isnan(size) and size < SMALLEST_WITHOUT_ABS]
         if small:
             raise ApproxError(f"pytest.approx of {min(small):g} without abs: its default absolute "
                               "tolerance of 1e-12 is not under the figure (give abs=0 or compare in "

@@ -1,4 +1,4 @@
-"""capmim: its common-centroid grid, its views, and its value against the kit's card and ngspice."""
+"""MiM capacitor arrays (capmim)."""
 import subprocess
 import sys
 
@@ -13,14 +13,14 @@ from rhizogrid.layout.promises import read
 
 
 def draw(out, *args):
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "capmim", *args, "--out",
-                        str(out)], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    run = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "capmim", *args, "--out",
+                          str(out)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
     return out
 
 
 def swap(rows):
-    return [r.translate(str.maketrans("AB", "BA")) for r in rows]
+    return [row.translate(str.maketrans("AB", "BA")) for row in rows]
 
 
 @pytest.mark.parametrize("counts", [[1, 4], [2, 2], [7, 4], [2, 4, 2], [7], [3]])
@@ -48,33 +48,33 @@ def test_pattern_just_off_centroid_is_refused():
 
 
 def _shapes(path):
-    ly = db.Layout()
-    ly.read(str(path))
-    top = ly.top_cell()
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
     shapes, labels = {}, {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
         # read out while the layout lives: a Region over it is empty once the layout is freed
-        polygons = sorted(str(p) for p in db.Region(top.begin_shapes_rec(li)).merged().each())
+        polygons = sorted(str(p) for p in db.Region(top.begin_shapes_rec(index)).merged().each())
         if polygons:
             shapes[(info.layer, info.datatype)] = polygons
-        it = top.begin_shapes_rec(li)
-        while not it.at_end():
-            if it.shape().is_text():
-                t = it.shape().text
-                labels[t.string] = (t.x, t.y)
-            it.next()
+        cursor = top.begin_shapes_rec(index)
+        while not cursor.at_end():
+            if cursor.shape().is_text():
+                text = cursor.shape().text
+                labels[text.string] = (text.x, text.y)
+            cursor.next()
     return shapes, labels
 
 
 def test_layout_in_both_orders_is_the_same_up_to_naming(tmp_path):
     a = draw(tmp_path / "a", "--unit", "2x2", "--groups", "1,4", "--name", "m")
     b = draw(tmp_path / "b", "--unit", "2x2", "--groups", "4,1", "--name", "m")
-    (sa, la), (sb, lb) = _shapes(a / "m.gds"), _shapes(b / "m.gds")
-    assert sa.keys() >= {(70, 20), (71, 20), (89, 44), (69, 20)}
-    assert sa == sb
+    (shapes_a, labels_a), (shapes_b, labels_b) = _shapes(a / "m.gds"), _shapes(b / "m.gds")
+    assert shapes_a.keys() >= {(70, 20), (71, 20), (89, 44), (69, 20)}
+    assert shapes_a == shapes_b
     rename = {"top1": "top2", "top2": "top1", "bot1": "bot2", "bot2": "bot1", "tie": "tie"}
-    assert {rename[k]: v for k, v in la.items()} == lb
+    assert {rename[k]: v for k, v in labels_a.items()} == labels_b
 
 
 def test_views_of_a_1_to_4_array(tmp_path):
@@ -103,7 +103,7 @@ def test_no_dummy_no_tie_port(tmp_path):
 
 def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
     # written out: 2 fF/um2 x (2 + 0.15)^2 um2 = 9.245 fF a 2 um unit (ca and dw of the nominal corner)
-    assert passives.mim_f(2, 2, "tt") * 1e15 == pytest.approx(9.245, rel=1e-4)
+    assert passives.mim_farad(2, 2, "tt") * 1e15 == pytest.approx(9.245, rel=1e-4)
     out = draw(tmp_path / "v", "--unit", "2x2", "--groups", "2,2", "--name", "m")
     deck = ["* one kit unit, and group 1 of the written array"] + corners.header("tt") + [
         f'.include "{out / "m.spice"}"',
@@ -112,14 +112,14 @@ def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
         ".control", "ac lin 1 1meg 1meg",
         "let cu = imag(-i(vu)) / (2 * pi * 1e6)", "let cg = imag(-i(vg)) / (2 * pi * 1e6)",
         'echo "c_unit = $&cu"', 'echo "c_group = $&cg"', ".endc", ".end", ""]
-    v = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["c_unit", "c_group"])
-    assert v["c_unit"] * 1e15 == pytest.approx(passives.mim_f(2, 2, "tt") * 1e15, rel=0.005)
+    values = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["c_unit", "c_group"])
+    assert values["c_unit"] * 1e15 == pytest.approx(passives.mim_farad(2, 2, "tt") * 1e15, rel=0.005)
     # group 1 is two units; a unit counted twice or missed would be 50 % off
-    assert v["c_group"] * 1e15 == pytest.approx(2 * v["c_unit"] * 1e15, rel=0.005)
+    assert values["c_group"] * 1e15 == pytest.approx(2 * values["c_unit"] * 1e15, rel=0.005)
 
 
 @pytest.mark.parametrize("corner, femtofarads", [("ss", 234.06), ("ff", 179.96)])
 def test_unit_at_the_slow_and_fast_corners_by_hand(corner, femtofarads):
     # the slow corner takes the high cap corner, 2.23 fF/um2 x (10 + 0.245)^2 um2 = 234.06 fF; the fast
     # one the low, 1.78 fF/um2 x (10 + 0.055)^2 um2 = 179.96 fF
-    assert passives.mim_f(10, 10, corner) * 1e15 == pytest.approx(femtofarads, abs=0.01)
+    assert passives.mim_farad(10, 10, corner) * 1e15 == pytest.approx(femtofarads, abs=0.01)

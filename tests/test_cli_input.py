@@ -15,22 +15,22 @@ GOOD = {"diffpair": ["--device", "pfet_01v8_lvt", "--w", "2", "--l", "1"],
 
 def run(tmp_path, prim, *extra):
     out = tmp_path / "out"
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", prim, *GOOD[prim], *extra,
-                        "--out", str(out)], cwd=tmp_path, capture_output=True, text=True)
-    return r, out
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", prim, *GOOD[prim], *extra,
+                             "--out", str(out)], cwd=tmp_path, capture_output=True, text=True)
+    return result, out
 
 
 def refused(tmp_path, prim, *extra, says):
-    r, out = run(tmp_path, prim, *extra)
-    assert r.returncode == 2, r.stderr
-    lines = r.stderr.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("rhizogrid: error:"), r.stderr
+    result, out = run(tmp_path, prim, *extra)
+    assert result.returncode == 2, result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("rhizogrid: error:"), result.stderr
     assert says in lines[0]
-    assert not out.exists() and sorted(p.name for p in tmp_path.iterdir()) == []
+    assert not out.exists() and sorted(path.name for path in tmp_path.iterdir()) == []
 
 
 def checked(tmp_path, prim, *extra):
-    # the checks alone: build is not called, so nothing may appear either
+    # checks alone, no build
     args = cli.parser().parse_args(["prim", prim, *GOOD[prim], *extra, "--out", str(tmp_path / "o")])
     params, out = args.check(args)
     assert list(tmp_path.iterdir()) == [] and out == tmp_path / "o"
@@ -44,7 +44,7 @@ def test_valid_pattern_passes(tmp_path):
 
 def test_valid_ratio_passes(tmp_path):
     params = checked(tmp_path, "mirror", "--ratio", "1:2")
-    # 1:2 has one odd term, so the palindrome needs no doubling: A at the centre
+    # one odd term, so no doubling
     assert (params["ratio"], params["pattern"]) == ([1, 2], "BAB")
 
 
@@ -90,18 +90,19 @@ def test_bad_ratio(tmp_path, ratio):
 
 
 def test_help_lists_what_is_built():
-    # no command is offered before it exists
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True, text=True)
-    assert r.returncode == 0 and all(c in r.stdout for c in ("prim", "fit", "size", "check"))
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "--help"], capture_output=True,
-                       text=True)
-    assert r.returncode == 0
-    assert all(p in r.stdout for p in ("diffpair", "mirror", "capmim", "resarray", "guardring"))
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "--help"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0
+    assert all(command in result.stdout for command in ("prim", "fit", "size", "check"))
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "--help"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert all(prim in result.stdout for prim in ("diffpair", "mirror", "capmim", "resarray", "guardring"))
 
 
 @pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])
 def test_size_off_grid(tmp_path, opt, value):
-    # 3 nm and 2.5 nm past a 5 nm step: refused rather than snapped (the layout is integer nm on 5)
+    # 3 nm and 2.5 nm off the grid
     refused(tmp_path, "diffpair", opt, value, says="5 nm")
 
 
@@ -111,7 +112,7 @@ def test_size_on_grid_passes(tmp_path):
     assert args.check(args)[0]["w"] == 2.005
 
 
-# --- capmim: the unit within the kit's generator (2 to 30 um, sky130A.tcl), counts, centroid
+# capmim
 
 @pytest.mark.parametrize("unit", ["1.995x10", "10x1.995", "30.005x10"])
 def test_mim_unit_just_outside_the_kit(tmp_path, unit):
@@ -139,7 +140,7 @@ def test_mim_bad_groups(tmp_path, groups, says):
 
 
 def test_mim_pattern_just_off_centroid(tmp_path):
-    # one B moved one cell from the cross .B./BAB/.B.: its centroid leaves A's by a quarter cell
+    # one B moved off the cross .B./BAB/.B.
     refused(tmp_path, "capmim", "--pattern", "..B/BAB/.B.", says="centroid")
 
 
@@ -153,7 +154,7 @@ def test_mim_negative_dummies(tmp_path):
     refused(tmp_path, "capmim", "--dummies", "-1", says="--dummies")
 
 
-# --- resarray: a kit width, a value over the heads, a segment no shorter than the kit's lmin
+# resarray
 
 @pytest.mark.parametrize("w", ["0.5", "0.7", "0.68", "x"])
 def test_res_width_not_the_kits(tmp_path, w):
@@ -166,20 +167,20 @@ def test_res_garbled_value(tmp_path, r, says):
 
 
 def test_res_value_at_the_heads(tmp_path):
-    # just under two heads of a 0.69 um segment at tt (184.1 Ohm) a segment, over 8: no body left
+    # just under the heads, 184.1 Ohm a segment
     heads = 8 * 2 * passives.head_ohm(0.69)
     refused(tmp_path, "resarray", "--r", f"{heads * 0.999:.3f}", says="Ohm a segment, not more than its two heads")
 
 
 def test_res_segment_just_under_lmin(tmp_path):
-    # 1 % over the heads passes that check, but its body is far under the kit's lmin of 0.5 um
+    # 1 % over the heads, far under lmin
     heads = 8 * 2 * passives.head_ohm(0.69)
     refused(tmp_path, "resarray", "--r", f"{heads * 1.01:.3f}", says="lmin")
 
 
 def test_res_segment_under_lmin_though_the_whole_is_over_it(tmp_path):
-    # 7.5 kOhm over 8 is a 0.30 um body a segment, under the kit's lmin of 0.5 um; the 8 together are
-    # 2.4 um, so a check of the whole length would pass it
+    # Each body is 0.30 um, under the kit's lmin of 0.5 um, while the 8 together are 2.4 um and
+    # would pass a check of the whole length.
     refused(tmp_path, "resarray", "--r", "7.5k", "--segments", "8", says="lmin")
 
 
@@ -187,10 +188,10 @@ def test_res_segments_zero(tmp_path):
     refused(tmp_path, "resarray", "--segments", "0", says="--segments")
 
 
-# --- guardring: a box X0,Y0,X1,Y1 on the grid, a width no narrower than a licon's tap; --ring
+# guardring
 
 def test_ring_box_on_grid_passes(tmp_path):
-    # a box that starts with '-' is a value, as main reads it
+    # leading '-' as main reads it
     args = cli.parser().parse_args(cli._signed(["prim", "guardring", "--kind", "ntap", "--box",
                                                 "-1,0,2.005,3", "--width", "0.295",
                                                 "--out", str(tmp_path / "o")]))
@@ -225,6 +226,7 @@ def test_prim_unknown_ring(tmp_path, prim):
 
 
 def test_check_promises_missing_files(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "check", "promises", "a.gds", "a.json"],
-                       cwd=tmp_path, capture_output=True, text=True)
-    assert r.returncode == 2 and r.stderr.startswith("rhizogrid: error: GDS a.gds does not exist")
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "check", "promises", "a.gds",
+                             "a.json"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.startswith("rhizogrid: error: GDS a.gds does not exist")

@@ -1,5 +1,4 @@
-"""laygo2 0.6.9 declares no dependencies, so rhizogrid declares them beside it; the backend chooser
-reports laygo2 missing, and nothing else, as an absent backend."""
+"""Dependencies declared beside laygo2, and a missing laygo2 reported as an absent backend."""
 import ast
 import importlib
 import importlib.metadata
@@ -15,7 +14,7 @@ BLOCK = """
 import sys
 class Block:
     def find_spec(self, name, path=None, target=None):
-        if name == {mod!r} or name.startswith({mod!r} + "."):
+        if name == {module!r} or name.startswith({module!r} + "."):
             raise ModuleNotFoundError(f"No module named {{name!r}} (blocked)", name=name)
 sys.meta_path.insert(0, Block())
 from rhizogrid.layout import backend, BackendError
@@ -33,19 +32,19 @@ else:
 def test_requires():
     names = {r.split(";")[0].strip() for r in importlib.metadata.requires("rhizogrid")}
     assert "laygo2==0.6.9" in names
-    bare = {n.split("=")[0].split(">")[0].split("<")[0].lower() for n in names}
+    bare = {name.split("=")[0].split(">")[0].split("<")[0].lower() for name in names}
     assert {"numpy", "pyyaml", "matplotlib", "klayout"} <= bare
 
 
-@pytest.mark.parametrize("mod", ["numpy", "yaml", "matplotlib"])
-def test_imports(mod):
-    importlib.import_module(mod)
+@pytest.mark.parametrize("module", ["numpy", "yaml", "matplotlib"])
+def test_imports(module):
+    importlib.import_module(module)
 
 
-def blocked(mod):
-    r = subprocess.run([sys.executable, "-c", BLOCK.format(mod=mod)], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    return r.stdout.strip()
+def blocked(module):
+    run = subprocess.run([sys.executable, "-c", BLOCK.format(module=module)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
 
 
 def test_no_laygo2():
@@ -58,23 +57,23 @@ def test_no_yaml_is_not_a_fallback():
 
 
 def test_no_laygo2_for_a_layout_object():
-    script = BLOCK.format(mod="laygo2")
+    script = BLOCK.format(module="laygo2")
     assert "    backend()\n" in script
     script = script.replace("    backend()\n", "    from rhizogrid.layout import Design\n")
-    r = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    assert r.stdout.startswith("BackendError:"), r.stdout
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.startswith("BackendError:"), run.stdout
 
 
 def test_laygo2_loaded_only_by_rhizogrid_layout():
-    # the klayout.db fallback is to replace one module: every other takes its layout objects from it
+    # a klayout.db backend is to replace rhizogrid.layout alone
     package = Path(rhizogrid.__file__).parent
     importers = []
     for path in sorted(package.rglob("*.py")):
         for node in ast.walk(ast.parse(path.read_text(), str(path))):
             names = [a.name for a in node.names] if isinstance(node, ast.Import) else \
                 [node.module or ""] if isinstance(node, ast.ImportFrom) and not node.level else []
-            if any(n == "laygo2" or n.startswith("laygo2.") for n in names):
+            if any(name == "laygo2" or name.startswith("laygo2.") for name in names):
                 importers.append(path)
     # rhizogrid.layout names laygo2's modules as strings, for importlib, and no module imports them
     assert importers == [], importers

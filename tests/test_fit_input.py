@@ -10,9 +10,9 @@ from rhizogrid.fit import ngspice, report
 
 def fit(tmp_path, *args):
     out = tmp_path / "out"
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "fit", *args, "--out", str(out)],
-                       cwd=tmp_path, capture_output=True, text=True)
-    return r, out
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "fit", *args, "--out", str(out)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    return result, out
 
 
 @pytest.mark.parametrize("args, says", [
@@ -30,10 +30,10 @@ def fit(tmp_path, *args):
     (["--corners", "tt"], "--device"),
 ])
 def test_bad_input_exits_2_and_writes_nothing(tmp_path, args, says):
-    r, out = fit(tmp_path, *args)
-    assert r.returncode == 2, r.stderr
-    lines = r.stderr.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("rhizogrid: error:") and says in lines[0], r.stderr
+    result, out = fit(tmp_path, *args)
+    assert result.returncode == 2, result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("rhizogrid: error:") and says in lines[0], result.stderr
     assert not out.exists() and list(tmp_path.iterdir()) == []
 
 
@@ -42,7 +42,7 @@ def test_least_l_is_taken(tmp_path):
     args = cli.parser().parse_args(["fit", "--device", "pfet_01v8_lvt", "--l", "0.35,1",
                                     "--out", str(tmp_path / "o")])
     params, _ = args.check(args)
-    assert params["ls"] == [0.35, 1.0] and params["corners"] == ["tt", "ss", "ff"]
+    assert params["lengths"] == [0.35, 1.0] and params["corners"] == ["tt", "ss", "ff"]
     assert list(tmp_path.iterdir()) == []
 
 
@@ -52,14 +52,14 @@ TABLE = (" v-sweep         i(vm0)          i(vm1)\n"
 
 
 def table(tmp_path, text):
-    p = tmp_path / "t.txt"
-    p.write_text(text)
-    return p
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    return path
 
 
 def test_table_read(tmp_path):
-    cols = ngspice.read(table(tmp_path, TABLE), ["i(vm0)", "i(vm1)"], 2)
-    assert cols == [[0.0, 0.005], [1e-9, 1.1e-9], [2e-9, 2.1e-9]]
+    columns = ngspice.read(table(tmp_path, TABLE), ["i(vm0)", "i(vm1)"], 2)
+    assert columns == [[0.0, 0.005], [1e-9, 1.1e-9], [2e-9, 2.1e-9]]
 
 
 @pytest.mark.parametrize("text, rows, says", [
@@ -82,10 +82,10 @@ def test_missing_table_is_an_error(tmp_path):
 
 @pytest.mark.parametrize("worst, corner", [(min, "ss"), (max, "ff")])
 def test_worst_corner_does_not_depend_on_order(worst, corner):
-    a = {"tt": 2.0, "ss": 1.0, "ff": 3.0}
-    b = dict(reversed(list(a.items())))
-    assert list(a) != list(b)
-    assert report.pick(a, worst) == report.pick(b, worst) == corner
+    forward = {"tt": 2.0, "ss": 1.0, "ff": 3.0}
+    backward = dict(reversed(list(forward.items())))
+    assert list(forward) != list(backward)
+    assert report.pick(forward, worst) == report.pick(backward, worst) == corner
 
 
 def test_tie_goes_to_the_first_name():
@@ -93,58 +93,60 @@ def test_tie_goes_to_the_first_name():
 
 
 def test_worst_corners_per_l_and_vt_by_magnitude():
-    recs = [{"corner": c, "l_um": 1.0, "k_a_per_v2": k, "vt_v": vt, "va_v": va}
-            for c, k, vt, va in (("tt", 50e-6, -0.45, 7.0), ("ss", 33e-6, -0.35, 7.3), ("ff", 67e-6, -0.50, 6.9))]
-    for order in (recs, recs[::-1]):
-        w = report.worst_corners(order)
-        # the greatest |V_t| of a PMOS is its most negative V_t: ff here, not ss
-        assert w == {"k_a_per_v2": {"1": "ss"}, "vt_v": {"1": "ff"}, "va_v": {"1": "ff"}}
+    records = [{"corner": corner, "l_um": 1.0, "k_a_per_v2": k, "vt_v": vt, "va_v": va}
+               for corner, k, vt, va in (("tt", 50e-6, -0.45, 7.0), ("ss", 33e-6, -0.35, 7.3),
+                                         ("ff", 67e-6, -0.50, 6.9))]
+    for order in (records, records[::-1]):
+        worst = report.worst_corners(order)
+        # the greatest |V_t| of a PMOS is its most negative V_t, ff here and not ss
+        assert worst == {"k_a_per_v2": {"1": "ss"}, "vt_v": {"1": "ff"}, "va_v": {"1": "ff"}}
 
 
 def _doc_json(tmp_path, name="nfet_01v8"):
-    rec = {"corner": "tt", "temp_c": 27.0, "l_um": 1.0, "w_um": 10.0, "vt_v": 0.56, "k_a_per_v2": 212e-6,
-           "va_v": 15.8, "lambda_per_v": 1 / 15.8, "r2": 0.9999, "window_points": 80}
+    record = {"corner": "tt", "temp_c": 27.0, "l_um": 1.0, "w_um": 10.0, "vt_v": 0.56,
+              "k_a_per_v2": 212e-6, "va_v": 15.8, "lambda_per_v": 1 / 15.8, "r2": 0.9999,
+              "window_points": 80}
     doc = {"run_utc": "2026-12-24 23:00", "ngspice": "ngspice-45", "kit": "sky130A", "model_library": "lib",
            "generator": f"written by `rhizogrid fit --device {name}`; do not edit, rerun the command",
            "device": name, "transfer_vds_v": 0.9, "window_above_vt_v": [0.1, 0.5],
            "tangent_vds_v": [0.6, 1.2], "va_overdrive_v": 0.2, "corner_temp_c": {"tt": 27.0},
-           "worst": report.worst_corners([rec]), "points": [rec]}
-    p = tmp_path / f"{name}.json"
-    p.write_text(json.dumps(doc))
-    return p, doc
+           "worst": report.worst_corners([record]), "points": [record]}
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(doc))
+    return path, doc
 
 
 def test_printed_table_row():
-    rec = {"corner": "tt", "temp_c": 27.0, "l_um": 1.0, "vt_v": 0.56, "k_a_per_v2": 212e-6, "va_v": 15.8,
-           "lambda_per_v": 1 / 15.8, "r2": 0.9999, "window_points": 80}
-    lines = report.table([rec]).splitlines()
+    record = {"corner": "tt", "temp_c": 27.0, "l_um": 1.0, "vt_v": 0.56, "k_a_per_v2": 212e-6,
+              "va_v": 15.8, "lambda_per_v": 1 / 15.8, "r2": 0.9999, "window_points": 80}
+    lines = report.table([record]).splitlines()
     assert "K uA/V2" in lines[0]
     assert lines[1].split() == ["tt", "27", "1", "0.560", "212.0", "15.80", "0.0633", "0.99990", "80"]
 
 
 def test_fit_report_written(tmp_path):
     from rhizogrid.fit import doc
-    p, _ = _doc_json(tmp_path)
+    path, _ = _doc_json(tmp_path)
     out = tmp_path / "fit.md"
-    assert doc.main(["--out", str(out), str(p)]) == 0
+    assert doc.main(["--out", str(out), str(path)]) == 0
     text = out.read_text()
     assert text.startswith("# Square-law fit") and "Generated by `make fit`" in text
     assert "2026-12-24 23:00 UTC" in text and "`rhizogrid fit --device nfet_01v8`" in text
     assert "| tt | 27 | 1 | 0.560 | 212.0 | 15.80 | 0.0633 | 0.99990 | 80 |" in text
-    assert f"plot: {p.with_suffix('.png')}" in text
+    assert f"plotted in {path.with_suffix('.png')}" in text
 
 
 @pytest.mark.parametrize("spoil", ["missing", "not json", "no points"])
 def test_fit_report_refuses_a_bad_json(tmp_path, spoil, capsys):
     from rhizogrid.fit import doc
-    p, d = _doc_json(tmp_path)
+    path, content = _doc_json(tmp_path)
     if spoil == "missing":
-        p.unlink()
+        path.unlink()
     elif spoil == "not json":
-        p.write_text("{ points: ")
+        path.write_text("{ points: ")
     else:
-        del d["points"]
-        p.write_text(json.dumps(d))
+        del content["points"]
+        path.write_text(json.dumps(content))
     out = tmp_path / "fit.md"
-    assert doc.main(["--out", str(out), str(p)]) == 1
+    assert doc.main(["--out", str(out), str(path)]) == 1
     assert "rhizogrid.fit.doc: error:" in capsys.readouterr().err and not out.exists()

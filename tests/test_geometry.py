@@ -1,7 +1,4 @@
-"""What the GDS writer and each drawn primitive give the tools after them: every Pin labelled on its
-own metal, subcell names that follow the parameters, and a promise file that reads back. Each
-primitive is built by the CLI into a temporary folder.
-"""
+"""What the GDS writer and the drawn primitives hand to the tools after them."""
 import subprocess
 import sys
 
@@ -10,7 +7,7 @@ import pytest
 
 from rhizogrid.layout.promises import PromiseError, read
 
-# name -> CLI arguments; the first is the op-amp's input pair (Makefile, `pair`)
+# CLI arguments by cell, the op-amp's input pair first
 CELLS = {
     "pair_lvt": ["diffpair", "--device", "pfet_01v8_lvt", "--w", "10", "--l", "1", "--nf", "6",
                  "--pattern", "ABBA", "--dummies", "2"],
@@ -26,9 +23,9 @@ CELLS = {
 
 
 def prim(out, name, args):
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", *args, "--name", name,
-                        "--out", str(out)], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", *args, "--name", name,
+                             "--out", str(out)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
     return out / name
 
 
@@ -48,52 +45,52 @@ def top_of(gds):
 def subcells(gds):
     """Subcell name -> its shapes, layer by layer (the subcells hold no instances)."""
     layout, top = top_of(gds)
-    return {c.name: sorted((str(layout.get_info(li)), str(s)) for li in layout.layer_indexes()
-                           for s in c.shapes(li).each())
-            for c in layout.each_cell() if c.cell_index() != top.cell_index()}
+    return {cell.name: sorted((str(layout.get_info(layer)), str(shape)) for layer in layout.layer_indexes()
+                              for shape in cell.shapes(layer).each())
+            for cell in layout.each_cell() if cell.cell_index() != top.cell_index()}
 
 
 def ports(spice):
-    (line,) = [l for l in spice.read_text().splitlines() if l.lower().startswith(".subckt")]
+    (line,) = [line for line in spice.read_text().splitlines() if line.lower().startswith(".subckt")]
     return line.split()[2:]
 
 
-# ---------------------------------------------------------------- labels, subcells
+# labels and subcells
 
 def test_pin_is_labelled_on_its_own_metal(tmp_path):
-    """A Pin becomes a pin shape (datatype 16) and a label (datatype 5) inside it, on the same metal
-    and in the top cell, which is where Magic's extraction looks for a port's name."""
+    """A Pin becomes a pin shape (datatype 16) and a label (datatype 5) inside it, on its own metal."""
     from rhizogrid.layout import Design, Pin, Rect
     from rhizogrid.layout.export import Writer
-    dsn = Design(name="t", libname="rhizogrid")
-    dsn.append(Rect(xy=[[0, 0], [1000, 300]], layer=["met2", "drawing"]))
-    dsn.append(Pin(xy=[[100, 0], [400, 300]], layer=["met2", "pin"], netname="da"))
-    dsn.append(Pin(xy=[[0, 500], [290, 790]], layer=["met1", "pin"], netname="ga"))
-    Writer().write(dsn, "t", tmp_path / "t.gds")
+    design = Design(name="t", libname="rhizogrid")
+    design.append(Rect(xy=[[0, 0], [1000, 300]], layer=["met2", "drawing"]))
+    design.append(Pin(xy=[[100, 0], [400, 300]], layer=["met2", "pin"], netname="da"))
+    design.append(Pin(xy=[[0, 500], [290, 790]], layer=["met1", "pin"], netname="ga"))
+    Writer().write(design, "t", tmp_path / "t.gds")
     layout, top = top_of(tmp_path / "t.gds")
+    # in the top cell, where Magic's extraction looks for a port's name
     found = {}
     for metal in (68, 69):
         pins = db.Region(top.shapes(layout.layer(metal, 16)))
-        for t in top.shapes(layout.layer(metal, 5)).each(db.Shapes.STexts):
-            assert any(p.inside(t.text_pos) for p in pins.each()), (metal, t.text_string)
-            found[t.text_string] = metal
+        for text in top.shapes(layout.layer(metal, 5)).each(db.Shapes.STexts):
+            assert any(pin.inside(text.text_pos) for pin in pins.each()), (metal, text.text_string)
+            found[text.text_string] = metal
     assert found == {"da": 69, "ga": 68}
 
 
 def test_subcell_names_follow_parameters(tmp_path):
     base = CELLS["pair_lvt"][:]
-    l2 = base[:]
-    l2[l2.index("--l") + 1] = "2"
+    longer_args = base[:]
+    longer_args[longer_args.index("--l") + 1] = "2"
     one = subcells(prim(tmp_path / "a", "pair", base).with_suffix(".gds"))
     same = subcells(prim(tmp_path / "b", "other", base).with_suffix(".gds"))
-    longer = subcells(prim(tmp_path / "c", "pair", l2).with_suffix(".gds"))
+    longer = subcells(prim(tmp_path / "c", "pair", longer_args).with_suffix(".gds"))
     assert set(one) == set(same) and one == same
-    mos = lambda cells: {n for n in cells if n.startswith("mos")}
+    mos = lambda cells: {name for name in cells if name.startswith("mos")}
     assert mos(one) and mos(longer) and not mos(one) & mos(longer)
-    # a name shared by different builds must hold the same shapes, or two cells placed in one
-    # block would clash on it
-    for n in set(one) & set(longer):
-        assert one[n] == longer[n], n
+    # A name shared by different builds must hold the same shapes, or two cells placed in one block
+    # would clash on it.
+    for name in set(one) & set(longer):
+        assert one[name] == longer[name], name
 
 
 def test_shared_subcell_names_hold_equal_shapes(built):
@@ -104,7 +101,7 @@ def test_shared_subcell_names_hold_equal_shapes(built):
             assert first[1] == shapes, f"subcell {cell} differs between {first[0]} and {name}"
 
 
-# ---------------------------------------------------------------- the promise file
+# promise file
 
 def test_promise_file_reads_back(built, tmp_path):
     stem = built["pair_lvt"]

@@ -1,4 +1,4 @@
-"""guardring, and --ring on the other primitives: views, ports and the room the ring leaves."""
+"""Guard rings, alone and around the other primitives."""
 import subprocess
 import sys
 
@@ -9,21 +9,21 @@ from rhizogrid.layout.promises import read
 
 
 def draw(out, prim, *args):
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", prim, *args, "--out", str(out)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    run = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", prim, *args, "--out", str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
     return out
 
 
 def shapes(path):
-    ly = db.Layout()
-    ly.read(str(path))
-    top = ly.top_cell()
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
     out = {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
         # copied polygon by polygon while the layout lives: a Region over it is empty once it is freed
-        region = db.Region(list(db.Region(top.begin_shapes_rec(li)).each()))
+        region = db.Region(list(db.Region(top.begin_shapes_rec(index)).each()))
         if not region.is_empty():
             out[(info.layer, info.datatype)] = region
     return out
@@ -58,7 +58,7 @@ def test_wider_ring_takes_two_rows_of_contacts(tmp_path):
     draw(tmp_path, "guardring", "--kind", "ptap", "--box", "0,0,5,5", "--width", "0.8", "--name", "g")
     licon = shapes(tmp_path / "g.gds")[(66, 44)]
     # on the bottom strip, the licons stand in two rows
-    rows = {b.bbox().center().y for b in licon.each() if b.bbox().top < 0}
+    rows = {cut.bbox().center().y for cut in licon.each() if cut.bbox().top < 0}
     assert len(rows) == 2
 
 
@@ -82,8 +82,8 @@ def test_ring_option_adds_its_ring_and_its_net(tmp_path, prim, args, ports, ring
     data = read(tmp_path / "p.json")
     assert data["ports"] == ports
     assert f".subckt p {' '.join(ports)}\n" in (tmp_path / "p.spice").read_text()
-    assert [(r["kind"], r["net"]) for r in data["promises"]["rings"]] == rings
+    assert [(ring["kind"], ring["net"]) for ring in data["promises"]["rings"]] == rings
     # the guard ring is outside the body ring
     if len(rings) == 2:
-        inner, outer = (r["box_um"] for r in data["promises"]["rings"])
+        inner, outer = (ring["box_um"] for ring in data["promises"]["rings"])
         assert outer[0] < inner[0] and outer[1] < inner[1] and outer[2] > inner[2] and outer[3] > inner[3]

@@ -1,4 +1,4 @@
-"""The kit under $PDK_ROOT, the corners' model headers, and the parser on a two-bin case file."""
+"""Kit facts read from $PDK_ROOT and from a two-bin case file."""
 import os
 import subprocess
 import sys
@@ -12,16 +12,16 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_lvt_pair_lmin():
-    # pfet_01v8_lvt has no model below L = 0.35 um (the kit's models_fet.spice, lmin of its bins)
+    # least lmin of the kit's bins
     assert kit.device("pfet_01v8_lvt").l_min_um == pytest.approx(0.35, abs=1e-6)
 
 
-@pytest.mark.parametrize("name,pol", [("nfet_01v8", "n"), ("pfet_01v8", "p")])
-def test_core_minima(name, pol):
-    d = kit.device(name)
-    assert d.polarity == pol and d.model == "sky130_fd_pr__" + name
-    assert 0.15 <= d.l_min_um <= 0.5
-    assert 0.3 <= d.w_min_um <= 0.5
+@pytest.mark.parametrize("name,polarity", [("nfet_01v8", "n"), ("pfet_01v8", "p")])
+def test_core_minima(name, polarity):
+    device = kit.device(name)
+    assert device.polarity == polarity and device.model == "sky130_fd_pr__" + name
+    assert 0.15 <= device.l_min_um <= 0.5
+    assert 0.3 <= device.w_min_um <= 0.5
 
 
 def test_corners():
@@ -64,18 +64,18 @@ def test_other_kit(monkeypatch):
 
 
 def _fake_kit(monkeypatch, tmp_path, text):
-    cont = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
-    cont.mkdir(parents=True)
+    continuous = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    continuous.mkdir(parents=True)
     if text is not None:
-        (cont / "models_fet.spice").write_text(text)
+        (continuous / "models_fet.spice").write_text(text)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return cont / "models_fet.spice"
+    return continuous / "models_fet.spice"
 
 
 def test_min_over_bins(monkeypatch, tmp_path):
     _fake_kit(monkeypatch, tmp_path, (CASES / "models_fet_two_bins.spice").read_text())
-    d = kit.device("pfet_01v8_lvt")
-    assert (d.l_min_um, d.w_min_um, d.polarity) == (0.35, 0.42, "p")
+    device = kit.device("pfet_01v8_lvt")
+    assert (device.l_min_um, device.w_min_um, device.polarity) == (0.35, 0.42, "p")
 
 
 def test_missing_model_file(monkeypatch, tmp_path):
@@ -105,11 +105,11 @@ def test_device_not_in_file(monkeypatch, tmp_path):
 
 
 def test_cli_without_pdk_root(tmp_path):
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     out = tmp_path / "out"
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "diffpair",
-                        "--device", "pfet_01v8_lvt", "--w", "2", "--l", "1", "--out", str(out)],
-                       cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert r.returncode == 2
-    assert r.stderr.startswith("rhizogrid: error:") and "PDK_ROOT" in r.stderr
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "diffpair",
+                             "--device", "pfet_01v8_lvt", "--w", "2", "--l", "1", "--out", str(out)],
+                            cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.startswith("rhizogrid: error:") and "PDK_ROOT" in result.stderr
     assert not out.exists() and not (tmp_path / "build").exists()

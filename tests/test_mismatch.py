@@ -15,12 +15,12 @@ HEADER = "row,where,value,unit,netlist\n"
 
 
 def runs(folder, values, corner="tt", csv_text=None):
-    """A `signoff sim --out` folder: one run.log a sample, a float as its vos_mv line, a str as the
-    log's whole text."""
-    for k, v in enumerate(values, 1):
+    """A `signoff sim --out` folder, each sample a float for its vos_mv line or a str for its whole log."""
+    for k, value in enumerate(values, 1):
         log = mismatch.sample_folder(folder, corner, k) / "run.log"
         log.parent.mkdir(parents=True)
-        log.write_text(v if isinstance(v, str) else f"Doing analysis at TEMP = 27\nvos_mv = {v!r}\n")
+        text = value if isinstance(value, str) else f"Doing analysis at TEMP = 27\nvos_mv = {value!r}\n"
+        log.write_text(text)
     (folder / "spec" / "values.csv").write_text(
         csv_text if csv_text is not None
         else HEADER + f'offset,"{corner}, 3sigma of {len(values)} samples",-4.4,mV,schematic\n')
@@ -28,11 +28,11 @@ def runs(folder, values, corner="tt", csv_text=None):
 
 
 def test_summary_against_the_formula():
-    s = mismatch.summary([(1, 1.0), (2, 2.0), (3, 3.0), (4, 4.0)])
+    stats = mismatch.summary([(1, 1.0), (2, 2.0), (3, 3.0), (4, 4.0)])
     sigma = math.sqrt(((1.5 ** 2) * 2 + (0.5 ** 2) * 2) / 3)
-    assert s["mean"] == 2.5 and s["sigma"] == pytest.approx(sigma, rel=1e-12, abs=0)
-    assert s["low"] == pytest.approx(2.5 - 3 * sigma, rel=1e-12, abs=0)
-    assert s["high"] == pytest.approx(2.5 + 3 * sigma, rel=1e-12, abs=0)
+    assert stats["mean"] == 2.5 and stats["sigma"] == pytest.approx(sigma, rel=1e-12, abs=0)
+    assert stats["low"] == pytest.approx(2.5 - 3 * sigma, rel=1e-12, abs=0)
+    assert stats["high"] == pytest.approx(2.5 + 3 * sigma, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("values, worst", [
@@ -105,17 +105,18 @@ def test_row_samples_from_the_limits(tmp_path):
 
 def _report(tmp_path, folder, count, corners="tt"):
     out = tmp_path / "report.md"
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.mismatch", "--runs", str(folder), "--corners",
-                        corners, "--samples", str(count), "--limits", str(LIMITS), "--command",
-                        f"make mc N={count}", "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
-    return r, out
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.mismatch", "--runs", str(folder), "--corners",
+                             corners, "--samples", str(count), "--limits", str(LIMITS), "--command",
+                             f"make mc N={count}", "--out", str(out)],
+                            capture_output=True, text=True, cwd=ROOT)
+    return result, out
 
 
 @pytest.mark.parametrize("count, first", [(39, False), (40, True)])
 def test_report_gives_the_rows_samples_only_when_there_are_enough(tmp_path, count, first):
     folder = runs(tmp_path / "runs", [float(k % 7 - 3) for k in range(count)])
-    r, out = _report(tmp_path, folder, count)
-    assert r.returncode == 0, r.stderr
+    result, out = _report(tmp_path, folder, count)
+    assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert ("first 40: mean - 3 sigma" in text) == first
     assert "Samples that gave no value: none." in text and f"`make mc N={count}`" in text
@@ -124,40 +125,40 @@ def test_report_gives_the_rows_samples_only_when_there_are_enough(tmp_path, coun
 @pytest.mark.parametrize("count, refused", [(1, True), (2, False)])
 def test_one_sample_a_corner_is_refused_and_two_are_reported(tmp_path, count, refused):
     folder = runs(tmp_path / "runs", [1.0, 2.0][:count])
-    r, out = _report(tmp_path, folder, count)
+    result, out = _report(tmp_path, folder, count)
     if refused:
-        assert r.returncode == 2 and "--samples must be 2 or more" in r.stderr and not out.exists()
+        assert result.returncode == 2 and "--samples must be 2 or more" in result.stderr and not out.exists()
     else:
-        assert r.returncode == 0, r.stderr
+        assert result.returncode == 0, result.stderr
         assert out.exists()
 
 
 def test_report_gives_no_first_figure_when_one_of_the_rows_samples_is_void(tmp_path):
     folder = runs(tmp_path / "runs", [1.0, "Error: no convergence\n"] + [float(k % 5) for k in range(39)])
-    r, out = _report(tmp_path, folder, 41)
-    assert r.returncode == 0, r.stderr
+    result, out = _report(tmp_path, folder, 41)
+    assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "first 40: mean - 3 sigma" not in text and "the figure of the first 40 is not given" in text
 
 
 def test_report_lists_a_void_sample_and_stops_on_a_missing_one(tmp_path):
     folder = runs(tmp_path / "runs", [1.0, "Error: no convergence\n", 2.0, 3.0])
-    r, out = _report(tmp_path, folder, 4)
-    assert r.returncode == 0, r.stderr
+    result, out = _report(tmp_path, folder, 4)
+    assert result.returncode == 0, result.stderr
     assert "- tt sample 2: Error: no convergence" in out.read_text()
-    r, _ = _report(tmp_path, folder, 5)
-    assert r.returncode == 1 and "missing" in r.stderr
+    result, _ = _report(tmp_path, folder, 5)
+    assert result.returncode == 1 and "missing" in result.stderr
 
 
 def test_report_against_signoffs_own_figure(tmp_path):
     # signoff's mean +- 3 sigma of the same samples, from its values.csv, against the report's
     folder = tmp_path / "runs"
-    r = subprocess.run(["signoff", "sim", "signoff/tia.toml", "offset", "--corner", "tt", "--samples", "5",
-                        "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
+    result = subprocess.run(["signoff", "sim", "signoff/tia.toml", "offset", "--corner", "tt", "--samples",
+                             "5", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
     values, voided, stepped = mismatch.read_corner(folder, "tt", 5)
     assert not voided and stepped == 0
-    s = mismatch.summary(values)
+    stats = mismatch.summary(values)
     rows = list(csv.reader((folder / "spec" / "values.csv").read_text().splitlines()))
     bounds = sorted(float(row[2]) for row in rows[1:] if row[0] == "offset")
-    assert [s["low"], s["high"]] == pytest.approx(bounds, abs=1e-6)
+    assert [stats["low"], stats["high"]] == pytest.approx(bounds, abs=1e-6)

@@ -1,4 +1,4 @@
-"""Promise files NAME.json: round trip and every kind of refusal."""
+"""Promise files (NAME.json) and what they refuse."""
 import json
 
 import pytest

@@ -1,4 +1,4 @@
-"""The promises rule on clean drawings and on copies of them broken one way each."""
+"""The promises rule."""
 import json
 import shutil
 import subprocess
@@ -30,9 +30,9 @@ DRAW = {
 def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("drawn")
     for name, args in DRAW.items():
-        r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", *args, "--name", name,
-                            "--out", str(out)], capture_output=True, text=True)
-        assert r.returncode == 0, r.stderr
+        result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", *args, "--name", name,
+                                 "--out", str(out)], capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
     return out
 
 
@@ -44,36 +44,42 @@ def run(gds_path, json_path):
 
 def broken(drawn, tmp_path, name, edit):
     """A copy of NAME's views in tmp_path with its GDS flattened and edited by edit(layout, top)."""
-    ly = db.Layout()
-    ly.read(str(drawn / f"{name}.gds"))
-    top = ly.cell(name)
+    layout = db.Layout()
+    layout.read(str(drawn / f"{name}.gds"))
+    top = layout.cell(name)
     top.flatten(-1, True)
-    edit(ly, top)
-    ly.write(str(tmp_path / f"{name}.gds"))
+    edit(layout, top)
+    layout.write(str(tmp_path / f"{name}.gds"))
     shutil.copy(drawn / f"{name}.json", tmp_path)
     return run(tmp_path / f"{name}.gds", tmp_path / f"{name}.json")
 
 
-def erase(ly, cell, layer, box_nm):
-    shapes = cell.shapes(ly.layer(*gds(layer)))
+def erased(drawn, tmp_path, name, layer, box_nm):
+    """broken() with one box of layer erased."""
+    return broken(drawn, tmp_path, name, lambda layout, top: erase(layout, top, layer, box_nm))
+
+
+def erase(layout, cell, layer, box_nm):
+    shapes = cell.shapes(layout.layer(*gds(layer)))
     kept = db.Region(shapes) - db.Region(db.Box(*box_nm))
     shapes.clear()
     shapes.insert(kept)
 
 
-def paint(ly, cell, layer, box_nm):
-    cell.shapes(ly.layer(*gds(layer))).insert(db.Box(*box_nm))
+def paint(layout, cell, layer, box_nm):
+    cell.shapes(layout.layer(*gds(layer))).insert(db.Box(*box_nm))
 
 
 def promise(drawn, name, kind, index=0):
     data = json.loads((drawn / f"{name}.json").read_text())
     items = data["promises"]["rings"] + data["promises"]["dummies"]
-    box = [p["box_um"] for p in items if p["kind"] == kind][index]
+    box = [item["box_um"] for item in items if item["kind"] == kind][index]
     return [round(v * 1000) for v in box]
 
 
 def the_line(lines, text):
-    hits = [line for line in lines[:-1] if text in line]    # the last line is the summary
+    # the last line is the summary
+    hits = [line for line in lines[:-1] if text in line]
     assert len(hits) == 1, lines
     return hits[0]
 
@@ -88,17 +94,16 @@ def test_clean_drawing_is_found(drawn, name, count):
 def test_ring_with_a_gap_of_one_grid_step_fails(drawn, tmp_path, name):
     x0, y0, x1, y1 = promise(drawn, name, "ptap" if name == "gp" else "ntap")
     # 5 nm of tap cut out of the left side, halfway up
-    ym = (y0 + y1) // 2
-    _, missing, lines = broken(drawn, tmp_path, name,
-                               lambda ly, top: erase(ly, top, "tap", (x0 - 10, ym, x0 + 1000, ym + 5)))
+    middle = (y0 + y1) // 2
+    _, missing, lines = erased(drawn, tmp_path, name, "tap", (x0 - 10, middle, x0 + 1000, middle + 5))
     assert missing == 1 and "not closed" in the_line(lines, "ring")
 
 
 def test_ring_of_the_wrong_tap_fails(drawn, tmp_path):
-    def swap(ly, top):
-        p, n = ly.layer(*gds("psdm")), ly.layer(*gds("nsdm"))
-        top.shapes(n).insert(top.shapes(p))
-        top.shapes(p).clear()
+    def swap(layout, top):
+        psdm, nsdm = layout.layer(*gds("psdm")), layout.layer(*gds("nsdm"))
+        top.shapes(nsdm).insert(top.shapes(psdm))
+        top.shapes(psdm).clear()
     _, missing, lines = broken(drawn, tmp_path, "gp", swap)
     assert missing == 1 and "under nsdm" in the_line(lines, "ring ptap")
 
@@ -106,15 +111,15 @@ def test_ring_of_the_wrong_tap_fails(drawn, tmp_path):
 def test_ptap_ring_in_n_well_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "gp", "ptap")
     _, missing, lines = broken(drawn, tmp_path, "gp",
-                               lambda ly, top: paint(ly, top, "nwell", (x0 - 500, y0 - 500, x1 + 500, y1 + 500)))
+                               lambda layout, top: paint(layout, top, "nwell",
+                                                         (x0 - 500, y0 - 500, x1 + 500, y1 + 500)))
     assert missing == 1 and "in N-well" in the_line(lines, "ring ptap")
 
 
 def test_ntap_ring_out_of_its_well_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "gn", "ntap")
     # the well's top side taken away, the tap left
-    _, missing, lines = broken(drawn, tmp_path, "gn",
-                               lambda ly, top: erase(ly, top, "nwell", (x0 - 500, y1 - 1000, x1 + 500, y1 + 500)))
+    _, missing, lines = erased(drawn, tmp_path, "gn", "nwell", (x0 - 500, y1 - 1000, x1 + 500, y1 + 500))
     assert missing == 1 and "outside N-well" in the_line(lines, "ring ntap")
 
 
@@ -123,14 +128,14 @@ def test_ring_without_contacts_on_one_side_fails(drawn, tmp_path, side):
     x0, y0, x1, y1 = promise(drawn, "gp", "ptap")
     band = {"left": (x0 - 10, y0 - 10, x0 + 1000, y1 + 10), "right": (x1 - 1000, y0 - 10, x1 + 10, y1 + 10),
             "bottom": (x0 - 10, y0 - 10, x1 + 10, y0 + 1000), "top": (x0 - 10, y1 - 1000, x1 + 10, y1 + 10)}
-    _, missing, lines = broken(drawn, tmp_path, "gp", lambda ly, top: erase(ly, top, "licon1", band[side]))
+    _, missing, lines = erased(drawn, tmp_path, "gp", "licon1", band[side])
     assert missing == 1 and the_line(lines, "ring ptap").endswith(f"no contact on its {side} side")
 
 
 def test_ring_whose_port_has_no_label_fails(drawn, tmp_path):
-    def unlabel(ly, top):
+    def unlabel(layout, top):
         for metal in METALS:
-            shapes = top.shapes(ly.layer(*gds(metal, "label")))
+            shapes = top.shapes(layout.layer(*gds(metal, "label")))
             for shape in [s for s in shapes.each() if s.is_text() and s.text_string == "sub"]:
                 shapes.erase(shape)
     _, missing, lines = broken(drawn, tmp_path, "gp", unlabel)
@@ -140,20 +145,18 @@ def test_ring_whose_port_has_no_label_fails(drawn, tmp_path):
 def test_mos_dummy_with_its_gate_left_floating_fails(drawn, tmp_path):
     gx0, gy0, gx1, gy1 = promise(drawn, "dp", "mos")
     # the left dummy's finger cut from its gate bar above the diffusion
-    _, missing, lines = broken(drawn, tmp_path, "dp",
-                               lambda ly, top: erase(ly, top, "poly", (gx0 - 50, gy1 + 20, gx1 + 50, gy1 + 100)))
+    _, missing, lines = erased(drawn, tmp_path, "dp", "poly", (gx0 - 50, gy1 + 20, gx1 + 50, gy1 + 100))
     assert missing == 1 and "gate not on the tie net" in the_line(lines, "mos at left end")
 
 
 def test_mos_dummy_removed_fails(drawn, tmp_path):
     gx0, gy0, gx1, gy1 = promise(drawn, "dp", "mos", 1)
-    _, missing, lines = broken(drawn, tmp_path, "dp",
-                               lambda ly, top: erase(ly, top, "poly", (gx0, gy0, gx1, gy1)))
+    _, missing, lines = erased(drawn, tmp_path, "dp", "poly", (gx0, gy0, gx1, gy1))
     assert missing == 1 and "0 gate(s)" in the_line(lines, "mos at right end")
 
 
 def test_mos_dummy_with_more_gates_than_promised_fails(drawn, tmp_path):
-    # the drawing keeps its 2 dummy gates at each end, the promise file says 1 at the left end
+    # 2 dummy gates drawn at each end, 1 promised at the left
     data = json.loads((drawn / "dp2.json").read_text())
     data["promises"]["dummies"][0]["count"] = 1
     (tmp_path / "dp2.json").write_text(json.dumps(data))
@@ -163,11 +166,11 @@ def test_mos_dummy_with_more_gates_than_promised_fails(drawn, tmp_path):
 
 
 def test_mos_dummy_with_a_source_on_another_net_fails(drawn, tmp_path):
-    # the left dummy's outer source (li1 at x -85 to 85 nm) lifted off the s strap, its mcon erased,
-    # and joined in li1 to the ptap ring on b; its gate stays on s
-    def to_ring(ly, top):
-        erase(ly, top, "mcon", (-85, 40, 85, 370))
-        paint(ly, top, "li1", (-700, 150, -85, 250))
+    # The left dummy's outer source (li1 at x -85 to 85 nm) loses its mcon to the s strap and is joined
+    # in li1 to the ptap ring on b, while its gate stays on s.
+    def to_ring(layout, top):
+        erase(layout, top, "mcon", (-85, 40, 85, 370))
+        paint(layout, top, "li1", (-700, 150, -85, 250))
     _, missing, lines = broken(drawn, tmp_path, "dp", to_ring)
     assert missing == 1 and "source or drain not on the tie net" in the_line(lines, "mos at left end")
 
@@ -183,57 +186,52 @@ def test_pair_drains_and_source_are_three_nets(drawn):
 def test_poly_dummy_with_a_head_untied_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "res", "poly")
     # the licons of the left dummy's lower head
-    _, missing, lines = broken(drawn, tmp_path, "res",
-                               lambda ly, top: erase(ly, top, "licon1", (x0, 0, x1, y0)))
+    _, missing, lines = erased(drawn, tmp_path, "res", "licon1", (x0, 0, x1, y0))
     assert missing == 1 and "head not on the tie net" in the_line(lines, "poly at left end")
 
 
 def test_poly_dummy_removed_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "res", "poly", 1)
-    _, missing, lines = broken(drawn, tmp_path, "res",
-                               lambda ly, top: erase(ly, top, "poly", (x0, y0, x1, y1)))
+    _, missing, lines = erased(drawn, tmp_path, "res", "poly", (x0, y0, x1, y1))
     assert missing == 1 and "no resistor body" in the_line(lines, "poly at right end")
 
 
 def test_mim_dummy_with_its_top_plate_floating_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "mim", "mim")
-    _, missing, lines = broken(drawn, tmp_path, "mim",
-                               lambda ly, top: erase(ly, top, "via3", (x0, y0, x1, y1)))
+    _, missing, lines = erased(drawn, tmp_path, "mim", "via3", (x0, y0, x1, y1))
     assert missing == 1 and "top plate" in the_line(lines, "row 2 col 0")
 
 
 def test_mim_dummy_with_its_bottom_plate_cut_off_fails(drawn, tmp_path):
-    # the met3 above the dummy of row 2, col 0, which joins its bottom plate to the tie
+    # the met3 joining the bottom plate of row 2, col 0 to the tie
     x0, y0, x1, y1 = promise(drawn, "mim", "mim")
-    _, missing, lines = broken(drawn, tmp_path, "mim",
-                               lambda ly, top: erase(ly, top, "met3", (x0 - 500, y1 + 100, x1 + 500, y1 + 300)))
+    _, missing, lines = erased(drawn, tmp_path, "mim", "met3", (x0 - 500, y1 + 100, x1 + 500, y1 + 300))
     assert missing == 1 and "bottom plate" in the_line(lines, "row 2 col 0")
 
 
 def test_mim_dummy_removed_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "mim", "mim", 3)
-    _, missing, lines = broken(drawn, tmp_path, "mim",
-                               lambda ly, top: erase(ly, top, "capm", (x0, y0, x1, y1)))
+    _, missing, lines = erased(drawn, tmp_path, "mim", "capm", (x0, y0, x1, y1))
     assert missing == 1 and "no capm" in the_line(lines, "row 1 col 0")
 
 
-# --- a block: dp placed twice, the second mirrored about x, each in its own copy of the cell so that
-# one can be broken alone
+# blocks
 
 def block(drawn, tmp_path, break_in=None):
-    ly = db.Layout()
-    ly.read(str(drawn / "dp.gds"))
-    a = ly.cell("dp")
-    a.flatten(-1, True)
-    b = a.dup()
-    b.name = "dp_b"
-    top = ly.create_cell("blk")
-    top.insert(db.CellInstArray(a.cell_index(), db.Trans(0, False, 0, 0)))
-    top.insert(db.CellInstArray(b.cell_index(), db.Trans(0, True, 20000, -3000)))
+    """dp placed twice, the second mirrored about x, each in its own copy so that one can be broken."""
+    layout = db.Layout()
+    layout.read(str(drawn / "dp.gds"))
+    first = layout.cell("dp")
+    first.flatten(-1, True)
+    second = first.dup()
+    second.name = "dp_b"
+    top = layout.create_cell("blk")
+    top.insert(db.CellInstArray(first.cell_index(), db.Trans(0, False, 0, 0)))
+    top.insert(db.CellInstArray(second.cell_index(), db.Trans(0, True, 20000, -3000)))
     if break_in:
         gx0, gy0, gx1, gy1 = promise(drawn, "dp", "mos")
-        erase(ly, ly.cell(break_in), "poly", (gx0, gy0, gx1, gy1))
-    ly.write(str(tmp_path / "blk.gds"))
+        erase(layout, layout.cell(break_in), "poly", (gx0, gy0, gx1, gy1))
+    layout.write(str(tmp_path / "blk.gds"))
     shutil.copy(drawn / "dp.json", tmp_path)
     shutil.copy(CASES / "block_twice.json", tmp_path / "blk.json")
     return run(tmp_path / "blk.gds", tmp_path / "blk.json")
@@ -242,7 +240,7 @@ def block(drawn, tmp_path, break_in=None):
 def test_block_checks_each_instance(drawn, tmp_path):
     found, missing, lines = block(drawn, tmp_path)
     assert (found, missing) == (8, 0), lines
-    # the nets are the block's: each instance's tie on its own net
+    # each instance's tie on its own block net
     assert any(line.startswith("found    xa (dp): dummy mos at left end, on tail_a") for line in lines)
     assert any(line.startswith("found    xb (dp_b): dummy mos at left end, on tail_b") for line in lines)
 
@@ -280,7 +278,7 @@ def test_block_instance_promise_file_missing_cannot_run(drawn, tmp_path):
         run(tmp_path / "blk.gds", tmp_path / "blk.json")
 
 
-# --- inputs the rule cannot use: a clear message and exit 2, never a pass
+# unusable inputs
 
 def cli(*args):
     return subprocess.run([sys.executable, "-m", "rhizogrid.cli", "check", "promises", *map(str, args)],
@@ -288,38 +286,38 @@ def cli(*args):
 
 
 def test_missing_gds(drawn, tmp_path):
-    r = cli(tmp_path / "none.gds", drawn / "dp.json")
-    assert r.returncode == 2 and "does not exist" in r.stderr
+    result = cli(tmp_path / "none.gds", drawn / "dp.json")
+    assert result.returncode == 2 and "does not exist" in result.stderr
 
 
 def test_gds_without_the_promised_cell(drawn, tmp_path):
     shutil.copy(drawn / "dp.json", tmp_path / "dp.json")
-    r = cli(drawn / "mim.gds", tmp_path / "dp.json")
-    assert r.returncode == 2 and "no cell 'dp'" in r.stderr
+    result = cli(drawn / "mim.gds", tmp_path / "dp.json")
+    assert result.returncode == 2 and "no cell 'dp'" in result.stderr
 
 
 def test_missing_promise_file(drawn, tmp_path):
-    r = cli(drawn / "dp.gds", tmp_path / "none.json")
-    assert r.returncode == 2 and "does not exist" in r.stderr
+    result = cli(drawn / "dp.gds", tmp_path / "none.json")
+    assert result.returncode == 2 and "does not exist" in result.stderr
 
 
 def test_garbled_promise_file(drawn, tmp_path):
     (tmp_path / "dp.json").write_text((drawn / "dp.json").read_text()[:-20])
-    r = cli(drawn / "dp.gds", tmp_path / "dp.json")
-    assert r.returncode == 2 and "not JSON" in r.stderr
+    result = cli(drawn / "dp.gds", tmp_path / "dp.json")
+    assert result.returncode == 2 and "not JSON" in result.stderr
 
 
 def test_promise_of_an_unknown_kind(drawn, tmp_path):
     data = json.loads((drawn / "dp.json").read_text())
     data["promises"]["dummies"][0]["kind"] = "diode"
     (tmp_path / "dp.json").write_text(json.dumps(data))
-    r = cli(drawn / "dp.gds", tmp_path / "dp.json")
-    assert r.returncode == 2 and "kind" in r.stderr and "diode" in r.stderr
+    result = cli(drawn / "dp.gds", tmp_path / "dp.json")
+    assert result.returncode == 2 and "kind" in result.stderr and "diode" in result.stderr
 
 
 def test_cli_passes_the_clean_drawing_and_fails_a_broken_one(drawn, tmp_path):
     assert cli(drawn / "gp.gds", drawn / "gp.json").returncode == 0
     x0, y0, x1, y1 = promise(drawn, "gp", "ptap")
-    broken(drawn, tmp_path, "gp", lambda ly, top: erase(ly, top, "tap", (x0 - 10, y0 + 3000, x0 + 1000, y0 + 3005)))
-    r = cli(tmp_path / "gp.gds", tmp_path / "gp.json")
-    assert r.returncode == 1 and "MISSING" in r.stdout
+    erased(drawn, tmp_path, "gp", "tap", (x0 - 10, y0 + 3000, x0 + 1000, y0 + 3005))
+    result = cli(tmp_path / "gp.gds", tmp_path / "gp.json")
+    assert result.returncode == 1 and "MISSING" in result.stdout

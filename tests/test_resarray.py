@@ -1,4 +1,4 @@
-"""resarray: the value it draws, against the kit's card written out and against ngspice, and its views."""
+"""Precision poly resistor arrays (resarray)."""
 import re
 import subprocess
 import sys
@@ -11,9 +11,9 @@ from rhizogrid.layout.promises import read
 
 
 def draw(out, *args):
-    r = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "resarray", *args, "--out",
-                        str(out)], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    run = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "resarray", *args, "--out",
+                          str(out)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
     return out
 
 
@@ -52,9 +52,9 @@ def test_drawn_value_by_ngspice(tmp_path):
     deck = ["* the written array, 10 mV across"] + corners.header("tt") + [
         f'.include "{out / "r.spice"}"', "Va a 0 0.01", "X1 a 0 0 r", ".control", "op",
         "let r = 0.01 / -i(va)", 'echo "r_ohm = $&r"', ".endc", ".end", ""]
-    r = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["r_ohm"])["r_ohm"]
-    assert r == pytest.approx(20e3, rel=0.01)
-    assert r == pytest.approx(2 * passives.xhigh_po_ohm(1.41, 6.735), rel=0.002)
+    ohms = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["r_ohm"])["r_ohm"]
+    assert ohms == pytest.approx(20e3, rel=0.01)
+    assert ohms == pytest.approx(2 * passives.xhigh_po_ohm(1.41, 6.735), rel=0.002)
 
 
 def test_three_segments_without_dummies(tmp_path):

@@ -12,30 +12,24 @@ TWO_PI = 2 * math.pi
 
 
 def test_eq3_against_hand_calculation():
-    # I5 = 8 uA, lambda2 = 0.03, lambda4 = 0.04, I6 = 100 uA, lambda6 = 0.06, lambda7 = 0.015,
-    # gm6 = 600 uS, Cc = 1 pF: (4e-6 * 0.07) * (100e-6 * 0.075) / (600e-6 * 1e-12)
-    # = 2.8e-7 * 7.5e-6 / 6e-16 = 3500 rad/s = 557.0 Hz
+    # (4e-6 x 0.07) x (100e-6 x 0.075) / (600e-6 x 1e-12) = 3500 rad/s = 557.0 Hz
     p1 = eq.p1_rad(8e-6, 0.03, 0.04, 100e-6, 0.06, 0.015, 600e-6, 1e-12)
     assert p1 == pytest.approx(3500, rel=1e-9)
     assert eq.hz(p1) == pytest.approx(557.04, rel=1e-4)
 
 
 def test_eq4_against_hand_calculation():
-    # gm6 = 600 uS, Cc = 1 pF, C1 = 0.1 pF, C2 = 2 pF:
-    # 600e-6 * 1e-12 / (0.2e-24 + 2e-24 + 0.1e-24) = 6e-16 / 2.3e-24 = 2.6087e8 rad/s = 41.52 MHz;
-    # C1 and C2 swapped give 6e-16 / (0.2 + 0.1 + 2) e-24, the same: eq. 4 is symmetric in them,
-    # so the swap is caught by the value with C2 = C_L, not by symmetry
+    # 6e-16 / (0.2 + 2 + 0.1) e-24 = 2.6087e8 rad/s = 41.52 MHz. Eq. 4 is symmetric in C1 and C2, so
+    # this value cannot catch a swap of them.
     p2 = eq.p2_rad(600e-6, 1e-12, 0.1e-12, 2e-12)
     assert p2 == pytest.approx(2.6087e8, rel=1e-4)
     assert eq.hz(p2) == pytest.approx(41.52e6, rel=1e-3)
-    # a missing 2 pi would read 2.6e8 as Hz: six times the figure above
+    # missing 2 pi
     assert eq.hz(p2) < p2 / 6
 
 
 def test_margin_of_a_known_two_pole_loop():
-    # A = 1e4 / ((1 + s/p1)(1 + s/p2)), p1 = 100 Hz, p2 = 1 MHz: |A| = 1 near 0.786 MHz
-    # (with x = f_u / 1 MHz, 1 / x^2 = 1 + x^2 in closed form: x^2 = 0.618, x = 0.786), margin
-    # 90 - atan(0.786) = 51.8 deg
+    # |A| = 1 at x = f_u / 1 MHz with 1 / x^2 = 1 + x^2, so x = 0.786 and the margin is 51.8 deg
     f = eq.grid_hz(1, 1e9, 400)
     a = eq.opamp(2j * np.pi * f, 1e4, TWO_PI * 100, TWO_PI * 1e6, TWO_PI * 1e15)
     pm, fu = eq.margin_deg(f, a)
@@ -44,8 +38,7 @@ def test_margin_of_a_known_two_pole_loop():
 
 
 def test_crossing_between_grid_points_is_interpolated():
-    # A = 1e4 / (1 + j f / 150 Hz) crosses 1 at 150 x sqrt(1e8 - 1) = 1.500 MHz with 90 deg of margin;
-    # at 10 points a decade the nearest grid point below is 1.259 MHz, 16 % low
+    # crossing at 150 Hz x sqrt(1e8 - 1) = 1.500 MHz, between grid points 16 % apart
     f = eq.grid_hz(1, 1e9, 10)
     a = eq.opamp(2j * np.pi * f, 1e4, TWO_PI * 150, 1e18, 1e18)
     pm, fu = eq.margin_deg(f, a)
@@ -60,7 +53,7 @@ def test_margin_without_a_crossing_fails():
 
 
 def test_feedback_corners_by_hand():
-    # beta = (1 + s Rf Cf) / (1 + s Rf (Cf + Cin)): 1 at DC, Cf / (Cf + Cin) far above both corners
+    # 1 at DC, Cf / (Cf + Cin) far above
     s = 2j * np.pi * np.array([1e-3, 1e12])
     b = eq.feedback(s, 500e3, 1e-12, 5e-12)
     assert abs(b[0]) == pytest.approx(1, rel=1e-6)
@@ -68,17 +61,15 @@ def test_feedback_corners_by_hand():
 
 
 def test_thermal_noise_by_hand():
-    # 27 C, gm1 = 50 uS, gm3 = 25 uS: 2 x 8kT/3 / gm1 x 1.5 = 2 x 1.1051e-20 / 5e-5 x 1.5 = 6.630e-16 V^2/Hz
+    # 2 x 8kT/3 / gm1 x 1.5 = 2 x 1.1051e-20 / 5e-5 x 1.5 = 6.630e-16 V^2/Hz at 27 C
     assert eq.thermal_en2(27, 50e-6, 25e-6) * 1e18 == pytest.approx(663.0, rel=1e-3)
-    # R_f alone: 4kT/R = 1.6576e-20 / 5e5 = 3.315e-26 A^2/Hz, 0.1821 pA/rtHz
+    # R_f alone, 4kT/R = 1.6576e-20 / 5e5 = 3.315e-26 A^2/Hz
     assert math.sqrt(eq.tia_in2(27, 500e3, 0.0, 50e3, 5e-12)) * 1e12 == pytest.approx(0.1821, rel=1e-3)
 
 
 def test_tia_noise_with_the_opamp_by_hand():
-    # 27 C, R_f 500 kOhm, e_n^2 = 1e-14 V^2/Hz, 10 pF at `in`, 50 kHz:
-    # 3.315e-26 + 1e-14 x (1 / (5e5)^2 + (2 pi 5e4 x 1e-11)^2) = 3.315e-26 + 1e-14 x (4e-12 + 9.870e-12)
-    # = 1.7185e-25 A^2/Hz. With f in place of omega the capacitive term falls by (2 pi)^2, and the sum
-    # to 0.44 of this
+    # 3.315e-26 + 1e-14 x (4e-12 + (2 pi 5e4 x 1e-11)^2) = 1.7185e-25 A^2/Hz. With f in place of omega
+    # the sum would fall to 0.44 of this.
     assert eq.tia_in2(27, 500e3, 1e-14, 50e3, 10e-12) * 1e24 == pytest.approx(0.17185, rel=1e-3)
 
 
@@ -86,15 +77,15 @@ def test_tia_noise_with_the_opamp_by_hand():
 def test_pole_fit_recovers_synthetic_response(p1, p2, z):
     f = np.logspace(0, 9, 451)
     h = eq.opamp(2j * np.pi * f, 2e4, TWO_PI * p1, TWO_PI * p2, TWO_PI * z)
-    r = polefit.fit(f, h)
-    assert eq.hz(r["p1_rad"]) == pytest.approx(p1, rel=0.01)
-    assert eq.hz(r["p2_rad"]) == pytest.approx(p2, rel=0.01)
-    assert eq.hz(r["z_rad"]) == pytest.approx(z, rel=0.01)
-    assert r["a0"] == pytest.approx(2e4, rel=0.01)
+    fitted = polefit.fit(f, h)
+    assert eq.hz(fitted["p1_rad"]) == pytest.approx(p1, rel=0.01)
+    assert eq.hz(fitted["p2_rad"]) == pytest.approx(p2, rel=0.01)
+    assert eq.hz(fitted["z_rad"]) == pytest.approx(z, rel=0.01)
+    assert fitted["a0"] == pytest.approx(2e4, rel=0.01)
 
 
 def test_pole_fit_finds_left_half_plane_zero_negative():
-    # a left-half-plane zero comes out negative: the sign of z is read, not assumed
+    # sign of z read, not assumed
     f = np.logspace(0, 9, 451)
     h = 2e4 * (1 + 2j * np.pi * f / (TWO_PI * 50e6)) / ((1 + 2j * np.pi * f / (TWO_PI * 400))
                                                          * (1 + 2j * np.pi * f / (TWO_PI * 30e6)))
@@ -138,9 +129,9 @@ def test_pole_fit_that_does_not_settle_fails(monkeypatch):
 
 
 def test_saturation_margins_by_hand():
-    # |V_DS| - |V_DSAT|: M1 0.5 - 0.2 V, M6 0.1 - 0.15 V (in triode)
-    r = gap.regions({"m1_vds": -0.5, "m1_vdsat": -0.2, "m6_vds": 0.1, "m6_vdsat": 0.15}, ["M1", "M6"])
-    assert r == pytest.approx({"M1": 0.3, "M6": -0.05}, abs=1e-12)
+    # M6 in triode
+    margins = gap.regions({"m1_vds": -0.5, "m1_vdsat": -0.2, "m6_vds": 0.1, "m6_vdsat": 0.15}, ["M1", "M6"])
+    assert margins == pytest.approx({"M1": 0.3, "M6": -0.05}, abs=1e-12)
 
 
 def test_band_stops_before_the_floor():
@@ -190,9 +181,9 @@ def _fits(order):
     from pathlib import Path
     root = Path(__file__).parent / "cases" / "fit"
     out = {}
-    for dev in (procedure.PAIR, procedure.NMOS, procedure.PMOS):
-        table = fitdata.load(root, dev, procedure.CORNERS, run_missing=False)["table"]
-        out[dev] = {c: table[c] for c in order}
+    for device in (procedure.PAIR, procedure.NMOS, procedure.PMOS):
+        table = fitdata.load(root, device, procedure.CORNERS, run_missing=False)["table"]
+        out[device] = {c: table[c] for c in order}
     return out
 
 
@@ -205,52 +196,49 @@ def designed():
 
 
 def test_design_and_its_worst_corners_do_not_depend_on_corner_order():
-    a = procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
-    b = procedure.design(_fits(("ff", "ss", "tt")), *DEFAULT)
-    assert a == b
-    # the slow corner for GBW is ss (least K, highest temperature, cap high), the tightest input range
-    # top is ff (largest |V_t|), the noisiest ss (R_f hot and low)
-    assert a["worst"]["gbw"] == "ss" and a["worst"]["icmr_top"] == "ff" and a["worst"]["noise"] == "ss"
+    forward = procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
+    backward = procedure.design(_fits(("ff", "ss", "tt")), *DEFAULT)
+    assert forward == backward
+    # GBW slowest at ss (least K, hottest, cap high), input range top lowest at ff (largest |V_t|),
+    # noise highest at ss (R_f hot and low)
+    worst = forward["worst"]
+    assert worst["gbw"] == "ss" and worst["icmr_top"] == "ff" and worst["noise"] == "ss"
 
 
 def test_design_worst_margins_are_the_least(designed):
-    d = designed
-    pm = {c: p["pm_deg"] for c, p in d["corners"].items()}
-    loop = {c: p["loop_pm_deg"] for c, p in d["corners"].items()}
+    pm = {c: p["pm_deg"] for c, p in designed["corners"].items()}
+    loop = {c: p["loop_pm_deg"] for c, p in designed["corners"].items()}
     assert pm == pytest.approx({"tt": 78.31, "ss": 78.85, "ff": 77.61}, abs=0.01)
     assert loop == pytest.approx({"tt": 75.14, "ss": 72.83, "ff": 75.45}, abs=0.01)
-    assert d["worst"]["pm"] == "ff" and d["worst"]["loop_pm"] == "ss"
+    assert designed["worst"]["pm"] == "ff" and designed["worst"]["loop_pm"] == "ss"
 
 
 def test_cc_floor_of_a_large_load_counts_units_at_tt():
-    # 0.22 x 10 pF / 206.045 fF = 10.68, so 11 units; the unit at ss (234.06 fF) would give 10. The GBW
-    # alone asks for 7
-    d = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 10e-12, 5e6)
-    assert d["cc_units"] == 11
+    # 0.22 x 10 pF / 206.045 fF = 10.68, so 11 units, where the unit at ss (234.06 fF) would give 10
+    # and the GBW alone 7
+    design = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 10e-12, 5e6)
+    assert design["cc_units"] == 11
 
 
 def test_pair_overdrive_under_the_fit_window_fails(monkeypatch):
-    # 0.08 V at tt is under the window's 0.1 V
+    # under the window's 0.1 V
     monkeypatch.setattr(procedure, "PAIR_VOV_V", 0.08)
     with pytest.raises(procedure.DesignError, match="outside the fit window"):
         procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
 
 
 def test_design_noise_at_tt_by_hand(designed):
-    # R_f at 27 C 497.585 kOhm, e_n^2 2.972e-16 V^2/Hz, at `in` C_s 5 pF, C_f 0.824 pF and the pair
-    # 0.824 pF: 3.331e-26 + 2.972e-16 x (4.039e-12 + (2 pi 5e4 x 6.648e-12)^2) = 3.581e-26 A^2/Hz,
-    # 0.1892 pA/rtHz. C_f left out of the sum would read 0.1884
-    d = designed
-    p = d["corners"]["tt"]
-    assert p["rf_ohm"] * 1e-3 == pytest.approx(497.585, abs=1e-3)
-    assert (p["cf_f"] * 1e12, d["cin_f"] * 1e12) == pytest.approx((0.824, 0.824), abs=1e-3)
-    assert p["in_a"] * 1e12 == pytest.approx(0.18924, rel=2e-4)
+    # 3.331e-26 + 2.972e-16 x (4.039e-12 + (2 pi 5e4 x 6.648e-12)^2) = 3.581e-26 A^2/Hz, with C_s, C_f
+    # and the pair at `in`. C_f left out of the sum would read 0.1884 pA/rtHz.
+    tt = designed["corners"]["tt"]
+    assert tt["rf_ohm"] * 1e-3 == pytest.approx(497.585, abs=1e-3)
+    assert (tt["cf_f"] * 1e12, designed["cin_f"] * 1e12) == pytest.approx((0.824, 0.824), abs=1e-3)
+    assert tt["in_a"] * 1e12 == pytest.approx(0.18924, rel=2e-4)
 
 
 def test_design_pair_meets_the_offset_budget_by_pelgrom(designed):
-    # pair and mirror referred to the input at L1 = L3, both devices of each counted:
-    # sigma^2 = (2 / W1 L1) (A1^2 + A3^2 K3 / K1). The pair at 74.2 x 4 um = 296.8 um2 gives 4.00 mV at
-    # 3 sigma; without the 2 the pair would be half as wide and read 5.66 mV here
+    # sigma^2 = (2 / W1 L1) (A1^2 + A3^2 K3 / K1) at L1 = L3, 4.00 mV at 3 sigma for 296.8 um2. Without
+    # the 2 the pair would be half as wide and read 5.66 mV here.
     from rhizogrid import kit
     fits = _fits(("tt", "ss", "ff"))
     m1, m3 = designed["sizes"]["M1"], designed["sizes"]["M3"]

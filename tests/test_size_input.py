@@ -57,20 +57,19 @@ def _nothing_written(tmp_path):
     (["nokit", "--rf", "500k", "--cs", "5p", "--vb", "0.9"], "unknown block 'nokit'"),
 ])
 def test_bad_input_exit_2_nothing_written(tmp_path, args, reason):
-    r = _size(tmp_path, *args)
-    assert r.returncode == 2, r.stderr
-    assert reason in r.stderr
+    result = _size(tmp_path, *args)
+    assert result.returncode == 2, result.stderr
+    assert reason in result.stderr
     assert _nothing_written(tmp_path)
 
 
 def test_vb_above_the_input_range_refused_with_the_range(tmp_path):
-    # 1.2 V is inside the supply but over the range's top (about 1.03 V at ff, the lvt pair's V_SG
-    # and the tail's V_SD,sat below V_DD)
-    r = _size(tmp_path, "tia", "--rf", "500k", "--cs", "5p", "--vb", "1.2")
-    assert r.returncode == 2, r.stderr
-    assert "outside the input common-mode range" in r.stderr
-    low, top = [float(v) for v in r.stderr.split("range ")[1].split(" V")[0].split(" to ")]
-    assert 0.3 < low < 0.7 and 0.95 < top < 1.15, r.stderr
+    # inside the supply, over the range's top (V_DD less the pair's V_SG and the tail's V_SD,sat)
+    result = _size(tmp_path, "tia", "--rf", "500k", "--cs", "5p", "--vb", "1.2")
+    assert result.returncode == 2, result.stderr
+    assert "outside the input common-mode range" in result.stderr
+    low, top = [float(v) for v in result.stderr.split("range ")[1].split(" V")[0].split(" to ")]
+    assert 0.3 < low < 0.7 and 0.95 < top < 1.15, result.stderr
     assert _nothing_written(tmp_path)
 
 

@@ -21,16 +21,16 @@ def ids(vgs, vds, k, vt, va, l=L):
 
 
 def sweeps(device, k, vt, va, step=deck.VGS_STEP_V, subthreshold=True):
-    """Signed columns as ngspice writes them: (transfer), (output in the order of run.biases)."""
-    s = -1.0 if device.polarity == "p" else 1.0
+    """Transfer and output columns signed as ngspice writes them, the output in the order of run.biases."""
+    sign = -1.0 if device.polarity == "p" else 1.0
     vgs = np.arange(0, round(1.8 / step) + 1) * step
-    i = ids(vgs, deck.VDS_SAT_V, k, vt, va)
+    current = ids(vgs, deck.VDS_SAT_V, k, vt, va)
     if subthreshold:
-        # a weak-inversion tail below V_t, far under the square law where the window lies
-        i = i + np.where(vgs < vt, 1e-9 * np.exp((vgs - vt) / 0.04), 0.0)
-    transfer = [s * vgs, s * i]
+        # weak-inversion tail, far under the square law in the window
+        current = current + np.where(vgs < vt, 1e-9 * np.exp((vgs - vt) / 0.04), 0.0)
+    transfer = [sign * vgs, sign * current]
     vds = np.arange(0, 181) * deck.VDS_STEP_V
-    output = [s * vds] + [s * ids(vt + ov, vds, k, vt, va) for ov in run.OVERDRIVES_V]
+    output = [sign * vds] + [sign * ids(vt + overdrive, vds, k, vt, va) for overdrive in run.OVERDRIVES_V]
     return transfer, output
 
 
@@ -42,41 +42,41 @@ def fitted(device, transfer, output):
 @pytest.mark.parametrize("device, vt", [(NMOS, 0.55), (PMOS, 0.45)])
 def test_synthetic_square_law_recovered(device, vt):
     k, va = 120e-6, 8.0
-    r = fitted(device, *sweeps(device, k, vt, va))
+    record = fitted(device, *sweeps(device, k, vt, va))
     sign = -1 if device.polarity == "p" else 1
-    assert r["vt_v"] == pytest.approx(sign * vt, rel=1e-3)
-    assert r["k_a_per_v2"] == pytest.approx(k, rel=1e-3)
-    assert r["va_v"] == pytest.approx(va, rel=1e-3)
-    assert r["lambda_per_v"] == pytest.approx(1 / va, rel=1e-3)
-    # 2 L s^2 / W is K at the sweep's |V_DS| (eq. 1's 1 + lambda V_DS): not K itself
-    assert r["k_sat_a_per_v2"] == pytest.approx(k * (1 + deck.VDS_SAT_V / va), rel=1e-3)
-    lo, hi = sorted(abs(v) for v in r["window_vgs_v"])
-    assert lo == pytest.approx(vt + 0.1, abs=deck.VGS_STEP_V) and hi == pytest.approx(vt + 0.5, abs=deck.VGS_STEP_V)
-    assert all(math.copysign(1, v) == sign for v in r["window_vgs_v"])
-    # 0.4 V at 5 mV steps: 81 points when V_t falls on the sweep's grid, as here
-    assert r["window_points"] == 81 and r["r2"] > 0.999999
+    assert record["vt_v"] == pytest.approx(sign * vt, rel=1e-3)
+    assert record["k_a_per_v2"] == pytest.approx(k, rel=1e-3)
+    assert record["va_v"] == pytest.approx(va, rel=1e-3)
+    assert record["lambda_per_v"] == pytest.approx(1 / va, rel=1e-3)
+    # 2 L s^2 / W is K (1 + lambda V_DS) at the sweep's |V_DS|, not K itself
+    assert record["k_sat_a_per_v2"] == pytest.approx(k * (1 + deck.VDS_SAT_V / va), rel=1e-3)
+    low, high = sorted(abs(v) for v in record["window_vgs_v"])
+    assert low == pytest.approx(vt + 0.1, abs=deck.VGS_STEP_V)
+    assert high == pytest.approx(vt + 0.5, abs=deck.VGS_STEP_V)
+    assert all(math.copysign(1, v) == sign for v in record["window_vgs_v"])
+    # 0.4 V at 5 mV steps is 81 points when V_t falls on the sweep's grid, as here
+    assert record["window_points"] == 81 and record["r2"] > 0.999999
 
 
 def test_each_length_reads_its_own_output_columns():
-    # L 1 and 2 um with V_A 8 and 16 V in one pair of sweeps, columns in the order of run.biases: a
-    # column index without its step per L would read the 1 um curves twice and give 8 and 8 V
+    # A column index without its step per L would read the 1 um curves twice and give 8 and 8 V.
     k, vt, lengths, early_v = 100e-6, 0.5, [1.0, 2.0], {1.0: 8.0, 2.0: 16.0}
     vgs = np.arange(0, round(1.8 / deck.VGS_STEP_V) + 1) * deck.VGS_STEP_V
     transfer = [vgs] + [ids(vgs, deck.VDS_SAT_V, k, vt, early_v[l], l) for l in lengths]
     vds = np.arange(0, 181) * deck.VDS_STEP_V
     fits, curves = run.transfer_fits(NMOS, "tt", lengths, transfer)
-    output = [vds] + [ids(vt + ov, vds, k, vt, early_v[l], l) for l in lengths for ov in run.OVERDRIVES_V]
+    output = [vds] + [ids(vt + overdrive, vds, k, vt, early_v[l], l)
+                      for l in lengths for overdrive in run.OVERDRIVES_V]
     records = run.records(NMOS, "tt", W, lengths, fits, curves, output)
-    assert [r["l_um"] for r in records] == lengths
-    assert [r["va_v"] for r in records] == pytest.approx([8.0, 16.0], rel=1e-3)
-    assert [r["k_a_per_v2"] for r in records] == pytest.approx([k, k], rel=1e-3)
+    assert [record["l_um"] for record in records] == lengths
+    assert [record["va_v"] for record in records] == pytest.approx([8.0, 16.0], rel=1e-3)
+    assert [record["k_a_per_v2"] for record in records] == pytest.approx([k, k], rel=1e-3)
 
 
 def test_vt_sign_follows_the_device_not_the_data():
-    # the same magnitudes read as NMOS and as PMOS columns give V_t of opposite sign
-    tn = fitted(NMOS, *sweeps(NMOS, 100e-6, 0.5, 10.0))
-    tp = fitted(PMOS, *sweeps(PMOS, 100e-6, 0.5, 10.0))
-    assert tn["vt_v"] == pytest.approx(-tp["vt_v"]) and tn["vt_v"] > 0
+    nmos = fitted(NMOS, *sweeps(NMOS, 100e-6, 0.5, 10.0))
+    pmos = fitted(PMOS, *sweeps(PMOS, 100e-6, 0.5, 10.0))
+    assert nmos["vt_v"] == pytest.approx(-pmos["vt_v"]) and nmos["vt_v"] > 0
 
 
 def test_pmos_columns_read_as_nmos_are_refused():
@@ -118,15 +118,15 @@ def test_negative_current_just_past_the_limit(current, refused):
 
 @pytest.mark.parametrize("step, vt, refused", [(0.1, 0.5, False), (0.1, 0.45, True)])
 def test_window_of_five_points_fits_and_of_four_fails(step, vt, refused):
-    # window V_t + 0.1 to V_t + 0.5 V at 0.1 V steps: 5 points when V_t is on the grid, 4 when between
+    # V_t + 0.1 to V_t + 0.5 V at 0.1 V steps holds 5 points when V_t is on the grid, 4 when between
     v = np.arange(0, 19) * step
     i = ids(v, deck.VDS_SAT_V, 100e-6, vt, 10.0)
     if refused:
         with pytest.raises(squarelaw.FitError, match="4 points in the window"):
-            squarelaw.kvt(v, i)
+            squarelaw.vt_and_slope(v, i)
     else:
-        f = squarelaw.kvt(v, i)
-        assert f["points"] == 5 and f["vt_v"] == pytest.approx(vt, rel=1e-3)
+        fit = squarelaw.vt_and_slope(v, i)
+        assert fit["points"] == 5 and fit["vt_v"] == pytest.approx(vt, rel=1e-3)
 
 
 @pytest.mark.parametrize("step, refused", [(0.15, False), (0.2, True)])
@@ -137,19 +137,19 @@ def test_tangent_of_five_points_fits_and_of_four_fails(step, refused):
         with pytest.raises(squarelaw.FitError, match="4 points"):
             squarelaw.early(v, i)
     else:
-        f = squarelaw.early(v, i)
-        assert f["points"] == 5 and f["va_v"] == pytest.approx(10.0, rel=1e-3)
+        fit = squarelaw.early(v, i)
+        assert fit["points"] == 5 and fit["va_v"] == pytest.approx(10.0, rel=1e-3)
 
 
 def test_repeated_voltage_step_is_an_error():
     v = np.arange(0, 361) * 0.005
     v[200] = v[199]
     with pytest.raises(squarelaw.FitError, match="does not rise at every step"):
-        squarelaw.kvt(v, ids(v, deck.VDS_SAT_V, 100e-6, 0.5, 10.0))
+        squarelaw.vt_and_slope(v, ids(v, deck.VDS_SAT_V, 100e-6, 0.5, 10.0))
 
 
 def test_zero_current_in_saturation_is_an_error():
-    # 0.9 V, inside the tangent's 0.6 to 1.2 V
+    # 0.9 V, inside the tangent
     v = np.arange(0, 181) * 0.01
     i = ids(0.7, v, 100e-6, 0.5, 10.0)
     i[90] = 0.0
@@ -172,16 +172,16 @@ def test_flat_or_falling_output_is_an_error():
 def test_no_conduction_is_an_error():
     v = np.arange(0, 361) * 0.005
     with pytest.raises(squarelaw.FitError, match="never rises"):
-        squarelaw.kvt(v, np.zeros_like(v))
+        squarelaw.vt_and_slope(v, np.zeros_like(v))
 
 
 def test_columns_of_unequal_length_are_an_error():
     with pytest.raises(squarelaw.FitError, match="equal length"):
-        squarelaw.kvt([0.0, 0.1, 0.2], [0.0, 1e-6])
+        squarelaw.vt_and_slope([0.0, 0.1, 0.2], [0.0, 1e-6])
 
 
 def _degraded(theta):
-    # sqrt(I_DS) bent by mobility reduction, so that the window moves from fit to fit before it settles
+    # mobility reduction bends sqrt(I_DS), so the window moves before it settles
     v = np.arange(0, 361) * 0.005
     vov = np.clip(v - 0.5, 0.0, None)
     return v, 100e-6 * vov ** 2 / (1 + theta * vov)
@@ -189,17 +189,17 @@ def _degraded(theta):
 
 @pytest.mark.parametrize("limit, refused", [(3, True), (4, False)])
 def test_window_settling_at_the_iteration_limit(monkeypatch, limit, refused):
-    # this curve settles after 4 fits: a limit of 4 takes it, a limit of 3 refuses it
+    # settles after 4 fits
     monkeypatch.setattr(squarelaw, "MAX_ITERATIONS", limit)
     v, i = _degraded(2.0)
     if refused:
         with pytest.raises(squarelaw.FitError, match="still moved after 3 fits"):
-            squarelaw.kvt(v, i)
+            squarelaw.vt_and_slope(v, i)
     else:
-        assert squarelaw.kvt(v, i)["iterations"] == 4
+        assert squarelaw.vt_and_slope(v, i)["iterations"] == 4
 
 
 def test_window_that_never_settles_is_an_error():
     v, i = _degraded(3.0)
     with pytest.raises(squarelaw.FitError, match="still moved after 10 fits"):
-        squarelaw.kvt(v, i)
+        squarelaw.vt_and_slope(v, i)

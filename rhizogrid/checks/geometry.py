@@ -1,11 +1,7 @@
-"""A layout flattened, its layers as regions and its conductors joined into nets, for the promises rule.
-
-Conductors, joined as the kit joins them: diffusion split by poly into sources and drains (so a
-gate does not join its own source and drain), tap, poly with the resistor bodies (poly.rs) cut out
-(so a resistor's two heads are two nets), li1, met1 to met4 and the MiM's top plate (capm); licon,
-mcon and via to via3 between them, where a via3 over capm lands on the top plate and not on the
-met3 under it. Layers from the sky130A layer map (rhizogrid.layout.tech.sky130a.layers).
-"""
+"""A layout flattened into regions by layer, with its conductors joined into nets, for the promises
+rule. Diffusion is split by poly into sources and drains, and poly loses its resistor bodies (poly.rs),
+so that no gate or resistor joins its own terminals. A via3 over capm lands on the MiM's top plate, not
+on the met3 under it."""
 from pathlib import Path
 
 import klayout.db as db
@@ -36,42 +32,50 @@ class Geometry:
         top = self.layout.cell(cell)
         if top is None:
             raise GeometryError(f"{path}: no cell {cell!r}")
-        # what the hierarchy holds is read before flattening: the top's placements and each cell's
-        # own labels (a port of an instance is its cell's label, moved)
-        self.placements = [(inst.cell.name, inst.dcplx_trans) for inst in top.each_inst()]
-        self.labels = {c.name: _texts(self.layout, c) for c in self.layout.each_cell()}
+
+        # Placements and each cell's own labels are read before flattening removes the hierarchy. An
+        # instance's port is its cell's label, moved.
+        self.placements = [(instance.cell.name, instance.dcplx_trans) for instance in top.each_inst()]
+        self.labels = {each.name: _texts(self.layout, each) for each in self.layout.each_cell()}
         top.flatten(-1, True)
         self.top = top
-        self.regions = {n: db.Region(top.begin_shapes_rec(self.layout.layer(*gds(n))))
-                        for n in DRAWN}
+
+        # drawn layers and gates
+        self.regions = {name: db.Region(top.begin_shapes_rec(self.layout.layer(*gds(name))))
+                        for name in DRAWN}
         self.regions["res"] = db.Region(top.begin_shapes_rec(self.layout.layer(*gds("poly", "res"))))
-        # every gate, once: each MOS dummy's recogniser picks those in its box
         self.regions["gate"] = (self.regions["poly"] & self.regions["diff"]).merged()
         self._connect()
 
     def _connect(self):
-        r = self.regions
+        regions = self.regions
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.l2n = l2n
-        self.conductors = {}
-        derived = {"sd": r["diff"] - r["poly"], "polyc": r["poly"] - r["res"],
-                   "via3c": r["via3"] & r["capm"], "via3m": r["via3"] - r["capm"]}
-        plain = {n: r[n] for n in ("tap", "capm", "licon1", "mcon", "via", "via2") + METALS}
+
+        # conductor layers
+        plain = {name: regions[name]
+                 for name in ("tap", "capm", "licon1", "mcon", "via", "via2") + METALS}
+        derived = {"sd": regions["diff"] - regions["poly"], "polyc": regions["poly"] - regions["res"],
+                   "via3c": regions["via3"] & regions["capm"],
+                   "via3m": regions["via3"] - regions["capm"]}
         self.flat = {**plain, **derived}
+        self.conductors = {}
         for name, region in self.flat.items():
             index = self.layout.layer()
             self.top.shapes(index).insert(region)
             self.conductors[name] = l2n.make_polygon_layer(index, name)
-        c = self.conductors
-        for name in c:
-            l2n.connect(c[name])
+
+        # connectivity
+        conductors = self.conductors
+        for name in conductors:
+            l2n.connect(conductors[name])
         for lower in ("sd", "tap", "polyc", "li1"):
-            l2n.connect(c["licon1"], c[lower])
-        for cut, lo, hi in (("mcon", "li1", "met1"), ("via", "met1", "met2"),
-                            ("via2", "met2", "met3"), ("via3m", "met3", "met4"),
-                            ("via3c", "capm", "met4")):
-            l2n.connect(c[cut], c[lo])
-            l2n.connect(c[cut], c[hi])
+            l2n.connect(conductors["licon1"], conductors[lower])
+        for cut, lower, upper in (("mcon", "li1", "met1"), ("via", "met1", "met2"),
+                                  ("via2", "met2", "met3"), ("via3m", "met3", "met4"),
+                                  ("via3c", "capm", "met4")):
+            l2n.connect(conductors[cut], conductors[lower])
+            l2n.connect(conductors[cut], conductors[upper])
         l2n.extract_netlist()
 
     def conductor_region(self, name):
@@ -84,24 +88,24 @@ class Geometry:
         return None if net is None else net.cluster_id
 
 
-def _texts(layout, top):
+def _texts(layout, cell):
     """{text: [(metal, (x, y) nm in this cell)]} of every label on a metal's label purpose."""
     out = {}
     for metal in METALS:
         index = layout.layer(*gds(metal, "label"))
-        it = top.begin_shapes_rec(index)
-        while not it.at_end():
-            shape = it.shape()
+        iterator = cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
             if shape.is_text():
-                p = it.trans() * shape.text.trans.disp
-                out.setdefault(shape.text.string, []).append((metal, (p.x, p.y)))
-            it.next()
+                point = iterator.trans() * shape.text.trans.disp
+                out.setdefault(shape.text.string, []).append((metal, (point.x, point.y)))
+            iterator.next()
     return out
 
 
 def inside_point(region):
     """A point (nm) inside the first polygon of region."""
-    for poly in region.each():
-        for trap in db.Region(poly).decompose_trapezoids_to_region().each():
-            return trap.bbox().center().x, trap.bbox().center().y
+    for polygon in region.each():
+        for trapezoid in db.Region(polygon).decompose_trapezoids_to_region().each():
+            return trapezoid.bbox().center().x, trapezoid.bbox().center().y
     return None

@@ -1,15 +1,7 @@
-"""The promises rule: every guard ring and dummy that a layout's promise file names is found in its GDS.
-
-A primitive's file is checked on its own cell. A block's file is checked per instance: the
-instance's transform moves every box of its primitive's promises, its `nets` name the nets, and the
-net a promise must sit on is the one under the instance's own label of that port, so a primitive
-placed twice is checked twice, each on its own wiring. It checks the promises only (presence,
-closure, tie); spacing, width and device matching are drc's and lvs's.
-
-Prints one line a promise, `found` or `MISSING` with what was seen instead, then a summary line.
-Returns 0 when every promise is found, 1 when one is missing; a file that cannot be read, a cell
-that is not there or an instance not placed where its block says raises RuleError.
-"""
+"""The promises rule: every guard ring and dummy that a layout's promise file names must be found in its
+GDS. A block's file is checked per instance: the instance's transform moves its primitive's promise
+boxes, and a promise's net is the one under the instance's own label of the port, so a primitive placed
+twice is checked twice on its own wiring. Spacing, width and device matching are left to DRC and LVS."""
 import sys
 from pathlib import Path
 
@@ -27,42 +19,56 @@ class RuleError(ValueError):
 def _instances(data, path):
     """(label, cell, primitive's data, transform in um, port -> net) for each instance."""
     if "instances" not in data:
-        return [(data["cell"], data["cell"], data, db.DCplxTrans(), {p: p for p in data["ports"]})]
+        nets = {port: port for port in data["ports"]}
+        return [(data["cell"], data["cell"], data, db.DCplxTrans(), nets)]
     out = []
-    for inst in data["instances"]:
+    for instance in data["instances"]:
         try:
-            sub = promise_file.read(Path(path).parent / inst["promises"])
+            primitive = promise_file.read(Path(path).parent / instance["promises"])
         except promise_file.PromiseError as exc:
-            raise RuleError(f"{path}: instance {inst['name']}: {exc}") from None
-        unnamed = [p for p in sub["ports"] if p not in inst["nets"]]
-        unknown = [p for p in inst["nets"] if p not in sub["ports"]]
+            raise RuleError(f"{path}: instance {instance['name']}: {exc}") from None
+        unnamed = [port for port in primitive["ports"] if port not in instance["nets"]]
+        unknown = [port for port in instance["nets"] if port not in primitive["ports"]]
         if unnamed or unknown:
-            raise RuleError(f"{path}: instance {inst['name']}: "
+            raise RuleError(f"{path}: instance {instance['name']}: "
                             + (f"no net for port {', '.join(unnamed)}" if unnamed else
-                               f"{', '.join(unknown)} is not a port of {sub['cell']}"))
-        t = db.DCplxTrans(1, inst["rot"], inst["mirror"], inst["x_um"], inst["y_um"])
-        out.append((f"{inst['name']} ({inst['cell']})", inst["cell"], sub, t, inst["nets"]))
+                               f"{', '.join(unknown)} is not a port of {primitive['cell']}"))
+        transform = db.DCplxTrans(1, instance["rot"], instance["mirror"], instance["x_um"],
+                                  instance["y_um"])
+        out.append((f"{instance['name']} ({instance['cell']})", instance["cell"], primitive, transform,
+                    instance["nets"]))
     return out
 
 
-def _placed(geo, cell, t):
-    return any(name == cell and (p.disp - t.disp).length() < 5e-4 and p.angle == t.angle
-               and p.is_mirror() == t.is_mirror() for name, p in geo.placements)
+def _placed(geometry, cell, transform):
+    # within half a nanometre
+    return any(name == cell and (placement.disp - transform.disp).length() < 5e-4
+               and placement.angle == transform.angle and placement.is_mirror() == transform.is_mirror()
+               for name, placement in geometry.placements)
 
 
-def _box_nm(t, box_um):
-    b = t * db.DBox(*box_um)
-    return db.Box(*(round(v * 1000) for v in (b.left, b.bottom, b.right, b.top)))
+def _box_nm(transform, box_um):
+    box = transform * db.DBox(*box_um)
+    return db.Box(*(round(v * 1000) for v in (box.left, box.bottom, box.right, box.top)))
 
 
-def _port_net(geo, cell, t, port):
+def _port_net(geometry, cell, transform, port):
     """The net under the instance's label of port, or None when the cell labels no such port."""
-    for metal, (x, y) in geo.labels.get(cell, {}).get(port, []):
-        p = t * db.DPoint(x / 1000, y / 1000)
-        net = geo.net_at(metal, (round(p.x * 1000), round(p.y * 1000)))
+    for metal, (x, y) in geometry.labels.get(cell, {}).get(port, []):
+        point = transform * db.DPoint(x / 1000, y / 1000)
+        net = geometry.net_at(metal, (round(point.x * 1000), round(point.y * 1000)))
         if net is not None:
             return net
     return None
+
+
+def _promises(primitive):
+    """(what, kind, promise, port) of each ring, then each dummy."""
+    promises = primitive["promises"]
+    items = [(f"ring {ring['kind']}", ring["kind"], ring, ring["net"]) for ring in promises["rings"]]
+    items += [(f"dummy {dummy['kind']} at {dummy['place']}", dummy["kind"], dummy, dummy["tie"])
+              for dummy in promises["dummies"]]
+    return items
 
 
 def check(gds, json_path, out=print):
@@ -72,22 +78,20 @@ def check(gds, json_path, out=print):
     except promise_file.PromiseError as exc:
         raise RuleError(str(exc)) from None
     try:
-        geo = Geometry(gds, data["cell"])
+        geometry = Geometry(gds, data["cell"])
     except GeometryError as exc:
         raise RuleError(str(exc)) from None
+
     found = missing = 0
-    for label, cell, prim, t, nets in _instances(data, json_path):
-        if label != cell and not _placed(geo, cell, t):
+    for label, cell, primitive, transform, nets in _instances(data, json_path):
+        if label != cell and not _placed(geometry, cell, transform):
             raise RuleError(f"{gds}: {label} is not placed where {json_path} says")
-        items = [(f"ring {r['kind']}", r["kind"], r, r["net"]) for r in prim["promises"]["rings"]]
-        items += [(f"dummy {d['kind']} at {d['place']}", d["kind"], d, d["tie"])
-                  for d in prim["promises"]["dummies"]]
-        for what, kind, promise, port in items:
-            net = _port_net(geo, cell, t, port)
+        for what, kind, promise, port in _promises(primitive):
+            net = _port_net(geometry, cell, transform, port)
             if net is None:
                 reason = f"port {port} has no label on a conductor in {cell}"
             else:
-                reason = RECOGNISERS[kind](geo, promise, _box_nm(t, promise["box_um"]), net)
+                reason = RECOGNISERS[kind](geometry, promise, _box_nm(transform, promise["box_um"]), net)
             text = f"{label}: {what}, on {nets[port]}"
             if reason is None:
                 found += 1

@@ -1,14 +1,13 @@
-"""The layout objects that primitives, blocks and the sky130A technology draw with, from one place.
+"""The layout objects that primitives, blocks and the sky130A technology draw with, from laygo2.
 
-laygo2 supplies them. Nothing else in rhizogrid imports laygo2, so that a backend on klayout.db alone
-can later stand in by changing this module only. That backend does not exist yet: a missing laygo2 is
-an error that says so, never a silent switch. Only laygo2 itself missing is reported this way; numpy,
-yaml or matplotlib missing (laygo2 imports them but does not declare them) is raised as it is, so a
-broken install never passes for an absent backend.
+Nothing else in rhizogrid imports laygo2, so that a backend on klayout.db alone can later stand in
+by changing this module only. That backend does not exist yet, so a missing laygo2 is an error that
+says so. A missing numpy, yaml or matplotlib (which laygo2 needs but does not declare) is raised as
+it is, so that a broken install never passes for an absent backend.
 """
 import importlib
 
-# the objects drawn with, and the laygo2 module that holds each
+# object -> laygo2 module
 OBJECTS = {
     "Design": "laygo2.object.database",
     "Instance": "laygo2.object.physical",

@@ -1,10 +1,8 @@
 """laygo2 Design -> GDS through klayout.db.
 
-Rects are drawn at xy widened by their extensions (laygo2 keeps a routed wire as its centre line and
-half-width). Each VirtualInstance becomes a GDS subcell named after its template and a digest of its
-parameters, so equal parameters give one cell and different ones different cells. Every Pin becomes a
-pin shape on its layer's pin purpose and a label on its label purpose, in the top cell. Units: laygo2
-integers are nm; the GDS database unit is 1 nm (user unit 1 um).
+Each VirtualInstance becomes a subcell named after its template and a digest of its parameters, and
+each Pin a pin shape and a label in the top cell. laygo2 integers are nm, and the GDS database unit
+is 1 nm.
 """
 import hashlib
 import json
@@ -16,22 +14,23 @@ from . import Pin, Rect, Text, VirtualInstance
 
 from .tech.sky130a.layers import gds
 
-# laygo2 transform names -> KLayout simple transformations (rotation code, mirror about x)
+# laygo2 transform -> KLayout simple transformation
 _TRANSFORMS = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180,
                "R270": db.Trans.R270, "MX": db.Trans.M0, "MY": db.Trans.M90}
 
 
 def subcell_name(template, params):
     """Template name plus a digest of its parameters: equal parameters, equal name."""
-    canon = json.dumps(params or {}, sort_keys=True, default=str)
-    return f"{template}_{hashlib.sha1(canon.encode()).hexdigest()[:10]}"
+    canonical = json.dumps(params or {}, sort_keys=True, default=str)
+    return f"{template}_{hashlib.sha1(canonical.encode()).hexdigest()[:10]}"
 
 
 def _box(rect):
+    # xy widened by the extensions: laygo2 keeps a routed wire as its centre line and half-width
     xy = np.sort(np.asarray(rect.xy), axis=0)
-    hx, vx = getattr(rect, "hextension", 0), getattr(rect, "vextension", 0)  # a Pin has none
-    ext = np.array([[-hx, -vx], [hx, vx]])
-    (x0, y0), (x1, y1) = (xy + ext).astype(int).tolist()
+    dx, dy = getattr(rect, "hextension", 0), getattr(rect, "vextension", 0)  # a Pin has none
+    extension = np.array([[-dx, -dy], [dx, dy]])
+    (x0, y0), (x1, y1) = (xy + extension).astype(int).tolist()
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"{rect.layer} shape {x0},{y0};{x1},{y1} has no area")
     return db.Box(x0, y0, x1, y1)
@@ -50,14 +49,14 @@ class Writer:
             self._layers[key] = self.layout.layer(*gds(name, purpose))
         return self._layers[key]
 
-    def _subcell(self, vinst):
-        name = subcell_name(vinst.cellname, vinst.params)
+    def _subcell(self, instance):
+        name = subcell_name(instance.cellname, instance.params)
         if name not in self._cells:
             cell = self.layout.create_cell(name)
-            for e in vinst.native_elements.values():
-                if not isinstance(e, Rect):
-                    raise TypeError(f"template {vinst.cellname} holds a {type(e).__name__}")
-                cell.shapes(self.layer(*e.layer)).insert(_box(e))
+            for element in instance.native_elements.values():
+                if not isinstance(element, Rect):
+                    raise TypeError(f"template {instance.cellname} holds a {type(element).__name__}")
+                cell.shapes(self.layer(*element.layer)).insert(_box(element))
             self._cells[name] = cell
         return self._cells[name]
 
@@ -65,11 +64,12 @@ class Writer:
         top = self.layout.create_cell(top_name)
         for _, obj in design.items():
             if isinstance(obj, VirtualInstance):
-                sub = self._subcell(obj)
+                subcell = self._subcell(obj)
                 x, y = (int(v) for v in obj.xy)
-                trans = db.Trans(_TRANSFORMS[obj.transform], x, y)
-                top.insert(db.CellInstArray(sub.cell_index(), trans))
+                transform = db.Trans(_TRANSFORMS[obj.transform], x, y)
+                top.insert(db.CellInstArray(subcell.cell_index(), transform))
             elif isinstance(obj, Pin):
+                # pin shape on the pin purpose, label on the label purpose
                 box = _box(obj)
                 name = obj.layer[0]
                 top.shapes(self.layer(name, "pin")).insert(box)

@@ -1,29 +1,9 @@
-"""Promise files (NAME.json): what a primitive says its layout holds.
+"""Promise files (NAME.json): the dummies and rings a primitive's layout holds, and a block's instances.
 
-    {"cell": str, "prim": "diffpair" | "mirror" | "capmim" | "resarray" | "guardring", "params": {...},
-     "ports": [str, ...],
-     "promises": {"dummies": [{"kind": "mos", "place": str, "box_um": [...], "count": int, "tie": port}
-                              | {"kind": "poly" | "mim", "place": str, "box_um": [...], "tie": port}],
-                  "rings":   [{"kind": "ntap" | "ptap", "net": port, "box_um": [x0, y0, x1, y1]}]}}
-
-A MOS dummy is a count of fingers, boxed by their gates over the diffusion; a poly dummy is one
-resistor segment, boxed by its body; a MiM dummy is one unit, boxed by its capm; a ring is boxed by
-its tap's outer edge.
-
-A block's file places primitives and says how each is connected:
-
-    {"cell": str, "instances": [{"name": str, "cell": str, "promises": path, "x_um": num,
-                                 "y_um": num, "rot": 0 | 90 | 180 | 270, "mirror": bool,
-                                 "nets": {port: block net, ...}}, ...]}
-
-`cell` of an instance is its cell in the block's GDS; `promises` is its primitive's file, relative to
-the block's; the transform is GDS's (mirror about x, then rotate, then move); `nets` names a block net
-for every port of the primitive.
-
-`ports` is in subcircuit order. So that the promises rule (rhizogrid.checks) can rely on every
-promise it reads, a file that is garbled, incomplete or names a net that is not a port is refused
-here, on write and on read. An unknown key is refused too, since a misspelt promise would otherwise
-never be checked.
+A primitive's file names its cell, parameters, ports in subcircuit order and its promises, and a
+block's file places primitives and names a block net for every port of each. A file that is garbled,
+incomplete, names a net that is not a port or holds an unknown key is refused here, on write and on
+read, so that the promises rule (rhizogrid.checks) can rely on every promise it reads.
 """
 import json
 import math
@@ -38,7 +18,7 @@ class PromiseError(ValueError):
     pass
 
 
-def _num(v):
+def _is_number(v):
     return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
@@ -46,9 +26,10 @@ def _fields(obj, spec, where):
     """Check obj is a dict with exactly the keys of spec, each passing its test."""
     if not isinstance(obj, dict):
         raise PromiseError(f"{where}: expected an object, found {type(obj).__name__}")
-    missing = [k for k in spec if k not in obj]
+    missing = [key for key in spec if key not in obj]
     if missing:
         raise PromiseError(f"{where}: missing key {', '.join(missing)}")
+    # an unknown key is refused too, since a misspelt promise would otherwise never be checked
     extra = sorted(set(obj) - set(spec))
     if extra:
         raise PromiseError(f"{where}: unknown key {', '.join(extra)}")
@@ -57,12 +38,14 @@ def _fields(obj, spec, where):
             raise PromiseError(f"{where}.{key}: expected {what}, found {obj[key]!r}")
 
 
-BOX = (lambda v: isinstance(v, list) and len(v) == 4 and all(map(_num, v)) and v[0] < v[2]
+# a MOS dummy is boxed by its gates over the diffusion, a poly dummy by its body, a MiM dummy by its
+# capm and a ring by its tap's outer edge
+BOX = (lambda v: isinstance(v, list) and len(v) == 4 and all(map(_is_number, v)) and v[0] < v[2]
        and v[1] < v[3], "[x0, y0, x1, y1] with x0 < x1, y0 < y1")
 
 
 def check(data, where="promise file"):
-    """Raise PromiseError unless data follows the schema above; return data."""
+    """Raise PromiseError unless data is a primitive's file; return data."""
     _fields(data, {
         "cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
         "prim": (lambda v: v in PRIMS, f"one of {', '.join(PRIMS)}"),
@@ -73,9 +56,9 @@ def check(data, where="promise file"):
     }, where)
     ports = data["ports"]
     is_port = (lambda v: v in ports, f"a port ({', '.join(ports)})")
-    prom = data["promises"]
-    _fields(prom, {"dummies": (lambda v: isinstance(v, list), "a list"),
-                   "rings": (lambda v: isinstance(v, list), "a list")}, f"{where}: promises")
+    promised = data["promises"]
+    _fields(promised, {"dummies": (lambda v: isinstance(v, list), "a list"),
+                       "rings": (lambda v: isinstance(v, list), "a list")}, f"{where}: promises")
     kind = (lambda v: v in DUMMY_KINDS, f"one of {', '.join(DUMMY_KINDS)}")
     place = (lambda v: isinstance(v, str) and v != "", "a place such as 'left end'")
     fields = {
@@ -85,13 +68,14 @@ def check(data, where="promise file"):
                 "tie": is_port},
         "boxed": {"kind": kind, "place": place, "box_um": BOX, "tie": is_port},
     }
-    for i, d in enumerate(prom["dummies"]):
+    # a MOS dummy is a count of fingers, every other kind one unit
+    for i, dummy in enumerate(promised["dummies"]):
         at = f"{where}: dummies[{i}]"
-        if isinstance(d, dict) and d.get("kind") not in DUMMY_KINDS:
-            raise PromiseError(f"{at}.kind: expected {kind[1]}, found {d.get('kind')!r}")
-        _fields(d, fields["mos" if isinstance(d, dict) and d["kind"] == "mos" else "boxed"], at)
-    for i, r in enumerate(prom["rings"]):
-        _fields(r, {
+        if isinstance(dummy, dict) and dummy.get("kind") not in DUMMY_KINDS:
+            raise PromiseError(f"{at}.kind: expected {kind[1]}, found {dummy.get('kind')!r}")
+        _fields(dummy, fields["mos" if isinstance(dummy, dict) and dummy["kind"] == "mos" else "boxed"], at)
+    for i, ring in enumerate(promised["rings"]):
+        _fields(ring, {
             "kind": (lambda v: v in RING_KINDS, f"one of {', '.join(RING_KINDS)}"),
             "net": is_port,
             "box_um": BOX,
@@ -100,27 +84,29 @@ def check(data, where="promise file"):
 
 
 def check_block(data, where="block file"):
-    """Raise PromiseError unless data is a block's file (above); return data."""
+    """Raise PromiseError unless data is a block's file; return data."""
     _fields(data, {"cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
                    "instances": (lambda v: isinstance(v, list) and v != [], "a list of instances")},
             where)
+    # an instance's cell is in the block's GDS and its promise file relative to the block's; the
+    # transform is GDS's (mirror about x, then rotate, then move)
     names = set()
-    for i, inst in enumerate(data["instances"]):
+    for i, instance in enumerate(data["instances"]):
         at = f"{where}: instances[{i}]"
-        _fields(inst, {
+        _fields(instance, {
             "name": (lambda v: isinstance(v, str) and v != "", "an instance name"),
             "cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
             "promises": (lambda v: isinstance(v, str) and v != "", "a promise file's path"),
-            "x_um": (_num, "a number"), "y_um": (_num, "a number"),
+            "x_um": (_is_number, "a number"), "y_um": (_is_number, "a number"),
             "rot": (lambda v: v in (0, 90, 180, 270) and not isinstance(v, bool), "0, 90, 180 or 270"),
             "mirror": (lambda v: isinstance(v, bool), "true or false"),
             "nets": (lambda v: isinstance(v, dict) and all(isinstance(k, str) and isinstance(n, str)
                                                            and n for k, n in v.items()),
                      "an object of port: net"),
         }, at)
-        if inst["name"] in names:
-            raise PromiseError(f"{at}.name: {inst['name']!r} is named twice")
-        names.add(inst["name"])
+        if instance["name"] in names:
+            raise PromiseError(f"{at}.name: {instance['name']!r} is named twice")
+        names.add(instance["name"])
     return data
 
 
@@ -149,7 +135,7 @@ def read(path):
 
 
 def read_any(path):
-    """A primitive's or a block's file, checked: a block's has instances."""
+    """A primitive's or a block's file, checked; a block's has instances."""
     data = _load(path)
     if isinstance(data, dict) and "instances" in data:
         return check_block(data, str(path))

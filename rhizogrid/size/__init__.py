@@ -1,2 +1,1 @@
-"""`rhizogrid size tia`: the op-amp and the TIA sized from the fit, after Allen and Holberg's
-two-stage procedure, their predicted poles held against ngspice's AC response."""
+"""The op-amp and the TIA sized from the square-law fit, their poles held against ngspice."""

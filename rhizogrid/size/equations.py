@@ -1,7 +1,7 @@
-"""The design equations: the square law of eq. 1 and the two-stage op-amp's poles, eq. 3 and 4, of
-*Cryogenic transimpedance amplifier for micromechanical capacitive sensors* (Sec. III.A and IV), with
-Allen and Holberg's phase margin of the two-pole, one-zero op-amp (*CMOS Analog Circuit Design*, the
-two-stage op-amp). SI units throughout: A, V, F, S, rad/s; a pole in Hz is named so.
+"""Design equations of the two-stage op-amp and the TIA, in SI units with poles in rad/s unless named _hz.
+Eq. 1, 3 and 4 are those of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*
+(Sec. III.A and IV), and the phase margin is Allen and Holberg's two-pole, one-zero model (*CMOS Analog
+Circuit Design*).
 """
 import math
 
@@ -30,8 +30,7 @@ def p1_rad(i5, lam2, lam4, i6, lam6, lam7, gm6, cc):
 
 
 def p2_rad(gm6, cc, c1, c2):
-    """eq. 4: p2 = gm6 Cc / (C1 C2 + C2 Cc + C1 Cc), rad/s; C1 and C2 load the first and the second
-    stage's output."""
+    """eq. 4: p2 = gm6 Cc / (C1 C2 + C2 Cc + C1 Cc), C1 and C2 on the first and second stage."""
     return gm6 * cc / (c1 * c2 + c2 * cc + c1 * cc)
 
 
@@ -49,27 +48,27 @@ def gain_vv(gm1, gds2, gds4, gm6, gds6, gds7):
 
 
 def opamp(s, a0, p1, p2, z):
-    """A(s) of the two-pole, one-right-half-plane-zero op-amp (p1, p2, z in rad/s, positive)."""
+    """A(s) of the two-pole op-amp with a right-half-plane zero, all positive rad/s."""
     return a0 * (1 - s / z) / ((1 + s / p1) * (1 + s / p2))
 
 
 def feedback(s, rf, cf, cin):
-    """beta(s) of the TIA: the divider of Z_f (R_f parallel C_f) over the capacitance at `in`."""
+    """beta(s) of the TIA, Z_f (R_f parallel C_f) over the capacitance at `in`."""
     return (1 + s * rf * cf) / (1 + s * rf * (cf + cin))
 
 
 def margin_deg(f_hz, t):
-    """Phase margin of the loop gain t sampled on the ascending grid f_hz: 180 deg plus the
-    unwrapped phase where |t| first falls through 1, interpolated in log f. ValueError when |t|
-    does not cross 1 on the grid."""
-    mag = np.abs(t)
-    below = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    """(phase margin deg, crossover Hz) of the loop gain t on the ascending grid f_hz."""
+    magnitude = np.abs(t)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if below.size == 0:
         raise ValueError("the loop gain does not cross 1 on the frequency grid")
     n = below[0]
     phase = np.degrees(np.unwrap(np.angle(t)))
+
+    # first crossing, interpolated in log f
     x = np.log10(f_hz)
-    a = (0 - np.log10(mag[n])) / (np.log10(mag[n + 1]) - np.log10(mag[n]))
+    a = (0 - np.log10(magnitude[n])) / (np.log10(magnitude[n + 1]) - np.log10(magnitude[n]))
     return 180 + phase[n] + a * (phase[n + 1] - phase[n]), 10 ** (x[n] + a * (x[n + 1] - x[n]))
 
 
@@ -78,15 +77,14 @@ def grid_hz(lo=1.0, hi=1e10, per_decade=200):
 
 
 def thermal_en2(temp_c, gm1, gm3):
-    """Input-referred white noise of the two-stage op-amp, V^2/Hz: both halves of the pair and of
-    the mirror, 8kT/(3 gm) each, the mirror's referred through (gm3/gm1)^2."""
+    """Input-referred white noise of the op-amp, V^2/Hz, from the pair and the mirror."""
     kt = K_BOLTZMANN * (temp_c + T0_K)
+    # 8kT/(3 gm) a device, the mirror's referred through (gm3/gm1)^2
     return 2 * (8 * kt / 3) / gm1 * (1 + gm3 / gm1)
 
 
 def tia_in2(temp_c, rf, en2, f_hz, c_in_total):
-    """Input-referred current noise of the TIA, A^2/Hz: R_f's 4kT/R_f, and e_n across the impedance
-    at `in` (R_f parallel with C_s, C_f and the op-amp's input)."""
+    """Input-referred current noise of the TIA, A^2/Hz, from R_f and e_n across the impedance at `in`."""
     kt = K_BOLTZMANN * (temp_c + T0_K)
     w = 2 * math.pi * f_hz
     return 4 * kt / rf + en2 * (1 / rf ** 2 + (w * c_in_total) ** 2)

@@ -1,12 +1,7 @@
-"""Least-squares fit of the two-pole, one-zero op-amp A(s) = a0 (1 + b s) / (1 + a1 s + a2 s^2) to
-an AC response, by Sanathanan and Koerner's iteration: each pass solves the linear problem
-H (1 + a1 s + a2 s^2) = a0 (1 + b s) weighted by 1 / |previous denominator| and 1 / |H|, so that
-the error minimised tends to the relative error of H itself. s is scaled by 2 pi 1 MHz to keep the
-columns of the least-squares matrix of one order.
-
-Returns p1 < p2 (rad/s, the poles' magnitudes), z (rad/s, positive for a right-half-plane zero)
-and a0. A fit whose poles are not both real and in the left half-plane, or that has not settled
-within MAX_PASSES, is an error, never a number.
+"""Least-squares fit of A(s) = a0 (1 + b s) / (1 + a1 s + a2 s^2) to an AC response, by Sanathanan and
+Koerner's iteration. Each pass solves H (1 + a1 s + a2 s^2) = a0 (1 + b s) weighted by 1 / |previous
+denominator| and 1 / |H|, so that the error minimised tends to the relative error of H. A fit whose
+poles are not two real left-half-plane poles, or that does not settle, raises PoleFitError.
 """
 import math
 
@@ -15,6 +10,7 @@ import numpy as np
 MAX_PASSES = 50
 SETTLED = 1e-9          # relative change of a1, a2 and b between passes
 MIN_POINTS = 10
+# s scaled by 2 pi 1 MHz, which keeps the columns of the least-squares matrix of one order
 W_SCALE = 2 * math.pi * 1e6
 
 
@@ -23,8 +19,11 @@ class PoleFitError(ValueError):
 
 
 def fit(f_hz, h):
+    """p1 < p2 and z (rad/s, z positive in the right half-plane) and a0."""
     f = np.asarray(f_hz, dtype=float)
     h = np.asarray(h, dtype=complex)
+
+    # input checks
     if f.shape != h.shape or f.size < MIN_POINTS:
         raise PoleFitError(f"{f.size} points ({h.size} values); a fit needs {MIN_POINTS} or more, "
                            "one value a frequency")
@@ -34,21 +33,25 @@ def fit(f_hz, h):
         raise PoleFitError("frequencies must be positive and ascending")
     if np.any(h == 0):
         raise PoleFitError("the response is zero at some frequency")
+
+    # weighted passes
     s = 2j * np.pi * f / W_SCALE
     x = np.zeros(4)                     # a1, a2, a0, a0 b
     for n in range(1, MAX_PASSES + 1):
-        den = 1 + x[0] * s + x[1] * s * s
-        wt = 1 / (np.abs(den) * np.abs(h))
-        m = np.column_stack([-h * s, -h * s * s, np.ones_like(s), s]) * wt[:, None]
-        rhs = h * wt
-        new, *_ = np.linalg.lstsq(np.vstack([m.real, m.imag]), np.concatenate([rhs.real, rhs.imag]),
-                                  rcond=None)
+        denominator = 1 + x[0] * s + x[1] * s * s
+        weight = 1 / (np.abs(denominator) * np.abs(h))
+        matrix = np.column_stack([-h * s, -h * s * s, np.ones_like(s), s]) * weight[:, None]
+        rhs = h * weight
+        new, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                  np.concatenate([rhs.real, rhs.imag]), rcond=None)
         change = np.max(np.abs(new - x) / np.maximum(np.abs(new), 1e-300))
         x = new
         if change < SETTLED:
             break
     else:
         raise PoleFitError(f"the fit did not settle in {MAX_PASSES} passes")
+
+    # poles and zero
     a1, a2, a0, a0b = x
     roots = np.roots([a2, a1, 1.0])
     if np.any(np.abs(roots.imag) > 1e-9 * np.abs(roots.real)) or np.any(roots.real >= 0):

@@ -1,18 +1,18 @@
-"""What `size tia` prints and writes: the sizes, the input range and, per corner, the predicted poles
-(eq. 3 and 4 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*, in Hz)
-against the fit of ngspice's AC response, the gap as ratios (simulated over predicted), as the paper
-gives its own (1.4 kHz predicted against 20 kHz measured, a ratio of 14)."""
+"""What `size tia` prints and writes: the printed tables, the report doc/sizing.md and tia.json.
+Predicted poles are set against ngspice's as ratios, simulated over predicted, as the paper sets
+its own (1.4 kHz predicted against 20 kHz measured, a ratio of 14).
+"""
 import json
 from pathlib import Path
 
 from rhizogrid import kit
-from rhizogrid.size import cells
+from rhizogrid.size import cells, procedure
 
 GAP = (("p1_hz", "p1, Hz (eq. 3)"), ("p2_hz", "p2, Hz (eq. 4)"), ("z_hz", "z, Hz (gm6/Cc)"),
        ("a0_vv", "A0, V/V"), ("ugf_hz", "UGF, Hz"), ("pm_deg", "PM, deg"))
 
 
-def _eng(v):
+def _engineering(v):
     for scale, suffix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"),
                           (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
         if abs(v) >= scale:
@@ -20,50 +20,105 @@ def _eng(v):
     return f"{v:.3g}"
 
 
+def _and(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def size_rows(design):
     rows = [("device", "model", "W um", "L um", "fingers x W um")]
-    for name, d in design["sizes"].items():
-        rows.append((name, kit.PREFIX + d["device"], f"{d['w_um']:.3f}", f"{d['l_um']:g}",
-                     f"{d['m']} x {d['w_finger_um']:.3f}"))
+    for name, device in design["sizes"].items():
+        rows.append((name, kit.PREFIX + device["device"], f"{device['w_um']:.3f}", f"{device['l_um']:g}",
+                     f"{device['m']} x {device['w_finger_um']:.3f}"))
     return rows
 
 
 def passive_lines(design):
     tt = design["corners"]["tt"]
-    u = design["mim_unit_um"]
+    unit = design["mim_unit_um"]
     return [f"I_bias = {design['ibias_a'] * 1e6:g} uA (sunk from ibias; I5 = {design['i5_a'] * 1e6:g} uA, "
             f"I6 = {design['i6_a'] * 1e6:g} uA)",
-            f"C_c = {design['cc_units']} x cap_mim_m3_1 {u:g} x {u:g} um = {tt['cc_f'] * 1e12:.3f} pF at tt",
-            f"C_f = {design['cf_units']} x cap_mim_m3_1 {u:g} x {u:g} um = {tt['cf_f'] * 1e12:.3f} pF at tt",
-            f"R_f = {design['rf_segments']} x res_xhigh_po w {design['rf_w_um']:g} l {design['rf_l_um']:g} um "
+            f"C_c = {design['cc_units']} x cap_mim_m3_1 {unit:g} x {unit:g} um = {tt['cc_f'] * 1e12:.3f} pF "
+            "at tt",
+            f"C_f = {design['cf_units']} x cap_mim_m3_1 {unit:g} x {unit:g} um = {tt['cf_f'] * 1e12:.3f} pF "
+            "at tt",
+            f"R_f = {design['rf_segments']} x res_xhigh_po w {design['rf_w_um']:g} l "
+            f"{design['rf_l_um']:g} um "
             f"= {tt['rf_ohm'] / 1e3:.1f} kOhm at tt, 27 C",
             f"C1 = {design['c1_f'] * 1e15:.0f} fF (M6's gate), C2 = {design['c2_f'] * 1e12:g} pF, "
             f"C_in = {design['cin_f'] * 1e15:.0f} fF (the pair's, at in)"]
 
 
+def passive_rows(design):
+    tt = design["corners"]["tt"]
+    unit = design["mim_unit_um"]
+    mim = f"cap_mim_m3_1 {unit:g} x {unit:g} um"
+    return [("element", "made of", "value at tt"),
+            ("I_bias", "sunk from ibias", f"{design['ibias_a'] * 1e6:g} uA"),
+            ("I5", "M5, the tail", f"{design['i5_a'] * 1e6:g} uA"),
+            ("I6", "M6 and M7", f"{design['i6_a'] * 1e6:g} uA"),
+            ("C_c", f"{design['cc_units']} x {mim}", f"{tt['cc_f'] * 1e12:.3f} pF"),
+            ("C_f", f"{design['cf_units']} x {mim}", f"{tt['cf_f'] * 1e12:.3f} pF"),
+            ("R_f", f"{design['rf_segments']} x res_xhigh_po w {design['rf_w_um']:g} l "
+             f"{design['rf_l_um']:g} um", f"{tt['rf_ohm'] / 1e3:.1f} kOhm at 27 C"),
+            ("C1", "M6's gate", f"{design['c1_f'] * 1e15:.0f} fF"),
+            ("C2", "the load", f"{design['c2_f'] * 1e12:g} pF"),
+            ("C_in", "the pair, at in", f"{design['cin_f'] * 1e15:.0f} fF")]
+
+
+def procedure_steps(design):
+    """One sentence a step, numbered as procedure's _step functions."""
+    sizes, worst, given = design["sizes"], design["worst"], design["input"]
+    predicted = design["corners"]
+    pair, mirror, source = sizes["M1"], sizes["M3"], sizes["M5"]
+    unit = design["mim_unit_um"]
+    noise = predicted[worst["noise"]]["in_a"]
+    return [
+        f"The pair M1/M2 is sized for {procedure.OFFSET_3SIGMA_V * 1e3:g} mV of offset at 3 sigma from "
+        f"its own and the mirror's mismatch, which takes W L = {pair['w_um'] * pair['l_um']:.0f} um2 a "
+        f"side at L = {pair['l_um']:g} um.",
+        f"I_bias = I5 = {design['ibias_a'] * 1e6:g} uA puts the pair at {procedure.PAIR_VOV_V:g} V of "
+        "overdrive at tt. The overdrive is "
+        + _and(f"{p['vov1_v']:.3f} V at {corner}" for corner, p in predicted.items())
+        + ", inside the fit window.",
+        f"C_c is {design['cc_units']} units of {unit:g} x {unit:g} um, for a GBW of "
+        f"{procedure.GBW_MARGIN:g} x {given['gbw_hz'] / 1e6:g} MHz at {worst['gbw']}, the slowest corner.",
+        f"The mirror M3/M4 is set at {procedure.MIRROR_VOV_V:g} V of overdrive with L = "
+        f"{mirror['l_um']:g} um, and the sources M5/M8 at {procedure.SOURCE_VOV_V:g} V with L = "
+        f"{source['l_um']:g} um (overdrives at tt). M8 equals M5, so I5 = I_bias.",
+        f"M6 carries I6 = {design['i6_a'] * 1e6:.0f} uA, for p2 >= {procedure.P2_OVER_GB:g} GB and "
+        f"z >= {procedure.Z_OVER_GB:g} GB at every corner. M7 takes (W/L)7 = (W/L)5 I6 / I5.",
+        f"C_f is {design['cf_units']} units, for a loop margin of {procedure.LOOP_PM_DEG:g} deg or more "
+        f"with C_s = {given['cs_f'] * 1e12:g} pF.",
+        f"The thermal noise at {procedure.F_SIGNAL_HZ / 1e3:g} kHz is {noise * 1e12:.3f} pA/rtHz at "
+        f"{worst['noise']}, the noisiest corner, against a limit of {procedure.NOISE_MAX_A * 1e12:g} "
+        "pA/rtHz."]
+
+
 def corner_rows(design):
     rows = [("corner", "ICMR V", "R_f kOhm", "in pA/rtHz", "e_n nV/rtHz", "loop PM deg", "Z_t kOhm")]
-    for c, p in design["corners"].items():
-        rows.append((c, f"{p['icmr_bottom_v']:.3f} to {p['icmr_top_v']:.3f}", f"{p['rf_ohm'] / 1e3:.1f}",
-                     f"{p['in_a'] * 1e12:.3f}", f"{p['en_v'] * 1e9:.1f}", f"{p['loop_pm_deg']:.1f}",
-                     f"{p['zt_ohm'] / 1e3:.1f}"))
+    for corner, p in design["corners"].items():
+        rows.append((corner, f"{p['icmr_bottom_v']:.3f} to {p['icmr_top_v']:.3f}",
+                     f"{p['rf_ohm'] / 1e3:.1f}", f"{p['in_a'] * 1e12:.3f}", f"{p['en_v'] * 1e9:.1f}",
+                     f"{p['loop_pm_deg']:.1f}", f"{p['zt_ohm'] / 1e3:.1f}"))
     return rows
 
 
 def gap_rows(design, sims):
     rows = [("corner", "figure", "predicted", "ngspice", "ratio")]
-    for c, p in design["corners"].items():
-        m = sims[c]["measured"]
+    for corner, p in design["corners"].items():
+        measured = sims[corner]["measured"]
         for key, label in GAP:
-            rows.append((c, label, _eng(p[key]), _eng(m[key]), f"{m[key] / p[key]:.2f}"))
+            rows.append((corner, label, _engineering(p[key]), _engineering(measured[key]),
+                         f"{measured[key] / p[key]:.2f}"))
     return rows
 
 
 def region_rows(sims):
     names = list(next(iter(sims.values()))["regions"])
-    rows = [("corner",) + tuple(f"{n} V" for n in names)]
-    for c, s in sims.items():
-        rows.append((c,) + tuple(f"{s['regions'][n]:+.3f}" for n in names))
+    rows = [("corner",) + tuple(f"{name} V" for name in names)]
+    for corner, sim in sims.items():
+        rows.append((corner,) + tuple(f"{sim['regions'][name]:+.3f}" for name in names))
     return rows
 
 
@@ -81,7 +136,8 @@ def markdown(rows):
 def printed(design, sims):
     return "\n\n".join([text(size_rows(design)), "\n".join(passive_lines(design)),
                         text(corner_rows(design)),
-                        "predicted against ngspice (ratio = ngspice / predicted):\n" + text(gap_rows(design, sims)),
+                        "predicted against ngspice (ratio = ngspice / predicted):\n"
+                        + text(gap_rows(design, sims)),
                         "saturation margin |V_DS| - V_DSAT per device:\n" + text(region_rows(sims))])
 
 
@@ -89,40 +145,49 @@ def doc(design, sims, head):
     worst = design["worst"]
     return "\n".join([
         "# Sizing of the TIA", "",
-        "Generated by `rhizogrid size tia` (the module rhizogrid.size.report); do not edit, run the "
+        "Generated by `rhizogrid size tia` (the module rhizogrid.size.report). Do not edit it, run the "
         "command again.", "",
-        f"Run: {head['run_utc']} UTC, source commit {head['commit']}, {head['ngspice']}, kit {kit.KIT}.",
-        f"Command: `{head['command']}`.",
-        f"Fit read: {', '.join(head['fits'])}.", "",
-        "Procedure (Allen and Holberg, *CMOS Analog Circuit Design*, two-stage op-amp; the op-amp of "
-        "*Cryogenic transimpedance amplifier for micromechanical capacitive sensors*, Fig. 4):", ""]
-        + [f"{n}. {s}" for n, s in enumerate(design["steps"], 1)] + ["",
-        "## Sizes", "", markdown(size_rows(design)), ""]
-        + [f"- {line}" for line in passive_lines(design)] + ["",
-        "## Per corner (predicted by the square law)", "",
-        "tt at 27 C, ss at 125 C with res and cap high, ff at -40 C with res and cap low. R_f with its "
-        "card's tc1 and tc2; noise is thermal only (the pair, the mirror and R_f), at 50 kHz with C_s.",
-        "", markdown(corner_rows(design)), "",
-        f"Worst corners: GBW {worst['gbw']}, input range top {worst['icmr_top']}, op-amp margin "
-        f"{worst['pm']}, loop margin {worst['loop_pm']}, noise {worst['noise']}.", "",
-        "## Poles: predicted against ngspice", "",
-        "Predicted: eq. 3 and eq. 4 (divided by 2 pi), z = gm6/C_c, A0 and the margin of the two-pole, "
-        "one-zero model. ngspice: the ol bench on cells/ota.spice; p1, p2 and z from a least-squares fit "
-        "of the two-pole, one-zero model to the AC response up to where |A| falls under 0.3; UGF and "
-        "margin read from the response itself.", "",
+        "We size the two-stage Miller op-amp of Fig. 4 of *Cryogenic transimpedance amplifier for "
+        "micromechanical capacitive sensors* and the feedback network of the TIA, by Allen and Holberg's "
+        "two-stage procedure (*CMOS Analog Circuit Design*) on the square law fitted at tt, ss and ff. "
+        "The op-amp has an lvt PMOS input pair (M1/M2) with its bulk on its source, an lvt NMOS mirror "
+        "(M3/M4) and second stage (M6), and PMOS current sources (M5 the tail, M7 the load, M8 the bias "
+        "diode). C_c and C_f are arrays of equal MiM units, and R_f is a string of equal res_xhigh_po "
+        "segments.", "",
+        "## Sizes", "", markdown(size_rows(design)), "", markdown(passive_rows(design)), "",
+        "## Procedure", ""]
+        + [f"{n}. {step}" for n, step in enumerate(procedure_steps(design), 1)] + ["",
+        "## Predicted figures per corner", "",
+        "The tt corner is at 27 C, ss at 125 C with res and cap high, and ff at -40 C with res and cap low. "
+        "R_f follows tc1 and tc2 of its model card. The noise is thermal only (the pair, the mirror "
+        "and R_f), at 50 kHz with C_s.", "", markdown(corner_rows(design)), "",
+        f"The worst corners are {worst['gbw']} for GBW, {worst['icmr_top']} for the top of the input "
+        f"range, {worst['pm']} for the margin of the op-amp alone, {worst['loop_pm']} for the loop "
+        f"margin and {worst['noise']} for the noise.", "",
+        "## Poles against ngspice", "",
+        "The predicted poles are eq. 3 and eq. 4 divided by 2 pi, with z = gm6/C_c, and A0 and the "
+        "margin come from the two-pole, one-zero model. ngspice runs the ol bench on cells/ota.spice. "
+        "Its p1, p2 and z are a least-squares fit of the same model to the AC response up to where |A| "
+        "falls under 0.3, and its UGF and margin are read from the response itself. The ratio is "
+        "ngspice over predicted.", "",
         markdown(gap_rows(design, sims)), "",
         "## Saturation", "",
-        "The margin of V_DS over V_DSAT (magnitudes, V) of each device's first finger at the ol "
-        "bench's operating point (ngspice's BSIM4 values); every device is meant to be in saturation.",
-        "", markdown(region_rows(sims)), "",
+        "The table gives the margin of V_DS over V_DSAT (magnitudes, V) of the first finger of each "
+        "device at the operating point of the ol bench, from the BSIM4 values of ngspice. Every device "
+        "must be in saturation.", "", markdown(region_rows(sims)), "",
         "## Not run here", "",
-        "The loop margin, Z_t and noise above are the model's; ngspice ran the op-amp alone (the ol "
-        "bench). The TIA's own benches (loop, zt, noise, offset) and mismatch are not run by `size`. "
-        "The pole fit is held against ngspice's .pz at tt only, by the unit tests.", ""])
+        "The loop margin, Z_t and noise above are the model's, because ngspice ran the op-amp alone on "
+        "the ol bench. The benches of the TIA (loop, zt, noise, offset) and mismatch are not run by "
+        "`size`. The pole fit is held against ngspice's .pz at tt only, by the unit tests.", "",
+        "## Run", "",
+        f"This report was written at {head['run_utc']} UTC from source commit {head['commit']}, with "
+        f"{head['ngspice']} and kit {kit.KIT}, by `{head['command']}`. The fits read were "
+        f"{_and(head['fits'])}.", ""])
 
 
 def write_json(path, head, design, sims):
-    doc_ = dict(head, design=design, ngspice={c: {"measured": s["measured"], "regions": s["regions"],
-                                                 "op": s["op"]} for c, s in sims.items()},
-                ports=cells.PORTS)
-    Path(path).write_text(json.dumps(doc_, indent=1) + "\n")
+    record = dict(head, design=design, ngspice={corner: {"measured": sim["measured"],
+                                                         "regions": sim["regions"], "op": sim["op"]}
+                                                for corner, sim in sims.items()},
+                  ports=cells.PORTS)
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")

@@ -1,20 +1,10 @@
 """Unit MiM capacitor array (cap_mim_m3_1): ratio groups on a common centroid, ringed by dummies.
 
-Every capacitor is a count of equal units, so a ratio is a ratio of counts and holds over the
-MiM's oxide and corner; the groups share a centroid (centroid.py) so that a gradient across the
-array moves them together, and a ring of dummy units gives every active unit the same neighbours
-(the edge units would otherwise see other etch and fringe). A dummy's plates are both tied to `tie`.
-
-Each unit's top plate drops a met4 tab from its via3 into the channel under its row, and its bottom
-plate (met3) raises a met3 tab into the channel over its row. In a channel, met2 tracks run one
-for each net: the row above's top plates first, then tie, then the row below's bottom plates, so
-that no tab crosses its own group's other track and no group's top track lies beside its own
-bottom track (that coupling would add to one group alone and move the ratio). The tracks of a net
-meet a met3 collector, which carries the port: the top plates' and tie at the array's left, the
-bottom plates' at its right. Every metal3 that is not a plate keeps capm.11's 1.34 um from each
-capm (Magic's rule), and plates keep capm.2b's 1.2 um apart.
-Ports, in subcircuit order: top1 bot1 top2 bot2 ... tie (group i as given by --groups; tie only
-when the array has a dummy), then the guard ring's net when there is one (sub or well).
+Every capacitor is a count of equal units, so a ratio holds over the MiM's oxide and corner, and
+the groups share a centroid so that a gradient across the array moves them together. A ring of
+dummy units, both plates on tie, gives the edge units the same etch and fringe as the inner ones.
+Each plate reaches a met2 track in a channel between the rows, and a net's tracks meet a met3
+collector beside the array that carries its port.
 """
 from dataclasses import dataclass
 
@@ -22,7 +12,7 @@ from .. import Design
 from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import mim, mim_geometry
 from . import centroid, ring
-from .emit import command_line, header, write
+from .emit import command_line, subcircuit, write
 from .shapes import box, pin, rect
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -46,7 +36,7 @@ class Spec:
     ring: str = None        # a guard ring around it all: ptap or ntap
 
     @property
-    def groups(self):
+    def group_count(self):
         return len(self.counts)
 
     @property
@@ -54,28 +44,31 @@ class Spec:
         return self.dummies > 0 or centroid.DUMMY in "".join(self.rows)
 
     def ports(self):
+        # subcircuit order: top1 bot1 top2 bot2 ..., tie, guard ring
         tie = ["tie"] if self.has_dummies else []
         guard = [ring.guard_net(self.ring)] if self.ring else []
-        return [p for g in range(1, self.groups + 1) for p in (f"top{g}", f"bot{g}")] + tie + guard
+        plates = [port for g in range(1, self.group_count + 1) for port in (f"top{g}", f"bot{g}")]
+        return plates + tie + guard
 
     def nets(self):
-        """Track order in a channel: top plates, tie (when there are dummies), bottom plates; the
-        groups in order of count (largest first, then as given), as the grid deals them, so that
-        the same counts in another order give the same layout, renamed."""
-        g = [i + 1 for i in sorted(range(self.groups), key=lambda i: (-self.counts[i], i))]
+        """Track order in a channel, top track first."""
+        # The row above's top plates come first, then tie, then the row below's bottom plates: no tab
+        # crosses its own group's other track, and no group's top track lies beside its own bottom
+        # track, a coupling that would add to one group alone and move the ratio. Groups go largest
+        # first, as the grid deals them, so the same counts in another order give the same layout.
+        order = [i + 1 for i in sorted(range(self.group_count), key=lambda i: (-self.counts[i], i))]
         tie = ["tie"] if self.has_dummies else []
-        return [f"top{i}" for i in g] + tie + [f"bot{i}" for i in g]
+        return [f"top{i}" for i in order] + tie + [f"bot{i}" for i in order]
 
     def cells(self):
-        """The full grid with its dummy rings: a group index or None for a dummy, top row first,
-        and whether a dummy is of the ring."""
-        d, cols = self.dummies, len(self.rows[0]) + 2 * self.dummies
-        out = [[(None, True)] * cols for _ in range(d)]
+        """The grid with its dummy rings, top row first: (group index or None, of the ring)."""
+        depth, width = self.dummies, len(self.rows[0]) + 2 * self.dummies
+        out = [[(None, True)] * width for _ in range(depth)]
         for row in self.rows:
-            inner = [(None, False) if ch == centroid.DUMMY else (ord(ch) - ord("A"), False)
-                     for ch in row]
-            out.append([(None, True)] * d + inner + [(None, True)] * d)
-        out += [[(None, True)] * cols for _ in range(d)]
+            inner = [(None, False) if letter == centroid.DUMMY else (ord(letter) - ord("A"), False)
+                     for letter in row]
+            out.append([(None, True)] * depth + inner + [(None, True)] * depth)
+        out += [[(None, True)] * width for _ in range(depth)]
         return out
 
 
@@ -91,99 +84,108 @@ def _nm(um):
     return R.snap(float(um) * 1000)
 
 
-def build(sp):
-    """Draw the array. Returns (design, units, promises): units as (group or None, x, y) of each
-    capm's lower left corner, nm."""
-    cells = sp.cells()[::-1]                    # bottom row first
-    nrow = len(cells)
-    nets = sp.nets()
-    m = R.CAPM_M3_ENC
-    px = sp.w + 2 * m + R.BOT_PLATE_SPACE
-    # a channel: capm.11 (1.2 um past each plate) above and below, a pad's pitch a net between
-    channel = 2 * R.BOT_PLATE_SPACE + len(nets) * TRACK_PITCH
-    py = sp.l + 2 * m + channel
-    # the top plate's via3 in the capm's lower left corner (capm.4 from both edges), so that its met4
-    # tab has bottom plate on one side only; the bottom plate's tab at the right edge
-    tx = R.CAPM_VIA3_ENC + R.VIA3 // 2
-    bx = sp.w - TAB3_W // 2
-    unit = dict(w=sp.w, l=sp.l, via_x=tx)
+def _plates(group):
+    """(top, bottom) nets of a unit; a dummy has both on tie."""
+    if group is None:
+        return "tie", "tie"
+    return f"top{group + 1}", f"bot{group + 1}"
+
+
+def build(array):
+    """Draw the array; returns (design, units as (group, x, y) of each capm's corner, promises)."""
+    cells = array.cells()[::-1]                 # bottom row first
+    row_count = len(cells)
+    nets = array.nets()
+    margin = R.CAPM_M3_ENC
+    pitch_x = array.w + 2 * margin + R.BOT_PLATE_SPACE
+    # channel: capm.11 to both plates, a pad pitch a net
+    channel_height = 2 * R.BOT_PLATE_SPACE + len(nets) * TRACK_PITCH
+    pitch_y = array.l + 2 * margin + channel_height
+    # The top plate's via3 sits in the capm's lower left corner (capm.4 from both edges), so that its
+    # met4 tab has bottom plate on one side only. The bottom plate's tab is at the right edge.
+    top_tab_x = R.CAPM_VIA3_ENC + R.VIA3 // 2
+    bottom_tab_x = array.w - TAB3_W // 2
+    unit = dict(w=array.w, l=array.l, via_x=top_tab_x)
     via_top = mim_geometry(unit)["via3"][1] + R.VIA3 // 2 + R.M4_ENC_VIA3
-    dsn = Design(name=sp.name, libname="rhizogrid")
+    design = Design(name=array.name, libname="rhizogrid")
 
-    def track_y(c, net):
-        """Centre of a net's track in channel c (channel c lies under row c)."""
-        return c * py + channel - R.BOT_PLATE_SPACE - PAD // 2 - nets.index(net) * TRACK_PITCH
+    def track_y(channel, net):
+        """Centre of a net's track in a channel; channel c lies under row c."""
+        return (channel * pitch_y + channel_height - R.BOT_PLATE_SPACE - PAD // 2
+                - nets.index(net) * TRACK_PITCH)
 
-    units, dummies, tracks = [], [], {}         # tracks: (channel, net) -> users' x
+    units, dummies, tracks = [], [], {}         # tracks: (channel, net) -> x of its tabs
     for r, row in enumerate(cells):
-        y = r * py + channel + m
+        y = r * pitch_y + channel_height + margin
         for j, (group, of_ring) in enumerate(row):
-            x = j * px
+            x = j * pitch_x
             inst = mim.generate(name=f"c{r}_{j}", params=unit)
             inst.xy = [x, y]
-            dsn.append(inst)
+            design.append(inst)
             units.append((group, x, y))
-            top, bot = (f"top{group + 1}", f"bot{group + 1}") if group is not None else ("tie", "tie")
+            top, bottom = _plates(group)
             if group is None:
-                i = nrow - 1 - r
-                dummies.append(dict(kind="mim", place=f"{'ring' if of_ring else 'fill'} row {i} col {j}",
-                                    box_um=[round(v / 1000, 3) for v in (x, y, x + sp.w, y + sp.l)],
+                place = f"{'ring' if of_ring else 'fill'} row {row_count - 1 - r} col {j}"
+                dummies.append(dict(kind="mim", place=place,
+                                    box_um=[round(v / 1000, 3) for v in (x, y, x + array.w, y + array.l)],
                                     tie="tie"))
-            # the top plate's met4 tab down into the channel under the row, to a pad on its
-            # track: via3 onto met3, via2 onto met2
-            ty = track_y(r, top)
-            rect(dsn, x + tx - TAB4_W // 2, ty - TAB4_W // 2, x + tx + TAB4_W // 2, y + via_top, "met4")
+
+            # top plate: met4 tab down
+            tab_x, track = x + top_tab_x, track_y(r, top)
+            rect(design, tab_x - TAB4_W // 2, track - TAB4_W // 2, tab_x + TAB4_W // 2, y + via_top, "met4")
             for layer, size in (("via3", R.VIA3), ("met3", PAD), ("via2", R.VIA2)):
-                box(dsn, layer, x + tx, ty, size, size)
-            # the bottom plate's met3 tab up into the channel over the row, via2 onto its track:
-            # neither tab crosses its own group's other track
-            by = track_y(r + 1, bot)
-            rect(dsn, x + bx - TAB3_W // 2, y + sp.l + m, x + bx + TAB3_W // 2, by + PAD // 2, "met3")
-            box(dsn, "via2", x + bx, by, R.VIA2, R.VIA2)
-            tracks.setdefault((r, top), []).append(x + tx)
-            tracks.setdefault((r + 1, bot), []).append(x + bx)
+                box(design, layer, tab_x, track, size, size)
+            tracks.setdefault((r, top), []).append(tab_x)
 
-    # collectors, capm.11 from the outer columns' capm: the top plates' and tie at the left, the
-    # bottom plates' at the right, so that no group's top and bottom wires run side by side
-    left = [n for n in nets if not n.startswith("bot")]
-    right = [n for n in nets if n.startswith("bot")]
-    x_right = (len(cells[0]) - 1) * px + sp.w
-    xcol = {net: -m - R.BOT_PLATE_SPACE - COLLECTOR_W // 2 - k * COLLECTOR_PITCH
-            for k, net in enumerate(left)}
-    xcol.update({net: x_right + m + R.BOT_PLATE_SPACE + COLLECTOR_W // 2 + k * COLLECTOR_PITCH
-                 for k, net in enumerate(right)})
+            # bottom plate: met3 tab up
+            tab_x, track = x + bottom_tab_x, track_y(r + 1, bottom)
+            rect(design, tab_x - TAB3_W // 2, y + array.l + margin, tab_x + TAB3_W // 2, track + PAD // 2,
+                 "met3")
+            box(design, "via2", tab_x, track, R.VIA2, R.VIA2)
+            tracks.setdefault((r + 1, bottom), []).append(tab_x)
+
+    x_right = (len(cells[0]) - 1) * pitch_x + array.w
+    _collectors(design, nets, tracks, track_y, x_right)
+    # the array has no tap of its own, so a ptap guard ring's net is a port of its own
+    rings = [ring.guard_around(design, array.ring, ring.guard_net(array.ring))] if array.ring else []
+    return design, units, dict(dummies=dummies, rings=rings)
+
+
+def _collectors(design, nets, tracks, track_y, x_right):
+    """met3 collectors with their port pins, and the met2 tracks out to them."""
+    # top plates and tie left, bottom plates right, so that no group's two wires run side by side
+    left = [net for net in nets if not net.startswith("bot")]
+    right = [net for net in nets if net.startswith("bot")]
+    reach = R.CAPM_M3_ENC + R.BOT_PLATE_SPACE + COLLECTOR_W // 2
+    collector_x = {net: -reach - k * COLLECTOR_PITCH for k, net in enumerate(left)}
+    collector_x.update({net: x_right + reach + k * COLLECTOR_PITCH for k, net in enumerate(right)})
+
+    # collectors, pinned at the top
     for net in nets:
-        ys = [track_y(c, n) for c, n in tracks if n == net]
-        xc = xcol[net]
-        top = max(ys) + PAD // 2
-        rect(dsn, xc - COLLECTOR_W // 2, min(ys) - PAD // 2, xc + COLLECTOR_W // 2, top, "met3")
-        pin(dsn, xc - COLLECTOR_W // 2, top - COLLECTOR_W, xc + COLLECTOR_W // 2, top, "met3", net)
-    for (c, net), xs in tracks.items():
-        y, xc = track_y(c, net), xcol[net]
-        x0, x1 = min(xs + [xc]), max(xs + [xc])
-        rect(dsn, x0 - PAD // 2, y - TRACK_W // 2, x1 + PAD // 2, y + TRACK_W // 2, "met2")
-        box(dsn, "via2", xc, y, R.VIA2, R.VIA2)
-    # a guard ring: the array has no tap of its own, so a ptap ring's net is a port of its own
-    rings = [ring.guard_around(dsn, sp.ring, ring.guard_net(sp.ring))] if sp.ring else []
-    return dsn, units, dict(dummies=dummies, rings=rings)
+        ys = [track_y(channel, name) for channel, name in tracks if name == net]
+        x, top = collector_x[net], max(ys) + PAD // 2
+        rect(design, x - COLLECTOR_W // 2, min(ys) - PAD // 2, x + COLLECTOR_W // 2, top, "met3")
+        pin(design, x - COLLECTOR_W // 2, top - COLLECTOR_W, x + COLLECTOR_W // 2, top, "met3", net)
+
+    # met2 tracks
+    for (channel, net), xs in tracks.items():
+        y, x = track_y(channel, net), collector_x[net]
+        x0, x1 = min(xs + [x]), max(xs + [x])
+        rect(design, x0 - PAD // 2, y - TRACK_W // 2, x1 + PAD // 2, y + TRACK_W // 2, "met2")
+        box(design, "via2", x, y, R.VIA2, R.VIA2)
 
 
-def netlist(sp, units, command):
-    lines = header(sp.name, sp.ports(), command)
-    count = {}
-    for group, _, _ in units:
-        key = f"C{group + 1}" if group is not None else "Cdummy"
-        k = count[key] = count.get(key, -1) + 1
-        top, bot = (f"top{group + 1}", f"bot{group + 1}") if group is not None else ("tie", "tie")
-        # the top plate first (capm, over met4), then the bottom plate (met3), as the kit's pins
-        lines.append(f"X{key}_{k} {top} {bot} {MODEL} W={sp.w / 1000:g} L={sp.l / 1000:g}")
-    lines += [".ends", ""]
-    return "\n".join(lines)
+def netlist(array, units, command):
+    size = f"W={array.w / 1000:g} L={array.l / 1000:g}"
+    # top plate first, as the kit's pins
+    devices = ((f"C{group + 1}" if group is not None else "Cdummy",
+                " ".join([*_plates(group), MODEL, size])) for group, _, _ in units)
+    return subcircuit(array.name, array.ports(), command, devices)
 
 
 def build_views(params, out_dir, command=None):
     command = command_line("capmim", params, command)
-    sp = spec(params)
-    dsn, units, promised = build(sp)
-    return write(dsn, sp.name, "capmim", params, sp.ports(), netlist(sp, units, command), promised,
-                 out_dir)
+    array = spec(params)
+    design, units, promised = build(array)
+    return write(design, array.name, "capmim", params, array.ports(), netlist(array, units, command),
+                 promised, out_dir)

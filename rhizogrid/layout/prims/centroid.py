@@ -1,14 +1,8 @@
 """Common-centroid grids of capacitor units: ratio groups that share one centroid in x and in y.
 
-A grid is a list of rows, top row first, one letter a unit: A for the first group, B for the second,
-and so on, '.' for a dummy unit inside the array. A linear gradient of the MiM's oxide across the
-array then changes every group's value in the same proportion, so the ratio holds.
-
-The grid made from counts is point-symmetric about its centre: each group takes pairs of cells
-mirrored through the centre, and a group with an odd count takes the centre cell too, so only one
-count may be odd. Pairs are dealt from the centre outward, the groups interleaved in proportion to
-their counts, and the dummies fill the outermost pairs. Groups are dealt in order of count (largest
-first, then as given), so that the same counts in another order give the same grid, renamed.
+A grid is a list of rows, top row first, with one letter a unit (A for the first group, '.' for a
+dummy inside the array). A linear gradient of the MiM's oxide across the array then changes every
+group's value in the same proportion, so the ratio holds.
 """
 from fractions import Fraction
 
@@ -17,8 +11,8 @@ from .pattern import PatternError, _spread
 DUMMY = "."
 
 
-def letters(n):
-    return [chr(ord("A") + i) for i in range(n)]
+def letters(count):
+    return [chr(ord("A") + i) for i in range(count)]
 
 
 def centroid(rows, letter):
@@ -45,11 +39,11 @@ def check(rows, counts):
     if bad:
         raise PatternError(f"pattern {'/'.join(rows)!r} has {''.join(bad)!r}; for {len(counts)} "
                            f"groups the letters are {''.join(names)} and {DUMMY!r} for a dummy")
-    for name, n in zip(names, counts):
-        found = sum(r.count(name) for r in rows)
-        if found != n:
+    for name, count in zip(names, counts):
+        found = sum(row.count(name) for row in rows)
+        if found != count:
             raise PatternError(f"pattern {'/'.join(rows)!r} has {found} {name} units; "
-                               f"the groups ask {n}")
+                               f"the groups ask {count}")
     first = centroid(rows, names[0])
     for name in names[1:]:
         c = centroid(rows, name)
@@ -61,9 +55,8 @@ def check(rows, counts):
 
 
 def _shape(total, centre):
-    """Rows and columns of the smallest grid of at least `total` cells whose long side is at most
-    twice its short side (then the squarer, then the wider); both odd when a group needs the
-    centre cell."""
+    """Rows and columns of the smallest grid of `total` cells, both odd when `centre`."""
+    # long side at most twice the short, then the squarer, then the wider
     shapes = [(r * c, abs(r - c), -c, r, c) for r in range(1, total + 1) for c in range(1, total + 1)
               if r * c >= total and max(r, c) <= 2 * min(r, c)
               and (not centre or (r % 2 and c % 2))]
@@ -76,14 +69,17 @@ def grid(counts):
         raise PatternError(f"groups {counts} need one or more units each")
     odd = [i for i, n in enumerate(counts) if n % 2]
     if len(counts) == 1:
-        odd = []        # one group shares its centroid with no other: no centre cell is needed
+        odd = []        # one group needs no centre cell
+    # Each group takes pairs of cells mirrored through the centre, and a group of odd count takes the
+    # centre cell too, so only one count may be odd.
     if len(odd) > 1:
         raise PatternError(
             f"groups {','.join(map(str, counts))}: {len(odd)} groups have an odd count of units, "
             "and only one can take the array's centre; a point-symmetric array cannot give them one "
             "centroid (double the counts, e.g. 2,2 for 1,1, or give --pattern)")
     rows, cols = _shape(sum(counts), bool(odd))
-    # deal in order of count, largest first, then as given: the grid does not depend on the order
+    # Groups are dealt largest first, then as given, so the same counts in another order give the
+    # same grid, renamed. Pairs go from the centre outward, the dummies in the outermost.
     order = sorted(range(len(counts)), key=lambda i: (-counts[i], i))
     names = letters(len(counts))
     cells = [[DUMMY] * cols for _ in range(rows)]
@@ -98,7 +94,7 @@ def grid(counts):
     for (a, b), name in zip(pairs, slots):
         cells[a[0]][a[1]] = cells[b[0]][b[1]] = name
     if len(counts) == 1 and counts[0] % 2:
-        # a lone group of odd count: its last unit takes the centre, or else the innermost cell left
+        # lone odd group: last unit at the centre, or the innermost cell left
         free = [(rows // 2, cols // 2)] if rows % 2 and cols % 2 else [pairs[len(slots)][0]]
         cells[free[0][0]][free[0][1]] = names[0]
     return check(["".join(r) for r in cells], counts)

@@ -2,10 +2,8 @@
 
 The ratio a:b[:c...] is set by unit counts, not by W, so every unit carries the same current
 density and the ratio holds over corners. The units are laid as a palindrome, which gives every
-output the input's centroid, so that a gradient across the row does not enter the ratio. A is the
-diode-connected input (din); B, C, ... are the outputs.
-Ports, in subcircuit order: din dout s b (din dout1 dout2 ... s b for more than one output), and
-the guard ring's net last when it has its own.
+output the input's centroid, so a gradient across the row does not enter the ratio. A is the
+diode-connected input (din) and B, C, ... are the outputs.
 """
 from .diffpair import _nm, with_guard
 from .emit import emit
@@ -14,8 +12,9 @@ from .row import Group, RowSpec
 
 
 def ports(terms):
-    outs = ["dout"] if len(terms) == 2 else [f"dout{i}" for i in range(1, len(terms))]
-    return ["din"] + outs + ["s", "b"]
+    # subcircuit order: din dout s b, or din dout1 dout2 ... s b
+    outputs = ["dout"] if len(terms) == 2 else [f"dout{i}" for i in range(1, len(terms))]
+    return ["din"] + outputs + ["s", "b"]
 
 
 def spec(params):

@@ -1,8 +1,8 @@
 """Unit patterns of matched devices: common-centroid checks and mirror patterns.
 
-A pattern is a string of unit letters placed left to right at equal pitch (A, B, ...). Two groups
-share a centroid when the mean position of their units is equal; for the pair this is checked on the
-user's pattern, for the mirror a palindrome is built, which shares the centroid by construction.
+A pattern is a string of unit letters (A, B, ...) placed left to right at equal pitch, and two
+groups share a centroid when the mean positions of their units are equal. The pair's pattern is
+the user's and is checked, while the mirror's is built as a palindrome, which shares the centroid.
 """
 from fractions import Fraction
 
@@ -12,8 +12,8 @@ class PatternError(ValueError):
 
 
 def centroid(pattern, letter):
-    pos = [i for i, c in enumerate(pattern) if c == letter]
-    return Fraction(sum(pos), len(pos))
+    positions = [i for i, c in enumerate(pattern) if c == letter]
+    return Fraction(sum(positions), len(positions))
 
 
 def check_pair(pattern):
@@ -23,18 +23,19 @@ def check_pair(pattern):
     bad = sorted(set(pattern) - {"A", "B"})
     if bad:
         raise PatternError(f"pattern {pattern!r} has letters {''.join(bad)!r}; only A and B are allowed")
-    na, nb = pattern.count("A"), pattern.count("B")
-    if na != nb:
-        raise PatternError(f"pattern {pattern!r} has {na} A and {nb} B units; the counts must be equal")
-    ca, cb = centroid(pattern, "A"), centroid(pattern, "B")
-    if ca != cb:
-        raise PatternError(f"pattern {pattern!r} puts the centroid of A at unit {float(ca):g} "
-                           f"and of B at {float(cb):g}; they must be equal")
+    count_a, count_b = pattern.count("A"), pattern.count("B")
+    if count_a != count_b:
+        raise PatternError(f"pattern {pattern!r} has {count_a} A and {count_b} B units; "
+                           "the counts must be equal")
+    centroid_a, centroid_b = centroid(pattern, "A"), centroid(pattern, "B")
+    if centroid_a != centroid_b:
+        raise PatternError(f"pattern {pattern!r} puts the centroid of A at unit {float(centroid_a):g} "
+                           f"and of B at {float(centroid_b):g}; they must be equal")
     return pattern
 
 
 def parse_ratio(text):
-    """'1:2' -> [1, 2]; every term a positive integer, at least two terms."""
+    """'1:2' -> [1, 2]; two or more positive integer terms."""
     try:
         terms = [int(t) for t in text.split(":")]
     except ValueError:
@@ -49,7 +50,7 @@ def _spread(counts, letters):
     total = sum(counts)
     out, placed = [], [0] * len(counts)
     for k in range(total):
-        # the letter furthest behind its even share goes next; ties go to the earlier letter
+        # furthest behind its even share goes next, ties to the earlier letter
         lag = [(k + 1) * c / total - p for c, p in zip(counts, placed)]
         j = max(range(len(counts)), key=lambda i: (lag[i], -i))
         out.append(letters[j])
@@ -58,19 +59,16 @@ def _spread(counts, letters):
 
 
 def mirror_pattern(terms):
-    """A palindromic pattern for ratio terms (A the input, B, C, ... the outputs).
-
-    A palindrome gives every letter the same centroid. It exists when at most one count is odd
-    (that letter takes the centre); otherwise every count is doubled first.
-    """
+    """A palindromic pattern for ratio terms, A the input."""
     letters = [chr(ord("A") + i) for i in range(len(terms))]
     counts = list(terms)
+    # a palindrome has at most one odd count, which takes the centre
     if sum(c % 2 for c in counts) > 1:
         counts = [2 * c for c in counts]
     half = _spread([c // 2 for c in counts], letters)
-    centre = "".join(l for l, c in zip(letters, counts) if c % 2)
+    centre = "".join(letter for letter, c in zip(letters, counts) if c % 2)
     # the reversed half first, so that the two halves do not meet in a run of one letter
     pattern = half[::-1] + centre + half
-    for l in letters[1:]:
-        assert centroid(pattern, l) == centroid(pattern, "A")
+    for letter in letters[1:]:
+        assert centroid(pattern, letter) == centroid(pattern, "A")
     return pattern

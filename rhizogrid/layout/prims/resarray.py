@@ -1,13 +1,10 @@
 """Precision poly resistor (res_xhigh_po) as straight, equal segments joined in metal.
 
-Each segment is straight, so its length is what the kit's model reads: a bent resistor that no PCell
-drew is extracted longer. Segments stand side by side and met1 joins them at alternate ends, so
-the array is a serpentine in metal; a dummy segment at each end gives the outer active segments the
-neighbours that the inner ones have, and ties both its heads to the substrate ring (sub). The
-segment length comes from the kit's model card at tt (passives.py: sheet resistance, width
-correction and head resistance), snapped to the 5 nm grid.
-Ports, in subcircuit order: a b sub (sub: the body of every segment, tied by the ring of ptap), and
-well when an ntap guard ring is asked for (a ptap guard ring is on sub).
+A straight segment is as long as the kit's model reads it, whereas a bent resistor that no PCell
+drew is extracted longer. The segments stand side by side and met1 joins them at alternate ends
+into a serpentine, with a dummy segment at each end, both heads on the substrate ring, so that the
+outer active segments have the same neighbours as the inner ones. The segment length comes from the
+kit's model card at tt (passives.py), snapped to the 5 nm grid.
 """
 from dataclasses import dataclass
 
@@ -16,10 +13,10 @@ from .. import Design
 from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import rpo, rpo_geometry
 from . import ring
-from .emit import command_line, header, write
+from .emit import command_line, subcircuit, write
 from .shapes import pin, rect
 
-PORTS = ["a", "b", "sub"]
+PORTS = ["a", "b", "sub"]   # sub: every segment's body, tied by the ptap ring
 GAP = 500       # poly to poly between segments: poly.2 asks 210 nm; 500 leaves the met1 joints
                 # 270 nm apart (m1.2) and gives each segment's edge the same neighbour
 
@@ -35,6 +32,7 @@ class Spec:
 
     @property
     def ports(self):
+        # an ntap guard ring adds well; a ptap one is on sub
         guard = ring.guard_net(self.ring, "sub") if self.ring else None
         return PORTS + ([guard] if guard and guard not in PORTS else [])
 
@@ -48,87 +46,88 @@ def spec(params):
                 segments=params["segments"], dummies=params["dummies"], ring=params.get("ring"))
 
 
-def build(sp):
-    """Draw the array. Returns (design, segments, promises): segments as (kind, r0, r1) nets."""
-    p = dict(w=sp.w, l=sp.l)
-    g = rpo_geometry(p)
-    lo, hi = g["met1"]
-    pitch = sp.w + GAP
-    n = sp.segments + 2 * sp.dummies
-    dsn = Design(name=sp.name, libname="rhizogrid")
-    for k in range(n):
-        inst = rpo.generate(name=f"r{k}", params=p)
+def build(array):
+    """Draw the array; returns (design, segments as (kind, r0, r1) nets, promises)."""
+    segment = dict(w=array.w, l=array.l)
+    geometry = rpo_geometry(segment)
+    low, high = geometry["met1"]
+    pitch = array.w + GAP
+    total = array.segments + 2 * array.dummies
+    design = Design(name=array.name, libname="rhizogrid")
+    for k in range(total):
+        inst = rpo.generate(name=f"r{k}", params=segment)
         inst.xy = [k * pitch, 0]
-        dsn.append(inst)
-    x_end = (n - 1) * pitch + sp.w
-    # the implants that make the poly res_xhigh_po, over every segment at once: urpm (rpm.3, and
-    # urpm.1a's width), psdm as urpm, npc as Magic draws it over the resistor
-    ux0, ux1 = -R.URPM_ENC, x_end + R.URPM_ENC
-    if ux1 - ux0 < R.URPM_W:
-        grow = R.snap((R.URPM_W - (ux1 - ux0)) / 2 + R.GRID / 2)
-        ux0, ux1 = ux0 - grow, ux1 + grow
-    rect(dsn, ux0, -R.URPM_ENC, ux1, g["top"] + R.URPM_ENC, "urpm")
-    rect(dsn, -R.NPC_ENC_RPO, -R.NPC_ENC_RPO, x_end + R.NPC_ENC_RPO, g["top"] + R.NPC_ENC_RPO, "npc")
+        design.append(inst)
+    _implants(design, (total - 1) * pitch + array.w, geometry["top"])
 
-    segments, nets = [], []
-    active = list(range(sp.dummies, sp.dummies + sp.segments))
-    for i, k in enumerate(active):
-        # segment i runs from node i to node i + 1; a and b are the ends of the chain
-        r0 = "a" if i == 0 else f"n{i}"
-        r1 = "b" if i == sp.segments - 1 else f"n{i + 1}"
-        segments.append(("active", r0, r1))
-        nets.append((k, r0, r1))
-    # joints: segment i and i + 1 meet at the top when i is even, at the bottom when odd
-    for i in range(sp.segments - 1):
+    segments = []
+    active = list(range(array.dummies, array.dummies + array.segments))
+    for i in range(array.segments):
+        # segment i from node i to node i + 1
+        segments.append(("active", "a" if i == 0 else f"n{i}",
+                         "b" if i == array.segments - 1 else f"n{i + 1}"))
+
+    # joints: at the top after an even segment, at the bottom after an odd one
+    for i in range(array.segments - 1):
         k = active[i]
-        box = hi if i % 2 == 0 else lo
-        rect(dsn, k * pitch + box[0], box[1], (k + 1) * pitch + box[2], box[3], "met1")
-    # the chain's ends: a at the first segment's bottom head, b at the last's free head
-    first, last = active[0], active[-1]
-    b_box = lo if (sp.segments - 1) % 2 else hi
-    for net, k, box in (("a", first, lo), ("b", last, b_box)):
-        x0, y0, x1, y1 = box
-        pin(dsn, k * pitch + x0, y0, k * pitch + x1, y1, "met1", net)
+        joint = high if i % 2 == 0 else low
+        rect(design, k * pitch + joint[0], joint[1], (k + 1) * pitch + joint[2], joint[3], "met1")
 
-    rng = ring.around(dsn, "ptap", "sub")
-    rx0, ry0, rx1, ry1 = (R.snap(v * 1000) for v in rng["box_um"])
-    # psdm over the whole, ring included: one implant, so that no psdm.1 gap opens inside
-    rect(dsn, rx0 - R.IMPLANT_ENC, ry0 - R.IMPLANT_ENC, rx1 + R.IMPLANT_ENC, ry1 + R.IMPLANT_ENC,
-          "psdm")
-    # dummies: both heads' met1 run out to the ring's side strip (its met1 is the sub net)
+    # a at the first segment's bottom head, b at the last one's free head
+    b_head = low if (array.segments - 1) % 2 else high
+    for net, k, head in (("a", active[0], low), ("b", active[-1], b_head)):
+        x0, y0, x1, y1 = head
+        pin(design, k * pitch + x0, y0, k * pitch + x1, y1, "met1", net)
+
+    substrate = ring.around(design, "ptap", "sub")
+    rx0, ry0, rx1, ry1 = (R.snap(v * 1000) for v in substrate["box_um"])
+    # psdm over all, ring included: one implant, so that no psdm.1 gap opens inside
+    rect(design, rx0 - R.IMPLANT_ENC, ry0 - R.IMPLANT_ENC, rx1 + R.IMPLANT_ENC, ry1 + R.IMPLANT_ENC,
+         "psdm")
+
+    # dummies: both heads' met1 out to the ring's side strip (sub)
     dummies = []
-    for side, ks in (("left end", range(sp.dummies)), ("right end", range(n - sp.dummies, n))):
+    for side, ks in (("left end", range(array.dummies)), ("right end", range(total - array.dummies, total))):
         for k in ks:
             segments.append(("dummy", "sub", "sub"))
             dummies.append(dict(kind="poly", place=side,
                                 box_um=[round(v / 1000, 3) for v in
-                                        (k * pitch, R.RPO_HEAD, k * pitch + sp.w, R.RPO_HEAD + sp.l)],
+                                        (k * pitch, R.RPO_HEAD, k * pitch + array.w, R.RPO_HEAD + array.l)],
                                 tie="sub"))
-            for box in (lo, hi):
+            for head in (low, high):
                 if side == "left end":
-                    rect(dsn, rx0 + R.TAP_W // 2, box[1], k * pitch + box[2], box[3], "met1")
+                    rect(design, rx0 + R.TAP_W // 2, head[1], k * pitch + head[2], head[3], "met1")
                 else:
-                    rect(dsn, k * pitch + box[0], box[1], rx1 - R.TAP_W // 2, box[3], "met1")
-    rings = [rng]
-    if sp.ring:
-        rings.append(ring.guard_around(dsn, sp.ring, ring.guard_net(sp.ring, "sub")))
-    return dsn, segments, dict(dummies=dummies, rings=rings)
+                    rect(design, k * pitch + head[0], head[1], rx1 - R.TAP_W // 2, head[3], "met1")
+
+    rings = [substrate]
+    if array.ring:
+        rings.append(ring.guard_around(design, array.ring, ring.guard_net(array.ring, "sub")))
+    return design, segments, dict(dummies=dummies, rings=rings)
 
 
-def netlist(sp, segments, command):
-    lines = header(sp.name, sp.ports, command)
-    count = {}
-    for kind, r0, r1 in segments:
-        key = "R" if kind == "active" else "Rdummy"
-        k = count[key] = count.get(key, -1) + 1
-        lines.append(f"X{key}_{k} {r0} {r1} sub {passives.xhigh_po_model(sp.w_um)} l={sp.l / 1000:g}")
-    lines += [".ends", ""]
-    return "\n".join(lines)
+def _implants(design, x_end, top):
+    """urpm and npc over every segment at once (psdm follows with the ring)."""
+    # urpm: rpm.3 past the poly, and at least urpm.1a wide
+    x0, x1 = -R.URPM_ENC, x_end + R.URPM_ENC
+    if x1 - x0 < R.URPM_W:
+        grow = R.snap((R.URPM_W - (x1 - x0)) / 2 + R.GRID / 2)
+        x0, x1 = x0 - grow, x1 + grow
+    rect(design, x0, -R.URPM_ENC, x1, top + R.URPM_ENC, "urpm")
+    # npc as Magic draws it over the resistor
+    rect(design, -R.NPC_ENC_RPO, -R.NPC_ENC_RPO, x_end + R.NPC_ENC_RPO, top + R.NPC_ENC_RPO, "npc")
+
+
+def netlist(array, segments, command):
+    devices = (("R" if kind == "active" else "Rdummy",
+                f"{r0} {r1} sub {passives.xhigh_po_model(array.w_um)} l={array.l / 1000:g}")
+               for kind, r0, r1 in segments)
+    return subcircuit(array.name, array.ports, command, devices)
 
 
 def build_views(params, out_dir, command=None):
     command = command_line("resarray", params, command)
-    sp = spec(params)
-    dsn, segments, promised = build(sp)
-    return write(dsn, sp.name, "resarray", params, sp.ports, netlist(sp, segments, command), promised,
-                 out_dir)
+    array = spec(params)
+    design, segments, promised = build(array)
+    return write(design, array.name, "resarray", params, array.ports,
+                 netlist(array, segments, command), promised, out_dir)

@@ -1,10 +1,9 @@
 """One row of MOS fingers on a shared diffusion: the matched devices of a pair or a mirror.
 
-Matched devices share one row, so that they see the same gradients of oxide and implant, and one
-diffusion with dummy fingers at both ends, so that the stress and etch effects that shift V_t and
-mobility at a row's ends fall on the dummies and every active finger has the same surroundings.
-The units of a group are spread along the row for a common centroid, so each net has its own met2
-bus the length of the row. The tap ring around the row is the body contact, near every finger.
+Matched devices share one row, so that they see the same oxide and implant gradients, and dummy
+fingers at both ends take the stress and etch effects that shift V_t and mobility at a row's ends.
+A group's units are spread along the row for a common centroid, so each net has a met2 bus the
+length of the row. The tap ring around the row is the body contact, near every finger.
 """
 from dataclasses import dataclass, field
 
@@ -15,6 +14,8 @@ from ..tech.sky130a.templates import DEVICES, bar_shortfall, mos, mos_column_spa
 from . import ring
 from .shapes import pin, rect
 
+BAR_SIDES = ["bottom", "top"]
+
 
 @dataclass
 class Group:
@@ -22,7 +23,7 @@ class Group:
     gate: str
     drain: str
     bar: str = "top"              # side of the poly bar that joins its gates
-    diode: bool = False           # drain columns joined to the gate strip (a mirror's input)
+    diode: bool = False           # drains joined to the gate strip (a mirror's input)
 
 
 @dataclass
@@ -31,170 +32,197 @@ class RowSpec:
     device: str
     w: int                        # finger width, nm
     l: int                        # gate length, nm
-    nf: int                       # fingers per unit (even: a unit starts and ends on a source)
+    nf: int                       # fingers per unit, even
     pattern: str
     dummies: int                  # dummy fingers at each end
     groups: dict                  # letter -> Group
     source: str = "s"
-    tie: str = "s"                # net of every dummy terminal
+    tie: str = "s"                # every dummy terminal
     body: str = "b"
     ports: list = field(default_factory=list)
     ring: str = None              # a guard ring outside the body ring: ptap or ntap
 
     @property
     def guard_net(self):
-        """The guard ring's net: an NMOS row's body is the substrate, which a ptap ring taps."""
+        """The guard ring's net; a ptap ring around an NMOS row taps its body."""
         if not self.ring:
             return None
         return ring.guard_net(self.ring, None if DEVICES[self.device][1] else self.body)
 
 
 def _units(spec):
-    """(letter or None for a dummy, first column, fingers) left to right."""
-    units, col = [], 0
+    """(letter or None for a dummy, first column, fingers) left to right, and the column count."""
+    units, column = [], 0
     if spec.dummies:
-        units.append((None, col, spec.dummies))
-        col += spec.dummies
+        units.append((None, column, spec.dummies))
+        column += spec.dummies
     for letter in spec.pattern:
-        units.append((letter, col, spec.nf))
-        col += spec.nf
+        units.append((letter, column, spec.nf))
+        column += spec.nf
     if spec.dummies:
-        units.append((None, col, spec.dummies))
-        col += spec.dummies
-    return units, col
+        units.append((None, column, spec.dummies))
+        column += spec.dummies
+    return units, column
 
 
-def _column_nets(spec, units, ncols):
-    nets = [None] * (ncols + 1)
-    for letter, c0, n in units:
-        for k in range(n + 1):
+def _column_nets(spec, units, column_count):
+    nets = [None] * (column_count + 1)
+    for letter, start, fingers in units:
+        for k in range(fingers + 1):
             if letter is None:
                 net = spec.tie
             else:
                 net = spec.source if k % 2 == 0 else spec.groups[letter].drain
-            if nets[c0 + k] not in (None, net):
-                raise ValueError(f"column {c0 + k} would join {nets[c0 + k]} and {net}")
-            nets[c0 + k] = net
+            if nets[start + k] not in (None, net):
+                raise ValueError(f"column {start + k} would join {nets[start + k]} and {net}")
+            nets[start + k] = net
     return nets
 
 
+def _bar_gap(w, li_top, column_bottom, column_top):
+    """Diffusion to gate bar, nm."""
+    # poly.7 + poly.2, li.3 and m1.2 to the bar
+    strip_offset = (R.BAR_H - R.M1_BAR_H) // 2
+    gap = max(R.POLY_ENDCAP + R.POLY_SPACE,
+              li_top + R.LI_SPACE - w - (R.BAR_H - R.LI_BAR_H) // 2,
+              column_top + R.M1_SPACE - w - strip_offset,
+              R.M1_SPACE - column_bottom - strip_offset)
+    return R.snap(gap + R.GRID / 2)
+
+
+def _bar_y(spec, gap, side):
+    geometry = mos_geometry(dict(w=spec.w, l=spec.l, nf=2, bar=side, bar_gap=gap))
+    return (geometry["bar"][0] + geometry["bar"][1]) // 2
+
+
 def build(spec):
-    """Draw the row. Returns (design, devices, promises): devices as SPICE-ready tuples."""
+    """Draw the row; returns (design, devices as SPICE-ready tuples, promises)."""
     if spec.nf % 2:
         raise ValueError(f"nf = {spec.nf}: a unit must start and end on a source, so nf is even")
-    in_well = DEVICES[spec.device][1]
-    w, pitch = spec.w, spec.l + R.SD
-    units, ncols = _units(spec)
-    colnet = _column_nets(spec, units, ncols)
+    pitch = spec.l + R.SD
+    units, column_count = _units(spec)
+    column_nets = _column_nets(spec, units, column_count)
 
-    # met2 buses, one per column net, centred on the diffusion (M2_TRACK_PITCH apart)
-    bus_nets = list(dict.fromkeys(n for n in colnet))
-    ntr = len(bus_nets)
-    y0 = R.snap(w / 2 - (ntr - 1) * R.M2_TRACK_PITCH / 2)
-    tracks = grids.bus_tracks(y0, ntr)
-    lb, lt = mos_column_span(w)
-    col_lo = min(lb - R.M1_ENC_MCON2, tracks[0] - grids.PAD)
-    col_hi = max(lt + R.M1_ENC_MCON2, tracks[-1] + grids.PAD)
-    # distance from diffusion to gate bar: poly.7 + poly.2 for fingers that stop short of a bar,
-    # li.3 between column li1 and bar li1, m1.2 between column met1 and the bar's met1 strip
-    strip_off = (R.BAR_H - R.M1_BAR_H) // 2
-    gap = max(R.POLY_ENDCAP + R.POLY_SPACE,
-              lt + R.LI_SPACE - w - (R.BAR_H - R.LI_BAR_H) // 2,
-              col_hi + R.M1_SPACE - w - strip_off,
-              R.M1_SPACE - col_lo - strip_off)
-    gap = R.snap(gap + R.GRID / 2)
+    # met2 buses, one a column net, centred on the diffusion
+    bus_nets = list(dict.fromkeys(column_nets))
+    y0 = R.snap(spec.w / 2 - (len(bus_nets) - 1) * R.M2_TRACK_PITCH / 2)
+    tracks = grids.bus_tracks(y0, len(bus_nets))
+    li_bottom, li_top = mos_column_span(spec.w)
+    column_bottom = min(li_bottom - R.M1_ENC_MCON2, tracks[0] - grids.PAD)
+    column_top = max(li_top + R.M1_ENC_MCON2, tracks[-1] + grids.PAD)
+    gap = _bar_gap(spec.w, li_top, column_bottom, column_top)
 
-    dsn = Design(name=spec.name, libname="rhizogrid")
-    pgrid = grids.placement(pitch)
-    rgrid = grids.m1m2(pitch, tracks)
+    design = Design(name=spec.name, libname="rhizogrid")
+    _place_units(design, spec, units, pitch, gap)
+    _columns(design, column_nets, bus_nets, tracks, pitch, column_bottom, column_top)
+    _gate_strips(design, spec, units, pitch, gap, column_bottom, column_top)
+    dummies = _tie_dummies(design, spec, units, pitch, gap, column_top)
 
-    for i, (letter, c0, n) in enumerate(units):
+    # body ring around everything drawn so far
+    rings = [ring.around(design, "ntap" if DEVICES[spec.device][1] else "ptap", spec.body)]
+    if spec.ring:
+        rings.append(ring.guard_around(design, spec.ring, spec.guard_net))
+    return design, _devices(spec, units, column_nets), dict(dummies=dummies, rings=rings)
+
+
+def _place_units(design, spec, units, pitch, gap):
+    placement = grids.placement(pitch)
+    for i, (letter, start, fingers) in enumerate(units):
         bar = "top" if letter is None else spec.groups[letter].bar
-        params = dict(device=spec.device, w=w, l=spec.l, nf=n, bar=bar, bar_gap=gap)
-        short = bar_shortfall(params)
-        if short:
+        params = dict(device=spec.device, w=spec.w, l=spec.l, nf=fingers, bar=bar, bar_gap=gap)
+        shortfall = bar_shortfall(params)
+        if shortfall:
             if letter is not None:
-                raise ValueError(f"unit {letter}: its gate bar is {short} nm short of a licon")
-            params["bar_ext"] = (short, 0) if c0 == 0 else (0, short)
+                raise ValueError(f"unit {letter}: its gate bar is {shortfall} nm short of a licon")
+            # a dummy's bar grows outward, past the row's end
+            params["bar_ext"] = (shortfall, 0) if start == 0 else (0, shortfall)
         inst = mos.generate(name=f"u{i}_{letter or 'dummy'}", params=params)
-        dsn.place(inst, pgrid, [c0, 0])
+        design.place(inst, placement, [start, 0])
 
-    def bar_y(side):
-        g = mos_geometry(dict(w=w, l=spec.l, nf=2, bar=side, bar_gap=gap))
-        return (g["bar"][0] + g["bar"][1]) // 2
 
-    bar_sides = ["bottom", "top"]
-    ggrid = grids.gates(pitch, spec.l, [bar_y(side) for side in bar_sides])
+def _columns(design, column_nets, bus_nets, tracks, pitch, column_bottom, column_top):
+    routing = grids.m1m2(pitch, tracks)
 
-    # columns: met1 over the full bus span, a via1 onto the column's own bus
-    for c, net in enumerate(colnet):
+    # met1 columns, via1 onto their own bus
+    for c, net in enumerate(column_nets):
         x = c * pitch
-        rect(dsn, x - R.M1_COL // 2, col_lo, x + R.M1_COL // 2, col_hi, "met1")
-        dsn.via(grid=rgrid, mn=[c, bus_nets.index(net)])
-    for t, net in enumerate(bus_nets):
-        cs = [c for c, n in enumerate(colnet) if n == net]
-        dsn.route(grid=rgrid, mn=[[cs[0], t], [cs[-1], t]])
-        xl = cs[0] * pitch - grids.PAD
-        pin(dsn, xl, tracks[t] - R.M2_TRACK_W // 2, xl + R.M2_TRACK_W, tracks[t] + R.M2_TRACK_W // 2,
-             "met2", net)
+        rect(design, x - R.M1_COL // 2, column_bottom, x + R.M1_COL // 2, column_top, "met1")
+        design.via(grid=routing, mn=[c, bus_nets.index(net)])
 
-    # gate strips: met1 over the poly bars of every unit of one gate net
+    # met2 buses, pinned at the left
+    for t, net in enumerate(bus_nets):
+        columns = [c for c, name in enumerate(column_nets) if name == net]
+        design.route(grid=routing, mn=[[columns[0], t], [columns[-1], t]])
+        x = columns[0] * pitch - grids.PAD
+        pin(design, x, tracks[t] - R.M2_TRACK_W // 2, x + R.M2_TRACK_W, tracks[t] + R.M2_TRACK_W // 2,
+            "met2", net)
+
+
+def _gate_strips(design, spec, units, pitch, gap, column_bottom, column_top):
+    """met1 over the poly bars of every unit of one gate net."""
+    gate_grid = grids.gates(pitch, spec.l, [_bar_y(spec, gap, side) for side in BAR_SIDES])
     half = R.M1_BAR_H // 2
-    gate_nets = {}
-    for letter, c0, n in units:
+    by_gate = {}
+    for letter, start, fingers in units:
         if letter is not None:
-            gate_nets.setdefault(spec.groups[letter].gate, []).append((letter, c0, n))
-    for net, us in gate_nets.items():
-        sides = {spec.groups[l].bar for l, _, _ in us}
+            by_gate.setdefault(spec.groups[letter].gate, []).append((letter, start, fingers))
+
+    for net, gate_units in by_gate.items():
+        sides = {spec.groups[letter].bar for letter, _, _ in gate_units}
         if len(sides) != 1:
             raise ValueError(f"gate {net} has bars on both sides")
         side = sides.pop()
-        yc = bar_y(side)
-        xa = us[0][1] * pitch + R.SD // 2
-        # from the first unit's first gate (column 2 c0) to the last unit's last gate (2 c_end - 1)
-        dsn.route(grid=ggrid, mn=[[2 * us[0][1], bar_sides.index(side)],
-                                  [2 * (us[-1][1] + us[-1][2]) - 1, bar_sides.index(side)]])
-        pin(dsn, xa, yc - half, xa + R.M2_TRACK_W, yc + half, "met1", net)
-        for letter, c0, n in us:
-            if spec.groups[letter].diode:
-                # the input's drain columns reach up to its gate strip
-                for c in range(c0 + 1, c0 + n, 2):
-                    x = c * pitch
-                    lo, hi = (col_hi - R.M1_COL, yc) if yc > 0 else (yc, col_lo + R.M1_COL)
-                    rect(dsn, x - R.M1_COL // 2, lo, x + R.M1_COL // 2, hi, "met1")
+        track = BAR_SIDES.index(side)
+        y = _bar_y(spec, gap, side)
+        _, first, _ = gate_units[0]
+        _, last, last_fingers = gate_units[-1]
+        # first unit's first gate (column 2 first) to last unit's last gate
+        design.route(grid=gate_grid, mn=[[2 * first, track], [2 * (last + last_fingers) - 1, track]])
+        x = first * pitch + R.SD // 2
+        pin(design, x, y - half, x + R.M2_TRACK_W, y + half, "met1", net)
 
-    # dummies: the outer column's met1 climbs to the dummy bar's met1 (all on the tie net)
+        # diode: the input's drain columns up to its gate strip
+        for letter, start, fingers in gate_units:
+            if spec.groups[letter].diode:
+                for c in range(start + 1, start + fingers, 2):
+                    x = c * pitch
+                    low, high = (column_top - R.M1_COL, y) if y > 0 else (y, column_bottom + R.M1_COL)
+                    rect(design, x - R.M1_COL // 2, low, x + R.M1_COL // 2, high, "met1")
+
+
+def _tie_dummies(design, spec, units, pitch, gap, column_top):
+    """The dummies' outer column up to their bar, all on the tie net; returns their promises."""
+    half = R.M1_BAR_H // 2
+    bar_y = _bar_y(spec, gap, "top")
     dummies = []
-    yt = bar_y("top")
-    for letter, c0, n in units:
+    for letter, start, fingers in units:
         if letter is not None:
             continue
-        outer = c0 if c0 == 0 else c0 + n
+        outer = start if start == 0 else start + fingers
         x = outer * pitch
-        rect(dsn, x - R.M1_COL // 2, col_hi - R.M1_COL, x + R.M1_COL // 2, yt + half, "met1")
-        xa, xb = (x - R.M1_COL // 2, (c0 + n) * pitch - R.SD // 2) if outer == c0 else \
-                 (c0 * pitch + R.SD // 2, x + R.M1_COL // 2)
-        rect(dsn, xa, yt - half, xb, yt + half, "met1")
-        # the box of its gates: from the first finger's gate edge to the last one's, over the diffusion
-        gx0, gx1 = c0 * pitch + R.SD // 2, (c0 + n - 1) * pitch + R.SD // 2 + spec.l
-        dummies.append(dict(kind="mos", place="left end" if c0 == 0 else "right end",
-                            box_um=[round(v / 1000, 3) for v in (gx0, 0, gx1, w)], count=n,
-                            tie=spec.tie))
+        rect(design, x - R.M1_COL // 2, column_top - R.M1_COL, x + R.M1_COL // 2, bar_y + half, "met1")
+        xa, xb = (x - R.M1_COL // 2, (start + fingers) * pitch - R.SD // 2) if outer == start else \
+                 (start * pitch + R.SD // 2, x + R.M1_COL // 2)
+        rect(design, xa, bar_y - half, xb, bar_y + half, "met1")
+        # promised box: first gate edge to last, over the diffusion
+        gate_x0 = start * pitch + R.SD // 2
+        gate_x1 = (start + fingers - 1) * pitch + R.SD // 2 + spec.l
+        dummies.append(dict(kind="mos", place="left end" if start == 0 else "right end",
+                            box_um=[round(v / 1000, 3) for v in (gate_x0, 0, gate_x1, spec.w)],
+                            count=fingers, tie=spec.tie))
+    return dummies
 
-    # the ring of taps around everything drawn so far is the body contact
-    rings = [ring.around(dsn, "ntap" if in_well else "ptap", spec.body)]
-    if spec.ring:
-        rings.append(ring.guard_around(dsn, spec.ring, spec.guard_net))
 
+def _devices(spec, units, column_nets):
+    """(letter or dummy, d, g, s, b) of every finger, left to right."""
     devices = []
-    for letter, c0, n in units:
-        for k in range(n):
+    for letter, start, fingers in units:
+        for k in range(fingers):
             if letter is None:
                 d = g = s = spec.tie
             else:
-                a, b = colnet[c0 + k], colnet[c0 + k + 1]
+                a, b = column_nets[start + k], column_nets[start + k + 1]
                 d, s = (b, a) if a == spec.source else (a, b)
                 g = spec.groups[letter].gate
             devices.append((letter or "dummy", d, g, s, spec.body))
-    return dsn, devices, dict(dummies=dummies, rings=rings)
-
+    return devices

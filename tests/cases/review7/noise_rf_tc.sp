@@ -1,77 +1,60 @@
-* rhizogrid -- second review of the plan, case 1: noise bench and R_f's temperature coefficient.
-* Macro-model study for the second review's cases, not a signed-off bench. The op-amp is a
-* behavioural two-pole model of ideal elements; that is allowed here only because no block is
-* signed off with it (the transistor ota does not exist yet).
-*
-* Question: at ss_hot (125 C, ss, res high) the kit's res_xhigh_po simulates as 574 kOhm with no tc
-* and no thermal noise (a behavioural resistor in ngspice 45). If the noise bench corrects only R_f's own noise,
-* is the op-amp's part of in_sim referred through the wrong R_f, and does the suggested G-element
-* (conductance 1/R_f(T) - 1/R_f,sim, noiseless, between in and out) put it right?
-*
-* Runs, each .noise at 50 kHz, input a current source into in:
-*   plan : R_f = R_f,sim (noiseless), no G-element       -> in_sim as the planned bench would print it
-*   real : R_f = R_f(T)  (noiseless)                       -> op-amp's part through the real R_f
-*   fix  : R_f = R_f,sim (noiseless) + G-element           -> the suggested fix
-*   noisy: R_f = R_f(T) as a plain resistor, with noise   -> the whole answer in one run, to hold the
-*          quadrature sum of the fix run against
-*   plan and fix again at e_n = 72 nV/rtHz, inside the band where the two disagree on pass/fail
-* in_pa = sqrt(in_sim^2 + 4kT/R_f(T)), as the noise bench is to print it.
-* Run, in this folder: OMP_NUM_THREADS=1 ngspice -b noise_rf_tc.sp  (.spiceinit here sets num_threads=1)
+* noise_rf_tc: the TIA's input noise at ss_hot with R_f flat in temperature, on a macro-model op-amp
+* A study, not a signed-off bench: no block is signed off with its ideal-element op-amp.
+* Run in this folder: OMP_NUM_THREADS=1 ngspice -b noise_rf_tc.sp (.spiceinit here sets num_threads=1)
 
 .param pi = 3.141592653589793
-* op-amp, as the case states: GBW 17 MHz; p2 at 35 MHz gives 2.0 deg of lag at the 1.22 MHz loop
-* crossover; A0 7000 V/V, the low end of a schematic prototype's 6,900 to 8,500 over three corners
+* op-amp
+* p2 at 35 MHz gives 2.0 deg of lag at the 1.22 MHz loop crossover. A0 is the low end of a schematic
+* prototype's 6,900 to 8,500 V/V over three corners.
 .param gbw = 17meg
 .param p2 = 35meg
 .param a0 = 7000
-* e_n 78.6 nV/rtHz at 50 kHz (the case's figure), made by the thermal noise of rn at 125 C
+* e_n at 50 kHz, the thermal noise of rn at 125 C
 .param kb = 1.380649e-23
 .param tk = 398.15
 .param en = 78.6n
 .param rn = {en*en/(4*kb*tk)}
-* R_f and the G-element's conductance, set per run from .control
+* R_f and G-element, set per run
 .param rf = 574k
 .param dg = 0
 .param rfn = 1e15
 
 .subckt opamp2p inp inn out
-* first pole: gm1 into r1 || c1; A0 = gm1 r1, GBW = gm1 / (2 pi c1). Resistors noiseless: the
-* op-amp's noise is e_n alone, placed outside.
+* first pole, A0 = gm1 r1, GBW = gm1 / (2 pi c1)
+* Noiseless resistors, so the op-amp's noise is e_n alone, placed outside.
 G1 0 n1 inp inn {2*pi*gbw*1p}
 R1 n1 0 {a0/(2*pi*gbw*1p)} noisy=0
 C1 n1 0 1p
-* second pole: a unity-gain stage, 1 kOhm || C at p2
+* second pole, unity gain
 G2 0 n2 n1 0 1m
 R2 n2 0 1k noisy=0
 C2 n2 0 {1/(2*pi*p2*1k)}
-* ideal output: the 2 pF load cannot move the model's poles (a transistor ota's p2 does move)
+* Ideal output, so the 2 pF load cannot move the model's poles as it moves a transistor ota's p2.
 E1 out 0 n2 0 1
 .ends
 
 Vb vb 0 dc 0.9 ac 1
-* e_n: rn's thermal noise in series with the non-inverting input (the input draws no current)
+* e_n in series with the non-inverting input
 Rn vb inp {rn}
 Xa inp in out opamp2p
-* C_s + C_in at in, 6 pF in all (the case's figure)
+* C_s + C_in
 Cin in 0 6p
 Iin 0 in dc 0 ac 1
-* tia_fb: R_f (noiseless, like the kit's resistor in ngspice 45) parallel to C_f
+* tia_fb, R_f noiseless as the kit's resistor is in ngspice 45
 Rf in out {rf} noisy=0
 Cf in out 0.4p
-* the suggested fix: a noiseless conductance across the feedback network
+* G-element
 Gfix in out in out {dg}
-* a plain, noisy R_f for the cross-check run (1e15 Ohm otherwise: its noise is about 5e-18 A/rtHz)
+* plain noisy R_f, 1e15 Ohm (5e-18 A/rtHz) when unused
 Rfn in out {rfn}
 CL out 0 2p
 
 .temp 125
 
 .control
-* R_f as ngspice 45 gives the kit's res_xhigh_po (w 0.35, l 67.7) at res high: 574 kOhm,
-* the same at 25 C and 125 C (its body value depends on v(t1,t2), so ngspice makes it behavioural)
+* R_f,sim, the kit's res_xhigh_po (w 0.35, l 67.7) at res high in ngspice 45, flat in temperature
 let rfsim = 574e3
-* the card's body coefficients (models_resistors.spice, .model resbody): tc1 = -1.47e-3 - 5e-7 rs,
-* tc2 = 2.7e-6, tnom 25; rs at res high = 2000 + 300 Ohm/sq (parameters_res_high.spice)
+* R_f(T) from .model resbody in models_resistors.spice, rs from parameters_res_high.spice
 let rs = 2000 + 300
 let tc1 = -1.47e-3 - 5e-7*rs
 let tc2 = 2.7e-6
@@ -94,13 +77,13 @@ echo "rf_t_kohm = $&rft_kohm"
 echo "g_fix_us = $&dgfix_us"
 echo "in_rf_t_pa = $&inrf_pa"
 
-* e_n as the run makes it: noise at inp, the op-amp's input, which draws no current
+* e_n as made, at inp
 noise v(inp) vb lin 1 50e3 50e3
 let vn_nv = onoise_spectrum*1e9
 echo "vn_nv = $&vn_nv"
 destroy all
 
-* plan: kit value, no correction of the op-amp's part
+* uncorrected, kit value
 alterparam rf = $&rfsim
 alterparam dg = 0
 reset
@@ -109,7 +92,7 @@ let v = inoise_spectrum
 set s_plan = "$&v"
 destroy all
 let insim_plan = $s_plan
-* real: R_f(T) in the circuit
+* R_f(T) in the circuit
 alterparam rf = $&rft
 reset
 noise v(out) iin lin 1 50e3 50e3
@@ -117,7 +100,7 @@ let v = inoise_spectrum
 set s_real = "$&v"
 destroy all
 let insim_real = $s_real
-* fix: kit value with the G-element
+* kit value with the G-element
 alterparam rf = $&rfsim
 alterparam dg = $&dgfix
 reset
@@ -126,7 +109,7 @@ let v = inoise_spectrum
 set s_fix = "$&v"
 destroy all
 let insim_fix = $s_fix
-* noisy: R_f(T) as a plain resistor with its thermal noise, no other R_f
+* R_f(T) as a plain noisy resistor, alone
 alterparam rf = 1e15
 alterparam dg = 0
 alterparam rfn = $&rft
@@ -152,7 +135,7 @@ echo "in_real_pa = $&in_real_pa"
 echo "in_fix_pa = $&in_fix_pa"
 echo "in_noisy_pa = $&in_noisy_pa"
 
-* the same figure in closed form: e_n |1/R_f + j w (C_s + C_in + C_f)|, C_f included
+* closed form, e_n |1/R_f + j w (C_s + C_in + C_f)|
 let y_sim = sqrt(1/rfsim^2 + (w*6.4e-12)^2)
 let y_t = sqrt(1/rft^2 + (w*6.4e-12)^2)
 let y_sim_us = y_sim*1e6
@@ -164,7 +147,7 @@ echo "y_t_us = $&y_t_us"
 echo "in_sim_plan_calc_pa = $&in_sim_plan_calc_pa"
 echo "in_sim_real_calc_pa = $&in_sim_real_calc_pa"
 
-* one e_n inside that band, 72 nV/rtHz: the planned bench and the fix, side by side
+* e_n of 72 nV/rtHz, uncorrected and with the G-element
 alterparam en = 72n
 alterparam rfn = 1e15
 alterparam rf = $&rfsim
@@ -185,8 +168,7 @@ let in_fix_en72_pa = sqrt($s_fix72^2 + inrf^2)*1e12
 echo "in_plan_en72_pa = $&in_plan_en72_pa"
 echo "in_fix_en72_pa = $&in_fix_en72_pa"
 
-* the band of e_n a hot miss passes in: the planned bench passes up to en_plan_max_nv,
-* the real circuit only up to en_real_max_nv (in_sim scales with e_n)
+* e_n band of a hot miss, in_sim scaling with e_n
 let room = sqrt(lim^2 - inrf^2)
 let en_plan_max_nv = en*room/insim_plan*1e9
 let en_real_max_nv = en*room/insim_real*1e9

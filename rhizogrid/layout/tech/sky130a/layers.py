@@ -1,9 +1,7 @@
 """GDS layer map of sky130A: name -> {purpose: (layer, datatype)}.
 
-Numbers from the kit's layer table (the sky130A GDS layer map shipped with the kit's KLayout
-technology, libs.tech/klayout/tech). Purposes: 'drawing', 'pin' (pin shapes LVS reads),
-'label' (text) and, on poly, 'res' (the poly resistor's body marker, poly.rs). laygo2 names a
-layer as [name, purpose].
+Numbers from the kit's GDS layer map (libs.tech/klayout/tech). The 'res' purpose on poly is the
+poly resistor's body marker (poly.rs).
 """
 
 LAYERS = {

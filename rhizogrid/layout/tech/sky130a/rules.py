@@ -1,8 +1,8 @@
 """Every width, spacing and enclosure the sky130A geometry uses, in integer nm.
 
-Each number is a rule of the kit's periphery rules, named as the kit's KLayout deck names it
-(libs.tech/klayout/drc, the sky130A manufacturing rules); where the geometry takes more than the
-minimum, the comment says why. Every value is a multiple of the 5 nm manufacturing grid.
+Each number carries the name of the kit's periphery rule it comes from, as the kit's KLayout deck
+names it (libs.tech/klayout/drc). Where the geometry takes more than the minimum, its comment says
+why. Every value is a multiple of the 5 nm manufacturing grid.
 """
 
 GRID = 5                 # manufacturing grid, nm
@@ -69,8 +69,9 @@ M3_W = 300               # m3.1: min m3 width
 LI_AREA = 56100          # li.6: min li area, nm^2
 M3_AREA = 240000         # m3.6: min m3 area, nm^2
 
-# --- via3, met4 and the MiM capacitor (capm); where Magic's full rules ask more than the KLayout
-# deck, Magic's number is taken, since signoff runs both
+# --- via3, met4 and the MiM capacitor (capm)
+# Where Magic's full rules ask more than the KLayout deck, Magic's number is taken, since signoff
+# runs both.
 VIA3 = 200               # via3.1_a: via3 is 0.2 square
 VIA3_SPACE = 200         # via3.2
 M3_ENC_VIA3 = 60         # via3.4

@@ -1,15 +1,41 @@
 # Benches on the schematic
 
-What each bench of the specification measures, and what the TIA's schematic reads on it. The layouts
-do not exist yet, so signoff holds every row to the schematics that `rhizogrid size tia` wrote
-(*Sizing of the TIA*); no row has been run on an extracted netlist.
+The TIA is measured by eight benches, one ngspice deck each in benches/. Every bench biases the TIA at
+V_b = 0.9 V, sinks I_bias = 12 uA from ibias and loads out with 2 pF. Where the TIA is measured, 5 pF
+at `in` stands for the sensor. A unit test holds each bench's bias source to the value that the op-amp's
+netlist states. Every bench but loop joins the TIA's fb pin to out. The layouts do not exist yet, so
+signoff holds every row to the schematics that `rhizogrid size tia` wrote (*Sizing of the TIA*), and
+no row has been run on an extracted netlist.
 
-Run: `signoff run signoff/tia.toml` at commit 2f8251c, 2026-12-25, on this machine (ngspice-45, the kit
-sky130A). The table was made from that run's spec/values.csv. The offset row runs 40 mismatch samples at
-tt only in `signoff run`; *Offset over mismatch samples* gives 300 samples at tt (`make mc N=300`).
-Against the earlier run at 157f8bd, ugf and pm_ol moved, because ol now reads them in a closed
-follower, and the offset's upper figure went from 3.71 to 3.70 mV (the bench's start and tolerance);
-every other figure came out the same to the digits printed.
+| bench | cell | figures | method |
+|---|---|---|---|
+| ol | ota | gain_vv, ugf_mhz, pm_ol_deg | The DC gain with the op-amp's loop closed only at DC (1 GOhm and 1 F) and AC on inp, at 1 Hz. The UGF and margin in a closed follower, with a Tian probe between out and inn, so that out drives inn's gate as in unity gain. |
+| loop | tia | pm_deg | A Tian probe between out and fb of the tia cell, in two copies (voltage and current parts), so the cell as drawn is in the margin. |
+| op | tia | idd_ua | The operating point. All of the current from vdd, bias branch included. |
+| offset | tia | vos_mv | V(out) - V(vb) at the operating point, once a mismatch sample. |
+| zt | tia | zt_kohm | An AC current into `in`, \|v(out)\| at 50 kHz. |
+| noise | tia, ota | in_pa, fc_khz | .noise with an AC current into `in` at 50 kHz. The op-amp's 1/f corner from a copy of ota as a follower. |
+| slew | ota | slew_vus | The op-amp as a follower, stepped from 0.5 V to 1.0 V and back. The slower edge, from 20 % to 80 %. |
+| psrr | tia | psrr_db | AC on vdd, \|v(out)/v(vdd)\| at 50 kHz. |
+
+Three benches carry guards, so that a broken circuit gives no figure rather than a good one. op and
+loop print an `Error:` line and no figure unless out holds within 50 mV of vb. With its inputs swapped,
+the TIA sits at the rail and drew 23.8 uA, which the op bench would otherwise have passed. offset
+starts its operating point near the solution (.nodeset on in, out and the op-amp's tail, d1 and d2)
+with reltol 1e-5, so that every sample converges without gmin stepping and lands within about 10 uV.
+
+The kit's res_xhigh_po has neither a temperature coefficient nor thermal noise in ngspice 45. loop, zt
+and noise therefore measure R_f as simulated, compute R_f(T) from the card's tc1 and tc2 and the
+corner's sheet resistance, and run again with a noiseless G-element of 1/R_f(T) - 1/R_f,sim across
+it. noise then adds 4kT/R_f(T) in quadrature. The formula is written once, in
+benches/rf_temperature.inc, which stops the run when R_f as simulated moves by more than 0.5 % between
+25 C and the corner (*R_f's temperature coefficient in the noise and loop benches*).
+
+## Figures
+
+These are the figures of `signoff run signoff/tia.toml` at commit 2f8251c (ngspice-45, sky130A), taken
+from that run's spec/values.csv. In `signoff run` the offset row runs 40 mismatch samples at tt only.
+*Offset over mismatch samples* gives 300 samples at tt.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---:|---:|---:|
@@ -24,58 +50,46 @@ every other figure came out the same to the digits printed.
 | slew (stretch) | slew.slew_vus | >= 1 | 6.99 | 5.98 | 8.18 |
 | psrr (stretch) | psrr.psrr_db | >= 40 | 63.4 | 63.2 | 65.0 |
 | flicker_corner (stretch) | noise.fc_khz | <= 50 | 31.2 | 25.4 | 34.8 |
-| area (stretch) | tia.area_um2 | <= 20000 | not measured: no layout | | |
+| area (stretch) | tia.area_um2 | <= 20000 | not measured, no layout | | |
 
-## The benches
+Against the earlier run at 157f8bd, ugf and pm_ol moved because ol now reads them in a closed follower.
+With the loop broken at inn, the margin had read about 1 deg higher (67.7, 67.9 and 66.5 deg). The
+offset's upper figure went from 3.71 to 3.70 mV with the bench's new start and tolerance. Every other
+figure came out the same to the digits printed.
 
-Every bench feeds the TIA at V_b = 0.9 V with I_bias = 12 uA sunk from ibias (the design's constant; a
-test holds each bench's source to the value the op-amp's netlist states), 2 pF on out and, where the
-TIA is measured, 5 pF at in. Every bench but loop joins the TIA's fb pin to out.
+## Second measurements
 
-- ol: the DC gain with the op-amp's loop closed only at DC (1 GOhm and 1 F), AC on inp, at 1 Hz. The
-  UGF and pm_ol in a closed follower, with a Tian probe between out and inn, so that out drives inn's
-  gate as it does in unity gain. Read with the loop broken at inn, the margin was about 1 deg higher
-  (67.7, 67.9 and 66.5 deg).
-- loop: a Tian probe between out and fb of the tia cell (two copies, voltage and current parts), so the
-  cell as drawn is in the margin. With the op-amp's inputs swapped in tia, the earlier loop bench,
-  built from ota and tia_fb, still printed 69.5 deg; this one gives no figure.
-- op, offset: the TIA's operating point; offset is V(out) - V(vb). op and loop are void (an `Error:`
-  line and no figure) unless out is within 50 mV of vb: with its inputs swapped the TIA sits at the
-  rail and drew 23.8 uA. offset starts its operating point near the solution (.nodeset) with reltol
-  1e-5, so every sample converges directly and lands within about 10 uV.
-- zt, noise: an AC current into in; .noise for the noise.
-- slew: the op-amp as a follower, 0.5 V to 1.0 V and back, the slower edge from 20 % to 80 %.
-- psrr: AC on vdd, |v(out)/v(vdd)| at 50 kHz.
-- R_f's temperature coefficient and noise: the kit's res_xhigh_po has neither in ngspice 45. loop, zt
-  and noise measure R_f as simulated, compute R_f(T) from the card's tc1 and tc2 and the corner's sheet
-  resistance, and run again with a noiseless G-element of 1/R_f(T) - 1/R_f,sim across it; noise adds
-  4kT/R_f(T) in quadrature. The formula is in benches/rf_temperature.inc, which stops the run when R_f
-  moves by more than 0.5 % between 25 C and the corner (*R_f's temperature coefficient in the noise and
-  loop benches*).
+Each bench is held at tt by a second measurement in tests/test_benches.py (`make unit`), against the
+figure that `signoff sim` prints.
 
-## Second measurements (``make unit``, at tt)
+| figure | second measurement | agreement asked |
+|---|---|---|
+| ugf_mhz | gm1/(2 pi C_c) from the operating point | 20 % |
+| pm_ol_deg | Middlebrook's double injection at the follower's break (66.56 against 66.58 deg) | 2 deg |
+| slew_vus | I5/C_c, and the slower edge picked | 25 % |
+| zt_kohm | R_f/sqrt(1 + (2 pi f R_f C_f)^2) from the card's formulas | 2 % |
+| idd_ua | the sum of the bias, tail and second-stage currents | 1 % |
+| in_pa | one .noise run with R_f(T)'s noise injected from a plain resistor through a G-element | 3 % |
+| in_pa | the kit resistor's own noise, under a tenth of sqrt(4kTR) | |
+| pm_deg | the whole-TIA method, H beta / (1 - H beta), with beta from tia_fb and C_s | 3 deg |
+| vos_mv | 3 sigma against a Pelgrom estimate from the kit's coefficients | a factor of 2 |
 
-In tests/test_benches.py, each against the figure `signoff sim` prints: UGF against gm1/(2 pi C_c)
-from the operating point (within 20 %); pm_ol against Middlebrook's double injection at the follower's
-break (within 2 deg; 66.56 against 66.58 deg); slew against I5/C_c (within 25 %), and slew_vus as the
-slower edge; Z_t against R_f/sqrt(1 + (2 pi f R_f C_f)^2) from the card formulas (within 2 %); idd
-against the sum of the bias, tail and second-stage currents (within 1 %); in_pa against one .noise run
-with R_f(T)'s noise injected from a plain resistor through a G-element (within 3 %); the kit resistor's
-noise under a tenth of sqrt(4kTR); the loop margin against the whole-TIA method, H beta / (1 - H beta)
-(within 3 deg, with beta from tia_fb and C_s; with the op-amp's input in beta too it is 3.6 deg over, a
-listed miss); 3 sigma of the offset against a Pelgrom estimate from the kit's coefficients (within a
-factor of 2). Broken copies: the TIA with its op-amp's inputs swapped voids loop and op; tia_fb's
-segments as plain resistors with a temperature coefficient stop loop, zt and noise at ss_hot.
+With the op-amp's input capacitance in beta too, the whole-TIA method reads 3.6 deg over the probe.
+That case is a listed miss (*Test cases that fail against the product*). Two broken copies are run as
+well. The TIA with its op-amp's inputs swapped must void loop and op, and tia_fb's segments as plain
+resistors with a temperature coefficient must stop loop, zt and noise at ss_hot.
 
 ## The op-amp as the benches found it
 
-The first sizing (nfet_01v8 mirror and second stage, I_bias 8 uA) missed the noise row at ss_hot
-(0.344 pA/rtHz: e_n 87 nV/rtHz at 50 kHz; at tt nine tenths of e_n's power came from the mirror,
-mostly its 1/f noise) and the flicker
-corner, and later the offset row once the mirror was lvt. The NMOS became nfet_01v8_lvt (e_n 47 against
-85 nV/rtHz at the same sizes, at tt), the offset budget of the procedure went from 5 to 4 mV, and the
-pair's overdrive from 0.15 to 0.12 V, which made the pair 297 um2 a side at the same 12 uA. Those runs
-were `signoff sim` and ngspice decks run once while designing; they are not kept.
+The first sizing (nfet_01v8 mirror and second stage, I_bias 8 uA) missed the noise row at ss_hot with
+0.344 pA/rtHz. Its e_n was 87 nV/rtHz at 50 kHz, and at tt nine tenths of e_n's power came from the
+mirror, mostly as 1/f noise. It also missed the flicker corner, and later the offset row once the
+mirror was lvt. We changed the NMOS to nfet_01v8_lvt (e_n 47 against 85 nV/rtHz at the same sizes, at
+tt), the procedure's offset budget from 5 to 4 mV, and the pair's overdrive from 0.15 to 0.12 V. Those
+runs were `signoff sim` and ngspice decks run once while designing, and they are not kept.
 
-Not run: any corner but the three of the specification (the crossings are their own pending row), the
-extracted netlists, and mismatch at ss_hot and ff_cold in `signoff run`.
+## Not run
+
+- Any corner but the three of the specification. The crossings are their own pending row.
+- The extracted netlists.
+- Mismatch at ss_hot and ff_cold in `signoff run`.
