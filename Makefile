@@ -1,11 +1,11 @@
-# rhizogrid: the TIA's flow, from source into build/
+# rhizogrid: the TIA's flow
 
-# venv, made by the first target that needs it
+# venv, made on first use
 VENV := $(CURDIR)/.venv
 PYTHON ?= $(VENV)/bin/python
-# CLI as a module, no console script
+# CLI module, no console script
 RHIZOGRID ?= $(PYTHON) -m rhizogrid.cli
-# venv stamp, only for the venv's own Python
+# venv stamp, own Python only
 BOOT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 
 PRIMS := build/prims
@@ -16,21 +16,18 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # All phony, because a build takes a second and a stale GDS is worse.
 .PHONY: tia pair mirror prims fit size signoff mc unit check test clean
 
-# the TIA's layouts and netlists so far
+# TIA layouts and netlists
 tia: pair mirror
 
-# op-amp input pair, guessed before the sizing
-# 2 units x 6 fingers x 10 um x 1 um = 120 um2 of gate a side puts 3 sigma of the pair's V_t
-# difference near 4.2 mV at the kit's 10.89 mV um a device. It is redrawn to *Sizing of the TIA* with
-# the op-amp's layout.
+# Input pair, guessed before the sizing: 120 um2 of gate a side puts 3 sigma of the V_t difference
+# near 4.2 mV at the kit's 10.89 mV um. Redrawn to *Sizing of the TIA* with the op-amp's layout.
 pair: | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) prim diffpair --device pfet_01v8_lvt --w 10 --l 1 --nf 6 --pattern ABBA --dummies 2 \
 		--name ota_pair --out $(PRIMS)
 
-# op-amp load mirror, guessed before the sizing
-# M3/M4 of Fig. 4 in *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*, at
-# L 2 um for matching and r_o. It is redrawn to *Sizing of the TIA* with the op-amp's layout.
+# Load mirror M3/M4 of Fig. 4 in *Cryogenic transimpedance amplifier for micromechanical capacitive
+# sensors*, guessed at L 2 um for matching and r_o. Redrawn with the op-amp's layout.
 mirror: | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 2 --l 2 --nf 2 --ratio 1:1 --dummies 2 \
@@ -60,19 +57,18 @@ prims: | $(BOOT)
 	$(RHIZOGRID) prim capmim --unit 2x2 --groups 2,2 --dummies 1 --ring ptap --name mim_11_u2_gp --out $(SWEEP)
 	$(RHIZOGRID) prim resarray --r 20k --w 1.41 --segments 2 --dummies 1 --ring ntap --name rpo_20k_w141_gn --out $(SWEEP)
 
-# square-law fits of the op-amp's devices, then doc/fit.md
-# One target a device, so that `make -j fit` runs them side by side.
+# square-law fits, parallel under -j
 FIT := build/fit
 FIT_DEVICES := pfet_01v8_lvt nfet_01v8_lvt pfet_01v8
 fit: $(FIT_DEVICES:%=fit-%)
 	$(PYTHON) -m rhizogrid.fit.doc --out doc/fit.md $(FIT_DEVICES:%=$(FIT)/%.json)
 
-# Not phony, because make skips pattern rules for phony targets. No such file is made, so it still
-# runs each time.
+# Not phony, because make skips pattern rules for phony targets. No such file is made, so it runs
+# every time.
 fit-%: | $(BOOT)
 	$(RHIZOGRID) fit --device $* --corners tt,ss,ff --out $(FIT)
 
-# sizing from build/fit, into cells/ and doc/sizing.md
+# sizing into cells/, doc/sizing.md
 size: | $(BOOT)
 	$(RHIZOGRID) size tia --rf 500k --cs 5p --vb 0.9
 
@@ -80,8 +76,7 @@ size: | $(BOOT)
 signoff:
 	signoff run signoff/tia.toml
 
-# offset over N mismatch samples at CORNERS, and doc/offset_mismatch.md
-# The report is written even when signoff finds the row missed or a sample void, and make fails after.
+# The report is written even when signoff fails the row or voids a sample, and make fails after.
 N ?= 200
 CORNERS ?= tt
 MC := build/mc
@@ -92,12 +87,12 @@ mc: | $(BOOT)
 		--command "make mc N=$(N) CORNERS=$(CORNERS)" --out doc/offset_mismatch.md || exit 1; \
 	exit $$rc
 
-# pytest's exit 5, no test collected, is a failure here.
+# exit 5 (no tests) fails
 unit: | $(BOOT)
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make unit: pytest collected no test" >&2; fi; exit $$rc
 
-# promises rule on every built primitive, all checked before failing
+# promises rule on every primitive
 check: | $(BOOT)
 	@n=0; rc=0; for j in $(PRIMS)/*.json $(SWEEP)/*.json; do \
 		[ -f "$$j" ] || continue; n=$$((n + 1)); \
@@ -106,8 +101,8 @@ check: | $(BOOT)
 	if [ $$n -eq 0 ]; then echo "make check: no promise file in $(PRIMS) or $(SWEEP)" >&2; exit 1; fi; \
 	exit $$rc
 
-# Unit tests run before the build, so that none can read a stale build/. Recipe lines, not
-# prerequisites, so that -j cannot reorder them.
+# Unit tests run first, so that none reads a stale build/, and as recipe lines so that -j cannot
+# reorder them.
 test:
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory tia
@@ -116,8 +111,7 @@ test:
 	signoff run signoff/prims.toml
 	@$(MAKE) --no-print-directory check
 
-# venv on Python 3.11
-# The stamp is written last, so a pip install that failed half-way runs again.
+# venv on Python 3.11, stamp last
 $(VENV)/.installed: pyproject.toml
 	@py=""; for c in python3.11 python3; do \
 		if command -v $$c >/dev/null && $$c -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))'; \

@@ -1,15 +1,15 @@
 * capmim_value: each group of the extracted MiM arrays against the kit's formula, and their ratio
 V1 t 0 dc 0 ac 1
 
-* One instance a group, every port but its top plate at 0 V, so the current into the bottom plate's
-* source is the plate-to-plate capacitance alone and nothing to the substrate or other nets enters it.
+* One instance a group with every other port at 0 V, so the bottom plate's source carries the
+* plate-to-plate current alone.
 
-* mim_14_u10, 1 and 4 units of 10 um
+* mim_14_u10, 1:4, 10 um units
 Xa1 t a1b1 0 0 0 mim_14_u10
 Va1 a1b1 0 0
 Xa2 0 0 t a2b2 0 mim_14_u10
 Va2 a2b2 0 0
-* mim_11_u10, 2 and 2 units of 10 um
+* mim_11_u10, 2:2, 10 um units
 Xb1 t b1b1 0 0 0 mim_11_u10
 Vb1 b1b1 0 0
 Xb2 0 0 t b2b2 0 mim_11_u10
@@ -23,11 +23,11 @@ Vc2 c2b2 0 0
 Xd1 t d1b1 0 mim_cc_u10
 Vd1 d1b1 0 0
 
-* one unit by the kit's card, ca (w + dw)(l + dw)
+* one unit by the card
 Bu10 nu10 0 v = sw_cap_mim_ca*(10 + sw_cap_mim_dw*1e6)*(10 + sw_cap_mim_dw*1e6)
 Bu2 nu2 0 v = sw_cap_mim_ca*(2 + sw_cap_mim_dw*1e6)*(2 + sw_cap_mim_dw*1e6)
 .control
-* The formula is read at the operating point, because an AC run sees a constant source as 0.
+* The formula is read at the operating point, because AC sees a constant source as 0.
 op
 let u10 = v(nu10)
 let u2 = v(nu2)

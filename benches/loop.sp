@@ -33,10 +33,8 @@ if abs(hold_ta_mv) >= 50 | abs(hold_tb_mv) >= 50
   quit 1
 end
 
-* R_f at the corner's temperature
-* ngspice 45 holds the kit's res_xhigh_po flat in temperature, so each copy carries a noiseless
-* G-element of 1/R_f(T) - 1/R_f,sim across in and fb (*R_f's temperature coefficient in the noise and
-* loop benches*).
+* ngspice 45 holds res_xhigh_po flat in temperature, so each copy carries a noiseless G-element of
+* 1/R_f(T) - 1/R_f,sim across in and fb (*R_f's temperature coefficient in the noise and loop benches*).
 let rfsim = $rf_probe_ohm
 let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
 let dgfix = 1/rft - 1/rfsim
@@ -47,7 +45,7 @@ echo "rf_t_kohm = $&rf_t_kohm"
 alterparam dg = $&dgfix
 reset
 
-* Tian's formula for this orientation, vi + at out and ii into fb
+* Tian's loop gain
 ac dec 200 1e3 1e9
 let ta_v = v(fb_ta)
 let ta_i = i(vi_ta)

@@ -2,8 +2,7 @@
 .param iin = 10u
 Vdd vdd 0 {vdd}
 Iin vdd din {iin}
-* An ideal follower holds the output at the input's voltage, so both sides see the same V_DS and
-* the ratio shows only what the layout adds.
+* ideal follower, equal V_DS
 Eout dout 0 din 0 1
 Xm din dout 0 0 mr_nfet_12
 .control

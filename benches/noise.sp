@@ -20,10 +20,9 @@ CLf out_f 0 2p
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control
-* R_f,sim from |Z_t| at 10 Hz
-* ngspice 45 holds the kit's res_xhigh_po flat in temperature, so a noiseless G-element of
-* 1/R_f(T) - 1/R_f,sim between in and out refers the op-amp's noise through R_f(T)
-* (*R_f's temperature coefficient in the noise and loop benches*).
+* R_f,sim from |Z_t| at 10 Hz. ngspice 45 holds res_xhigh_po flat in temperature, so a noiseless
+* G-element of 1/R_f(T) - 1/R_f,sim refers the op-amp's noise through R_f(T) (*R_f's temperature
+* coefficient in the noise and loop benches*).
 ac lin 1 10 10
 let rfsim = vm(out)
 let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
@@ -35,8 +34,9 @@ echo "rf_t_kohm = $&rf_t_kohm"
 alterparam dg = $&dgfix
 reset
 
-* ngspice's meas does not read noise plots, so each figure is read from the spectrum, at a sweep
-* point or by interpolation in log f (setplot previous: the plot before the integrated one).
+* meas cannot read noise plots, so each figure is read from the spectrum at a sweep point or by
+* interpolation in log f. setplot previous picks the plot before the integrated one.
+
 * TIA at 50 kHz
 noise v(out) Iin lin 3 40k 60k
 setplot previous
@@ -51,13 +51,13 @@ let follower_spectrum = inoise_spectrum
 let vn = follower_spectrum[1]
 set vn = $&vn
 
-* The 1/f corner is where the follower's noise power is twice its value at 1 MHz, the white floor.
+* 1/f corner: noise power twice the 1 MHz white floor.
 noise v(out_f) Vinf dec 20 10 10meg
 setplot previous
 let f = real(frequency)
 let follower_spectrum = inoise_spectrum
 let n = length(f)
-* 10 Hz at point 0, 20 points a decade, so 1 MHz is point 100
+* 1 MHz is point 100
 let v_white = follower_spectrum[100]
 let v_corner = v_white*sqrt(2)
 
@@ -78,7 +78,7 @@ while k < n
   let k = k + 1
 end
 
-* R_f(T)'s thermal noise in quadrature, the kit's resistor making none in ngspice 45
+* The kit's resistor makes no noise in ngspice 45, so R_f(T)'s is added in quadrature.
 let in_sim_pa = $in_sim*1e12
 let in_pa = sqrt($in_sim^2 + $irf2)*1e12
 let vn_nv = $vn*1e9

@@ -1,8 +1,8 @@
 * ol: the op-amp's DC gain, and its unity-gain frequency and phase margin as a follower into 2 pF
 Vdd vdd 0 {vdd}
 
-* open loop, closed at DC
-* 1 GOhm and 1 F close the loop below a nanohertz, so the op-amp sits at its own operating point.
+* Open loop, closed at DC: 1 GOhm and 1 F close it below a nanohertz, so the op-amp sits at its own
+* operating point.
 Ib ibias 0 12.0u
 Vin inp 0 dc 0.9 ac 1
 Xota inp inn out ibias vdd 0 ota
@@ -32,7 +32,7 @@ let mag = abs(v(out))
 meas ac a_dc find mag at=1
 let gain_vv = a_dc
 
-* Tian's formula for this orientation, vi + at out and ii into inn
+* Tian's loop gain
 let ta_v = v(inn_ta)
 let ta_i = i(vi_ta)
 let tb_v = v(inn_tb)

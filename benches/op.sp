@@ -1,6 +1,6 @@
 * op: the TIA's supply current, bias branch included, and its output voltage
 Vdd vdd 0 {vdd}
-* I_bias flows from vdd through the bias diode, so i(vdd) holds it.
+* i(vdd) includes I_bias
 Ib ibias 0 12.0u
 Vb vb 0 0.9
 Cs in 0 5p
@@ -12,8 +12,8 @@ let idd_ua = -i(vdd)*1e6
 let vout_v = v(out)
 let hold_mv = 1e3*(v(out) - v(vb))
 
-* The run is void unless out is within 50 mV of vb, because a TIA whose output is not held draws some
-* other current (23.8 uA with its inputs swapped, the output at the rail).
+* Void unless out is within 50 mV of vb, because a TIA that does not hold its output draws another
+* current (23.8 uA with its inputs swapped, out at the rail).
 if abs(hold_mv) >= 50
   echo "Error: V(out) - V(vb) is $&hold_mv mV, 50 mV at most: the TIA does not hold its output at V_b"
   quit 1

@@ -6,7 +6,7 @@ Vb b 0 dc 0.01
 Xr2 b 0 0 rpo_20k_w141
 .control
 op
-* request: the kit's card at tt, 25 C
+* request: card at tt, 25 C
 let rf_500k_r_kohm = 0.01 / -i(va) / 1e3
 let rf_500k_r_err_pct = (rf_500k_r_kohm / 500 - 1) * 100
 let rpo_20k_w141_r_kohm = 0.01 / -i(vb) / 1e3

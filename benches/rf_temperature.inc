@@ -11,10 +11,10 @@ Brf_sheet rf_sheet 0 v = sw_sky130_fd_pr__res_xhigh_po_rs
 Brf_temp rf_temp 0 v = temper
 
 .control
-* the card's tc1 and tc2, rs in Ohm/sq, tnom 25 C
+* card tc1, tc2; rs in Ohm/sq
 define rf_at_temp(rsim, rs, dt) rsim*(1 + (-1.47e-3 - 5e-7*rs)*dt + 2.7e-6*dt*dt)
 
-* The vectors of one operating point are gone after the next, so each figure is kept as a variable.
+* An op's vectors are gone after the next op, so each figure is kept as a variable.
 op
 let rf_probe_ohm = 0.1/(-i(vrf_probe))
 let rf_sheet_ohm = v(rf_sheet)

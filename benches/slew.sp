@@ -1,14 +1,14 @@
 * slew: the op-amp as a follower into 2 pF, inp stepped 0.5 V to 1.0 V and back
 Vdd vdd 0 {vdd}
 Ib ibias 0 12.0u
-* inside the input range at every corner (*Sizing of the TIA*)
+* inside every corner's input range
 Vin inp 0 pulse(0.5 1.0 1u 1n 1n 4u 10u)
 Xota inp out out ibias vdd 0 ota
 CL out 0 2p
 .control
 tran 2n 10u
 
-* 20 % to 80 % of each edge
+* 20-80 % of each edge
 meas tran t_r20 when v(out)=0.6 rise=1
 meas tran t_r80 when v(out)=0.9 rise=1
 meas tran t_f80 when v(out)=0.9 fall=1

@@ -12,16 +12,14 @@ CL out 0 2p
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control
-* as simulated, R_f,sim from |Z_t| at 10 Hz
+* as simulated; R_f,sim at 10 Hz
 ac dec 100 10 100meg
 meas ac rfsim find vm(out) at=10
 meas ac zsim find vm(out) at=50k
 let zt_sim_kohm = zsim/1e3
 
-* R_f at the corner's temperature
-* ngspice 45 holds the kit's res_xhigh_po flat in temperature, so a noiseless G-element of
-* 1/R_f(T) - 1/R_f,sim between in and out corrects it, as in the loop and noise benches
-* (*R_f's temperature coefficient in the noise and loop benches*).
+* ngspice 45 holds res_xhigh_po flat in temperature, so a noiseless G-element of 1/R_f(T) - 1/R_f,sim
+* between in and out corrects it (*R_f's temperature coefficient in the noise and loop benches*).
 let rft = rf_at_temp(rfsim, $rf_sheet, $rf_dt)
 let dgfix = 1/rft - 1/rfsim
 let rf_sim_kohm = rfsim/1e3
@@ -32,7 +30,7 @@ echo "rf_t_kohm = $&rf_t_kohm"
 alterparam dg = $&dgfix
 reset
 
-* with R_f at its temperature, bandwidth 3 dB under |Z_t| at 10 Hz
+* R_f(T): -3 dB bandwidth
 ac dec 100 10 100meg
 meas ac z0 find vm(out) at=10
 meas ac zt find vm(out) at=50k

@@ -33,48 +33,48 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        capacitance each (10 um squares to 4.925 um): pm_ol_deg fell from 67.7 / 67.9 / 66.5 deg to
        15.6 / 19.0 / 9.2 deg (tt, ss_hot, ff_cold), while the loop's pm_deg rose from 69.5 / 67.3 /
        69.5 to 72.8 / 71.3 / 73.1 deg. The [[fault]] entry comes with the op-amp's layout.
-     - case holds on the schematic; open: no layout, no [[fault]] entry
+     - case holds on the schematic. Open until the layout and its [[fault]] entry exist
    * - R2
      - The kit's res_xhigh_po in ngspice 45 has no thermal noise and no temperature coefficient: the
        noise row would leave out R_f's 0.18 to 0.22 pA/rtHz, and Z_t is off when hot or cold.
      - high
-     - noise adds 4kT/R_f(T) in quadrature; zt prints the tc-corrected figure, R_f(T) from the card's
+     - noise adds 4kT/R_f(T) in quadrature, and zt prints the tc-corrected figure, R_f(T) from the card's
        tc1 and tc2.
      - ``tests/test_benches.py``: ``test_kit_resistor_makes_no_thermal_noise`` (tia_fb under a tenth of
        sqrt(4kTR) at 1 kHz); ``test_in_pa_against_a_noisy_plain_resistor`` (in_pa within 3 % of one
        .noise run with R_f(T)'s noise from a plain resistor through a G-element);
        ``test_zt_against_rf_and_cf_by_formula``.
-     - holds on the schematic (``make unit``); the extracted TIA waits for its layout
+     - holds on the schematic (``make unit``). The extracted TIA waits for its layout
    * - R3
      - CI on 2 CPUs would run past 60 min: a pool of nproc workers is 4x slower there than on 8 cores,
        and each fault rebuilt everything.
      - medium
-     - Budgets set on 2 CPUs; each fault's build remakes only what its patch touches (pair_cut_spacing:
+     - Budgets are set on 2 CPUs, and each fault's build remakes only what its patch touches (pair_cut_spacing:
        ``make pair``).
      - README, stage times: ``.ci/run`` on a fresh clone pinned to 2 CPUs.
-     - holds for the pair and mirror; taken again as cells are added
+     - holds for the pair and mirror, and is taken again as cells are added
    * - R4
      - The project's own checks would run in pytest before build/ exists on a clean clone, and fail,
        skip or read stale files.
      - medium
      - ``make test`` runs the unit tests (inputs built in temporary folders), then ``make tia``, then
        ``signoff run``; own checks on built views come after it.
-     - ``make test`` in ``.ci/run`` on a clean clone; ``make unit`` fails when pytest collects nothing.
+     - ``make test`` in ``.ci/run`` on a clean clone. ``make unit`` fails when pytest collects nothing.
      - holds (no own check on built views exists yet)
    * - R5
      - laygo2 0.6.9 declares no dependencies but imports numpy, pyyaml and matplotlib: without them the
        chooser would fall back silently and CI would never run laygo2.
      - medium
-     - numpy, pyyaml and matplotlib pinned beside laygo2; only laygo2 itself missing counts as an
+     - numpy, pyyaml and matplotlib are pinned beside laygo2, and only laygo2 itself missing counts as an
        absent backend.
      - ``tests/test_deps.py``: requirements, laygo2 blocked gives BackendError, yaml blocked is raised
        as it is. The XOR of both backends comes with the fallback.
-     - holds; the XOR is open until the fallback exists
+     - holds. The XOR is open until the fallback exists
    * - R6
      - A slew step of 0.6 to 1.2 V drives the lvt pair out of its input range at ff_cold: the tail
        leaves saturation and the measure times a starved tail.
      - medium
-     - ``size`` prints the input common-mode range per corner and refuses V_b outside it; the slew step
+     - ``size`` prints the input common-mode range per corner and refuses V_b outside it. The slew step
        is 0.5 to 1.0 V.
      - ``tests/test_size_input.py``, ``test_vb_above_the_input_range_refused_with_the_range`` (1.2 V
        refused with the range, nothing written); ``tests/test_size_kit.py``,
@@ -93,12 +93,12 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        biased copy of ota loading tia_fb's end), the method reads about 4 deg
        over the probe: a listed miss (``test_loop_margin_whole_tia_with_the_opamp_input_in_beta``),
        since in the H run vb drives the pair's tail and so bootstraps its gate capacitance.
-     - holds on the schematic without the op-amp's input in beta; the extracted TIA waits
+     - holds on the schematic without the op-amp's input in beta. The extracted TIA waits
    * - R8
      - The promises rule knew only MOS dummies, while resarray promises poly dummies and capmim MiM
-       dummies; a plain union of promises checks the wrong place and net inside a block.
+       dummies, and a plain union of promises checks the wrong place and net inside a block.
      - medium
-     - One recogniser per dummy and ring kind (``rhizogrid check promises``); every promise carries
+     - One recogniser per dummy and ring kind (``rhizogrid check promises``). Every promise carries
        a box, and a block's file lists its instances, whose transform moves the boxes and whose own
        port labels give the nets, so a primitive placed twice is checked twice.
      - ``tests/test_promises_rule.py``: each kind found as drawn; a ring with a 5 nm gap, of the
@@ -107,7 +107,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        top plate floating or removed; a diffpair placed twice, once mirrored, with the dummy removed
        from either instance; a missing GDS, a missing or garbled file, a kind not known. ``make
        check`` runs the rule on every primitive that ``make tia`` and ``make prims`` build.
-     - holds (``make unit``, ``make check``); no block is laid out yet, so the block case is the
+     - holds (``make unit``, ``make check``). No block is laid out yet, so the block case is the
        test's own
    * - R9
      - The lvt pair's mismatch (10.89 mV um) puts 3 sigma over the offset budget at W/L = 40/1, and a
@@ -121,7 +121,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        offset row (3 sigma of 40 samples) met on the schematic at every corner, and
        ``tests/test_benches.py``, ``test_offset_sigma_against_pelgrom`` (within a factor of 2). ``make
        pair`` still draws the guess from before the sizing, to be redrawn with the op-amp's layout.
-     - holds on the schematic; the extracted TIA waits
+     - holds on the schematic. The extracted TIA waits
    * - V_A
      - Under eq. 1 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*
        (Sec. III.A), I_D/g_ds = V_A + V_DS, so a V_A cross-check that does not subtract V_DS is off.
@@ -139,7 +139,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        ``tests/test_size_kit.py``, the written netlist's fit against ngspice's .pz within 5 % at tt:
        p1 holds, p2 and z are listed misses (*Test cases that fail against the product*: .pz has a
        third pole close to p2, which a two-pole, one-zero model lumps with it).
-     - p1 holds; p2 and z listed misses
+     - p1 holds. p2 and z are listed misses
    * - S1
      - The noise bench refers the op-amp's noise through the simulated R_f (574 kOhm at ss_hot), not
        R_f(T) (about 439 kOhm), so a hot miss passes: 0.306 pA/rtHz uncorrected against 0.327.
@@ -167,11 +167,11 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - Comes with the op-amp's device rows.
      - open: no template
    * - L2
-     - No primitive draws M7 (56 fingers of 9.885 um at L 2 um), M6 or the bias column; M3 and M4 are
+     - No primitive draws M7 (56 fingers of 9.885 um at L 2 um), M6 or the bias column. M3 and M4 are
        written with one finger while the row primitive refuses an odd nf, so the schematic and the
        layout cannot agree device for device.
      - medium
-     - A single-device row primitive; ``size`` writes finger counts and widths that the rows draw; every
+     - A single-device row primitive. ``size`` writes finger counts and widths that the rows draw, and every
        op-amp group is drawn from cells/ota.spice.
      - Comes with the op-amp's device rows (lvs of each row against its part of cells/ota.spice).
      - open: no row primitive
@@ -188,7 +188,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        when a layout's ports are shorted (R_f with a and b shorted), or may refuse one whose sizes
        differ from the schematic.
      - high
-     - ota, tia_fb and tia are drawn from the committed ``cells/*.spice``; cc_quarter and pair_lmin patch
+     - ota, tia_fb and tia are drawn from the committed ``cells/*.spice``. cc_quarter and pair_lmin patch
        that source and remake both views. On the schematic, C_c of 2 units gives pm_ol 18.5 to
        25.4 deg and L 0.35 um gives 555 to 887 V/V (the review's runs).
      - The [[fault]] entries cc_quarter and pair_lmin, with the op-amp's layout.
@@ -196,7 +196,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
    * - L5
      - rf_short_zt as a full a-b short cannot fail Z_t, for the reason of L4.
      - high
-     - rf_short_lvs shorts a to b in the layout (lvs fails); rf_short_zt straps half of R_f's segments
+     - rf_short_lvs shorts a to b in the layout (lvs fails), and rf_short_zt straps half of R_f's segments
        in the layout only (Z_t about 250 kOhm), which lvs does not see and zt does.
      - The [[fault]] entries rf_short_lvs and rf_short_zt, with tia_fb's and the TIA's layouts.
      - open: no layout
@@ -205,14 +205,14 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        cells/tia.spice with the op-amp's inputs swapped (positive feedback) still printed pm_deg =
        69.5 at tt.
      - high
-     - ``size`` writes tia with the pin fb, tia_fb's output end; the loop bench puts its Tian probe
+     - ``size`` writes tia with the pin fb, tia_fb's output end. The loop bench puts its Tian probe
        between out and fb of two tia copies, and every other bench joins fb to out. The loop is void
        unless both copies hold out within 50 mV of vb. The locked rows name the cell their bench must
        hold, and signoff refuses a bench that does not.
      - ``tests/test_benches.py``, ``test_tia_with_swapped_inputs_fails_loop_and_op`` (the patch
-       ``tests/cases/tia_inputs_swapped.patch`` on a copy: loop and op void; without it, pm 69.5 deg);
+       ``tests/cases/tia_inputs_swapped.patch`` on a copy: loop and op void, and without it pm is 69.5 deg);
        ``test_loop_margin_against_the_whole_tia``.
-     - holds on the schematic; the extracted TIA waits
+     - holds on the schematic. The extracted TIA waits
    * - B2
      - The op bench passed idd with the output at the rail: 23.8 uA on the miswired copy of B1.
      - high
@@ -223,14 +223,14 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - pm_ol was read with the loop broken at inn, where out does not drive inn's gate: 67.7 / 67.9 /
        66.5 deg against 66.6 / 66.7 / 65.3 deg from a closed follower with a probe.
      - high
-     - ugf_mhz and pm_ol_deg are read in a closed follower with a Tian probe between out and inn; the
+     - ugf_mhz and pm_ol_deg are read in a closed follower with a Tian probe between out and inn. The
        DC gain is measured as before.
      - ``tests/test_benches.py``, ``test_pm_ol_against_middlebrook`` (Middlebrook's double injection
        at tt, within 2 deg: 66.56 against 66.58 deg); ``test_ugf_against_gm1_over_cc``.
      - holds on the schematic
    * - B4
      - The R_f temperature correction rests on the combined library, which puts res_xhigh_po's tc1 and
-       tc2 on a .model card that ngspice ignores for an r= expression; under libs.tech/ngspice the
+       tc2 on a .model card that ngspice ignores for an r= expression. Under libs.tech/ngspice the
        same resistor moves 12 % from 25 to 125 C, so a change of library would apply the coefficient
        twice.
      - high
@@ -252,7 +252,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        ``make mc N=200`` runs the bench over N samples and writes *Offset over mismatch samples*.
      - ``make mc N=300`` at tt, not in CI: 300 values, no operating point stepped.
        ``tests/test_mismatch.py`` holds the report's reader and statistics.
-     - holds on the schematic; the .nodeset names the schematic's inner nets, to be checked on the
+     - holds on the schematic. The .nodeset names the schematic's inner nets, to be checked on the
        extracted TIA
    * - C1
      - R_f(T) spreads 2.0:1 over the crossings against the Z_t row's 1.5:1: 338 kOhm at 125 C with res
@@ -274,7 +274,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - At 1.62 V, -40 C and slow PMOS the tail source leaves saturation (V_DS 11 to 67 mV against
        V_dsat 117 mV): UGF down to 1.95 MHz, loop margin 48 deg, PSRR 18.7 dB.
      - high
-     - The sizing checks the tail's headroom at the lowest supply and the slowest cold PMOS; M5
+     - The sizing checks the tail's headroom at the lowest supply and the slowest cold PMOS. M5
        widened or the pair's V_SG lowered, or the case listed with its numbers.
      - The crossings.
      - open: the crossings are not run
@@ -286,7 +286,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - Those figures are compared in fF, pA, pA^2/Hz and nV^2/Hz. A guard in place of pytest.approx
        refuses any comparison of a figure under 1e-9 without an absolute tolerance, and the listed
        misses now count only an AssertionError as their miss.
-     - ``tests/test_approx_guard.py``; every test in ``make unit`` runs through the guard.
+     - ``tests/test_approx_guard.py``. Every test in ``make unit`` runs through the guard.
      - holds
    * - T2
      - A mutation run on 9def853: 9 of 20 mutants survived ``make unit`` and 2 were killed only by an
@@ -320,10 +320,19 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        ``test_promises_rule.py``. Each failed once on a copy with its mutant.
      - holds
 
-Run for this table: the macro-model decks of S1 and S2 at ss_hot; ``make test`` in ``.ci/run``
-(``make unit`` holds the tests named above, ``signoff run signoff/tia.toml`` every row on the
-schematic); for R1, ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a quarter,
-run once, not in CI; for M1, ``make mc N=300``, not in CI; for T2 and T3, each mutant on its own
-copy with the test files that hold its case, not in CI. The figures of L4, L5 and C1 to C3 are the
-review's own runs and were not run again here. The extracted TIA does not exist, so no row was run on
-it.
+The runs behind this table:
+
+==================  ==========================================================================  =========
+rows                run                                                                         in CI
+==================  ==========================================================================  =========
+S1, S2              the macro-model decks at ss_hot                                             no
+every row           ``make test`` in ``.ci/run`` (``make unit`` holds the tests named above,    yes
+                    ``signoff run signoff/tia.toml`` every row on the schematic)
+R1                  ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a      no
+                    quarter, run once
+M1                  ``make mc N=300``                                                           no
+T2, T3              each mutant on its own copy, with the test files that hold its case         no
+==================  ==========================================================================  =========
+
+The figures of L4, L5 and C1 to C3 are the review's own runs and were not run again here. The
+extracted TIA does not exist, so no row was run on it.

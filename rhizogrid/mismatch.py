@@ -36,7 +36,7 @@ def read_sample(log):
     except OSError:
         raise ReportError(f"{log} is missing") from None
     found = [line for line in text.splitlines() if line.split("=")[0].strip() == FIGURE and "=" in line]
-    # operating point not reached from its start
+    # operating point needed stepping
     stepped = bool(re.search(r"(gmin|source) stepping", text, re.IGNORECASE))
     if len(found) > 1:
         raise ReportError(f"{log}: {FIGURE} is printed {len(found)} times")
@@ -75,7 +75,7 @@ def summary(values):
     millivolts = [mv for _, mv in values]
     mean = statistics.fmean(millivolts)
     sigma = statistics.stdev(millivolts)
-    # farthest from zero, the first of equals
+    # largest |mV|, first on ties
     worst = max(values, key=lambda sample: abs(sample[1]))
     return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma,
             "worst": worst}
@@ -159,7 +159,7 @@ def write(out, runs, corners, count, limits, command):
                      f"{_mv(stats['high'])} | {stats['worst'][0]} | {_mv(stats['worst'][1])} |")
         voided_all += [(corner, k, reason) for k, reason in voided]
 
-        # the row's own samples, when all gave a value
+        # the row's own samples
         head = [sample for sample in values if sample[0] <= row_count]
         if count >= row_count and len(head) == row_count:
             first = summary(head)

@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 ORIGINAL = pytest.approx
-# pytest keeps an absolute tolerance of 1e-12 beside the relative one, so a figure in farads, amps or
-# A^2/Hz passes whatever its value (8e-15 == pytest.approx(9.245e-15, rel=1e-4) holds).
+# pytest's default abs is 1e-12
 SMALLEST_WITHOUT_ABS = 1e-9
 
 

@@ -2,5 +2,5 @@ import pytest
 
 import approx_guard
 
-# every comparison in the tests goes through the guard
+# approx guard for every test
 pytest.approx = approx_guard.approx

@@ -10,7 +10,7 @@ def test_guard_is_in_place():
 
 
 def test_the_hazard_it_guards():
-    # pytest's own approx passes 8 fF against 9.245 fF at 1e-4
+    # 8 fF passes as 9.245 fF
     assert 8e-15 == approx_guard.ORIGINAL(9.245e-15, rel=1e-4)
 
 

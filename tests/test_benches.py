@@ -14,7 +14,7 @@ from rhizogrid.fit import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
-# the TIA's benches only, the primitives' bias nothing
+# TIA benches, the only ones biased
 BENCHES = sorted(ROOT / bench["deck"]
                  for bench in tomllib.loads((ROOT / "signoff" / "tia.toml").read_text())["bench"])
 K_B = 1.380649e-23
@@ -87,13 +87,12 @@ def run(folder, lines, names):
 
 @pytest.mark.parametrize("deck", BENCHES, ids=lambda p: p.name)
 def test_bench_sinks_the_designs_bias(deck):
-    # every bias source is the design's I_bias
     sources = re.findall(r"^Ib\S* \S+ 0 ([0-9.]+)u$", deck.read_text(), re.MULTILINE)
     assert sources and all(float(s) * 1e-6 == pytest.approx(ibias_a(), rel=1e-9) for s in sources)
 
 
 def test_ugf_against_gm1_over_cc(tmp_path):
-    # UGF = gm1 / (2 pi C_c), gm1 of every finger of M2 at the ol bench's operating point
+    # UGF = gm1/(2 pi C_c)
     ol = figures(bench("ol"))
     devices, cc_units = sizes()
     model = kit.PREFIX + "pfet_01v8_lvt"
@@ -111,7 +110,7 @@ def test_ugf_against_gm1_over_cc(tmp_path):
 
 
 def test_slew_against_tail_current_over_cc():
-    # both edges I5 / C_c, I5 = I_bias (M8 = M5)
+    # SR = I5/C_c, I5 = I_bias
     slew = figures(bench("slew"))
     _, cc_units = sizes()
     c_c = sum(passives.mim_farad(w, l, "tt") for w, l in cc_units)
@@ -120,7 +119,7 @@ def test_slew_against_tail_current_over_cc():
 
 
 def test_zt_against_rf_and_cf_by_formula():
-    # |Z_t| = R_f / sqrt(1 + (2 pi f R_f C_f)^2) at 50 kHz, R_f at 27 C, within 2 %
+    # single-pole |Z_t| at 50 kHz
     zt = figures(bench("zt"))
     text = (CELLS / "tia_fb.spice").read_text()
     segments = re.findall(r"sky130_fd_pr__res_xhigh_po_0p69 l=(\S+)", text)
@@ -129,7 +128,7 @@ def test_zt_against_rf_and_cf_by_formula():
     rf = sum(passives.xhigh_po_ohm(0.69, float(l), "tt", corners.TEMP_C["tt"]) for l in segments)
     w = 2 * math.pi * 50e3
     assert zt["zt_kohm"] * 1e3 == pytest.approx(rf / math.sqrt(1 + (w * rf * cf) ** 2), rel=0.02)
-    # R_f about 0.5 % down at 27 C, 2 K over tnom with tc1 < 0
+    # 27 C lowers R_f 0.5 %
     assert zt["zt_kohm"] < zt["zt_sim_kohm"]
 
 
@@ -162,7 +161,7 @@ def _rf_at_27():
 
 
 def test_in_pa_against_a_noisy_plain_resistor(tmp_path):
-    # R_f(T)'s noise from a plain resistor, injected through a noiseless G-element, in one .noise run
+    # plain R_f(T) noise through Gn
     noise = figures(bench("noise"))
     rsim, rt = _rf_at_27()
     lines = _tia_lines(1 / rt - 1 / rsim, ["Iin 0 in dc 0 ac 1", f"Rn n 0 {rt:.9g}",
@@ -175,7 +174,7 @@ def test_in_pa_against_a_noisy_plain_resistor(tmp_path):
 
 
 def test_kit_resistor_makes_no_thermal_noise(tmp_path):
-    # ngspice's res_xhigh_po reads far under 4kTR, so in_pa adds R_f's noise
+    # why in_pa adds R_f's noise
     rsim, _ = _rf_at_27()
     values = run(tmp_path, ["Iin 0 a dc 0 ac 1", "X1 a 0 0 tia_fb", ".control",
                             "noise v(a) Iin lin 3 900 1.1k", "setplot previous", "let v = onoise_spectrum",
@@ -185,9 +184,9 @@ def test_kit_resistor_makes_no_thermal_noise(tmp_path):
 
 
 def test_loop_margin_against_the_whole_tia(tmp_path):
-    # Tian probe against T = H beta / (1 - H beta), beta of tia_fb and C_s alone
-    # The op-amp's input is left out of beta, because vb drives the pair's tail in the H run and so
-    # bootstraps its gate capacitance (with it in beta, the next test, a listed miss).
+    # Tian probe against T = H beta / (1 - H beta), with beta of tia_fb and C_s alone. The op-amp's
+    # input stays out of beta because vb drives the pair's tail in the H run and so bootstraps its
+    # gate capacitance.
     loop = figures(bench("loop"))
     assert _h_beta_margin(tmp_path, []) == pytest.approx(loop["pm_deg"], abs=3.0)
 
@@ -209,7 +208,7 @@ def _h_beta_margin(folder, beta_extra):
                    reason="listed miss: with the op-amp's input in beta, the whole-TIA method reads about "
                    "4 deg over the Tian probe")
 def test_loop_margin_whole_tia_with_the_opamp_input_in_beta(tmp_path):
-    # beta loaded by a biased copy of ota at tia_fb's end
+    # beta loaded by a biased ota
     loop = figures(bench("loop"))
     margin = _h_beta_margin(tmp_path, [f"Ib2 ibias2 0 {ibias_a():.6g}", "Vb2 vb2 0 dc 0.9",
                                        "Xota2 vb2 inb o2 ibias2 vdd 0 ota", "CL2 o2 0 2p"])
@@ -217,7 +216,7 @@ def test_loop_margin_whole_tia_with_the_opamp_input_in_beta(tmp_path):
 
 
 def test_offset_sigma_against_pelgrom(tmp_path):
-    # 3 sigma of 40 samples within a factor of 2 of the pair's and the mirror's Pelgrom terms
+    # 40-sample sigma against Pelgrom
     result = subprocess.run(["signoff", "sim", "signoff/tia.toml", "offset", "--corner", "tt", "--schematic"],
                             cwd=ROOT, capture_output=True, text=True)
     match = re.search(r"offset tt mismatch: vos_mv=\S+\(sigma ([0-9.]+)\)", result.stdout)
@@ -233,7 +232,7 @@ def test_offset_sigma_against_pelgrom(tmp_path):
     gm1 = values["gm1"] * devices["M1"][3]
     gm3 = values["gm3"] * devices["M3"][3]
 
-    # A sqrt(2/(W L)) of each, the mirror's referred by gm3/gm1
+    # A sqrt(2/(W L)), mirror times gm3/gm1
     sigma_pair = kit.avt_v_um("pfet_01v8_lvt") * math.sqrt(2 / area["M1"])
     sigma_mirror = kit.avt_v_um("nfet_01v8_lvt") * math.sqrt(2 / area["M3"]) * gm3 / gm1
     pelgrom_mv = 3 * math.hypot(sigma_pair, sigma_mirror) * 1e3
@@ -241,7 +240,7 @@ def test_offset_sigma_against_pelgrom(tmp_path):
 
 
 def test_tia_with_swapped_inputs_fails_loop_and_op(tmp_path):
-    # positive feedback, so loop gives no margin and op is void
+    # positive feedback
     for name in ("loop", "op"):
         assert figures(bench(name))
     assert figures(bench("loop"))["pm_deg"] >= 60
@@ -263,12 +262,12 @@ def _rf_with_tc(folder, tc1):
 
 @pytest.mark.parametrize("tc1, moves", [(-2.62e-3, True), (5.5e-5, True), (4.5e-5, False)])
 def test_rf_correction_stops_when_the_library_moves_rf(tmp_path, tc1, moves):
-    # From 25 to 125 C the card's own tc1 at res high moves R_f by 26 % and 5.5e-5 by 0.55 %, just past
-    # the 0.5 % the correction allows; 4.5e-5 (0.45 %) runs.
+    # From 25 to 125 C the card's own tc1 at res high moves R_f 26 % and 5.5e-5 moves it 0.55 %, just
+    # past the 0.5 % the correction allows. 4.5e-5 (0.45 %) runs.
     root = copy_tree(tmp_path)
     _rf_with_tc(root, tc1)
     names = ["loop", "zt", "noise"] if moves else ["zt"]
-    # The plain resistor keeps the tt value at ss_hot, so a zt that runs misses its row (at 384 kOhm).
+    # The plain resistor keeps its tt value at ss_hot, so a zt that runs misses its row (384 kOhm).
     for name, text in sim(root, names, "ss_hot", met=False if moves else None).items():
         if moves:
             assert "R_f,sim moves by" in text and "pm_deg" not in text and "zt_kohm" not in text, text
@@ -278,14 +277,14 @@ def test_rf_correction_stops_when_the_library_moves_rf(tmp_path, tc1, moves):
 
 
 def test_rf_correction_runs_on_the_kit_resistor():
-    # the combined library's res_xhigh_po is flat in temperature, so every corner runs
+    # kit res_xhigh_po is flat in temperature
     printed = {corner: sim(ROOT, ["zt"], corner)["zt"] for corner in ("ss_hot", "ff_cold")}
     for text in printed.values():
         assert "zt_kohm" in text
 
 
 def test_pm_ol_against_middlebrook(tmp_path):
-    # Middlebrook's double injection between out and inn, T = (T_v T_i - 1)/(T_v + T_i + 2)
+    # Middlebrook double injection at out
     ol = figures(bench("ol"))
     ibias = f"{ibias_a():.6g}"
     lines = ["Vdd vdd 0 1.8", "Vin inp 0 0.9",

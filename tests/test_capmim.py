@@ -35,7 +35,7 @@ def test_grid_in_both_orders_is_the_same_up_to_naming(counts):
 
 
 def test_shape_takes_the_smallest_grid():
-    # 5 units with a centre: 3 x 3, not 1 x 5 (over twice as long as wide); 4 without: 2 x 2
+    # aspect ratio at most 2
     assert centroid._shape(5, True) == (3, 3)
     assert centroid._shape(4, False) == (2, 2)
     assert centroid._shape(2, False) == (1, 2)
@@ -54,7 +54,7 @@ def _shapes(path):
     shapes, labels = {}, {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        # read out while the layout lives: a Region over it is empty once the layout is freed
+        # Kept as strings, because a Region is empty once its layout is freed.
         polygons = sorted(str(p) for p in db.Region(top.begin_shapes_rec(index)).merged().each())
         if polygons:
             shapes[(info.layer, info.datatype)] = polygons
@@ -80,10 +80,10 @@ def test_layout_in_both_orders_is_the_same_up_to_naming(tmp_path):
 def test_views_of_a_1_to_4_array(tmp_path):
     out = draw(tmp_path, "--unit", "10x10", "--groups", "1,4", "--name", "m")
     text = (out / "m.spice").read_text()
-    # the top plate first, as the kit's cap_mim_m3_1 has it (c0 the top)
+    # top plate first, kit pin order
     assert text.count("top1 bot1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10") == 1
     assert text.count("top2 bot2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10") == 4
-    # 3 x 3 with a ring: 25 units, 5 active, 4 fillers in the corners of the cross, 16 in the ring
+    # 4 fillers + 16 ring
     assert text.count("tie tie sky130_fd_pr__cap_mim_m3_1") == 20
     data = read(out / "m.json")
     assert data["ports"] == ["top1", "bot1", "top2", "bot2", "tie"]
@@ -102,7 +102,7 @@ def test_no_dummy_no_tie_port(tmp_path):
 
 
 def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
-    # written out: 2 fF/um2 x (2 + 0.15)^2 um2 = 9.245 fF a 2 um unit (ca and dw of the nominal corner)
+    # 2 fF/um2 x (2 + 0.15)^2
     assert passives.mim_farad(2, 2, "tt") * 1e15 == pytest.approx(9.245, rel=1e-4)
     out = draw(tmp_path / "v", "--unit", "2x2", "--groups", "2,2", "--name", "m")
     deck = ["* one kit unit, and group 1 of the written array"] + corners.header("tt") + [
@@ -114,12 +114,12 @@ def test_group_value_by_card_by_formula_and_by_ngspice(tmp_path):
         'echo "c_unit = $&cu"', 'echo "c_group = $&cg"', ".endc", ".end", ""]
     values = ngspice.measure(tmp_path / "sim", "\n".join(deck), ["c_unit", "c_group"])
     assert values["c_unit"] * 1e15 == pytest.approx(passives.mim_farad(2, 2, "tt") * 1e15, rel=0.005)
-    # group 1 is two units; a unit counted twice or missed would be 50 % off
+    # each unit is half the group
     assert values["c_group"] * 1e15 == pytest.approx(2 * values["c_unit"] * 1e15, rel=0.005)
 
 
 @pytest.mark.parametrize("corner, femtofarads", [("ss", 234.06), ("ff", 179.96)])
 def test_unit_at_the_slow_and_fast_corners_by_hand(corner, femtofarads):
-    # the slow corner takes the high cap corner, 2.23 fF/um2 x (10 + 0.245)^2 um2 = 234.06 fF; the fast
-    # one the low, 1.78 fF/um2 x (10 + 0.055)^2 um2 = 179.96 fF
+    # ss takes the high cap corner, 2.23 fF/um2 x (10 + 0.245)^2 um2 = 234.06 fF, and ff the low one,
+    # 1.78 fF/um2 x (10 + 0.055)^2 um2 = 179.96 fF.
     assert passives.mim_farad(10, 10, corner) * 1e15 == pytest.approx(femtofarads, abs=0.01)

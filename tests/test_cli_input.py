@@ -102,7 +102,7 @@ def test_help_lists_what_is_built():
 
 @pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])
 def test_size_off_grid(tmp_path, opt, value):
-    # 3 nm and 2.5 nm off the grid
+    # 3 and 2.5 nm off grid
     refused(tmp_path, "diffpair", opt, value, says="5 nm")
 
 
@@ -140,7 +140,7 @@ def test_mim_bad_groups(tmp_path, groups, says):
 
 
 def test_mim_pattern_just_off_centroid(tmp_path):
-    # one B moved off the cross .B./BAB/.B.
+    # one B off the cross
     refused(tmp_path, "capmim", "--pattern", "..B/BAB/.B.", says="centroid")
 
 
@@ -167,20 +167,20 @@ def test_res_garbled_value(tmp_path, r, says):
 
 
 def test_res_value_at_the_heads(tmp_path):
-    # just under the heads, 184.1 Ohm a segment
+    # heads: 184.1 Ohm a segment
     heads = 8 * 2 * passives.head_ohm(0.69)
     refused(tmp_path, "resarray", "--r", f"{heads * 0.999:.3f}", says="Ohm a segment, not more than its two heads")
 
 
 def test_res_segment_just_under_lmin(tmp_path):
-    # 1 % over the heads, far under lmin
+    # far under lmin
     heads = 8 * 2 * passives.head_ohm(0.69)
     refused(tmp_path, "resarray", "--r", f"{heads * 1.01:.3f}", says="lmin")
 
 
 def test_res_segment_under_lmin_though_the_whole_is_over_it(tmp_path):
-    # Each body is 0.30 um, under the kit's lmin of 0.5 um, while the 8 together are 2.4 um and
-    # would pass a check of the whole length.
+    # Each body is 0.30 um, under the kit's lmin of 0.5 um, while the 8 together (2.4 um) would pass
+    # a check of the whole length.
     refused(tmp_path, "resarray", "--r", "7.5k", "--segments", "8", says="lmin")
 
 

@@ -66,7 +66,7 @@ def test_no_laygo2_for_a_layout_object():
 
 
 def test_laygo2_loaded_only_by_rhizogrid_layout():
-    # a klayout.db backend is to replace rhizogrid.layout alone
+    # swappable for a klayout.db backend
     package = Path(rhizogrid.__file__).parent
     importers = []
     for path in sorted(package.rglob("*.py")):
@@ -75,5 +75,5 @@ def test_laygo2_loaded_only_by_rhizogrid_layout():
                 [node.module or ""] if isinstance(node, ast.ImportFrom) and not node.level else []
             if any(name == "laygo2" or name.startswith("laygo2.") for name in names):
                 importers.append(path)
-    # rhizogrid.layout names laygo2's modules as strings, for importlib, and no module imports them
+    # rhizogrid.layout uses importlib
     assert importers == [], importers

@@ -98,7 +98,7 @@ def test_worst_corners_per_l_and_vt_by_magnitude():
                                          ("ff", 67e-6, -0.50, 6.9))]
     for order in (records, records[::-1]):
         worst = report.worst_corners(order)
-        # the greatest |V_t| of a PMOS is its most negative V_t, ff here and not ss
+        # |V_t| greatest at ff, not ss
         assert worst == {"k_a_per_v2": {"1": "ss"}, "vt_v": {"1": "ff"}, "va_v": {"1": "ff"}}
 
 

@@ -74,14 +74,14 @@ def fitted(tmp_path_factory):
     return out
 
 
-# Each tolerance catches a factor of 2 and a sign.
+# tolerances catch 2x and sign
 
 @pytest.mark.parametrize("name", kit.DEVICES)
 def test_vt_against_bsim4_vth(fitted, name):
     sign = -1 if kit.device(name).polarity == "p" else 1
     vt = fitted[name]["json"]["points"][0]["vt_v"]
     assert vt * sign > 0
-    # ngspice gives vth in the n-channel sense, positive for a PMOS
+    # ngspice vth: positive for PMOS
     assert vt == pytest.approx(sign * fitted[name]["op"][("1", "vth")], abs=0.15)
 
 
@@ -97,7 +97,7 @@ def test_k_against_the_simulated_current(fitted, name):
 def test_va_against_id_over_gds(fitted, name):
     record = fitted[name]["json"]["points"][0]
     op = fitted[name]["op"]
-    # eq. 1 gives I_D / g_ds = V_A + V_DS
+    # I_D/g_ds = V_A + V_DS
     assert record["va_v"] == pytest.approx(abs(op[("2", "id")]) / op[("2", "gds")] - 0.9, rel=0.25)
 
 
@@ -112,7 +112,7 @@ def test_written_files(fitted):
 
 
 def test_a_failed_run_is_an_error(tmp_path):
-    # L 25 um is longer than every bin of the kit's models, so ngspice finds no model and stops.
+    # 25 um: beyond every model bin
     result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "fit", "--device", "nfet_01v8",
                              "--corners", "tt", "--l", "25", "--out", str(tmp_path / "out")], cwd=tmp_path,
                             capture_output=True, text=True)

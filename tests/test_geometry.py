@@ -7,7 +7,7 @@ import pytest
 
 from rhizogrid.layout.promises import PromiseError, read
 
-# CLI arguments by cell, the op-amp's input pair first
+# CLI arguments by cell
 CELLS = {
     "pair_lvt": ["diffpair", "--device", "pfet_01v8_lvt", "--w", "10", "--l", "1", "--nf", "6",
                  "--pattern", "ABBA", "--dummies", "2"],
@@ -67,7 +67,7 @@ def test_pin_is_labelled_on_its_own_metal(tmp_path):
     design.append(Pin(xy=[[0, 500], [290, 790]], layer=["met1", "pin"], netname="ga"))
     Writer().write(design, "t", tmp_path / "t.gds")
     layout, top = top_of(tmp_path / "t.gds")
-    # in the top cell, where Magic's extraction looks for a port's name
+    # top cell, for Magic's extraction
     found = {}
     for metal in (68, 69):
         pins = db.Region(top.shapes(layout.layer(metal, 16)))
@@ -87,8 +87,7 @@ def test_subcell_names_follow_parameters(tmp_path):
     assert set(one) == set(same) and one == same
     mos = lambda cells: {name for name in cells if name.startswith("mos")}
     assert mos(one) and mos(longer) and not mos(one) & mos(longer)
-    # A name shared by different builds must hold the same shapes, or two cells placed in one block
-    # would clash on it.
+    # A shared name must hold the same shapes, or two cells placed in one block clash on it.
     for name in set(one) & set(longer):
         assert one[name] == longer[name], name
 

@@ -22,7 +22,7 @@ def shapes(path):
     out = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        # copied polygon by polygon while the layout lives: a Region over it is empty once it is freed
+        # Copied polygon by polygon, because a Region is empty once its layout is freed.
         region = db.Region(list(db.Region(top.begin_shapes_rec(index)).each()))
         if not region.is_empty():
             out[(info.layer, info.datatype)] = region
@@ -40,7 +40,7 @@ def test_ring_leaves_its_box_empty(tmp_path, kind, net):
     box = db.Region(db.Box(-2000, 1000, 8000, 6000))
     for layer, region in shapes(tmp_path / "g.gds").items():
         assert (region & box).is_empty(), f"layer {layer} enters the box"
-    # the promise's box is the tap's outer edge
+    # promise box = tap outer edge
     tap = shapes(tmp_path / "g.gds")[(65, 44)].bbox()
     assert [tap.left / 1000, tap.bottom / 1000, tap.right / 1000, tap.top / 1000] == ring["box_um"]
 
@@ -50,14 +50,14 @@ def test_ntap_ring_well_is_a_loop_as_wide_as_nwell_1(tmp_path):
     well = shapes(tmp_path / "g.gds")[(64, 20)].merged()
     (loop,) = list(well.each())
     assert loop.holes() == 1
-    # 840 nm (nwell.1) from the box out: 370 inside the tap, 290 of tap, 180 (difftap.10) past it
+    # 370 in, 290 tap, 180 (difftap.10)
     assert well.bbox() == db.Box(-840, -840, 10840, 10840)
 
 
 def test_wider_ring_takes_two_rows_of_contacts(tmp_path):
     draw(tmp_path, "guardring", "--kind", "ptap", "--box", "0,0,5,5", "--width", "0.8", "--name", "g")
     licon = shapes(tmp_path / "g.gds")[(66, 44)]
-    # on the bottom strip, the licons stand in two rows
+    # bottom strip
     rows = {cut.bbox().center().y for cut in licon.each() if cut.bbox().top < 0}
     assert len(rows) == 2
 
@@ -76,14 +76,14 @@ def test_wider_ring_takes_two_rows_of_contacts(tmp_path):
      ["a", "b", "sub", "well"], [("ptap", "sub"), ("ntap", "well")]),
 ])
 def test_ring_option_adds_its_ring_and_its_net(tmp_path, prim, args, ports, rings):
-    # a ptap ring around an NMOS row taps the row's substrate, b: two nets on one substrate would
-    # be shorted, so it adds no port; around a PMOS row or a MiM array it is a port of its own
+    # A ptap ring around an NMOS row taps its substrate b and adds no port, because two substrate nets
+    # would short. Around a PMOS row or a MiM array it has a port of its own.
     draw(tmp_path, prim, *args, "--name", "p")
     data = read(tmp_path / "p.json")
     assert data["ports"] == ports
     assert f".subckt p {' '.join(ports)}\n" in (tmp_path / "p.spice").read_text()
     assert [(ring["kind"], ring["net"]) for ring in data["promises"]["rings"]] == rings
-    # the guard ring is outside the body ring
+    # guard ring outside body ring
     if len(rings) == 2:
         inner, outer = (ring["box_um"] for ring in data["promises"]["rings"])
         assert outer[0] < inner[0] and outer[1] < inner[1] and outer[2] > inner[2] and outer[3] > inner[3]

@@ -151,7 +151,7 @@ def test_report_lists_a_void_sample_and_stops_on_a_missing_one(tmp_path):
 
 
 def test_report_against_signoffs_own_figure(tmp_path):
-    # signoff's mean +- 3 sigma of the same samples, from its values.csv, against the report's
+    # signoff's mean +- 3 sigma
     folder = tmp_path / "runs"
     result = subprocess.run(["signoff", "sim", "signoff/tia.toml", "offset", "--corner", "tt", "--samples",
                              "5", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)

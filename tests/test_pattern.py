@@ -31,7 +31,7 @@ def test_mirror_palindrome(ratio):
     letters = "ABCDEFGH"[:len(terms)]
     assert pattern == pattern[::-1] and set(pattern) == set(letters)
     counts = [pattern.count(letter) for letter in letters]
-    # the same multiple of every term (a doubled ratio keeps the ratio)
+    # a doubled ratio still holds
     assert len({Fraction(c, t) for c, t in zip(counts, terms)}) == 1
     assert len({mean_position(pattern, letter) for letter in letters}) == 1
 

@@ -93,7 +93,7 @@ def test_clean_drawing_is_found(drawn, name, count):
 @pytest.mark.parametrize("name", ["gp", "gn"])
 def test_ring_with_a_gap_of_one_grid_step_fails(drawn, tmp_path, name):
     x0, y0, x1, y1 = promise(drawn, name, "ptap" if name == "gp" else "ntap")
-    # 5 nm of tap cut out of the left side, halfway up
+    # 5 nm gap, left side
     middle = (y0 + y1) // 2
     _, missing, lines = erased(drawn, tmp_path, name, "tap", (x0 - 10, middle, x0 + 1000, middle + 5))
     assert missing == 1 and "not closed" in the_line(lines, "ring")
@@ -118,7 +118,7 @@ def test_ptap_ring_in_n_well_fails(drawn, tmp_path):
 
 def test_ntap_ring_out_of_its_well_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "gn", "ntap")
-    # the well's top side taken away, the tap left
+    # well top cut, tap kept
     _, missing, lines = erased(drawn, tmp_path, "gn", "nwell", (x0 - 500, y1 - 1000, x1 + 500, y1 + 500))
     assert missing == 1 and "outside N-well" in the_line(lines, "ring ntap")
 
@@ -144,7 +144,7 @@ def test_ring_whose_port_has_no_label_fails(drawn, tmp_path):
 
 def test_mos_dummy_with_its_gate_left_floating_fails(drawn, tmp_path):
     gx0, gy0, gx1, gy1 = promise(drawn, "dp", "mos")
-    # the left dummy's finger cut from its gate bar above the diffusion
+    # left finger cut from gate bar
     _, missing, lines = erased(drawn, tmp_path, "dp", "poly", (gx0 - 50, gy1 + 20, gx1 + 50, gy1 + 100))
     assert missing == 1 and "gate not on the tie net" in the_line(lines, "mos at left end")
 
@@ -156,7 +156,7 @@ def test_mos_dummy_removed_fails(drawn, tmp_path):
 
 
 def test_mos_dummy_with_more_gates_than_promised_fails(drawn, tmp_path):
-    # 2 dummy gates drawn at each end, 1 promised at the left
+    # 2 drawn, 1 promised
     data = json.loads((drawn / "dp2.json").read_text())
     data["promises"]["dummies"][0]["count"] = 1
     (tmp_path / "dp2.json").write_text(json.dumps(data))
@@ -185,7 +185,7 @@ def test_pair_drains_and_source_are_three_nets(drawn):
 
 def test_poly_dummy_with_a_head_untied_fails(drawn, tmp_path):
     x0, y0, x1, y1 = promise(drawn, "res", "poly")
-    # the licons of the left dummy's lower head
+    # left dummy's lower head licons
     _, missing, lines = erased(drawn, tmp_path, "res", "licon1", (x0, 0, x1, y0))
     assert missing == 1 and "head not on the tie net" in the_line(lines, "poly at left end")
 
@@ -203,7 +203,7 @@ def test_mim_dummy_with_its_top_plate_floating_fails(drawn, tmp_path):
 
 
 def test_mim_dummy_with_its_bottom_plate_cut_off_fails(drawn, tmp_path):
-    # the met3 joining the bottom plate of row 2, col 0 to the tie
+    # met3 from bottom plate to tie
     x0, y0, x1, y1 = promise(drawn, "mim", "mim")
     _, missing, lines = erased(drawn, tmp_path, "mim", "met3", (x0 - 500, y1 + 100, x1 + 500, y1 + 300))
     assert missing == 1 and "bottom plate" in the_line(lines, "row 2 col 0")
@@ -240,7 +240,7 @@ def block(drawn, tmp_path, break_in=None):
 def test_block_checks_each_instance(drawn, tmp_path):
     found, missing, lines = block(drawn, tmp_path)
     assert (found, missing) == (8, 0), lines
-    # each instance's tie on its own block net
+    # tie on each block net
     assert any(line.startswith("found    xa (dp): dummy mos at left end, on tail_a") for line in lines)
     assert any(line.startswith("found    xb (dp_b): dummy mos at left end, on tail_b") for line in lines)
 

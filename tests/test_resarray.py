@@ -34,7 +34,7 @@ def test_views_of_the_rf_array(tmp_path):
     text = (out / "rf.spice").read_text()
     active = re.findall(r"^XR_\d+ (\S+) (\S+) sub sky130_fd_pr__res_xhigh_po_0p69 l=19.815$", text,
                         re.MULTILINE)
-    # a chain from a to b through 7 inner nodes, each met by two segments
+    # a-to-b chain, 7 inner nodes
     assert len(active) == 8 and active[0][0] == "a" and active[-1][1] == "b"
     assert all(active[i][1] == active[i + 1][0] for i in range(7))
     assert len(re.findall(r"^XRdummy_\d+ sub sub sub ", text, re.MULTILINE)) == 2
@@ -46,8 +46,7 @@ def test_views_of_the_rf_array(tmp_path):
 
 
 def test_drawn_value_by_ngspice(tmp_path):
-    # the written array at tt against the request and against the card (a second simulation of
-    # the kit's device, not of the formula)
+    # the kit's card, not the formula
     out = draw(tmp_path / "v", "--r", "20k", "--w", "1.41", "--segments", "2", "--name", "r")
     deck = ["* the written array, 10 mV across"] + corners.header("tt") + [
         f'.include "{out / "r.spice"}"', "Va a 0 0.01", "X1 a 0 0 r", ".control", "op",

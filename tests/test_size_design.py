@@ -29,7 +29,7 @@ def test_eq4_against_hand_calculation():
 
 
 def test_margin_of_a_known_two_pole_loop():
-    # |A| = 1 at x = f_u / 1 MHz with 1 / x^2 = 1 + x^2, so x = 0.786 and the margin is 51.8 deg
+    # x = f_u / 1 MHz solves 1/x^2 = 1 + x^2, so x = 0.786 and the margin is 51.8 deg.
     f = eq.grid_hz(1, 1e9, 400)
     a = eq.opamp(2j * np.pi * f, 1e4, TWO_PI * 100, TWO_PI * 1e6, TWO_PI * 1e15)
     pm, fu = eq.margin_deg(f, a)
@@ -38,7 +38,7 @@ def test_margin_of_a_known_two_pole_loop():
 
 
 def test_crossing_between_grid_points_is_interpolated():
-    # crossing at 150 Hz x sqrt(1e8 - 1) = 1.500 MHz, between grid points 16 % apart
+    # f_u = 150 Hz x 1e4
     f = eq.grid_hz(1, 1e9, 10)
     a = eq.opamp(2j * np.pi * f, 1e4, TWO_PI * 150, 1e18, 1e18)
     pm, fu = eq.margin_deg(f, a)
@@ -53,7 +53,7 @@ def test_margin_without_a_crossing_fails():
 
 
 def test_feedback_corners_by_hand():
-    # 1 at DC, Cf / (Cf + Cin) far above
+    # 1 at DC, Cf/(Cf+Cin) above
     s = 2j * np.pi * np.array([1e-3, 1e12])
     b = eq.feedback(s, 500e3, 1e-12, 5e-12)
     assert abs(b[0]) == pytest.approx(1, rel=1e-6)
@@ -61,9 +61,9 @@ def test_feedback_corners_by_hand():
 
 
 def test_thermal_noise_by_hand():
-    # 2 x 8kT/3 / gm1 x 1.5 = 2 x 1.1051e-20 / 5e-5 x 1.5 = 6.630e-16 V^2/Hz at 27 C
+    # 2 x 8kT/(3 gm1) x 1.5
     assert eq.thermal_en2(27, 50e-6, 25e-6) * 1e18 == pytest.approx(663.0, rel=1e-3)
-    # R_f alone, 4kT/R = 1.6576e-20 / 5e5 = 3.315e-26 A^2/Hz
+    # R_f alone: 4kT/R_f
     assert math.sqrt(eq.tia_in2(27, 500e3, 0.0, 50e3, 5e-12)) * 1e12 == pytest.approx(0.1821, rel=1e-3)
 
 
@@ -199,8 +199,8 @@ def test_design_and_its_worst_corners_do_not_depend_on_corner_order():
     forward = procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
     backward = procedure.design(_fits(("ff", "ss", "tt")), *DEFAULT)
     assert forward == backward
-    # GBW slowest at ss (least K, hottest, cap high), input range top lowest at ff (largest |V_t|),
-    # noise highest at ss (R_f hot and low)
+    # GBW is slowest at ss (least K, hot, high cap), the input range's top lowest at ff (largest |V_t|)
+    # and noise highest at ss (R_f hot and low).
     worst = forward["worst"]
     assert worst["gbw"] == "ss" and worst["icmr_top"] == "ff" and worst["noise"] == "ss"
 
@@ -214,8 +214,8 @@ def test_design_worst_margins_are_the_least(designed):
 
 
 def test_cc_floor_of_a_large_load_counts_units_at_tt():
-    # 0.22 x 10 pF / 206.045 fF = 10.68, so 11 units, where the unit at ss (234.06 fF) would give 10
-    # and the GBW alone 7
+    # 0.22 x 10 pF / 206.045 fF = 10.68, so 11 units. The ss unit (234.06 fF) would give 10 and the GBW
+    # alone 7.
     design = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 10e-12, 5e6)
     assert design["cc_units"] == 11
 
@@ -229,7 +229,7 @@ def test_pair_overdrive_under_the_fit_window_fails(monkeypatch):
 
 def test_design_noise_at_tt_by_hand(designed):
     # 3.331e-26 + 2.972e-16 x (4.039e-12 + (2 pi 5e4 x 6.648e-12)^2) = 3.581e-26 A^2/Hz, with C_s, C_f
-    # and the pair at `in`. C_f left out of the sum would read 0.1884 pA/rtHz.
+    # and the pair at `in`. Without C_f it would read 0.1884 pA/rtHz.
     tt = designed["corners"]["tt"]
     assert tt["rf_ohm"] * 1e-3 == pytest.approx(497.585, abs=1e-3)
     assert (tt["cf_f"] * 1e12, designed["cin_f"] * 1e12) == pytest.approx((0.824, 0.824), abs=1e-3)

@@ -64,7 +64,7 @@ def test_bad_input_exit_2_nothing_written(tmp_path, args, reason):
 
 
 def test_vb_above_the_input_range_refused_with_the_range(tmp_path):
-    # inside the supply, over the range's top (V_DD less the pair's V_SG and the tail's V_SD,sat)
+    # top: V_DD - V_SG - V_SD,sat
     result = _size(tmp_path, "tia", "--rf", "500k", "--cs", "5p", "--vb", "1.2")
     assert result.returncode == 2, result.stderr
     assert "outside the input common-mode range" in result.stderr

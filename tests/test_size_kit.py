@@ -19,7 +19,7 @@ ARGS = ["size", "tia", "--rf", "500k", "--cs", "5p", "--vb", "0.9"]
 def sized(tmp_path_factory):
     root = tmp_path_factory.mktemp("size")
     shutil.copytree(FITS, root / "build" / "fit")
-    # default paths, relative to a folder of its own
+    # default paths, own folder
     result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", *ARGS], capture_output=True, text=True,
                             cwd=root)
     assert result.returncode == 0, result.stderr
@@ -44,8 +44,7 @@ def pz(sized):
     folder = sized["root"] / "pz"
     folder.mkdir()
     v_inn = sized["json"]["ngspice"]["tt"]["op"]["v_inn"]
-    # The fingers are folded into m, the same circuit, because the pole search stalls on separate
-    # fingers.
+    # Fingers are folded into m (the same circuit) because the pole search stalls on separate ones.
     (folder / "ota.spice").write_text(cells.ota(sized["design"], "folded for .pz", fold=True))
     ngspice.batch(folder, sim.pz_deck(sized["design"], folder, "tt", v_inn), "pz.sp")
     return gap.dominant(*sim.read_pz(folder / "ngspice.log"))
@@ -93,7 +92,7 @@ def test_written_tia_in_saturation_inside_the_range(sized, corner):
     assert not triode
     predicted = sized["design"]["corners"][corner]
     assert predicted["icmr_bottom_v"] < v["v_in"] < predicted["icmr_top_v"]
-    # no DC current in R_f, and in held at V_b to the offset
+    # No DC current in R_f, and in held at V_b to the offset.
     assert v["v_out"] == pytest.approx(v["v_in"], abs=1e-3)
     assert v["v_in"] == pytest.approx(0.9, abs=10e-3)
 
@@ -127,7 +126,7 @@ def test_written_rf_against_the_card_and_by_hand(sized):
 
 def test_one_mim_unit_against_the_card_and_by_hand(sized):
     side = sized["design"]["mim_unit_um"]
-    # 2 fF/um2 x (10 + 0.15)^2 um2 = 206.0 fF (ca and dw of the nominal cap corner)
+    # 2 fF/um2 x (10 + 0.15)^2
     assert passives.mim_farad(side, side, "tt") * 1e15 == pytest.approx(206.045, rel=1e-4)
     v = ngspice.measure(sized["root"] / "mim", "\n".join(["* one C_f unit"] + corners.header("tt") + [
         f"Va a 0 dc 0 ac 1", f"XC a 0 sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}",

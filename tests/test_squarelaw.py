@@ -26,7 +26,7 @@ def sweeps(device, k, vt, va, step=deck.VGS_STEP_V, subthreshold=True):
     vgs = np.arange(0, round(1.8 / step) + 1) * step
     current = ids(vgs, deck.VDS_SAT_V, k, vt, va)
     if subthreshold:
-        # weak-inversion tail, far under the square law in the window
+        # weak-inversion tail, negligible in window
         current = current + np.where(vgs < vt, 1e-9 * np.exp((vgs - vt) / 0.04), 0.0)
     transfer = [sign * vgs, sign * current]
     vds = np.arange(0, 181) * deck.VDS_STEP_V
@@ -48,18 +48,18 @@ def test_synthetic_square_law_recovered(device, vt):
     assert record["k_a_per_v2"] == pytest.approx(k, rel=1e-3)
     assert record["va_v"] == pytest.approx(va, rel=1e-3)
     assert record["lambda_per_v"] == pytest.approx(1 / va, rel=1e-3)
-    # 2 L s^2 / W is K (1 + lambda V_DS) at the sweep's |V_DS|, not K itself
+    # k_sat = K(1 + V_DS/V_A)
     assert record["k_sat_a_per_v2"] == pytest.approx(k * (1 + deck.VDS_SAT_V / va), rel=1e-3)
     low, high = sorted(abs(v) for v in record["window_vgs_v"])
     assert low == pytest.approx(vt + 0.1, abs=deck.VGS_STEP_V)
     assert high == pytest.approx(vt + 0.5, abs=deck.VGS_STEP_V)
     assert all(math.copysign(1, v) == sign for v in record["window_vgs_v"])
-    # 0.4 V at 5 mV steps is 81 points when V_t falls on the sweep's grid, as here
+    # 81 points, V_t on the grid
     assert record["window_points"] == 81 and record["r2"] > 0.999999
 
 
 def test_each_length_reads_its_own_output_columns():
-    # A column index without its step per L would read the 1 um curves twice and give 8 and 8 V.
+    # Without its step per L, a column index reads the 1 um curves twice (8 and 8 V).
     k, vt, lengths, early_v = 100e-6, 0.5, [1.0, 2.0], {1.0: 8.0, 2.0: 16.0}
     vgs = np.arange(0, round(1.8 / deck.VGS_STEP_V) + 1) * deck.VGS_STEP_V
     transfer = [vgs] + [ids(vgs, deck.VDS_SAT_V, k, vt, early_v[l], l) for l in lengths]
@@ -118,7 +118,7 @@ def test_negative_current_just_past_the_limit(current, refused):
 
 @pytest.mark.parametrize("step, vt, refused", [(0.1, 0.5, False), (0.1, 0.45, True)])
 def test_window_of_five_points_fits_and_of_four_fails(step, vt, refused):
-    # V_t + 0.1 to V_t + 0.5 V at 0.1 V steps holds 5 points when V_t is on the grid, 4 when between
+    # V_t off the grid: 4 points
     v = np.arange(0, 19) * step
     i = ids(v, deck.VDS_SAT_V, 100e-6, vt, 10.0)
     if refused:
@@ -181,7 +181,7 @@ def test_columns_of_unequal_length_are_an_error():
 
 
 def _degraded(theta):
-    # mobility reduction bends sqrt(I_DS), so the window moves before it settles
+    # mobility reduction moves the window
     v = np.arange(0, 361) * 0.005
     vov = np.clip(v - 0.5, 0.0, None)
     return v, 100e-6 * vov ** 2 / (1 + theta * vov)

@@ -8,16 +8,15 @@ be fitted raise FitError rather than return a number.
 """
 import numpy as np
 
-# strong-inversion window above V_t, V: clear of weak inversion below, and short of where mobility
-# reduction and velocity saturation bend sqrt(I_DS) above
+# Strong-inversion window above V_t, V: clear of weak inversion, and short of where mobility
+# reduction and velocity saturation bend sqrt(I_DS).
 WINDOW_V = (0.1, 0.5)
-# Early tangent's |V_DS|, V: at least twice V_DS,sat of the largest overdrive swept (0.3 V), and below
-# V_DD, where impact ionisation bends the curve up
+# Early tangent's |V_DS|, V: twice V_DS,sat of the largest overdrive (0.3 V), and under V_DD, where
+# impact ionisation bends the curve up.
 TANGENT_V = (0.6, 1.2)
 MAX_ITERATIONS = 10
 MIN_POINTS = 5
-# A current of the wrong sign beyond this is garbled data. At V_DS = 0 the solver leaves about 1e-32 A
-# of either sign, far below it.
+# Wrong-sign current beyond this is garbled data. At V_DS = 0 the solver leaves about 1e-32 A.
 WRONG_SIGN_A = 1e-15
 
 
@@ -115,6 +114,6 @@ def early(vds, ids):
 
 def k_from_slope(slope, w_um, l_um, vds_v, va_v):
     """K of eq. 1 and 2 L s^2 / W, both in A/V^2."""
-    # 2 L s^2 / W is K (1 + lambda |V_DS|) at the sweep's |V_DS|, not K itself
+    # 2 L s^2 / W is K (1 + lambda |V_DS|) at the sweep's |V_DS|, not K.
     k_sat = 2.0 * l_um * slope ** 2 / w_um
     return k_sat / (1.0 + vds_v / va_v), k_sat

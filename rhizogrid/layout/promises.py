@@ -29,7 +29,7 @@ def _fields(obj, spec, where):
     missing = [key for key in spec if key not in obj]
     if missing:
         raise PromiseError(f"{where}: missing key {', '.join(missing)}")
-    # an unknown key is refused too, since a misspelt promise would otherwise never be checked
+    # unknown keys refused, to catch misspellings
     extra = sorted(set(obj) - set(spec))
     if extra:
         raise PromiseError(f"{where}: unknown key {', '.join(extra)}")
@@ -38,8 +38,8 @@ def _fields(obj, spec, where):
             raise PromiseError(f"{where}.{key}: expected {what}, found {obj[key]!r}")
 
 
-# a MOS dummy is boxed by its gates over the diffusion, a poly dummy by its body, a MiM dummy by its
-# capm and a ring by its tap's outer edge
+# Boxes: a MOS dummy's gates over the diffusion, a poly dummy's body, a MiM dummy's capm, a ring's
+# outer tap edge.
 BOX = (lambda v: isinstance(v, list) and len(v) == 4 and all(map(_is_number, v)) and v[0] < v[2]
        and v[1] < v[3], "[x0, y0, x1, y1] with x0 < x1, y0 < y1")
 
@@ -68,7 +68,7 @@ def check(data, where="promise file"):
                 "tie": is_port},
         "boxed": {"kind": kind, "place": place, "box_um": BOX, "tie": is_port},
     }
-    # a MOS dummy is a count of fingers, every other kind one unit
+    # mos dummies carry a count
     for i, dummy in enumerate(promised["dummies"]):
         at = f"{where}: dummies[{i}]"
         if isinstance(dummy, dict) and dummy.get("kind") not in DUMMY_KINDS:
@@ -88,8 +88,8 @@ def check_block(data, where="block file"):
     _fields(data, {"cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
                    "instances": (lambda v: isinstance(v, list) and v != [], "a list of instances")},
             where)
-    # an instance's cell is in the block's GDS and its promise file relative to the block's; the
-    # transform is GDS's (mirror about x, then rotate, then move)
+    # Promise paths are relative to the block's file. The transform is GDS's: mirror about x, then
+    # rotate, then move.
     names = set()
     for i, instance in enumerate(data["instances"]):
         at = f"{where}: instances[{i}]"

@@ -5,11 +5,11 @@ res_xhigh_po segments in series.
 """
 from rhizogrid import kit
 
-# tia_fb's sub is the resistor body, which tia ties to vss. tia's fb is joined to out one level up, so
-# that the loop bench can break the loop on the TIA as drawn.
+# tia's fb and out are joined one level up, so that the loop bench can break the loop on the TIA as
+# drawn.
 PORTS = {"ota": "inp inn out ibias vdd vss", "tia_fb": "a b sub", "tia": "in vb out fb ibias vdd vss"}
 
-# drain, gate, source, bulk (Fig. 4); the pair's bulk is its own source, in its own well
+# d g s b (Fig. 4); the pair's bulk is its source, in a well of its own
 NETS = {"M1": "d1 inn tail tail", "M2": "d2 inp tail tail", "M3": "d1 d1 vss vss",
         "M4": "d2 d1 vss vss", "M5": "tail ibias vdd vdd", "M6": "out d2 vss vss",
         "M7": "out ibias vdd vdd", "M8": "ibias ibias vdd vdd"}
@@ -41,22 +41,22 @@ def ota(design, command, fold=False):
     """The op-amp's netlist, one instance a finger unless folded."""
     lines = _head("ota", command, "two-stage Miller op-amp, lvt PMOS pair (Cryogenic transimpedance "
                   "amplifier for micromechanical capacitive sensors, Fig. 4)")
-    # The benches sink this from ibias, and a test holds each bench's source to it.
+    # A test holds every bench's ibias source to this line.
     lines.insert(2, f"* I_bias = {design['ibias_a'] * 1e6:g} uA")
 
     # transistors
     for name, device in design["sizes"].items():
         model = kit.PREFIX + device["device"]
         size = f"W={_number(device['w_finger_um'])} L={_number(device['l_um'])} nf=1"
-        # Folded, each device is one instance of m fingers (the same circuit) for ngspice's pole-zero
-        # search, which stalls on the many equal poles of separate fingers. The written cell is never folded.
+        # Folded to one instance of m fingers for ngspice's pole-zero search, which stalls on the many
+        # equal poles of separate fingers. The written cell is never folded.
         if fold:
             lines.append(f"X{name} {NETS[name]} {model} {size} m={device['m']}")
             continue
         for k in range(device["m"]):
             lines.append(f"{finger(name, k)} {NETS[name]} {model} {size}")
 
-    # Miller capacitor, top plate on the first stage
+    # C_c, top plate on d2
     lines += _mim("Cc", "d2", "out", design["cc_units"], design["mim_unit_um"], fold)
     return "\n".join(lines + [".ends", ""])
 

@@ -16,24 +16,24 @@ from .emit import command_line, subcircuit, write
 from .shapes import box, pin, rect
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
-TRACK_W = R.M2_TRACK_W                 # met2 track (m2.1), via2 inside with via2.4 / via2.5
-TRACK_PITCH = 500                      # one 500 nm met3 pad a track (m3.6 asks 0.24 um2)
-PAD = 500                              # met3 pad under a top tab: via3 (via3.4/5) over via2 (m3.4)
-TAB3_W = 500                           # a bottom plate's met3 tab, as wide as a pad
-TAB4_W = R.VIA3 + 2 * R.M4_ENC_VIA3    # a top plate's met4 tab: its via3 with m4.3 on each side
-COLLECTOR_W = 500                      # met3, a via2 inside with m3.4 / via2.5
+TRACK_W = R.M2_TRACK_W                 # m2.1, via2.4, via2.5
+TRACK_PITCH = 500                      # one met3 pad a track (m3.6)
+PAD = 500                              # via3 over via2 (via3.4/5, m3.4)
+TAB3_W = 500                           # bottom-plate met3 tab, pad wide
+TAB4_W = R.VIA3 + 2 * R.M4_ENC_VIA3    # top-plate met4 tab, m4.3
+COLLECTOR_W = 500                      # met3, m3.4, via2.5
 COLLECTOR_PITCH = COLLECTOR_W + R.M3_SPACE
 
 
 @dataclass
 class Spec:
     name: str
-    w: int                  # capm of one unit along x, nm
+    w: int                  # unit capm along x, nm
     l: int                  # and along y
     counts: list            # units of each group, as given
     rows: list              # the groups' grid (centroid.py), top row first
     dummies: int            # rings of dummy units around it
-    ring: str = None        # a guard ring around it all: ptap or ntap
+    ring: str = None        # outer guard ring: ptap or ntap
 
     @property
     def group_count(self):
@@ -44,7 +44,7 @@ class Spec:
         return self.dummies > 0 or centroid.DUMMY in "".join(self.rows)
 
     def ports(self):
-        # subcircuit order: top1 bot1 top2 bot2 ..., tie, guard ring
+        # top1 bot1 ... tie guard
         tie = ["tie"] if self.has_dummies else []
         guard = [ring.guard_net(self.ring)] if self.ring else []
         plates = [port for g in range(1, self.group_count + 1) for port in (f"top{g}", f"bot{g}")]
@@ -52,10 +52,9 @@ class Spec:
 
     def nets(self):
         """Track order in a channel, top track first."""
-        # The row above's top plates come first, then tie, then the row below's bottom plates: no tab
-        # crosses its own group's other track, and no group's top track lies beside its own bottom
-        # track, a coupling that would add to one group alone and move the ratio. Groups go largest
-        # first, as the grid deals them, so the same counts in another order give the same layout.
+        # The row above's top plates, then tie, then the row below's bottom plates, so that no tab
+        # crosses its group's other track and no group's two tracks lie side by side (that coupling
+        # would move the ratio). Groups go largest first, as the grid deals them.
         order = [i + 1 for i in sorted(range(self.group_count), key=lambda i: (-self.counts[i], i))]
         tie = ["tie"] if self.has_dummies else []
         return [f"top{i}" for i in order] + tie + [f"bot{i}" for i in order]
@@ -98,11 +97,11 @@ def build(array):
     nets = array.nets()
     margin = R.CAPM_M3_ENC
     pitch_x = array.w + 2 * margin + R.BOT_PLATE_SPACE
-    # channel: capm.11 to both plates, a pad pitch a net
+    # channel: capm.11, a pitch a net
     channel_height = 2 * R.BOT_PLATE_SPACE + len(nets) * TRACK_PITCH
     pitch_y = array.l + 2 * margin + channel_height
-    # The top plate's via3 sits in the capm's lower left corner (capm.4 from both edges), so that its
-    # met4 tab has bottom plate on one side only. The bottom plate's tab is at the right edge.
+    # The top plate's via3 sits in the capm's lower left corner (capm.4), so that its met4 tab has
+    # bottom plate on one side only.
     top_tab_x = R.CAPM_VIA3_ENC + R.VIA3 // 2
     bottom_tab_x = array.w - TAB3_W // 2
     unit = dict(w=array.w, l=array.l, via_x=top_tab_x)
@@ -114,7 +113,7 @@ def build(array):
         return (channel * pitch_y + channel_height - R.BOT_PLATE_SPACE - PAD // 2
                 - nets.index(net) * TRACK_PITCH)
 
-    units, dummies, tracks = [], [], {}         # tracks: (channel, net) -> x of its tabs
+    units, dummies, tracks = [], [], {}         # (channel, net) -> tab xs
     for r, row in enumerate(cells):
         y = r * pitch_y + channel_height + margin
         for j, (group, of_ring) in enumerate(row):
@@ -146,14 +145,14 @@ def build(array):
 
     x_right = (len(cells[0]) - 1) * pitch_x + array.w
     _collectors(design, nets, tracks, track_y, x_right)
-    # the array has no tap of its own, so a ptap guard ring's net is a port of its own
+    # With no tap in the array, a ptap guard ring takes a port of its own.
     rings = [ring.guard_around(design, array.ring, ring.guard_net(array.ring))] if array.ring else []
     return design, units, dict(dummies=dummies, rings=rings)
 
 
 def _collectors(design, nets, tracks, track_y, x_right):
     """met3 collectors with their port pins, and the met2 tracks out to them."""
-    # top plates and tie left, bottom plates right, so that no group's two wires run side by side
+    # tops and tie left, bottoms right
     left = [net for net in nets if not net.startswith("bot")]
     right = [net for net in nets if net.startswith("bot")]
     reach = R.CAPM_M3_ENC + R.BOT_PLATE_SPACE + COLLECTOR_W // 2
@@ -177,7 +176,7 @@ def _collectors(design, nets, tracks, track_y, x_right):
 
 def netlist(array, units, command):
     size = f"W={array.w / 1000:g} L={array.l / 1000:g}"
-    # top plate first, as the kit's pins
+    # top plate first, kit pin order
     devices = ((f"C{group + 1}" if group is not None else "Cdummy",
                 " ".join([*_plates(group), MODEL, size])) for group, _, _ in units)
     return subcircuit(array.name, array.ports(), command, devices)

@@ -56,7 +56,7 @@ def check(rows, counts):
 
 def _shape(total, centre):
     """Rows and columns of the smallest grid of `total` cells, both odd when `centre`."""
-    # long side at most twice the short, then the squarer, then the wider
+    # aspect <= 2, squarer, then wider
     shapes = [(r * c, abs(r - c), -c, r, c) for r in range(1, total + 1) for c in range(1, total + 1)
               if r * c >= total and max(r, c) <= 2 * min(r, c)
               and (not centre or (r % 2 and c % 2))]
@@ -70,16 +70,16 @@ def grid(counts):
     odd = [i for i, n in enumerate(counts) if n % 2]
     if len(counts) == 1:
         odd = []        # one group needs no centre cell
-    # Each group takes pairs of cells mirrored through the centre, and a group of odd count takes the
-    # centre cell too, so only one count may be odd.
+    # Groups take cell pairs mirrored through the centre, and an odd group the centre cell too, so
+    # only one count may be odd.
     if len(odd) > 1:
         raise PatternError(
             f"groups {','.join(map(str, counts))}: {len(odd)} groups have an odd count of units, "
             "and only one can take the array's centre; a point-symmetric array cannot give them one "
             "centroid (double the counts, e.g. 2,2 for 1,1, or give --pattern)")
     rows, cols = _shape(sum(counts), bool(odd))
-    # Groups are dealt largest first, then as given, so the same counts in another order give the
-    # same grid, renamed. Pairs go from the centre outward, the dummies in the outermost.
+    # Largest group first, so the same counts in another order give the same grid, renamed. Pairs
+    # go from the centre outward, dummies last.
     order = sorted(range(len(counts)), key=lambda i: (-counts[i], i))
     names = letters(len(counts))
     cells = [[DUMMY] * cols for _ in range(rows)]
@@ -94,7 +94,7 @@ def grid(counts):
     for (a, b), name in zip(pairs, slots):
         cells[a[0]][a[1]] = cells[b[0]][b[1]] = name
     if len(counts) == 1 and counts[0] % 2:
-        # lone odd group: last unit at the centre, or the innermost cell left
+        # lone odd group's last unit
         free = [(rows // 2, cols // 2)] if rows % 2 and cols % 2 else [pairs[len(slots)][0]]
         cells[free[0][0]][free[0][1]] = names[0]
     return check(["".join(r) for r in cells], counts)

@@ -50,7 +50,7 @@ def _spread(counts, letters):
     total = sum(counts)
     out, placed = [], [0] * len(counts)
     for k in range(total):
-        # furthest behind its even share goes next, ties to the earlier letter
+        # furthest behind goes next
         lag = [(k + 1) * c / total - p for c, p in zip(counts, placed)]
         j = max(range(len(counts)), key=lambda i: (lag[i], -i))
         out.append(letters[j])
@@ -62,12 +62,12 @@ def mirror_pattern(terms):
     """A palindromic pattern for ratio terms, A the input."""
     letters = [chr(ord("A") + i) for i in range(len(terms))]
     counts = list(terms)
-    # a palindrome has at most one odd count, which takes the centre
+    # at most one odd count
     if sum(c % 2 for c in counts) > 1:
         counts = [2 * c for c in counts]
     half = _spread([c // 2 for c in counts], letters)
     centre = "".join(letter for letter, c in zip(letters, counts) if c % 2)
-    # the reversed half first, so that the two halves do not meet in a run of one letter
+    # Reversed half first, so the halves do not meet in a run of one letter.
     pattern = half[::-1] + centre + half
     for letter in letters[1:]:
         assert centroid(pattern, letter) == centroid(pattern, "A")

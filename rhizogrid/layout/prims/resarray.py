@@ -16,23 +16,22 @@ from . import ring
 from .emit import command_line, subcircuit, write
 from .shapes import pin, rect
 
-PORTS = ["a", "b", "sub"]   # sub: every segment's body, tied by the ptap ring
-GAP = 500       # poly to poly between segments: poly.2 asks 210 nm; 500 leaves the met1 joints
-                # 270 nm apart (m1.2) and gives each segment's edge the same neighbour
+PORTS = ["a", "b", "sub"]   # sub: segment bodies, ptap ring
+GAP = 500       # poly.2, room for the met1 joints
 
 
 @dataclass
 class Spec:
     name: str
-    w: int              # poly width, nm (one of the kit's)
-    l: int              # body of one segment, nm (between the heads)
+    w: int              # poly width, nm, a kit width
+    l: int              # segment body between heads, nm
     segments: int
     dummies: int        # dummy segments at each end
-    ring: str = None    # a guard ring outside the substrate ring: ptap or ntap
+    ring: str = None    # outer guard ring: ptap or ntap
 
     @property
     def ports(self):
-        # an ntap guard ring adds well; a ptap one is on sub
+        # ntap guard adds the well port
         guard = ring.guard_net(self.ring, "sub") if self.ring else None
         return PORTS + ([guard] if guard and guard not in PORTS else [])
 
@@ -63,17 +62,17 @@ def build(array):
     segments = []
     active = list(range(array.dummies, array.dummies + array.segments))
     for i in range(array.segments):
-        # segment i from node i to node i + 1
+        # series nodes, a to b
         segments.append(("active", "a" if i == 0 else f"n{i}",
                          "b" if i == array.segments - 1 else f"n{i + 1}"))
 
-    # joints: at the top after an even segment, at the bottom after an odd one
+    # serpentine joints, alternate ends
     for i in range(array.segments - 1):
         k = active[i]
         joint = high if i % 2 == 0 else low
         rect(design, k * pitch + joint[0], joint[1], (k + 1) * pitch + joint[2], joint[3], "met1")
 
-    # a at the first segment's bottom head, b at the last one's free head
+    # end pins a and b
     b_head = low if (array.segments - 1) % 2 else high
     for net, k, head in (("a", active[0], low), ("b", active[-1], b_head)):
         x0, y0, x1, y1 = head
@@ -81,11 +80,11 @@ def build(array):
 
     substrate = ring.around(design, "ptap", "sub")
     rx0, ry0, rx1, ry1 = (R.snap(v * 1000) for v in substrate["box_um"])
-    # psdm over all, ring included: one implant, so that no psdm.1 gap opens inside
+    # One psdm over the ring too, so that no psdm.1 gap opens inside.
     rect(design, rx0 - R.IMPLANT_ENC, ry0 - R.IMPLANT_ENC, rx1 + R.IMPLANT_ENC, ry1 + R.IMPLANT_ENC,
          "psdm")
 
-    # dummies: both heads' met1 out to the ring's side strip (sub)
+    # dummies tied to the ring
     dummies = []
     for side, ks in (("left end", range(array.dummies)), ("right end", range(total - array.dummies, total))):
         for k in ks:
@@ -108,13 +107,13 @@ def build(array):
 
 def _implants(design, x_end, top):
     """urpm and npc over every segment at once (psdm follows with the ring)."""
-    # urpm: rpm.3 past the poly, and at least urpm.1a wide
+    # urpm, rpm.3 and urpm.1a
     x0, x1 = -R.URPM_ENC, x_end + R.URPM_ENC
     if x1 - x0 < R.URPM_W:
         grow = R.snap((R.URPM_W - (x1 - x0)) / 2 + R.GRID / 2)
         x0, x1 = x0 - grow, x1 + grow
     rect(design, x0, -R.URPM_ENC, x1, top + R.URPM_ENC, "urpm")
-    # npc as Magic draws it over the resistor
+    # npc, as Magic draws it
     rect(design, -R.NPC_ENC_RPO, -R.NPC_ENC_RPO, x_end + R.NPC_ENC_RPO, top + R.NPC_ENC_RPO, "npc")
 
 

@@ -16,7 +16,7 @@ from .shapes import pin, rect
 
 def _well_inside(width):
     """A guard ring's N-well past the tap's inner edge."""
-    # difftap.10's 180 nm, or as far as makes the loop nwell.1's 840 nm wide
+    # difftap.10, or nwell.1 width
     return max(R.NWELL_ENC_NTAP, R.NWELL_W - R.NWELL_ENC_NTAP - width)
 
 
@@ -45,8 +45,8 @@ def has_layer(design, layer):
 
 def _strips(design, kind, net, x0, y0, x1, y1, width, tag):
     """Tap strips with their inner edges on the box; returns the promise."""
-    # The long strips' end cuts sit at a corner, where only their own strip encloses them, so 60 nm
-    # more inset gives licon.7's 120 nm of tap and li.5's 80 nm of li1 along the strip.
+    # A long strip's end cuts sit at a corner that only their own strip encloses, so 60 nm more
+    # inset keeps licon.7's 120 nm and li.5's 80 nm along the strip.
     corner = R.LICON_TAP_ENC - R.LICON_DIFF_ENC2
     strips = [((x0 - width, y0 - width), "R0", x1 - x0 + 2 * width, corner),
               ((x0 - width, y1), "R0", x1 - x0 + 2 * width, corner),
@@ -85,7 +85,7 @@ def guard(design, kind, net, box, width=R.TAP_W, tag="guard"):
     """A guard ring with every shape of its own outside box (x0, y0, x1, y1, nm, on the grid)."""
     x0, y0, x1, y1 = box
     R.check_grid(x0, y0, x1, y1, width)
-    # tap's inner edge past its implant, or past its N-well's inner reach
+    # clear of implant or N-well
     inner = _well_inside(width) if kind == "ntap" else R.IMPLANT_ENC
     promise = _strips(design, kind, net, x0 - inner, y0 - inner, x1 + inner, y1 + inner, width, tag)
     # N-well loop, four rects
@@ -101,8 +101,8 @@ def guard(design, kind, net, box, width=R.TAP_W, tag="guard"):
 
 def guard_around(design, kind, net, width=R.TAP_W):
     """A guard ring around everything drawn, kept from it by the kit's spacings."""
-    # ptap: psd.2's 380 nm from the core's implants. ntap: nwell.2a's 1.27 um from a core's N-well,
-    # or difftap.9's 340 nm from its diffusion, which lies 125 nm inside the box (its implant).
+    # ptap by psd.2; ntap by nwell.2a from a core N-well, else difftap.9 from a diffusion that lies
+    # 125 nm inside the box (its implant).
     if kind == "ptap":
         gap = R.IMPLANT_SPACE
     else:
@@ -112,8 +112,7 @@ def guard_around(design, kind, net, width=R.TAP_W):
 
 def guard_net(kind, substrate=None):
     """A guard ring's net: sub or the cell's substrate net for ptap, well for ntap."""
-    # A ptap ring taps the substrate, so it takes the cell's substrate net when there is one; two
-    # nets on one substrate would be shorted.
+    # A ptap ring taps the substrate, so it takes the cell's substrate net; another would short to it.
     if kind == "ptap":
         return substrate or "sub"
     return "well"

@@ -22,8 +22,8 @@ class Group:
     """The nets of one unit letter."""
     gate: str
     drain: str
-    bar: str = "top"              # side of the poly bar that joins its gates
-    diode: bool = False           # drains joined to the gate strip (a mirror's input)
+    bar: str = "top"              # gate bar side
+    diode: bool = False           # mirror input: drain to gate
 
 
 @dataclass
@@ -40,7 +40,7 @@ class RowSpec:
     tie: str = "s"                # every dummy terminal
     body: str = "b"
     ports: list = field(default_factory=list)
-    ring: str = None              # a guard ring outside the body ring: ptap or ntap
+    ring: str = None              # outer guard ring: ptap or ntap
 
     @property
     def guard_net(self):
@@ -81,7 +81,7 @@ def _column_nets(spec, units, column_count):
 
 def _bar_gap(w, li_top, column_bottom, column_top):
     """Diffusion to gate bar, nm."""
-    # poly.7 + poly.2, li.3 and m1.2 to the bar
+    # poly.7 + poly.2, li.3, m1.2
     strip_offset = (R.BAR_H - R.M1_BAR_H) // 2
     gap = max(R.POLY_ENDCAP + R.POLY_SPACE,
               li_top + R.LI_SPACE - w - (R.BAR_H - R.LI_BAR_H) // 2,
@@ -103,7 +103,7 @@ def build(spec):
     units, column_count = _units(spec)
     column_nets = _column_nets(spec, units, column_count)
 
-    # met2 buses, one a column net, centred on the diffusion
+    # met2 buses, centred on diffusion
     bus_nets = list(dict.fromkeys(column_nets))
     y0 = R.snap(spec.w / 2 - (len(bus_nets) - 1) * R.M2_TRACK_PITCH / 2)
     tracks = grids.bus_tracks(y0, len(bus_nets))
@@ -118,7 +118,7 @@ def build(spec):
     _gate_strips(design, spec, units, pitch, gap, column_bottom, column_top)
     dummies = _tie_dummies(design, spec, units, pitch, gap, column_top)
 
-    # body ring around everything drawn so far
+    # body ring
     rings = [ring.around(design, "ntap" if DEVICES[spec.device][1] else "ptap", spec.body)]
     if spec.ring:
         rings.append(ring.guard_around(design, spec.ring, spec.guard_net))
@@ -134,7 +134,7 @@ def _place_units(design, spec, units, pitch, gap):
         if shortfall:
             if letter is not None:
                 raise ValueError(f"unit {letter}: its gate bar is {shortfall} nm short of a licon")
-            # a dummy's bar grows outward, past the row's end
+            # dummy bar grows outward
             params["bar_ext"] = (shortfall, 0) if start == 0 else (0, shortfall)
         inst = mos.generate(name=f"u{i}_{letter or 'dummy'}", params=params)
         design.place(inst, placement, [start, 0])
@@ -143,7 +143,7 @@ def _place_units(design, spec, units, pitch, gap):
 def _columns(design, column_nets, bus_nets, tracks, pitch, column_bottom, column_top):
     routing = grids.m1m2(pitch, tracks)
 
-    # met1 columns, via1 onto their own bus
+    # met1 columns, via1 to bus
     for c, net in enumerate(column_nets):
         x = c * pitch
         rect(design, x - R.M1_COL // 2, column_bottom, x + R.M1_COL // 2, column_top, "met1")
@@ -176,12 +176,12 @@ def _gate_strips(design, spec, units, pitch, gap, column_bottom, column_top):
         y = _bar_y(spec, gap, side)
         _, first, _ = gate_units[0]
         _, last, last_fingers = gate_units[-1]
-        # first unit's first gate (column 2 first) to last unit's last gate
+        # first gate to last; two gate columns a pitch
         design.route(grid=gate_grid, mn=[[2 * first, track], [2 * (last + last_fingers) - 1, track]])
         x = first * pitch + R.SD // 2
         pin(design, x, y - half, x + R.M2_TRACK_W, y + half, "met1", net)
 
-        # diode: the input's drain columns up to its gate strip
+        # diode: drains up to the strip
         for letter, start, fingers in gate_units:
             if spec.groups[letter].diode:
                 for c in range(start + 1, start + fingers, 2):
@@ -204,7 +204,7 @@ def _tie_dummies(design, spec, units, pitch, gap, column_top):
         xa, xb = (x - R.M1_COL // 2, (start + fingers) * pitch - R.SD // 2) if outer == start else \
                  (start * pitch + R.SD // 2, x + R.M1_COL // 2)
         rect(design, xa, bar_y - half, xb, bar_y + half, "met1")
-        # promised box: first gate edge to last, over the diffusion
+        # promised box, gates over diffusion
         gate_x0 = start * pitch + R.SD // 2
         gate_x1 = (start + fingers - 1) * pitch + R.SD // 2 + spec.l
         dummies.append(dict(kind="mos", place="left end" if start == 0 else "right end",

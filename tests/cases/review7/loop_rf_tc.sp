@@ -9,13 +9,13 @@
 .param gbw = 17meg
 .param p2 = 35meg
 .param a0 = 7000
-* R_f, G-element in the loop copies (dg) and in the beta copy (dgb), set per run
+* R_f and G-elements, set per run
 .param rf = 574k
 .param dg = 0
 .param dgb = 0
 
 .subckt opamp2p inp inn out
-* first pole, A0 = gm1 r1, GBW = gm1 / (2 pi c1)
+* first pole, A0 and GBW
 G1 0 n1 inp inn {2*pi*gbw*1p}
 R1 n1 0 {a0/(2*pi*gbw*1p)}
 C1 n1 0 1p
@@ -52,8 +52,8 @@ Ii_tb 0 x_tb dc 0 ac 1
 Xf_tb in_tb x_tb tiafb g={dg}
 Cin_tb in_tb 0 6p
 
-* loop broken at the inverting input
-* Exact here, because the model's input draws no current and its capacitance is in the 6 pF.
+* Loop broken at the inverting input, exact here because the model's input draws no current and its
+* capacitance is in the 6 pF.
 Vs_br x_br 0 dc 0.9 ac 1
 Xa_br vb x_br o_br opamp2p
 CL_br o_br 0 2p
@@ -75,9 +75,9 @@ Cin_bt in_bt 0 6p
 .temp 125
 
 .control
-* R_f,sim, the kit's res_xhigh_po (w 0.35, l 67.7) at res high in ngspice 45, with no tc
+* R_f,sim: res_xhigh_po w 0.35, l 67.7 at res high, no tc in ngspice 45
 let rfsim = 574e3
-* R_f(T) from .model resbody in models_resistors.spice, rs from parameters_res_high.spice
+* R_f(T) by .model resbody (models_resistors.spice), rs from parameters_res_high.spice
 let rs = 2000 + 300
 let tc1 = -1.47e-3 - 5e-7*rs
 let dt = 125 - 25
@@ -102,7 +102,7 @@ foreach tag sim rft fix fix_h_only case446
   alterparam dgb = $&vdgb
   reset
   ac dec 200 1e3 1e9
-  * Tian's formula for this orientation, vi + at the op-amp's output and ii into tia_fb's end
+  * Tian's loop gain
   let ta_v = v(x_ta)
   let ta_i = i(vi_ta)
   let tb_v = v(x_tb)
@@ -121,7 +121,7 @@ foreach tag sim rft fix fix_h_only case446
   meas ac fcb when tbrmag=1 fall=1
   meas ac phb find tbrph at=fcb
   let pmb = 180 + phb
-  * whole TIA, T = H beta / (1 - H beta)
+  * whole TIA, from H and beta
   let hb = v(o_h)*v(in_bt)/v(o_bt)
   let th = hb/(1 - hb)
   let thmag = abs(th)
@@ -140,7 +140,7 @@ foreach tag sim rft fix fix_h_only case446
   let k = k + 1
 end
 
-* op-amp alone, UGF and excess lag at 1.22 MHz
+* op-amp alone, UGF and lag
 alterparam rf = 574e3
 alterparam dg = 0
 alterparam dgb = 0

@@ -9,7 +9,7 @@
 .param gbw = 17meg
 .param p2 = 35meg
 .param a0 = 7000
-* e_n at 50 kHz, the thermal noise of rn at 125 C
+* e_n at 50 kHz, as rn's noise
 .param kb = 1.380649e-23
 .param tk = 398.15
 .param en = 78.6n
@@ -20,7 +20,7 @@
 .param rfn = 1e15
 
 .subckt opamp2p inp inn out
-* first pole, A0 = gm1 r1, GBW = gm1 / (2 pi c1)
+* first pole, A0 and GBW
 * Noiseless resistors, so the op-amp's noise is e_n alone, placed outside.
 G1 0 n1 inp inn {2*pi*gbw*1p}
 R1 n1 0 {a0/(2*pi*gbw*1p)} noisy=0
@@ -34,13 +34,13 @@ E1 out 0 n2 0 1
 .ends
 
 Vb vb 0 dc 0.9 ac 1
-* e_n in series with the non-inverting input
+* e_n at the non-inverting input
 Rn vb inp {rn}
 Xa inp in out opamp2p
 * C_s + C_in
 Cin in 0 6p
 Iin 0 in dc 0 ac 1
-* tia_fb, R_f noiseless as the kit's resistor is in ngspice 45
+* tia_fb, noiseless as in ngspice 45
 Rf in out {rf} noisy=0
 Cf in out 0.4p
 * G-element
@@ -52,9 +52,9 @@ CL out 0 2p
 .temp 125
 
 .control
-* R_f,sim, the kit's res_xhigh_po (w 0.35, l 67.7) at res high in ngspice 45, flat in temperature
+* R_f,sim: res_xhigh_po w 0.35, l 67.7 at res high, flat in ngspice 45
 let rfsim = 574e3
-* R_f(T) from .model resbody in models_resistors.spice, rs from parameters_res_high.spice
+* R_f(T) by .model resbody (models_resistors.spice), rs from parameters_res_high.spice
 let rs = 2000 + 300
 let tc1 = -1.47e-3 - 5e-7*rs
 let tc2 = 2.7e-6
@@ -109,7 +109,7 @@ let v = inoise_spectrum
 set s_fix = "$&v"
 destroy all
 let insim_fix = $s_fix
-* R_f(T) as a plain noisy resistor, alone
+* plain noisy R_f(T) alone
 alterparam rf = 1e15
 alterparam dg = 0
 alterparam rfn = $&rft
@@ -147,7 +147,7 @@ echo "y_t_us = $&y_t_us"
 echo "in_sim_plan_calc_pa = $&in_sim_plan_calc_pa"
 echo "in_sim_real_calc_pa = $&in_sim_real_calc_pa"
 
-* e_n of 72 nV/rtHz, uncorrected and with the G-element
+* at e_n = 72 nV/rtHz
 alterparam en = 72n
 alterparam rfn = 1e15
 alterparam rf = $&rfsim
@@ -168,7 +168,7 @@ let in_fix_en72_pa = sqrt($s_fix72^2 + inrf^2)*1e12
 echo "in_plan_en72_pa = $&in_plan_en72_pa"
 echo "in_fix_en72_pa = $&in_fix_en72_pa"
 
-* e_n band of a hot miss, in_sim scaling with e_n
+* highest e_n within lim
 let room = sqrt(lim^2 - inrf^2)
 let en_plan_max_nv = en*room/insim_plan*1e9
 let en_real_max_nv = en*room/insim_real*1e9

@@ -10,7 +10,7 @@ from ... import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid
 from . import rules as R
 from .templates import via_stack
 
-PAD = (R.VIA + 2 * R.M1_ENC_VIA2) // 2   # half the via1 pad along a wire (via.5a, m2.5)
+PAD = (R.VIA + 2 * R.M1_ENC_VIA2) // 2   # half via1 pad (via.5a, m2.5)
 VIA1 = via_stack("met1", "met2")
 MCON = via_stack("li1", "met1")
 
@@ -34,7 +34,7 @@ def _routing(name, pitch_x, tracks, vlayer, hlayer, vwidth, hwidth, via, columns
         vgrid=OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=list(columns)),
         hgrid=OneDimGrid(name=f"{name}_y", scope=[0, span], elements=list(tracks)),
         vwidth=_repeat(vwidth, column_count), hwidth=_repeat(hwidth, track_count),
-        # wires run half a via pad past the end column or track, so the pad is covered
+        # wire ends cover the via pad
         vextension=_repeat(pad, column_count), hextension=_repeat(pad, track_count),
         vextension0=_repeat(pad, column_count), hextension0=_repeat(pad, track_count),
         vlayer=_repeat([vlayer, "drawing"], column_count, dtype=object),
@@ -53,7 +53,7 @@ def m1m2(pitch_x, tracks):
 
 def gates(pitch_x, l, bars):
     """li1 gate columns and met1 gate strips over the poly bars (at y `bars`, ascending)."""
-    # columns on the gate edges, so a strip stops short of a neighbour's (m1.2 across the SD gap)
+    # Columns on the gate edges keep a strip m1.2 clear of its neighbour's across the SD gap.
     return _routing("gates", pitch_x, bars, "li1", "met1", R.LI_W, R.M1_BAR_H, MCON,
                     columns=(R.SD // 2, R.SD // 2 + l), pad=0)
 

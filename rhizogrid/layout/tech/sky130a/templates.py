@@ -11,7 +11,7 @@ from ... import Pin, Rect, UserDefinedTemplate, VirtualInstance
 from . import rules as R
 
 DEVICES = {
-    # name: (implant over diffusion, in an N-well, threshold layer)
+    # (implant, in N-well, Vt layer)
     "nfet_01v8": ("nsdm", False, None),
     "pfet_01v8": ("psdm", True, None),
     "pfet_01v8_lvt": ("psdm", True, "lvtn"),
@@ -86,7 +86,7 @@ def _mos_generate(name=None, shape=None, pitch=None, transform="R0", params=None
     elements.add("diff", x0, 0, x1, w)
     elements.add(implant, x0 - R.IMPLANT_ENC, -R.IMPLANT_ENC, x1 + R.IMPLANT_ENC, w + R.IMPLANT_ENC)
     if in_well:
-        # difftap.8's 180 nm and nwell.1's 840 nm; the row's own N-well merges with it
+        # difftap.8, nwell.1; merges along the row
         well_y = max(R.NWELL_ENC_PDIFF, R.snap((R.NWELL_W - w) / 2 + R.GRID / 2))
         elements.add("nwell", x0 - R.NWELL_ENC_PDIFF, -well_y, x1 + R.NWELL_ENC_PDIFF, w + well_y)
     if vt:
@@ -113,7 +113,7 @@ def _mos_generate(name=None, shape=None, pitch=None, transform="R0", params=None
         else:
             elements.add("poly", left, bar_bottom, right, w + R.POLY_ENDCAP)
 
-    # gate bar, grown outward if short of a licon
+    # gate bar, grown if short
     grow_left, grow_right = params.get("bar_ext", (0, 0))
     gates = geometry["gates"]
     bar_left, bar_right = gates[0][0] - grow_left, gates[-1][1] + grow_right
@@ -123,8 +123,8 @@ def _mos_generate(name=None, shape=None, pitch=None, transform="R0", params=None
     for x in licons:
         elements.box("licon1", x, bar_y, R.LICON, R.LICON)
     licon_left, licon_right = licons[0] - R.LICON // 2, licons[-1] + R.LICON // 2
-    # npc reaches half a source/drain region past the bar, so that neighbouring bars' npc abuts and
-    # merges; licon.9's 100 nm alone would leave a 250 nm gap that npc.2 refuses
+    # npc reaches half an SD region past the bar, so that neighbouring bars' npc merges. licon.9's
+    # 100 nm alone would leave a 250 nm gap that npc.2 refuses.
     npc_half = R.LICON // 2 + R.NPC_ENC_LICON
     elements.add("npc", min(bar_left - R.SD // 2, licon_left - R.NPC_ENC_LICON), bar_y - npc_half,
                  max(bar_right + R.SD // 2, licon_right + R.NPC_ENC_LICON), bar_y + npc_half)
@@ -164,11 +164,11 @@ def _tap_generate(name=None, shape=None, pitch=None, transform="R0", params=None
     """A tap strip along x with licon, li1, mcon and met1, origin at its lower left."""
     implant = "nsdm" if params["kind"] == "ntap" else "psdm"
     length, width = params["length"], params.get("width", R.TAP_W)
-    inset = params.get("inset", 0)          # keeps cuts from an end that meets another strip
+    inset = params.get("inset", 0)          # clear of a meeting strip
     elements = Elements()
     elements.add("tap", 0, 0, length, width)
     elements.add(implant, -R.IMPLANT_ENC, -R.IMPLANT_ENC, length + R.IMPLANT_ENC, width + R.IMPLANT_ENC)
-    # cuts in as many rows as the width holds
+    # cut rows across the width
     for yc in _cuts(0, width, R.LICON, R.LICON_SPACE, R.LICON_DIFF_ENC2):
         for x in _cuts(0, length, R.LICON, R.LICON_SPACE, inset + R.LICON_DIFF_ENC2):
             elements.box("licon1", x, yc, R.LICON, R.LICON)
@@ -211,7 +211,7 @@ def _via_generate(name=None, shape=None, pitch=None, transform="R0", params=None
     if not low < high:
         raise ValueError(f"a via goes up: {params['bottom']} to {params['top']}")
     elements, pads = Elements(), {}
-    # metal under a cut long in y, over it long in x, as the grid's columns and buses run
+    # Pads run long in y below a cut and long in x above it, as the grid's columns and buses do.
     for layer in STACK[low:high]:
         cut, size, below, above = CUTS[layer]
         elements.box(cut, 0, 0, size, size)
@@ -220,8 +220,8 @@ def _via_generate(name=None, shape=None, pitch=None, transform="R0", params=None
             w, h = pads.get(metal, (0, 0))
             pads[metal] = (max(w, size + 2 * ex), max(h, size + 2 * ey))
     for metal, (w, h) in pads.items():
-        # a pad under its layer's minimum area (li.6, m1.6, m2.6, m3.6) grows along its long side,
-        # by 10 nm steps so that its centred edges stay on the 5 nm grid
+        # Under minimum area (li.6, m1.6, m2.6, m3.6) a pad grows its long side by 10 nm steps, so
+        # that its centred edges stay on the 5 nm grid.
         while w * h < MIN_AREA[metal]:
             w, h = (w + 10, h) if w >= h else (w, h + 10)
         elements.box(metal, 0, 0, w, h)
@@ -257,7 +257,7 @@ def via_stack(bottom, top):
 def mim_geometry(params):
     """A cap_mim_m3_1 unit with capm from (0, 0) to (w, l): its met3 plate and via3 centre, nm."""
     w, l, margin = params["w"], params["l"], R.CAPM_M3_ENC
-    # plate by capm.3, via3 at x = via_x on the lower edge by capm.4
+    # capm.3 plate, capm.4 via3
     return dict(plate=(-margin, -margin, w + margin, l + margin),
                 via3=(params["via_x"], R.CAPM_VIA3_ENC + R.VIA3 // 2))
 
@@ -289,11 +289,11 @@ mim = UserDefinedTemplate(
 
 def rpo_geometry(params):
     """A res_xhigh_po segment: poly top, mcon centres and each head's met1 box, nm."""
-    # poly from (0, 0) to (w, l + 2 heads), the body marker over l between the heads
+    # poly l + 2 heads tall
     w, l, head = params["w"], params["l"], R.RPO_HEAD
     top = l + 2 * head
     mx = _cuts(0, w, R.MCON, R.MCON_SPACE, 0)
-    # mcon rows over a head's li1, which reaches li.5's 80 nm past the slot's inner end
+    # mcons over the head's li1 (li.5)
     my = _cuts(0, head + R.RPO_LI_PAST, R.MCON, R.MCON_SPACE, R.M1_ENC_MCON2)
     ex, ey = R.MCON // 2 + R.M1_ENC_MCON, R.MCON // 2 + R.M1_ENC_MCON2
     low = (mx[0] - ex, my[0] - ey, mx[-1] + ex, my[-1] + ey)
@@ -303,8 +303,7 @@ def rpo_geometry(params):
 
 def _rpo_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
     """Poly of width w with a contact head at each end."""
-    # The primitive draws the implants (urpm, psdm, npc) over the whole array, so that neighbouring
-    # segments share them.
+    # implants drawn over the whole array
     w, l, head = params["w"], params["l"], R.RPO_HEAD
     geometry = rpo_geometry(params)
     top = geometry["top"]
@@ -313,7 +312,7 @@ def _rpo_generate(name=None, shape=None, pitch=None, transform="R0", params=None
     elements["poly_res"] = Rect(xy=[[0, head], [w, head + l]], layer=["poly", "res"])
     cx = w // 2
     mx, my = geometry["mcon"]
-    # licon slots (licon.1b, licon.1c), licon.8a in from the poly's end, up to the body marker
+    # licon slots (licon.1b/1c, licon.8a)
     for y0, y1 in ((R.RPO_POLY_ENC, head), (head + l, top - R.RPO_POLY_ENC)):
         elements.add("licon1", cx - R.RPO_LICON_W // 2, y0, cx + R.RPO_LICON_W // 2, y1)
     for y0, y1 in ((0, head + R.RPO_LI_PAST), (head + l - R.RPO_LI_PAST, top)):
