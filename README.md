@@ -101,21 +101,23 @@ fits committed in tests/cases/fit.
 ## Stage times on 2 CPUs
 
 The budget is the whole of CI within 50 minutes on 2 CPUs, the smallest machine CI may get. The times
-below come from one run of `.ci/run` on a fresh clone of commit 97e5b11 with an empty HOME, every
+below come from one run of `.ci/run` on a fresh clone of commit f98330e with an empty HOME and every
 process pinned by `taskset -c 0,1`, and then of each stage alone in that clone (venv and build/
 removed first), pinned the same way. They are a benchmark, not a test.
 
 | stage | seconds |
 |---|---:|
-| venv and `pip install -e ".[test]"` (from the registry, no cache) | 18 |
-| unit tests (`make unit`, 138 tests) | 60 |
-| `make tia` | 2 |
-| `signoff run signoff/tia.toml` | 10 |
-| `make prims` (7 variants) | 7 |
+| venv and `pip install -e ".[test]"` (from the registry, no cache) | 15 |
+| `make unit` (416 tests, of which 3 are listed misses) | 105 |
+| `make tia` (pair and mirror) | 1.5 |
+| `signoff run signoff/tia.toml` (benches at three corners, 40 offset samples) | 24 |
+| `make prims` (19 variants) | 16 |
 | `signoff run signoff/prims.toml` | 6 |
-| whole CI (`.ci/run`) | 107 |
-| not in CI: `rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff` | 17 |
-| not in CI: `make fit` (three devices, one after another) | 44 |
+| `make check` (21 primitives) | 4 |
+| whole CI (`.ci/run`) | 187 |
+| not in CI: `make fit` (three devices) | 40 |
+| not in CI: `make size`, with the fits in build/fit | 1.2 |
+| not in CI: `make mc N=200` | 26 |
 
 ## Device fit
 
