@@ -87,8 +87,9 @@ def _run(docs):
     first = docs[0]
     runs = ", ".join(sorted({doc["run_utc"] for doc in docs}))
     return ["## Run", "",
-            f"The fits ran at {runs} UTC from source commit {source.commit()}, with {first['ngspice']} "
-            f"and kit {first['kit']} ({first['model_library']}).", ""]
+            f"The fits ran at {runs} UTC with {first['ngspice']} and kit {first['kit']} "
+            f"({first['model_library']}). This report was written from source commit {source.commit()}.",
+            ""]
 
 
 def _device(path, doc):
