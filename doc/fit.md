@@ -30,7 +30,7 @@ The corners are tt at 27 C, ss at 125 C and ff at -40 C.
 
 ## Run
 
-The fits ran at 2026-12-25 06:22 UTC from source commit a97b56a, with ngspice-45 and kit sky130A (/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice).
+The fits ran at 2026-12-25 06:22 UTC with ngspice-45 and kit sky130A (/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice). This report was written from source commit 42c80fe.
 
 ## pfet_01v8_lvt
 
