@@ -63,10 +63,16 @@ FIT_DEVICES := pfet_01v8_lvt nfet_01v8_lvt pfet_01v8
 fit: $(FIT_DEVICES:%=fit-%)
 	$(PYTHON) -m rhizogrid.fit.doc --out doc/fit.md $(FIT_DEVICES:%=$(FIT)/%.json)
 
+# The PMOS also at -40 C with slow PMOS, for the tail's headroom. The NMOS fit does not settle at ss,
+# -40 C and 0.5 um, and the sizing needs no cold NMOS.
+FIT_CORNERS := tt,ss,ff,ff_hot
+FIT_CORNERS_PMOS := $(FIT_CORNERS),ss_cold,sf_cold
+fit-pfet_01v8_lvt fit-pfet_01v8: FIT_CORNERS := $(FIT_CORNERS_PMOS)
+
 # Not phony, because make skips pattern rules for phony targets. No such file is made, so it runs
 # every time.
 fit-%: | $(BOOT)
-	$(RHIZOGRID) fit --device $* --corners tt,ss,ff --out $(FIT)
+	$(RHIZOGRID) fit --device $* --corners $(FIT_CORNERS) --out $(FIT)
 
 # sizing into cells/, doc/sizing.md
 size: | $(BOOT)

@@ -27,7 +27,7 @@ def _res_corner(corner):
             kit.corner_param(file_name, "sw_poly_head_res"),
             # As the card has it, sw_polycd in metres is added to w in um, which moves R by about
             # 1e-8 of a part. The card, not the physics, is what ngspice simulates.
-            kit.corner_param(f"parameters_fet_{corner}.spice", "sw_polycd"))
+            kit.corner_param(f"parameters_fet_{corners.section(corner)}.spice", "sw_polycd"))
 
 
 def _wc(w_um, polycd):

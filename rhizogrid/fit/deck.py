@@ -16,7 +16,7 @@ def _sign(device):
 
 def _head(title, device, corner):
     return [f"* rhizogrid fit: {title}, {device.name} at {corner}, {corners.TEMP_C[corner]:g} C",
-            f".lib {kit.model_library()} {corner}",
+            f".lib {kit.model_library()} {corners.section(corner)}",
             f".temp {corners.TEMP_C[corner]:g}"]
 
 

@@ -50,7 +50,8 @@ def table(records):
     return "\n".join(rows)
 
 
-COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:purple", "fs": "tab:orange"}
+COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:purple", "fs": "tab:orange",
+           "ss_cold": "tab:cyan", "sf_cold": "tab:pink", "ff_hot": "tab:brown"}
 
 
 def _plot_corner(transfer_axis, output_axis, corner, curve):
