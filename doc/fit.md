@@ -16,7 +16,7 @@ The model is eq. 1 of *Cryogenic transimpedance amplifier for micromechanical ca
 
 The devices are W = 10 um wide. V_t and K come from a least-squares line of sqrt(I_DS) against V_GS at |V_DS| = 0.9 V, over a window from V_t + 0.1 V to V_t + 0.5 V that is fitted again until it stops moving. The line's slope s gives 2 L s^2 / W, which is K (1 + lambda |V_DS|), so it is divided by 1 + lambda |V_DS| to give the K of eq. 1. V_A is where the least-squares tangent to I_DS against V_DS meets the V_DS axis, with the tangent taken over |V_DS| = 0.6 to 1.2 V at |V_GS| = |V_t| + 0.2 V.
 
-The corners are tt at 27 C, ss at 125 C and ff at -40 C.
+The corners are tt at 27 C, ss at 125 C, ff at -40 C, ff_hot at 125 C, ss_cold at -40 C and sf_cold at -40 C.
 
 ## Check
 
@@ -30,11 +30,11 @@ The corners are tt at 27 C, ss at 125 C and ff at -40 C.
 
 ## Run
 
-The fits ran at 2026-12-25 06:22 UTC with ngspice-45 and kit sky130A (/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice). This report was written from source commit 42c80fe.
+The fits ran at 2026-12-25 08:22 UTC with ngspice-45 and kit sky130A (/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice). This report was written from source commit 51e0fa5-dirty.
 
 ## pfet_01v8_lvt
 
-Fitted by `rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff --out build/fit` and plotted in build/fit/pfet_01v8_lvt.png, which `make fit` draws and which is not committed.
+Fitted by `rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff,ff_hot,ss_cold,sf_cold --out build/fit` and plotted in build/fit/pfet_01v8_lvt.png, which `make fit` draws and which is not committed.
 
 | corner | T (C) | L (um) | V_t (V) | K (uA/V^2) | V_A (V) | lambda (1/V) | r^2 | points |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -50,19 +50,31 @@ Fitted by `rhizogrid fit --device pfet_01v8_lvt --corners tt,ss,ff --out build/f
 | ff | -40 | 1 | -0.501 | 66.8 | 6.97 | 0.1434 | 0.99826 | 80 |
 | ff | -40 | 2 | -0.519 | 64.8 | 16.26 | 0.0615 | 0.99792 | 80 |
 | ff | -40 | 4 | -0.512 | 60.6 | 32.25 | 0.0310 | 0.99726 | 80 |
+| ff_hot | 125 | 0.5 | -0.062 | 18.2 | 1.67 | 0.5998 | 0.99726 | 80 |
+| ff_hot | 125 | 1 | -0.163 | 28.5 | 7.01 | 0.1427 | 0.99699 | 80 |
+| ff_hot | 125 | 2 | -0.170 | 28.7 | 16.40 | 0.0610 | 0.99754 | 80 |
+| ff_hot | 125 | 4 | -0.161 | 25.0 | 32.14 | 0.0311 | 0.99709 | 80 |
+| ss_cold | -40 | 0.5 | -0.620 | 53.8 | 1.75 | 0.5721 | 0.99945 | 80 |
+| ss_cold | -40 | 1 | -0.676 | 76.2 | 7.04 | 0.1420 | 0.99911 | 80 |
+| ss_cold | -40 | 2 | -0.692 | 77.8 | 15.99 | 0.0625 | 0.99874 | 80 |
+| ss_cold | -40 | 4 | -0.682 | 75.0 | 31.35 | 0.0319 | 0.99828 | 80 |
+| sf_cold | -40 | 0.5 | -0.672 | 53.6 | 1.57 | 0.6350 | 0.99963 | 80 |
+| sf_cold | -40 | 1 | -0.731 | 78.2 | 6.69 | 0.1495 | 0.99939 | 80 |
+| sf_cold | -40 | 2 | -0.747 | 81.3 | 15.58 | 0.0642 | 0.99906 | 80 |
+| sf_cold | -40 | 4 | -0.736 | 78.6 | 30.69 | 0.0326 | 0.99875 | 80 |
 
 The worst corner of each figure is given for each length.
 
 | L (um) | least K | greatest \|V_t\| | least V_A |
 |---:|---|---|---|
-| 0.5 | ss | ff | ff |
-| 1 | ss | ff | ff |
-| 2 | ss | ff | tt |
-| 4 | ss | ff | tt |
+| 0.5 | ff_hot | sf_cold | sf_cold |
+| 1 | ff_hot | sf_cold | sf_cold |
+| 2 | ff_hot | sf_cold | sf_cold |
+| 4 | ff_hot | sf_cold | sf_cold |
 
 ## nfet_01v8_lvt
 
-Fitted by `rhizogrid fit --device nfet_01v8_lvt --corners tt,ss,ff --out build/fit` and plotted in build/fit/nfet_01v8_lvt.png, which `make fit` draws and which is not committed.
+Fitted by `rhizogrid fit --device nfet_01v8_lvt --corners tt,ss,ff,ff_hot --out build/fit` and plotted in build/fit/nfet_01v8_lvt.png, which `make fit` draws and which is not committed.
 
 | corner | T (C) | L (um) | V_t (V) | K (uA/V^2) | V_A (V) | lambda (1/V) | r^2 | points |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -78,6 +90,10 @@ Fitted by `rhizogrid fit --device nfet_01v8_lvt --corners tt,ss,ff --out build/f
 | ff | -40 | 1 | 0.484 | 307.0 | 8.72 | 0.1147 | 0.99989 | 80 |
 | ff | -40 | 2 | 0.464 | 324.0 | 11.18 | 0.0894 | 0.99995 | 80 |
 | ff | -40 | 4 | 0.452 | 328.1 | 21.16 | 0.0473 | 0.99990 | 80 |
+| ff_hot | 125 | 0.5 | 0.389 | 144.3 | 6.32 | 0.1581 | 0.99970 | 80 |
+| ff_hot | 125 | 1 | 0.361 | 142.9 | 9.63 | 0.1039 | 0.99983 | 80 |
+| ff_hot | 125 | 2 | 0.334 | 137.8 | 12.25 | 0.0816 | 0.99984 | 80 |
+| ff_hot | 125 | 4 | 0.311 | 135.6 | 22.52 | 0.0444 | 0.99987 | 80 |
 
 The worst corner of each figure is given for each length.
 
@@ -90,7 +106,7 @@ The worst corner of each figure is given for each length.
 
 ## pfet_01v8
 
-Fitted by `rhizogrid fit --device pfet_01v8 --corners tt,ss,ff --out build/fit` and plotted in build/fit/pfet_01v8.png, which `make fit` draws and which is not committed.
+Fitted by `rhizogrid fit --device pfet_01v8 --corners tt,ss,ff,ff_hot,ss_cold,sf_cold --out build/fit` and plotted in build/fit/pfet_01v8.png, which `make fit` draws and which is not committed.
 
 | corner | T (C) | L (um) | V_t (V) | K (uA/V^2) | V_A (V) | lambda (1/V) | r^2 | points |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -106,12 +122,24 @@ Fitted by `rhizogrid fit --device pfet_01v8 --corners tt,ss,ff --out build/fit` 
 | ff | -40 | 1 | -1.091 | 80.7 | 29.09 | 0.0344 | 0.99994 | 80 |
 | ff | -40 | 2 | -1.112 | 81.6 | 68.04 | 0.0147 | 0.99993 | 80 |
 | ff | -40 | 4 | -1.121 | 81.9 | 126.36 | 0.0079 | 0.99993 | 80 |
+| ff_hot | 125 | 0.5 | -0.741 | 40.4 | 9.96 | 0.1004 | 0.99873 | 80 |
+| ff_hot | 125 | 1 | -0.797 | 41.4 | 28.85 | 0.0347 | 0.99858 | 80 |
+| ff_hot | 125 | 2 | -0.819 | 42.1 | 66.37 | 0.0151 | 0.99851 | 80 |
+| ff_hot | 125 | 4 | -0.827 | 42.5 | 120.99 | 0.0083 | 0.99855 | 80 |
+| ss_cold | -40 | 0.5 | -1.086 | 68.9 | 10.81 | 0.0925 | 0.99994 | 80 |
+| ss_cold | -40 | 1 | -1.115 | 77.7 | 29.79 | 0.0336 | 0.99993 | 80 |
+| ss_cold | -40 | 2 | -1.133 | 79.5 | 69.14 | 0.0145 | 0.99993 | 80 |
+| ss_cold | -40 | 4 | -1.141 | 80.2 | 127.07 | 0.0079 | 0.99993 | 80 |
+| sf_cold | -40 | 0.5 | -1.120 | 69.8 | 10.22 | 0.0978 | 0.99994 | 80 |
+| sf_cold | -40 | 1 | -1.145 | 78.0 | 29.48 | 0.0339 | 0.99994 | 80 |
+| sf_cold | -40 | 2 | -1.161 | 79.6 | 68.75 | 0.0145 | 0.99994 | 80 |
+| sf_cold | -40 | 4 | -1.168 | 80.0 | 126.82 | 0.0079 | 0.99993 | 80 |
 
 The worst corner of each figure is given for each length.
 
 | L (um) | least K | greatest \|V_t\| | least V_A |
 |---:|---|---|---|
-| 0.5 | ss | ff | ff |
-| 1 | ss | ff | ff |
-| 2 | ss | ff | ss |
-| 4 | ss | ff | ss |
+| 0.5 | ss | sf_cold | ff |
+| 1 | ss | sf_cold | ff_hot |
+| 2 | ss | sf_cold | ff_hot |
+| 4 | ss | sf_cold | ff_hot |
