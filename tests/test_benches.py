@@ -204,9 +204,6 @@ def _h_beta_margin(folder, beta_extra):
     return run(folder, lines, ["pm_h"])["pm_h"]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: with the op-amp's input in beta, the whole-TIA method reads about "
-                   "4 deg over the Tian probe")
 def test_loop_margin_whole_tia_with_the_opamp_input_in_beta(tmp_path):
     # beta loaded by a biased ota
     loop = figures(bench("loop"))

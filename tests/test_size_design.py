@@ -162,11 +162,10 @@ def test_dominant_keeps_a_pole_whose_zero_is_just_past_the_doublet_limit():
     assert gap.dominant(poles, zeros)["p2_hz"] == pytest.approx(6.1e6)
 
 
-def test_dominant_without_enough_poles_or_a_rhp_zero_fails():
-    with pytest.raises(gap.GapError):
+def test_dominant_without_enough_poles_fails_and_without_a_rhp_zero_has_no_z():
+    with pytest.raises(gap.GapError, match="leaves 1 poles"):
         gap.dominant([-_rad(500)], [_rad(50e6)])
-    with pytest.raises(gap.GapError):
-        gap.dominant([-_rad(500), -_rad(40e6)], [-_rad(50e6)])
+    assert gap.dominant([-_rad(500), -_rad(40e6)], [-_rad(50e6)])["z_hz"] is None
 
 
 @pytest.mark.parametrize("how", [min, max])
@@ -182,8 +181,8 @@ def _fits(order):
     root = Path(__file__).parent / "cases" / "fit"
     out = {}
     for device in (procedure.PAIR, procedure.NMOS, procedure.PMOS):
-        table = fitdata.load(root, device, procedure.CORNERS, run_missing=False)["table"]
-        out[device] = {c: table[c] for c in order}
+        table = fitdata.load(root, device, procedure.DEVICE_CORNERS[device], run_missing=False)["table"]
+        out[device] = {c: table[c] for c in order if c in table}
     return out
 
 
@@ -192,61 +191,111 @@ DEFAULT = (500e3, 5e-12, 0.9, 2e-12, 5e6)
 
 @pytest.fixture(scope="module")
 def designed():
-    return procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
+    return procedure.design(_fits(procedure.FIT_CORNERS), *DEFAULT)
 
 
 def test_design_and_its_worst_corners_do_not_depend_on_corner_order():
-    forward = procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
-    backward = procedure.design(_fits(("ff", "ss", "tt")), *DEFAULT)
+    forward = procedure.design(_fits(procedure.FIT_CORNERS), *DEFAULT)
+    backward = procedure.design(_fits(procedure.FIT_CORNERS[::-1]), *DEFAULT)
     assert forward == backward
-    # GBW is slowest at ss (least K, hot, high cap), the input range's top lowest at ff (largest |V_t|)
-    # and noise highest at ss (R_f hot and low).
+    # GBW is slowest at ss (least K, hot, high cap), the input range's top lowest at ff (largest |V_t|),
+    # noise highest at ss (R_f hot and low), the loop margin least at ff_hot and the tail's headroom
+    # least at sf_cold (slowest cold PMOS).
     worst = forward["worst"]
     assert worst["gbw"] == "ss" and worst["icmr_top"] == "ff" and worst["noise"] == "ss"
+    assert worst["loop_pm"] == "ff_hot" and worst["headroom"] == "sf_cold"
 
 
 def test_design_worst_margins_are_the_least(designed):
     pm = {c: p["pm_deg"] for c, p in designed["corners"].items()}
     loop = {c: p["loop_pm_deg"] for c, p in designed["corners"].items()}
-    assert pm == pytest.approx({"tt": 78.31, "ss": 78.85, "ff": 77.61}, abs=0.01)
-    assert loop == pytest.approx({"tt": 75.14, "ss": 72.83, "ff": 75.45}, abs=0.01)
-    assert designed["worst"]["pm"] == "ff" and designed["worst"]["loop_pm"] == "ss"
+    assert pm == pytest.approx({"tt": 79.28, "ss": 80.59, "ff": 77.81, "ff_hot": 79.26}, abs=0.01)
+    assert loop == pytest.approx({"tt": 79.77, "ss": 77.43, "ff": 80.46, "ff_hot": 70.91}, abs=0.01)
+    assert designed["worst"]["pm"] == "ff" and designed["worst"]["loop_pm"] == "ff_hot"
 
 
 def test_cc_floor_of_a_large_load_counts_units_at_tt():
     # 0.22 x 10 pF / 206.045 fF = 10.68, so 11 units. The ss unit (234.06 fF) would give 10 and the GBW
-    # alone 7.
-    design = procedure.design(_fits(("tt", "ss", "ff")), 500e3, 5e-12, 0.9, 10e-12, 5e6)
+    # alone 9.
+    design = procedure.design(_fits(procedure.FIT_CORNERS), 500e3, 5e-12, 0.9, 10e-12, 5e6)
     assert design["cc_units"] == 11
 
 
-def test_pair_overdrive_under_the_fit_window_fails(monkeypatch):
-    # under the window's 0.1 V
-    monkeypatch.setattr(procedure, "PAIR_VOV_V", 0.08)
-    with pytest.raises(procedure.DesignError, match="outside the fit window"):
-        procedure.design(_fits(("tt", "ss", "ff")), *DEFAULT)
+def test_cf_for_the_hot_corner(monkeypatch):
+    # Without ff_hot the three corners hold 65 deg with fewer units.
+    assert procedure.design(_fits(procedure.FIT_CORNERS), *DEFAULT)["cf_units"] == 5
+    monkeypatch.setattr(procedure, "LOOP_CORNERS", procedure.CORNERS)
+    assert procedure.design(_fits(procedure.FIT_CORNERS), *DEFAULT)["cf_units"] < 5
 
 
 def test_design_noise_at_tt_by_hand(designed):
-    # 3.331e-26 + 2.972e-16 x (4.039e-12 + (2 pi 5e4 x 6.648e-12)^2) = 3.581e-26 A^2/Hz, with C_s, C_f
-    # and the pair at `in`. Without C_f it would read 0.1884 pA/rtHz.
+    # 4kT/R_f = 3.3314e-26, e_n^2 = 2 (8kT/3) / 131.518 uS x (1 + 60.017 / 131.518) = 2.4474e-16, and
+    # 1/R_f^2 + (2 pi 5e4 x 6.8177 pF)^2 = 8.6265e-12, with C_s, C_f and the pair at `in`:
+    # 3.5425e-26 A^2/Hz.
     tt = designed["corners"]["tt"]
     assert tt["rf_ohm"] * 1e-3 == pytest.approx(497.585, abs=1e-3)
-    assert (tt["cf_f"] * 1e12, designed["cin_f"] * 1e12) == pytest.approx((0.824, 0.824), abs=1e-3)
-    assert tt["in_a"] * 1e12 == pytest.approx(0.18924, rel=2e-4)
+    assert (tt["cf_f"] * 1e12, designed["cin_f"] * 1e12) == pytest.approx((1.0302, 0.7875), abs=1e-4)
+    assert tt["en_v"] * 1e9 == pytest.approx(15.644, rel=2e-4)
+    assert tt["in_a"] * 1e12 == pytest.approx(0.18822, rel=2e-4)
 
 
 def test_design_pair_meets_the_offset_budget_by_pelgrom(designed):
-    # sigma^2 = (2 / W1 L1) (A1^2 + A3^2 K3 / K1) at L1 = L3, 4.00 mV at 3 sigma for 296.8 um2. Without
-    # the 2 the pair would be half as wide and read 5.66 mV here.
+    # sigma^2 = (2 / W1 L1) (A1^2 + A3^2 K3 L1^2 / (K1 L3^2)), 4.00 mV at 3 sigma for the budget's
+    # 141.8 um2 at L1 = 1 and L3 = 4 um. Without the 2 the budget would be half and read 5.66 mV.
     from rhizogrid import kit
-    fits = _fits(("tt", "ss", "ff"))
+    fits = _fits(procedure.FIT_CORNERS)
     m1, m3 = designed["sizes"]["M1"], designed["sizes"]["M3"]
-    assert m1["l_um"] == m3["l_um"]
-    area = m1["w_um"] * m1["l_um"]
-    k1 = fits[procedure.PAIR]["tt"][m1["l_um"]].k
-    k3 = fits[procedure.NMOS]["tt"][m3["l_um"]].k
+    l1, l3 = m1["l_um"], m3["l_um"]
+    area = designed["offset_area_um2"]
+    k1 = fits[procedure.PAIR]["tt"][l1].k
+    k3 = fits[procedure.NMOS]["tt"][l3].k
     a1, a3 = kit.avt_v_um(procedure.PAIR), kit.avt_v_um(procedure.NMOS)
-    three_sigma_mv = 3e3 * math.sqrt(2 / area * (a1 ** 2 + a3 ** 2 * k3 / k1))
+    three_sigma_mv = 3e3 * math.sqrt(2 / area * (a1 ** 2 + a3 ** 2 * k3 * l1 ** 2 / (k1 * l3 ** 2)))
     assert 3.8 < three_sigma_mv <= procedure.OFFSET_3SIGMA_V * 1e3
-    assert area == pytest.approx(296.8, abs=0.05)
+    assert area == pytest.approx(141.84, abs=0.05)
+    assert m1["w_um"] * l1 >= area
+
+
+def test_ekv_meets_the_square_law_in_strong_inversion_and_i_over_n_ut_in_weak():
+    k, wl, n = 50e-6, 10.0, 1.6
+    # strong: IC near 1e4
+    i = 1e4 * 2 * n * n * k * wl * eq.thermal_voltage(27) ** 2
+    assert eq.overdrive_ekv(i, k, wl, n, 27) == pytest.approx(eq.overdrive(i, k, wl), rel=0.02)
+    assert eq.gm_ekv(i, k, wl, n, 27) == pytest.approx(eq.gm(i, k, wl), rel=0.02)
+    # weak: IC near 1e-4, gm = I / (n U_T) with U_T = 25.865 mV at 27 C
+    i = 1e-4 * 2 * n * n * k * wl * eq.thermal_voltage(27) ** 2
+    assert eq.gm_ekv(i, k, wl, n, 27) == pytest.approx(i / (n * 0.025865), rel=1e-3)
+    assert eq.overdrive_ekv(i, k, wl, n, 27) < 0
+
+
+def test_tail_headroom_by_hand(designed):
+    # ss_cold: 1.62 - 0.9 - 0.61897 - 0.09233 = 8.7 mV. V_dsat5 = sqrt(2 x 12 uA / (K5 x 69.92 / 2)).
+    fits = _fits(procedure.FIT_CORNERS)
+    h = designed["headroom"]["ss_cold"]
+    k5 = fits[procedure.PMOS]["ss_cold"][2.0].k
+    assert h["vdsat5_v"] == pytest.approx(math.sqrt(2 * 12e-6 / (k5 * 69.92 / 2)), rel=1e-6)
+    assert h["headroom_v"] == pytest.approx(1.62 - 0.9 - h["vsg1_v"] - h["vdsat5_v"], abs=1e-12)
+    assert h["headroom_v"] * 1e3 == pytest.approx(8.7, abs=0.1)
+
+
+def test_tail_headroom_widens_until_it_holds(monkeypatch):
+    # With ss_cold alone the loop stops at the first pair width and M5 that hold there, and says no
+    # shortfall. Each knob just short of that fails there.
+    monkeypatch.setattr(procedure, "COLD_CORNERS", ("ss_cold",))
+    design = procedure.design(_fits(procedure.FIT_CORNERS), *DEFAULT)
+    assert design["headroom"]["ss_cold"]["headroom_v"] >= 0
+    assert "nothing down to" not in design["steps"][0]
+    fits = _fits(procedure.FIT_CORNERS)
+    pair_fit = {c: fits[procedure.PAIR][c][1.0] for c in procedure.FIT_CORNERS}
+    source_fit = {c: fits[procedure.PMOS][c][2.0] for c in procedure.FIT_CORNERS}
+    m1, m5 = design["sizes"]["M1"], design["sizes"]["M5"]
+    narrower = dict(m5, m=m5["m"] - 1, w_um=(m5["m"] - 1) * m5["w_finger_um"])
+    short = procedure.tail_headroom(pair_fit, source_fit, m1, narrower, 12e-6, 0.9, "ss_cold")
+    assert short["headroom_v"] < 0
+
+
+def test_tail_headroom_short_everywhere_says_where(designed):
+    assert designed["sizes"]["M1"]["l_um"] == procedure.PAIR_L_MIN_UM
+    assert designed["sizes"]["M5"]["m"] == procedure.SOURCE_WIDEN_MAX * designed["m5_base_fingers"]
+    assert designed["headroom"]["sf_cold"]["headroom_v"] < 0
+    assert "nothing down to L 1 um holds at sf_cold" in designed["steps"][0]

@@ -65,11 +65,11 @@ def test_bad_input_exit_2_nothing_written(tmp_path, args, reason):
 
 def test_vb_above_the_input_range_refused_with_the_range(tmp_path):
     # top: V_DD - V_SG - V_SD,sat
-    result = _size(tmp_path, "tia", "--rf", "500k", "--cs", "5p", "--vb", "1.2")
+    result = _size(tmp_path, "tia", "--rf", "500k", "--cs", "5p", "--vb", "1.4")
     assert result.returncode == 2, result.stderr
     assert "outside the input common-mode range" in result.stderr
     low, top = [float(v) for v in result.stderr.split("range ")[1].split(" V")[0].split(" to ")]
-    assert 0.3 < low < 0.7 and 0.95 < top < 1.15, result.stderr
+    assert 0.2 < low < 0.4 and 1.15 < top < 1.35, result.stderr
     assert _nothing_written(tmp_path)
 
 

@@ -62,16 +62,17 @@ def test_fitted_p2_against_pz(sized, pz):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the fitted z lumps the op-amp's higher poles and its second "
-                   "right-half-plane zero")
+                   reason="listed miss: ngspice's .pz of the op-amp stops with one zero, in the left "
+                   "half-plane, so there is no z to compare")
 def test_fitted_z_against_pz(sized, pz):
+    assert pz["z_hz"] is not None
     assert sized["json"]["ngspice"]["tt"]["measured"]["z_hz"] == pytest.approx(pz["z_hz"], rel=0.05)
 
 
-def _tia_deck(design, cells, corner):
+def _tia_deck(design, cells, corner, vdd=1.8):
     lines = [f"* the written tia at {corner}: operating point"] + corners.header(corner)
     lines += [f'.include "{cells / n}.spice"' for n in ("ota", "tia_fb", "tia")]
-    lines += ["Vdd vdd 0 1.8", f"Ib ibias 0 {design['ibias_a']:.6g}", "Vb vb 0 0.9", "Cs in 0 5p",
+    lines += [f"Vdd vdd 0 {vdd:g}", f"Ib ibias 0 {design['ibias_a']:.6g}", "Vb vb 0 0.9", "Cs in 0 5p",
               "X1 in vb out out ibias vdd 0 tia", "CL out 0 2p", ".control", "op"]
     names = []
     for name, device in design["sizes"].items():
@@ -80,8 +81,9 @@ def _tia_deck(design, cells, corner):
             for figure in ("vds", "vdsat"):
                 names.append(f"{name}_{k}_{figure}")
                 lines.append(f'echo "{names[-1]} = $&{probe}[{figure}]"')
-    lines += ['echo "v_in = $&v(in)"', 'echo "v_out = $&v(out)"', ".endc", ".end", ""]
-    return "\n".join(lines), names + ["v_in", "v_out"]
+    lines += ['echo "v_in = $&v(in)"', 'echo "v_out = $&v(out)"', 'echo "v_tail = $&v(x1.xota.tail)"',
+              ".endc", ".end", ""]
+    return "\n".join(lines), names + ["v_in", "v_out", "v_tail"]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -95,6 +97,22 @@ def test_written_tia_in_saturation_inside_the_range(sized, corner):
     # No DC current in R_f, and in held at V_b to the offset.
     assert v["v_out"] == pytest.approx(v["v_in"], abs=1e-3)
     assert v["v_in"] == pytest.approx(0.9, abs=10e-3)
+
+
+def test_tail_headroom_against_the_operating_point_at_ss_cold(sized):
+    # ss at -40 C and 1.62 V: the formula's V_SG1 is the EKV interpolation's, which reads about 30 mV
+    # high in weak inversion, and its V_dsat5 the square law's.
+    design = sized["design"]
+    predicted = design["headroom"]["ss_cold"]
+    text, names = _tia_deck(design, sized["root"] / "cells", "ss_cold", vdd=1.62)
+    v = ngspice.measure(sized["root"] / "tia" / "ss_cold", text, names, deck="op.sp")
+    vsg1 = v["v_tail"] - v["v_in"]
+    vds5, vdsat5 = abs(v["M5_0_vds"]), abs(v["M5_0_vdsat"])
+    assert predicted["vsg1_v"] == pytest.approx(vsg1, abs=0.05)
+    assert predicted["vdsat5_v"] == pytest.approx(vdsat5, rel=0.25)
+    assert vds5 == pytest.approx(1.62 - v["v_in"] - vsg1, abs=1e-3)
+    assert predicted["headroom_v"] == pytest.approx(vds5 - vdsat5, abs=0.05)
+    assert vds5 > vdsat5
 
 
 def _measured_rf(sized, folder, corner):

@@ -23,7 +23,7 @@ def _design(params):
     """(design, the fit files read) from the fits, run where missing."""
     fits, used = {}, []
     for device in (procedure.PAIR, procedure.NMOS, procedure.PMOS):
-        loaded = fitdata.load(params["fit"], device, procedure.CORNERS)
+        loaded = fitdata.load(params["fit"], device, procedure.DEVICE_CORNERS[device])
         fits[device] = loaded["table"]
         used.append(f"{loaded['path']} ({loaded['run_utc']} UTC)")
     return procedure.design(fits, params["rf"], params["cs"], params["vb"], params["cl"],
@@ -32,8 +32,9 @@ def _design(params):
 
 def _simulate(design, staged, out):
     """Every corner's ngspice results, one thread a corner."""
-    with ThreadPoolExecutor(max_workers=min(len(os.sched_getaffinity(0)), 3)) as pool:
-        jobs = {c: pool.submit(_corner, design, staged, c, out / "runs" / c) for c in procedure.CORNERS}
+    corners = procedure.LOOP_CORNERS
+    with ThreadPoolExecutor(max_workers=min(len(os.sched_getaffinity(0)), len(corners))) as pool:
+        jobs = {c: pool.submit(_corner, design, staged, c, out / "runs" / c) for c in corners}
         return {c: job.result() for c, job in jobs.items()}
 
 

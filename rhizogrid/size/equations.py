@@ -8,6 +8,7 @@ import math
 import numpy as np
 
 K_BOLTZMANN = 1.380649e-23
+Q_ELECTRON = 1.602176634e-19
 T0_K = 273.15
 
 
@@ -22,6 +23,28 @@ def overdrive(i_a, k, wl):
 
 def gm(i_a, k, wl):
     return math.sqrt(2 * k * wl * i_a)
+
+
+def thermal_voltage(temp_c):
+    return K_BOLTZMANN * (temp_c + T0_K) / Q_ELECTRON
+
+
+def inversion(i_a, k, wl, n, temp_c):
+    """I_D / I_spec, with I_spec = 2 n^2 K (W/L) U_T^2 so that strong inversion meets eq. 1."""
+    ut = thermal_voltage(temp_c)
+    return i_a / (2 * n * n * k * wl * ut * ut)
+
+
+def overdrive_ekv(i_a, k, wl, n, temp_c):
+    """V_GS - V_t, 2 n U_T ln(exp(sqrt(IC)) - 1): eq. 1's in strong inversion, negative in weak."""
+    ic = inversion(i_a, k, wl, n, temp_c)
+    return 2 * n * thermal_voltage(temp_c) * math.log(math.expm1(math.sqrt(ic)))
+
+
+def gm_ekv(i_a, k, wl, n, temp_c):
+    """2 I_D / (n U_T (1 + sqrt(1 + 4 IC))): I_D / (n U_T) in weak inversion, eq. 1's in strong."""
+    ic = inversion(i_a, k, wl, n, temp_c)
+    return 2 * i_a / (n * thermal_voltage(temp_c) * (1 + math.sqrt(1 + 4 * ic)))
 
 
 def p1_rad(i5, lam2, lam4, i6, lam6, lam7, gm6, cc):

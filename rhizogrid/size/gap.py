@@ -65,9 +65,10 @@ def dominant(poles, zeros):
             lhp.remove(twin)
 
     # two lowest poles, lowest right-half-plane zero
+    # ngspice's zero search can stop early, so a list with no right-half-plane zero gives z None.
     rhp = sorted((z for z in zeros if z.real > 0), key=abs)
-    if len(left) < 2 or not rhp:
-        raise GapError(f"the pole-zero list leaves {len(left)} poles and {len(rhp)} right-half-plane "
-                       "zeros once the DC loop and the doublets are dropped")
+    if len(left) < 2:
+        raise GapError(f"the pole-zero list leaves {len(left)} poles once the DC loop and the doublets "
+                       "are dropped")
     return {"p1_hz": abs(left[0]) / (2 * np.pi), "p2_hz": abs(left[1]) / (2 * np.pi),
-            "z_hz": abs(rhp[0]) / (2 * np.pi)}
+            "z_hz": abs(rhp[0]) / (2 * np.pi) if rhp else None}

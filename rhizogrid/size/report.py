@@ -5,7 +5,7 @@ its own (1.4 kHz predicted against 20 kHz measured, a ratio of 14).
 import json
 from pathlib import Path
 
-from rhizogrid import kit
+from rhizogrid import corners, kit
 from rhizogrid.size import cells, procedure
 
 GAP = (("p1_hz", "p1, Hz (eq. 3)"), ("p2_hz", "p2, Hz (eq. 4)"), ("z_hz", "z, Hz (gm6/Cc)"),
@@ -67,32 +67,61 @@ def passive_rows(design):
 
 
 def procedure_steps(design):
-    """One sentence a step, numbered as procedure's _step functions."""
+    """One sentence or two a step, numbered as procedure's _step functions."""
     sizes, worst, given = design["sizes"], design["worst"], design["input"]
     predicted = design["corners"]
     pair, mirror, source = sizes["M1"], sizes["M3"], sizes["M5"]
     unit = design["mim_unit_um"]
     noise = predicted[worst["noise"]]["in_a"]
+    headroom = design["headroom"]
+    held = [c for c, h in headroom.items() if h["headroom_v"] >= 0]
+    short = [c for c, h in headroom.items() if h["headroom_v"] < 0]
+    loop = worst["loop_pm"]
+    first = (f"The pair M1/M2 is at L = {pair['l_um']:g} um with W L = {pair['w_um'] * pair['l_um']:.0f} um2 "
+             f"a side, {pair['w_um'] / design['offset_area_um2'] * pair['l_um']:.2g} times the "
+             f"{design['offset_area_um2']:.0f} um2 that {procedure.OFFSET_3SIGMA_V * 1e3:g} mV of offset at "
+             "3 sigma needs, and M5 has "
+             f"{source['m']} fingers, so that the pair's V_SG leaves the tail its V_dsat at "
+             f"{corners.VDD_MIN_V:g} V and -40 C with slow PMOS.")
+    if held:
+        first += " It holds at " + _and(f"{c} ({headroom[c]['headroom_v'] * 1e3:.0f} mV to spare)"
+                                        for c in held) + "."
+    if short:
+        first += (" It falls short at " + _and(f"{c} by {-headroom[c]['headroom_v'] * 1e3:.0f} mV"
+                                               for c in short)
+                  + f", where no L down to {procedure.PAIR_L_MIN_UM:g} um with the pair up to "
+                  f"{procedure.PAIR_WIDEN[-1]:g} and M5 up to {procedure.SOURCE_WIDEN_MAX} times wider "
+                  "leaves room for both, so the tail runs at the edge of saturation there.")
     return [
-        f"The pair M1/M2 is sized for {procedure.OFFSET_3SIGMA_V * 1e3:g} mV of offset at 3 sigma from "
-        f"its own and the mirror's mismatch, which takes W L = {pair['w_um'] * pair['l_um']:.0f} um2 a "
-        f"side at L = {pair['l_um']:g} um.",
-        f"I_bias = I5 = {design['ibias_a'] * 1e6:g} uA puts the pair at {procedure.PAIR_VOV_V:g} V of "
-        "overdrive at tt. The overdrive is "
-        + _and(f"{p['vov1_v']:.3f} V at {corner}" for corner, p in predicted.items())
-        + ", inside the fit window.",
+        first,
+        f"I_bias = I5 = {design['ibias_a'] * 1e6:g} uA at every corner puts the pair in weak inversion "
+        "(inversion coefficient "
+        + _and(f"{design['pair_inversion'][c]:.2f} at {c}" for c in procedure.CORNERS)
+        + "), so gm1 comes from the EKV interpolation with n = "
+        f"{procedure.PAIR_SLOPE:g}: " + _and(f"{predicted[c]['gm1_s'] * 1e6:.0f} uS at {c}"
+                                            for c in procedure.CORNERS) + ".",
         f"C_c is {design['cc_units']} units of {unit:g} x {unit:g} um, for a GBW of "
         f"{procedure.GBW_MARGIN:g} x {given['gbw_hz'] / 1e6:g} MHz at {worst['gbw']}, the slowest corner.",
         f"The mirror M3/M4 is set at {procedure.MIRROR_VOV_V:g} V of overdrive with L = "
         f"{mirror['l_um']:g} um, and the sources M5/M8 at {procedure.SOURCE_VOV_V:g} V with L = "
-        f"{source['l_um']:g} um (overdrives at tt). M8 equals M5, so I5 = I_bias.",
+        f"{source['l_um']:g} um (overdrives at tt), M5 then widened from {design['m5_base_fingers']} to "
+        f"{source['m']} fingers as step 1 asks. M8 equals M5, so I5 = I_bias.",
         f"M6 carries I6 = {design['i6_a'] * 1e6:.0f} uA, for p2 >= {procedure.P2_OVER_GB:g} GB and "
         f"z >= {procedure.Z_OVER_GB:g} GB at every corner. M7 takes (W/L)7 = (W/L)5 I6 / I5.",
         f"C_f is {design['cf_units']} units, for a loop margin of {procedure.LOOP_PM_DEG:g} deg or more "
-        f"with C_s = {given['cs_f'] * 1e12:g} pF.",
+        f"with C_s = {given['cs_f'] * 1e12:g} pF at the three corners and at {procedure.HOT_CORNER}. The "
+        f"margin is least at {loop} ({predicted[loop]['loop_pm_deg']:.1f} deg), where R_f(T) is least, "
+        "which moves the feedback zero 1/(2 pi R_f C_f) up, and C_c is least, which speeds the op-amp.",
         f"The thermal noise at {procedure.F_SIGNAL_HZ / 1e3:g} kHz is {noise * 1e12:.3f} pA/rtHz at "
         f"{worst['noise']}, the noisiest corner, against a limit of {procedure.NOISE_MAX_A * 1e12:g} "
         "pA/rtHz."]
+
+
+def headroom_rows(design):
+    rows = [("corner", "V_SG1 V", "V_dsat5 V", "headroom mV")]
+    for corner, h in design["headroom"].items():
+        rows.append((corner, f"{h['vsg1_v']:.3f}", f"{h['vdsat5_v']:.3f}", f"{h['headroom_v'] * 1e3:.0f}"))
+    return rows
 
 
 def corner_rows(design):
@@ -149,7 +178,8 @@ def doc(design, sims, head):
         "the command again.", "",
         "We size the two-stage Miller op-amp of Fig. 4 of *Cryogenic transimpedance amplifier for "
         "micromechanical capacitive sensors* and the feedback network of the TIA, by Allen and Holberg's "
-        "two-stage procedure (*CMOS Analog Circuit Design*) on the square law fitted at tt, ss and ff. "
+        "two-stage procedure (*CMOS Analog Circuit Design*) on the square law fitted at tt, ss and ff and "
+        "at three crossings. "
         "The op-amp has an lvt PMOS input pair (M1/M2) with its bulk on its source, an lvt NMOS mirror "
         "(M3/M4) and second stage (M6), and PMOS current sources (M5 the tail, M7 the load, M8 the bias "
         "diode). C_c and C_f are arrays of equal MiM units, and R_f is a string of equal res_xhigh_po "
@@ -159,11 +189,17 @@ def doc(design, sims, head):
         + [f"{n}. {step}" for n, step in enumerate(procedure_steps(design), 1)] + ["",
         "## Predicted figures per corner", "",
         "The tt corner is at 27 C, ss at 125 C with res and cap high, and ff at -40 C with res and cap low. "
+        "ff_hot is ff at 125 C with res and cap low, where the loop margin is least. "
         "R_f follows tc1 and tc2 of its model card. The noise is thermal only (the pair, the mirror "
         "and R_f), at 50 kHz with C_s.", "", markdown(corner_rows(design)), "",
         f"The worst corners are {worst['gbw']} for GBW, {worst['icmr_top']} for the top of the input "
         f"range, {worst['pm']} for the margin of the op-amp alone, {worst['loop_pm']} for the loop "
         f"margin and {worst['noise']} for the noise.", "",
+        "## Tail headroom", "",
+        f"At {corners.VDD_MIN_V:g} V and -40 C the tail M5 keeps V_DD - V_b - V_SG1 over its "
+        "V_dsat. ss_cold is ss and sf_cold is sf, both at -40 C. V_SG1 comes from the fitted V_t and K by "
+        "the EKV interpolation and V_dsat5 from eq. 1, so the figures are the square law's, not ngspice's.",
+        "", markdown(headroom_rows(design)), "",
         "## Poles against ngspice", "",
         "The predicted poles are eq. 3 and eq. 4 divided by 2 pi, with z = gm6/C_c, and A0 and the "
         "margin come from the two-pole, one-zero model. ngspice runs the ol bench on cells/ota.spice. "
