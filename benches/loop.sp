@@ -21,6 +21,9 @@ Vi_tb out_tb fb_tb dc 0 ac 0
 Ii_tb 0 fb_tb dc 0 ac 1
 Gfix_tb in_tb fb_tb in_tb fb_tb {dg}
 
+* Held at V_b, because after alterparam and reset ngspice can settle in another operating point.
+.nodeset v(in_ta)=0.9 v(out_ta)=0.9 v(in_tb)=0.9 v(out_tb)=0.9
+
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control

@@ -17,6 +17,9 @@ Vinf inp_f 0 dc 0.9 ac 1
 Xotaf inp_f out_f out_f ibias_f vdd 0 ota
 CLf out_f 0 2p
 
+* Held at V_b, because after alterparam and reset ngspice can settle in another operating point.
+.nodeset v(in)=0.9 v(out)=0.9 v(out_f)=0.9
+
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control

@@ -9,6 +9,10 @@ Xtia in vb out out ibias vdd 0 tia
 Gfix in out in out {dg}
 CL out 0 2p
 
+* Held at V_b, because after alterparam and reset ngspice can settle in another operating point
+* (v(in) near 224 kV at ss, 27 C, 1.98 V).
+.nodeset v(in)=0.9 v(out)=0.9
+
 .include "$ROOT/benches/rf_temperature.inc"
 
 .control

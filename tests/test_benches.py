@@ -295,3 +295,19 @@ def test_pm_ol_against_middlebrook(tmp_path):
              'echo "pm_mb = $&pm"', ".endc", ".end", ""]
     values = run(tmp_path, lines, ["pm_mb"])
     assert ol["pm_ol_deg"] == pytest.approx(values["pm_mb"], abs=2.0)
+
+
+def test_benches_hold_their_operating_point_after_reset_at_ss_27c_1v98():
+    # Without the .nodeset, the zt bench read 0.005 kOhm here and the loop bench found no crossing,
+    # because the op after alterparam and reset settled with in near 224 kV.
+    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", "zt", "loop", "noise", "--corner",
+                             "ss_27c_1v98_typ", "--schematic"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, _, rest = line.partition(" ss_27c_1v98_typ: ")
+        if rest:
+            printed[name] = figures(rest)
+    assert printed["zt"]["zt_kohm"] == pytest.approx(figures(bench("zt"))["zt_kohm"], rel=0.02)
+    assert printed["loop"]["pm_deg"] == pytest.approx(figures(bench("loop"))["pm_deg"], abs=2)
+    assert printed["noise"]["in_pa"] == pytest.approx(figures(bench("noise"))["in_pa"], rel=0.05)
