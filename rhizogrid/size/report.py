@@ -89,9 +89,9 @@ def procedure_steps(design):
     if short:
         first += (" It falls short at " + _and(f"{c} by {-headroom[c]['headroom_v'] * 1e3:.0f} mV"
                                                for c in short)
-                  + f", where no L down to {procedure.PAIR_L_MIN_UM:g} um with the pair up to "
-                  f"{procedure.PAIR_WIDEN[-1]:g} and M5 up to {procedure.SOURCE_WIDEN_MAX} times wider "
-                  "leaves room for both, so the tail runs at the edge of saturation there.")
+                  + f", where no L down to {procedure.PAIR_L_MIN_UM:g} um, with the pair up to "
+                  f"{procedure.PAIR_WIDEN[-1]:g} times and M5 up to {procedure.SOURCE_WIDEN_MAX} times "
+                  "wider, leaves room for both, so M5 can leave saturation there.")
     return [
         first,
         f"I_bias = I5 = {design['ibias_a'] * 1e6:g} uA at every corner puts the pair in weak inversion "
