@@ -14,7 +14,7 @@ PRIMS := build/prims
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # All phony, because a build takes a second and a stale GDS is worse.
-.PHONY: tia pair mirror prims fit size signoff mc unit check test clean
+.PHONY: tia pair mirror prims fit size signoff mc crossings unit check test clean
 
 # TIA layouts and netlists
 tia: pair mirror
@@ -91,6 +91,14 @@ mc: | $(BOOT)
 	if [ $$rc -gt 1 ]; then exit $$rc; fi; \
 	$(PYTHON) -m rhizogrid.mismatch --runs $(MC) --corners $(CORNERS) --samples $(N) \
 		--command "make mc N=$(N) CORNERS=$(CORNERS)" --out doc/offset_mismatch.md || exit 1; \
+	exit $$rc
+
+# Every bench at the 135 crossings on the schematic. The report is written even when a crossing was
+# not run, and make fails after.
+CROSSINGS := build/crossings
+crossings: | $(BOOT)
+	@rc=0; $(PYTHON) -m rhizogrid.crossings run --out $(CROSSINGS) || rc=$$?; \
+	$(PYTHON) -m rhizogrid.crossings doc --runs $(CROSSINGS) --doc doc/crossings.md || exit 1; \
 	exit $$rc
 
 # exit 5 (no tests) fails

@@ -1,0 +1,375 @@
+"""The crossings' grid, configuration, runner and report, on runs kept from real `signoff sim` output."""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from rhizogrid import crossings
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "crossings" / "runs"
+MET, MISSED, VOIDED, REFUSED = "tt_27c_1v80_typ", "ss_m40c_1v62_high", "sf_27c_1v80_typ", "fs_125c_1v98_high"
+
+
+def put(runs, case, name=None, edits=()):
+    """Copy a kept run into runs as crossing name, each (old, new) of edits made once in its files."""
+    name = name or case
+    texts = {f"{name}.out": (CASES / f"{case}.out").read_text()}
+    for path in sorted((CASES / case).rglob("*")) if (CASES / case).is_dir() else []:
+        if path.is_file():
+            texts[f"{name}/{path.relative_to(CASES / case)}"] = path.read_text()
+    for old, new in edits:
+        hits = [path for path, text in texts.items() if old in text]
+        assert hits, f"{old!r} is in no file of {case}"
+        for path in hits:
+            texts[path] = texts[path].replace(old, new)
+    for path, text in texts.items():
+        (runs / path).parent.mkdir(parents=True, exist_ok=True)
+        (runs / path).write_text(text.replace(case, name))
+    return runs
+
+
+def zt_missed(value):
+    """Edits that make signoff's zt row of the tt run a miss at value."""
+    return [("row zt, met on the schematic: 495.88 kOhm", f"row zt, missed on the schematic: {value} kOhm"),
+            ("| 495.88 | kOhm | tt_27c_1v80_typ | 495.88 | 495.88 | met on the schematic |",
+             f"| {value} | kOhm | tt_27c_1v80_typ | {value} | {value} | missed on the schematic |"),
+            ("# exit status: 0", "# exit status: 1")]
+
+
+def doc(runs, names, tmp_path, capsys):
+    out = tmp_path / "crossings.md"
+    code = crossings.main(["doc", "--runs", str(runs), "--doc", str(out), "--corners", ",".join(names)])
+    return code, out, capsys.readouterr()
+
+
+def table_row(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+    return [cell.strip() for cell in line.strip("|").split("|")][1:]
+
+
+# ---- grid ----------------------------------------------------------------
+
+def test_grid_has_135_unique_names_each_parsed_back():
+    names = [crossing.name for crossing in crossings.GRID]
+    assert len(names) == 135 and len(set(names)) == 135
+    for crossing in crossings.GRID:
+        assert crossings.parse_name(crossing.name) == crossing
+        corner = crossing.corner()
+        assert corner["temp"] in (-40, 27, 125) and corner["vdd"] in (1.62, 1.8, 1.98)
+        assert corner.get("res") == corner.get("cap") == {"typ": None}.get(crossing.passives, crossing.passives)
+
+
+@pytest.mark.parametrize("name, corner", [
+    ("ss_m40c_1v62_high", {"name": "ss_m40c_1v62_high", "process": "ss", "temp": -40, "vdd": 1.62,
+                           "res": "high", "cap": "high"}),
+    ("tt_27c_1v80_typ", {"name": "tt_27c_1v80_typ", "process": "tt", "temp": 27, "vdd": 1.8}),
+    ("fs_125c_1v98_low", {"name": "fs_125c_1v98_low", "process": "fs", "temp": 125, "vdd": 1.98,
+                          "res": "low", "cap": "low"}),
+])
+def test_name_gives_its_corner(name, corner):
+    assert crossings.parse_name(name).corner() == corner
+
+
+def test_grid_is_ordered_process_temperature_supply_rc():
+    names = [crossing.name for crossing in crossings.GRID]
+    assert names[:4] == ["tt_m40c_1v62_typ", "tt_m40c_1v62_low", "tt_m40c_1v62_high", "tt_m40c_1v80_typ"]
+    assert names[27] == "ss_m40c_1v62_typ" and names[-1] == "fs_125c_1v98_high"
+
+
+# ---- corner lists --------------------------------------------------------
+
+@pytest.mark.parametrize("corners, message", [
+    ("tt_27c_1v80_typ,tt-27c", "is not PROCESS_TEMPERATURE_SUPPLY_RC"),
+    ("tt_27c_1v80", "is not PROCESS_TEMPERATURE_SUPPLY_RC"),
+    ("tt_27c_1v80_typ,,ss_125c_1v80_high", "an entry is empty"),
+    ("nokit_27c_1v80_typ", "unknown process 'nokit'"),
+    ("tt_25c_1v80_typ", "unknown temperature '25c'"),
+    ("tt_27c_1v8_typ", "unknown supply '1v8'"),
+    ("tt_27c_1v80_nom", "unknown rc 'nom'"),
+    ("tt_27c_1v80_typ,ss_125c_1v80_high,tt_27c_1v80_typ", "tt_27c_1v80_typ named more than once"),
+])
+@pytest.mark.parametrize("command", ["run", "doc"])
+def test_bad_corner_list_is_refused_before_anything_runs(tmp_path, monkeypatch, capsys, corners, message, command):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a process was started")
+
+    monkeypatch.setattr(crossings.subprocess, "run", refuse)
+    monkeypatch.setattr(crossings, "ThreadPoolExecutor", refuse)
+    out = tmp_path / "out"
+    argv = {"run": ["run", "--out", str(out)], "doc": ["doc", "--runs", str(out), "--doc", str(out / "c.md")]}
+    with pytest.raises(SystemExit) as exit_:
+        crossings.main([*argv[command], "--corners", corners])
+    assert exit_.value.code == 2
+    assert message in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+# ---- config --------------------------------------------------------------
+
+def test_config_leaves_out_corners_of_the_chain(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tia.toml").write_text(
+        'include = ["signoff/a.toml"]\n[[corner]]\nname = "ss_m40c_1v62_high"\nprocess = "ss"\ntemp = -40\n'
+        'vdd = 1.62\nres = "high"\ncap = "high"\n')
+    (tmp_path / "signoff" / "a.toml").write_text(
+        'include = "signoff/b.toml"\n[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\nvdd = 1.8\n')
+    (tmp_path / "signoff" / "b.toml").write_text(
+        '[[corner]]\nname = "tt_27c_1v80_typ"\nprocess = "tt"\ntemp = 27\nvdd = 1.8\n')
+    text = crossings.config_text("signoff/tia.toml", tmp_path, "python -m rhizogrid.crossings config")
+    config = tomllib.loads(text)
+    names = [corner["name"] for corner in config["corner"]]
+    assert len(names) == 133 and "tt_27c_1v80_typ" not in names and "ss_m40c_1v62_high" not in names
+    assert config["include"] == "signoff/tia.toml" and "name" not in config
+    assert config["bench"] == [{"name": "headroom", "deck": "benches/headroom.sp"}]
+    assert text.startswith("# generated by `python -m rhizogrid.crossings config`")
+
+
+def test_config_refuses_a_chain_corner_of_the_same_name_and_other_conditions(tmp_path):
+    (tmp_path / "tia.toml").write_text('[[corner]]\nname = "tt_27c_1v80_typ"\nprocess = "tt"\ntemp = 27\n'
+                                       'vdd = 1.62\n')
+    with pytest.raises(crossings.ConfigError, match="other conditions"):
+        crossings.config_text("tia.toml", tmp_path, "python -m rhizogrid.crossings config")
+
+
+def test_config_of_the_tree_is_what_the_command_writes():
+    command = "python -m rhizogrid.crossings config"
+    assert (ROOT / "signoff" / "crossings.toml").read_text() == \
+        crossings.config_text("signoff/tia.toml", ROOT, command)
+
+
+# ---- runner --------------------------------------------------------------
+
+def test_run_keeps_output_and_exit_status_beside_each_folder(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(command, **kwargs):
+        if command == ["signoff", "--version"]:
+            return subprocess.CompletedProcess(command, 0, stdout="signoff 1.6c\n")
+        calls.append((command, kwargs["env"]["OMP_NUM_THREADS"]))
+        kwargs["stdout"].write("SIGNOFF ERROR: deck of bench headroom: there is no file benches/headroom.sp\n")
+        return subprocess.CompletedProcess(command, 2)
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake)
+    monkeypatch.setattr(crossings.shutil, "which", lambda name: "/bin/" + name)
+    monkeypatch.setattr(crossings, "_ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(crossings.source, "commit", lambda: "e40d702")
+    config = tmp_path / "crossings.toml"
+    config.write_text("")
+    out = tmp_path / "out"
+    code = crossings.main(["run", "--config", str(config), "--out", str(out), "--jobs", "2",
+                           "--corners", f"{MET},{MISSED}"])
+    assert code == 1
+    assert sorted(command[command.index("--corner") + 1] for command, _ in calls) == sorted([MET, MISSED])
+    command = next(command for command, _ in calls if MET in command)
+    assert command == ["signoff", "sim", str(config), "ol", "loop", "op", "zt", "noise", "offset", "slew", "psrr",
+                       "headroom", "--corner", MET, "--schematic", "-j", "1", "--out", str(out / MET)]
+    assert {threads for _, threads in calls} == {"1"}
+    assert sorted(path.name for path in out.iterdir()) == sorted([f"{MET}.out", f"{MISSED}.out"])
+    outcome = crossings.read_crossing(out, crossings.parse_name(MET))
+    assert outcome.state == "refused" and outcome.header["signoff"] == "signoff 1.6c"
+
+
+# ---- reading signoff's output --------------------------------------------
+
+def test_kept_runs_are_read_as_signoff_printed_them(tmp_path):
+    runs = put(put(tmp_path, MET), MISSED)
+    met = crossings.read_crossing(runs, crossings.parse_name(MET))
+    assert met.rows["dc_gain"].value == "10542.6" and met.rows["dc_gain"].status == "met"
+    assert (met.rows["offset"].low, met.rows["offset"].high) == ("-4.1598", "3.7043")
+    assert met.bench_figure("headroom", "headroom_mv") == "206.08"
+    assert crossings.held(met)
+    missed = crossings.read_crossing(runs, crossings.parse_name(MISSED))
+    assert {row.name for row in crossings.binding_misses(missed)} == {"ugf", "zt"}
+    assert missed.rows["psrr"].status == "missed" and missed.rows["psrr"].stretch
+
+
+def test_missing_output_is_not_run_never_a_value_or_a_pass(tmp_path, capsys):
+    runs = put(tmp_path / "runs", MET)
+    code, out, _ = doc(runs, [MET, MISSED], tmp_path, capsys)
+    assert code == 0
+    text = out.read_text()
+    assert table_row(text, MISSED) == ["not run"] * 12
+    assert "**" not in text.split(f"| {MISSED} |")[1].splitlines()[0]
+    assert f"Crossings not run, with no output in the runs folder: {MISSED}." in text
+    assert (runs / "held.txt").read_text() == f"{MET}\n"
+    assert (runs / "missed.txt").read_text() == ""
+
+
+def test_a_row_absent_from_the_output_is_not_run(tmp_path, capsys):
+    edits = [("row psrr, met on the schematic: 63.4387 dB (at least 40) at tt_27c_1v80_typ\n", ""),
+             ("| power-supply rejection of the TIA at 50 kHz | at least 40 | 63.439 | dB | tt_27c_1v80_typ | 63.439 "
+              "| 63.439 | met on the schematic (stretch) |\n", "")]
+    runs = put(tmp_path / "runs", MET, edits=edits)
+    code, out, _ = doc(runs, [MET], tmp_path, capsys)
+    assert code == 0
+    cells = table_row(out.read_text(), MET)
+    assert cells[crossings.ROW_NAMES.index("psrr")] == "not run" and cells[0] == "10542.6"
+
+
+@pytest.mark.parametrize("value", ["600.01", "399.99"])
+def test_a_miss_just_past_either_limit_is_marked_and_a_met_one_is_not(tmp_path, capsys, value):
+    runs = put(put(tmp_path / "runs", MET), MET, "tt_27c_1v62_typ", edits=zt_missed(value))
+    code, out, _ = doc(runs, [MET, "tt_27c_1v62_typ"], tmp_path, capsys)
+    assert code == 0
+    text = out.read_text()
+    zt = crossings.ROW_NAMES.index("zt")
+    assert table_row(text, "tt_27c_1v62_typ")[zt] == f"**{value}**"
+    assert table_row(text, MET)[zt] == "495.88"
+    assert table_row(text, "tt_27c_1v62_typ")[zt - 1] == "-4.1598, 3.7043"
+    assert (f"- tt_27c_1v62_typ: {value} kOhm (at least 400, at most 600); rf_t_kohm = 497.29" in text)
+    assert (runs / "missed.txt").read_text() == f"tt_27c_1v62_typ: zt {value} kOhm (at least 400, at most 600)\n"
+
+
+def test_a_voided_bench_is_void_with_its_reason(tmp_path, capsys):
+    runs = put(tmp_path / "runs", VOIDED)
+    code, out, _ = doc(runs, [VOIDED], tmp_path, capsys)
+    assert code == 0
+    text = out.read_text()
+    cells = table_row(text, VOIDED)
+    for name in ("idd", "offset"):
+        assert cells[crossings.ROW_NAMES.index(name)] == "void"
+    assert cells[-1] == "void" and cells[0] == "10877.6"
+    assert f"- {VOIDED}, idd: 1 of 1 runs gave no value: at {VOIDED}, ngspice: Error: planted failure" in text
+    assert (runs / "held.txt").read_text() == "" and (runs / "missed.txt").read_text() == ""
+
+
+def test_a_refused_crossing_is_not_run_with_signoffs_line(tmp_path, capsys):
+    runs = put(tmp_path / "runs", REFUSED)
+    code, out, _ = doc(runs, [REFUSED], tmp_path, capsys)
+    assert code == 0
+    text = out.read_text()
+    assert table_row(text, REFUSED) == ["not run"] * 12
+    assert f"- {REFUSED}: SIGNOFF ERROR: deck of bench headroom: there is no file benches/headroom.sp" in text
+
+
+def _drop_last(count):
+    return lambda text: "\n".join(text.splitlines()[:-count]) + "\n"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("row pm_ol,", "Traceback (most recent call last):\nrow pm_ol,"),
+     r":\d+: not understood: 'Traceback"),
+    (lambda text: text.replace("slew tt_27c_1v80_typ: t_r20", "slew tt_27c_1v80_typ t_r20"),
+     r":\d+: not understood: 'slew tt_27c_1v80_typ t_r20"),
+    (_drop_last(1), "truncated, the last line is not '# exit status: N'"),
+    (_drop_last(5), "truncated, the last line is not '# exit status: N'"),
+    (lambda text: text.replace("Not a sign-off.", "Not a sign-off"), r":\d+: not understood: 'Not a sign-off "),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Not a sign-off")) + "\n",
+     "no closing line"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("psrr ")) + "\n",
+     "no line of the bench psrr"),
+    (lambda text: text.replace("# exit status: 0", "# exit status: -9"), "signoff exited -9, a crash"),
+    (lambda text: text.replace("# exit status: 0", "# exit status: 1"), "exit status 1, while its lines give"),
+    (lambda text: text.replace("at tt_27c_1v80_typ\nrow idd", "at ss_hot\nrow idd"), r":\d+: row pm is at 'ss_hot'"),
+    (lambda text: text.replace("headroom tt_27c_1v80_typ:", "headroom ss_hot:"), r":\d+: bench headroom ran at ss_hot"),
+    (lambda text: text.replace("# started:", "# begun:"), r":2: expected the line '# started: \.\.\.'"),
+])
+def test_garbled_output_fails_naming_the_file_and_line(tmp_path, capsys, change, message):
+    runs = put(tmp_path / "runs", MET)
+    path = runs / f"{MET}.out"
+    path.write_text(change(path.read_text()))
+    code, out, captured = doc(runs, [MET], tmp_path, capsys)
+    assert code == 1 and not out.exists()
+    assert re.search(re.escape(str(path)) + ".*" + message, captured.err), captured.err
+
+
+def test_a_missing_or_disagreeing_table_fails(tmp_path, capsys):
+    runs = put(tmp_path / "runs", MET)
+    table = runs / MET / "spec" / "table.md"
+    table.write_text(table.read_text().replace("met on the schematic (stretch) |", "met on the schematic |", 1))
+    code, _, captured = doc(runs, [MET], tmp_path, capsys)
+    assert code == 1 and "signoff has slew binding" in captured.err
+    table.unlink()
+    code, _, captured = doc(runs, [MET], tmp_path, capsys)
+    assert code == 1 and f"{table} is missing" in captured.err
+
+
+def test_crossings_run_on_other_netlists_fail(tmp_path, capsys):
+    runs = put(put(tmp_path / "runs", MET), MISSED)
+    netlist = runs / MISSED / "netlists" / "ota.schematic.spice"
+    netlist.write_text(netlist.read_text().replace("l=4 ", "l=1 "))
+    code, out, captured = doc(runs, [MET, MISSED], tmp_path, capsys)
+    assert code == 1 and not out.exists()
+    assert "the crossings ran on 2 sets of netlists" in captured.err
+    for path in (runs / MISSED / "netlists").iterdir():
+        path.unlink()
+    code, _, captured = doc(runs, [MET, MISSED], tmp_path, capsys)
+    assert code == 1 and "holds no netlist" in captured.err
+
+
+# ---- held and missed -----------------------------------------------------
+
+def test_held_keeps_a_stretch_miss_and_drops_any_binding_miss(tmp_path, capsys):
+    stretch = [("row psrr, met on the schematic: 63.4387 dB", "row psrr, missed on the schematic: 39.99 dB"),
+               ("| 63.439 | dB | tt_27c_1v80_typ | 63.439 | 63.439 | met on the schematic (stretch) |",
+                "| 39.99 | dB | tt_27c_1v80_typ | 39.99 | 39.99 | missed on the schematic (stretch) |")]
+    runs = put(put(tmp_path / "runs", MISSED), MET, "ff_27c_1v80_typ", edits=stretch)
+    code, out, _ = doc(runs, [MISSED, "ff_27c_1v80_typ"], tmp_path, capsys)
+    assert code == 0
+    assert (runs / "held.txt").read_text() == "ff_27c_1v80_typ\n"
+    assert (runs / "missed.txt").read_text() == (
+        f"{MISSED}: ugf 3.69126 MHz (at least 5); zt 676.239 kOhm (at least 400, at most 600)\n")
+    assert table_row(out.read_text(), "ff_27c_1v80_typ")[crossings.ROW_NAMES.index("psrr")] == "**39.99**"
+    assert "psrr, dB (stretch)" in out.read_text()
+
+
+def test_held_command_leaves_out_the_locks_corners(tmp_path):
+    runs = tmp_path / "runs"
+    for name in ("tt_27c_1v80_typ", "ss_125c_1v80_high", "ff_m40c_1v80_low", "sf_m40c_1v98_typ"):
+        put(runs, MET, name)
+    put(runs, MISSED)
+    out = tmp_path / "tia.crossings.toml"
+    assert crossings.main(["held", "--runs", str(runs), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.startswith("# generated by `python -m rhizogrid.crossings held --runs ")
+    assert tomllib.loads(text)["corner"] == [crossings.parse_name("sf_m40c_1v98_typ").corner()]
+
+
+def test_the_locks_corners_are_those_crossings():
+    lock = {corner["name"]: corner for corner in
+            tomllib.loads((ROOT / "signoff" / "tia.limits.toml").read_text())["corner"]}
+    for name, corner in crossings.LOCK_CORNERS.items():
+        assert crossings.parse_name(name).corner() | {"name": corner} == lock[corner]
+
+
+# ---- the document --------------------------------------------------------
+
+def test_doc_rewrites_only_between_the_markers(tmp_path, capsys):
+    runs = put(tmp_path / "runs", MET)
+    out = tmp_path / "crossings.md"
+    out.write_text(f"# Crossings\n\nBefore.\n\n{crossings.START_MARKER}\nold\n{crossings.END_MARKER}\n\nAfter.\n")
+    assert crossings.main(["doc", "--runs", str(runs), "--doc", str(out), "--corners", MET]) == 0
+    text = out.read_text()
+    assert text.startswith("# Crossings\n\nBefore.\n\n" + crossings.START_MARKER)
+    assert text.endswith(crossings.END_MARKER + "\n\nAfter.\n") and "\nold\n" not in text
+    assert "Generated by `make crossings`" in text and "signoff 1.6c and ngspice-45" in text
+
+
+def test_doc_without_file_or_markers_writes_the_title_and_part(tmp_path, capsys):
+    runs = put(tmp_path / "runs", MET)
+    code, out, _ = doc(runs, [MET], tmp_path, capsys)
+    assert code == 0
+    text = out.read_text()
+    assert text.startswith(crossings.TITLE + "\n\n" + crossings.START_MARKER + "\n")
+    assert text.endswith(crossings.END_MARKER + "\n")
+
+
+# ---- the headroom bench, one real run ------------------------------------
+
+def test_headroom_bench_prints_its_figures_on_the_schematic(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text(crossings.config_text("signoff/tia.toml", ROOT, "python -m rhizogrid.crossings config"))
+    result = subprocess.run(["signoff", "sim", str(config), "headroom", "--corner", MET, "--schematic", "-j", "1",
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith(f"headroom {MET}:"))
+    figures = crossings._bench_body(line.split(": ", 1)[1])
+    assert set(figures) == {"tail_vsd_v", "m5_vdsat_v", "headroom_mv"}
+    tail, vdsat, headroom = (float(figures[name]) for name in ("tail_vsd_v", "m5_vdsat_v", "headroom_mv"))
+    assert vdsat > 0
+    assert headroom == pytest.approx((tail - vdsat) * 1e3, rel=1e-3, abs=0)
