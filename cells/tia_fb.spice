@@ -13,4 +13,5 @@ XCf_0 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCf_1 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCf_2 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCf_3 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCf_4 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 .ends
