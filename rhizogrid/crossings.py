@@ -616,6 +616,23 @@ def held_text(outcomes, command):
     return "\n".join(lines) + "\n"
 
 
+def pending_rows(outcomes, mends):
+    """A signoff/pending row for each crossing that misses a binding row, with its figures and mends."""
+    rows = []
+    for outcome in outcomes:
+        missed = binding_misses(outcome)
+        if not missed:
+            continue
+        figures = []
+        for row in missed:
+            explained = [f"{figure} = {outcome.bench_figure(bench, figure) or VOID}"
+                         for bench, figure in EXPLAINED_BY.get(row.name, [])]
+            figures.append(f"{row.name} {row.figure()}" + (f", {', '.join(explained)}" if explained else ""))
+        rows.append(f"rhizogrid:crossings:{outcome.crossing.name:<20s} " + "; ".join(figures)
+                    + f"; mends tried: {mends}")
+    return rows
+
+
 # ---- command line --------------------------------------------------------
 
 def _command(words, args, defaults):
@@ -651,6 +668,11 @@ def main(argv=None):
     keep.add_argument("--out", default="signoff/tia.crossings.toml")
     keep.add_argument("--corners", help="crossings, with commas between them (default: all 135)")
 
+    listed = commands.add_parser("pending", help="print a pending row for each crossing that misses")
+    listed.add_argument("--runs", default="build/crossings")
+    listed.add_argument("--mends", required=True, help="the mends tried, said once for every row")
+    listed.add_argument("--corners", help="crossings, with commas between them (default: all 135)")
+
     args = parser.parse_args(argv)
     crossings = list(GRID)
     if getattr(args, "corners", None) is not None:
@@ -682,6 +704,8 @@ def main(argv=None):
             print(f"report = {args.doc}")
             print(f"held = {len(kept)} of {len(outcomes)} crossings, in {Path(args.runs) / 'held.txt'}")
             print(f"missed = {len(missed)} crossings with a binding row missed, in {Path(args.runs) / 'missed.txt'}")
+        elif args.command == "pending":
+            print("\n".join(pending_rows(read_all(args.runs, crossings), args.mends)))
         else:
             outcomes = read_all(args.runs, crossings)
             command = _command(["held"], [("--runs", args.runs), ("--out", args.out), ("--corners", args.corners)],

@@ -329,6 +329,21 @@ def test_held_command_leaves_out_the_locks_corners(tmp_path):
     assert tomllib.loads(text)["corner"] == [crossings.parse_name("sf_m40c_1v98_typ").corner()]
 
 
+def test_pending_rows_list_each_binding_miss_and_skip_a_stretch_miss(tmp_path, capsys):
+    stretch = [("row psrr, met on the schematic: 63.4387 dB", "row psrr, missed on the schematic: 39.99 dB"),
+               ("| 63.439 | dB | tt_27c_1v80_typ | 63.439 | 63.439 | met on the schematic (stretch) |",
+                "| 39.99 | dB | tt_27c_1v80_typ | 39.99 | 39.99 | missed on the schematic (stretch) |")]
+    runs = put(put(tmp_path / "runs", MISSED), MET, "ff_27c_1v80_typ", edits=stretch)
+    code = crossings.main(["pending", "--runs", str(runs), "--mends", "none yet",
+                           "--corners", f"{MISSED},ff_27c_1v80_typ"])
+    rows = capsys.readouterr().out.splitlines()
+    assert code == 0 and len(rows) == 1
+    assert rows[0].startswith(f"rhizogrid:crossings:{MISSED} ")
+    assert "ugf 3.69126 MHz (at least 5), headroom_mv = " in rows[0]
+    assert "zt 676.239 kOhm (at least 400, at most 600), rf_t_kohm = " in rows[0]
+    assert rows[0].endswith("; mends tried: none yet")
+
+
 def test_the_locks_corners_are_those_crossings():
     lock = {corner["name"]: corner for corner in
             tomllib.loads((ROOT / "signoff" / "tia.limits.toml").read_text())["corner"]}
