@@ -13,7 +13,7 @@ let vout_v = v(out)
 let hold_mv = 1e3*(v(out) - v(vb))
 
 * Void unless out is within 50 mV of vb, because a TIA that does not hold its output draws another
-* current (23.8 uA with its inputs swapped, out at the rail).
+* current (23.9 uA with its inputs swapped, out at the rail).
 if abs(hold_mv) >= 50
   echo "Error: V(out) - V(vb) is $&hold_mv mV, 50 mV at most: the TIA does not hold its output at V_b"
   quit 1
