@@ -3,7 +3,7 @@ Design review table
 
 Each row is a finding of a review of the TIA's design: the plan's first review (R1 to R9, V_A and
 p2 fit), its second review (S1, S2), the review of the layout step and the schematic's benches (L1 to
-L5, B1 to B4, M1, C1 to C3) and the review of the project's own tests (T1 to T3). A finding is *high*
+L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4) and the review of the project's own tests (T1 to T3). A finding is *high*
 where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
 would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
 figure that gates no row would be off. A row stays open until the part it guards is built and its
@@ -258,26 +258,45 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - R_f(T) spreads 2.0:1 over the crossings against the Z_t row's 1.5:1: 338 kOhm at 125 C with res
        low, 670 kOhm at -40 C with res high, 390 kOhm at tt and 125 C.
      - high
-     - No nominal res_xhigh_po value fits. The crossings study gives the numbers for a trim or a
-       composite resistor, and the case is listed with them.
-     - The crossings, on the schematic and then on the extracted TIA.
-     - open: the crossings are not run
+     - No nominal res_xhigh_po value fits, and no mend of the op-amp moves R_f. *Crossings on the
+       schematic* weighs a trim and a composite resistor with their numbers. Neither is built, and the
+       45 crossings that miss Z_t are rows of signoff/pending.
+     - ``make crossings`` (*Crossings on the schematic*): Z_t misses at every crossing of -40 C with
+       res high (662.9 to 663.5 kOhm), 125 C with res typical (388.0 kOhm) and 125 C with res low
+       (337.0 kOhm), and at no other.
+     - open: listed with its numbers
    * - C2
      - The loop margin falls to 56.5 to 58.8 deg at 125 C with res and cap low (C_c low, and R_f(T)
        low moves the feedback zero up), and to 57.2 deg at ff, 125 C and 1.62 V.
      - high
-     - Mend the op-amp's compensation in the sizing before the op-amp is drawn, and keep the case as
-       a corner.
-     - The crossings.
-     - open: the crossings are not run
+     - ``size`` holds the loop margin at ff, 125 C with res and cap low too (*Sizing of the TIA*, step
+       6), which takes C_f at 5 units. The pair's higher gm1 (C3's mend) moves the loop's crossing
+       up, where C_f's zero leads more.
+     - ``make crossings``: the loop margin is at least 68.0 deg over all 135 crossings, 68.1 deg at
+       1.8 V and 68.2 deg at ff, 125 C, 1.62 V with cap low. ``test_cf_for_the_hot_corner``.
+     - holds on the schematic. Each crossing where every row holds is a corner of signoff/tia.toml
    * - C3
      - At 1.62 V, -40 C and slow PMOS the tail source leaves saturation (V_DS 11 to 67 mV against
        V_dsat 117 mV): UGF down to 1.95 MHz, loop margin 48 deg, PSRR 18.7 dB.
      - high
-     - The sizing checks the tail's headroom at the lowest supply and the slowest cold PMOS. M5
-       widened or the pair's V_SG lowered, or the case listed with its numbers.
-     - The crossings.
-     - open: the crossings are not run
+     - ``size`` checks the tail's headroom, V_DD - V_b - V_SG1 - V_dsat5, at 1.62 V at ss and sf at
+       -40 C, and shortens and widens the pair and widens M5 until it holds (*Sizing of the TIA*,
+       step 1): the pair at L 1 um in weak inversion, M5 at 8 fingers, the mirror at 0.2 V for the
+       gain. At sf it cannot hold, by 45 mV by the formula, and the step says so.
+     - ``test_tail_headroom_against_the_operating_point_at_ss_cold`` (the formula against ngspice's
+       V_SG1, V_DS5 and V_dsat5). ``make crossings``: headroom 37.4 mV at ss, -40 C, 1.62 V and -10.6
+       mV at sf, where PSRR (stretch) reads 31.2 to 33.6 dB and every binding row holds (UGF 7.31 MHz
+       or more).
+     - holds at ss. At sf the tail is in triode by 10.6 mV, a stretch miss only
+   * - C4
+     - At ss, 27 C and 1.98 V the zt bench read 0.005 kOhm and the loop bench found no crossing: after
+       ``alterparam`` and ``reset`` the operating point settled with ``in`` near 224 kV. The same deck
+       converged without signoff's ngspice start-up file.
+     - medium
+     - zt, loop and noise set a ``.nodeset`` at V_b on ``in`` and ``out`` of each TIA copy.
+     - ``test_benches_hold_their_operating_point_after_reset_at_ss_27c_1v98``, which fails on the
+       decks without the ``.nodeset``.
+     - holds
    * - T1
      - pytest.approx keeps an absolute tolerance of 1e-12 beside the relative one, so the tests'
        comparisons of a MiM unit, of e_n^2 and of the TIA's noise current passed whatever the value
@@ -315,6 +334,8 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        MOS source tie, mirror flag and source/drain split.
      - medium
      - A test for each, and the pole fit's garbled-response test now matches each refusal's message.
+       The pair's fit-window check went with the sizing's move to a weak-inversion pair (C3), and its
+       test with it.
      - In ``test_squarelaw.py``, ``test_fit_input.py``, ``test_size_design.py``, ``test_kit.py``,
        ``test_size_input.py``, ``test_mismatch.py``, ``test_cli_input.py``, ``test_promises.py`` and
        ``test_promises_rule.py``. Each failed once on a copy with its mutant.
@@ -331,8 +352,12 @@ every row           ``make test`` in ``.ci/run`` (``make unit`` holds the tests 
 R1                  ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a      no
                     quarter, run once
 M1                  ``make mc N=300``                                                           no
+C1 to C4            ``make crossings`` at 2ff5a1b, 135 crossings on the schematic               no
+C1 to C3            ``signoff sim`` of five benches at 12 crossings on a copy with the cells    no
+                    of e40d702, run once
 T2, T3              each mutant on its own copy, with the test files that hold its case         no
 ==================  ==========================================================================  =========
 
-The figures of L4, L5 and C1 to C3 are the review's own runs and were not run again here. The
+The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not
+run again here. The
 extracted TIA does not exist, so no row was run on it.

@@ -19,19 +19,20 @@ mirror (M3, M4). The second stage M6 is compensated by C_c from its gate to `out
 pushed up by M6's current. The PMOS current sources M5 and M7 mirror the diode M8, through which the
 bias current of 12 uA is sunk at `ibias`. The sizes below are those that `rhizogrid size tia --rf 500k
 --cs 5p --vb 0.9` wrote into cells/ota.spice and cells/tia_fb.spice. *Sizing of the TIA* gives the
-procedure and its predictions.
+procedure and its predictions. The pair is short (L 1 um) and wide, so it runs in weak inversion and its
+V_SG leaves the tail M5 room at 1.62 V and -40 C.
 
 | device | role | model | W per finger, um | L, um | fingers |
 |---|---|---|---:|---:|---:|
-| M1, M2 | input pair | pfet_01v8_lvt | 9.275 | 4 | 8 |
-| M3, M4 | first-stage mirror load | nfet_01v8_lvt | 1.795 | 4 | 1 |
-| M5 | tail current source | pfet_01v8 | 8.74 | 2 | 4 |
-| M6 | second stage | nfet_01v8_lvt | 8.73 | 1 | 2 |
-| M7 | second-stage load | pfet_01v8 | 9.885 | 2 | 56 |
-| M8 | bias diode | pfet_01v8 | 8.74 | 2 | 4 |
-| C_c | Miller capacitor | cap_mim_m3_1 | 10 x 10 unit | | 7 units |
+| M1, M2 | input pair | pfet_01v8_lvt | 9.46 | 1 | 30 |
+| M3, M4 | first-stage mirror load | nfet_01v8_lvt | 5.495 | 4 | 1 |
+| M5 | tail current source | pfet_01v8 | 8.74 | 2 | 8 |
+| M6 | second stage | nfet_01v8_lvt | 9.095 | 1 | 5 |
+| M7 | second-stage load | pfet_01v8 | 9.97 | 2 | 76 |
+| M8 | bias diode | pfet_01v8 | 8.74 | 2 | 8 |
+| C_c | Miller capacitor | cap_mim_m3_1 | 10 x 10 unit | | 9 units |
 | R_f | feedback resistor | res_xhigh_po_0p69 | 0.69 x 19.815 segment | | 8 segments |
-| C_f | feedback capacitor | cap_mim_m3_1 | 10 x 10 unit | | 4 units |
+| C_f | feedback capacitor | cap_mim_m3_1 | 10 x 10 unit | | 5 units |
 
 The cells, each a subcircuit in cells/:
 
@@ -94,8 +95,9 @@ or uS, or with `abs=0`.
 | promises rule | `make check` | build/prims, build/sweep | a line a promise |
 | sign-off | `make signoff` | signoff/tia.toml, cells/, benches/, build/ | build/signoff/ |
 | offset over mismatch | `make mc [N=200] [CORNERS=tt]` | the offset bench | build/mc, doc/offset_mismatch.md |
+| crossings | `make crossings` | signoff/crossings.toml, every bench | build/crossings, doc/crossings.md (its generated part) |
 
-`make fit`, `make size` and `make mc` are not part of `make test`. The sizing's tests run it on the
+`make fit`, `make size`, `make mc` and `make crossings` are not part of `make test`. The sizing's tests run it on the
 fits committed in tests/cases/fit.
 
 ## Stage times on 2 CPUs
@@ -127,11 +129,16 @@ This sweeps one of the PDK's 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 pfet_01v8_hvt) in ngspice at each corner and fits the square law of *Cryogenic transimpedance
 amplifier for micromechanical capacitive sensors* (Sec. III.A, eq. 1).
 
-| corner | temperature |
-|---|---|
-| tt, sf, fs | 27 C |
-| ss | 125 C |
-| ff | -40 C |
+| corner | process | temperature |
+|---|---|---|
+| tt, sf, fs | as named | 27 C |
+| ss | ss | 125 C |
+| ff | ff | -40 C |
+| ss_cold, sf_cold | ss, sf | -40 C |
+| ff_hot | ff | 125 C |
+
+`make fit` fits the two PMOS at all six of tt, ss, ff, ff_hot, ss_cold and sf_cold, and the NMOS at the
+first four, because its fit does not settle at ss, -40 C and 0.5 um.
 
 V_t and K come from sqrt(I_DS) against V_GS at |V_DS| = 0.9 V, over a window from V_t + 0.1 V to
 V_t + 0.5 V found by iteration. V_A comes from the tangent to I_DS against V_DS between 0.6 and 1.2 V,
@@ -143,9 +150,10 @@ ngspice thread each, in a pool as wide as the CPUs the process may use.
 
     .venv/bin/rhizogrid size tia --rf 500k --cs 5p --vb 0.9 [--cl 2p] [--gbw 5M]
 
-This reads the fits of pfet_01v8_lvt, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff from build/fit and
-sizes the op-amp by Allen and Holberg's two-stage procedure, in the steps that *Sizing of the TIA*
-numbers. It prints the sizes, the input common-mode range per corner, and p1 (eq. 3), p2 (eq. 4) and
+This reads the fits of pfet_01v8_lvt, nfet_01v8_lvt and pfet_01v8 from build/fit and sizes the op-amp
+by Allen and Holberg's two-stage procedure, in the steps that *Sizing of the TIA* numbers. The pair's
+gm and V_SG take the EKV interpolation, since it runs in weak inversion. Besides tt, ss and ff, the
+procedure holds the tail's headroom at 1.62 V at ss_cold and sf_cold, and the loop margin at ff_hot. It prints the sizes, the input common-mode range per corner, and p1 (eq. 3), p2 (eq. 4) and
 z against a two-pole, one-zero fit of ngspice's AC response of the written op-amp. Values take SPICE
 suffixes (M is mega). A V_b outside the input range is refused with the range (exit 2). Each netlist
 it writes is headed with the command that wrote it.

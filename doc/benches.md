@@ -20,9 +20,12 @@ no row has been run on an extracted netlist.
 
 Three benches carry guards, so that a broken circuit gives no figure rather than a good one. op and
 loop print an `Error:` line and no figure unless out holds within 50 mV of vb. With its inputs swapped,
-the TIA sits at the rail and drew 23.8 uA, which the op bench would otherwise have passed. offset
+the TIA sits at the rail and draws 23.9 uA, which the op bench would otherwise have passed. offset
 starts its operating point near the solution (.nodeset on in, out and the op-amp's tail, d1 and d2)
 with reltol 1e-5, so that every sample converges without gmin stepping and lands within about 10 uV.
+zt, loop and noise set a .nodeset at V_b on in and out, because after the R_f correction's
+alterparam and reset the operating point once settled far off (at ss, 27 C and 1.98 V zt read 0.005
+kOhm).
 
 The kit's res_xhigh_po has neither a temperature coefficient nor thermal noise in ngspice 45. loop, zt
 and noise therefore measure R_f as simulated, compute R_f(T) from the card's tc1 and tc2 and the
@@ -33,29 +36,32 @@ benches/rf_temperature.inc, which stops the run when R_f as simulated moves by m
 
 ## Figures
 
-These are the figures of `signoff run signoff/tia.toml` at commit 2f8251c (ngspice-45, sky130A), taken
-from that run's spec/values.csv. In `signoff run` the offset row runs 40 mismatch samples at tt only.
-*Offset over mismatch samples* gives 300 samples at tt.
+These are the figures of `signoff run signoff/tia.toml` on a tree whose cells, benches and sign-off
+files are those of commit 79fe405 (ngspice-45, sky130A), taken from that run's spec/values.csv. That run
+holds 90 corners, the specification's three and the 87 crossings of *Crossings on the schematic* where
+every binding row holds. The table gives the specification's three. In `signoff run` the offset row
+runs 40 mismatch samples at tt only. *Offset over mismatch samples* gives 300 samples at tt.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---:|---:|---:|
-| dc_gain | ol.gain_vv, V/V | >= 3000 | 10543 | 9133 | 11301 |
-| ugf | ol.ugf_mhz | >= 5 | 7.85 | 6.10 | 10.22 |
-| pm_ol | ol.pm_ol_deg | >= 60 | 66.6 | 66.8 | 65.3 |
-| pm | loop.pm_deg | >= 60 | 69.5 | 67.3 | 69.5 |
-| idd | op.idd_ua | <= 300 | 211.5 | 212.3 | 210.8 |
-| noise | noise.in_pa, pA/rtHz | <= 0.3 | 0.207 | 0.255 | 0.182 |
-| offset | offset.vos_mv, mean +- 3 sigma of 40 | -6 to 6 | -4.16 to 3.70 | | |
-| zt | zt.zt_kohm | 400 to 600 | 495.9 | 438.5 | 492.7 |
-| slew (stretch) | slew.slew_vus | >= 1 | 6.99 | 5.98 | 8.18 |
-| psrr (stretch) | psrr.psrr_db | >= 40 | 63.4 | 63.2 | 65.0 |
-| flicker_corner (stretch) | noise.fc_khz | <= 50 | 31.2 | 25.4 | 34.8 |
+| dc_gain | ol.gain_vv, V/V | >= 3000 | 3893 | 4110 | 3702 |
+| ugf | ol.ugf_mhz | >= 5 | 8.52 | 6.76 | 10.70 |
+| pm_ol | ol.pm_ol_deg | >= 60 | 71.6 | 71.4 | 71.4 |
+| pm | loop.pm_deg | >= 60 | 76.4 | 74.9 | 76.3 |
+| idd | op.idd_ua | <= 300 | 152.1 | 152.8 | 151.5 |
+| noise | noise.in_pa, pA/rtHz | <= 0.3 | 0.195 | 0.240 | 0.172 |
+| offset | offset.vos_mv, mean +- 3 sigma of 40 | -6 to 6 | -3.82 to 3.90 | | |
+| zt | zt.zt_kohm | 400 to 600 | 493.2 | 435.9 | 490.7 |
+| slew (stretch) | slew.slew_vus | >= 1 | 5.01 | 4.40 | 5.69 |
+| psrr (stretch) | psrr.psrr_db | >= 40 | 76.2 | 75.0 | 77.7 |
+| flicker_corner (stretch) | noise.fc_khz | <= 50 | 11.9 | 8.8 | 14.6 |
 | area (stretch) | tia.area_um2 | <= 20000 | not measured, no layout | | |
 
-Against the earlier run at 157f8bd, ugf and pm_ol moved because ol now reads them in a closed follower.
-With the loop broken at inn, the margin had read about 1 deg higher (67.7, 67.9 and 66.5 deg). The
-offset's upper figure went from 3.71 to 3.70 mV with the bench's new start and tolerance. Every other
-figure came out the same to the digits printed.
+Over all 90 corners the one miss is a stretch row, PSRR at sf, -40 C and 1.62 V (32.3 dB at
+sf_m40c_1v62_typ), where the tail source is in triode. Against the run at 2f8251c the op-amp itself
+changed (its pair at L 1 um in weak inversion, *Sizing of the TIA*), which lowered the gain from about
+10000 V/V, the supply current from about 211 uA and the 1/f corner from about 31 kHz, and raised both
+margins.
 
 ## Second measurements
 
@@ -65,18 +71,18 @@ figure that `signoff sim` prints.
 | figure | second measurement | agreement asked |
 |---|---|---|
 | ugf_mhz | gm1/(2 pi C_c) from the operating point | 20 % |
-| pm_ol_deg | Middlebrook's double injection at the follower's break (66.56 against 66.58 deg) | 2 deg |
+| pm_ol_deg | Middlebrook's double injection at the follower's break (71.60 against 71.60 deg) | 2 deg |
 | slew_vus | I5/C_c, and the slower edge picked | 25 % |
 | zt_kohm | R_f/sqrt(1 + (2 pi f R_f C_f)^2) from the card's formulas | 2 % |
 | idd_ua | the sum of the bias, tail and second-stage currents | 1 % |
 | in_pa | one .noise run with R_f(T)'s noise injected from a plain resistor through a G-element | 3 % |
 | in_pa | the kit resistor's own noise, under a tenth of sqrt(4kTR) | |
-| pm_deg | the whole-TIA method, H beta / (1 - H beta), with beta from tia_fb and C_s | 3 deg |
+| pm_deg | the whole-TIA method, H beta / (1 - H beta), with beta from tia_fb and C_s, and again with the op-amp's input in beta too (78.8 against 76.4 deg) | 3 deg |
 | vos_mv | 3 sigma against a Pelgrom estimate from the kit's coefficients | a factor of 2 |
 
-With the op-amp's input capacitance in beta too, the whole-TIA method reads 3.6 deg over the probe.
-That case is a listed miss (*Test cases that fail against the product*). Two broken copies are run as
-well. The TIA with its op-amp's inputs swapped must void loop and op, and tia_fb's segments as plain
+With the op-amp's input capacitance in beta too, the whole-TIA method read 3.6 deg over the probe on
+the op-amp before its pair was shortened, and now reads 2.4 deg over, inside the 3 deg asked. Two broken
+copies are run as well. The TIA with its op-amp's inputs swapped must void loop and op, and tia_fb's segments as plain
 resistors with a temperature coefficient must stop loop, zt and noise at ss_hot.
 
 ## The op-amp as the benches found it
