@@ -11,6 +11,7 @@ from rhizogrid import corners, kit, passives
 from rhizogrid.fit import ngspice
 from rhizogrid.size import cells, gap, sim
 
+ROOT = Path(__file__).resolve().parents[1]
 FITS = Path(__file__).parent / "cases" / "fit"
 ARGS = ["size", "tia", "--rf", "500k", "--cs", "5p", "--vb", "0.9"]
 
@@ -113,6 +114,29 @@ def test_tail_headroom_against_the_operating_point_at_ss_cold(sized):
     assert vds5 == pytest.approx(1.62 - v["v_in"] - vsg1, abs=1e-3)
     assert predicted["headroom_v"] == pytest.approx(vds5 - vdsat5, abs=0.05)
     assert vds5 > vdsat5
+
+
+def test_pair_gm1_against_the_operating_point_at_tt(sized):
+    # The EKV gm1 reads high in moderate inversion, about a fifth at tt, where ngspice puts the pair
+    # nearer strong inversion than the fitted K does.
+    design = sized["design"]
+    predicted = design["corners"]["tt"]["gm1_s"]
+    measured = sized["json"]["ngspice"]["tt"]["op"]["m1_gm"] * design["sizes"]["M1"]["m"]
+    assert 0.7 < measured / predicted < 1.1, (measured, predicted)
+
+
+def test_loop_margin_at_the_hot_corner_against_the_loop_bench(sized):
+    # ff_hot is ff at 125 C with res and cap low: the crossing ff_125c_1v80_low
+    root = sized["root"]
+    for part in ("benches", "signoff"):
+        shutil.copytree(ROOT / part, root / part, dirs_exist_ok=True)
+    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", "loop", "--corner",
+                             "ff_125c_1v80_low", "--schematic", "--out", str(root / "hot")],
+                            cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(l for l in result.stdout.splitlines() if l.startswith("loop ff_125c_1v80_low: "))
+    measured = float(line.split("pm_deg=")[1].split(",")[0])
+    assert sized["design"]["corners"]["ff_hot"]["loop_pm_deg"] == pytest.approx(measured, abs=5)
 
 
 def _measured_rf(sized, folder, corner):
