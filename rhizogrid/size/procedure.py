@@ -183,9 +183,9 @@ def _step1_pair(fits, ibias, vb, l_mirror_um):
 
 
 def _pair_text(m1, budget, m5, headroom, shortfall):
-    area = m1["w_um"] * m1["l_um"]
-    text = (f"pair: L = {m1['l_um']:g} um, W L = {area:.0f} um2 a side ({budget['w_um'] * budget['l_um']:.0f} "
-            f"um2 for 3 sigma = {OFFSET_3SIGMA_V * 1e3:g} mV), M5 at {m5['m']} fingers: the tail keeps "
+    area, budget_area = m1["w_um"] * m1["l_um"], budget["w_um"] * budget["l_um"]
+    text = (f"pair: L = {m1['l_um']:g} um, W L = {area:.0f} um2 a side ({budget_area:.0f} um2 for 3 sigma = "
+            f"{OFFSET_3SIGMA_V * 1e3:g} mV), M5 at {m5['m']} fingers: the tail keeps "
             + ", ".join(f"{h['headroom_v'] * 1e3:.0f} mV at {c}" for c, h in headroom.items())
             + f" at {corners.VDD_MIN_V:g} V")
     return text + (f"; {shortfall}" if shortfall else "")
@@ -230,7 +230,8 @@ def _step4_mirror_and_sources(fit, l_um, id1, m5, base_fingers):
     m3 = _device(NMOS, l_um, eq.w_over_l(id1, fit.mirror["tt"].k, MIRROR_VOV_V) * l_um, even=False)
     wl3 = _w_over_l(m3)
     vov3 = {c: eq.overdrive(id1, fit.mirror[c].k, wl3) for c in LOOP_CORNERS}
-    widened = f", widened from {base_fingers} fingers for the tail's headroom" if m5["m"] > base_fingers else ""
+    widened = (f", widened from {base_fingers} fingers for the tail's headroom" if m5["m"] > base_fingers
+               else "")
     return m3, vov3, (f"M3/M4 at {MIRROR_VOV_V:g} V and L {l_um:g} um, M5/M8 at {SOURCE_VOV_V:g} V "
                       f"and L {L_SOURCE_UM:g} um (overdrives at tt){widened}; M8 = M5, so I5 = I_bias")
 
