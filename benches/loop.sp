@@ -57,6 +57,14 @@ let tb_i = i(vi_tb)
 let tt = -1/(1 - 1/(2*(ta_i*tb_v - ta_v*tb_i) - ta_v - tb_i))
 let tmag = abs(tt)
 let tph = 180/pi*cph(tt)
+
+* Void unless the loop feeds back negatively at 1 kHz, because the .nodeset can hold a TIA with its
+* inputs swapped at its unstable balance, where out sits at V_b.
+meas ac ph_low_deg find tph at=1e3
+if abs(ph_low_deg) >= 90
+  echo "Error: the loop gain's phase at 1 kHz is $&ph_low_deg deg: the loop feeds back positively, so the TIA does not hold its output at V_b"
+  quit 1
+end
 meas ac fc when tmag=1 fall=1
 meas ac phc find tph at=fc
 let pm_deg = 180 + phc
