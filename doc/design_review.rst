@@ -259,8 +259,10 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        low, 670 kOhm at -40 C with res high, 390 kOhm at tt and 125 C.
      - high
      - No nominal res_xhigh_po value fits, and no mend of the op-amp moves R_f. *Crossings on the
-       schematic* weighs a trim and a composite resistor with their numbers. Neither is built, and the
-       45 crossings that miss Z_t are rows of signoff/pending.
+       schematic* weighs a trim (no value fits a res-high die) and a composite with the kit's n+
+       diffusion resistor (422 to 581 kOhm over the crossings with an ideal op-amp). The composite is
+       favoured but not built, because the benches' R_f correction and noise sum must first split R_f
+       into its two parts. The 45 crossings that miss Z_t are rows of signoff/pending.
      - ``make crossings`` (*Crossings on the schematic*): Z_t misses at every crossing of -40 C with
        res high (662.9 to 663.5 kOhm), 125 C with res typical (388.0 kOhm) and 125 C with res low
        (337.0 kOhm), and at no other.

@@ -10,6 +10,11 @@ behavioural one. It then makes no thermal noise, and it ignores the tc1 and tc2 
 Ohm/sq at res high, tc1 = -2.62e-3/K, and with tc2 = 2.7e-6 and tnom 25 C, R_f(T) at 125 C is
 439.1 kOhm.
 
+Each segment's two heads are plain resistors, so ngspice still gives R_f about 10 fA/rtHz of noise of
+its own (27 C), against 0.18 pA/rtHz for the whole R_f. The noise bench adds 4kT/R_f(T) on top, so it
+counts the heads' share twice, an error of about 0.3 % of the noise power (the study of *Crossings on
+the schematic*, deck benches/study/switch.sp).
+
 This study runs the two cases that follow from it (S1 and S2 of the *Design review table*) and gives
 the rule each bench now carries.
 
