@@ -11,7 +11,6 @@ from typing import NamedTuple
 import numpy as np
 
 from rhizogrid import corners, kit, passives
-from rhizogrid.fit import squarelaw
 from rhizogrid.fit.report import pick
 from rhizogrid.layout.tech.sky130a import rules
 from rhizogrid.size import equations as eq

@@ -182,7 +182,7 @@ samples*.
 `make crossings` runs every bench at the 135 crossings of process (tt, ss, ff, sf, fs), temperature
 (-40, 27, 125 C), supply (1.62, 1.8, 1.98 V) and passives (typical, low, high), one `signoff sim` a
 crossing in a pool as wide as the CPUs, and rewrites the generated part of *Crossings on the
-schematic*. It takes about 9 minutes on 7 CPUs and is not part of CI. Its subcommands also write the
+schematic*. It took 10 minutes on 7 CPUs and is not part of CI. Its subcommands also write the
 held crossings as corners (`python -m rhizogrid.crossings held`), the configuration of the rest
 (`config`) and a pending row for each crossing that misses (`pending`).
 
