@@ -115,6 +115,18 @@ def test_tail_headroom_against_the_operating_point_at_ss_cold(sized):
     assert predicted["headroom_v"] == pytest.approx(vds5 - vdsat5, abs=0.05)
     assert vds5 > vdsat5
 
+    # the crossings' headroom bench at the same corner
+    root = sized["root"]
+    for part in ("benches", "signoff"):
+        shutil.copytree(ROOT / part, root / part, dirs_exist_ok=True)
+    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", "headroom", "--corner",
+                             "ss_m40c_1v62_high", "--schematic", "--out", str(root / "headroom")],
+                            cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(l for l in result.stdout.splitlines() if l.startswith("headroom ss_m40c_1v62_high: "))
+    bench_mv = float(line.split("headroom_mv=")[1].split(",")[0])
+    assert bench_mv == pytest.approx((vds5 - vdsat5) * 1e3, abs=1.0)
+
 
 def test_pair_gm1_against_the_operating_point_at_tt(sized):
     # The EKV gm1 reads high in moderate inversion, about a fifth at tt, where ngspice puts the pair
