@@ -12,7 +12,7 @@ is ss at -40 C and 1.62 V with res and cap high.
 the tail source's V_SD over its V_dsat), in a pool as wide as the CPUs, one ngspice thread a run. The
 configuration signoff/crossings.toml includes the TIA's own and adds the crossings it lacks. Whether a
 figure meets its row is signoff's own verdict, read from its output. The table below is the generated
-part. The text after it is written by hand from the same run.
+part. The text after it is not generated, and draws on the same run.
 
 In the first probe of the schematic (the design at e40d702), three things missed at the crossings:
 Z_t wherever res and temperature do not cancel, the loop margin at 125 C with cap low, and the tail
@@ -250,7 +250,7 @@ condition and about doubles the second stage's gain. C_c went from 7 to 9 units 
 gm1, and M6's current from 190 to 130 uA.
 
 The loop margin was least at 125 C with cap low, where C_c is least (a faster op-amp) and R_f(T) is
-least (the feedback zero 1/(2 pi R_f C_f) moves up, away from the loop's crossing). Step 6 of the sizing
+least (the feedback zero 1/(2 pi R_f C_f) moves up toward the loop's crossing, so it leads less there). Step 6 of the sizing
 now also holds the margin at ff, 125 C with res and cap low, and takes C_f at 5 units rather than 4.
 
 The table sets the design at e40d702 against the mended one at the crossings that missed. The old
@@ -337,7 +337,7 @@ is left is its own process spread.
 (composite_spread.sp, with the diffusion part on the out side and its junction lumped half at each
 end) The n+ diffusion resistor at w 0.7 um brings every crossing inside 400 to 600 kOhm with about 4 %
 to spare on each side, once centred at 494 kOhm. It costs 1327 um2 of diffusion, and half of its
-junction sits at the node between the two parts, a pole near 1.6 to 2.6 MHz (by hand) against the
+junction sits at the node between the two parts, a pole near 1.6 to 2.6 MHz (a hand calculation) against the
 loop's crossing of 1.2 to 1.7 MHz. The p+ and well resistors fail on their sheet spread alone.
 
 The numbers favour the n+ composite, and we have not built it yet. We tried it once in the TIA at tt
