@@ -644,6 +644,14 @@ def _command(words, args, defaults):
     return " ".join(parts)
 
 
+def _reader(commands, name, help):
+    """A subcommand that reads the runs of some crossings."""
+    parser = commands.add_parser(name, help=help)
+    parser.add_argument("--runs", default="build/crossings")
+    parser.add_argument("--corners", help="crossings, with commas between them (default: all 135)")
+    return parser
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rhizogrid.crossings")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -658,20 +666,14 @@ def main(argv=None):
     runner.add_argument("--out", default="build/crossings")
     runner.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
-    doc = commands.add_parser("doc", help="write the generated part of the report, held.txt and missed.txt")
-    doc.add_argument("--runs", default="build/crossings")
+    doc = _reader(commands, "doc", "write the generated part of the report, held.txt and missed.txt")
     doc.add_argument("--doc", default="doc/crossings.md")
-    doc.add_argument("--corners", help="crossings, with commas between them (default: all 135)")
 
-    keep = commands.add_parser("held", help="write the held crossings as [[corner]] entries")
-    keep.add_argument("--runs", default="build/crossings")
+    keep = _reader(commands, "held", "write the held crossings as [[corner]] entries")
     keep.add_argument("--out", default="signoff/tia.crossings.toml")
-    keep.add_argument("--corners", help="crossings, with commas between them (default: all 135)")
 
-    listed = commands.add_parser("pending", help="print a pending row for each crossing that misses")
-    listed.add_argument("--runs", default="build/crossings")
+    listed = _reader(commands, "pending", "print a pending row for each crossing that misses")
     listed.add_argument("--mends", required=True, help="the mends tried, said once for every row")
-    listed.add_argument("--corners", help="crossings, with commas between them (default: all 135)")
 
     args = parser.parse_args(argv)
     crossings = list(GRID)

@@ -100,6 +100,19 @@ def test_written_tia_in_saturation_inside_the_range(sized, corner):
     assert v["v_in"] == pytest.approx(0.9, abs=10e-3)
 
 
+def _crossing_figure(sized, bench, crossing, figure):
+    """One figure of a bench at a crossing, by `signoff sim` on the written cells."""
+    root = sized["root"]
+    for part in ("benches", "signoff"):
+        shutil.copytree(ROOT / part, root / part, dirs_exist_ok=True)
+    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", bench, "--corner", crossing,
+                             "--schematic", "--out", str(root / f"{bench}_{crossing}")],
+                            cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(l for l in result.stdout.splitlines() if l.startswith(f"{bench} {crossing}: "))
+    return float(line.split(f"{figure}=")[1].split(",")[0])
+
+
 def test_tail_headroom_against_the_operating_point_at_ss_cold(sized):
     # ss at -40 C and 1.62 V: the formula's V_SG1 is the EKV interpolation's, which reads about 30 mV
     # high in weak inversion, and its V_dsat5 the square law's.
@@ -116,15 +129,7 @@ def test_tail_headroom_against_the_operating_point_at_ss_cold(sized):
     assert vds5 > vdsat5
 
     # the crossings' headroom bench at the same corner
-    root = sized["root"]
-    for part in ("benches", "signoff"):
-        shutil.copytree(ROOT / part, root / part, dirs_exist_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", "headroom", "--corner",
-                             "ss_m40c_1v62_high", "--schematic", "--out", str(root / "headroom")],
-                            cwd=root, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    line = next(l for l in result.stdout.splitlines() if l.startswith("headroom ss_m40c_1v62_high: "))
-    bench_mv = float(line.split("headroom_mv=")[1].split(",")[0])
+    bench_mv = _crossing_figure(sized, "headroom", "ss_m40c_1v62_high", "headroom_mv")
     assert bench_mv == pytest.approx((vds5 - vdsat5) * 1e3, abs=1.0)
 
 
@@ -139,15 +144,7 @@ def test_pair_gm1_against_the_operating_point_at_tt(sized):
 
 def test_loop_margin_at_the_hot_corner_against_the_loop_bench(sized):
     # ff_hot is ff at 125 C with res and cap low: the crossing ff_125c_1v80_low
-    root = sized["root"]
-    for part in ("benches", "signoff"):
-        shutil.copytree(ROOT / part, root / part, dirs_exist_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", "loop", "--corner",
-                             "ff_125c_1v80_low", "--schematic", "--out", str(root / "hot")],
-                            cwd=root, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    line = next(l for l in result.stdout.splitlines() if l.startswith("loop ff_125c_1v80_low: "))
-    measured = float(line.split("pm_deg=")[1].split(",")[0])
+    measured = _crossing_figure(sized, "loop", "ff_125c_1v80_low", "pm_deg")
     assert sized["design"]["corners"]["ff_hot"]["loop_pm_deg"] == pytest.approx(measured, abs=5)
 
 
