@@ -106,23 +106,27 @@ fits committed in tests/cases/fit.
 ## Stage times on 2 CPUs
 
 The budget is the whole of CI within 50 minutes on 2 CPUs, the smallest machine CI may get. The times
-below come from one run of `.ci/run` on a fresh clone of commit f98330e with an empty HOME and every
+below come from one run of `.ci/run` on a fresh clone of commit 0dc9e27 with an empty HOME and every
 process pinned by `taskset -c 0,1`, and then of each stage alone in that clone (venv and build/
-removed first), pinned the same way. They are a benchmark, not a test.
+removed first), pinned the same way. They are a benchmark, not a test. The commits after 0dc9e27
+change documents and two tests only.
 
 | stage | seconds |
 |---|---:|
-| venv and `pip install -e ".[test]"` (from the registry, no cache) | 15 |
-| `make unit` (416 tests, of which 3 are listed misses) | 105 |
-| `make tia` (pair and mirror) | 1.5 |
-| `signoff run signoff/tia.toml` (benches at three corners, 40 offset samples) | 24 |
-| `make prims` (19 variants) | 16 |
-| `signoff run signoff/prims.toml` | 6 |
-| `make check` (21 primitives) | 4 |
-| whole CI (`.ci/run`) | 187 |
-| not in CI: `make fit` (three devices) | 40 |
-| not in CI: `make size`, with the fits in build/fit | 1.2 |
-| not in CI: `make mc N=200` | 26 |
+| venv and `pip install -e ".[test]"` (from the registry, no cache) | 21 |
+| `make unit` (477 tests, of which 2 are listed misses) | 151 |
+| `make tia` (pair and mirror) | 2.1 |
+| `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 529 |
+| `make prims` (19 variants) | 17 |
+| `signoff run signoff/prims.toml` | 8 |
+| `make check` (21 primitives) | 5 |
+| whole CI (`.ci/run`) | 722 |
+| not in CI: `make fit` (three devices, four or six corners) | 71 |
+| not in CI: `make size`, with the fits in build/fit | 2.8 |
+| not in CI: `make mc N=200` | 49 |
+
+The 87 crossings that signoff/tia.toml holds as corners take most of `signoff run`: it was 24 s with
+the specification's three corners alone.
 
 ## Device fit
 
