@@ -53,7 +53,7 @@ def header(name):
     """
     library = kit.model_library()
     lines = [f"* corner {name}: process {section(name)}, res and cap {PASSIVES[name]}, {TEMP_C[name]:g} C"]
-    text = kit.section_text(section(name))
+    library_section = kit.section_text(section(name))
 
     # passives swapped
     passive = PASSIVES[name]
@@ -61,13 +61,13 @@ def header(name):
         for nominal, corner in (("parameters_res_nom", f"parameters_res_{passive}"),
                                 ("parameters_cap_nom", f"parameters_cap_{passive}"),
                                 ("res_typical__cap_typical", f"res_{passive}__cap_{passive}")):
-            if nominal not in text:
+            if nominal not in library_section:
                 raise CornerError(f"section {section(name)} of {library} names no {nominal} to swap "
                                   f"for {corner}")
-            text = text.replace(nominal, corner)
+            library_section = library_section.replace(nominal, corner)
 
     # includes made absolute
-    for line in text.splitlines():
+    for line in library_section.splitlines():
         text = line.strip()
         if text.lower().startswith(".include"):
             relative = text.split(None, 1)[1].strip().strip('"')
