@@ -174,9 +174,10 @@ def _step1_pair(fits, ibias, vb, l_mirror_um):
                 headroom = {c: tail_headroom(pair_fit, source_fit, m1, m5, ibias, vb, c)
                             for c in COLD_CORNERS}
                 if min(h["headroom_v"] for h in headroom.values()) >= 0:
-                    return pair_fit, m1, m5, headroom, budget, _pair_text(m1, budget, m5, headroom, None)
+                    return (pair_fit, m1, m5, base5["m"], headroom, budget,
+                            _pair_text(m1, budget, m5, headroom, None))
     short = pick({c: h["headroom_v"] for c, h in headroom.items()}, min)
-    return pair_fit, m1, m5, headroom, budget, _pair_text(m1, budget, m5, headroom, (
+    return pair_fit, m1, m5, base5["m"], headroom, budget, _pair_text(m1, budget, m5, headroom, (
         f"nothing down to L {PAIR_L_MIN_UM:g} um holds at {short}, whose |V_t| of "
         f"{abs(pair_fit[short].vt):.3f} V leaves too little for V_SG1 and V_dsat5"))
 
@@ -371,7 +372,7 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
 
     # pair and tail
     ibias = IBIAS_A
-    pair_fit, m1, m5, headroom, budget, step1 = _step1_pair(fits, ibias, vb, l_mirror)
+    pair_fit, m1, m5, base_fingers, headroom, budget, step1 = _step1_pair(fits, ibias, vb, l_mirror)
     l_pair = m1["l_um"]
     fit = _Fits(pair=pair_fit,
                 mirror={c: fits[NMOS][c][l_mirror] for c in LOOP_CORNERS},
@@ -382,8 +383,6 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
     vov1, gm1, level, step2 = _step2_bias(fit, m1, ibias)
     i5 = ibias
     unit, slow, n_cc, cc, gb, step3 = _step3_compensation(gm1, cl, gbw)
-    base_fingers = _device(PMOS, L_SOURCE_UM, eq.w_over_l(i5, fit.source["tt"].k, SOURCE_VOV_V)
-                           * L_SOURCE_UM)["m"]
     m3, vov3, step4 = _step4_mirror_and_sources(fit, l_mirror, ibias / 2, m5, base_fingers)
     i6, m6, m7, step5 = _step5_second_stage(fit, gm1, cc, cl, vov3, m5, i5)
     sizes = {"M1": m1, "M2": dict(m1), "M3": m3, "M4": dict(m3), "M5": m5, "M6": m6, "M7": m7,
