@@ -14,24 +14,18 @@ PRIMS := build/prims
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # All phony, because a build takes a second and a stale GDS is worse.
-.PHONY: tia pair mirror prims fit size signoff mc crossings unit check test clean
+.PHONY: tia pair prims fit size signoff mc crossings unit check test clean
 
-# TIA layouts and netlists
-tia: pair mirror
+# The op-amp's device groups, drawn from the netlist that `make size` writes, each with its own
+# subcircuit
+tia: | $(BOOT)
+	@mkdir -p $(PRIMS)
+	$(RHIZOGRID) groups cells/ota.spice --out $(PRIMS)
 
-# Input pair, guessed before the sizing: 120 um2 of gate a side puts 3 sigma of the V_t difference
-# near 4.2 mV at the kit's 10.89 mV um. Redrawn to *Sizing of the TIA* with the op-amp's layout.
+# input pair alone
 pair: | $(BOOT)
 	@mkdir -p $(PRIMS)
-	$(RHIZOGRID) prim diffpair --device pfet_01v8_lvt --w 10 --l 1 --nf 6 --pattern ABBA --dummies 2 \
-		--name ota_pair --out $(PRIMS)
-
-# Load mirror M3/M4 of Fig. 4 in *Cryogenic transimpedance amplifier for micromechanical capacitive
-# sensors*, guessed at L 2 um for matching and r_o. Redrawn with the op-amp's layout.
-mirror: | $(BOOT)
-	@mkdir -p $(PRIMS)
-	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 2 --l 2 --nf 2 --ratio 1:1 --dummies 2 \
-		--name ota_mirror --out $(PRIMS)
+	$(RHIZOGRID) groups cells/ota.spice --only pair --out $(PRIMS)
 
 # primitive variants for signoff/prims.toml
 SWEEP := build/sweep
@@ -44,6 +38,10 @@ prims: | $(BOOT)
 	$(RHIZOGRID) prim mirror --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 --ratio 2:3 --dummies 1 --name mr_nfet_23_min --out $(SWEEP)
 	$(RHIZOGRID) prim mirror --device pfet_01v8 --w 1.5 --l 0.5 --nf 4 --ratio 1:1:2 --dummies 2 --name mr_pfet_112 --out $(SWEEP)
 	$(RHIZOGRID) prim mirror --device pfet_01v8_lvt --w 3 --l 1 --nf 2 --ratio 1:1 --dummies 0 --name mr_lvt_11 --out $(SWEEP)
+	$(RHIZOGRID) prim mirror --device nfet_01v8_lvt --w 2 --l 1 --nf 2 --ratio 1:1 --dummies 1 --name mr_nlvt_11 --out $(SWEEP)
+	$(RHIZOGRID) prim row --device pfet_01v8 --w 2 --l 2 --nf 16 --dummies 2 --name row_pfet_l2 --out $(SWEEP)
+	$(RHIZOGRID) prim row --device nfet_01v8_lvt --w 1 --l 0.5 --nf 4 --dummies 1 --name row_nlvt --out $(SWEEP)
+	$(RHIZOGRID) prim row --device nfet_01v8_lvt --w 0.42 --l 0.35 --nf 2 --dummies 0 --name row_nlvt_min --out $(SWEEP)
 	$(RHIZOGRID) prim capmim --unit 10x10 --groups 2,2 --dummies 1 --name mim_11_u10 --out $(SWEEP)
 	$(RHIZOGRID) prim capmim --unit 10x10 --groups 1,4 --dummies 1 --name mim_14_u10 --out $(SWEEP)
 	$(RHIZOGRID) prim capmim --unit 2x2 --groups 2,2 --dummies 1 --name mim_11_u2 --out $(SWEEP)
@@ -56,6 +54,7 @@ prims: | $(BOOT)
 	$(RHIZOGRID) prim mirror --device pfet_01v8 --w 1.5 --l 0.5 --nf 4 --ratio 1:1:2 --dummies 2 --ring ptap --name mr_pfet_112_gp --out $(SWEEP)
 	$(RHIZOGRID) prim capmim --unit 2x2 --groups 2,2 --dummies 1 --ring ptap --name mim_11_u2_gp --out $(SWEEP)
 	$(RHIZOGRID) prim resarray --r 20k --w 1.41 --segments 2 --dummies 1 --ring ntap --name rpo_20k_w141_gn --out $(SWEEP)
+	$(RHIZOGRID) prim row --device nfet_01v8_lvt --w 1 --l 0.5 --nf 4 --dummies 1 --ring ptap --name row_nlvt_gp --out $(SWEEP)
 
 # square-law fits, parallel under -j
 FIT := build/fit

@@ -3,7 +3,8 @@ Design review table
 
 Each row is a finding of a review of the TIA's design: the plan's first review (R1 to R9, V_A and
 p2 fit), its second review (S1, S2), the review of the layout step and the schematic's benches (L1 to
-L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4) and the review of the project's own tests (T1 to T3). A finding is *high*
+L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4), the review of the project's own tests (T1 to
+T3) and the extraction of the op-amp's device rows (D1). A finding is *high*
 where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
 would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
 figure that gates no row would be off. A row stays open until the part it guards is built and its
@@ -162,19 +163,35 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - nfet_01v8_lvt, which the sized op-amp uses for M3, M4 and M6, has no layout template:
        ``rhizogrid prim mirror --device nfet_01v8_lvt`` stops in a KeyError traceback (exit 1).
      - medium
-     - A template with the lvtn layer and a variant in ``make prims``; a device with no template is
-       refused with a clear message and exit 2.
-     - Comes with the op-amp's device rows.
-     - open: no template
+     - The nfet_01v8_lvt template, with lvtn over its gates and L of 0.35 um or more (poly.1b, though
+       its models start at 0.15 um). A kit device with no template, such as pfet_01v8_hvt, is refused
+       with exit 2 and no file.
+     - ``test_cli_input.py`` and ``test_row.py``; the variants mr_nlvt_11, row_nlvt, row_nlvt_min and
+       row_nlvt_gp in ``signoff run signoff/prims.toml``, and ota_mirror and ota_m6 in
+       ``signoff/tia.toml``.
+     - holds
    * - L2
      - No primitive draws M7 (56 fingers of 9.885 um at L 2 um), M6 or the bias column. M3 and M4 are
        written with one finger while the row primitive refuses an odd nf, so the schematic and the
        layout cannot agree device for device.
      - medium
-     - A single-device row primitive. ``size`` writes finger counts and widths that the rows draw, and every
-       op-amp group is drawn from cells/ota.spice.
-     - Comes with the op-amp's device rows (lvs of each row against its part of cells/ota.spice).
-     - open: no row primitive
+     - ``rhizogrid prim row``. ``size`` writes finger counts the rows draw, M5, M7 and M8 at one finger
+       width, and each finger's junction areas, and ``rhizogrid groups`` draws the five groups from
+       cells/ota.spice with their own subcircuits (*The op-amp's device rows*).
+     - ``test_groups.py``, ``test_row.py``; drc, lvs and pex of ota_pair, ota_mirror, ota_m6, ota_bias and
+       ota_cc in ``signoff run signoff/tia.toml``.
+     - holds for the groups; their placement is the op-amp's layout
+   * - D1
+     - The sized pair, extracted, coupled da to s with 27.2 fF and db to s with 19.4 fF: both drain
+       buses lay on one side of the source bus. ABBA repeated also gave A's gate strip two units more
+       than B's (ga to b 16.4 against 15.9 fF).
+     - low
+     - The row puts the source bus between the drains, each beside its own gate's bar, and the pair is
+       drawn in blocks of ABBABAAB, which end on B. Now 27.01 against 27.01 fF and 16.25 against
+       16.30 fF.
+     - ``signoff extract`` of ota_pair and ``python -m rhizogrid.couplings`` (*The op-amp's device
+       rows*), run once.
+     - holds
    * - L3
      - Nothing assembles a block: export places only templates of rectangles, via stacks stop at met3,
        routing grids exist per row, and there are no top-level pins or ties.
@@ -358,6 +375,7 @@ C1 to C4            ``make crossings`` at 2ff5a1b, 135 crossings on the schemati
 C1 to C3            ``signoff sim`` of five benches at 12 crossings on a copy with the cells    no
                     of e40d702, run once
 T2, T3              each mutant on its own copy, with the test files that hold its case         no
+D1                  ``signoff extract`` of ota_pair at three layouts of the row, run once       no
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not

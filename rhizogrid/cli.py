@@ -14,8 +14,10 @@ from pathlib import Path
 
 from rhizogrid import corners, kit, passives, units
 from rhizogrid.fit import DEFAULT_LENGTHS_UM
+from rhizogrid.layout import BackendError
 from rhizogrid.layout.prims import centroid
 from rhizogrid.layout.prims.pattern import PatternError, check_pair, mirror_pattern, parse_ratio
+from rhizogrid.layout.tech.sky130a import rules
 
 
 class UsageError(Exception):
@@ -105,11 +107,36 @@ def _ring(args, params):
     return params
 
 
+def _template(device):
+    """The threshold layer of a device's MOS template; a kit device without one is refused."""
+    # The templates load laygo2, whose absence is reported here as at drawing.
+    try:
+        from rhizogrid.layout.tech.sky130a.templates import DEVICES
+    except BackendError as exc:
+        raise UsageError(str(exc)) from None
+    if device.name not in DEVICES:
+        raise UsageError(f"--device {device.name} is a kit device without a layout template; "
+                         f"the MOS primitives draw {', '.join(DEVICES)}")
+    return DEVICES[device.name][2]
+
+
+def _gate_length(device, threshold, text):
+    """L against the kit's model bins, and an lvtn gate against poly.1b, which asks more than the
+    nfet_01v8_lvt bins do."""
+    length = _positive(text, "--l")
+    least = rules.LVTN_GATE_L / 1000
+    if threshold == "lvtn" and length < least - 1e-9:
+        raise UsageError(f"--l {length:g} um is below {device.name}'s minimum L of {least:g} um, "
+                         "the least lvtn gate (poly.1b)")
+    return _size(device, "--l", text, device.l_min_um, "L")
+
+
 def _mos(args):
-    """Parameters shared by the pair and the mirror."""
+    """Parameters shared by the pair, the mirror and the row."""
     device = kit.device(args.device)
+    threshold = _template(device)
     w = _size(device, "--w", args.w, device.w_min_um, "W")
-    l = _size(device, "--l", args.l, device.l_min_um, "L")
+    l = _gate_length(device, threshold, args.l)
     nf = _integer(args.nf, "--nf", 1)
     if nf % 2:
         raise UsageError(f"--nf {nf} is odd; use an even nf, so that each unit starts and ends on "
@@ -129,6 +156,11 @@ def _mirror(args):
     params, out = _mos(args)
     params["ratio"] = parse_ratio(args.ratio)
     params["pattern"] = mirror_pattern(params["ratio"])
+    return _ring(args, params), out
+
+
+def _row(args):
+    params, out = _mos(args)
     return _ring(args, params), out
 
 
@@ -245,6 +277,16 @@ def _size_block(args):
     return values, values["out"]
 
 
+def _groups(args):
+    from rhizogrid.layout import opamp
+    path = Path(args.netlist)
+    if not path.is_file():
+        raise UsageError(f"netlist {path} does not exist")
+    if args.only and args.only not in opamp.ROLES:
+        raise UsageError(f"--only {args.only!r} is not a group of the op-amp ({', '.join(opamp.ROLES)})")
+    return {"netlist": path, "only": args.only}, _out(args.out)
+
+
 def _check_promises(args):
     for text, what in ((args.gds, "GDS"), (args.json, "promise file")):
         if not Path(text).is_file():
@@ -261,18 +303,22 @@ def _add_prim(commands):
     prim = commands.add_parser("prim", help="draw one layout primitive: NAME.gds, NAME.spice, NAME.json")
     prims = prim.add_subparsers(dest="prim", required=True, metavar="PRIM", parser_class=Parser)
 
-    # MOS pair and mirror
-    for name, summary, check, (option, default, text) in (
-            ("diffpair", "common-centroid differential pair", _diffpair,
+    # MOS pair, mirror and row
+    for name, summary, check, fingers, unit_option in (
+            ("diffpair", "common-centroid differential pair", _diffpair, "fingers per unit",
              ("--pattern", "ABBA", "unit pattern over A and B")),
-            ("mirror", "interdigitated current mirror", _mirror,
-             ("--ratio", "1:1", "unit ratio, input first (1:2, 1:1:2)"))):
+            ("mirror", "interdigitated current mirror", _mirror, "fingers per unit",
+             ("--ratio", "1:1", "unit ratio, input first (1:2, 1:1:2)")),
+            ("row", "the fingers of one device in one row", _row, "fingers in all", None)):
         cell = prims.add_parser(name, help=summary)
-        cell.add_argument("--device", required=True, help=f"kit device: {', '.join(kit.DEVICES)}")
+        cell.add_argument("--device", required=True,
+                          help="kit device with a layout template, such as nfet_01v8")
         cell.add_argument("--w", required=True, help="width per finger, um")
         cell.add_argument("--l", required=True, help="length, um")
-        cell.add_argument("--nf", default="2", help="fingers per unit, even (default 2)")
-        cell.add_argument(option, default=default, help=f"{text} (default {default})")
+        cell.add_argument("--nf", default="2", help=f"{fingers}, even (default 2)")
+        if unit_option:
+            option, default, text = unit_option
+            cell.add_argument(option, default=default, help=f"{text} (default {default})")
         cell.add_argument("--dummies", default="2", help="dummy devices at each end (default 2)")
         _cell_options(cell, name)
         cell.set_defaults(check=check)
@@ -308,7 +354,7 @@ def _add_prim(commands):
     cell.set_defaults(check=_guardring)
 
     # --ring, last in each help
-    for name in ("diffpair", "mirror", "capmim", "resarray"):
+    for name in ("diffpair", "mirror", "row", "capmim", "resarray"):
         prims.choices[name].add_argument(
             "--ring", choices=RING_KINDS, default=None,
             help="a guard ring around it all, ptap or ntap (default none)")
@@ -346,6 +392,15 @@ def _add_size(commands):
     size.set_defaults(check=_size_block)
 
 
+def _add_groups(commands):
+    groups = commands.add_parser("groups", help="draw the op-amp's device groups from the netlist that "
+                                                "`size` writes: each group's GDS, subcircuit and promises")
+    groups.add_argument("netlist", help="the op-amp's netlist, such as cells/ota.spice")
+    groups.add_argument("--only", default="", help="one group: pair, mirror, m6, bias or cc (default all)")
+    groups.add_argument("--out", default="build/prims", help="output folder (default build/prims)")
+    groups.set_defaults(check=_groups)
+
+
 def _add_check(commands):
     check = commands.add_parser("check", help="the project's own layout rules")
     rules = check.add_subparsers(dest="rule", required=True, metavar="RULE", parser_class=Parser)
@@ -363,6 +418,7 @@ def parser():
     _add_prim(commands)
     _add_fit(commands)
     _add_size(commands)
+    _add_groups(commands)
     _add_check(commands)
     return top
 
@@ -400,8 +456,14 @@ def main(argv=None):
     try:
         args = parser().parse_args(_signed(words))
         params, out = args.check(args)
-        if args.command == "prim":
-            from rhizogrid.layout import BackendError, backend
+        if args.command == "groups":
+            from rhizogrid.layout import opamp
+            try:
+                drawn = opamp.prepare(opamp.read(params["netlist"]), command, params["only"] or None)
+            except opamp.GroupError as exc:
+                raise UsageError(str(exc)) from None
+        if args.command in ("prim", "groups"):
+            from rhizogrid.layout import backend
             try:
                 laygo2 = backend()
             except BackendError as exc:
@@ -420,6 +482,13 @@ def main(argv=None):
     if args.command == "check":
         from rhizogrid.checks import promises
         return promises.main(params["gds"], params["json"])
+    if args.command == "groups":
+        from rhizogrid.layout import opamp
+        print(f"backend = {laygo2.__name__} {metadata.version(laygo2.__name__)}")
+        for group, group_params, netlist in drawn:
+            for key, path in opamp.draw(group, group_params, netlist, out).items():
+                print(f"{group}.{key} = {path}")
+        return 0
     return _draw(args.prim, params, out, command, laygo2)
 
 

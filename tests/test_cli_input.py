@@ -8,6 +8,7 @@ from rhizogrid import cli, kit, passives
 
 GOOD = {"diffpair": ["--device", "pfet_01v8_lvt", "--w", "2", "--l", "1"],
         "mirror": ["--device", "nfet_01v8", "--w", "2", "--l", "1"],
+        "row": ["--device", "nfet_01v8_lvt", "--w", "2", "--l", "1"],
         "capmim": ["--unit", "10x10", "--groups", "1,4"],
         "resarray": ["--r", "500k", "--w", "0.69", "--segments", "8"],
         "guardring": ["--kind", "ptap"]}
@@ -97,7 +98,8 @@ def test_help_lists_what_is_built():
     result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "--help"],
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert all(prim in result.stdout for prim in ("diffpair", "mirror", "capmim", "resarray", "guardring"))
+    assert all(prim in result.stdout for prim in ("diffpair", "mirror", "row", "capmim", "resarray",
+                                                  "guardring"))
 
 
 @pytest.mark.parametrize("opt,value", [("--w", "2.003"), ("--l", "1.0025")])
@@ -110,6 +112,68 @@ def test_size_on_grid_passes(tmp_path):
     args = cli.parser().parse_args(["prim", "diffpair", "--device", "pfet_01v8_lvt", "--w", "2.005",
                                     "--l", "1", "--out", str(tmp_path / "o")])
     assert args.check(args)[0]["w"] == 2.005
+
+
+# devices without a template, lvtn gates and the row
+
+@pytest.mark.parametrize("prim", ["diffpair", "mirror", "row"])
+@pytest.mark.parametrize("device,says", [("pfet_01v8_hvt", "without a layout template"),
+                                         ("nokit", "unknown device 'nokit'")])
+def test_device_without_a_template(tmp_path, prim, device, says):
+    refused(tmp_path, prim, "--device", device, says=says)
+
+
+def test_every_kit_device_without_a_template_is_refused(tmp_path):
+    from rhizogrid.layout.tech.sky130a.templates import DEVICES
+    missing = [name for name in kit.DEVICES if name not in DEVICES]
+    assert missing == ["pfet_01v8_hvt"]
+    for name in missing:
+        refused(tmp_path, "row", "--device", name, says=f"--device {name}")
+
+
+@pytest.mark.parametrize("prim", ["diffpair", "mirror", "row"])
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_lvtn_gate_just_under_poly_1b(tmp_path, prim, device):
+    # The nfet_01v8_lvt bins start at L 0.15 um, so only the kit's poly.1b refuses this one.
+    refused(tmp_path, prim, "--device", device, "--l", "0.345", says="poly.1b")
+
+
+def test_lvtn_gate_at_poly_1b_passes(tmp_path):
+    args = cli.parser().parse_args(["prim", "row", "--device", "nfet_01v8_lvt", "--w", "0.42",
+                                    "--l", "0.35", "--dummies", "0", "--out", str(tmp_path / "o")])
+    params, _ = args.check(args)
+    assert (params["device"], params["w"], params["l"], params["nf"], params["dummies"]) == \
+        ("nfet_01v8_lvt", 0.42, 0.35, 2, 0)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_row_defaults(tmp_path):
+    params = checked(tmp_path, "row")
+    assert set(params) == {"device", "w", "l", "nf", "dummies", "name"} and params["name"] == "row"
+
+
+@pytest.mark.parametrize("extra,says", [
+    (("--w", "0.415"), "minimum W"),
+    (("--nf", "3"), "share diffusion"),
+    (("--nf", "0"), "--nf"),
+    (("--dummies", "-1"), "--dummies"),
+    (("--ring", "nwell"), "--ring"),
+    (("--nf", "two"), "not an integer"),
+    (("--w", "abc"), "--w"),
+    (("--l", "0.3525"), "5 nm"),
+])
+def test_row_just_past_a_limit_or_garbled(tmp_path, extra, says):
+    refused(tmp_path, "row", *extra, says=says)
+
+
+@pytest.mark.parametrize("option", ["--device", "--w", "--l"])
+def test_row_missing_a_required_option(tmp_path, option):
+    words = list(GOOD["row"])
+    del words[words.index(option):words.index(option) + 2]
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "prim", "row", *words,
+                             "--out", str(tmp_path / "out")], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 2 and result.stderr.startswith("rhizogrid: error:")
+    assert option in result.stderr and list(tmp_path.iterdir()) == []
 
 
 # capmim
@@ -220,7 +284,7 @@ def test_ring_unknown_kind(tmp_path):
     refused(tmp_path, "guardring", "--box", "0,0,5,5", "--kind", "nokit", says="--kind")
 
 
-@pytest.mark.parametrize("prim", ["diffpair", "mirror", "capmim", "resarray"])
+@pytest.mark.parametrize("prim", ["diffpair", "mirror", "row", "capmim", "resarray"])
 def test_prim_unknown_ring(tmp_path, prim):
     refused(tmp_path, prim, "--ring", "nwell", says="--ring")
 

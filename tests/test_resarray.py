@@ -62,3 +62,14 @@ def test_three_segments_without_dummies(tmp_path):
     text = (out / "r3.spice").read_text()
     assert "Rdummy" not in text and read(out / "r3.json")["promises"]["dummies"] == []
     assert len(re.findall(r"^XR_\d+ .* sky130_fd_pr__res_xhigh_po_0p35 ", text, re.MULTILINE)) == 3
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: a ptap guard ring on sub meets the substrate ring only through "
+                   "the substrate, so the promises rule finds its tap off the port's net")
+def test_ptap_guard_ring_on_the_substrate_net(tmp_path):
+    draw(tmp_path, "--r", "20k", "--w", "1.41", "--segments", "2", "--dummies", "1", "--ring", "ptap",
+         "--name", "rr")
+    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "check", "promises", tmp_path / "rr.gds",
+                             tmp_path / "rr.json"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout

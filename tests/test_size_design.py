@@ -209,8 +209,8 @@ def test_design_and_its_worst_corners_do_not_depend_on_corner_order():
 def test_design_worst_margins_are_the_least(designed):
     pm = {c: p["pm_deg"] for c, p in designed["corners"].items()}
     loop = {c: p["loop_pm_deg"] for c, p in designed["corners"].items()}
-    assert pm == pytest.approx({"tt": 79.28, "ss": 80.59, "ff": 77.81, "ff_hot": 79.26}, abs=0.01)
-    assert loop == pytest.approx({"tt": 79.77, "ss": 77.43, "ff": 80.46, "ff_hot": 70.91}, abs=0.01)
+    assert pm == pytest.approx({"tt": 79.43, "ss": 80.72, "ff": 77.97, "ff_hot": 79.41}, abs=0.01)
+    assert loop == pytest.approx({"tt": 79.79, "ss": 77.45, "ff": 80.48, "ff_hot": 70.93}, abs=0.01)
     assert designed["worst"]["pm"] == "ff" and designed["worst"]["loop_pm"] == "ff_hot"
 
 
@@ -229,12 +229,12 @@ def test_cf_for_the_hot_corner(monkeypatch):
 
 
 def test_design_noise_at_tt_by_hand(designed):
-    # 4kT/R_f = 3.3314e-26, e_n^2 = 2 (8kT/3) / 131.518 uS x (1 + 60.017 / 131.518) = 2.4474e-16, and
-    # 1/R_f^2 + (2 pi 5e4 x 6.8177 pF)^2 = 8.6265e-12, with C_s, C_f and the pair at `in`:
+    # 4kT/R_f = 3.3314e-26, e_n^2 = 2 (8kT/3) / 131.513 uS x (1 + 60.044 / 131.513) = 2.4478e-16, and
+    # 1/R_f^2 + (2 pi 5e4 x 6.8174 pF)^2 = 8.6260e-12, with C_s, C_f and the pair at `in`:
     # 3.5425e-26 A^2/Hz.
     tt = designed["corners"]["tt"]
     assert tt["rf_ohm"] * 1e-3 == pytest.approx(497.585, abs=1e-3)
-    assert (tt["cf_f"] * 1e12, designed["cin_f"] * 1e12) == pytest.approx((1.0302, 0.7875), abs=1e-4)
+    assert (tt["cf_f"] * 1e12, designed["cin_f"] * 1e12) == pytest.approx((1.0302, 0.7872), abs=1e-4)
     assert tt["en_v"] * 1e9 == pytest.approx(15.644, rel=2e-4)
     assert tt["in_a"] * 1e12 == pytest.approx(0.18822, rel=2e-4)
 
@@ -280,7 +280,7 @@ def test_tail_headroom_by_hand(designed):
 
 def test_tail_headroom_widens_until_it_holds(monkeypatch):
     # With ss_cold alone the loop stops at the first pair width and M5 that hold there, and says no
-    # shortfall. Each knob just short of that fails there.
+    # shortfall. M5 a step narrower fails there.
     monkeypatch.setattr(procedure, "COLD_CORNERS", ("ss_cold",))
     design = procedure.design(_fits(procedure.FIT_CORNERS), *DEFAULT)
     assert design["headroom"]["ss_cold"]["headroom_v"] >= 0
@@ -289,7 +289,8 @@ def test_tail_headroom_widens_until_it_holds(monkeypatch):
     pair_fit = {c: fits[procedure.PAIR][c][1.0] for c in procedure.FIT_CORNERS}
     source_fit = {c: fits[procedure.PMOS][c][2.0] for c in procedure.FIT_CORNERS}
     m1, m5 = design["sizes"]["M1"], design["sizes"]["M5"]
-    narrower = dict(m5, m=m5["m"] - 1, w_um=(m5["m"] - 1) * m5["w_finger_um"])
+    fewer = m5["m"] - procedure.SOURCE_STEP
+    narrower = dict(m5, m=fewer, w_um=fewer * m5["w_finger_um"])
     short = procedure.tail_headroom(pair_fit, source_fit, m1, narrower, 12e-6, 0.9, "ss_cold")
     assert short["headroom_v"] < 0
 
@@ -299,3 +300,18 @@ def test_tail_headroom_short_everywhere_says_where(designed):
     assert designed["sizes"]["M5"]["m"] == procedure.SOURCE_WIDEN_MAX * designed["m5_base_fingers"]
     assert designed["headroom"]["sf_cold"]["headroom_v"] < 0
     assert "nothing down to L 1 um holds at sf_cold" in designed["steps"][0]
+
+
+def test_bias_column_at_one_finger_width_by_hand(designed):
+    # M7 at M5's 8.74 um: 8 x 129.75 / 12 = 86.5 fingers, so 88, I6 = 88 / 8 x 12 = 132 uA, +1.73 %
+    m5, m7, m8 = (designed["sizes"][name] for name in ("M5", "M7", "M8"))
+    assert m5["w_finger_um"] == m7["w_finger_um"] == m8["w_finger_um"] == 8.74
+    assert (m5["m"], m7["m"]) == (8, 88)
+    assert designed["i6_a"] * 1e6 == pytest.approx(132.0, abs=1e-9)
+    assert designed["bias_ratio_error"] * 100 == pytest.approx(1.733, abs=0.001)
+
+
+def test_finger_counts_the_rows_draw(designed):
+    sizes = designed["sizes"]
+    assert sizes["M1"]["m"] % 8 == 0 and sizes["M3"]["m"] % 4 == 0 and sizes["M5"]["m"] % 4 == 0
+    assert sizes["M6"]["m"] % 2 == 0 and sizes["M7"]["m"] % 2 == 0

@@ -63,8 +63,8 @@ def test_fitted_p2_against_pz(sized, pz):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: ngspice's .pz of the op-amp stops with one zero, in the left "
-                   "half-plane, so there is no z to compare")
+                   reason="listed miss: .pz has two right-half-plane zeros close together, which a "
+                   "one-zero model lumps, so the fitted z reads under the first")
 def test_fitted_z_against_pz(sized, pz):
     assert pz["z_hz"] is not None
     assert sized["json"]["ngspice"]["tt"]["measured"]["z_hz"] == pytest.approx(pz["z_hz"], rel=0.05)

@@ -9,7 +9,7 @@ import json
 import math
 from pathlib import Path
 
-PRIMS = ("diffpair", "mirror", "capmim", "resarray", "guardring")
+PRIMS = ("diffpair", "mirror", "row", "capmim", "resarray", "guardring")
 DUMMY_KINDS = ("mos", "poly", "mim")
 RING_KINDS = ("ntap", "ptap")
 

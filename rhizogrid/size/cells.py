@@ -1,9 +1,10 @@
 """The schematic netlists that `size` writes, ota, tia_fb and tia, one subcircuit each. Every device
 is written as the layout will draw it: a transistor as one nf=1 instance a finger, so that each finger
-draws its own mismatch in ngspice, C_c and C_f as square cap_mim_m3_1 units, and R_f as equal
-res_xhigh_po segments in series.
+draws its own mismatch in ngspice, with the junction areas and perimeters of its row, C_c and C_f as
+square cap_mim_m3_1 units, and R_f as equal res_xhigh_po segments in series.
 """
 from rhizogrid import kit
+from rhizogrid.layout import opamp
 
 # tia's fb and out are joined one level up, so that the loop bench can break the loop on the TIA as
 # drawn.
@@ -45,16 +46,21 @@ def ota(design, command, fold=False):
     lines.insert(2, f"* I_bias = {design['ibias_a'] * 1e6:g} uA")
 
     # transistors
+    junctions = opamp.junctions(design["sizes"], design["cc_units"], design["mim_unit_um"])
     for name, device in design["sizes"].items():
         model = kit.PREFIX + device["device"]
         size = f"W={_number(device['w_finger_um'])} L={_number(device['l_um'])} nf=1"
+        areas = [" ".join(f"{key}={value:.6g}" for key, value in zip(("ad", "as", "pd", "ps"), values))
+                 for values in junctions[name]]
         # Folded to one instance of m fingers for ngspice's pole-zero search, which stalls on the many
         # equal poles of separate fingers. The written cell is never folded.
         if fold:
-            lines.append(f"X{name} {NETS[name]} {model} {size} m={device['m']}")
+            if len(set(areas)) != 1:
+                raise ValueError(f"{name}'s fingers differ in junction area, so they cannot be folded")
+            lines.append(f"X{name} {NETS[name]} {model} {size} {areas[0]} m={device['m']}")
             continue
         for k in range(device["m"]):
-            lines.append(f"{finger(name, k)} {NETS[name]} {model} {size}")
+            lines.append(f"{finger(name, k)} {NETS[name]} {model} {size} {areas[k]}")
 
     # C_c, top plate on d2
     lines += _mim("Cc", "d2", "out", design["cc_units"], design["mim_unit_um"], fold)

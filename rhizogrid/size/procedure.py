@@ -78,6 +78,15 @@ RF_SEGMENTS = 8
 MIM_UNIT_UM = 10.0
 MAX_CF_UNITS = 40
 
+# Finger counts the rows can draw. A row's units are two fingers that start and end on a source, a
+# common-centroid 1:1 mirror needs an even count of units a side, and the bias column's M8 and M5 are
+# equal, so each of them an even count of units too. The pair takes blocks of ABBABAAB, which give
+# both gates' strips the same length.
+PAIR_STEP = 8
+MIRROR_STEP = 4
+SOURCE_STEP = 4
+ROW_STEP = 2
+
 # limits
 FINGER_MAX_UM = 10.0        # short layout rows
 MAX_PASSES = 50
@@ -107,16 +116,15 @@ def snap_up(v_um):
     return math.ceil(round(v_um / grid_um, 6)) * grid_um
 
 
-def fingers(w_um, even=False):
-    """(m, w per finger): the fewest fingers no wider than FINGER_MAX_UM."""
+def fingers(w_um, step):
+    """(m, w per finger): the fewest fingers no wider than FINGER_MAX_UM, m a multiple of step."""
     m = max(1, math.ceil(round(w_um / FINGER_MAX_UM, 9)))
-    if even and m % 2:
-        m += 1
+    m = step * math.ceil(m / step)
     return m, snap_up(w_um / m)
 
 
-def _device(name, l_um, w_um, even=False):
-    m, w_finger = fingers(w_um, even)
+def _device(name, l_um, w_um, step):
+    m, w_finger = fingers(w_um, step)
     return {"device": name, "l_um": l_um, "m": m, "w_finger_um": w_finger, "w_um": m * w_finger}
 
 
@@ -148,19 +156,20 @@ def _pair(pair_fit, mirror_fit, l_um, l_mirror_um):
     k1, k3 = pair_fit["tt"].k, mirror_fit["tt"].k
     sigma = OFFSET_3SIGMA_V / 3
     w1 = 2 * (a1 ** 2 / l_um + a3 ** 2 * k3 * l_um / (k1 * l_mirror_um ** 2)) / sigma ** 2
-    return _device(PAIR, l_um, w1, even=True)
+    return _device(PAIR, l_um, w1, PAIR_STEP)
 
 
 def _step1_pair(fits, ibias, vb, l_mirror_um):
     """Step 1: the pair's L and W and M5's width for the tail's headroom at the cold corners.
 
-    The longest L is tried first, the pair widened past its offset budget and M5 a finger at a time,
+    The longest L is tried first, the pair widened past its offset budget and M5 a step at a time,
     each up to its limit. Where nothing down to PAIR_L_MIN_UM holds at every cold corner, the shortest L
     is kept with both at their limits, and the step says which corner falls short and by how much.
     """
     source_fit = {c: fits[PMOS][c][L_SOURCE_UM] for c in FIT_CORNERS}
     mirror_fit = {c: fits[NMOS][c][l_mirror_um] for c in LOOP_CORNERS}
-    base5 = _device(PMOS, L_SOURCE_UM, eq.w_over_l(ibias, source_fit["tt"].k, SOURCE_VOV_V) * L_SOURCE_UM)
+    base5 = _device(PMOS, L_SOURCE_UM, eq.w_over_l(ibias, source_fit["tt"].k, SOURCE_VOV_V) * L_SOURCE_UM,
+                    SOURCE_STEP)
     lengths = sorted((l for l in fits[PAIR]["tt"] if l >= PAIR_L_MIN_UM), reverse=True)
     if not lengths:
         raise DesignError(f"the fit of {PAIR} has no L of {PAIR_L_MIN_UM:g} um or more")
@@ -168,8 +177,8 @@ def _step1_pair(fits, ibias, vb, l_mirror_um):
         pair_fit = {c: fits[PAIR][c][l_um] for c in FIT_CORNERS}
         budget = _pair(pair_fit, mirror_fit, l_um, l_mirror_um)
         for widen in PAIR_WIDEN:
-            m1 = _device(PAIR, l_um, widen * budget["w_um"], even=True)
-            for m in range(base5["m"], SOURCE_WIDEN_MAX * base5["m"] + 1):
+            m1 = _device(PAIR, l_um, widen * budget["w_um"], PAIR_STEP)
+            for m in range(base5["m"], SOURCE_WIDEN_MAX * base5["m"] + 1, SOURCE_STEP):
                 m5 = dict(base5, m=m, w_um=m * base5["w_finger_um"])
                 headroom = {c: tail_headroom(pair_fit, source_fit, m1, m5, ibias, vb, c)
                             for c in COLD_CORNERS}
@@ -227,7 +236,7 @@ def _step3_compensation(gm1, cl, gbw):
 
 def _step4_mirror_and_sources(fit, l_um, id1, m5, base_fingers):
     """Step 4: the mirror at its overdrive at tt; M5 from step 1 and M8 equal to it."""
-    m3 = _device(NMOS, l_um, eq.w_over_l(id1, fit.mirror["tt"].k, MIRROR_VOV_V) * l_um, even=False)
+    m3 = _device(NMOS, l_um, eq.w_over_l(id1, fit.mirror["tt"].k, MIRROR_VOV_V) * l_um, MIRROR_STEP)
     wl3 = _w_over_l(m3)
     vov3 = {c: eq.overdrive(id1, fit.mirror[c].k, wl3) for c in LOOP_CORNERS}
     widened = (f", widened from {base_fingers} fingers for the tail's headroom" if m5["m"] > base_fingers
@@ -260,13 +269,18 @@ def _step5_second_stage(fit, gm1, cc, cl, vov3, m5, i5):
     vov6_tt = fit.mirror["tt"].vt + vov3["tt"] - fit.second["tt"].vt
     if vov6_tt <= 0:
         raise DesignError("the balance condition leaves M6 no overdrive")
-    i6 = math.ceil(round(_m6_current(fit, gm1, cc, cl, vov6_tt) / 1e-6, 9)) * 1e-6
-    m6 = _device(NMOS, L6_UM, eq.w_over_l(i6, fit.second["tt"].k, vov6_tt) * L6_UM)
+    need = _m6_current(fit, gm1, cc, cl, vov6_tt)
 
-    # M7 on M5's gate
-    m7 = _device(PMOS, L_SOURCE_UM, _w_over_l(m5) * i6 / i5 * L_SOURCE_UM)
-    return i6, m6, m7, (f"M6: I6 = {i6 * 1e6:.0f} uA for p2 >= {P2_OVER_GB:g} GB and z >= "
-                        f"{Z_OVER_GB:g} GB; M7 from (W/L)5 I6 / I5")
+    # M7 in the bias column at M5's finger width, the next even count up, which then sets I6
+    count = ROW_STEP * math.ceil(round(m5["m"] * need / i5 / ROW_STEP, 9))
+    m7 = dict(m5, m=count, w_um=count * m5["w_finger_um"])
+    i6 = i5 * count / m5["m"]
+    m6 = _device(NMOS, L6_UM, eq.w_over_l(i6, fit.second["tt"].k, vov6_tt) * L6_UM, ROW_STEP)
+    ratio_error = i6 / need - 1
+    return i6, m6, m7, ratio_error, (
+        f"M6: I6 = {i6 * 1e6:.1f} uA for p2 >= {P2_OVER_GB:g} GB and z >= {Z_OVER_GB:g} GB, which need "
+        f"{need * 1e6:.1f} uA; M7 at {count} fingers of M5's width, so the bias column's ratio is "
+        f"{ratio_error * 100:+.2f} % from the need")
 
 
 def _predict(fit, sizes, ibias, i6, gm1, vov1, vov3, cc, gb, cl, vdd):
@@ -384,7 +398,7 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
     i5 = ibias
     unit, slow, n_cc, cc, gb, step3 = _step3_compensation(gm1, cl, gbw)
     m3, vov3, step4 = _step4_mirror_and_sources(fit, l_mirror, ibias / 2, m5, base_fingers)
-    i6, m6, m7, step5 = _step5_second_stage(fit, gm1, cc, cl, vov3, m5, i5)
+    i6, m6, m7, ratio_error, step5 = _step5_second_stage(fit, gm1, cc, cl, vov3, m5, i5)
     sizes = {"M1": m1, "M2": dict(m1), "M3": m3, "M4": dict(m3), "M5": m5, "M6": m6, "M7": m7,
              "M8": dict(m5)}
 
@@ -402,7 +416,7 @@ def design(fits, rf, cs, vb, cl, gbw, vdd=corners.VDD_V):
             "rf_segments": RF_SEGMENTS, "rf_w_um": RF_WIDTH_UM, "rf_l_um": l_segment,
             "c1_f": c1, "c2_f": cl, "cin_f": cin, "corners": predicted,
             "headroom": headroom, "pair_inversion": level, "offset_area_um2": budget["w_um"] * budget["l_um"],
-            "m5_base_fingers": base_fingers,
+            "m5_base_fingers": base_fingers, "bias_ratio_error": ratio_error,
             "steps": [step1, step2, step3, step4, step5, step6, step7],
             "worst": {"gbw": slow, "noise": noisy,
                       "icmr_top": pick({c: predicted[c]["icmr_top_v"] for c in CORNERS}, min),

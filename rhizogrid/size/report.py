@@ -37,7 +37,7 @@ def passive_lines(design):
     tt = design["corners"]["tt"]
     unit = design["mim_unit_um"]
     return [f"I_bias = {design['ibias_a'] * 1e6:g} uA (sunk from ibias; I5 = {design['i5_a'] * 1e6:g} uA, "
-            f"I6 = {design['i6_a'] * 1e6:g} uA)",
+            f"I6 = {design['i6_a'] * 1e6:.1f} uA)",
             f"C_c = {design['cc_units']} x cap_mim_m3_1 {unit:g} x {unit:g} um = {tt['cc_f'] * 1e12:.3f} pF "
             "at tt",
             f"C_f = {design['cf_units']} x cap_mim_m3_1 {unit:g} x {unit:g} um = {tt['cf_f'] * 1e12:.3f} pF "
@@ -56,7 +56,7 @@ def passive_rows(design):
     return [("element", "made of", "value at tt"),
             ("I_bias", "sunk from ibias", f"{design['ibias_a'] * 1e6:g} uA"),
             ("I5", "M5, the tail", f"{design['i5_a'] * 1e6:g} uA"),
-            ("I6", "M6 and M7", f"{design['i6_a'] * 1e6:g} uA"),
+            ("I6", "M6 and M7", f"{design['i6_a'] * 1e6:.1f} uA"),
             ("C_c", f"{design['cc_units']} x {mim}", f"{tt['cc_f'] * 1e12:.3f} pF"),
             ("C_f", f"{design['cf_units']} x {mim}", f"{tt['cf_f'] * 1e12:.3f} pF"),
             ("R_f", f"{design['rf_segments']} x res_xhigh_po w {design['rf_w_um']:g} l "
@@ -106,8 +106,10 @@ def procedure_steps(design):
         f"{mirror['l_um']:g} um, and the sources M5/M8 at {procedure.SOURCE_VOV_V:g} V with L = "
         f"{source['l_um']:g} um (overdrives at tt), M5 then widened from {design['m5_base_fingers']} to "
         f"{source['m']} fingers as step 1 asks. M8 equals M5, so I5 = I_bias.",
-        f"M6 carries I6 = {design['i6_a'] * 1e6:.0f} uA, for p2 >= {procedure.P2_OVER_GB:g} GB and "
-        f"z >= {procedure.Z_OVER_GB:g} GB at every corner. M7 takes (W/L)7 = (W/L)5 I6 / I5.",
+        f"M6 carries I6 = {design['i6_a'] * 1e6:.1f} uA, for p2 >= {procedure.P2_OVER_GB:g} GB and "
+        f"z >= {procedure.Z_OVER_GB:g} GB at every corner. M7 is drawn in the bias column beside M5 and M8, "
+        f"at their finger width, so I6 / I5 is a count of fingers: {sizes['M7']['m']} against "
+        f"{source['m']}, {design['bias_ratio_error'] * 100:+.2f} % from the current that p2 and z need.",
         f"C_f is {design['cf_units']} units, for a loop margin of {procedure.LOOP_PM_DEG:g} deg or more "
         f"with C_s = {given['cs_f'] * 1e12:g} pF at the three corners and at {procedure.HOT_CORNER}. The "
         f"margin is least at {loop} ({predicted[loop]['loop_pm_deg']:.1f} deg), where R_f(T) is least, "

@@ -1,4 +1,5 @@
-"""One row of MOS fingers on a shared diffusion: the matched devices of a pair or a mirror.
+"""One row of MOS fingers on a shared diffusion: the matched devices of a pair or a mirror, or the
+fingers of one device (`rhizogrid prim row`).
 
 Matched devices share one row, so that they see the same oxide and implant gradients, and dummy
 fingers at both ends take the stress and etch effects that shift V_t and mobility at a row's ends.
@@ -15,6 +16,7 @@ from . import ring
 from .shapes import pin, rect
 
 BAR_SIDES = ["bottom", "top"]
+PORTS = ["d", "g", "s", "b"]          # subcircuit order of the one-device row
 
 
 @dataclass
@@ -95,8 +97,36 @@ def _bar_y(spec, gap, side):
     return (geometry["bar"][0] + geometry["bar"][1]) // 2
 
 
+def spec(params):
+    """One device of nf fingers in one unit, from the parameters that `rhizogrid prim row` checks."""
+    row = RowSpec(name=params["name"], device=params["device"], w=R.snap(float(params["w"]) * 1000),
+                  l=R.snap(float(params["l"]) * 1000), nf=params["nf"], pattern="A",
+                  dummies=params["dummies"], groups={"A": Group(gate="g", drain="d", bar="top")},
+                  ports=list(PORTS), ring=params.get("ring"))
+    # a guard ring on a net of its own is the last port
+    if row.ring and row.guard_net not in row.ports:
+        row.ports.append(row.guard_net)
+    return row
+
+
+def build_views(params, out_dir, command=None):
+    # imported here, since emit imports this module
+    from .emit import emit
+    return emit(spec(params), "row", params, out_dir, command)
+
+
+def check_device(device, l):
+    """Raise ValueError unless a unit of device with gate length l (nm) has a template to draw."""
+    if device not in DEVICES:
+        raise ValueError(f"{device} has no MOS template; templates exist for {', '.join(DEVICES)}")
+    if DEVICES[device][2] == "lvtn" and l < R.LVTN_GATE_L:
+        raise ValueError(f"L {l / 1000:g} um of {device} is under the least lvtn gate, "
+                         f"{R.LVTN_GATE_L / 1000:g} um (poly.1b)")
+
+
 def build(spec):
     """Draw the row; returns (design, devices as SPICE-ready tuples, promises)."""
+    check_device(spec.device, spec.l)
     if spec.nf % 2:
         raise ValueError(f"nf = {spec.nf}: a unit must start and end on a source, so nf is even")
     pitch = spec.l + R.SD
@@ -104,7 +134,7 @@ def build(spec):
     column_nets = _column_nets(spec, units, column_count)
 
     # met2 buses, centred on diffusion
-    bus_nets = list(dict.fromkeys(column_nets))
+    bus_nets = _bus_order(spec, column_nets)
     y0 = R.snap(spec.w / 2 - (len(bus_nets) - 1) * R.M2_TRACK_PITCH / 2)
     tracks = grids.bus_tracks(y0, len(bus_nets))
     li_bottom, li_top = mos_column_span(spec.w)
@@ -122,7 +152,56 @@ def build(spec):
     rings = [ring.around(design, "ntap" if DEVICES[spec.device][1] else "ptap", spec.body)]
     if spec.ring:
         rings.append(ring.guard_around(design, spec.ring, spec.guard_net))
+        if spec.guard_net == spec.body:
+            _strap(design, *rings)
     return design, _devices(spec, units, column_nets), dict(dummies=dummies, rings=rings)
+
+
+def _strap(design, body, guard):
+    """met1 from the body ring's top strip up to the guard ring's, which is on the same net."""
+    # The two rings meet only through the substrate while both pins are labelled b, so a strap joins
+    # them in metal, where the extraction and the promises rule follow the net.
+    bx0, _, bx1, by1 = (round(v * 1000) for v in body["box_um"])
+    gy1 = round(guard["box_um"][3] * 1000)
+    x = R.snap((bx0 + bx1) / 2)
+    rect(design, x - R.M1_COL // 2, by1 - R.TAP_W, x + R.M1_COL // 2, gy1, "met1")
+
+
+def _bus_order(spec, column_nets):
+    """The met2 buses bottom to top: the source between the drains whose gate bars lie below and
+    those whose bars lie above."""
+    # A pair's two drains then each run beside the source, and beside their own gate's bar, so
+    # that both sides see the same wiring capacitance. With the drains on one side of the source, the
+    # inner one took 40 % more coupling to it.
+    nets = list(dict.fromkeys(column_nets))
+    below = {group.drain for group in spec.groups.values() if group.bar == "bottom"}
+    return ([net for net in nets if net in below][::-1] + [spec.source]
+            + [net for net in nets if net not in below and net != spec.source])
+
+
+def diffusions(spec):
+    """{letter: [(ad, as, pd, ps) of each finger, left to right]}, um2 and um, as the row draws them.
+
+    A source/drain region is SD wide and W tall, and the fingers on its two sides share it equally.
+    Its perimeter takes the gate edges in, as the kit's models (permod = 1) and Magic's extraction
+    count it.
+    """
+    units, column_count = _units(spec)
+    nets = _column_nets(spec, units, column_count)
+    sharing = [2] * (column_count + 1)
+    sharing[0] = sharing[-1] = 1
+    w, sd = spec.w / 1000, R.SD / 1000
+    out = {}
+    for letter, start, fingers in units:
+        if letter is None:
+            continue
+        for k in range(fingers):
+            left, right = start + k, start + k + 1
+            drain, source = (right, left) if nets[left] == spec.source else (left, right)
+            terms = [(w * sd / sharing[column], 2 * (w + sd) / sharing[column]) for column in (drain, source)]
+            (ad, pd), (as_, ps) = terms
+            out.setdefault(letter, []).append((ad, as_, pd, ps))
+    return out
 
 
 def _place_units(design, spec, units, pitch, gap):

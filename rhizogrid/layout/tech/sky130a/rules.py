@@ -104,8 +104,9 @@ RPO_DIFF_SPACE = 480     # poly.9 (Magic): resistor poly to diffusion or tap
 IMPLANT_ENC = 125        # psd.5a / nsd.5a: implant enclosure of diff or tap
 IMPLANT_W = 380          # nsd.1 / psd.1: min implant width
 IMPLANT_SPACE = 380      # nsd.2 / psd.2: min implant spacing
-LVTN_ENC_GATE = 180      # lvtn.4b: lvtn enclosure of the pfet_01v8_lvt gate
+LVTN_ENC_GATE = 180      # lvtn.4b: lvtn enclosure of an lvt gate
 LVTN_W = 380             # lvtn.1a: min lvtn width
+LVTN_GATE_L = 350        # poly.1b: min lvtn gate width (the nfet_01v8_lvt bins start at 0.15 um)
 
 # --- derived pitches of this library (chosen, not kit rules)
 SD = 290                 # source/drain region between gates: licon + 2 x 60 (licon.11 asks 55)

@@ -13,6 +13,7 @@ from . import rules as R
 DEVICES = {
     # (implant, in N-well, Vt layer)
     "nfet_01v8": ("nsdm", False, None),
+    "nfet_01v8_lvt": ("nsdm", False, "lvtn"),
     "pfet_01v8": ("psdm", True, None),
     "pfet_01v8_lvt": ("psdm", True, "lvtn"),
 }

@@ -24,15 +24,19 @@ V_SG leaves the tail M5 room at 1.62 V and -40 C.
 
 | device | role | model | W per finger, um | L, um | fingers |
 |---|---|---|---:|---:|---:|
-| M1, M2 | input pair | pfet_01v8_lvt | 9.46 | 1 | 30 |
-| M3, M4 | first-stage mirror load | nfet_01v8_lvt | 5.495 | 4 | 1 |
+| M1, M2 | input pair | pfet_01v8_lvt | 8.865 | 1 | 32 |
+| M3, M4 | first-stage mirror load | nfet_01v8_lvt | 1.375 | 4 | 4 |
 | M5 | tail current source | pfet_01v8 | 8.74 | 2 | 8 |
-| M6 | second stage | nfet_01v8_lvt | 9.095 | 1 | 5 |
-| M7 | second-stage load | pfet_01v8 | 9.97 | 2 | 76 |
+| M6 | second stage | nfet_01v8_lvt | 7.705 | 1 | 6 |
+| M7 | second-stage load | pfet_01v8 | 8.74 | 2 | 88 |
 | M8 | bias diode | pfet_01v8 | 8.74 | 2 | 8 |
 | C_c | Miller capacitor | cap_mim_m3_1 | 10 x 10 unit | | 9 units |
 | R_f | feedback resistor | res_xhigh_po_0p69 | 0.69 x 19.815 segment | | 8 segments |
 | C_f | feedback capacitor | cap_mim_m3_1 | 10 x 10 unit | | 5 units |
+
+Each finger is written with the junction areas and perimeters of the row that draws it. The finger
+counts are those the rows can draw, and M5, M7 and M8 share one finger width, so that M7's current is
+a count of fingers (*The op-amp's device rows*).
 
 The cells, each a subcircuit in cells/:
 
@@ -53,6 +57,11 @@ The cells, each a subcircuit in cells/:
 The fb pin exists so that the loop bench can break the loop between `out` and tia_fb inside the cell
 as drawn. Every other bench joins fb to `out`.
 
+The op-amp's devices are drawn in five groups, each a primitive with its own subcircuit taken from
+cells/ota.spice: ota_pair (M1, M2), ota_mirror (M3, M4), ota_m6, ota_bias (M8, M5 and M7 in one row)
+and ota_cc. Each passes drc, lvs and pex in signoff/tia.toml. They are not yet placed and routed as one
+op-amp.
+
 Every row of the specification is met on the schematics at tt, ss_hot and ff_cold (*Benches on the
 schematic*), and at the 87 crossings of process, temperature, supply and passives where Z_t also
 holds, which signoff/tia.toml adds as corners (*Crossings on the schematic*). At the other 45 crossings
@@ -68,8 +77,7 @@ On a fresh machine, from the clone's root, two commands:
     make test
 
 `make tia` is the main job. It writes every layout and netlist that exists into build/. Today that is
-the op-amp's input pair and its mirror, drawn as guessed before the sizing. They will be redrawn to
-the sizing with the op-amp's layout. The first time, it makes the project's venv in .venv (Python 3.11,
+the op-amp's five device groups, drawn from cells/ota.spice by `rhizogrid groups`. The first time, it makes the project's venv in .venv (Python 3.11,
 then `pip install -e ".[test]"` from the registry). Later runs reuse it, and a changed pyproject.toml
 installs again. Nothing needs to be activated.
 
@@ -94,7 +102,8 @@ or uS, or with `abs=0`.
 |---|---|---|---|
 | device fit | `make fit` | the PDK's models | build/fit/DEVICE.json and .png, doc/fit.md |
 | sizing | `make size` | build/fit (fitted first when missing) | cells/*.spice, doc/sizing.md, build/size/tia.json |
-| primitives | `make tia`, `make prims` | the command lines in the Makefile | build/prims, build/sweep (GDS, netlist, promise file) |
+| the op-amp's device groups | `make tia` | cells/ota.spice | build/prims (GDS, each group's subcircuit, promise file) |
+| primitive variants | `make prims` | the command lines in the Makefile | build/sweep (GDS, netlist, promise file) |
 | promises rule | `make check` | build/prims, build/sweep | a line a promise |
 | sign-off | `make signoff` | signoff/tia.toml, cells/, benches/, build/ | build/signoff/ |
 | offset over mismatch | `make mc [N=200] [CORNERS=tt]` | the offset bench | build/mc, doc/offset_mismatch.md |
@@ -206,20 +215,31 @@ on metal in the top cell, where Magic's extraction finds the port names.
 |---|---|---|
 | common-centroid pair | `rhizogrid prim diffpair --device D --w W --l L --nf NF --pattern ABBA --dummies N` | da db ga gb s b |
 | interdigitated mirror | `rhizogrid prim mirror --device D --w W --l L --nf NF --ratio 1:2 --dummies N` | din dout s b |
+| one device's fingers in a row | `rhizogrid prim row --device D --w W --l L --nf NF --dummies N` | d g s b |
 | MiM capacitor array | `rhizogrid prim capmim --unit 10x10 --groups 1,4 --dummies N` | top1 bot1 top2 bot2 ... tie |
 | poly resistor array | `rhizogrid prim resarray --r 500k --w 0.69 --segments 8 --dummies N` | a b sub |
 | guard ring | `rhizogrid prim guardring --kind ptap\|ntap --box X0,Y0,X1,Y1 [--width 0.29]` | sub (ptap) or well (ntap) |
 
 Each command writes NAME.gds, NAME.spice and NAME.json (its parameters, ports and promised dummies and
-rings). W and L are in um per finger. nf is even, so that each unit starts and ends on a source and
-neighbours share diffusion. `--dummies N` puts N dummy fingers, units or segments at each end (rings of
+rings). The MOS primitives draw nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. Another device of
+the kit, such as pfet_01v8_hvt, is refused with exit 2, and an lvt gate must be 0.35 um long or more
+(poly.1b), though the nfet_01v8_lvt models start at 0.15 um. W and L are in um per finger. nf is
+even, so that each unit starts and ends on a source and neighbours share diffusion. For `prim row`, nf
+is the device's whole finger count. `--dummies N` puts N dummy fingers, units or segments at each end (rings of
 units for capmim), tied off to s, `tie` or `sub`. capmim places its groups on a common centroid, or as
 `--pattern ".B./BAB/.B."` gives them, checked. The MiM unit may be 2 to 30 um a side. resarray makes
 each segment as long as the PDK's card asks at tt, and its width is one of 0.35, 0.69, 1.41, 2.85 and
 5.73 um. The MOS rows, capmim and resarray take `--ring ptap|ntap` for a guard ring around all they
 draw. A ptap ring around an NMOS row or a resistor array is on its substrate net (b, sub), because two
-nets on one substrate would be shorted. Any other ring is a port of its own, placed last.
+nets on one substrate would be shorted, and a row joins it to its body ring in met1. Any other ring
+is a port of its own, placed last.
 *Passive primitives* gives each passive variant's area, wiring capacitance and value error.
+
+`rhizogrid groups cells/ota.spice [--only pair|mirror|m6|bias|cc] [--out build/prims]` draws the
+op-amp's device groups with these primitives. It reads the finger counts, widths and lengths from the
+netlist, chooses each row's pattern, and writes each group's subcircuit from the netlist's own lines,
+with every terminal on the primitive's port. A netlist it cannot draw is refused with the reason and
+no file (*The op-amp's device rows*).
 
 `rhizogrid check promises GDS JSON` is the promises rule, and `make check` runs it on every primitive
 built. It finds in the GDS every ring and dummy that NAME.json promises. A ring must be a closed loop
@@ -239,6 +259,7 @@ spacing and matching are signoff's.
 | *Square-law fit of the TIA's devices* | K, V_t and V_A per corner (generated by `make fit`) |
 | *Sizing of the TIA* | the procedure, sizes, predictions against ngspice (generated by `make size`) |
 | *Benches on the schematic* | each bench, the figures of one sign-off run, the second measurements |
+| *The op-amp's device rows* | the five groups as drawn, the sizes the rows take, junction areas and their effect, the pair's symmetry |
 | *Offset over mismatch samples* | the offset's statistics over mismatch (generated by `make mc`) |
 | *Crossings on the schematic* | every bench at 135 crossings (table generated by `make crossings`), the mends, R_f's trim and composite |
 | *Passive primitives* | the MiM and resistor arrays' variants after extraction |

@@ -8,34 +8,34 @@ We size the two-stage Miller op-amp of Fig. 4 of *Cryogenic transimpedance ampli
 
 | device | model | W um | L um | fingers x W um |
 |---|---|---|---|---|
-| M1 | sky130_fd_pr__pfet_01v8_lvt | 283.800 | 1 | 30 x 9.460 |
-| M2 | sky130_fd_pr__pfet_01v8_lvt | 283.800 | 1 | 30 x 9.460 |
-| M3 | sky130_fd_pr__nfet_01v8_lvt | 5.495 | 4 | 1 x 5.495 |
-| M4 | sky130_fd_pr__nfet_01v8_lvt | 5.495 | 4 | 1 x 5.495 |
+| M1 | sky130_fd_pr__pfet_01v8_lvt | 283.680 | 1 | 32 x 8.865 |
+| M2 | sky130_fd_pr__pfet_01v8_lvt | 283.680 | 1 | 32 x 8.865 |
+| M3 | sky130_fd_pr__nfet_01v8_lvt | 5.500 | 4 | 4 x 1.375 |
+| M4 | sky130_fd_pr__nfet_01v8_lvt | 5.500 | 4 | 4 x 1.375 |
 | M5 | sky130_fd_pr__pfet_01v8 | 69.920 | 2 | 8 x 8.740 |
-| M6 | sky130_fd_pr__nfet_01v8_lvt | 45.475 | 1 | 5 x 9.095 |
-| M7 | sky130_fd_pr__pfet_01v8 | 757.720 | 2 | 76 x 9.970 |
+| M6 | sky130_fd_pr__nfet_01v8_lvt | 46.230 | 1 | 6 x 7.705 |
+| M7 | sky130_fd_pr__pfet_01v8 | 769.120 | 2 | 88 x 8.740 |
 | M8 | sky130_fd_pr__pfet_01v8 | 69.920 | 2 | 8 x 8.740 |
 
 | element | made of | value at tt |
 |---|---|---|
 | I_bias | sunk from ibias | 12 uA |
 | I5 | M5, the tail | 12 uA |
-| I6 | M6 and M7 | 130 uA |
+| I6 | M6 and M7 | 132.0 uA |
 | C_c | 9 x cap_mim_m3_1 10 x 10 um | 1.854 pF |
 | C_f | 5 x cap_mim_m3_1 10 x 10 um | 1.030 pF |
 | R_f | 8 x res_xhigh_po w 0.69 l 19.815 um | 497.6 kOhm at 27 C |
-| C1 | M6's gate | 252 fF |
+| C1 | M6's gate | 257 fF |
 | C2 | the load | 2 pF |
-| C_in | the pair, at in | 788 fF |
+| C_in | the pair, at in | 787 fF |
 
 ## Procedure
 
 1. The pair M1/M2 is at L = 1 um with W L = 284 um2 a side, 2 times the 142 um2 that 4 mV of offset at 3 sigma needs, and M5 has 8 fingers, so that the pair's V_SG leaves the tail its V_dsat at 1.62 V and -40 C with slow PMOS. It holds at ss_cold (9 mV to spare). It falls short at sf_cold by 45 mV, where no L down to 1 um, with the pair up to 2 times and M5 up to 2 times wider, leaves room for both, so M5 can leave saturation there.
-2. I_bias = I5 = 12 uA at every corner puts the pair in weak inversion (inversion coefficient 0.11 at tt, 0.09 at ss and 0.14 at ff), so gm1 comes from the EKV interpolation with n = 1.6: 132 uS at tt, 101 uS at ss and 167 uS at ff.
+2. I_bias = I5 = 12 uA at every corner puts the pair in weak inversion (inversion coefficient 0.11 at tt, 0.09 at ss and 0.14 at ff), so gm1 comes from the EKV interpolation with n = 1.6: 132 uS at tt, 101 uS at ss and 166 uS at ff.
 3. C_c is 9 units of 10 x 10 um, for a GBW of 1.5 x 5 MHz at ss, the slowest corner.
 4. The mirror M3/M4 is set at 0.2 V of overdrive with L = 4 um, and the sources M5/M8 at 0.15 V with L = 2 um (overdrives at tt), M5 then widened from 4 to 8 fingers as step 1 asks. M8 equals M5, so I5 = I_bias.
-5. M6 carries I6 = 130 uA, for p2 >= 3 GB and z >= 12 GB at every corner. M7 takes (W/L)7 = (W/L)5 I6 / I5.
+5. M6 carries I6 = 132.0 uA, for p2 >= 3 GB and z >= 12 GB at every corner. M7 is drawn in the bias column beside M5 and M8, at their finger width, so I6 / I5 is a count of fingers: 88 against 8, +1.73 % from the current that p2 and z need.
 6. C_f is 5 units, for a loop margin of 65 deg or more with C_s = 5 pF at the three corners and at ff_hot. The margin is least at ff_hot (70.9 deg), where R_f(T) is least, which moves the feedback zero 1/(2 pi R_f C_f) up, and C_c is least, which speeds the op-amp.
 7. The thermal noise at 50 kHz is 0.233 pA/rtHz at ss, the noisiest corner, against a limit of 0.3 pA/rtHz.
 
@@ -46,9 +46,9 @@ The tt corner is at 27 C, ss at 125 C with res and cap high, and ff at -40 C wit
 | corner | ICMR V | R_f kOhm | in pA/rtHz | e_n nV/rtHz | loop PM deg | Z_t kOhm |
 |---|---|---|---|---|---|---|
 | tt | 0.158 to 1.318 | 497.6 | 0.188 | 15.6 | 79.8 | 491.3 |
-| ss | 0.255 to 1.438 | 440.3 | 0.233 | 20.7 | 77.4 | 434.6 |
+| ss | 0.255 to 1.438 | 440.3 | 0.233 | 20.7 | 77.5 | 434.6 |
 | ff | 0.111 to 1.260 | 493.8 | 0.165 | 12.2 | 80.5 | 489.1 |
-| ff_hot | 0.397 to 1.613 | 338.2 | 0.266 | 20.9 | 70.9 | 336.7 |
+| ff_hot | 0.396 to 1.613 | 338.2 | 0.266 | 20.9 | 70.9 | 336.7 |
 
 The worst corners are ss for GBW, ff for the top of the input range, ff for the margin of the op-amp alone, ff_hot for the loop margin and ss for the noise.
 
@@ -67,30 +67,30 @@ The predicted poles are eq. 3 and eq. 4 divided by 2 pi, with z = gm6/C_c, and A
 
 | corner | figure | predicted | ngspice | ratio |
 |---|---|---|---|---|
-| tt | p1, Hz (eq. 3) | 949 | 2.25k | 2.38 |
-| tt | p2, Hz (eq. 4) | 104M | 37.7M | 0.36 |
-| tt | z, Hz (gm6/Cc) | 142M | 99.9M | 0.71 |
-| tt | A0, V/V | 11.9k | 3.89k | 0.33 |
-| tt | UGF, Hz | 11.3M | 8.55M | 0.76 |
-| tt | PM, deg | 79.3 | 72.3 | 0.91 |
-| ss | p1, Hz (eq. 3) | 949 | 1.67k | 1.76 |
-| ss | p2, Hz (eq. 4) | 85M | 30.5M | 0.36 |
-| ss | z, Hz (gm6/Cc) | 101M | 72.2M | 0.72 |
-| ss | A0, V/V | 8.01k | 4.15k | 0.52 |
-| ss | UGF, Hz | 7.59M | 6.78M | 0.89 |
-| ss | PM, deg | 80.6 | 72.1 | 0.89 |
-| ff | p1, Hz (eq. 3) | 945 | 3.01k | 3.19 |
-| ff | p2, Hz (eq. 4) | 124M | 45.8M | 0.37 |
-| ff | z, Hz (gm6/Cc) | 197M | 132M | 0.67 |
-| ff | A0, V/V | 17.3k | 3.67k | 0.21 |
+| tt | p1, Hz (eq. 3) | 948 | 2.31k | 2.43 |
+| tt | p2, Hz (eq. 4) | 105M | 35.2M | 0.33 |
+| tt | z, Hz (gm6/Cc) | 144M | 103M | 0.71 |
+| tt | A0, V/V | 11.9k | 3.8k | 0.32 |
+| tt | UGF, Hz | 11.3M | 8.51M | 0.76 |
+| tt | PM, deg | 79.4 | 71.6 | 0.90 |
+| ss | p1, Hz (eq. 3) | 949 | 1.71k | 1.80 |
+| ss | p2, Hz (eq. 4) | 86.1M | 28.4M | 0.33 |
+| ss | z, Hz (gm6/Cc) | 102M | 73.8M | 0.72 |
+| ss | A0, V/V | 8.01k | 4.05k | 0.51 |
+| ss | UGF, Hz | 7.59M | 6.74M | 0.89 |
+| ss | PM, deg | 80.7 | 71.3 | 0.88 |
+| ff | p1, Hz (eq. 3) | 944 | 3.08k | 3.26 |
+| ff | p2, Hz (eq. 4) | 126M | 43.1M | 0.34 |
+| ff | z, Hz (gm6/Cc) | 200M | 136M | 0.68 |
+| ff | A0, V/V | 17.3k | 3.58k | 0.21 |
 | ff | UGF, Hz | 16.3M | 10.7M | 0.66 |
-| ff | PM, deg | 77.8 | 72.1 | 0.93 |
-| ff_hot | p1, Hz (eq. 3) | 1.25k | 2.38k | 1.89 |
-| ff_hot | p2, Hz (eq. 4) | 84.4M | 31.4M | 0.37 |
-| ff_hot | z, Hz (gm6/Cc) | 134M | 80.5M | 0.60 |
-| ff_hot | A0, V/V | 7.79k | 3.75k | 0.48 |
-| ff_hot | UGF, Hz | 9.73M | 8.6M | 0.88 |
-| ff_hot | PM, deg | 79.3 | 68.6 | 0.87 |
+| ff | PM, deg | 78 | 71.5 | 0.92 |
+| ff_hot | p1, Hz (eq. 3) | 1.25k | 2.44k | 1.95 |
+| ff_hot | p2, Hz (eq. 4) | 85.4M | 30.2M | 0.35 |
+| ff_hot | z, Hz (gm6/Cc) | 136M | 80.8M | 0.60 |
+| ff_hot | A0, V/V | 7.79k | 3.65k | 0.47 |
+| ff_hot | UGF, Hz | 9.73M | 8.57M | 0.88 |
+| ff_hot | PM, deg | 79.4 | 68 | 0.86 |
 
 ## Saturation
 
@@ -98,10 +98,10 @@ The table gives the margin of V_DS over V_DSAT (magnitudes, V) of the first fing
 
 | corner | M1 V | M2 V | M3 V | M4 V | M5 V | M6 V | M7 V | M8 V |
 |---|---|---|---|---|---|---|---|---|
-| tt | +0.608 | +0.614 | +0.450 | +0.444 | +0.424 | +0.770 | +0.798 | +0.999 |
-| ss | +0.502 | +0.512 | +0.393 | +0.384 | +0.501 | +0.731 | +0.778 | +0.836 |
-| ff | +0.669 | +0.671 | +0.484 | +0.483 | +0.387 | +0.799 | +0.813 | +1.107 |
-| ff_hot | +0.370 | +0.383 | +0.353 | +0.340 | +0.674 | +0.734 | +0.779 | +0.814 |
+| tt | +0.592 | +0.613 | +0.460 | +0.438 | +0.424 | +0.769 | +0.798 | +0.999 |
+| ss | +0.481 | +0.511 | +0.407 | +0.377 | +0.501 | +0.730 | +0.778 | +0.836 |
+| ff | +0.657 | +0.670 | +0.492 | +0.478 | +0.387 | +0.798 | +0.813 | +1.107 |
+| ff_hot | +0.358 | +0.382 | +0.363 | +0.338 | +0.674 | +0.733 | +0.779 | +0.814 |
 
 ## Not run here
 
@@ -109,4 +109,4 @@ The loop margin, Z_t and noise above are the model's, because ngspice ran the op
 
 ## Run
 
-This report was written at 2026-12-25 08:27 UTC from source commit 4502e30-dirty, with ngspice-45 and kit sky130A, by `rhizogrid size tia --rf 500k --cs 5p --vb 0.9`. The fits read were build/fit/pfet_01v8_lvt.json (2026-12-25 08:22 UTC), build/fit/nfet_01v8_lvt.json (2026-12-25 08:22 UTC) and build/fit/pfet_01v8.json (2026-12-25 08:22 UTC).
+This report was written at 2026-12-25 10:37 UTC from source commit 3368617-dirty, with ngspice-45 and kit sky130A, by `rhizogrid size tia --rf 500k --cs 5p --vb 0.9`. The fits read were build/fit/pfet_01v8_lvt.json (2026-12-25 08:22 UTC), build/fit/nfet_01v8_lvt.json (2026-12-25 08:22 UTC) and build/fit/pfet_01v8.json (2026-12-25 08:22 UTC).
