@@ -460,7 +460,7 @@ def main(argv=None):
             from rhizogrid.layout import opamp
             try:
                 drawn = opamp.prepare(opamp.read(params["netlist"]), command, params["only"] or None)
-            except opamp.GroupError as exc:
+            except (opamp.GroupError, BackendError) as exc:
                 raise UsageError(str(exc)) from None
         if args.command in ("prim", "groups"):
             from rhizogrid.layout import backend

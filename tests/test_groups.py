@@ -78,17 +78,41 @@ def test_garbled_line(tmp_path):
     assert re.search(r"ota\.spice:\d+:", message)
 
 
-def test_garbled_number(tmp_path):
-    refused(edited(tmp_path, "W=1.5 L=1", "W=1.5x L=1"), "KEY=NUMBER")
+# (text in small.spice, its replacement, what the refusal says); every occurrence is replaced
+EDITS = {
+    "garbled number": ("W=1.5 L=1", "W=1.5x L=1", "KEY=NUMBER"),
+    "line outside the subcircuit": (".ends", ".ends\nXM9_0 a b c d sky130_fd_pr__pfet_01v8 W=1 L=1",
+                                    "outside the subcircuit"),
+    "no end": (".ends", "", "no complete .subckt"),
+    "device in no group": (".ends", "XM9_0 out d2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1\n.ends",
+                           "M9 fits no group"),
+    "folded": ("W=1.5 L=1 nf=1", "W=1.5 L=1 nf=1 m=2", "not one finger"),
+    "fingers numbered with a gap": ("XM6_1 ", "XM6_2 ", "numbered [0, 2]"),
+    "pair sides of another width": ("inp tail tail sky130_fd_pr__pfet_01v8_lvt W=2 ",
+                                    "inp tail tail sky130_fd_pr__pfet_01v8_lvt W=2.5 ",
+                                    "M1 and M2 differ in size"),
+    "pair sources apart": ("d2 inp tail tail", "d2 inp tail2 tail",
+                           "M1's s is on tail and M2's s on tail2"),
+    "mirror gate off the diode": ("d2 d1 vss vss", "d2 d2 vss vss", "M3's g is on d1 and M4's g on d2"),
+    "bias column of two widths": ("out ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 ",
+                                  "out ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 ",
+                                  "M8 and M5 and M7 differ in model, finger width and length"),
+    "M6 of odd fingers": (".ends", "XM6_2 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 nf=1\n.ends",
+                          "M6 has 3 fingers"),
+    "device without a template": ("nfet_01v8_lvt W=1.5", "pfet_01v8_hvt W=1.5",
+                                  "ota_m6: pfet_01v8_hvt has no MOS template"),
+    "lvt gate under poly.1b": ("W=1.5 L=1", "W=1.5 L=0.345", "(poly.1b)"),
+}
 
 
-def test_line_outside_the_subcircuit(tmp_path):
-    refused(edited(tmp_path, ".ends", ".ends\nXM9_0 a b c d sky130_fd_pr__pfet_01v8 W=1 L=1"),
-            "outside the subcircuit")
-
-
-def test_no_subcircuit_end(tmp_path):
-    refused(edited(tmp_path, ".ends", ""), "no complete .subckt")
+@pytest.mark.parametrize("case", EDITS)
+def test_refused(tmp_path, case):
+    old, new, says = EDITS[case]
+    text = SMALL.read_text()
+    assert old in text
+    path = tmp_path / "ota.spice"
+    path.write_text(text.replace(old, new))
+    refused(path, says)
 
 
 def test_missing_file(tmp_path):
@@ -99,31 +123,10 @@ def test_missing_device(tmp_path):
     refused(without(tmp_path, r"XM6_"), "has no M6")
 
 
-def test_device_that_fits_no_group(tmp_path):
-    refused(edited(tmp_path, ".ends", "XM9_0 out d2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1\n.ends"),
-            "M9 fits no group")
-
-
-def test_folded_device_refused(tmp_path):
-    refused(edited(tmp_path, "W=1.5 L=1 nf=1", "W=1.5 L=1 nf=1 m=2"), "not one finger")
-
-
-def test_fingers_numbered_with_a_gap(tmp_path):
-    refused(edited(tmp_path, "XM6_1 ", "XM6_2 "), "numbered [0, 2]")
-
-
-def test_pair_sides_unequal(tmp_path):
+def test_one_pair_finger_of_another_width(tmp_path):
     path = edited(tmp_path, "XM2_3 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt W=2 ",
                   "XM2_3 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt W=2.5 ")
     refused(path, "differs from its first")
-
-
-def test_pair_sides_of_another_width(tmp_path):
-    text = SMALL.read_text().replace("inp tail tail sky130_fd_pr__pfet_01v8_lvt W=2 ",
-                                     "inp tail tail sky130_fd_pr__pfet_01v8_lvt W=2.5 ")
-    path = tmp_path / "ota.spice"
-    path.write_text(text)
-    refused(path, "M1 and M2 differ in size")
 
 
 def test_pair_of_odd_units(tmp_path):
@@ -134,33 +137,9 @@ def test_pair_of_odd_units(tmp_path):
     refused(edited(tmp_path, ".ends", extra + "\n.ends"), "even count")
 
 
-def test_pair_sources_apart(tmp_path):
-    path = tmp_path / "ota.spice"
-    path.write_text(SMALL.read_text().replace("d2 inp tail tail", "d2 inp tail2 tail"))
-    refused(path, "M1's s is on tail and M2's s on tail2")
-
-
-def test_mirror_gate_off_the_diode(tmp_path):
-    path = tmp_path / "ota.spice"
-    path.write_text(SMALL.read_text().replace("d2 d1 vss vss", "d2 d2 vss vss"))
-    refused(path, "M3's g is on d1 and M4's g on d2")
-
-
 def test_mirror_of_two_odd_unit_counts(tmp_path):
     # 2 fingers a side: 1:1 units, which a palindrome doubles
     refused(without(tmp_path, r"XM[34]_[23] "), "at most one odd count")
-
-
-def test_bias_column_of_two_widths(tmp_path):
-    path = tmp_path / "ota.spice"
-    path.write_text(SMALL.read_text().replace("out ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 ",
-                                              "out ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 "))
-    refused(path, "M8 and M5 and M7 differ in model, finger width and length")
-
-
-def test_m6_odd_fingers(tmp_path):
-    extra = "XM6_2 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 nf=1"
-    refused(edited(tmp_path, ".ends", extra + "\n.ends"), "M6 has 3 fingers")
 
 
 def test_unknown_group():

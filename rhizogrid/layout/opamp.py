@@ -189,10 +189,16 @@ def check_nets(group, devices):
 def params(group, devices):
     """The primitive's parameters that draw a group of the read devices."""
     from .prims.pattern import mirror_pattern
+    from .prims import row
     role = ROLES[group]
     first = devices[role.devices[0]]
     base = {"device": first.model[len(KIT_PREFIX):], "w": first.w_um, "l": first.l_um,
             "nf": UNIT_FINGERS, "dummies": ROW_DUMMIES, "name": role.cell}
+    if role.prim != "capmim":
+        try:
+            row.check_device(base["device"], R.snap(first.l_um * 1000))
+        except ValueError as exc:
+            raise GroupError(f"{role.cell}: {exc}") from None
     if group == "pair":
         _same(devices, role.devices, "size", lambda d: (d.model, d.w_um, d.l_um, d.fingers))
         units = _units(first, group)

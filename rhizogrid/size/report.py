@@ -185,7 +185,9 @@ def doc(design, sims, head):
         "The op-amp has an lvt PMOS input pair (M1/M2) with its bulk on its source, an lvt NMOS mirror "
         "(M3/M4) and second stage (M6), and PMOS current sources (M5 the tail, M7 the load, M8 the bias "
         "diode). C_c and C_f are arrays of equal MiM units, and R_f is a string of equal res_xhigh_po "
-        "segments.", "",
+        "segments. Each transistor takes a finger count that its layout row can draw (the pair a "
+        f"multiple of {procedure.PAIR_STEP}, the mirror of {procedure.MIRROR_STEP}, M5 and M8 of "
+        f"{procedure.SOURCE_STEP}, M6 and M7 of {procedure.ROW_STEP}), and each finger is written with the junction areas and perimeters of that row.", "",
         "## Sizes", "", markdown(size_rows(design)), "", markdown(passive_rows(design)), "",
         "## Procedure", ""]
         + [f"{n}. {step}" for n, step in enumerate(procedure_steps(design), 1)] + ["",

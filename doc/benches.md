@@ -3,9 +3,9 @@
 The TIA is measured by eight benches, one ngspice deck each in benches/. Every bench biases the TIA at
 V_b = 0.9 V, sinks I_bias = 12 uA from ibias and loads out with 2 pF. Where the TIA is measured, 5 pF
 at `in` stands for the sensor. A unit test holds each bench's bias source to the value that the op-amp's
-netlist states. Every bench but loop joins the TIA's fb pin to out. The layouts do not exist yet, so
-signoff holds every row to the schematics that `rhizogrid size tia` wrote (*Sizing of the TIA*), and
-no row has been run on an extracted netlist.
+netlist states. Every bench but loop joins the TIA's fb pin to out. The op-amp and the TIA are not
+laid out yet (only the op-amp's device groups are drawn), so signoff holds every row to the schematics
+that `rhizogrid size tia` wrote (*Sizing of the TIA*), and no row has been run on an extracted netlist.
 
 | bench | cell | figures | method |
 |---|---|---|---|
@@ -37,31 +37,33 @@ benches/rf_temperature.inc, which stops the run when R_f as simulated moves by m
 ## Figures
 
 These are the figures of `signoff run signoff/tia.toml` on a tree whose cells, benches and sign-off
-files are those of commit 79fe405 (ngspice-45, sky130A), taken from that run's spec/values.csv. That run
+files are those of commit e8fa49a (ngspice-45, sky130A), taken from that run's spec/values.csv. That run
 holds 90 corners, the specification's three and the 87 crossings of *Crossings on the schematic* where
 every binding row holds. The table gives the specification's three. In `signoff run` the offset row
 runs 40 mismatch samples at tt only. *Offset over mismatch samples* gives 300 samples at tt.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---:|---:|---:|
-| dc_gain | ol.gain_vv, V/V | >= 3000 | 3893 | 4110 | 3702 |
-| ugf | ol.ugf_mhz | >= 5 | 8.52 | 6.76 | 10.70 |
-| pm_ol | ol.pm_ol_deg | >= 60 | 71.6 | 71.4 | 71.4 |
-| pm | loop.pm_deg | >= 60 | 76.4 | 74.9 | 76.3 |
-| idd | op.idd_ua | <= 300 | 152.1 | 152.8 | 151.5 |
-| noise | noise.in_pa, pA/rtHz | <= 0.3 | 0.195 | 0.240 | 0.172 |
-| offset | offset.vos_mv, mean +- 3 sigma of 40 | -6 to 6 | -3.82 to 3.90 | | |
+| dc_gain | ol.gain_vv, V/V | >= 3000 | 3800 | 4009 | 3613 |
+| ugf | ol.ugf_mhz | >= 5 | 8.48 | 6.72 | 10.64 |
+| pm_ol | ol.pm_ol_deg | >= 60 | 70.8 | 70.6 | 70.7 |
+| pm | loop.pm_deg | >= 60 | 76.2 | 74.7 | 76.2 |
+| idd | op.idd_ua | <= 300 | 155.5 | 155.8 | 155.3 |
+| noise | noise.in_pa, pA/rtHz | <= 0.3 | 0.195 | 0.241 | 0.172 |
+| offset | offset.vos_mv, mean +- 3 sigma of 40 | -6 to 6 | -3.63 to 2.35 | | |
 | zt | zt.zt_kohm | 400 to 600 | 493.2 | 435.9 | 490.7 |
-| slew (stretch) | slew.slew_vus | >= 1 | 5.01 | 4.40 | 5.69 |
-| psrr (stretch) | psrr.psrr_db | >= 40 | 76.2 | 75.0 | 77.7 |
-| flicker_corner (stretch) | noise.fc_khz | <= 50 | 11.9 | 8.8 | 14.6 |
+| slew (stretch) | slew.slew_vus | >= 1 | 4.87 | 4.42 | 5.51 |
+| psrr (stretch) | psrr.psrr_db | >= 40 | 76.1 | 74.9 | 77.6 |
+| flicker_corner (stretch) | noise.fc_khz | <= 50 | 12.1 | 9.0 | 14.8 |
 | area (stretch) | tia.area_um2 | <= 20000 | not measured, no layout | | |
 
-Over all 90 corners the one miss is a stretch row, PSRR at sf, -40 C and 1.62 V (32.3 dB at
-sf_m40c_1v62_typ), where the tail source is in triode. Against the run at 2f8251c the op-amp itself
-changed (its pair at L 1 um in weak inversion, *Sizing of the TIA*), which lowered the gain from about
-10000 V/V, the supply current from about 211 uA and the 1/f corner from about 31 kHz, and raised both
-margins.
+Over all 90 corners the least figures are a gain of 3248 V/V (fs, 125 C, 1.62 V, res and cap high), a
+UGF of 6.59 MHz at the same crossing, pm_ol of 68.3 deg (ss, 27 C, 1.98 V, low) and pm of 72.9 deg (fs,
+27 C, 1.62 V, low). The misses are in a stretch row only: PSRR at sf, -40 C and 1.62 V, 32.1 dB with
+passives typical and 33.4 dB with them low, where the tail source is in triode. Against the run at
+79fe405 the cells now carry the sizes that the device rows draw and every finger's junction areas
+(*The op-amp's device rows*), which lowered the gain by 2.4 % and pm_ol by about 0.8 deg and raised
+the supply current by 3.4 uA.
 
 ## Second measurements
 
@@ -71,19 +73,20 @@ figure that `signoff sim` prints.
 | figure | second measurement | agreement asked |
 |---|---|---|
 | ugf_mhz | gm1/(2 pi C_c) from the operating point | 20 % |
-| pm_ol_deg | Middlebrook's double injection at the follower's break (71.60 against 71.60 deg) | 2 deg |
+| pm_ol_deg | Middlebrook's double injection at the follower's break (70.84 against 70.84 deg) | 2 deg |
 | slew_vus | I5/C_c, and the slower edge picked | 25 % |
 | zt_kohm | R_f/sqrt(1 + (2 pi f R_f C_f)^2) from the card's formulas | 2 % |
 | idd_ua | the sum of the bias, tail and second-stage currents | 1 % |
 | in_pa | one .noise run with R_f(T)'s noise injected from a plain resistor through a G-element | 3 % |
 | in_pa | the kit resistor's own noise, under a tenth of sqrt(4kTR) | |
-| pm_deg | the whole-TIA method, H beta / (1 - H beta), with beta from tia_fb and C_s, and again with the op-amp's input in beta too (78.8 against 76.4 deg) | 3 deg |
+| pm_deg | the whole-TIA method, H beta / (1 - H beta), with beta from tia_fb and C_s, and again with the op-amp's input in beta too (78.6 against 76.2 deg) | 3 deg |
 | vos_mv | 3 sigma against a Pelgrom estimate from the kit's coefficients | a factor of 2 |
 
 With the op-amp's input capacitance in beta too, the whole-TIA method read 3.6 deg over the probe on
-the op-amp before its pair was shortened, and now reads 2.4 deg over, inside the 3 deg asked. Two broken
-copies are run as well. The TIA with its op-amp's inputs swapped must void loop and op, and tia_fb's segments as plain
-resistors with a temperature coefficient must stop loop, zt and noise at ss_hot.
+the op-amp before its pair was shortened, and now reads 2.3 deg over, inside the 3 deg asked. The
+figures in brackets were read from the tests' own decks on the cells of e8fa49a. Two broken copies are
+run as well. The TIA with its op-amp's inputs swapped must void loop and op, and tia_fb's segments as
+plain resistors with a temperature coefficient must stop loop, zt and noise at ss_hot.
 
 ## The op-amp as the benches found it
 
