@@ -371,7 +371,8 @@ every row           ``make test`` in ``.ci/run`` (``make unit`` holds the tests 
 R1                  ``signoff sim`` of the ol and loop benches on a copy with C_c cut to a      no
                     quarter, run once
 M1                  ``make mc N=300``                                                           no
-C1 to C4            ``make crossings`` at 2ff5a1b, 135 crossings on the schematic               no
+C1 to C4            ``make crossings`` at 2ff5a1b, 135 crossings on the schematic, and again    no
+                    on the cells of e8fa49a
 C1 to C3            ``signoff sim`` of five benches at 12 crossings on a copy with the cells    no
                     of e40d702, run once
 T2, T3              each mutant on its own copy, with the test files that hold its case         no
