@@ -16,8 +16,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # All phony, because a build takes a second and a stale GDS is worse.
 .PHONY: tia pair prims fit size signoff mc crossings unit check test clean
 
-# The op-amp's device groups, drawn from the netlist that `make size` writes, each with its own
-# subcircuit
+# the op-amp's device groups, from cells/ota.spice
 tia: | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) groups cells/ota.spice --out $(PRIMS)

@@ -78,7 +78,7 @@ def test_garbled_line(tmp_path):
     assert re.search(r"ota\.spice:\d+:", message)
 
 
-# (text in small.spice, its replacement, what the refusal says); every occurrence is replaced
+# small.spice's text, its replacement everywhere, the refusal
 EDITS = {
     "garbled number": ("W=1.5 L=1", "W=1.5x L=1", "KEY=NUMBER"),
     "line outside the subcircuit": (".ends", ".ends\nXM9_0 a b c d sky130_fd_pr__pfet_01v8 W=1 L=1",

@@ -205,7 +205,7 @@ def params(group, devices):
         if units % 2:
             raise GroupError(f"M1 has {units} units of {UNIT_FINGERS} fingers a side; a common-centroid "
                              "pair of ABBA needs an even count")
-        # ABBABAAB starts on A and ends on B, so that both gates' strips span the same units
+        # ends on B, so both gate strips span the same units
         block = "ABBABAAB" if units % 4 == 0 else "ABBA"
         return dict(base, pattern=block * (2 * units // len(block)))
     if group in ("mirror", "bias"):

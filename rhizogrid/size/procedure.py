@@ -78,10 +78,7 @@ RF_SEGMENTS = 8
 MIM_UNIT_UM = 10.0
 MAX_CF_UNITS = 40
 
-# Finger counts the rows can draw. A row's units are two fingers that start and end on a source, a
-# common-centroid 1:1 mirror needs an even count of units a side, and the bias column's M8 and M5 are
-# equal, so each of them an even count of units too. The pair takes blocks of ABBABAAB, which give
-# both gates' strips the same length.
+# finger steps the rows draw: units of 2, even unit counts for a 1:1 palindrome, the pair in ABBABAAB
 PAIR_STEP = 8
 MIRROR_STEP = 4
 SOURCE_STEP = 4
@@ -271,7 +268,7 @@ def _step5_second_stage(fit, gm1, cc, cl, vov3, m5, i5):
         raise DesignError("the balance condition leaves M6 no overdrive")
     need = _m6_current(fit, gm1, cc, cl, vov6_tt)
 
-    # M7 in the bias column at M5's finger width, the next even count up, which then sets I6
+    # M7 at M5's finger width, the next even count up, sets I6
     count = ROW_STEP * math.ceil(round(m5["m"] * need / i5 / ROW_STEP, 9))
     m7 = dict(m5, m=count, w_um=count * m5["w_finger_um"])
     i6 = i5 * count / m5["m"]

@@ -170,9 +170,8 @@ def _strap(design, body, guard):
 def _bus_order(spec, column_nets):
     """The met2 buses bottom to top: the source between the drains whose gate bars lie below and
     those whose bars lie above."""
-    # A pair's two drains then each run beside the source, and beside their own gate's bar, so
-    # that both sides see the same wiring capacitance. With the drains on one side of the source, the
-    # inner one took 40 % more coupling to it.
+    # Both of a pair's drains then run beside the source, for equal coupling to it. With both on one
+    # side the inner drain took 40 % more.
     nets = list(dict.fromkeys(column_nets))
     below = {group.drain for group in spec.groups.values() if group.bar == "bottom"}
     return ([net for net in nets if net in below][::-1] + [spec.source]
