@@ -114,22 +114,23 @@ fits committed in tests/cases/fit.
 
 ## Stage times on 2 CPUs
 
-The budget is the whole of CI within 50 minutes on 2 CPUs, the smallest machine CI may get. The times
-below come from one run of `.ci/run` on a fresh clone of commit 0dc9e27 with an empty HOME and every
-process pinned by `taskset -c 0,1`, and then of each stage alone in that clone (venv and build/
-removed first), pinned the same way. They are a benchmark, not a test. The commits after 0dc9e27
-change documents and two tests only.
+The budget is the whole of CI within 50 minutes on 2 CPUs, the smallest machine CI may get. The whole
+CI below comes from one run of `.ci/run` on a fresh clone of commit cf6828b with an empty HOME and
+every process pinned by `taskset -c 0,1`. The stages come from a second clone of the same commit, each
+stage alone in turn (venv and build/ absent at the start), pinned by `taskset -c 2,3` while that CI
+ran on CPUs 0 and 1. The three rows not in CI are from the clone of commit 0dc9e27 and were not rerun
+here. They are a benchmark, not a test.
 
 | stage | seconds |
 |---|---:|
-| venv and `pip install -e ".[test]"` (from the registry, no cache) | 21 |
-| `make unit` (477 tests, of which 2 are listed misses) | 151 |
-| `make tia` (pair and mirror) | 2.1 |
-| `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 529 |
-| `make prims` (19 variants) | 17 |
-| `signoff run signoff/prims.toml` | 8 |
-| `make check` (21 primitives) | 5 |
-| whole CI (`.ci/run`) | 722 |
+| venv and `pip install -e ".[test]"` (from the registry, no cache) | 12 |
+| `make unit` (566 tests, of which 3 are listed misses) | 128 |
+| `make tia` (the op-amp's five groups) | 3.1 |
+| `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 577 |
+| `make prims` (24 variants) | 25 |
+| `signoff run signoff/prims.toml` | 10 |
+| `make check` (29 primitives) | 8 |
+| whole CI (`.ci/run`) | 744 |
 | not in CI: `make fit` (three devices, four or six corners) | 71 |
 | not in CI: `make size`, with the fits in build/fit | 2.8 |
 | not in CI: `make mc N=200` | 49 |
