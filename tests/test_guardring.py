@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from rhizogrid.layout.promises import read
+from rhizogrid.layout.tech.sky130a import rules as R
 
 
 def draw(out, prim, *args):
@@ -60,6 +61,28 @@ def test_wider_ring_takes_two_rows_of_contacts(tmp_path):
     # bottom strip
     rows = {cut.bbox().center().y for cut in licon.each() if cut.bbox().top < 0}
     assert len(rows) == 2
+
+
+def test_side_strip_inset_from_the_rules():
+    # ct.2 0.19 - 2 x m1.5 0.06 = 70 nm binds; licon.2 0.17 - 2 x licon.5c 0.06 = 50 nm
+    assert R.RING_SIDE_INSET == 70
+
+
+@pytest.mark.parametrize("kind,width", [("ptap", "0.29"), ("ntap", "0.8")])
+@pytest.mark.parametrize("layer,size,space", [((66, 44), 170, 170), ((67, 44), 170, 190)])
+def test_side_strip_cuts_sit_the_inset_from_the_long_strips(tmp_path, kind, width, layer, size, space):
+    # At 7.1 um each side strip holds one cut fewer in every case with the former 200 nm inset.
+    draw(tmp_path, "guardring", "--kind", kind, "--box", "0,0,10,7.1", "--width", width, "--name", "g")
+    drawn = shapes(tmp_path / "g.gds")
+    (hole,) = [polygon.bbox() for polygon in drawn[(65, 44)].merged().holes().each()]
+    left = [cut.bbox() for cut in drawn[layer].each()
+            if cut.bbox().right <= hole.left and cut.bbox().bottom > hole.bottom and cut.bbox().top < hole.top]
+    # 70 nm inset and 60 nm enclosure (licon.5c, m1.5) at both ends
+    end = 70 + 60
+    assert hole.top - max(cut.top for cut in left) >= end
+    assert min(cut.bottom for cut in left) - hole.bottom >= end
+    rows = len({cut.center().x for cut in left})
+    assert len(left) / rows == (hole.height() - 2 * end - size) // (size + space) + 1
 
 
 @pytest.mark.parametrize("prim,args,ports,rings", [

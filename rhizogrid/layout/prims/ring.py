@@ -50,8 +50,8 @@ def _strips(design, kind, net, x0, y0, x1, y1, width, tag):
     corner = R.LICON_TAP_ENC - R.LICON_DIFF_ENC2
     strips = [((x0 - width, y0 - width), "R0", x1 - x0 + 2 * width, corner),
               ((x0 - width, y1), "R0", x1 - x0 + 2 * width, corner),
-              ((x0, y0), "R90", y1 - y0, 200),
-              ((x1 + width, y0), "R90", y1 - y0, 200)]
+              ((x0, y0), "R90", y1 - y0, R.RING_SIDE_INSET),
+              ((x1 + width, y0), "R90", y1 - y0, R.RING_SIDE_INSET)]
     for i, (xy, transform, length, inset) in enumerate(strips):
         inst = tap.generate(name=f"{tag}{i}", transform=transform,
                             params=dict(kind=kind, length=length, inset=inset, width=width))

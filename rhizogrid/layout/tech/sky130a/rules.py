@@ -117,6 +117,9 @@ BAR_H = 350              # poly gate bar: licon + 90 each side (licon.8, licon.8
 LI_BAR_H = 250           # li1 over the gate bar: licon + 40 each side, 80 at the ends (li.5)
 M1_BAR_H = 290           # met1 over the gate bar: mcon + 60 each side (m1.5)
 RING_GAP = 400           # from any drawn shape of the core to the guard ring's tap (difftap.3 + margin)
+# A ring's side strip ends on the inner edge of a long strip, whose cuts sit 60 nm inside that edge
+# (licon.5c, m1.5), so the side strip's end cuts keep licon.2 and ct.2 across it: max(50, 70).
+RING_SIDE_INSET = max(LICON_SPACE - 2 * LICON_DIFF_ENC2, MCON_SPACE - 2 * M1_ENC_MCON2)
 
 
 def snap(v):
