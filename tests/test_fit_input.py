@@ -148,5 +148,103 @@ def test_fit_report_refuses_a_bad_json(tmp_path, spoil, capsys):
         del content["points"]
         path.write_text(json.dumps(content))
     out = tmp_path / "fit.md"
-    assert doc.main(["--out", str(out), str(path)]) == 1
+    assert doc.main(["--out", str(out), str(path)]) == 2
     assert "rhizogrid.fit.doc: error:" in capsys.readouterr().err and not out.exists()
+
+
+def _two_fits(tmp_path, change):
+    """An nfet_01v8 and a pfet_01v8 fit, the second changed by change(doc)."""
+    first, _ = _doc_json(tmp_path, "nfet_01v8")
+    second, content = _doc_json(tmp_path, "pfet_01v8")
+    change(content)
+    second.write_text(json.dumps(content))
+    return first, second
+
+
+def _width(width):
+    def change(content):
+        for point in content["points"]:
+            point["w_um"] = width
+    return change
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_report_gives_each_fit_its_own_w(tmp_path, order):
+    from rhizogrid.fit import doc
+    paths = _two_fits(tmp_path, _width(5.0))[::order]
+    out = tmp_path / "fit.md"
+    assert doc.main(["--out", str(out), *map(str, paths)]) == 0
+    text = out.read_text()
+    assert "| nfet_01v8 |  | 10 | tt |" in text
+    assert "| pfet_01v8 | tail (M5), load (M7), bias diode (M8) | 5 | tt |" in text
+    assert "W = " not in text
+
+
+def _window(content):
+    content["window_above_vt_v"] = [0.1, 0.4]
+
+
+def _corner_hot(content):
+    content["corner_temp_c"] = {"tt": 125.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("change, says", [
+    (_window, "window_above_vt_v is [0.1, "),
+    (lambda content: content.update(va_overdrive_v=0.3), "va_overdrive_v is 0."),
+    (lambda content: content.update(transfer_vds_v=0.8), "transfer_vds_v is 0."),
+    (lambda content: content.update(ngspice="ngspice-44"), "ngspice is ngspice-4"),
+    (_corner_hot, "gives tt at "),
+])
+def test_fit_report_refuses_fits_of_two_sweeps(tmp_path, capsys, order, change, says):
+    from rhizogrid.fit import doc
+    paths = _two_fits(tmp_path, change)[::order]
+    out = tmp_path / "fit.md"
+    assert doc.main(["--out", str(out), *map(str, paths)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("rhizogrid.fit.doc: error:") and says in err and not out.exists()
+
+
+def test_fit_report_takes_a_pmos_sweep_as_its_magnitude(tmp_path):
+    from rhizogrid.fit import doc
+    paths = _two_fits(tmp_path, lambda content: content.update(transfer_vds_v=-0.9))
+    out = tmp_path / "fit.md"
+    assert doc.main(["--out", str(out), *map(str, paths)]) == 0
+    assert "|V_DS| = 0.9 V" in out.read_text()
+
+
+@pytest.mark.parametrize("width", ["missing", "10", None, 0, -10.0, float("nan"), True])
+def test_fit_report_refuses_a_missing_or_garbled_w(tmp_path, capsys, width):
+    from rhizogrid.fit import doc
+    path, content = _doc_json(tmp_path)
+    if width == "missing":
+        del content["points"][0]["w_um"]
+    else:
+        content["points"][0]["w_um"] = width
+    path.write_text(json.dumps(content))
+    out = tmp_path / "fit.md"
+    assert doc.main(["--out", str(out), str(path)]) == 2
+    err = capsys.readouterr().err
+    assert "w_um" in err and "not a positive number" in err and not out.exists()
+
+
+def test_fit_report_refuses_one_fit_of_two_w(tmp_path, capsys):
+    from rhizogrid.fit import doc
+    path, content = _doc_json(tmp_path)
+    content["points"].append(dict(content["points"][0], corner="ss", w_um=5.0))
+    path.write_text(json.dumps(content))
+    out = tmp_path / "fit.md"
+    assert doc.main(["--out", str(out), str(path)]) == 2
+    assert "a fit holds one W" in capsys.readouterr().err and not out.exists()
+
+
+def test_plot_titles_follow_the_sweep(monkeypatch):
+    from rhizogrid.fit import deck, run
+    assert report.transfer_title("pfet_01v8", 1.0) == \
+        "pfet_01v8, L 1 um: transfer at |V_DS| 0.9 V, fit dashed"
+    assert report.output_title() == "output at |V_t| + 0.1, 0.2 (bold), 0.3 V; tangent dashed"
+    monkeypatch.setattr(deck, "VDS_SAT_V", 0.8)
+    monkeypatch.setattr(run, "OVERDRIVES_V", (0.15, 0.25))
+    monkeypatch.setattr(run, "VA_OVERDRIVE_V", 0.25)
+    assert "|V_DS| 0.8 V" in report.transfer_title("pfet_01v8", 1.0)
+    assert report.output_title() == "output at |V_t| + 0.15, 0.25 (bold) V; tangent dashed"

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rhizogrid.fit import deck, run
+
 # least K gives the least g_m at a current, greatest |V_t| the least headroom, least V_A the least gain
 WORST = {"k_a_per_v2": ("least K", min), "vt_v": ("greatest |V_t|", max), "va_v": ("least V_A", min)}
 
@@ -71,6 +73,15 @@ def _plot_corner(transfer_axis, output_axis, corner, curve):
     output_axis.plot(x, (curve["i0_a"] + curve["g_a_per_v"] * x) * 1e6, color=colour, ls="--", lw=0.8)
 
 
+def transfer_title(device, length):
+    return f"{device}, L {length:g} um: transfer at |V_DS| {deck.VDS_SAT_V:g} V, fit dashed"
+
+
+def output_title():
+    overdrives = [f"{v:g} (bold)" if v == run.VA_OVERDRIVE_V else f"{v:g}" for v in run.OVERDRIVES_V]
+    return f"output at |V_t| + {', '.join(overdrives)} V; tangent dashed"
+
+
 def plot(path, device, curves):
     """One row for each L: sqrt(I_DS) against |V_GS|, I_DS against |V_DS|, a colour per corner."""
     import matplotlib
@@ -82,9 +93,9 @@ def plot(path, device, curves):
         for corner, by_length in curves.items():
             _plot_corner(transfer_axis, output_axis, corner, by_length[length])
         transfer_axis.set(xlabel="|V_GS| (V)", ylabel="sqrt(|I_DS|) (sqrt(uA))",
-                          title=f"{device}, L {length:g} um: transfer at |V_DS| 0.9 V, fit dashed")
+                          title=transfer_title(device, length))
         output_axis.set(xlabel="|V_DS| (V)", ylabel="|I_DS| (uA)",
-                        title="output at |V_t| + 0.1, 0.2 (bold), 0.3 V; tangent dashed")
+                        title=output_title())
         for axis in (transfer_axis, output_axis):
             axis.grid(True, lw=0.3)
             axis.legend(fontsize=8)
