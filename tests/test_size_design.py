@@ -311,6 +311,20 @@ def test_bias_column_at_one_finger_width_by_hand(designed):
     assert designed["bias_ratio_error"] * 100 == pytest.approx(1.733, abs=0.001)
 
 
+def test_m6_current_by_hand(designed):
+    # z binds at ff: 12 x 166.50 uS x 0.1575 V / 2 / sqrt(338.7 / 230.3 uA/V^2) = 129.75 uA
+    fits = _fits(procedure.FIT_CORNERS)
+    second = {c: fits[procedure.NMOS][c][procedure.L6_UM] for c in procedure.LOOP_CORNERS}
+    mirror = fits[procedure.NMOS]["tt"][designed["sizes"]["M3"]["l_um"]]
+    vov6 = mirror.vt + designed["corners"]["tt"]["vov3_v"] - second["tt"].vt
+    ff = designed["corners"]["ff"]
+    hand = 12 * ff["gm1_s"] * vov6 / 2 / math.sqrt(second["ff"].k / second["tt"].k)
+    assert hand * 1e6 == pytest.approx(129.75, abs=0.01)
+    need = designed["i6_a"] / (1 + designed["bias_ratio_error"])
+    assert need == pytest.approx(hand, rel=1e-9)
+    assert "which need 129.8 uA" in designed["steps"][4]
+
+
 def test_finger_counts_the_rows_draw(designed):
     sizes = designed["sizes"]
     assert sizes["M1"]["m"] % 8 == 0 and sizes["M3"]["m"] % 4 == 0 and sizes["M5"]["m"] % 4 == 0

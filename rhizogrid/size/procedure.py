@@ -255,7 +255,7 @@ def _m6_current(fit, gm1, cc, cl, vov6_tt):
         new = max(need[c] * vov6_tt / (2 * math.sqrt(fit.second[c].k / fit.second["tt"].k))
                   for c in LOOP_CORNERS)
         if abs(new - i6) <= 1e-9 * new:
-            return i6
+            return new
         i6 = new
     raise DesignError(f"M6's current did not settle in {MAX_PASSES} passes")
 
