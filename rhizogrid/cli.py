@@ -219,17 +219,24 @@ def _resarray(args):
                          f"({', '.join(f'{width:g}' for width in passives.RES_FIXED_WIDTHS_UM)})")
     w = widths[0]
     segments = _integer(args.segments, "--segments", 1)
+    over = f"--r {args.r} over {segments} segment" + ("s" if segments > 1 else "")
 
     # body left past the two heads
     heads = 2 * passives.head_ohm(w, "tt")
     if r / segments <= heads:
-        raise UsageError(f"--r {args.r} over {segments} segments is {r / segments:.0f} Ohm a segment, "
+        raise UsageError(f"{over} is {r / segments:.0f} Ohm a segment, "
                          f"not more than its two heads ({heads:.0f} Ohm at tt)")
     l = passives.segment_length_um(r, w, segments)
     lmin = kit.generator_limit(passives.xhigh_po_model(w)[len(kit.PREFIX):], "lmin")
     if l < lmin - 1e-9:
-        raise UsageError(f"--r {args.r} over {segments} segments needs l = {l:g} um a segment, under "
-                         f"the kit's lmin of {lmin:g} um; use fewer segments")
+        if segments > 1:
+            remedy = "; use fewer segments"
+        elif w < max(passives.RES_FIXED_WIDTHS_UM):
+            remedy = "; use a wider --w"
+        else:
+            remedy = ""
+        raise UsageError(f"{over} needs l = {l:g} um a segment, under the kit's lmin of {lmin:g} um"
+                         + remedy)
 
     params = {"r": r, "w": w, "segments": segments, "l": l,
               "dummies": _integer(args.dummies, "--dummies", 0), "name": _name(args.name)}

@@ -248,6 +248,24 @@ def test_res_segment_under_lmin_though_the_whole_is_over_it(tmp_path):
     refused(tmp_path, "resarray", "--r", "7.5k", "--segments", "8", says="lmin")
 
 
+@pytest.mark.parametrize("r, says", [
+    ("150", "--r 150 over 1 segment is 150 Ohm a segment, not more than its two heads"),
+    ("937", "--r 937 over 1 segment needs l = "),
+])
+def test_res_one_segment_reads_as_one(tmp_path, r, says):
+    refused(tmp_path, "resarray", "--r", r, "--segments", "1", says=says)
+    result, _ = run(tmp_path, "resarray", "--r", r, "--segments", "1")
+    assert "segments" not in result.stderr.replace("--segments", "")
+    assert "fewer" not in result.stderr
+
+
+def test_res_widest_single_segment_under_lmin_offers_no_remedy(tmp_path):
+    refused(tmp_path, "resarray", "--r", "200", "--w", "5.73", "--segments", "1",
+            says="under the kit's lmin of")
+    result, _ = run(tmp_path, "resarray", "--r", "200", "--w", "5.73", "--segments", "1")
+    assert result.stderr.rstrip().endswith(" um")
+
+
 def test_res_segments_zero(tmp_path):
     refused(tmp_path, "resarray", "--segments", "0", says="--segments")
 

@@ -93,7 +93,7 @@ compose l_rf values 574e3 $&rft 574e3 574e3 446e3
 compose l_dg values 0 0 $&dgfix $&dgfix 0
 compose l_dgb values 0 0 $&dgfix 0 0
 let k = 0
-foreach tag sim rft fix fix_h_only case446
+foreach tag sim rft fix fix_h_only rf446k
   let vrf = l_rf[k]
   let vdg = l_dg[k]
   let vdgb = l_dgb[k]

@@ -83,15 +83,15 @@ let vn_nv = onoise_spectrum*1e9
 echo "vn_nv = $&vn_nv"
 destroy all
 
-* uncorrected, kit value
+* uncorrected: kit value, flat in temperature
 alterparam rf = $&rfsim
 alterparam dg = 0
 reset
 noise v(out) iin lin 1 50e3 50e3
 let v = inoise_spectrum
-set s_plan = "$&v"
+set s_flat = "$&v"
 destroy all
-let insim_plan = $s_plan
+let insim_flat = $s_flat
 * R_f(T) in the circuit
 alterparam rf = $&rft
 reset
@@ -120,17 +120,17 @@ set s_noisy = "$&v"
 destroy all
 let in_noisy = $s_noisy
 
-let in_sim_plan_pa = insim_plan*1e12
+let in_sim_flat_pa = insim_flat*1e12
 let in_sim_real_pa = insim_real*1e12
 let in_sim_fix_pa = insim_fix*1e12
-let in_plan_pa = sqrt(insim_plan^2 + inrf^2)*1e12
+let in_flat_pa = sqrt(insim_flat^2 + inrf^2)*1e12
 let in_real_pa = sqrt(insim_real^2 + inrf^2)*1e12
 let in_fix_pa = sqrt(insim_fix^2 + inrf^2)*1e12
 let in_noisy_pa = in_noisy*1e12
-echo "in_sim_plan_pa = $&in_sim_plan_pa"
+echo "in_sim_flat_pa = $&in_sim_flat_pa"
 echo "in_sim_real_pa = $&in_sim_real_pa"
 echo "in_sim_fix_pa = $&in_sim_fix_pa"
-echo "in_plan_pa = $&in_plan_pa"
+echo "in_flat_pa = $&in_flat_pa"
 echo "in_real_pa = $&in_real_pa"
 echo "in_fix_pa = $&in_fix_pa"
 echo "in_noisy_pa = $&in_noisy_pa"
@@ -140,11 +140,11 @@ let y_sim = sqrt(1/rfsim^2 + (w*6.4e-12)^2)
 let y_t = sqrt(1/rft^2 + (w*6.4e-12)^2)
 let y_sim_us = y_sim*1e6
 let y_t_us = y_t*1e6
-let in_sim_plan_calc_pa = en*y_sim*1e12
+let in_sim_flat_calc_pa = en*y_sim*1e12
 let in_sim_real_calc_pa = en*y_t*1e12
 echo "y_sim_us = $&y_sim_us"
 echo "y_t_us = $&y_t_us"
-echo "in_sim_plan_calc_pa = $&in_sim_plan_calc_pa"
+echo "in_sim_flat_calc_pa = $&in_sim_flat_calc_pa"
 echo "in_sim_real_calc_pa = $&in_sim_real_calc_pa"
 
 * at e_n = 72 nV/rtHz
@@ -155,7 +155,7 @@ alterparam dg = 0
 reset
 noise v(out) iin lin 1 50e3 50e3
 let v = inoise_spectrum
-set s_plan72 = "$&v"
+set s_flat72 = "$&v"
 destroy all
 alterparam dg = $&dgfix
 reset
@@ -163,16 +163,16 @@ noise v(out) iin lin 1 50e3 50e3
 let v = inoise_spectrum
 set s_fix72 = "$&v"
 destroy all
-let in_plan_en72_pa = sqrt($s_plan72^2 + inrf^2)*1e12
+let in_flat_en72_pa = sqrt($s_flat72^2 + inrf^2)*1e12
 let in_fix_en72_pa = sqrt($s_fix72^2 + inrf^2)*1e12
-echo "in_plan_en72_pa = $&in_plan_en72_pa"
+echo "in_flat_en72_pa = $&in_flat_en72_pa"
 echo "in_fix_en72_pa = $&in_fix_en72_pa"
 
 * highest e_n within lim
 let room = sqrt(lim^2 - inrf^2)
-let en_plan_max_nv = en*room/insim_plan*1e9
+let en_flat_max_nv = en*room/insim_flat*1e9
 let en_real_max_nv = en*room/insim_real*1e9
-echo "en_plan_max_nv = $&en_plan_max_nv"
+echo "en_flat_max_nv = $&en_flat_max_nv"
 echo "en_real_max_nv = $&en_real_max_nv"
 .endc
 .end
