@@ -4,7 +4,8 @@ Design review table
 Each row is a finding of a review of the TIA's design: the plan's first review (R1 to R9, V_A and
 p2 fit), its second review (S1, S2), the review of the layout step and the schematic's benches (L1 to
 L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4), the review of the project's own tests (T1 to
-T3) and the extraction of the op-amp's device rows (D1). A finding is *high*
+T3), the extraction of the op-amp's device rows (D1) and the leftovers of the style pass (P1 to P5).
+A finding is *high*
 where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
 would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
 figure that gates no row would be off. A row stays open until the part it guards is built and its
@@ -359,6 +360,46 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        ``test_size_input.py``, ``test_mismatch.py``, ``test_cli_input.py``, ``test_promises.py`` and
        ``test_promises_rule.py``. Each failed once on a copy with its mutant.
      - holds
+   * - P1
+     - The side strips of every ring took a bare 200 nm cut inset that no rule set, while the long
+       strips took theirs from licon.7 and li.5.
+     - low
+     - The inset is the one the cut spacing asks across the seam with a long strip: ct.2 and licon.2
+       less the two 60 nm enclosures (m1.5, licon.5c), 70 nm. Every ring with side strips gains cuts
+       at their ends. No other layer changes.
+     - ``test_side_strip_inset_from_the_rules`` and
+       ``test_side_strip_cuts_sit_the_inset_from_the_long_strips``. ``signoff run
+       signoff/prims.toml`` (drc) and ``signoff run signoff/tia.toml`` (drc, lvs, pex).
+     - holds
+   * - P2
+     - The fit plots' titles typed \|V_DS\| 0.9 V and the overdrives 0.1, 0.2 and 0.3 V.
+     - low
+     - The titles take the sweep's constants.
+     - ``test_plot_titles_follow_the_sweep``
+     - holds
+   * - P3
+     - The fit report took W, the sweep, the corners and the run from the first fit only, so it listed
+       the PMOS fits' cold corners for the NMOS fit too.
+     - low
+     - Each fit's W and corners go in its own row. Fits of two sweeps or two runs are refused (exit 2,
+       no file).
+     - ``test_fit_report_gives_each_fit_its_own_w`` and the refusal tests beside it
+     - holds
+   * - P4
+     - The sizing's I6 loop returned the value from before its convergence test, within 1e-9 of the
+       settled one.
+     - low
+     - It returns the settled value. The cells are unchanged.
+     - ``test_m6_current_by_hand``
+     - holds
+   * - P5
+     - ``prim resarray`` said "over 1 segments" and offered fewer segments for one, and the review decks
+       named their uncorrected figures after the plan.
+     - low
+     - One segment reads as one and is offered a wider --w. The deck figures are named for R_f flat in
+       temperature.
+     - ``test_res_one_segment_reads_as_one``. Both decks run before and after, their values equal.
+     - holds
 
 The runs behind this table:
 
@@ -377,6 +418,9 @@ C1 to C3            ``signoff sim`` of five benches at 12 crossings on a copy wi
                     of e40d702, run once
 T2, T3              each mutant on its own copy, with the test files that hold its case         no
 D1                  ``signoff extract`` of ota_pair at three layouts of the row, run once       no
+P1                  KLayout XOR per layer of ``make prims`` and ``make tia`` against b2aafbe,   no
+                    and ``signoff extract`` of ota_pair (couplings equal), run once
+P5                  both review decks with ngspice-45 before and after, run once                no
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not
