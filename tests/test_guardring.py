@@ -75,8 +75,8 @@ def test_side_strip_cuts_sit_the_inset_from_the_long_strips(tmp_path, kind, widt
     draw(tmp_path, "guardring", "--kind", kind, "--box", "0,0,10,7.1", "--width", width, "--name", "g")
     drawn = shapes(tmp_path / "g.gds")
     (hole,) = [polygon.bbox() for polygon in drawn[(65, 44)].merged().holes().each()]
-    left = [cut.bbox() for cut in drawn[layer].each()
-            if cut.bbox().right <= hole.left and cut.bbox().bottom > hole.bottom and cut.bbox().top < hole.top]
+    cuts = [cut.bbox() for cut in drawn[layer].each()]
+    left = [cut for cut in cuts if cut.right <= hole.left and cut.bottom > hole.bottom and cut.top < hole.top]
     # 70 nm inset and 60 nm enclosure (licon.5c, m1.5) at both ends
     end = 70 + 60
     assert hole.top - max(cut.top for cut in left) >= end

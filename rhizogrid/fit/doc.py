@@ -8,10 +8,6 @@ from pathlib import Path
 from rhizogrid import source
 from rhizogrid.fit import report
 
-
-class ReportError(Exception):
-    pass
-
 # what every fit in one report shares
 SHARED = ("transfer_vds_v", "window_above_vt_v", "tangent_vds_v", "va_overdrive_v", "ngspice", "kit",
           "model_library")
@@ -20,6 +16,10 @@ SHARED = ("transfer_vds_v", "window_above_vt_v", "tangent_vds_v", "va_overdrive_
 ROLES = {"pfet_01v8_lvt": "input pair (M1, M2)",
          "nfet_01v8_lvt": "mirror (M3, M4), second stage (M6)",
          "pfet_01v8": "tail (M5), load (M7), bias diode (M8)"}
+
+
+class ReportError(Exception):
+    pass
 
 
 def _and(words):
