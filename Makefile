@@ -53,6 +53,7 @@ prims: | $(BOOT)
 	$(RHIZOGRID) prim mirror --device pfet_01v8 --w 1.5 --l 0.5 --nf 4 --ratio 1:1:2 --dummies 2 --ring ptap --name mr_pfet_112_gp --out $(SWEEP)
 	$(RHIZOGRID) prim capmim --unit 2x2 --groups 2,2 --dummies 1 --ring ptap --name mim_11_u2_gp --out $(SWEEP)
 	$(RHIZOGRID) prim resarray --r 20k --w 1.41 --segments 2 --dummies 1 --ring ntap --name rpo_20k_w141_gn --out $(SWEEP)
+	$(RHIZOGRID) prim resarray --r 20k --w 1.41 --segments 2 --dummies 1 --ring ptap --name rpo_20k_w141_gp --out $(SWEEP)
 	$(RHIZOGRID) prim row --device nfet_01v8_lvt --w 1 --l 0.5 --nf 4 --dummies 1 --ring ptap --name row_nlvt_gp --out $(SWEEP)
 
 # square-law fits, parallel under -j

@@ -1,12 +1,19 @@
 """Guard rings, alone and around the other primitives."""
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from rhizogrid.layout import Design
+from rhizogrid.layout.export import Writer
+from rhizogrid.layout.prims import ring
 from rhizogrid.layout.promises import read
 from rhizogrid.layout.tech.sky130a import rules as R
+from rhizogrid.layout.tech.sky130a.templates import tap
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def draw(out, prim, *args):
@@ -110,3 +117,55 @@ def test_ring_option_adds_its_ring_and_its_net(tmp_path, prim, args, ports, ring
     if len(rings) == 2:
         inner, outer = (ring["box_um"] for ring in data["promises"]["rings"])
         assert outer[0] < inner[0] and outer[1] < inner[1] and outer[2] > inner[2] and outer[3] > inner[3]
+
+
+def guard_gaps(path):
+    """Room, nm, between a guard ring's inner tap edge and what it holds: left, bottom, right, top."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    tap = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
+    guard = max((polygon for polygon in tap.each() if polygon.holes()), key=lambda p: p.bbox().area())
+    hole = db.Polygon(list(guard.each_point_hole(0))).bbox()
+    held = db.Box()
+    for index in layout.layer_indexes():
+        for polygon in db.Region(top.begin_shapes_rec(index)).merged().each():
+            box = polygon.bbox()
+            if hole.contains(box.p1) and hole.contains(box.p2):
+                held += box
+    return held.left - hole.left, held.bottom - hole.bottom, hole.right - held.right, hole.top - held.top
+
+
+def makefile_variants(option):
+    """(prim, arguments) of every `make prims` line that carries option."""
+    variants = []
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["$(RHIZOGRID)", "prim"] and option in words:
+            arguments = words[3:words.index("--out")]
+            variants.append(pytest.param(words[2], arguments, id=arguments[arguments.index("--name") + 1]))
+    return variants
+
+
+@pytest.mark.parametrize("prim,arguments", makefile_variants("--ring"))
+def test_guard_ring_gap_equal_on_four_sides(tmp_path, prim, arguments):
+    # The body ring's side strips are rotated instances, which the guard ring's box once left out.
+    draw(tmp_path, prim, *arguments)
+    name = arguments[arguments.index("--name") + 1]
+    left, bottom, right, top = guard_gaps(tmp_path / f"{name}.gds")
+    assert left > 0 and left == bottom == right == top, (left, bottom, right, top)
+
+
+def test_design_box_turns_a_rotated_instance(tmp_path):
+    design = Design(name="turned", libname="rhizogrid")
+    inst = tap.generate(name="strip", transform="R90",
+                        params=dict(kind="ptap", length=5000, inset=70, width=290))
+    inst.xy = [1000, 0]
+    design.append(inst)
+    box = ring.design_box(design)
+    # turned about the origin, then moved: the strip from x 710 to 1000 and y 0 to 5000, its implant
+    # 125 nm past it
+    enclosure = R.IMPLANT_ENC
+    assert (box.left, box.bottom, box.right, box.top) == \
+        (710 - enclosure, -enclosure, 1000 + enclosure, 5000 + enclosure)
+    assert box == Writer().write(design, "turned", tmp_path / "turned.gds").bbox()

@@ -64,9 +64,6 @@ def test_three_segments_without_dummies(tmp_path):
     assert len(re.findall(r"^XR_\d+ .* sky130_fd_pr__res_xhigh_po_0p35 ", text, re.MULTILINE)) == 3
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: a ptap guard ring on sub meets the substrate ring only through "
-                   "the substrate, so the promises rule finds its tap off the port's net")
 def test_ptap_guard_ring_on_the_substrate_net(tmp_path):
     draw(tmp_path, "--r", "20k", "--w", "1.41", "--segments", "2", "--dummies", "1", "--ring", "ptap",
          "--name", "rr")

@@ -25,7 +25,7 @@ def subcell_name(template, params):
     return f"{template}_{hashlib.sha1(canonical.encode()).hexdigest()[:10]}"
 
 
-def _box(rect):
+def rect_box(rect):
     # xy widened by the extensions: laygo2 keeps a routed wire as its centre line and half-width
     xy = np.sort(np.asarray(rect.xy), axis=0)
     dx, dy = getattr(rect, "hextension", 0), getattr(rect, "vextension", 0)  # a Pin has none
@@ -34,6 +34,12 @@ def _box(rect):
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"{rect.layer} shape {x0},{y0};{x1},{y1} has no area")
     return db.Box(x0, y0, x1, y1)
+
+
+def placed(instance):
+    """The instance's transformation, as the GDS holds it."""
+    x, y = (int(v) for v in instance.xy)
+    return db.Trans(_TRANSFORMS[instance.transform], x, y)
 
 
 class Writer:
@@ -56,7 +62,7 @@ class Writer:
             for element in instance.native_elements.values():
                 if not isinstance(element, Rect):
                     raise TypeError(f"template {instance.cellname} holds a {type(element).__name__}")
-                cell.shapes(self.layer(*element.layer)).insert(_box(element))
+                cell.shapes(self.layer(*element.layer)).insert(rect_box(element))
             self._cells[name] = cell
         return self._cells[name]
 
@@ -65,12 +71,10 @@ class Writer:
         for _, obj in design.items():
             if isinstance(obj, VirtualInstance):
                 subcell = self._subcell(obj)
-                x, y = (int(v) for v in obj.xy)
-                transform = db.Trans(_TRANSFORMS[obj.transform], x, y)
-                top.insert(db.CellInstArray(subcell.cell_index(), transform))
+                top.insert(db.CellInstArray(subcell.cell_index(), placed(obj)))
             elif isinstance(obj, Pin):
                 # pin shape on the pin purpose, label on the label purpose
-                box = _box(obj)
+                box = rect_box(obj)
                 name = obj.layer[0]
                 top.shapes(self.layer(name, "pin")).insert(box)
                 top.shapes(self.layer(name, "label")).insert(
@@ -79,7 +83,7 @@ class Writer:
                 x, y = (int(v) for v in obj.xy)
                 top.shapes(self.layer(obj.layer[0], "label")).insert(db.Text(obj.text, db.Trans(x, y)))
             elif isinstance(obj, Rect):
-                top.shapes(self.layer(*obj.layer)).insert(_box(obj))
+                top.shapes(self.layer(*obj.layer)).insert(rect_box(obj))
             else:
                 raise TypeError(f"{type(obj).__name__} in design {design.name} is not exported")
         self.layout.write(str(path))

@@ -75,12 +75,8 @@ def spec(params):
     counts = params["groups"]
     rows = centroid.check(centroid.parse(params["pattern"]), counts) if params.get("pattern") \
         else centroid.grid(counts)
-    return Spec(name=params["name"], w=_nm(params["w"]), l=_nm(params["l"]), counts=counts,
+    return Spec(name=params["name"], w=R.from_um(params["w"]), l=R.from_um(params["l"]), counts=counts,
                 rows=rows, dummies=params["dummies"], ring=params.get("ring"))
-
-
-def _nm(um):
-    return R.snap(float(um) * 1000)
 
 
 def _plates(group):

@@ -7,17 +7,17 @@ the other's. The body b is a port of its own because the op-amp ties a PMOS pair
 common source in the pair's own N-well, which spares M1 and M2 the backgate effect (*Cryogenic
 transimpedance amplifier for micromechanical capacitive sensors*, Sec. III.B).
 """
-from .emit import emit
+from ..tech.sky130a.rules import from_um
 from .pattern import check_pair
-from .row import Group, RowSpec
+from .row import Group, RowSpec, with_guard, write_views
 
 PORTS = ["da", "db", "ga", "gb", "s", "b"]      # subcircuit order
 
 
 def spec(params):
     check_pair(params["pattern"])
-    pair = RowSpec(name=params["name"], device=params["device"], w=_nm(params["w"]),
-                   l=_nm(params["l"]), nf=params["nf"], pattern=params["pattern"],
+    pair = RowSpec(name=params["name"], device=params["device"], w=from_um(params["w"]),
+                   l=from_um(params["l"]), nf=params["nf"], pattern=params["pattern"],
                    dummies=params["dummies"],
                    groups={"A": Group(gate="ga", drain="da", bar="top"),
                            "B": Group(gate="gb", drain="db", bar="bottom")},
@@ -25,17 +25,5 @@ def spec(params):
     return with_guard(pair)
 
 
-def with_guard(row):
-    """A guard ring on a net of its own adds that net as the last port."""
-    if row.ring and row.guard_net not in row.ports:
-        row.ports.append(row.guard_net)
-    return row
-
-
-def _nm(um):
-    from ..tech.sky130a.rules import snap
-    return snap(float(um) * 1000)
-
-
 def build_views(params, out_dir, command=None):
-    return emit(spec(params), "diffpair", params, out_dir, command)
+    return write_views(spec(params), "diffpair", params, out_dir, command)

@@ -3,13 +3,6 @@ from pathlib import Path
 
 from .. import promises as promise_file
 from ..export import Writer
-from . import row
-
-MODEL = "sky130_fd_pr__{}"
-
-
-def _um(nm):
-    return f"{nm / 1000:g}"
 
 
 def header(name, ports, command):
@@ -28,15 +21,6 @@ def subcircuit(name, ports, command, devices, separator="_"):
     return "\n".join(lines)
 
 
-def spice(spec, devices, command):
-    """One line a finger (d g s b), dummies included."""
-    model = MODEL.format(spec.device)
-    size = f"W={_um(spec.w)} L={_um(spec.l)} nf=1"
-    return subcircuit(spec.name, spec.ports, command,
-                      ((letter, f"{d} {g} {s} {b} {model} {size}") for letter, d, g, s, b in devices),
-                      separator="")
-
-
 def command_line(prim, params, command=None):
     return command or f"rhizogrid prim {prim} ({', '.join(f'{k}={v}' for k, v in params.items())})"
 
@@ -52,10 +36,3 @@ def write(design, name, prim, params, ports, netlist, promised, out_dir):
                                            ports=list(ports), promises=promised))
     return paths
 
-
-def emit(spec, prim, params, out_dir, command=None):
-    """Draw a MOS row and write its views; returns their paths."""
-    command = command_line(prim, params, command)
-    design, devices, promised = row.build(spec)
-    return write(design, spec.name, prim, params, spec.ports, spice(spec, devices, command), promised,
-                 out_dir)

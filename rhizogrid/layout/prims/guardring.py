@@ -10,16 +10,12 @@ from . import ring
 from .emit import command_line, subcircuit, write
 
 
-def _nm(um):
-    return R.snap(float(um) * 1000)
-
-
 def build(params):
     design = Design(name=params["name"], libname="rhizogrid")
     kind = params["kind"]
     net = ring.guard_net(kind)
-    promise = ring.guard(design, kind, net, [_nm(v) for v in params["box"]], _nm(params["width"]),
-                         tag="ring")
+    box = [R.from_um(v) for v in params["box"]]
+    promise = ring.guard(design, kind, net, box, R.from_um(params["width"]), tag="ring")
     return design, net, dict(dummies=[], rings=[promise])
 
 

@@ -5,10 +5,9 @@ density and the ratio holds over corners. The units are laid as a palindrome, wh
 output the input's centroid, so a gradient across the row does not enter the ratio. A is the
 diode-connected input (din) and B, C, ... are the outputs.
 """
-from .diffpair import _nm, with_guard
-from .emit import emit
+from ..tech.sky130a.rules import from_um
 from .pattern import mirror_pattern
-from .row import Group, RowSpec
+from .row import Group, RowSpec, with_guard, write_views
 
 
 def ports(terms):
@@ -23,11 +22,11 @@ def spec(params):
     names = ports(terms)
     groups = {chr(ord("A") + i): Group(gate="din", drain=net, bar="top", diode=(i == 0))
               for i, net in enumerate(names[:-2])}
-    return with_guard(RowSpec(name=params["name"], device=params["device"], w=_nm(params["w"]),
-                              l=_nm(params["l"]), nf=params["nf"], pattern=pattern,
+    return with_guard(RowSpec(name=params["name"], device=params["device"], w=from_um(params["w"]),
+                              l=from_um(params["l"]), nf=params["nf"], pattern=pattern,
                               dummies=params["dummies"], groups=groups, ports=names,
                               ring=params.get("ring")))
 
 
 def build_views(params, out_dir, command=None):
-    return emit(spec(params), "mirror", params, out_dir, command)
+    return write_views(spec(params), "mirror", params, out_dir, command)

@@ -41,7 +41,7 @@ class Spec:
 
 
 def spec(params):
-    return Spec(name=params["name"], w=R.snap(params["w"] * 1000), l=R.snap(params["l"] * 1000),
+    return Spec(name=params["name"], w=R.from_um(params["w"]), l=R.from_um(params["l"]),
                 segments=params["segments"], dummies=params["dummies"], ring=params.get("ring"))
 
 
@@ -102,6 +102,8 @@ def build(array):
     rings = [substrate]
     if array.ring:
         rings.append(ring.guard_around(design, array.ring, ring.guard_net(array.ring, "sub")))
+        if rings[-1]["net"] == "sub":
+            ring.strap(design, *rings)
     return design, segments, dict(dummies=dummies, rings=rings)
 
 

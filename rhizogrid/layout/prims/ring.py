@@ -3,12 +3,12 @@
 Four tap strips meet at the corners, and the ring's net is a met1 pin on the top strip. A body
 ring sits RING_GAP outside the core and, for ntap, in one N-well over the whole cell. A guard ring
 keeps every shape of its own outside a box, an ntap one in an N-well loop of its own, so that the
-core inside stays on the substrate. Each function returns the ring's promise.
+core inside stays on the substrate. Each function that draws a ring returns its promise.
 """
 import klayout.db as db
 
 from .. import Rect
-from ..export import _box
+from ..export import placed, rect_box
 from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import tap
 from .shapes import pin, rect
@@ -25,11 +25,11 @@ def design_box(design):
     box = db.Box()
     for _, obj in design.items():
         if isinstance(obj, Rect):
-            box += _box(obj)
+            box += rect_box(obj)
         elif hasattr(obj, "native_elements"):
-            x, y = (int(v) for v in obj.xy)
+            # rotation included, as the GDS places it
             for element in obj.native_elements.values():
-                box += _box(element).moved(x, y)
+                box += rect_box(element).transformed(placed(obj))
     return box
 
 
@@ -108,6 +108,16 @@ def guard_around(design, kind, net, width=R.TAP_W):
     else:
         gap = R.NWELL_SPACE if has_layer(design, "nwell") else R.DIFF_NWELL_SPACE
     return guard(design, kind, net, _grown(design, gap), width)
+
+
+def strap(design, body, guard):
+    """met1 from the body ring's top strip up to the guard ring's, which is on the same net."""
+    # The two rings meet only through the substrate while both pins carry one net, so a strap joins
+    # them in metal, where the extraction and the promises rule follow the net.
+    bx0, _, bx1, by1 = (round(v * 1000) for v in body["box_um"])
+    gy1 = round(guard["box_um"][3] * 1000)
+    x = R.snap((bx0 + bx1) / 2)
+    rect(design, x - R.M1_COL // 2, by1 - R.TAP_W, x + R.M1_COL // 2, gy1, "met1")
 
 
 def guard_net(kind, substrate=None):

@@ -13,10 +13,12 @@ from ..tech.sky130a import grids
 from ..tech.sky130a import rules as R
 from ..tech.sky130a.templates import DEVICES, bar_shortfall, mos, mos_column_span, mos_geometry
 from . import ring
+from .emit import command_line, subcircuit, write
 from .shapes import pin, rect
 
 BAR_SIDES = ["bottom", "top"]
 PORTS = ["d", "g", "s", "b"]          # subcircuit order of the one-device row
+MODEL = "sky130_fd_pr__{}"
 
 
 @dataclass
@@ -99,20 +101,38 @@ def _bar_y(spec, gap, side):
 
 def spec(params):
     """One device of nf fingers in one unit, from the parameters that `rhizogrid prim row` checks."""
-    row = RowSpec(name=params["name"], device=params["device"], w=R.snap(float(params["w"]) * 1000),
-                  l=R.snap(float(params["l"]) * 1000), nf=params["nf"], pattern="A",
-                  dummies=params["dummies"], groups={"A": Group(gate="g", drain="d", bar="top")},
-                  ports=list(PORTS), ring=params.get("ring"))
-    # a guard ring on a net of its own is the last port
+    return with_guard(RowSpec(name=params["name"], device=params["device"], w=R.from_um(params["w"]),
+                              l=R.from_um(params["l"]), nf=params["nf"], pattern="A",
+                              dummies=params["dummies"], groups={"A": Group(gate="g", drain="d", bar="top")},
+                              ports=list(PORTS), ring=params.get("ring")))
+
+
+def with_guard(row):
+    """A guard ring on a net of its own adds that net as the last port."""
     if row.ring and row.guard_net not in row.ports:
         row.ports.append(row.guard_net)
     return row
 
 
+def netlist(spec, devices, command):
+    """One line a finger (d g s b), dummies included."""
+    model = MODEL.format(spec.device)
+    size = f"W={spec.w / 1000:g} L={spec.l / 1000:g} nf=1"
+    return subcircuit(spec.name, spec.ports, command,
+                      ((letter, f"{d} {g} {s} {b} {model} {size}") for letter, d, g, s, b in devices),
+                      separator="")
+
+
+def write_views(spec, prim, params, out_dir, command=None):
+    """Draw a MOS row and write its views; returns their paths."""
+    command = command_line(prim, params, command)
+    design, devices, promised = build(spec)
+    return write(design, spec.name, prim, params, spec.ports, netlist(spec, devices, command), promised,
+                 out_dir)
+
+
 def build_views(params, out_dir, command=None):
-    # imported here, since emit imports this module
-    from .emit import emit
-    return emit(spec(params), "row", params, out_dir, command)
+    return write_views(spec(params), "row", params, out_dir, command)
 
 
 def check_device(device, l):
@@ -153,18 +173,8 @@ def build(spec):
     if spec.ring:
         rings.append(ring.guard_around(design, spec.ring, spec.guard_net))
         if spec.guard_net == spec.body:
-            _strap(design, *rings)
+            ring.strap(design, *rings)
     return design, _devices(spec, units, column_nets), dict(dummies=dummies, rings=rings)
-
-
-def _strap(design, body, guard):
-    """met1 from the body ring's top strip up to the guard ring's, which is on the same net."""
-    # The two rings meet only through the substrate while both pins are labelled b, so a strap joins
-    # them in metal, where the extraction and the promises rule follow the net.
-    bx0, _, bx1, by1 = (round(v * 1000) for v in body["box_um"])
-    gy1 = round(guard["box_um"][3] * 1000)
-    x = R.snap((bx0 + bx1) / 2)
-    rect(design, x - R.M1_COL // 2, by1 - R.TAP_W, x + R.M1_COL // 2, gy1, "met1")
 
 
 def _bus_order(spec, column_nets):

@@ -127,6 +127,11 @@ def snap(v):
     return int(round(v / GRID)) * GRID
 
 
+def from_um(um):
+    """A length in um, as a parameter gives it, in nm on the grid."""
+    return snap(float(um) * 1000)
+
+
 def check_grid(*values):
     for v in values:
         if int(v) % GRID:

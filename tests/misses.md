@@ -9,7 +9,6 @@ comparison, fails CI as in any other test.
 |---|---|---|
 | tests/test_size_kit.py::test_fitted_p2_against_pz | The fitted p2 of the ol bench at tt is 35.2 MHz against 30.4 MHz from ngspice's .pz. It is 16 % over, not within 5 %. | .pz puts p2 in a complex pair (-185 +- j48.4 Mrad/s), which the two-pole, one-zero model cannot take, so the fit reads an effective p2. |
 | tests/test_size_kit.py::test_fitted_z_against_pz | The fitted z of the ol bench at tt is 102.7 MHz against .pz's first right-half-plane zero at 133.3 MHz (837 Mrad/s), 23 % under, not within 5 %. | .pz lists a second right-half-plane zero at 154.7 MHz (972 Mrad/s), close to the first, and the one-zero model lumps the two. Before the sizes of the device rows, .pz stopped with one zero in the left half-plane and no right-half-plane zero to hold the fit against. |
-| tests/test_resarray.py::test_ptap_guard_ring_on_the_substrate_net | `prim resarray --ring ptap` draws a guard ring on sub that the promises rule finds off its port's net. | The array's own substrate ring and the guard ring are both on sub but are joined only through the substrate, which the rule does not follow. The one-device row had the same fault and now straps its two rings in met1; the resistor array has no such strap yet, and no variant in the sign-off draws it. |
 
 The fitted p1 holds against .pz within 5 % (2305 against 2307 Hz in test_fitted_p1_against_pz). The
 .pz deck folds each device's fingers into one instance of m, which is the same circuit, because with
