@@ -107,36 +107,26 @@ def _ring(args, params):
     return params
 
 
-def _template(device):
-    """The threshold layer of a device's MOS template; a kit device without one is refused."""
-    # The templates load laygo2, whose absence is reported here as at drawing.
+def _drawable(device, length):
+    """The row's own refusals of a device it has no template for, or of an lvtn gate under poly.1b."""
+    # The row loads laygo2, whose absence is reported here as at drawing.
     try:
-        from rhizogrid.layout.tech.sky130a.templates import DEVICES
+        from rhizogrid.layout.prims import row
     except BackendError as exc:
         raise UsageError(str(exc)) from None
-    if device.name not in DEVICES:
-        raise UsageError(f"--device {device.name} is a kit device without a layout template; "
-                         f"the MOS primitives draw {', '.join(DEVICES)}")
-    return DEVICES[device.name][2]
-
-
-def _gate_length(device, threshold, text):
-    """L against the kit's model bins, and an lvtn gate against poly.1b, which asks more than the
-    nfet_01v8_lvt bins do."""
-    length = _positive(text, "--l")
-    least = rules.LVTN_GATE_L / 1000
-    if threshold == "lvtn" and length < least - 1e-9:
-        raise UsageError(f"--l {length:g} um is below {device.name}'s minimum L of {least:g} um, "
-                         "the least lvtn gate (poly.1b)")
-    return _size(device, "--l", text, device.l_min_um, "L")
+    try:
+        row.check_device(device.name, rules.from_um(length))
+    except ValueError as exc:
+        raise UsageError(str(exc)) from None
 
 
 def _mos(args):
     """Parameters shared by the pair, the mirror and the row."""
     device = kit.device(args.device)
-    threshold = _template(device)
+    # poly.1b asks more than the pfet_01v8_lvt bins do, so the row's check comes first
+    _drawable(device, _positive(args.l, "--l"))
     w = _size(device, "--w", args.w, device.w_min_um, "W")
-    l = _gate_length(device, threshold, args.l)
+    l = _size(device, "--l", args.l, device.l_min_um, "L")
     nf = _integer(args.nf, "--nf", 1)
     if nf % 2:
         raise UsageError(f"--nf {nf} is odd; use an even nf, so that each unit starts and ends on "

@@ -64,8 +64,10 @@ def test_w_just_below_minimum(tmp_path):
     refused(tmp_path, "diffpair", "--w", f"{w:.4f}", says="minimum W")
 
 
-def test_lvt_l_034(tmp_path):
-    refused(tmp_path, "diffpair", "--l", "0.34", says="minimum L")
+@pytest.mark.parametrize("device", ["pfet_01v8", "nfet_01v8"])
+def test_l_just_under_the_kit_bins(tmp_path, device):
+    # pfet_01v8_lvt's bins end where poly.1b does, which the row refuses first
+    refused(tmp_path, "diffpair", "--device", device, "--l", "0.145", says="minimum L of 0.15 um")
 
 
 def test_unknown_device(tmp_path):
@@ -117,7 +119,7 @@ def test_size_on_grid_passes(tmp_path):
 # devices without a template, lvtn gates and the row
 
 @pytest.mark.parametrize("prim", ["diffpair", "mirror", "row"])
-@pytest.mark.parametrize("device,says", [("pfet_01v8_hvt", "without a layout template"),
+@pytest.mark.parametrize("device,says", [("pfet_01v8_hvt", "pfet_01v8_hvt has no MOS template"),
                                          ("nokit", "unknown device 'nokit'")])
 def test_device_without_a_template(tmp_path, prim, device, says):
     refused(tmp_path, prim, "--device", device, says=says)
@@ -128,7 +130,7 @@ def test_every_kit_device_without_a_template_is_refused(tmp_path):
     missing = [name for name in kit.DEVICES if name not in DEVICES]
     assert missing == ["pfet_01v8_hvt"]
     for name in missing:
-        refused(tmp_path, "row", "--device", name, says=f"--device {name}")
+        refused(tmp_path, "row", "--device", name, says=f"{name} has no MOS template")
 
 
 @pytest.mark.parametrize("prim", ["diffpair", "mirror", "row"])
@@ -257,6 +259,15 @@ def test_res_one_segment_reads_as_one(tmp_path, r, says):
     result, _ = run(tmp_path, "resarray", "--r", r, "--segments", "1")
     assert "segments" not in result.stderr.replace("--segments", "")
     assert "fewer" not in result.stderr
+
+
+@pytest.mark.parametrize("w", passives.RES_FIXED_WIDTHS_UM[:-1])
+def test_res_single_segment_under_lmin_offers_a_wider_w(tmp_path, w):
+    # every width but the widest has a wider one
+    heads = 2 * passives.head_ohm(w)
+    result, _ = run(tmp_path, "resarray", "--r", f"{heads * 1.01:.3f}", "--w", f"{w:g}", "--segments", "1")
+    assert result.returncode == 2 and "under the kit's lmin of" in result.stderr
+    assert result.stderr.rstrip().endswith("; use a wider --w")
 
 
 def test_res_widest_single_segment_under_lmin_offers_no_remedy(tmp_path):
