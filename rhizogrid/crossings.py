@@ -616,20 +616,41 @@ def held_text(outcomes, command):
     return "\n".join(lines) + "\n"
 
 
+def _undecided(outcome):
+    """Why a crossing that misses no binding row is not held either."""
+    if outcome.state == "refused":
+        return f"refused by signoff: {outcome.refusal}"
+    if outcome.state != "ran":
+        return NOT_RUN
+    reasons = []
+    for name in ROW_NAMES:
+        if name in STRETCH:
+            continue
+        if name not in outcome.rows:
+            reasons.append(f"{name} not printed")
+        elif outcome.rows[name].status == "not measured":
+            reasons.append(f"{name} void, {outcome.rows[name].reason}")
+    return "; ".join(reasons)
+
+
 def pending_rows(outcomes, mends):
-    """A signoff/pending row for each crossing that misses a binding row, with its figures and mends."""
+    """A signoff/pending row for each crossing not held: its missed rows with their figures and mends,
+    or why it was not decided."""
     rows = []
     for outcome in outcomes:
+        if held(outcome):
+            continue
+        name = f"rhizogrid:crossings:{outcome.crossing.name:<20s}"
         missed = binding_misses(outcome)
         if not missed:
+            rows.append(f"{name} not decided: {_undecided(outcome)}")
             continue
         figures = []
         for row in missed:
             explained = [f"{figure} = {outcome.bench_figure(bench, figure) or VOID}"
                          for bench, figure in EXPLAINED_BY.get(row.name, [])]
             figures.append(f"{row.name} {row.figure()}" + (f", {', '.join(explained)}" if explained else ""))
-        rows.append(f"rhizogrid:crossings:{outcome.crossing.name:<20s} " + "; ".join(figures)
-                    + f"; mends tried: {mends}")
+        rows.append(f"{name} " + "; ".join(figures) + f"; mends tried: {mends}")
     return rows
 
 
@@ -672,7 +693,7 @@ def main(argv=None):
     keep = _reader(commands, "held", "write the held crossings as [[corner]] entries")
     keep.add_argument("--out", default="signoff/tia.crossings.toml")
 
-    listed = _reader(commands, "pending", "print a pending row for each crossing that misses")
+    listed = _reader(commands, "pending", "print a pending row for each crossing not held")
     listed.add_argument("--mends", required=True, help="the mends tried, said once for every row")
 
     args = parser.parse_args(argv)

@@ -1,4 +1,5 @@
 """The crossings' grid, configuration, runner and report, on runs kept from real `signoff sim` output."""
+import json
 import os
 import re
 import subprocess
@@ -38,6 +39,26 @@ def zt_missed(value):
             ("| 495.88 | kOhm | tt_27c_1v80_typ | 495.88 | 495.88 | met on the schematic |",
              f"| {value} | kOhm | tt_27c_1v80_typ | {value} | {value} | missed on the schematic |"),
             ("# exit status: 0", "# exit status: 1")]
+
+
+def zt_void():
+    """Edits that leave zt_kohm out of the tt run's zt bench, as a deck whose measure found nothing."""
+    reason = ("1 of 1 runs gave no value: at tt_27c_1v80_typ, no line 'zt_kohm = number' was printed (only: "
+              "rfsim, zsim, zt_sim_kohm, rf_sim_kohm, rf_t_kohm, z0, zt, f3 and 1 more); see "
+              "build/crossings/tt_27c_1v80_typ/spec/zt/tt_27c_1v80_typ/run.log")
+    return [("zt_kohm=495.88, ", ""),
+            ("row zt, met on the schematic: 495.88 kOhm (at least 400, at most 600) at tt_27c_1v80_typ",
+             f"row zt, not measured: {reason}"),
+            ("| 495.88 | kOhm | tt_27c_1v80_typ | 495.88 | 495.88 | met on the schematic |",
+             "|  | kOhm |  |  |  | not measured |")]
+
+
+def without_row(name):
+    """Edits that drop row name from the tt run's output and from signoff's table."""
+    out = (CASES / f"{MET}.out").read_text().splitlines(keepends=True)
+    table = (CASES / MET / "spec" / "table.md").read_text().splitlines(keepends=True)
+    line = next(line for line in out if line.startswith(f"row {name}, "))
+    return [(line, ""), (table[2 + crossings.ROW_NAMES.index(name)], "")]
 
 
 def doc(runs, names, tmp_path, capsys):
@@ -132,6 +153,36 @@ def test_config_refuses_a_chain_corner_of_the_same_name_and_other_conditions(tmp
     (tmp_path / "tia.toml").write_text('[[corner]]\nname = "tt_27c_1v80_typ"\nprocess = "tt"\ntemp = 27\n'
                                        'vdd = 1.62\n')
     with pytest.raises(crossings.ConfigError, match="other conditions"):
+        crossings.config_text("tia.toml", tmp_path, "python -m rhizogrid.crossings config")
+
+
+CHAIN_CORNER = {"name": "tt_27c_1v80_high", "process": "tt", "temp": 27, "vdd": 1.8, "res": "high",
+                "cap": "high"}
+
+
+def chain_with(tmp_path, corner):
+    """tia.toml holding the one corner, a key whose value is None left out."""
+    lines = ["[[corner]]"] + [f"{key} = {json.dumps(value)}" for key, value in corner.items()
+                              if value is not None]
+    (tmp_path / "tia.toml").write_text("\n".join(lines) + "\n")
+
+
+def test_config_takes_a_chain_corner_of_equal_conditions_as_its_crossing(tmp_path):
+    chain_with(tmp_path, CHAIN_CORNER)
+    text = crossings.config_text("tia.toml", tmp_path, "python -m rhizogrid.crossings config")
+    names = [corner["name"] for corner in tomllib.loads(text)["corner"]]
+    assert len(names) == 134 and CHAIN_CORNER["name"] not in names
+
+
+@pytest.mark.parametrize("change", [
+    {"temp": -40}, {"temp": 125}, {"vdd": 1.62}, {"vdd": 1.98}, {"process": "ss"},
+    {"res": "low"}, {"cap": "low"}, {"res": None, "cap": None},
+], ids=["colder", "hotter", "lower supply", "higher supply", "other process", "res low", "cap low",
+        "typical rc"])
+def test_config_refuses_a_chain_corner_named_as_a_crossing_at_other_conditions(tmp_path, change):
+    chain_with(tmp_path, CHAIN_CORNER | change)
+    says = "defines the corner tt_27c_1v80_high with other conditions"
+    with pytest.raises(crossings.ConfigError, match=says):
         crossings.config_text("tia.toml", tmp_path, "python -m rhizogrid.crossings config")
 
 
@@ -237,6 +288,24 @@ def test_a_voided_bench_is_void_with_its_reason(tmp_path, capsys):
     assert (runs / "held.txt").read_text() == "" and (runs / "missed.txt").read_text() == ""
 
 
+def test_a_binding_row_not_measured_by_a_bench_that_ran_is_void_and_unmet(tmp_path, capsys):
+    runs = put(tmp_path / "runs", MET, edits=[*zt_void(), ("# exit status: 0", "# exit status: 1")])
+    outcome = crossings.read_crossing(runs, crossings.parse_name(MET))
+    assert all(isinstance(values, dict) for values in outcome.benches.values())
+    assert not crossings.held(outcome)
+    code, out, captured = doc(runs, [MET], tmp_path, capsys)
+    assert code == 0, captured.err
+    text = out.read_text()
+    assert table_row(text, MET)[crossings.ROW_NAMES.index("zt")] == "void"
+    assert f"- {MET}, zt: 1 of 1 runs gave no value: at {MET}, no line 'zt_kohm = number' was printed" in text
+    assert (runs / "held.txt").read_text() == ""
+
+    # signoff's exit status 0 would say every binding row met
+    runs = put(tmp_path / "zero", MET, edits=zt_void())
+    code, _, captured = doc(runs, [MET], tmp_path, capsys)
+    assert code == 1 and "exit status 0, while its lines give a failed bench or an unmet row" in captured.err
+
+
 def test_a_refused_crossing_is_not_run_with_signoffs_line(tmp_path, capsys):
     runs = put(tmp_path / "runs", REFUSED)
     code, out, _ = doc(runs, [REFUSED], tmp_path, capsys)
@@ -317,6 +386,17 @@ def test_held_keeps_a_stretch_miss_and_drops_any_binding_miss(tmp_path, capsys):
     assert "psrr, dB (stretch)" in out.read_text()
 
 
+@pytest.mark.parametrize("name", crossings.ROW_NAMES)
+def test_held_needs_each_binding_row_printed_but_no_stretch_row(tmp_path, capsys, name):
+    runs = put(tmp_path / "runs", MET, edits=without_row(name))
+    outcome = crossings.read_crossing(runs, crossings.parse_name(MET))
+    assert name not in outcome.rows and len(outcome.rows) == len(crossings.ROW_NAMES) - 1
+    code, out, captured = doc(runs, [MET], tmp_path, capsys)
+    assert code == 0, captured.err
+    assert table_row(out.read_text(), MET)[crossings.ROW_NAMES.index(name)] == "not run"
+    assert (runs / "held.txt").read_text() == (f"{MET}\n" if name in crossings.STRETCH else "")
+
+
 def test_held_command_leaves_out_the_locks_corners(tmp_path):
     runs = tmp_path / "runs"
     for name in ("tt_27c_1v80_typ", "ss_125c_1v80_high", "ff_m40c_1v80_low", "sf_m40c_1v98_typ"):
@@ -388,3 +468,19 @@ def test_headroom_bench_prints_its_figures_on_the_schematic(tmp_path):
     tail, vdsat, headroom = (float(figures[name]) for name in ("tail_vsd_v", "m5_vdsat_v", "headroom_mv"))
     assert vdsat > 0
     assert headroom == pytest.approx((tail - vdsat) * 1e3, rel=1e-3, abs=0)
+
+
+def test_pending_rows_list_each_crossing_not_decided(tmp_path, capsys):
+    runs = put(put(put(tmp_path / "runs", VOIDED), REFUSED), MET, "ff_27c_1v80_typ",
+               edits=[*zt_void(), ("# exit status: 0", "# exit status: 1")])
+    runs = put(runs, MET, edits=without_row("noise"))
+    names = [VOIDED, REFUSED, "ff_27c_1v80_typ", "ss_27c_1v80_typ", MET]
+    code = crossings.main(["pending", "--runs", str(runs), "--mends", "none yet",
+                           "--corners", ",".join(names)])
+    rows = capsys.readouterr().out.splitlines()
+    assert code == 0 and [row.split()[0] for row in rows] == [f"rhizogrid:crossings:{name}" for name in names]
+    assert " not decided: idd void, 1 of 1 runs gave no value: " in rows[0] and "; offset void, " in rows[0]
+    assert " not decided: refused by signoff: SIGNOFF ERROR: " in rows[1]
+    assert " not decided: zt void, 1 of 1 runs gave no value: " in rows[2] and "mends tried" not in rows[2]
+    assert rows[3].endswith(" not decided: not run")
+    assert rows[4].endswith(" not decided: noise not printed")

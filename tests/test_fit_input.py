@@ -2,10 +2,13 @@
 import json
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from rhizogrid.fit import ngspice, report
+
+FITS = Path(__file__).parent / "cases" / "fit"
 
 
 def fit(tmp_path, *args):
@@ -20,6 +23,8 @@ def fit(tmp_path, *args):
     (["--device", "pfet_01v8_lvt", "--corners", "tt,xx"], "unknown corner 'xx'"),
     (["--device", "pfet_01v8_lvt", "--corners", "tt,tt"], "names a corner twice"),
     (["--device", "pfet_01v8_lvt", "--corners", "tt,"], "not a comma-separated list"),
+    (["--device", "pfet_01v8_lvt", "--corners", "tt,nokit_cold"], "unknown corner 'nokit_cold'"),
+    (["--device", "pfet_01v8_lvt", "--corners", "ss_cld"], "unknown corner 'ss_cld'"),
     (["--device", "pfet_01v8_lvt", "--l", "0.34"], "below pfet_01v8_lvt's minimum L of 0.35 um"),
     (["--device", "pfet_01v8_lvt", "--l", "1,0.34"], "below pfet_01v8_lvt's minimum L of 0.35 um"),
     (["--device", "pfet_01v8_lvt", "--l", "1,1"], "names a length twice"),
@@ -44,6 +49,19 @@ def test_least_l_is_taken(tmp_path):
     params, _ = args.check(args)
     assert params["lengths"] == [0.35, 1.0] and params["corners"] == ["tt", "ss", "ff"]
     assert list(tmp_path.iterdir()) == []
+
+
+def test_fit_decks_load_each_crossing_from_its_process_section(tmp_path):
+    from rhizogrid import cli, kit
+    from rhizogrid.fit import deck
+    args = cli.parser().parse_args(["fit", "--device", "pfet_01v8", "--corners", "ss_cold,sf_cold,ff_hot",
+                                    "--out", str(tmp_path / "o")])
+    params, _ = args.check(args)
+    assert params["corners"] == ["ss_cold", "sf_cold", "ff_hot"]
+    for corner, section in zip(params["corners"], ("ss", "sf", "ff")):
+        for text, _ in (deck.transfer(params["device"], corner, 10.0, [1.0]),
+                        deck.output(params["device"], corner, 10.0, [(1.0, 0.6)])):
+            assert f".lib {kit.model_library()} {section}" in text.splitlines(), corner
 
 
 TABLE = (" v-sweep         i(vm0)          i(vm1)\n"
@@ -178,6 +196,17 @@ def test_fit_report_gives_each_fit_its_own_w(tmp_path, order):
     assert "| nfet_01v8 |  | 10 | tt |" in text
     assert "| pfet_01v8 | tail (M5), load (M7), bias diode (M8) | 5 | tt |" in text
     assert "W = " not in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_report_gives_each_fit_its_own_corners(tmp_path, order):
+    from rhizogrid.fit import doc
+    paths = [FITS / "nfet_01v8_lvt.json", FITS / "pfet_01v8_lvt.json"][::order]
+    out = tmp_path / "fit.md"
+    assert doc.main(["--out", str(out), *map(str, paths)]) == 0
+    text = out.read_text()
+    assert "| nfet_01v8_lvt | mirror (M3, M4), second stage (M6) | 10 | tt, ss, ff, ff_hot |" in text
+    assert "| pfet_01v8_lvt | input pair (M1, M2) | 10 | tt, ss, ff, ff_hot, ss_cold, sf_cold |" in text
 
 
 def _window(content):

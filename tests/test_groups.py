@@ -9,6 +9,7 @@ import pytest
 
 from rhizogrid.layout import opamp
 from rhizogrid.layout.prims import row
+from rhizogrid.size import cells
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests" / "cases" / "groups" / "small.spice"
@@ -178,6 +179,32 @@ def test_written_netlist_carries_the_rows_junctions():
     assert float(values["pd"]) == pytest.approx(w + 0.29, rel=1e-5)
 
 
+@pytest.mark.parametrize("dummies", [opamp.ROW_DUMMIES, 0])
+def test_written_junctions_by_name(monkeypatch, dummies):
+    # Without dummies the end fingers own the row's end regions whole, so their ad and as differ.
+    monkeypatch.setattr(opamp, "ROW_DUMMIES", dummies)
+    sizes = {name: {"device": device.model[len(opamp.KIT_PREFIX):], "w_finger_um": device.w_um,
+                    "l_um": device.l_um, "m": device.fingers}
+             for name, device in opamp.read(SMALL).items() if name != "Cc"}
+    design = {"sizes": sizes, "cc_units": 1, "mim_unit_um": 5.0, "ibias_a": 10e-6}
+    expected = opamp.junctions(sizes, 1, 5.0)
+    sides_differ = any(ad != pytest.approx(as_, abs=1e-9)
+                       for fingers in expected.values() for ad, as_, _, _ in fingers)
+    assert sides_differ == (dummies == 0)
+
+    written = {}
+    for line in cells.ota(design, "test").splitlines():
+        match = re.match(r"X(M\d)_(\d+) ", line)
+        if match:
+            values = dict(re.findall(r"\b(ad|as|pd|ps)=(\S+)", line))
+            written[f"{match[1]}_{match[2]}"] = {key: float(value) for key, value in values.items()}
+    assert len(written) == sum(len(fingers) for fingers in expected.values())
+    for name, fingers in expected.items():
+        for k, values in enumerate(fingers):
+            geometry = dict(zip(("ad", "as", "pd", "ps"), values))
+            assert written[f"{name}_{k}"] == pytest.approx(geometry, rel=1e-5), f"X{name}_{k}"
+
+
 def test_junctions_against_magic(tmp_path):
     # Magic's extraction of the drawn pair gives each finger its share of the row's regions
     devices = opamp.read(SMALL)
@@ -223,6 +250,20 @@ def test_command_refuses_with_no_file(tmp_path, case, says):
     lines = result.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith("rhizogrid: error:") and says in lines[0]
     assert not out.exists()
+
+
+@pytest.mark.parametrize("old,new,says", [
+    ("d2 d1 vss vss", "d2 d1 vss d2", "M3's b is on vss and M4's b on d2"),
+    ("tail ibias vdd vdd", "tail ibias vdd tail", "M8's b is on vdd and M5's b on tail")])
+def test_command_refuses_an_output_on_another_bulk(tmp_path, old, new, says):
+    # every finger moved, since one finger alone is refused as unlike its first
+    text = SMALL.read_text()
+    assert old in text
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(text.replace(old, new))
+    result, out = groups(tmp_path, netlist)
+    assert result.returncode == 2, result.stderr
+    assert says in result.stderr and not out.exists()
 
 
 @pytest.mark.parametrize("extra,says", [(("--only", "tail"), "--only 'tail'"), ((), "does not exist")])

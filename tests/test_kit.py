@@ -29,15 +29,28 @@ def test_corners():
     assert kit.model_library().name == "sky130.lib.spice"
 
 
-@pytest.mark.parametrize("corner, temperature, passive", [("tt", "27", "nom"), ("ss", "125", "high"),
-                                                         ("ff", "-40", "low")])
+def _includes(lines):
+    return [line.rsplit("/", 1)[-1].rstrip('"') for line in lines if line.startswith(".include")]
+
+
+@pytest.mark.parametrize("corner, temperature, passive", [
+    ("tt", "27", "nom"), ("ss", "125", "high"), ("ff", "-40", "low"),
+    ("ss_cold", "-40", "high"), ("sf_cold", "-40", "nom"), ("ff_hot", "125", "low")])
 def test_corner_header_loads_its_passives_at_its_temperature(corner, temperature, passive):
     lines = corners.header(corner)
     assert lines[-1] == f".temp {temperature}"
-    files = [line.rsplit("/", 1)[-1].rstrip('"') for line in lines if line.startswith(".include")]
+    files = _includes(lines)
     for kind in ("res", "cap"):
         found = [f for f in files if f.startswith(f"parameters_{kind}_")]
         assert found == [f"parameters_{kind}_{passive}.spice"]
+
+    # a crossing's devices are its process's
+    process = corners.section(corner)
+    passives = ("parameters_res_", "parameters_cap_", "res_")
+    devices = [f for f in files if not f.startswith(passives)]
+    assert f"parameters_fet_{process}.spice" in devices and f"{process}.spice" in devices
+    assert devices == [f for f in _includes(corners.header(process)) if not f.startswith(passives)]
+    assert f"process {process}," in lines[0]
 
 
 def test_unknown_device():

@@ -6,7 +6,7 @@ import pytest
 
 from rhizogrid.fit.report import pick
 from rhizogrid.size import equations as eq
-from rhizogrid.size import fitdata, gap, polefit, procedure
+from rhizogrid.size import fitdata, gap, polefit, procedure, report
 
 TWO_PI = 2 * math.pi
 
@@ -329,3 +329,55 @@ def test_finger_counts_the_rows_draw(designed):
     sizes = designed["sizes"]
     assert sizes["M1"]["m"] % 8 == 0 and sizes["M3"]["m"] % 4 == 0 and sizes["M5"]["m"] % 4 == 0
     assert sizes["M6"]["m"] % 2 == 0 and sizes["M7"]["m"] % 2 == 0
+
+
+def _vov6(fits, design):
+    """M6's overdrive at tt by the balance condition, from the mirror's V_t and overdrive."""
+    mirror = fits[procedure.NMOS]["tt"][design["sizes"]["M3"]["l_um"]]
+    return mirror.vt + design["corners"]["tt"]["vov3_v"] - fits[procedure.NMOS]["tt"][procedure.L6_UM].vt
+
+
+def test_m6_width_and_c1_follow_the_settled_i6(designed):
+    # 2 x 132 uA / (230.30 uA/V^2 x 0.15751^2 V^2) x 1 um = 46.205 um, drawn as 6 x 7.705 um, and
+    # C1 = 2/3 C_ox W6 L6 = 0.2566 pF. The first guess, 12 x 166.50 uS x 0.15751 V / 2 = 157.35 uA,
+    # would draw 6 x 9.18 um and give 0.3057 pF.
+    fits = _fits(procedure.FIT_CORNERS)
+    k6 = fits[procedure.NMOS]["tt"][procedure.L6_UM].k
+    w6 = 2 * designed["i6_a"] / (k6 * _vov6(fits, designed) ** 2) * procedure.L6_UM
+    assert w6 == pytest.approx(46.205, abs=1e-3)
+    m6 = designed["sizes"]["M6"]
+    assert (m6["m"], m6["w_finger_um"]) == procedure.fingers(w6, procedure.ROW_STEP) == (6, 7.705)
+    c1 = 2 / 3 * procedure.c_ox() * m6["w_um"] * procedure.L6_UM
+    assert designed["c1_f"] * 1e12 == pytest.approx(c1 * 1e12, rel=1e-9)
+    assert designed["c1_f"] * 1e12 == pytest.approx(0.2566, abs=1e-4)
+
+
+def test_m6_current_settles_with_c1_of_its_own_width():
+    # A 10 pF load makes p2 bind, so the need depends on C1. The need of 202.96 uA must meet the p2 condition
+    # with the C1 of the width it draws itself, not of the first guess's 157.35 uA.
+    fits = _fits(procedure.FIT_CORNERS)
+    design = procedure.design(fits, 500e3, 5e-12, 0.9, 10e-12, 5e6)
+    second = {c: fits[procedure.NMOS][c][procedure.L6_UM] for c in procedure.LOOP_CORNERS}
+    vov6 = _vov6(fits, design)
+    need = design["i6_a"] / (1 + design["bias_ratio_error"])
+    c1 = 2 / 3 * procedure.c_ox() * 2 * need / (second["tt"].k * vov6 ** 2) * procedure.L6_UM ** 2
+    cl = design["c2_f"]
+    z, p2 = {}, {}
+    for c in procedure.LOOP_CORNERS:
+        gm1, cc = design["corners"][c]["gm1_s"], design["corners"][c]["cc_f"]
+        scale = vov6 / 2 / math.sqrt(second[c].k / second["tt"].k)
+        z[c] = procedure.Z_OVER_GB * gm1 * scale
+        p2[c] = procedure.P2_OVER_GB * gm1 * (c1 * cl + cc * (c1 + cl)) / cc ** 2 * scale
+    assert max(p2.values()) > max(z.values())
+    assert need * 1e6 == pytest.approx(max(p2.values()) * 1e6, rel=1e-6)
+    assert need * 1e6 == pytest.approx(202.96, abs=0.01)
+
+
+def test_report_prints_a_headroom_shortfall_as_a_positive_figure(designed, monkeypatch):
+    assert designed["headroom"]["sf_cold"]["headroom_v"] * 1e3 == pytest.approx(-45, abs=0.5)
+    first = report.procedure_steps(designed)[0]
+    assert "It holds at ss_cold (9 mV to spare). It falls short at sf_cold by 45 mV, where" in first
+
+    monkeypatch.setattr(procedure, "COLD_CORNERS", ("ss_cold",))
+    first = report.procedure_steps(procedure.design(_fits(procedure.FIT_CORNERS), *DEFAULT))[0]
+    assert "It holds at ss_cold (" in first and "short" not in first
