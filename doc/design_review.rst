@@ -4,7 +4,8 @@ Design review table
 Each row is a finding of a review of the TIA's design: the plan's first review (R1 to R9, V_A and
 p2 fit), its second review (S1, S2), the review of the layout step and the schematic's benches (L1 to
 L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4), the review of the project's own tests (T1 to
-T3), the extraction of the op-amp's device rows (D1) and the leftovers of the style pass (P1 to P5).
+T3), the extraction of the op-amp's device rows (D1), the leftovers of the style pass (P1 to P5) and
+the fifth review, of the code that came with the crossings and the device rows (F1 to F5).
 A finding is *high*
 where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
 would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
@@ -400,6 +401,69 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        temperature.
      - ``test_res_one_segment_reads_as_one``. Both decks run before and after, their values equal.
      - holds
+   * - F1
+     - The row imported the views writer inside a function, because the writer imported the row.
+     - low
+     - The writer keeps what every primitive shares (subcircuit, header, the three files). The MOS
+       row's netlist and view writing moved into the row, so no import in the primitives sits in a
+       function.
+     - ``test_no_import_inside_a_function_of_the_primitives``
+     - holds
+   * - F2
+     - The box that a guard ring is drawn around moved each instance by its origin but did not turn
+       it, so the body ring's rotated side strips were placed wrong in the box. The guard ring stood
+       2.7 to 12.1 um farther out on the right than on the other three sides.
+     - low
+     - The box turns each instance as the GDS places it. dp_nfet_min_gn goes from 74.94 to 55.81 um2,
+       mr_pfet_112_gp from 213.34 to 194.71, row_nlvt_gp from 61.74 to 47.40 and rpo_20k_w141_gn from
+       361.11 to 176.24. mim_11_u2_gp has no rotated instance inside its guard ring and is unchanged.
+     - ``test_design_box_turns_a_rotated_instance`` and ``test_guard_ring_gap_equal_on_four_sides``
+       (every ``make prims`` variant with ``--ring``). ``signoff run signoff/prims.toml`` (drc, lvs,
+       pex).
+     - holds
+   * - F3
+     - The command line repeated the row's two refusals (no template, an lvtn gate under poly.1b) in
+       its own words.
+     - low
+     - The command line calls the row's check before W and L are checked against the kit's bins, and
+       the tests hold the row's wording.
+     - ``test_device_without_a_template``, ``test_every_kit_device_without_a_template_is_refused``,
+       ``test_lvtn_gate_just_under_poly_1b`` and ``test_l_just_under_the_kit_bins``
+     - holds
+   * - F4
+     - A ptap guard ring around the resistor array met the array's substrate ring only through the
+       substrate, so the promises rule found its tap off the port's net (a listed miss).
+     - medium
+     - A met1 strap joins the two rings, as in the one-device row. The new variant rpo_20k_w141_gp
+       draws it in the primitives' sign-off.
+     - ``test_ptap_guard_ring_on_the_substrate_net``, no longer a listed miss. ``make check`` and
+       ``signoff run signoff/prims.toml`` on rpo_20k_w141_gp.
+     - holds
+   * - F5
+     - Mutants of the code that came with the crossings and the device rows passed every unit test:
+       an output's bulk on another net than the diode's, a corner of the configuration taken as a
+       crossing at another temperature, a crossing with a binding row not printed or not measured
+       counted as held, M6 and C1 from the first guess of I6, a headroom shortfall printed with its
+       sign, junction values under swapped keys, every fit with the first fit's corners, a wider
+       --w offered only below the narrowest width, and a fit corner looked up by its own name. The
+       probe also found that a crossing with a void or missing binding row, or not run, was neither
+       held nor given a pending row.
+     - medium
+     - A test for each. The pending rows now list every crossing that is not held, a void or missing
+       row or a crossing not run as not decided.
+     - ``test_command_refuses_an_output_on_another_bulk``,
+       ``test_config_refuses_a_chain_corner_named_as_a_crossing_at_other_conditions``,
+       ``test_held_needs_each_binding_row_printed_but_no_stretch_row``,
+       ``test_a_binding_row_not_measured_by_a_bench_that_ran_is_void_and_unmet``,
+       ``test_pending_rows_list_each_crossing_not_decided``,
+       ``test_m6_width_and_c1_follow_the_settled_i6``,
+       ``test_m6_current_settles_with_c1_of_its_own_width``,
+       ``test_report_prints_a_headroom_shortfall_as_a_positive_figure``,
+       ``test_written_junctions_by_name``, ``test_fit_report_gives_each_fit_its_own_corners``,
+       ``test_res_single_segment_under_lmin_offers_a_wider_w``,
+       ``test_fit_decks_load_each_crossing_from_its_process_section`` and
+       ``test_corner_header_loads_its_passives_at_its_temperature``. Each failed once with its mutant.
+     - holds
 
 The runs behind this table:
 
@@ -421,6 +485,9 @@ D1                  ``signoff extract`` of ota_pair at three layouts of the row,
 P1                  KLayout XOR per layer of ``make prims`` and ``make tia`` against b2aafbe,   no
                     and ``signoff extract`` of ota_pair (couplings equal), run once
 P5                  both review decks with ngspice-45 before and after, run once                no
+F2                  ``make prims`` and ``make tia`` before and after: KLayout XOR per layer,    no
+                    and the guard rings' gaps on the tap layer, run once
+F5                  each mutant on its own copy, or in the work tree and restored after         no
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not

@@ -78,7 +78,7 @@ tests/test_cli_input.py).
 - Wire resistance. Parasitics are "c" only, as `signoff help drawn` advises for cells with no MOS. The
   resistor's met1 joints are a few squares each against 62.5 kOhm a segment, and they are not extracted.
 - The resistors at ss_hot and ff_cold, and at temperatures other than 25 C.
-- The value benches on the variants with a guard ring (mim_11_u2_gp, rpo_20k_w141_gn), added after
-  this run with `--ring`. They pass drc, lvs and pex in the primitives' sign-off, and no bench reads
-  their values.
+- The value benches on the variants with a guard ring (mim_11_u2_gp, rpo_20k_w141_gn and
+  rpo_20k_w141_gp), added after this run with `--ring`. They pass drc, lvs and pex in the primitives'
+  sign-off, and no bench reads their values.
 - Density rules. No cell of the primitives' sign-off sets density, so signoff does not run them.
