@@ -405,9 +405,10 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - The row imported the views writer inside a function, because the writer imported the row.
      - low
      - The writer keeps what every primitive shares (subcircuit, header, the three files). The MOS
-       row's netlist and view writing moved into the row, so no import in the primitives sits in a
-       function.
-     - ``test_no_import_inside_a_function_of_the_primitives``
+       row's netlist and view writing moved into the row. The op-amp's groups, which imported the
+       primitives inside five functions for no circle, import them at the top, so no import in the
+       layout sits in a function.
+     - ``test_no_import_inside_a_function_of_the_layout``
      - holds
    * - F2
      - The box that a guard ring is drawn around moved each instance by its origin but did not turn

@@ -275,7 +275,11 @@ def _size_block(args):
 
 
 def _groups(args):
-    from rhizogrid.layout import opamp
+    # The groups load laygo2, whose absence is reported here as at drawing.
+    try:
+        from rhizogrid.layout import opamp
+    except BackendError as exc:
+        raise UsageError(str(exc)) from None
     path = Path(args.netlist)
     if not path.is_file():
         raise UsageError(f"netlist {path} does not exist")
@@ -457,7 +461,7 @@ def main(argv=None):
             from rhizogrid.layout import opamp
             try:
                 drawn = opamp.prepare(opamp.read(params["netlist"]), command, params["only"] or None)
-            except (opamp.GroupError, BackendError) as exc:
+            except opamp.GroupError as exc:
                 raise UsageError(str(exc)) from None
         if args.command in ("prim", "groups"):
             from rhizogrid.layout import backend

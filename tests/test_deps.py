@@ -79,13 +79,13 @@ def test_laygo2_loaded_only_by_rhizogrid_layout():
     assert importers == [], importers
 
 
-def test_no_import_inside_a_function_of_the_primitives():
+def test_no_import_inside_a_function_of_the_layout():
     # an import in a function hides a circle between two modules
-    package = Path(rhizogrid.__file__).parent / "layout" / "prims"
+    package = Path(rhizogrid.__file__).parent / "layout"
     hidden = []
-    for path in sorted(package.glob("*.py")):
+    for path in sorted(package.rglob("*.py")):
         for function in ast.walk(ast.parse(path.read_text(), str(path))):
             if isinstance(function, (ast.FunctionDef, ast.AsyncFunctionDef)):
-                hidden += [f"{path.name}:{node.lineno}" for node in ast.walk(function)
+                hidden += [f"{path.relative_to(package)}:{node.lineno}" for node in ast.walk(function)
                            if isinstance(node, (ast.Import, ast.ImportFrom))]
     assert hidden == [], hidden

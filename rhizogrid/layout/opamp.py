@@ -9,6 +9,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .prims import capmim, centroid, diffpair, mirror, row
+from .prims.emit import header, write
+from .prims.pattern import mirror_pattern
 from .tech.sky130a import rules as R
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -188,8 +191,6 @@ def check_nets(group, devices):
 
 def params(group, devices):
     """The primitive's parameters that draw a group of the read devices."""
-    from .prims.pattern import mirror_pattern
-    from .prims import row
     role = ROLES[group]
     first = devices[role.devices[0]]
     base = {"device": first.model[len(KIT_PREFIX):], "w": first.w_um, "l": first.l_um,
@@ -225,7 +226,6 @@ def params(group, devices):
     # C_c, square units in one group
     if first.w_um != first.l_um:
         raise GroupError(f"C_c's units are {first.w_um:g} x {first.l_um:g} um; the array draws square ones")
-    from .prims import centroid
     counts = [first.fingers]
     return {"w": first.w_um, "l": first.l_um, "groups": counts, "pattern": "/".join(centroid.grid(counts)),
             "dummies": MIM_DUMMIES, "name": role.cell}
@@ -233,7 +233,6 @@ def params(group, devices):
 
 def subcircuit(group, devices, command):
     """The group's own devices from the netlist, each terminal on the group's port."""
-    from .prims.emit import header
     role = ROLES[group]
     lines = header(role.cell, role.ports, command)
     for name in role.devices:
@@ -249,13 +248,11 @@ def subcircuit(group, devices, command):
 
 def row_spec(group, group_params):
     """The RowSpec that draws a MOS group."""
-    from .prims import diffpair, mirror, row
     return {"diffpair": diffpair, "mirror": mirror, "row": row}[ROLES[group].prim].spec(group_params)
 
 
 def junctions(sizes, cc_units, mim_unit_um):
     """{device: [(ad, as, pd, ps) a finger]} of the op-amp as `size` gives it, for its netlist."""
-    from .prims import row
     devices = {name: Device(name=name, model=KIT_PREFIX + size["device"], nets=(), w_um=size["w_finger_um"],
                             l_um=size["l_um"], fingers=size["m"], lines=[])
                for name, size in sizes.items()}
@@ -287,8 +284,6 @@ def prepare(devices, command, only=None):
 
 def draw(group, group_params, netlist, out_dir):
     """Draw one group and write its GDS, its subcircuit from the netlist and its promises."""
-    from .prims import capmim, row
-    from .prims.emit import write
     role = ROLES[group]
     if role.prim == "capmim":
         array = capmim.spec(group_params)
