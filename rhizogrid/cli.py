@@ -107,15 +107,18 @@ def _ring(args, params):
     return params
 
 
-def _drawable(device, length):
-    """The row's own refusals of a device it has no template for, or of an lvtn gate under poly.1b."""
-    # The row loads laygo2, whose absence is reported here as at drawing.
+def _layout(module):
+    """A module of rhizogrid.layout that loads laygo2, whose absence is reported here as at drawing."""
     try:
-        from rhizogrid.layout.prims import row
+        return importlib.import_module(f"rhizogrid.layout.{module}")
     except BackendError as exc:
         raise UsageError(str(exc)) from None
+
+
+def _drawable(device, length):
+    """The row's own refusals of a device it has no template for, or of an lvtn gate under poly.1b."""
     try:
-        row.check_device(device.name, rules.from_um(length))
+        _layout("prims.row").check_device(device.name, rules.from_um(length))
     except ValueError as exc:
         raise UsageError(str(exc)) from None
 
@@ -275,11 +278,7 @@ def _size_block(args):
 
 
 def _groups(args):
-    # The groups load laygo2, whose absence is reported here as at drawing.
-    try:
-        from rhizogrid.layout import opamp
-    except BackendError as exc:
-        raise UsageError(str(exc)) from None
+    opamp = _layout("opamp")
     path = Path(args.netlist)
     if not path.is_file():
         raise UsageError(f"netlist {path} does not exist")
