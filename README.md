@@ -198,7 +198,8 @@ samples*.
 crossing in a pool as wide as the CPUs, and rewrites the generated part of *Crossings on the
 schematic*. It took 10 minutes on 7 CPUs and is not part of CI. Its subcommands also write the
 held crossings as corners (`python -m rhizogrid.crossings held`), the configuration of the rest
-(`config`) and a pending row for each crossing that misses (`pending`).
+(`config`) and a pending row for each crossing not held (`pending`), with its missed rows or why it
+was not decided.
 
 ## Layout
 
@@ -232,8 +233,9 @@ units for capmim), tied off to s, `tie` or `sub`. capmim places its groups on a 
 each segment as long as the PDK's card asks at tt, and its width is one of 0.35, 0.69, 1.41, 2.85 and
 5.73 um. The MOS rows, capmim and resarray take `--ring ptap|ntap` for a guard ring around all they
 draw. A ptap ring around an NMOS row or a resistor array is on its substrate net (b, sub), because two
-nets on one substrate would be shorted, and a row joins it to its body ring in met1. Any other ring
-is a port of its own, placed last.
+nets on one substrate would be shorted, and a met1 strap joins it to the body or substrate ring
+inside. Any other ring is a port of its own, placed last. A guard ring keeps the same room on all four
+sides of what it holds.
 *Passive primitives* gives each passive variant's area, wiring capacitance and value error.
 
 `rhizogrid groups cells/ota.spice [--only pair|mirror|m6|bias|cc] [--out build/prims]` draws the
