@@ -115,7 +115,7 @@ fits committed in tests/cases/fit.
 ## Stage times on 2 CPUs
 
 The budget is the whole of CI within 50 minutes on 2 CPUs, the smallest machine CI may get. The whole
-CI below comes from one run of `.ci/run` on a fresh clone of commit cf6828b with an empty HOME and
+CI below comes from one run of `.ci/run` on a fresh clone of commit 0d42a5f with an empty HOME and
 every process pinned by `taskset -c 0,1`. The stages come from a second clone of the same commit, each
 stage alone in turn (venv and build/ absent at the start), pinned by `taskset -c 2,3` while that CI
 ran on CPUs 0 and 1. The three rows not in CI are from the clone of commit 0dc9e27 and were not rerun
@@ -123,14 +123,14 @@ here. They are a benchmark, not a test.
 
 | stage | seconds |
 |---|---:|
-| venv and `pip install -e ".[test]"` (from the registry, no cache) | 12 |
-| `make unit` (566 tests, of which 3 are listed misses) | 128 |
-| `make tia` (the op-amp's five groups) | 3.1 |
-| `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 577 |
-| `make prims` (24 variants) | 25 |
-| `signoff run signoff/prims.toml` | 10 |
-| `make check` (29 primitives) | 8 |
-| whole CI (`.ci/run`) | 744 |
+| venv and `pip install -e ".[test]"` (from the registry, no cache) | 17 |
+| `make unit` (647 tests, of which 2 are listed misses) | 230 |
+| `make tia` (the op-amp's five groups) | 2.9 |
+| `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 599 |
+| `make prims` (25 variants) | 24 |
+| `signoff run signoff/prims.toml` | 9.6 |
+| `make check` (30 primitives) | 6.9 |
+| whole CI (`.ci/run`) | 889 |
 | not in CI: `make fit` (three devices, four or six corners) | 71 |
 | not in CI: `make size`, with the fits in build/fit | 2.8 |
 | not in CI: `make mc N=200` | 49 |
