@@ -124,8 +124,8 @@ def guard_gaps(path):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    tap = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
-    guard = max((polygon for polygon in tap.each() if polygon.holes()), key=lambda p: p.bbox().area())
+    taps = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
+    guard = max((polygon for polygon in taps.each() if polygon.holes()), key=lambda p: p.bbox().area())
     hole = db.Polygon(list(guard.each_point_hole(0))).bbox()
     held = db.Box()
     for index in layout.layer_indexes():
@@ -158,10 +158,10 @@ def test_guard_ring_gap_equal_on_four_sides(tmp_path, prim, arguments):
 
 def test_design_box_turns_a_rotated_instance(tmp_path):
     design = Design(name="turned", libname="rhizogrid")
-    inst = tap.generate(name="strip", transform="R90",
-                        params=dict(kind="ptap", length=5000, inset=70, width=290))
-    inst.xy = [1000, 0]
-    design.append(inst)
+    strip = tap.generate(name="strip", transform="R90",
+                         params=dict(kind="ptap", length=5000, inset=70, width=290))
+    strip.xy = [1000, 0]
+    design.append(strip)
     box = ring.design_box(design)
     # turned about the origin, then moved: the strip from x 710 to 1000 and y 0 to 5000, its implant
     # 125 nm past it
