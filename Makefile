@@ -9,17 +9,22 @@ RHIZOGRID ?= $(PYTHON) -m rhizogrid.cli
 BOOT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 
 PRIMS := build/prims
+BLOCKS := build/blocks
 
 # signoff plants a fault in a copy and runs its build there, so the package must be this tree's.
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # All phony, because a build takes a second and a stale GDS is worse.
-.PHONY: tia pair prims fit size signoff mc crossings unit check test clean
+.PHONY: tia tia_fb pair prims fit size signoff mc crossings unit check test clean
 
-# the op-amp's device groups, from cells/ota.spice
-tia: | $(BOOT)
+# the op-amp's device groups, from cells/ota.spice, and the blocks
+tia: tia_fb | $(BOOT)
 	@mkdir -p $(PRIMS)
 	$(RHIZOGRID) groups cells/ota.spice --out $(PRIMS)
+
+# the feedback network, from cells/tia_fb.spice
+tia_fb: | $(BOOT)
+	$(RHIZOGRID) block tia_fb cells/tia_fb.spice --prims $(PRIMS) --out $(BLOCKS)
 
 # input pair alone
 pair: | $(BOOT)
@@ -105,13 +110,13 @@ unit: | $(BOOT)
 	@$(PYTHON) -m pytest -q tests; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make unit: pytest collected no test" >&2; fi; exit $$rc
 
-# promises rule on every primitive
+# promises rule on every primitive and block
 check: | $(BOOT)
-	@n=0; rc=0; for j in $(PRIMS)/*.json $(SWEEP)/*.json; do \
+	@n=0; rc=0; for j in $(PRIMS)/*.json $(SWEEP)/*.json $(BLOCKS)/*.json; do \
 		[ -f "$$j" ] || continue; n=$$((n + 1)); \
 		$(RHIZOGRID) check promises "$${j%.json}.gds" "$$j" || rc=1; \
 	done; \
-	if [ $$n -eq 0 ]; then echo "make check: no promise file in $(PRIMS) or $(SWEEP)" >&2; exit 1; fi; \
+	if [ $$n -eq 0 ]; then echo "make check: no promise file in $(PRIMS), $(SWEEP) or $(BLOCKS)" >&2; exit 1; fi; \
 	exit $$rc
 
 # Unit tests run first, so that none reads a stale build/, and as recipe lines so that -j cannot

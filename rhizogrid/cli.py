@@ -287,6 +287,16 @@ def _groups(args):
     return {"netlist": path, "only": args.only}, _out(args.out)
 
 
+def _block(args):
+    if args.block != "tia_fb":
+        raise UsageError(f"unknown block {args.block!r}; `block` draws: tia_fb")
+    path = Path(args.netlist)
+    if not path.is_file():
+        raise UsageError(f"netlist {path} does not exist")
+    blocks = _layout("blocks.tia_fb")
+    return {"netlist": path, "prims": _out(args.prims), "module": blocks}, _out(args.out)
+
+
 def _check_promises(args):
     for text, what in ((args.gds, "GDS"), (args.json, "promise file")):
         if not Path(text).is_file():
@@ -401,6 +411,16 @@ def _add_groups(commands):
     groups.set_defaults(check=_groups)
 
 
+def _add_block(commands):
+    block = commands.add_parser("block", help="draw a block from its netlist: the primitives' views, and "
+                                              "the block's GDS and promise file")
+    block.add_argument("block", help="the block: tia_fb")
+    block.add_argument("netlist", help="its netlist, such as cells/tia_fb.spice")
+    block.add_argument("--prims", default="build/prims", help="the primitives' folder (default build/prims)")
+    block.add_argument("--out", default="build/blocks", help="output folder (default build/blocks)")
+    block.set_defaults(check=_block)
+
+
 def _add_check(commands):
     check = commands.add_parser("check", help="the project's own layout rules")
     rules = check.add_subparsers(dest="rule", required=True, metavar="RULE", parser_class=Parser)
@@ -419,6 +439,7 @@ def parser():
     _add_fit(commands)
     _add_size(commands)
     _add_groups(commands)
+    _add_block(commands)
     _add_check(commands)
     return top
 
@@ -462,7 +483,12 @@ def main(argv=None):
                 drawn = opamp.prepare(opamp.read(params["netlist"]), command, params["only"] or None)
             except opamp.GroupError as exc:
                 raise UsageError(str(exc)) from None
-        if args.command in ("prim", "groups"):
+        if args.command == "block":
+            try:
+                feedback = params["module"].read(params["netlist"])
+            except params["module"].BlockError as exc:
+                raise UsageError(str(exc)) from None
+        if args.command in ("prim", "groups", "block"):
             from rhizogrid.layout import backend
             try:
                 laygo2 = backend()
@@ -488,6 +514,12 @@ def main(argv=None):
         for group, group_params, netlist in drawn:
             for key, path in opamp.draw(group, group_params, netlist, out).items():
                 print(f"{group}.{key} = {path}")
+        return 0
+    if args.command == "block":
+        print(f"backend = {laygo2.__name__} {metadata.version(laygo2.__name__)}")
+        block = params["module"].draw(feedback, command)
+        for key, path in block.write(params["prims"], out).items():
+            print(f"{key} = {path}")
         return 0
     return _draw(args.prim, params, out, command, laygo2)
 

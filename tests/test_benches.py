@@ -14,9 +14,10 @@ from rhizogrid.fit import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
-# TIA benches, the only ones biased
-BENCHES = sorted(ROOT / bench["deck"]
-                 for bench in tomllib.loads((ROOT / "signoff" / "tia.toml").read_text())["bench"])
+# benches of the op-amp or the TIA, the only ones biased
+BENCHES = sorted(deck for deck in (ROOT / bench["deck"] for bench in
+                                   tomllib.loads((ROOT / "signoff" / "tia.toml").read_text())["bench"])
+                 if re.search(r"^X\S+ .* (ota|tia)$", deck.read_text(), re.MULTILINE))
 K_B = 1.380649e-23
 
 

@@ -89,17 +89,13 @@ class Geometry:
 
 
 def _texts(layout, cell):
-    """{text: [(metal, (x, y) nm in this cell)]} of every label on a metal's label purpose."""
+    """{text: [(metal, (x, y) nm in this cell)]} of every label on a metal's label purpose that the cell
+    holds itself; a subcell's labels are its own ports, not the cell's."""
     out = {}
     for metal in METALS:
-        index = layout.layer(*gds(metal, "label"))
-        iterator = cell.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text():
-                point = iterator.trans() * shape.text.trans.disp
-                out.setdefault(shape.text.string, []).append((metal, (point.x, point.y)))
-            iterator.next()
+        for shape in cell.shapes(layout.layer(*gds(metal, "label"))).each(db.Shapes.STexts):
+            point = shape.text.trans.disp
+            out.setdefault(shape.text.string, []).append((metal, (point.x, point.y)))
     return out
 
 

@@ -1,7 +1,8 @@
 """The promises rule: every guard ring and dummy that a layout's promise file names must be found in its
-GDS. A block's file is checked per instance: the instance's transform moves its primitive's promise
-boxes, and a promise's net is the one under the instance's own label of the port, so a primitive placed
-twice is checked twice on its own wiring. Spacing, width and device matching are left to DRC and LVS."""
+GDS. A block's file is checked for the block's own rings and then per instance: the instance's transform
+moves its primitive's promise boxes, and a promise's net is the one under the instance's own label of the
+port, so a primitive placed twice is checked twice on its own wiring. Spacing, width and device matching
+are left to DRC and LVS."""
 import sys
 from pathlib import Path
 
@@ -18,10 +19,11 @@ class RuleError(ValueError):
 
 def _instances(data, path):
     """(label, cell, primitive's data, transform in um, port -> net) for each instance."""
+    own = [(data["cell"], data["cell"], data, db.DCplxTrans(), {port: port for port in data["ports"]})]
     if "instances" not in data:
-        nets = {port: port for port in data["ports"]}
-        return [(data["cell"], data["cell"], data, db.DCplxTrans(), nets)]
-    out = []
+        return own
+    # a block's own rings first
+    out = own
     for instance in data["instances"]:
         try:
             primitive = promise_file.read(Path(path).parent / instance["promises"])

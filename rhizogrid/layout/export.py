@@ -1,8 +1,8 @@
 """laygo2 Design -> GDS through klayout.db.
 
 Each VirtualInstance becomes a subcell named after its template and a digest of its parameters, and
-each Pin a pin shape and a label in the top cell. laygo2 integers are nm, and the GDS database unit
-is 1 nm.
+each Pin a pin shape and a label in its cell. An Instance places a design defined before as a cell
+of its own (a block's primitive). laygo2 integers are nm, and the GDS database unit is 1 nm.
 """
 import hashlib
 import json
@@ -10,7 +10,7 @@ import json
 import klayout.db as db
 import numpy as np
 
-from . import Pin, Rect, Text, VirtualInstance
+from . import Instance, Pin, Rect, Text, VirtualInstance
 
 from .tech.sky130a.layers import gds
 
@@ -66,25 +66,39 @@ class Writer:
             self._cells[name] = cell
         return self._cells[name]
 
-    def write(self, design, top_name, path):
-        top = self.layout.create_cell(top_name)
+    def define(self, name, design):
+        """A design as a cell of the file, placed by Instances of that cell name."""
+        if name in self._cells:
+            raise ValueError(f"cell {name} is defined twice")
+        self._cells[name] = self._fill(self.layout.create_cell(name), design)
+        return self._cells[name]
+
+    def _fill(self, cell, design):
         for _, obj in design.items():
             if isinstance(obj, VirtualInstance):
                 subcell = self._subcell(obj)
-                top.insert(db.CellInstArray(subcell.cell_index(), placed(obj)))
+                cell.insert(db.CellInstArray(subcell.cell_index(), placed(obj)))
+            elif isinstance(obj, Instance):
+                if obj.cellname not in self._cells:
+                    raise ValueError(f"design {design.name} places {obj.cellname}, which is not defined")
+                cell.insert(db.CellInstArray(self._cells[obj.cellname].cell_index(), placed(obj)))
             elif isinstance(obj, Pin):
                 # pin shape on the pin purpose, label on the label purpose
                 box = rect_box(obj)
                 name = obj.layer[0]
-                top.shapes(self.layer(name, "pin")).insert(box)
-                top.shapes(self.layer(name, "label")).insert(
+                cell.shapes(self.layer(name, "pin")).insert(box)
+                cell.shapes(self.layer(name, "label")).insert(
                     db.Text(obj.netname, db.Trans(box.center().x, box.center().y)))
             elif isinstance(obj, Text):
                 x, y = (int(v) for v in obj.xy)
-                top.shapes(self.layer(obj.layer[0], "label")).insert(db.Text(obj.text, db.Trans(x, y)))
+                cell.shapes(self.layer(obj.layer[0], "label")).insert(db.Text(obj.text, db.Trans(x, y)))
             elif isinstance(obj, Rect):
-                top.shapes(self.layer(*obj.layer)).insert(rect_box(obj))
+                cell.shapes(self.layer(*obj.layer)).insert(rect_box(obj))
             else:
                 raise TypeError(f"{type(obj).__name__} in design {design.name} is not exported")
+        return cell
+
+    def write(self, design, top_name, path):
+        top = self._fill(self.layout.create_cell(top_name), design)
         self.layout.write(str(path))
         return top

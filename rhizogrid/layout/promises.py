@@ -38,6 +38,9 @@ def _fields(obj, spec, where):
             raise PromiseError(f"{where}.{key}: expected {what}, found {obj[key]!r}")
 
 
+PORTS = (lambda v: isinstance(v, list) and v and all(isinstance(p, str) and p for p in v)
+         and len(set(v)) == len(v), "a list of distinct port names")
+
 # Boxes: a MOS dummy's gates over the diffusion, a poly dummy's body, a MiM dummy's capm, a ring's
 # outer tap edge.
 BOX = (lambda v: isinstance(v, list) and len(v) == 4 and all(map(_is_number, v)) and v[0] < v[2]
@@ -50,13 +53,16 @@ def check(data, where="promise file"):
         "cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
         "prim": (lambda v: v in PRIMS, f"one of {', '.join(PRIMS)}"),
         "params": (lambda v: isinstance(v, dict), "an object"),
-        "ports": (lambda v: isinstance(v, list) and v and all(isinstance(p, str) and p for p in v)
-                  and len(set(v)) == len(v), "a list of distinct port names"),
+        "ports": PORTS,
         "promises": (lambda v: isinstance(v, dict), "an object"),
     }, where)
-    ports = data["ports"]
+    _promised(data["promises"], data["ports"], where)
+    return data
+
+
+def _promised(promised, ports, where):
+    """The dummies and rings of a file whose ports are given."""
     is_port = (lambda v: v in ports, f"a port ({', '.join(ports)})")
-    promised = data["promises"]
     _fields(promised, {"dummies": (lambda v: isinstance(v, list), "a list"),
                        "rings": (lambda v: isinstance(v, list), "a list")}, f"{where}: promises")
     kind = (lambda v: v in DUMMY_KINDS, f"one of {', '.join(DUMMY_KINDS)}")
@@ -80,14 +86,17 @@ def check(data, where="promise file"):
             "net": is_port,
             "box_um": BOX,
         }, f"{where}: rings[{i}]")
-    return data
 
 
 def check_block(data, where="block file"):
     """Raise PromiseError unless data is a block's file; return data."""
     _fields(data, {"cell": (lambda v: isinstance(v, str) and v != "", "a cell name"),
-                   "instances": (lambda v: isinstance(v, list) and v != [], "a list of instances")},
+                   "ports": PORTS,
+                   "instances": (lambda v: isinstance(v, list) and v != [], "a list of instances"),
+                   "promises": (lambda v: isinstance(v, dict), "an object")},
             where)
+    # the block's own rings and dummies
+    _promised(data["promises"], data["ports"], where)
     # Promise paths are relative to the block's file. The transform is GDS's: mirror about x, then
     # rotate, then move.
     names = set()
@@ -113,6 +122,13 @@ def check_block(data, where="block file"):
 def write(path, data):
     path = Path(path)
     check(data, str(path))
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    return path
+
+
+def write_block(path, data):
+    path = Path(path)
+    check_block(data, str(path))
     path.write_text(json.dumps(data, indent=2) + "\n")
     return path
 

@@ -8,7 +8,7 @@ met1 strips over the poly bars.
 from ... import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 
 from . import rules as R
-from .templates import via_stack
+from .templates import block_via, via_stack
 
 PAD = (R.VIA + 2 * R.M1_ENC_VIA2) // 2   # half via1 pad (via.5a, m2.5)
 VIA1 = via_stack("met1", "met2")
@@ -61,3 +61,29 @@ def gates(pitch_x, l, bars):
 def bus_tracks(y0, count):
     """y centres of `count` met2 buses from y0 up, M2_TRACK_PITCH apart (m2.2 with margin)."""
     return [y0 + i * R.M2_TRACK_PITCH for i in range(count)]
+
+
+def _block_grid(name, hlayer, via):
+    pitch, ext = R.BLOCK_PITCH, R.BLOCK_EXTENSION
+    return RoutingGrid(
+        name=name,
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, pitch], elements=[0]),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, pitch], elements=[0]),
+        vwidth=_repeat(R.BLOCK_WIRE, 1), hwidth=_repeat(R.BLOCK_WIRE, 1),
+        # wire ends cover the via pads
+        vextension=_repeat(ext, 1), hextension=_repeat(ext, 1),
+        vextension0=_repeat(ext, 1), hextension0=_repeat(ext, 1),
+        vlayer=_repeat(["met3", "drawing"], 1, dtype=object),
+        hlayer=_repeat([hlayer, "drawing"], 1, dtype=object),
+        pin_vlayer=_repeat(["met3", "pin"], 1, dtype=object),
+        pin_hlayer=_repeat([hlayer, "pin"], 1, dtype=object),
+        viamap=CircularMappingArray(elements=[[via]], dtype=object),
+        xcolor=_repeat(None, 1, dtype=object), ycolor=_repeat(None, 1, dtype=object),
+        primary_grid="horizontal")
+
+
+def block():
+    """{horizontal metal: grid}: met2 rows and met4 rows, each crossing the met3 columns, BLOCK_PITCH
+    apart from the block's origin."""
+    return {"met2": _block_grid("m2m3", "met2", block_via("met2", "met3")),
+            "met4": _block_grid("m3m4", "met4", block_via("met3", "met4"))}

@@ -62,7 +62,7 @@ M2_ENC_VIA2 = 85         # m2.5: on two adjacent edges
 M2_AREA = 67600          # m2.6: min area, nm^2
 VIA2 = 200               # via2.1a: via2 is 0.2 square
 M2_ENC_VIA2_LO = 40      # via2.4: m2 enclosure of via2
-M2_ENC_VIA2_HI = 85      # chosen (no rule asks it): met2 under via2 long in y, as met1 under via1
+M2_ENC_VIA2_HI = 85      # via2.4a (Magic): m2 enclosure of via2 in one direction
 M3_ENC_VIA2 = 65         # m3.4: m3 enclosure of via2
 M3_ENC_VIA2_HI = 85      # via2.5: m3 enclosure of via2 on two adjacent edges
 M3_W = 300               # m3.1: min m3 width
@@ -81,6 +81,7 @@ M4_W = 300               # m4.1
 M4_AREA = 240000         # m4.4a: min area, nm^2
 M3_SPACE = 300           # m3.2
 M3_WIDE_SPACE = 400      # m3.3cd: to met3 over 3 um wide (a MiM bottom plate)
+M4_SPACE = 300           # m4.2
 CAPM_M3_ENC = 140        # capm.3: met3 (the bottom plate) encloses capm
 CAPM_VIA3_ENC = 140      # capm.4: capm encloses via3
 CAPM_VIA3_SPACE = 140    # capm.5: capm to a via3 outside it
@@ -120,6 +121,20 @@ RING_GAP = 400           # from any drawn shape of the core to the guard ring's 
 # A ring's side strip ends on the inner edge of a long strip, whose cuts sit 60 nm inside that edge
 # (licon.5c, m1.5), so the side strip's end cuts keep licon.2 and ct.2 across it: max(50, 70).
 RING_SIDE_INSET = max(LICON_SPACE - 2 * LICON_DIFF_ENC2, MCON_SPACE - 2 * M1_ENC_MCON2)
+
+# --- the block grid: met2 and met4 rows, met3 columns, one pitch for all three
+BLOCK_WIRE = 300         # m3.1, m4.1 (m2.1 asks 140)
+BLOCK_CUTS = {"via": VIA, "via2": VIA2, "via3": VIA3}
+# One square pad on every metal of every block via: via3 with via3.5's 90 nm, the largest enclosure
+# on two adjacent edges that any of them asks (via.5a, m2.5, via2.4a in Magic, via2.5, m4.3). A wire
+# ends a half pad past its point, flush with the pad: a 5 nm step there failed via2.5.
+BLOCK_PAD = VIA3 + 2 * M3_ENC_VIA3_2
+BLOCK_SPACE = {"met2": M2_SPACE, "met3": M3_SPACE, "met4": M4_SPACE}
+BLOCK_PITCH = BLOCK_PAD + max(BLOCK_SPACE.values())
+BLOCK_EXTENSION = BLOCK_PAD // 2
+# Block wires keep this far from a primitive's bounding box: capm.2b's 1.2 um from a MiM bottom
+# plate's tab, the widest any edge asks, and half a pad.
+BLOCK_HALO = BOT_PLATE_SPACE + BLOCK_EXTENSION
 
 
 def snap(v):

@@ -331,3 +331,44 @@ def _rpo_generate(name=None, shape=None, pitch=None, transform="R0", params=None
 rpo = UserDefinedTemplate(
     bbox_func=lambda params: np.array([[0, 0], [params["w"], rpo_geometry(params)["top"]]]),
     pins_func=lambda params: {}, generate_func=_rpo_generate, name="rpo")
+
+
+# ---------------------------------------------------------------- block vias
+
+BLOCK_METALS = ["met1", "met2", "met3", "met4"]
+BLOCK_CUTS = {"met1": "via", "met2": "via2", "met3": "via3"}      # the cut above each metal
+
+
+def _block_via_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """Cuts between params['bottom'] and params['top'] (either order), centred on the origin."""
+    # No growth to a metal's least area: a block's via lands on a wire or a primitive's pin of each of
+    # its metals, which holds that area.
+    low, high = sorted(BLOCK_METALS.index(params[key]) for key in ("bottom", "top"))
+    if low == high:
+        raise ValueError(f"a via joins two metals, not {params['bottom']} to itself")
+    elements = Elements()
+    for metal in BLOCK_METALS[low:high]:
+        cut = BLOCK_CUTS[metal]
+        elements.box(cut, 0, 0, R.BLOCK_CUTS[cut], R.BLOCK_CUTS[cut])
+    for metal in BLOCK_METALS[low:high + 1]:
+        elements.box(metal, 0, 0, R.BLOCK_PAD, R.BLOCK_PAD)
+    return VirtualInstance(name=name, libname="rhizogrid",
+                           cellname=f"block_via_{BLOCK_METALS[low]}_{BLOCK_METALS[high]}", xy=np.array([0, 0]),
+                           native_elements=elements, transform=transform,
+                           params=dict(bottom=BLOCK_METALS[low], top=BLOCK_METALS[high]), pins={})
+
+
+def block_via(bottom, top):
+    """A block's via stack between two metals, bound for a routing grid's via map."""
+    fixed = dict(bottom=bottom, top=top)
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return _block_via_generate(name, shape, pitch, transform, fixed)
+
+    def bbox(params):
+        instance = _block_via_generate(params=fixed)
+        boxes = np.array([r.xy for r in instance.native_elements.values()])
+        return np.array([boxes[:, 0].min(axis=0), boxes[:, 1].max(axis=0)])
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=lambda params: {}, generate_func=generate,
+                               name=f"block_via_{bottom}_{top}")

@@ -1,0 +1,384 @@
+"""A block: primitives placed as GDS subcells, joined on the block grid, with its pins and its ties.
+
+Every primitive with one set of parameters is one cell, however often it is placed. Instances are
+placed from their bounding boxes. A net leaves a primitive's pin through an access: a via stack on
+the pin's metal and a stub along a grid track out past the primitive's halo. Between accesses it runs
+on the grid, met2 and met4 along rows and met3 along columns, with a via wherever the metal changes.
+The block's pins are labelled on metal in the top cell, one a port, and every tap of the substrate
+is on the block's one substrate net.
+"""
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import Design, Instance, Pin, Rect
+from .. import promises as promise_file
+from ..export import Writer, placed, rect_box
+from ..prims import capmim, resarray, ring
+from ..prims.emit import command_line, write as write_views
+from ..prims.shapes import pin as draw_pin
+from ..tech.sky130a import grids, rules as R
+from ..tech.sky130a.templates import block_via
+
+P = R.BLOCK_PITCH
+EXT = R.BLOCK_EXTENSION
+HORIZONTAL = {"left", "right"}
+SIDES = ("left", "right", "bottom", "top")
+# GDS: mirror about x, then rotate
+TRANSFORMS = {"R0": (0, False), "R180": (180, False), "MX": (0, True), "MY": (180, True)}
+
+
+class BlockError(ValueError):
+    pass
+
+
+def _resarray(params, command):
+    array = resarray.spec(params)
+    design, segments, promised = resarray.build(array)
+    return design, array.ports, resarray.netlist(array, segments, command), promised
+
+
+def _capmim(params, command):
+    array = capmim.spec(params)
+    design, units, promised = capmim.build(array)
+    return design, array.ports(), capmim.netlist(array, units, command), promised
+
+
+DRAW = {"resarray": _resarray, "capmim": _capmim}
+
+
+@dataclass
+class Cell:
+    """A primitive drawn once for the block."""
+    name: str
+    prim: str
+    params: dict
+    design: object
+    ports: list
+    netlist: str
+    promised: dict
+
+    def shapes(self, layer):
+        """Boxes (nm, the cell's own frame) of every drawn shape on a layer."""
+        boxes = []
+        for _, obj in self.design.items():
+            if isinstance(obj, Rect) and not isinstance(obj, Pin) and obj.layer[0] == layer:
+                boxes.append(rect_box(obj))
+            for element in getattr(obj, "native_elements", {}).values():
+                if element.layer[0] == layer and element.layer[1] == "drawing":
+                    boxes.append(rect_box(element).transformed(placed(obj)))
+        return boxes
+
+    def pins(self, port):
+        return [(obj.layer[0], rect_box(obj)) for _, obj in self.design.items()
+                if isinstance(obj, Pin) and obj.netname == port]
+
+
+@dataclass
+class Placed:
+    name: str
+    cell: Cell
+    transform: str
+    origin: tuple
+    nets: dict
+
+    @property
+    def trans(self):
+        rotation, mirror = TRANSFORMS[self.transform]
+        return db.Trans(rotation // 90, mirror, *self.origin)
+
+    @property
+    def box(self):
+        return ring.design_box(self.cell.design).transformed(self.trans)
+
+    def region(self, layer):
+        return db.Region(self.cell.shapes(layer)).transformed(self.trans)
+
+
+@dataclass(frozen=True)
+class Access:
+    """Where a net's stub meets the grid: (m, n), on the stub's metal."""
+    mn: tuple
+    layer: str
+
+
+@dataclass
+class Block:
+    name: str
+    substrate: str
+    design: object = None
+    cells: dict = field(default_factory=dict)
+    instances: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.design = Design(name=self.name, libname="rhizogrid")
+        self.grids = grids.block()
+
+    # ------------------------------------------------------------ placing
+
+    def cell(self, prim, params, command=None):
+        """The primitive's cell, drawn on first use; one name holds one set of parameters."""
+        name = params["name"]
+        if name in self.cells:
+            known = self.cells[name]
+            if (known.prim, known.params) != (prim, params):
+                raise BlockError(f"cell {name} is asked for with two sets of parameters; name each its own")
+            return known
+        if prim not in DRAW:
+            raise BlockError(f"a block places {', '.join(DRAW)}, not {prim}")
+        design, ports, netlist, promised = DRAW[prim](params, command_line(prim, params, command))
+        self.cells[name] = Cell(name, prim, params, design, list(ports), netlist, promised)
+        return self.cells[name]
+
+    def place(self, name, cell, nets, transform="R0", at=None, beside=None, gap=0, align="centre"):
+        """Place a cell at origin `at` (nm), or with its box `gap` nm beside another instance's:
+        beside = (instance, side), aligned on the other axis by 'centre', 'low' or 'high'."""
+        if name in self.instances:
+            raise BlockError(f"instance {name} is placed twice")
+        if transform not in TRANSFORMS:
+            raise BlockError(f"transform {transform} is not one of {', '.join(TRANSFORMS)}")
+        unnamed = [port for port in cell.ports if port not in nets]
+        unknown = [port for port in nets if port not in cell.ports]
+        if unnamed or unknown:
+            raise BlockError(f"instance {name}: " + (f"no net for port {', '.join(unnamed)}" if unnamed
+                                                     else f"{', '.join(unknown)} is not a port of {cell.name}"))
+        # one substrate net: a second would short to it through the substrate
+        for promise in cell.promised["rings"]:
+            if promise["kind"] == "ptap" and nets[promise["net"]] != self.substrate:
+                raise BlockError(f"instance {name}: its ptap ring taps the substrate on {nets[promise['net']]}, "
+                                 f"and the block's substrate net is {self.substrate}")
+        instance = Placed(name, cell, transform, (0, 0), dict(nets))
+        if beside is not None:
+            instance.origin = self._beside(instance.box, *beside, gap, align)
+        elif at is not None:
+            R.check_grid(*at)
+            instance.origin = tuple(int(v) for v in at)
+        else:
+            raise BlockError(f"instance {name}: give it a place (at) or a neighbour (beside)")
+        self.instances[name] = instance
+        self.design.append(Instance(xy=list(instance.origin), libname="rhizogrid", cellname=cell.name,
+                                    transform=transform, name=name))
+        return instance
+
+    def _beside(self, box, other, side, gap, align):
+        """The origin that puts a box of origin (0, 0) beside another instance's box."""
+        if side not in SIDES:
+            raise BlockError(f"side {side} is not one of {', '.join(SIDES)}")
+        near = self.instances[other].box
+        along = {"left": near.left - gap - box.right, "right": near.right + gap - box.left,
+                 "bottom": near.bottom - gap - box.top, "top": near.top + gap - box.bottom}[side]
+        low, high, size = ((near.bottom, near.top, (box.bottom, box.top)) if side in HORIZONTAL
+                           else (near.left, near.right, (box.left, box.right)))
+        across = {"low": low - size[0], "high": high - size[1],
+                  "centre": (low + high) / 2 - (size[0] + size[1]) / 2}[align]
+        along, across = R.snap(along), R.snap(across)
+        return (along, across) if side in HORIZONTAL else (across, along)
+
+    # ------------------------------------------------------------ shapes
+
+    def box(self):
+        """Bounding box of everything placed and drawn so far, nm."""
+        box = ring.design_box(self.design)
+        for instance in self.instances.values():
+            box += instance.box
+        return box
+
+    def metal(self, layer):
+        """The block's drawn shapes on a layer, its instances' included, merged, nm."""
+        region = db.Region()
+        for _, obj in self.design.items():
+            if isinstance(obj, Rect) and not isinstance(obj, Pin) and obj.layer[0] == layer:
+                region.insert(rect_box(obj))
+            for element in getattr(obj, "native_elements", {}).values():
+                if element.layer[0] == layer and element.layer[1] == "drawing":
+                    region.insert(rect_box(element).transformed(placed(obj)))
+        for instance in self.instances.values():
+            region += instance.region(layer)
+        return region.merged()
+
+    def _rect(self, layer, box):
+        R.check_grid(box.left, box.bottom, box.right, box.top)
+        self.design.append(Rect(xy=[[box.left, box.bottom], [box.right, box.top]], layer=[layer, "drawing"]))
+
+    def _via(self, low, high, x, y):
+        via = block_via(low, high).generate(params={})
+        via.xy = [x, y]
+        self.design.append(via)
+
+    def _stack(self, one, other, x, y):
+        """Vias from one metal to another at (x, y)."""
+        metals = ["met1", "met2", "met3", "met4"]
+        for metal in (one, other):
+            if metal not in metals:
+                raise BlockError(f"a block reaches {metal}; its vias join met1 to met4")
+        low, high = sorted((metals.index(one), metals.index(other)))
+        if low != high:
+            self._via(metals[low], metals[high], x, y)
+
+    # ------------------------------------------------------------ access and routes
+
+    def conductor(self, instance, port):
+        """(metal, box) of a port: its pin's box, or the drawn shape on the pin's metal that holds it."""
+        placed_ = self.instances[instance]
+        pins = placed_.cell.pins(port)
+        if not pins:
+            raise BlockError(f"{placed_.cell.name} has no pin {port}")
+        layer, pin_box = pins[0]
+        holders = [box for box in placed_.cell.shapes(layer) if box.contains(pin_box.p1) and box.contains(pin_box.p2)]
+        box = max(holders, key=lambda b: b.area()) if holders else pin_box
+        return layer, box.transformed(placed_.trans)
+
+    def access(self, net, instance, port, side, near=None):
+        """A via stack on the port's conductor and a stub along a grid track, out past the instance's
+        halo on `side`; returns where it meets the grid. near: the track (n for left or right, m for
+        bottom or top) to take when it is free, else the nearest free one."""
+        placed_ = self.instances[instance]
+        if port not in placed_.nets:
+            raise BlockError(f"{placed_.cell.name} has no port {port}")
+        if placed_.nets[port] != net:
+            raise BlockError(f"{instance}.{port} is on {placed_.nets[port]}, not {net}")
+        layer, box = self.conductor(instance, port)
+        stub = "met2" if side in HORIZONTAL else "met3"
+        avoid = placed_.region(stub)
+        if layer == stub:
+            avoid -= db.Region(box)
+        return self.reach(net, layer, box, side, placed_.box, avoid, near)
+
+    def reach(self, net, layer, box, side, keep, avoid=None, near=None, halo=R.BLOCK_HALO):
+        """The access from a conductor (metal, box) out past `keep` grown by `halo`."""
+        if side not in SIDES:
+            raise BlockError(f"side {side} is not one of {', '.join(SIDES)}")
+        horizontal = side in HORIZONTAL
+        stub = "met2" if horizontal else "met3"
+        avoid = avoid if avoid is not None else db.Region()
+        # outer end on the grid
+        end = {"left": math.floor((keep.left - halo) / P), "right": math.ceil((keep.right + halo) / P),
+               "bottom": math.floor((keep.bottom - halo) / P), "top": math.ceil((keep.top + halo) / P)}[side]
+        low, high = (box.bottom, box.top) if horizontal else (box.left, box.right)
+        start = (box.right if side == "right" else box.left) if horizontal else (box.top if side == "top" else box.bottom)
+        width = (box.width() if horizontal else box.height())
+        # via on the conductor, a half pad in from the edge it leaves by
+        inward = {"right": -1, "left": 1, "top": -1, "bottom": 1}[side]
+        along = R.snap(start + inward * EXT) if width >= 2 * EXT else R.snap((start + start + inward * width) / 2)
+        target = near if near is not None else (low + high) / 2 / P
+        tracks = sorted(range(math.floor(low / P) - 2, math.ceil(high / P) + 3), key=lambda k: (abs(k - target), k))
+        for k in tracks:
+            # the via on the conductor, a jog to the track where it misses it, the run to the end
+            across = min(max(k * P, low + EXT), high - EXT) if high - low >= 2 * EXT else R.snap((low + high) / 2)
+            pieces = [_segment(horizontal, along, across, along, k * P),
+                      _segment(horizontal, along, k * P, end * P, k * P)]
+            if all((avoid & piece.sized(R.BLOCK_SPACE[stub])).is_empty() for piece in pieces):
+                break
+        else:
+            raise BlockError(f"no free track from {layer} at {box} to the {side}")
+        self._stack(layer, stub, *((along, across) if horizontal else (across, along)))
+        for piece in pieces:
+            if not piece.is_empty():
+                self._rect(stub, piece.bbox())
+        return Access((end, k) if horizontal else (k, end), stub)
+
+    def route(self, net, *points, upper=False):
+        """Wires between grid points or accesses: rows on met2 (met4 when upper), columns on met3,
+        and a via wherever two metals meet."""
+        if len(points) < 2:
+            raise BlockError(f"a route of {net} needs two points")
+        mns = [tuple(point.mn) if isinstance(point, Access) else tuple(point) for point in points]
+        row = "met4" if upper else "met2"
+        layers = []
+        for (m0, n0), (m1, n1) in zip(mns, mns[1:]):
+            if (m0, n0) == (m1, n1):
+                layers.append(None)
+            elif n0 == n1:
+                layers.append(row)
+            elif m0 == m1:
+                layers.append("met3")
+            else:
+                raise BlockError(f"route of {net}: ({m0}, {n0}) to ({m1}, {n1}) is not along one grid line")
+        meeting = {mn: set() for mn in mns}
+        for (p0, p1), layer in zip(zip(mns, mns[1:]), layers):
+            if layer:
+                self.design.route(grid=self.grids[layer if layer != "met3" else row], mn=[list(p0), list(p1)])
+                meeting[p0].add(layer)
+                meeting[p1].add(layer)
+        for point in points:
+            if isinstance(point, Access):
+                meeting[tuple(point.mn)].add(point.layer)
+        for mn, metals in meeting.items():
+            if metals == {"met2", "met4"}:
+                raise BlockError(f"route of {net}: met2 and met4 meet at {mn} without met3")
+            if len(metals) > 1:
+                ordered = sorted(metals, key=["met2", "met3", "met4"].index)
+                self._stack(ordered[0], ordered[-1], mn[0] * P, mn[1] * P)
+
+    # ------------------------------------------------------------ pins and ties
+
+    def port(self, net, layer, mn=None, box=None):
+        """The block's pin of a port, on metal already drawn: at a grid point, or over a box (nm)."""
+        if net in self.ports:
+            raise BlockError(f"port {net} is named twice")
+        if box is None:
+            x, y = mn[0] * P, mn[1] * P
+            half = R.BLOCK_WIRE // 2
+            box = db.Box(x - half, y - half, x + half, y + half)
+        if not (db.Region(box) - self.metal(layer)).is_empty():
+            raise BlockError(f"the pin of {net} at {box} is not on drawn {layer}")
+        draw_pin(self.design, box.left, box.bottom, box.right, box.top, layer, net)
+        self.ports.append(net)
+
+    def guard(self, kind="ptap"):
+        """A guard ring around everything placed and drawn, on the substrate net (ptap); returns the
+        box of its top strip's metal."""
+        if kind != "ptap":
+            raise BlockError(f"a block's own guard ring is a ptap ring on {self.substrate}, not {kind}")
+        grown = self.box().enlarged(R.IMPLANT_SPACE, R.IMPLANT_SPACE)
+        box = [grown.left, grown.bottom, grown.right, grown.top]
+        promise = ring.guard(self.design, kind, self.substrate, box)
+        self.rings.append(promise)
+        self.ports.append(self.substrate)
+        x0, _, x1, y1 = (round(v * 1000) for v in promise["box_um"])
+        return db.Box(x0, y1 - R.TAP_W, x1, y1)
+
+    # ------------------------------------------------------------ views
+
+    def write(self, prims_dir, out_dir):
+        """The primitives' views into prims_dir; the block's GDS and promise file into out_dir."""
+        prims_dir, out_dir = Path(prims_dir), Path(out_dir)
+        out_dir.mkdir(parents=True, exist_ok=True)
+        for cell in self.cells.values():
+            write_views(cell.design, cell.name, cell.prim, cell.params, cell.ports, cell.netlist,
+                        cell.promised, prims_dir)
+        writer = Writer()
+        for cell in self.cells.values():
+            writer.define(cell.name, cell.design)
+        gds = out_dir / f"{self.name}.gds"
+        writer.write(self.design, self.name, gds)
+        instances = []
+        for instance in self.instances.values():
+            rotation, mirror = TRANSFORMS[instance.transform]
+            instances.append(dict(
+                name=instance.name, cell=instance.cell.name,
+                promises=os.path.relpath(prims_dir / f"{instance.cell.name}.json", out_dir),
+                x_um=instance.origin[0] / 1000, y_um=instance.origin[1] / 1000, rot=rotation, mirror=mirror,
+                nets=instance.nets))
+        json_path = promise_file.write_block(out_dir / f"{self.name}.json", dict(
+            cell=self.name, ports=list(self.ports), instances=instances,
+            promises=dict(dummies=[], rings=self.rings)))
+        return {"gds": gds, "json": json_path}
+
+
+def _segment(horizontal, along0, across0, along1, across1):
+    """A stub's wire from one centre point to another, each given (along, across) the access's
+    direction; ends past the points by a half pad."""
+    (x0, y0), (x1, y1) = ((along0, across0), (along1, across1)) if horizontal else \
+        ((across0, along0), (across1, along1))
+    half = R.BLOCK_WIRE // 2
+    if (x0, y0) == (x1, y1):
+        return db.Region()
+    if y0 == y1:
+        return db.Region(db.Box(min(x0, x1) - EXT, y0 - half, max(x0, x1) + EXT, y0 + half))
+    return db.Region(db.Box(x0 - half, min(y0, y1) - EXT, x0 + half, max(y0, y1) + EXT))
