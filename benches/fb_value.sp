@@ -1,8 +1,8 @@
-* fb_value: the extracted feedback network's R_f against its request and C_f against the kit's formula
+* fb_value: tia_fb's R_f and C_f after extraction
 * 10 mV across R_f near 0 V, so that the card's voltage terms stay under 0.1 %.
 Va a 0 dc 0.01 ac 1
 Xfb a b 0 tia_fb
-* b's source carries what flows from a to b alone: R_f, C_f and the wiring between them
+* current from a to b alone
 Vb b 0 dc 0
 
 * one C_f unit by the card

@@ -199,9 +199,12 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        routing grids exist per row, and there are no top-level pins or ties.
      - medium
      - rhizogrid/layout/blocks/: primitives placed as subcells, a block grid on met2 to met4 with via2
-       and via3, pins and substrate ties in the top cell; the promises rule per instance.
-     - Comes with the first block, tia_fb.
-     - open: no block
+       and via3, pins and substrate ties in the top cell; the promises rule per instance. tia_fb is
+       the first block (*The feedback network's layout*).
+     - ``tests/test_blocks.py``; ``signoff run signoff/tia.toml`` passes tia_fb in drc, lvs and pex
+       and holds its R_f and C_f after extraction (fb_rf, fb_cf); ``make check`` finds every promise
+       of tia_fb per instance.
+     - holds for tia_fb. ota and tia are not placed yet
    * - L4
      - A fault that must fail a specification row needs an extracted netlist, and signoff extracts none
        when a layout's ports are shorted (R_f with a and b shorted), or may refuse one whose sizes
@@ -217,8 +220,9 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - high
      - rf_short_lvs shorts a to b in the layout (lvs fails), and rf_short_zt straps half of R_f's segments
        in the layout only (Z_t about 250 kOhm), which lvs does not see and zt does.
-     - The [[fault]] entries rf_short_lvs and rf_short_zt, with tia_fb's and the TIA's layouts.
-     - open: no layout
+     - The [[fault]] entries rf_short_lvs (with tia_fb's layout: caught by lvs, "the ports a and b are
+       shorted") and rf_short_zt, with the TIA's layout.
+     - rf_short_lvs holds. rf_short_zt open: no TIA layout
    * - B1
      - The loop bench built its loop from ota and tia_fb and never used the tia cell: a copy of
        cells/tia.spice with the op-amp's inputs swapped (positive feedback) still printed pm_deg =
@@ -492,5 +496,5 @@ F5                  each mutant on its own copy, or in the work tree and restore
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not
-run again here. The
-extracted TIA does not exist, so no row was run on it.
+run again here. The TIA's benches simulate the extracted tia_fb inside the schematic TIA. The
+extracted op-amp and TIA do not exist, so no row was run on them.

@@ -483,16 +483,17 @@ def main(argv=None):
                 drawn = opamp.prepare(opamp.read(params["netlist"]), command, params["only"] or None)
             except opamp.GroupError as exc:
                 raise UsageError(str(exc)) from None
-        if args.command == "block":
-            try:
-                feedback = params["module"].read(params["netlist"])
-            except params["module"].BlockError as exc:
-                raise UsageError(str(exc)) from None
         if args.command in ("prim", "groups", "block"):
             from rhizogrid.layout import backend
             try:
                 laygo2 = backend()
             except BackendError as exc:
+                raise UsageError(str(exc)) from None
+        if args.command == "block":
+            # drawn in memory, so that a block that cannot be drawn writes nothing
+            try:
+                block = params["module"].draw(params["module"].read(params["netlist"]), command)
+            except params["module"].BlockError as exc:
                 raise UsageError(str(exc)) from None
     except (UsageError, units.UnitError, kit.KitError, PatternError, corners.CornerError,
             passives.PassiveError) as exc:
@@ -517,7 +518,6 @@ def main(argv=None):
         return 0
     if args.command == "block":
         print(f"backend = {laygo2.__name__} {metadata.version(laygo2.__name__)}")
-        block = params["module"].draw(feedback, command)
         for key, path in block.write(params["prims"], out).items():
             print(f"{key} = {path}")
         return 0

@@ -14,7 +14,7 @@ from rhizogrid.fit import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
-# benches of the op-amp or the TIA, the only ones biased
+# biased benches: the op-amp's and the TIA's
 BENCHES = sorted(deck for deck in (ROOT / bench["deck"] for bench in
                                    tomllib.loads((ROOT / "signoff" / "tia.toml").read_text())["bench"])
                  if re.search(r"^X\S+ .* (ota|tia)$", deck.read_text(), re.MULTILINE))

@@ -9,6 +9,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import netlist
 from .prims import capmim, centroid, diffpair, mirror, row
 from .prims.emit import header, write
 from .prims.pattern import mirror_pattern
@@ -100,35 +101,14 @@ def _finger(line, where):
 def read(path):
     """{device: Device} of the op-amp's subcircuit in a netlist that `size` wrote."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise GroupError(f"{path}: cannot read the netlist ({exc.strerror})") from None
-    fingers, inside, ended = {}, False, False
-    for number, raw in enumerate(text.splitlines(), 1):
-        line, where = raw.strip(), f"{path}:{number}"
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            if inside or ended:
-                raise GroupError(f"{where}: a second .subckt; the netlist holds the op-amp alone")
-            inside = True
-            continue
-        if words[0].lower() == ".ends":
-            if not inside:
-                raise GroupError(f"{where}: .ends without .subckt")
-            inside, ended = False, True
-            continue
-        if not inside:
-            raise GroupError(f"{where}: {line!r} lies outside the subcircuit")
+    _, body = netlist.subcircuit(path, GroupError, "the op-amp")
+    fingers = {}
+    for line, where in body:
         name, index, model, nets, params = _finger(line, where)
         if name not in DEVICES:
             known = "; ".join(f"{group} {' '.join(role.devices)}" for group, role in ROLES.items())
             raise GroupError(f"{where}: {name} fits no group of the op-amp ({known})")
         fingers.setdefault(name, []).append((index, model, nets, params, line, where))
-    if not ended:
-        raise GroupError(f"{path}: no complete .subckt ... .ends")
     missing = [name for name in DEVICES if name not in fingers]
     if missing:
         raise GroupError(f"{path}: the op-amp has no {', '.join(missing)}")

@@ -1,7 +1,8 @@
 """Promise files (NAME.json): the dummies and rings a primitive's layout holds, and a block's instances.
 
 A primitive's file names its cell, parameters, ports in subcircuit order and its promises, and a
-block's file places primitives and names a block net for every port of each. A file that is garbled,
+block's file names its ports and its own rings and places primitives, with a block net for every port
+of each. A file that is garbled,
 incomplete, names a net that is not a port or holds an unknown key is refused here, on write and on
 read, so that the promises rule (rhizogrid.checks) can rely on every promise it reads.
 """

@@ -1,19 +1,18 @@
-"""A block: primitives placed as GDS subcells, joined on the block grid, with its pins and its ties.
-
-Every primitive with one set of parameters is one cell, however often it is placed. Instances are
-placed from their bounding boxes. A net leaves a primitive's pin through an access: a via stack on
-the pin's metal and a stub along a grid track out past the primitive's halo. Between accesses it runs
-on the grid, met2 and met4 along rows and met3 along columns, with a via wherever the metal changes.
-The block's pins are labelled on metal in the top cell, one a port, and every tap of the substrate
-is on the block's one substrate net.
+"""A block: primitives placed as GDS subcells by their bounding boxes, one cell for each set of
+parameters. A net leaves a primitive's pin by an access, a via stack on the pin's metal and a stub
+along a grid track out past the primitive's halo, and between accesses runs on the block grid with a
+via wherever the metal changes. Ports are labelled on metal in the top cell, and every tap of the
+substrate is on the block's one substrate net.
 """
 import math
 import os
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from ...checks.geometry import Geometry
 from .. import Design, Instance, Pin, Rect
 from .. import promises as promise_file
 from ..export import Writer, placed, rect_box
@@ -21,7 +20,7 @@ from ..prims import capmim, resarray, ring
 from ..prims.emit import command_line, write as write_views
 from ..prims.shapes import pin as draw_pin
 from ..tech.sky130a import grids, rules as R
-from ..tech.sky130a.templates import block_via
+from ..tech.sky130a.templates import BLOCK_CUTS, BLOCK_METALS, block_via
 
 P = R.BLOCK_PITCH
 EXT = R.BLOCK_EXTENSION
@@ -60,21 +59,28 @@ class Cell:
     ports: list
     netlist: str
     promised: dict
+    geometry: object = field(default=None, repr=False)     # its nets, on first use
 
     def shapes(self, layer):
         """Boxes (nm, the cell's own frame) of every drawn shape on a layer."""
-        boxes = []
-        for _, obj in self.design.items():
-            if isinstance(obj, Rect) and not isinstance(obj, Pin) and obj.layer[0] == layer:
-                boxes.append(rect_box(obj))
-            for element in getattr(obj, "native_elements", {}).values():
-                if element.layer[0] == layer and element.layer[1] == "drawing":
-                    boxes.append(rect_box(element).transformed(placed(obj)))
-        return boxes
+        return list(_drawn(self.design, layer))
 
     def pins(self, port):
         return [(obj.layer[0], rect_box(obj)) for _, obj in self.design.items()
                 if isinstance(obj, Pin) and obj.netname == port]
+
+    def others(self, layer, pin_layer, point):
+        """The cell's shapes on a layer that are not on the net of its pin metal at point (nm)."""
+        if self.geometry is None:
+            # the promises rule's nets, where via3 on capm reaches the top plate alone
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / f"{self.name}.gds"
+                Writer().write(self.design, self.name, path)
+                self.geometry = Geometry(path, self.name)
+        geometry = self.geometry
+        region = geometry.conductor_region(layer)
+        net = geometry.l2n.probe_net(geometry.conductors[pin_layer], db.Point(*point))
+        return region if net is None else region - geometry.l2n.shapes_of_net(net, geometry.conductors[layer], True)
 
 
 @dataclass
@@ -109,7 +115,7 @@ class Access:
 class Block:
     name: str
     substrate: str
-    design: object = None
+    design: object = field(init=False)
     cells: dict = field(default_factory=dict)
     instances: dict = field(default_factory=dict)
     ports: list = field(default_factory=list)
@@ -190,13 +196,7 @@ class Block:
 
     def metal(self, layer):
         """The block's drawn shapes on a layer, its instances' included, merged, nm."""
-        region = db.Region()
-        for _, obj in self.design.items():
-            if isinstance(obj, Rect) and not isinstance(obj, Pin) and obj.layer[0] == layer:
-                region.insert(rect_box(obj))
-            for element in getattr(obj, "native_elements", {}).values():
-                if element.layer[0] == layer and element.layer[1] == "drawing":
-                    region.insert(rect_box(element).transformed(placed(obj)))
+        region = db.Region(list(_drawn(self.design, layer)))
         for instance in self.instances.values():
             region += instance.region(layer)
         return region.merged()
@@ -212,75 +212,83 @@ class Block:
 
     def _stack(self, one, other, x, y):
         """Vias from one metal to another at (x, y)."""
-        metals = ["met1", "met2", "met3", "met4"]
         for metal in (one, other):
-            if metal not in metals:
+            if metal not in BLOCK_METALS:
                 raise BlockError(f"a block reaches {metal}; its vias join met1 to met4")
-        low, high = sorted((metals.index(one), metals.index(other)))
-        if low != high:
-            self._via(metals[low], metals[high], x, y)
+        if one != other:
+            self._via(one, other, x, y)
 
     # ------------------------------------------------------------ access and routes
 
     def conductor(self, instance, port):
         """(metal, box) of a port: its pin's box, or the drawn shape on the pin's metal that holds it."""
-        placed_ = self.instances[instance]
-        pins = placed_.cell.pins(port)
+        part = self.instances[instance]
+        pins = part.cell.pins(port)
         if not pins:
-            raise BlockError(f"{placed_.cell.name} has no pin {port}")
+            raise BlockError(f"{part.cell.name} has no pin {port}")
         layer, pin_box = pins[0]
-        holders = [box for box in placed_.cell.shapes(layer) if box.contains(pin_box.p1) and box.contains(pin_box.p2)]
-        box = max(holders, key=lambda b: b.area()) if holders else pin_box
-        return layer, box.transformed(placed_.trans)
+        holders = [box for box in part.cell.shapes(layer) if box.contains(pin_box.p1) and box.contains(pin_box.p2)]
+        box = max(holders, key=lambda holder: holder.area()) if holders else pin_box
+        return layer, box.transformed(part.trans)
 
     def access(self, net, instance, port, side, near=None):
         """A via stack on the port's conductor and a stub along a grid track, out past the instance's
         halo on `side`; returns where it meets the grid. near: the track (n for left or right, m for
         bottom or top) to take when it is free, else the nearest free one."""
-        placed_ = self.instances[instance]
-        if port not in placed_.nets:
-            raise BlockError(f"{placed_.cell.name} has no port {port}")
-        if placed_.nets[port] != net:
-            raise BlockError(f"{instance}.{port} is on {placed_.nets[port]}, not {net}")
+        part = self.instances[instance]
+        if port not in part.nets:
+            raise BlockError(f"{part.cell.name} has no port {port}")
+        if part.nets[port] != net:
+            raise BlockError(f"{instance}.{port} is on {part.nets[port]}, not {net}")
         layer, box = self.conductor(instance, port)
         stub = "met2" if side in HORIZONTAL else "met3"
-        avoid = placed_.region(stub)
-        if layer == stub:
-            avoid -= db.Region(box)
-        return self.reach(net, layer, box, side, placed_.box, avoid, near)
+        pin_layer, pin_box = part.cell.pins(port)[0]
+        centre = (pin_box.center().x, pin_box.center().y)
+        # clear of all the instance's metal where a track allows, else of its other nets'
+        avoids = [part.region(stub), part.cell.others(stub, pin_layer, centre).transformed(part.trans)]
+        cuts = {cut: part.region(cut) for cut in R.BLOCK_CUTS}
+        return self.reach(layer, box, side, part.box, avoids, cuts, near)
 
-    def reach(self, net, layer, box, side, keep, avoid=None, near=None, halo=R.BLOCK_HALO):
-        """The access from a conductor (metal, box) out past `keep` grown by `halo`."""
+    def reach(self, layer, box, side, keep, avoids=(), cuts=None, near=None, halo=R.BLOCK_HALO):
+        """The access from a conductor (metal, box) out past `keep` grown by `halo`: on the first
+        track whose stub and via keep their spacings from the first of `avoids` that allows one, and
+        whose cuts keep theirs from `cuts` ({cut layer: region})."""
         if side not in SIDES:
             raise BlockError(f"side {side} is not one of {', '.join(SIDES)}")
         horizontal = side in HORIZONTAL
         stub = "met2" if horizontal else "met3"
-        avoid = avoid if avoid is not None else db.Region()
+        space = R.BLOCK_SPACE[stub]
         # outer end on the grid
         end = {"left": math.floor((keep.left - halo) / P), "right": math.ceil((keep.right + halo) / P),
                "bottom": math.floor((keep.bottom - halo) / P), "top": math.ceil((keep.top + halo) / P)}[side]
         low, high = (box.bottom, box.top) if horizontal else (box.left, box.right)
         start = (box.right if side == "right" else box.left) if horizontal else (box.top if side == "top" else box.bottom)
         width = (box.width() if horizontal else box.height())
-        # via on the conductor, a half pad in from the edge it leaves by
+        # via a half pad inside the conductor
         inward = {"right": -1, "left": 1, "top": -1, "bottom": 1}[side]
         along = R.snap(start + inward * EXT) if width >= 2 * EXT else R.snap((start + start + inward * width) / 2)
         target = near if near is not None else (low + high) / 2 / P
         tracks = sorted(range(math.floor(low / P) - 2, math.ceil(high / P) + 3), key=lambda k: (abs(k - target), k))
-        for k in tracks:
-            # the via on the conductor, a jog to the track where it misses it, the run to the end
-            across = min(max(k * P, low + EXT), high - EXT) if high - low >= 2 * EXT else R.snap((low + high) / 2)
-            pieces = [_segment(horizontal, along, across, along, k * P),
-                      _segment(horizontal, along, k * P, end * P, k * P)]
-            if all((avoid & piece.sized(R.BLOCK_SPACE[stub])).is_empty() for piece in pieces):
-                break
-        else:
-            raise BlockError(f"no free track from {layer} at {box} to the {side}")
-        self._stack(layer, stub, *((along, across) if horizontal else (across, along)))
-        for piece in pieces:
-            if not piece.is_empty():
-                self._rect(stub, piece.bbox())
-        return Access((end, k) if horizontal else (k, end), stub)
+        stacked = [BLOCK_CUTS[metal] for metal in _between(layer, stub)]
+        for avoid in list(avoids) or [db.Region()]:
+            for k in tracks:
+                # via, jog to the track, run to the end
+                across = min(max(k * P, low + EXT), high - EXT) if high - low >= 2 * EXT else R.snap((low + high) / 2)
+                x, y = (along, across) if horizontal else (across, along)
+                pad = db.Region(db.Box(x - EXT, y - EXT, x + EXT, y + EXT))
+                pieces = [_segment(horizontal, along, across, along, k * P),
+                          _segment(horizontal, along, k * P, end * P, k * P)]
+                clear = all((avoid & piece.sized(space)).is_empty() for piece in pieces + [pad])
+                for cut in stacked:
+                    size = R.BLOCK_CUTS[cut] // 2 + R.CUT_SPACE[cut]
+                    clear = clear and (cuts is None or (cuts[cut] & db.Region(db.Box(x - size, y - size, x + size, y + size))).is_empty())
+                if clear:
+                    self._stack(layer, stub, x, y)
+                    for piece in pieces:
+                        if not piece.is_empty():
+                            self._rect(stub, piece.bbox())
+                    return Access((end, k) if horizontal else (k, end), stub)
+        raise BlockError(f"no free track from {layer} at {box} to the {side}")
 
     def route(self, net, *points, upper=False):
         """Wires between grid points or accesses: rows on met2 (met4 when upper), columns on met3,
@@ -335,6 +343,8 @@ class Block:
         box of its top strip's metal."""
         if kind != "ptap":
             raise BlockError(f"a block's own guard ring is a ptap ring on {self.substrate}, not {kind}")
+        if self.substrate in self.ports:
+            raise BlockError(f"port {self.substrate} is named twice")
         grown = self.box().enlarged(R.IMPLANT_SPACE, R.IMPLANT_SPACE)
         box = [grown.left, grown.bottom, grown.right, grown.top]
         promise = ring.guard(self.design, kind, self.substrate, box)
@@ -369,6 +379,22 @@ class Block:
             cell=self.name, ports=list(self.ports), instances=instances,
             promises=dict(dummies=[], rings=self.rings)))
         return {"gds": gds, "json": json_path}
+
+
+def _between(one, other):
+    """The metals from the lower of two up to the one under the higher: each carries the cut above it."""
+    low, high = sorted((BLOCK_METALS.index(one), BLOCK_METALS.index(other)))
+    return BLOCK_METALS[low:high]
+
+
+def _drawn(design, layer):
+    """Boxes (nm) of a design's drawn shapes on a layer, its templates' included."""
+    for _, obj in design.items():
+        if isinstance(obj, Rect) and list(obj.layer) == [layer, "drawing"]:
+            yield rect_box(obj)
+        for element in getattr(obj, "native_elements", {}).values():
+            if list(element.layer) == [layer, "drawing"]:
+                yield rect_box(element).transformed(placed(obj))
 
 
 def _segment(horizontal, along0, across0, along1, across1):

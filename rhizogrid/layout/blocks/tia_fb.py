@@ -1,17 +1,15 @@
-"""tia_fb, the TIA's feedback network: R_f (res_xhigh_po segments) parallel C_f (MiM units), a to b.
-
-Both parts are read from the netlist that `size` writes. R_f stands left of C_f, mirrored so that a
-faces the MiM array: a, the TIA's input node, runs straight across the gap to C_f's top plates, and b,
-the driven output, goes around below to the bottom plates' collector on the far side. The bottom
-plates, whose capacitance to the substrate is the larger, are on b. The MiM dummies and a ptap guard
-ring around the whole are on sub, with R_f's body ring.
+"""tia_fb, the TIA's feedback network: R_f (res_xhigh_po segments) parallel C_f (MiM units), read from
+the netlist that `size` writes and drawn as one block. R_f is mirrored so that a, the input node, runs
+straight across the gap to C_f's top plates. b, the driven output, goes around below to the bottom
+plates on the far side, so the plates' larger capacitance to the substrate is on b. The MiM dummies,
+R_f's body ring and a ptap guard ring around both are on sub.
 """
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from ... import passives
+from .. import netlist
 from ..prims import centroid
 from ..tech.sky130a import rules as R
 from .block import Block, BlockError
@@ -48,29 +46,11 @@ def _value(word, key, where):
 def read(path):
     """R_f's segments and C_f's units from tia_fb's subcircuit, refused unless R_f is one series
     chain of equal segments from a to b with bodies on sub, and C_f equal units from a to b."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise BlockError(f"{path}: cannot read the netlist ({exc.strerror})") from None
-    resistors, capacitors, ports, ended = [], [], None, False
-    for number, raw in enumerate(text.splitlines(), 1):
-        line, where = raw.strip(), f"{path}:{number}"
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            if ports is not None:
-                raise BlockError(f"{where}: a second .subckt; the netlist holds tia_fb alone")
-            if words[1:2] != ["tia_fb"] or words[2:] != PORTS:
-                raise BlockError(f"{where}: expected .subckt tia_fb {' '.join(PORTS)}")
-            ports = words[2:]
-            continue
-        if words[0].lower() == ".ends":
-            ended = True
-            continue
-        if ports is None or ended:
-            raise BlockError(f"{where}: {line!r} lies outside the subcircuit")
+    (words, at), body = netlist.subcircuit(path, BlockError, "tia_fb")
+    if words[1:] != ["tia_fb", *PORTS]:
+        raise BlockError(f"{at}: expected .subckt tia_fb {' '.join(PORTS)}")
+    resistors, capacitors = [], []
+    for line, where in body:
         match = _LINE.match(line)
         if not match:
             raise BlockError(f"{where}: cannot read {line!r} as a segment of R_f (XRf_K) or a unit of C_f (XCf_K)")
@@ -84,8 +64,6 @@ def read(path):
                 raise BlockError(f"{where}: a unit is XCf_K a b model W=WIDTH L=LENGTH")
             capacitors.append((rest[0], rest[1], rest[2], _value(rest[3], "w", where),
                                _value(rest[4], "l", where), where))
-    if not ended:
-        raise BlockError(f"{path}: no complete .subckt tia_fb ... .ends")
     if not resistors or not capacitors:
         raise BlockError(f"{path}: tia_fb needs both R_f (XRf_K) and C_f (XCf_K)")
     return Feedback(*_resistor(resistors), *_capacitor(capacitors))
@@ -141,13 +119,13 @@ def draw(feedback, command=None):
     block.place("rf", rf, {"a": "a", "b": "b", "sub": "sub"}, transform="MY", at=(0, 0))
     block.place("cf", cf, {"top1": "a", "bot1": "b", "tie": "sub"}, beside=("rf", "right"), gap=GAP)
 
-    # a: across the gap, on one row where both ends allow
+    # a across the gap
     a_rf = block.access("a", "rf", "a", "right")
     a_cf = block.access("a", "cf", "top1", "left", near=a_rf.mn[1])
     block.route("a", a_rf, *_corner(a_rf, a_cf), a_cf)
     block.port("a", "met2", a_rf.mn)
 
-    # b: left of R_f, below both, up the far side
+    # b around below
     b_rf = block.access("b", "rf", "b", "left")
     b_cf = block.access("b", "cf", "bot1", "right")
     below = min(block.instances["rf"].box.bottom, block.instances["cf"].box.bottom)
@@ -155,13 +133,13 @@ def draw(feedback, command=None):
     block.route("b", b_rf, (b_rf.mn[0], row), (b_cf.mn[0], row), b_cf)
     block.port("b", "met3", (b_cf.mn[0], row))
 
-    # sub: R_f's ring up and across to the MiM dummies' collector, and both to the guard ring
+    # sub to the dummies' collector and the guard ring
     s_rf = block.access("sub", "rf", "sub", "top")
     s_cf = block.access("sub", "cf", "tie", "left", near=s_rf.mn[1])
     block.route("sub", s_rf, *_corner(s_rf, s_cf), s_cf)
     top = block.access("sub", "cf", "tie", "top")
     strip = block.guard("ptap")
-    ring = block.reach("sub", "met1", strip, "bottom", keep=strip, near=top.mn[0], halo=0)
+    ring = block.reach("met1", strip, "bottom", keep=strip, near=top.mn[0], halo=0)
     block.route("sub", top, ring)
     return block
 

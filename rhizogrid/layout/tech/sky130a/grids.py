@@ -1,9 +1,9 @@
-"""Placement and routing grids of sky130A (laygo2 objects), made per row from its pitch.
+"""Placement and routing grids of sky130A (laygo2 objects): a row's, made from its pitch, and a block's.
 
 The placement grid's x pitch is the MOS finger pitch P = L + SD, so a unit of nf fingers moves by nf
 columns. The routing grid crosses met1 columns on the source/drain regions with horizontal met2
 buses, a via1 wherever they meet, and the gate grid crosses li1 columns on the gate edges with the
-met1 strips over the poly bars.
+met1 strips over the poly bars. A block's grids cross met3 columns with met2 or met4 rows.
 """
 from ... import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 

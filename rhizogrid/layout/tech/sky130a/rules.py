@@ -125,6 +125,7 @@ RING_SIDE_INSET = max(LICON_SPACE - 2 * LICON_DIFF_ENC2, MCON_SPACE - 2 * M1_ENC
 # --- the block grid: met2 and met4 rows, met3 columns, one pitch for all three
 BLOCK_WIRE = 300         # m3.1, m4.1 (m2.1 asks 140)
 BLOCK_CUTS = {"via": VIA, "via2": VIA2, "via3": VIA3}
+CUT_SPACE = {"via": VIA_SPACE, "via2": 200, "via3": VIA3_SPACE}     # via.2, via2.2, via3.2
 # One square pad on every metal of every block via: via3 with via3.5's 90 nm, the largest enclosure
 # on two adjacent edges that any of them asks (via.5a, m2.5, via2.4a in Magic, via2.5, m4.3). A wire
 # ends a half pad past its point, flush with the pad: a 5 nm step there failed via2.5.

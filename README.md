@@ -60,7 +60,9 @@ as drawn. Every other bench joins fb to `out`.
 The op-amp's devices are drawn in five groups, each a primitive with its own subcircuit taken from
 cells/ota.spice: ota_pair (M1, M2), ota_mirror (M3, M4), ota_m6, ota_bias (M8, M5 and M7 in one row)
 and ota_cc. Each passes drc, lvs and pex in signoff/tia.toml. They are not yet placed and routed as one
-op-amp.
+op-amp. The feedback network tia_fb is laid out as one block, R_f and C_f placed and routed in one
+cell, and passes drc, lvs and pex, with R_f and C_f held after extraction by its own bench (*The
+feedback network's layout*). The TIA's benches simulate its extracted netlist inside the schematic TIA.
 
 Every row of the specification is met on the schematics at tt, ss_hot and ff_cold (*Benches on the
 schematic*), and at the 87 crossings of process, temperature, supply and passives where Z_t also
@@ -77,7 +79,8 @@ On a fresh machine, from the clone's root, two commands:
     make test
 
 `make tia` is the main job. It writes every layout and netlist that exists into build/. Today that is
-the op-amp's five device groups, drawn from cells/ota.spice by `rhizogrid groups`. The first time, it makes the project's venv in .venv (Python 3.11,
+the op-amp's five device groups, drawn from cells/ota.spice by `rhizogrid groups`, and the feedback
+network tia_fb, drawn from cells/tia_fb.spice by `rhizogrid block`. The first time, it makes the project's venv in .venv (Python 3.11,
 then `pip install -e ".[test]"` from the registry). Later runs reuse it, and a changed pyproject.toml
 installs again. Nothing needs to be activated.
 
@@ -103,8 +106,9 @@ or uS, or with `abs=0`.
 | device fit | `make fit` | the PDK's models | build/fit/DEVICE.json and .png, doc/fit.md |
 | sizing | `make size` | build/fit (fitted first when missing) | cells/*.spice, doc/sizing.md, build/size/tia.json |
 | the op-amp's device groups | `make tia` | cells/ota.spice | build/prims (GDS, each group's subcircuit, promise file) |
+| the feedback network | `make tia_fb` (and `make tia`) | cells/tia_fb.spice | build/prims (its two primitives), build/blocks (GDS, promise file) |
 | primitive variants | `make prims` | the command lines in the Makefile | build/sweep (GDS, netlist, promise file) |
-| promises rule | `make check` | build/prims, build/sweep | a line a promise |
+| promises rule | `make check` | build/prims, build/sweep, build/blocks | a line a promise |
 | sign-off | `make signoff` | signoff/tia.toml, cells/, benches/, build/ | build/signoff/ |
 | offset over mismatch | `make mc [N=200] [CORNERS=tt]` | the offset bench | build/mc, doc/offset_mismatch.md |
 | crossings | `make crossings` | signoff/crossings.toml, every bench | build/crossings, doc/crossings.md (its generated part) |
@@ -178,9 +182,10 @@ it writes is headed with the command that wrote it.
 ## Benches
 
 benches/ holds one ngspice deck a bench of the specification (ol, loop, op, zt, noise, offset, slew,
-psrr), each printing its figures as `name = value`. signoff/tia.toml lists them with the cells ota,
-tia_fb and tia. Until those cells are laid out, `signoff run signoff/tia.toml` holds every row to the
-schematics and leaves the rows on extracted netlists open in signoff/pending. To print one bench:
+psrr), each printing its figures as `name = value`, and fb_value, which holds tia_fb's R_f and C_f
+after extraction. signoff/tia.toml lists them with the cells ota, tia_fb and tia. Until ota and tia
+are laid out, `signoff run signoff/tia.toml` holds their rows to the schematics, with tia_fb
+extracted, and leaves the rows on extracted netlists open in signoff/pending. To print one bench:
 
     signoff sim signoff/tia.toml BENCH --corner tt --schematic
 
@@ -244,13 +249,22 @@ netlist, chooses each row's pattern, and writes each group's subcircuit from the
 with every terminal on the primitive's port. A netlist it cannot draw is refused with the reason and
 no file (*The op-amp's device rows*).
 
+`rhizogrid block tia_fb cells/tia_fb.spice [--prims build/prims] [--out build/blocks]` draws a block.
+It reads the block's parts from its netlist, draws each as a primitive (one cell for each set of
+parameters, into the primitives' folder), places them by their bounding boxes and joins them on the
+block grid: met2 and met4 rows and met3 columns 680 nm apart, with via2 and via3 wherever the metal
+changes. A net leaves a primitive by a via stack on its pin and a stub out past the primitive's halo.
+The block's ports are labelled on metal in its top cell, every ptap ring is on its one substrate net,
+and its promise file lists each instance with its transform and nets. A netlist it cannot draw is
+refused with the reason and no file (*The feedback network's layout*).
+
 `rhizogrid check promises GDS JSON` is the promises rule, and `make check` runs it on every primitive
 built. It finds in the GDS every ring and dummy that NAME.json promises. A ring must be a closed loop
 of its tap, under its implant, in (ntap) or out of (ptap) N-well, with contacts along every side, on
 its port's net. A MOS dummy must have its count of gates over diffusion, with gates, sources and
 drains on the tie net. A poly dummy is a resistor body with both heads on the tie, and a MiM dummy is
-capm over met3 with both plates on the tie. A block's file lists its instances (cell, promise file,
-transform, nets), and each is checked where it is placed. The rule prints one line a promise and exits
+capm over met3 with both plates on the tie. A block's file lists its own rings and its instances (cell,
+promise file, transform, nets), and each instance is checked where it is placed. The rule prints one line a promise and exits
 1 if one is missing, 2 if a file cannot be read. It checks presence, closure and tie only, because
 spacing and matching are signoff's.
 
@@ -263,6 +277,7 @@ spacing and matching are signoff's.
 | *Sizing of the TIA* | the procedure, sizes, predictions against ngspice (generated by `make size`) |
 | *Benches on the schematic* | each bench, the figures of one sign-off run, the second measurements |
 | *The op-amp's device rows* | the five groups as drawn, the sizes the rows take, junction areas and their effect, the pair's symmetry |
+| *The feedback network's layout* | tia_fb as placed and routed, its values and wiring capacitance after extraction |
 | *Offset over mismatch samples* | the offset's statistics over mismatch (generated by `make mc`) |
 | *Crossings on the schematic* | every bench at 135 crossings (table generated by `make crossings`), the mends, R_f's trim and composite |
 | *Passive primitives* | the MiM and resistor arrays' variants after extraction |
