@@ -2,9 +2,9 @@
 
 A primitive's file names its cell, parameters, ports in subcircuit order and its promises, and a
 block's file names its ports and its own rings and places primitives, with a block net for every port
-of each. A file that is garbled,
-incomplete, names a net that is not a port or holds an unknown key is refused here, on write and on
-read, so that the promises rule (rhizogrid.checks) can rely on every promise it reads.
+of each. A file that is garbled, incomplete, names a net that is not a port or holds an unknown key is
+refused here, on write and on read, so that the promises rule (rhizogrid.checks) can rely on every
+promise it reads.
 """
 import json
 import math
@@ -121,15 +121,9 @@ def check_block(data, where="block file"):
 
 
 def write(path, data):
+    """A primitive's or a block's file, checked first; a block's has instances."""
     path = Path(path)
-    check(data, str(path))
-    path.write_text(json.dumps(data, indent=2) + "\n")
-    return path
-
-
-def write_block(path, data):
-    path = Path(path)
-    check_block(data, str(path))
+    (check_block if "instances" in data else check)(data, str(path))
     path.write_text(json.dumps(data, indent=2) + "\n")
     return path
 

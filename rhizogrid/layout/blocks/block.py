@@ -375,7 +375,7 @@ class Block:
                 promises=os.path.relpath(prims_dir / f"{instance.cell.name}.json", out_dir),
                 x_um=instance.origin[0] / 1000, y_um=instance.origin[1] / 1000, rot=rotation, mirror=mirror,
                 nets=instance.nets))
-        json_path = promise_file.write_block(out_dir / f"{self.name}.json", dict(
+        json_path = promise_file.write(out_dir / f"{self.name}.json", dict(
             cell=self.name, ports=list(self.ports), instances=instances,
             promises=dict(dummies=[], rings=self.rings)))
         return {"gds": gds, "json": json_path}
