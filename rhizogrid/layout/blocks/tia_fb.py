@@ -78,8 +78,9 @@ def _resistor(segments):
     widths = [w for w in passives.RES_FIXED_WIDTHS_UM if passives.xhigh_po_model(w) == model]
     if not widths:
         raise BlockError(f"{segments[0][5]}: {model} is not a res_xhigh_po of the kit's widths")
-    for *_, where in [s for s in segments if s[2] != "sub"]:
-        raise BlockError(f"{where}: a segment's body is not on sub")
+    elsewhere = [segment for segment in segments if segment[2] != "sub"]
+    if elsewhere:
+        raise BlockError(f"{elsewhere[0][5]}: a segment's body is not on sub")
     # one chain from a to b
     node, left = "a", list(segments)
     while left:
