@@ -61,7 +61,7 @@ block joins.
 
 At a, 16.3 fF adds 0.3 % to the 5 pF of the sensor, and from a to b 1.07 fF adds 0.1 % to C_f. At
 b, 38 fF lies on the op-amp's output beside its 2 pF load. Most of the block's own wiring at b is
-its route around C_f (about 150 um of met2 and met3).
+its route around C_f (about 145 um of met2 and met3).
 
 The TIA's benches now simulate the extracted tia_fb inside the schematic TIA. At tt the change is
 small (`signoff sim signoff/tia.toml zt loop noise --corner tt`, with and without `--schematic`, at
