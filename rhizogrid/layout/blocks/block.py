@@ -20,7 +20,7 @@ from ..prims import capmim, resarray, ring
 from ..prims.emit import command_line, write as write_views
 from ..prims.shapes import pin as draw_pin
 from ..tech.sky130a import grids, rules as R
-from ..tech.sky130a.templates import BLOCK_CUTS, BLOCK_METALS, block_via
+from ..tech.sky130a.templates import BLOCK_METALS, CUT_ABOVE, between, block_via
 
 P = R.BLOCK_PITCH
 EXT = R.BLOCK_EXTENSION
@@ -269,7 +269,7 @@ class Block:
         along = R.snap(start + inward * EXT) if width >= 2 * EXT else R.snap((start + start + inward * width) / 2)
         target = near if near is not None else (low + high) / 2 / P
         tracks = sorted(range(math.floor(low / P) - 2, math.ceil(high / P) + 3), key=lambda k: (abs(k - target), k))
-        stacked = [BLOCK_CUTS[metal] for metal in _between(layer, stub)]
+        stacked = [CUT_ABOVE[metal] for metal in between(layer, stub)[:-1]]
         for avoid in list(avoids) or [db.Region()]:
             for k in tracks:
                 # via, jog to the track, run to the end
@@ -379,12 +379,6 @@ class Block:
             cell=self.name, ports=list(self.ports), instances=instances,
             promises=dict(dummies=[], rings=self.rings)))
         return {"gds": gds, "json": json_path}
-
-
-def _between(one, other):
-    """The metals from the lower of two up to the one under the higher: each carries the cut above it."""
-    low, high = sorted((BLOCK_METALS.index(one), BLOCK_METALS.index(other)))
-    return BLOCK_METALS[low:high]
 
 
 def _drawn(design, layer):

@@ -336,26 +336,33 @@ rpo = UserDefinedTemplate(
 # ---------------------------------------------------------------- block vias
 
 BLOCK_METALS = ["met1", "met2", "met3", "met4"]
-BLOCK_CUTS = {"met1": "via", "met2": "via2", "met3": "via3"}      # the cut above each metal
+CUT_ABOVE = {"met1": "via", "met2": "via2", "met3": "via3"}
+
+
+def between(one, other):
+    """The block's metals from the lower of two up to the higher; the cut above each but the last
+    joins them."""
+    low, high = sorted(BLOCK_METALS.index(metal) for metal in (one, other))
+    return BLOCK_METALS[low:high + 1]
 
 
 def _block_via_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
     """Cuts between params['bottom'] and params['top'] (either order), centred on the origin."""
     # No growth to a metal's least area: a block's via lands on a wire or a primitive's pin of each of
     # its metals, which holds that area.
-    low, high = sorted(BLOCK_METALS.index(params[key]) for key in ("bottom", "top"))
-    if low == high:
+    metals = between(params["bottom"], params["top"])
+    if len(metals) == 1:
         raise ValueError(f"a via joins two metals, not {params['bottom']} to itself")
     elements = Elements()
-    for metal in BLOCK_METALS[low:high]:
-        cut = BLOCK_CUTS[metal]
+    for metal in metals[:-1]:
+        cut = CUT_ABOVE[metal]
         elements.box(cut, 0, 0, R.BLOCK_CUTS[cut], R.BLOCK_CUTS[cut])
-    for metal in BLOCK_METALS[low:high + 1]:
+    for metal in metals:
         elements.box(metal, 0, 0, R.BLOCK_PAD, R.BLOCK_PAD)
     return VirtualInstance(name=name, libname="rhizogrid",
-                           cellname=f"block_via_{BLOCK_METALS[low]}_{BLOCK_METALS[high]}", xy=np.array([0, 0]),
+                           cellname=f"block_via_{metals[0]}_{metals[-1]}", xy=np.array([0, 0]),
                            native_elements=elements, transform=transform,
-                           params=dict(bottom=BLOCK_METALS[low], top=BLOCK_METALS[high]), pins={})
+                           params=dict(bottom=metals[0], top=metals[-1]), pins={})
 
 
 def block_via(bottom, top):
