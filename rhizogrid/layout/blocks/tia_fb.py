@@ -10,14 +10,13 @@ from dataclasses import dataclass
 
 from ... import passives
 from .. import netlist
-from ..prims import centroid
+from ..prims import capmim, centroid
 from ..tech.sky130a import rules as R
 from .block import Block, BlockError
 
 PORTS = ["a", "b", "sub"]
 RES_DUMMIES = 1            # dummy segments at each end of R_f
 MIM_DUMMIES = 1            # rings of dummy units around C_f
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 GAP = 2 * R.BLOCK_HALO + R.BLOCK_PITCH     # R_f to C_f: both halos and a track
 
 _LINE = re.compile(r"^X(?P<name>R|C)f_(?P<index>\d+)\s+(?P<rest>.+)$", re.IGNORECASE)
@@ -97,8 +96,8 @@ def _resistor(segments):
 
 def _capacitor(units):
     for top, bottom, model, _, _, where in units:
-        if (top, bottom, model) != ("a", "b", MIM_MODEL):
-            raise BlockError(f"{where}: a unit of C_f is {MIM_MODEL} with its top plate on a and bottom on b")
+        if (top, bottom, model) != ("a", "b", capmim.MODEL):
+            raise BlockError(f"{where}: a unit of C_f is {capmim.MODEL} with its top plate on a and bottom on b")
     sizes = {(w, l) for _, _, _, w, l, _ in units}
     if len(sizes) != 1:
         raise BlockError(f"{units[0][5]}: C_f's units differ in size; the array draws equal ones")
