@@ -15,12 +15,14 @@ BLOCKS := build/blocks
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # All phony, because a build takes a second and a stale GDS is worse.
-.PHONY: tia tia_fb pair prims fit size signoff mc crossings unit check test clean
+.PHONY: tia ota tia_fb pair prims fit size signoff mc crossings unit check test clean
 
-# the op-amp's device groups, from cells/ota.spice, and the blocks
-tia: tia_fb | $(BOOT)
-	@mkdir -p $(PRIMS)
-	$(RHIZOGRID) groups cells/ota.spice --out $(PRIMS)
+# the blocks
+tia: ota tia_fb
+
+# the op-amp and its device groups, from cells/ota.spice
+ota: | $(BOOT)
+	$(RHIZOGRID) block ota cells/ota.spice --prims $(PRIMS) --out $(BLOCKS)
 
 # the feedback network, from cells/tia_fb.spice
 tia_fb: | $(BOOT)

@@ -35,8 +35,10 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        loop, three corners) on a copy whose seven C_c units were cut to a quarter of their
        capacitance each (10 um squares to 4.925 um): pm_ol_deg fell from 67.7 / 67.9 / 66.5 deg to
        15.6 / 19.0 / 9.2 deg (tt, ss_hot, ff_cold), while the loop's pm_deg rose from 69.5 / 67.3 /
-       69.5 to 72.8 / 71.3 / 73.1 deg. The [[fault]] entry comes with the op-amp's layout.
-     - case holds on the schematic. Open until the layout and its [[fault]] entry exist
+       69.5 to 72.8 / 71.3 / 73.1 deg. The [[fault]] entry cc_quarter patches cells/ota.spice to
+       units of 5 x 5 um, and on the extracted op-amp pm_ol falls to 29.5 to 38.7 deg over the 90
+       corners (*The op-amp's layout*).
+     - holds
    * - R2
      - The kit's res_xhigh_po in ngspice 45 has no thermal noise and no temperature coefficient: the
        noise row would leave out R_f's 0.18 to 0.22 pA/rtHz, and Z_t is off when hot or cold.
@@ -179,10 +181,11 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - medium
      - ``rhizogrid prim row``. ``size`` writes finger counts the rows draw, M5, M7 and M8 at one finger
        width, and each finger's junction areas, and ``rhizogrid groups`` draws the five groups from
-       cells/ota.spice with their own subcircuits (*The op-amp's device rows*).
-     - ``test_groups.py``, ``test_row.py``; drc, lvs and pex of ota_pair, ota_mirror, ota_m6, ota_bias and
-       ota_cc in ``signoff run signoff/tia.toml``.
-     - holds for the groups; their placement is the op-amp's layout
+       cells/ota.spice with their own subcircuits (*The op-amp's device rows*). ``make ota`` places
+       and routes them as the op-amp (*The op-amp's layout*).
+     - ``test_groups.py``, ``test_row.py``, ``test_ota_block.py``; drc, lvs and pex of ota_pair,
+       ota_mirror, ota_m6, ota_bias, ota_cc and ota in ``signoff run signoff/tia.toml``.
+     - holds
    * - D1
      - The sized pair, extracted, coupled da to s with 27.2 fF and db to s with 19.4 fF: both drain
        buses lay on one side of the source bus. ABBA repeated also gave A's gate strip two units more
@@ -202,9 +205,10 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        and via3, pins and substrate ties in the top cell; the promises rule per instance. tia_fb is
        the first block (*The feedback network's layout*).
      - ``tests/test_blocks.py``; ``signoff run signoff/tia.toml`` passes tia_fb in drc, lvs and pex
-       and holds its R_f and C_f after extraction (fb_rf, fb_cf); ``make check`` finds every promise
-       of tia_fb per instance.
-     - holds for tia_fb. ota and tia are not placed yet
+       and holds its R_f and C_f after extraction (fb_rf, fb_cf), and passes ota and judges its three
+       rows on its extracted netlist; ``make check`` finds every promise of tia_fb and ota per
+       instance.
+     - holds for tia_fb and ota. tia is not placed yet
    * - L4
      - A fault that must fail a specification row needs an extracted netlist, and signoff extracts none
        when a layout's ports are shorted (R_f with a and b shorted), or may refuse one whose sizes
@@ -213,8 +217,10 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - ota, tia_fb and tia are drawn from the committed ``cells/*.spice``. cc_quarter and pair_lmin patch
        that source and remake both views. On the schematic, C_c of 2 units gives pm_ol 18.5 to
        25.4 deg and L 0.35 um gives 555 to 887 V/V (the review's runs).
-     - The [[fault]] entries cc_quarter and pair_lmin, with the op-amp's layout.
-     - open: no layout
+     - The [[fault]] entries cc_quarter (caught by spec:pm_ol, 29.5 to 38.7 deg) and pair_lmin
+       (caught by spec:dc_gain, 387 to 2021 V/V), whose build ``make ota`` redraws both views of the
+       op-amp; ``signoff run signoff/tia.toml --only faults``.
+     - holds
    * - L5
      - rf_short_zt as a full a-b short cannot fail Z_t, for the reason of L4.
      - high

@@ -287,13 +287,16 @@ def _groups(args):
     return {"netlist": path, "only": args.only}, _out(args.out)
 
 
+BLOCKS = ("ota", "tia_fb")
+
+
 def _block(args):
-    if args.block != "tia_fb":
-        raise UsageError(f"unknown block {args.block!r}; `block` draws: tia_fb")
+    if args.block not in BLOCKS:
+        raise UsageError(f"unknown block {args.block!r}; `block` draws: {', '.join(BLOCKS)}")
     path = Path(args.netlist)
     if not path.is_file():
         raise UsageError(f"netlist {path} does not exist")
-    blocks = _layout("blocks.tia_fb")
+    blocks = _layout(f"blocks.{args.block}")
     return {"netlist": path, "prims": _out(args.prims), "module": blocks}, _out(args.out)
 
 
@@ -414,8 +417,8 @@ def _add_groups(commands):
 def _add_block(commands):
     block = commands.add_parser("block", help="draw a block from its netlist: the primitives' views, and "
                                               "the block's GDS and promise file")
-    block.add_argument("block", help="the block: tia_fb")
-    block.add_argument("netlist", help="its netlist, such as cells/tia_fb.spice")
+    block.add_argument("block", help="the block: ota or tia_fb")
+    block.add_argument("netlist", help="its netlist, such as cells/ota.spice")
     block.add_argument("--prims", default="build/prims", help="the primitives' folder (default build/prims)")
     block.add_argument("--out", default="build/blocks", help="output folder (default build/blocks)")
     block.set_defaults(check=_block)

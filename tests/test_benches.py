@@ -7,9 +7,11 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import sys
+
 import pytest
 
-from rhizogrid import corners, kit, passives
+from rhizogrid import corners, kit, passives, units
 from rhizogrid.fit import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,10 +23,11 @@ BENCHES = sorted(deck for deck in (ROOT / bench["deck"] for bench in
 K_B = 1.380649e-23
 
 
-def sim(root, names, corner="tt", met=True):
-    """{bench: what `signoff sim` printed of it} on the schematics at root; met: every row, some or None."""
-    result = subprocess.run(["signoff", "sim", "signoff/tia.toml", *names, "--corner", corner, "--schematic"],
-                            cwd=root, capture_output=True, text=True)
+def sim(root, names, corner="tt", met=True, schematic=True):
+    """{bench: what `signoff sim` printed of it} on the schematics at root, or on the extracted
+    netlists of the layouts there; met: every row, some or None."""
+    result = subprocess.run(["signoff", "sim", "signoff/tia.toml", *names, "--corner", corner]
+                            + (["--schematic"] if schematic else []), cwd=root, capture_output=True, text=True)
     assert result.returncode in {True: (0,), False: (1,), None: (0, 1)}[met], result.stdout + result.stderr
     printed = {}
     for name in names:
@@ -80,10 +83,59 @@ def sizes():
     return devices, [(float(w), float(l)) for w, l in cc_units]
 
 
-def run(folder, lines, names):
+def run(folder, lines, names, ota=None):
+    """A deck at tt on the cells' netlists; ota: an extracted op-amp in place of its schematic."""
+    includes = [ota or CELLS / "ota.spice"] + [CELLS / f"{cell}.spice" for cell in ("tia_fb", "tia")]
     text = "\n".join(["* second measurement"] + corners.header("tt")
-                     + [f'.include "{CELLS / cell}.spice"' for cell in ("ota", "tia_fb", "tia")] + lines)
+                     + [f'.include "{path}"' for path in includes] + lines)
     return ngspice.measure(folder, text, names)
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """A copy of the tree with both blocks drawn, ota extracted by signoff, and ol run on it at tt."""
+    folder = copy_tree(tmp_path_factory.mktemp("extracted"))
+    for block in ("ota", "tia_fb"):
+        result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "block", block, f"cells/{block}.spice",
+                                 "--prims", "build/prims", "--out", "build/blocks"],
+                                cwd=folder, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run(["signoff", "extract", "signoff/tia.toml", "ota", "--out", "build/signoff/extract"],
+                            cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    netlist = folder / "build" / "extracted" / "ota.spice"
+    assert netlist.is_file(), result.stdout + result.stderr
+    return {"netlist": netlist, "ol": figures(sim(folder, ["ol"], schematic=False)["ol"])}
+
+
+def extracted_devices(path):
+    """(name, nets, model, {key: value}) of each device line of an extracted subcircuit."""
+    devices = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        at = next((i for i, word in enumerate(words) if word.startswith(kit.PREFIX)), None)
+        assert at is not None, f"{path}: {line!r} names no kit model"
+        params = dict(word.lower().split("=", 1) for word in words[at + 1:])
+        devices.append((words[0], words[1:at], words[at], {key: units.value(value, key) for key, value in params.items()}))
+    return devices
+
+
+def extracted_cc(path):
+    """The extracted C_c between out and the pair's d2: its MiM units by the card's formula and the
+    wiring between the two nets."""
+    devices = extracted_devices(path)
+    mims = [(nets, params) for _, nets, model, params in devices if model == kit.PREFIX + "cap_mim_m3_1"]
+    plates = [nets for nets, _ in mims if "out" in nets and len(set(nets)) == 2]
+    assert plates, f"{path}: no MiM unit on out"
+    (d2,) = {net for nets in plates for net in nets} - {"out"}
+    farad = sum(passives.mim_farad(params["w"], params["l"], "tt") for nets, params in mims if set(nets) == {d2, "out"})
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and set(words[1:3]) == {d2, "out"}:
+            farad += units.value(words[3], "C")
+    return farad
 
 
 @pytest.mark.parametrize("deck", BENCHES, ids=lambda p: p.name)
@@ -108,6 +160,25 @@ def test_ugf_against_gm1_over_cc(tmp_path):
     gm1 = sum(values.values())
     c_c = sum(passives.mim_farad(w, l, "tt") for w, l in cc_units)
     assert ol["ugf_mhz"] * 1e6 == pytest.approx(gm1 / (2 * math.pi * c_c), rel=0.2)
+
+
+def test_extracted_ugf_against_gm1_over_cc(tmp_path, extracted):
+    # UGF = gm1/(2 pi C_c), both from the extracted op-amp
+    netlist = extracted["netlist"]
+    pair = [name for name, nets, model, _ in extracted_devices(netlist)
+            if model == kit.PREFIX + "pfet_01v8_lvt" and nets[1] == "inp"]
+    assert pair, f"{netlist}: no pfet_01v8_lvt with its gate on inp"
+    lines = ["Vdd vdd 0 1.8", f"Ib ibias 0 {ibias_a():.6g}", "Vin inp 0 0.9",
+             "Xota inp inn out ibias vdd 0 ota", "Rdc out inn 1G", "Cdc inn 0 1", "CL out 0 2p",
+             ".control", "op"]
+    names = []
+    for name in pair:
+        names.append(f"gm_{name}")
+        lines.append(f'echo "gm_{name} = $&@m.xota.{name.lower()}.m{kit.PREFIX}pfet_01v8_lvt[gm]"')
+    values = run(tmp_path, lines + [".endc", ".end", ""], names, ota=netlist)
+    gm1 = sum(values.values())
+    c_c = extracted_cc(netlist)
+    assert extracted["ol"]["ugf_mhz"] * 1e6 == pytest.approx(gm1 / (2 * math.pi * c_c), rel=0.2)
 
 
 def test_slew_against_tail_current_over_cc():
@@ -281,9 +352,8 @@ def test_rf_correction_runs_on_the_kit_resistor():
         assert "zt_kohm" in text
 
 
-def test_pm_ol_against_middlebrook(tmp_path):
-    # Middlebrook double injection at out
-    ol = figures(bench("ol"))
+def middlebrook(tmp_path, ota=None):
+    """The op-amp's margin as a follower into 2 pF by Middlebrook's double injection at out."""
     ibias = f"{ibias_a():.6g}"
     lines = ["Vdd vdd 0 1.8", "Vin inp 0 0.9",
              f"Iba iba 0 {ibias}", "Xa inp xa oa iba vdd 0 ota", "CLa oa 0 2p", "Vza xa oa dc 0 ac 1",
@@ -294,8 +364,15 @@ def test_pm_ol_against_middlebrook(tmp_path):
              "let t = (tv*ti - 1)/(tv + ti + 2)", "let tm = abs(t)", "let tp = 180/pi*cph(t)",
              "meas ac fu when tm=1 fall=1", "meas ac pu find tp at=fu", "let pm = 180 + pu",
              'echo "pm_mb = $&pm"', ".endc", ".end", ""]
-    values = run(tmp_path, lines, ["pm_mb"])
-    assert ol["pm_ol_deg"] == pytest.approx(values["pm_mb"], abs=2.0)
+    return run(tmp_path, lines, ["pm_mb"], ota=ota)["pm_mb"]
+
+
+def test_pm_ol_against_middlebrook(tmp_path):
+    assert figures(bench("ol"))["pm_ol_deg"] == pytest.approx(middlebrook(tmp_path), abs=2.0)
+
+
+def test_extracted_pm_ol_against_middlebrook(tmp_path, extracted):
+    assert extracted["ol"]["pm_ol_deg"] == pytest.approx(middlebrook(tmp_path, extracted["netlist"]), abs=2.0)
 
 
 def test_benches_hold_their_operating_point_after_reset_at_ss_27c_1v98():

@@ -12,6 +12,7 @@ import pytest
 from rhizogrid import cli, units
 from rhizogrid.checks import promises as rule
 from rhizogrid.layout import promises as promise_file
+from rhizogrid.layout.export import Writer
 from rhizogrid.layout.blocks import tia_fb
 from rhizogrid.layout.blocks.block import P, Block, BlockError
 from rhizogrid.layout.tech.sky130a import rules as R
@@ -263,6 +264,103 @@ def test_met2_stub_meeting_met4_is_refused():
         block.route("q", start, (m + 3, n), upper=True)
 
 
+# ------------------------------------------------------------ wires drawn before
+
+def access_beside(wired=None, net="z"):
+    """q's access to the right of x1, after a met2 wire of `net` on each row of `wired`."""
+    block = pair()
+    m, n = pair().access("q", "x1", "b", "right").mn
+    for row in wired or []:
+        block.route(net, (m - 6, n + row), (m + 1, n + row))
+    return block, block.access("q", "x1", "b", "right"), (m, n)
+
+
+def test_access_takes_its_own_track_when_free():
+    _, access, (m, n) = access_beside()
+    assert access.mn == (m, n)
+
+
+@pytest.mark.parametrize("wired,row", [([0, 1], -1), ([0, -1], 1)])
+def test_access_steps_off_another_nets_wire_to_the_nearest_free_track(wired, row):
+    block, access, (m, n) = access_beside(wired)
+    assert access.mn == (m, n + row)
+    stubs = block.wires["q"]["met2"]
+    assert (stubs.sized(R.M2_SPACE) & block.wires["z"]["met2"]).is_empty()
+
+
+def test_access_runs_along_a_wire_of_its_own_net():
+    _, access, (m, n) = access_beside([0], net="q")
+    assert access.mn == (m, n)
+
+
+def test_route_meeting_its_net_earlier_wire_gets_a_via(tmp_path):
+    block = wire()
+    block.route("n", (3, 3), (3, 0))
+    layout, top = write_block(block, tmp_path)
+    assert (3 * P, 0) in cut_centres(layout, top, "via2")
+
+
+def test_route_meeting_another_nets_wire_gets_none(tmp_path):
+    block = wire()
+    block.route("m", (3, 3), (3, 0))
+    layout, top = write_block(block, tmp_path)
+    assert cut_centres(layout, top, "via2") == set()
+
+
+def write_block(block, folder):
+    Writer().write(block.design, block.name, folder / "blk.gds")
+    return top_cell(folder / "blk.gds", block.name)
+
+
+# ------------------------------------------------------------ guard rings
+
+PMOS = {"device": "pfet_01v8", "w": 1.0, "l": 0.5, "nf": 2, "dummies": 1, "name": "p1"}
+
+
+def ring_width(kind):
+    # the strip and what lies inside it: implant for ptap, the N-well loop for ntap
+    inner = R.IMPLANT_ENC if kind == "ptap" else max(R.NWELL_ENC_NTAP, R.NWELL_W - R.NWELL_ENC_NTAP - R.TAP_W)
+    return inner + R.TAP_W
+
+
+@pytest.mark.parametrize("kind,net,wells,gap", [
+    ("ptap", "sub", False, R.IMPLANT_SPACE),
+    ("ntap", "vdd", False, R.DIFF_NWELL_SPACE),
+    ("ntap", "vdd", True, R.NWELL_SPACE),
+])
+def test_guard_around_an_instance_keeps_its_spacing(kind, net, wells, gap):
+    block = pair()
+    if wells:
+        block.place("p", block.cell("row", PMOS), {"d": "q", "g": "q", "s": "vdd", "b": "vdd"},
+                    at=(0, -20 * P))
+    name = "p" if wells else "x1"
+    ring_box = block.guard(kind, net=net, around=[name])
+    grown = gap + ring_width(kind)
+    assert ring_box == block.instances[name].box.enlarged(grown, grown)
+    assert block.rings[-1]["net"] == net and net not in block.ports
+
+
+def test_guard_with_port_names_its_net_once():
+    block = pair()
+    block.guard("ntap", net="vdd", around=["x1"], port=True)
+    assert block.ports == ["vdd"]
+    with pytest.raises(BlockError, match="port vdd is named twice"):
+        block.guard("ntap", net="vdd", around=["x2"], port=True)
+
+
+@pytest.mark.parametrize("kind,net,around,match", [
+    ("ptap", "vdd", ["x1"], "a ptap ring taps the substrate, which is sub, not vdd"),
+    ("ntap", "sub", ["x1"], "an ntap ring on the substrate net sub would short the N-well to it"),
+    ("nwell", None, ["x1"], "a guard ring is ptap or ntap, not nwell"),
+    ("ptap", None, ["x9"], "a guard ring goes around placed instances; x9 given"),
+    ("ptap", None, [], "a guard ring goes around placed instances; none given"),
+    ("ntap", "vdd", None, "a block's own guard ring is a ptap ring on sub, not ntap"),
+])
+def test_guard_refuses(kind, net, around, match):
+    with pytest.raises(BlockError, match=re.escape(match)):
+        pair().guard(kind, net=net, around=around)
+
+
 # ------------------------------------------------------------ tia_fb and the promises rule
 
 @pytest.fixture(scope="module")
@@ -468,7 +566,7 @@ def test_block_command_refuses(tmp_path, case):
     source = tmp_path / "in"
     source.mkdir()
     block, netlist, message = {
-        "unknown block": ("nokit", NETLIST, "unknown block 'nokit'; `block` draws: tia_fb"),
+        "unknown block": ("nokit", NETLIST, "unknown block 'nokit'; `block` draws: ota, tia_fb"),
         "missing netlist": ("tia_fb", source / "none.spice", f"netlist {source / 'none.spice'} does not exist"),
         "garbled netlist": ("tia_fb", garbled(source), "as a segment of R_f"),
     }[case]

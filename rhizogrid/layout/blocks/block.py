@@ -16,7 +16,7 @@ from ...checks.geometry import Geometry
 from .. import Design, Instance, Pin, Rect
 from .. import promises as promise_file
 from ..export import Writer, placed, rect_box
-from ..prims import capmim, resarray, ring
+from ..prims import capmim, diffpair, mirror, resarray, ring, row
 from ..prims.emit import command_line, write as write_views
 from ..prims.shapes import pin as draw_pin
 from ..tech.sky130a import grids, rules as R
@@ -46,7 +46,17 @@ def _capmim(params, command):
     return design, array.ports(), capmim.netlist(array, units, command), promised
 
 
-DRAW = {"resarray": _resarray, "capmim": _capmim}
+def _row(prim):
+    module = {"diffpair": diffpair, "mirror": mirror, "row": row}[prim]
+
+    def draw(params, command):
+        spec = module.spec(params)
+        design, devices, promised = row.build(spec)
+        return design, spec.ports, row.netlist(spec, devices, command), promised
+    return draw
+
+
+DRAW = {"resarray": _resarray, "capmim": _capmim, **{prim: _row(prim) for prim in ("diffpair", "mirror", "row")}}
 
 
 @dataclass
@@ -120,6 +130,8 @@ class Block:
     instances: dict = field(default_factory=dict)
     ports: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    drawn: dict = field(default_factory=dict)      # net -> layer -> the block's own shapes on it
+    wires: dict = field(default_factory=dict)      # net -> metal -> its stubs and routes alone
 
     def __post_init__(self):
         self.design = Design(name=self.name, libname="rhizogrid")
@@ -127,8 +139,9 @@ class Block:
 
     # ------------------------------------------------------------ placing
 
-    def cell(self, prim, params, command=None):
-        """The primitive's cell, drawn on first use; one name holds one set of parameters."""
+    def cell(self, prim, params, command=None, netlist=None):
+        """The primitive's cell, drawn on first use; one name holds one set of parameters. netlist: its
+        subcircuit where the block's source gives one (the op-amp's groups), else the primitive's."""
         name = params["name"]
         if name in self.cells:
             known = self.cells[name]
@@ -137,8 +150,8 @@ class Block:
             return known
         if prim not in DRAW:
             raise BlockError(f"a block places {', '.join(DRAW)}, not {prim}")
-        design, ports, netlist, promised = DRAW[prim](params, command_line(prim, params, command))
-        self.cells[name] = Cell(name, prim, params, design, list(ports), netlist, promised)
+        design, ports, own, promised = DRAW[prim](params, command_line(prim, params, command))
+        self.cells[name] = Cell(name, prim, params, design, list(ports), netlist or own, promised)
         return self.cells[name]
 
     def place(self, name, cell, nets, transform="R0", at=None, beside=None, gap=0, align="centre"):
@@ -201,22 +214,38 @@ class Block:
             region += instance.region(layer)
         return region.merged()
 
-    def _rect(self, layer, box):
+    def _mark(self, net, layer, box, wire=False):
+        for store in (self.drawn, self.wires) if wire else (self.drawn,):
+            layers = store.setdefault(net, {})
+            layers[layer] = layers.get(layer, db.Region()) + db.Region(box)
+
+    def foreign(self, net, layer):
+        """The block's own shapes on a layer that are on nets other than `net`."""
+        region = db.Region()
+        for other, layers in self.drawn.items():
+            if other != net and layer in layers:
+                region += layers[layer]
+        return region
+
+    def _rect(self, layer, box, net):
         R.check_grid(box.left, box.bottom, box.right, box.top)
         self.design.append(Rect(xy=[[box.left, box.bottom], [box.right, box.top]], layer=[layer, "drawing"]))
+        self._mark(net, layer, box, wire=True)
 
-    def _via(self, low, high, x, y):
+    def _via(self, low, high, x, y, net):
         via = block_via(low, high).generate(params={})
         via.xy = [x, y]
         self.design.append(via)
+        for element in via.native_elements.values():
+            self._mark(net, element.layer[0], rect_box(element).transformed(placed(via)))
 
-    def _stack(self, one, other, x, y):
+    def _stack(self, one, other, x, y, net):
         """Vias from one metal to another at (x, y)."""
         for metal in (one, other):
             if metal not in BLOCK_METALS:
                 raise BlockError(f"a block reaches {metal}; its vias join met1 to met4")
         if one != other:
-            self._via(one, other, x, y)
+            self._via(one, other, x, y, net)
 
     # ------------------------------------------------------------ access and routes
 
@@ -247,12 +276,13 @@ class Block:
         # clear of all the instance's metal where a track allows, else of its other nets'
         avoids = [part.region(stub), part.cell.others(stub, pin_layer, centre).transformed(part.trans)]
         cuts = {cut: part.region(cut) for cut in R.BLOCK_CUTS}
-        return self.reach(layer, box, side, part.box, avoids, cuts, near)
+        return self.reach(layer, box, side, part.box, avoids, cuts, near, net=net)
 
-    def reach(self, layer, box, side, keep, avoids=(), cuts=None, near=None, halo=R.BLOCK_HALO):
-        """The access from a conductor (metal, box) out past `keep` grown by `halo`: on the first
-        track whose stub and via keep their spacings from the first of `avoids` that allows one, and
-        whose cuts keep theirs from `cuts` ({cut layer: region})."""
+    def reach(self, layer, box, side, keep, avoids=(), cuts=None, near=None, halo=R.BLOCK_HALO, net=None):
+        """The access of `net` from a conductor (metal, box) out past `keep` grown by `halo`: on the
+        first track whose stub and via keep their spacings from the first of `avoids` that allows
+        one, and whose cuts keep theirs from `cuts` ({cut layer: region}). Every track keeps clear of
+        the block's own shapes on other nets."""
         if side not in SIDES:
             raise BlockError(f"side {side} is not one of {', '.join(SIDES)}")
         horizontal = side in HORIZONTAL
@@ -270,7 +300,10 @@ class Block:
         target = near if near is not None else (low + high) / 2 / P
         tracks = sorted(range(math.floor(low / P) - 2, math.ceil(high / P) + 3), key=lambda k: (abs(k - target), k))
         stacked = [CUT_ABOVE[metal] for metal in between(layer, stub)[:-1]]
-        for avoid in list(avoids) or [db.Region()]:
+        foreign = self.foreign(net, stub)
+        pads = {metal: self.foreign(net, metal) for metal in between(layer, stub)[:-1]}
+        cuts = {cut: (cuts or {}).get(cut, db.Region()) + self.foreign(net, cut) for cut in R.BLOCK_CUTS}
+        for avoid in [avoid + foreign for avoid in avoids] or [foreign]:
             for k in tracks:
                 # via, jog to the track, run to the end
                 across = min(max(k * P, low + EXT), high - EXT) if high - low >= 2 * EXT else R.snap((low + high) / 2)
@@ -279,20 +312,22 @@ class Block:
                 pieces = [_segment(horizontal, along, across, along, k * P),
                           _segment(horizontal, along, k * P, end * P, k * P)]
                 clear = all((avoid & piece.sized(space)).is_empty() for piece in pieces + [pad])
+                clear = clear and all((region & pad.sized(R.BLOCK_SPACE.get(metal, R.M1_SPACE))).is_empty()
+                                      for metal, region in pads.items())
                 for cut in stacked:
                     size = R.BLOCK_CUTS[cut] // 2 + R.CUT_SPACE[cut]
-                    clear = clear and (cuts is None or (cuts[cut] & db.Region(db.Box(x - size, y - size, x + size, y + size))).is_empty())
+                    clear = clear and (cuts[cut] & db.Region(db.Box(x - size, y - size, x + size, y + size))).is_empty()
                 if clear:
-                    self._stack(layer, stub, x, y)
+                    self._stack(layer, stub, x, y, net)
                     for piece in pieces:
                         if not piece.is_empty():
-                            self._rect(stub, piece.bbox())
+                            self._rect(stub, piece.bbox(), net)
                     return Access((end, k) if horizontal else (k, end), stub)
         raise BlockError(f"no free track from {layer} at {box} to the {side}")
 
     def route(self, net, *points, upper=False):
         """Wires between grid points or accesses: rows on met2 (met4 when upper), columns on met3,
-        and a via wherever two metals meet."""
+        and a via at each point where two of the net's metals meet, its earlier wires included."""
         if len(points) < 2:
             raise BlockError(f"a route of {net} needs two points")
         mns = [tuple(point.mn) if isinstance(point, Access) else tuple(point) for point in points]
@@ -311,6 +346,7 @@ class Block:
         for (p0, p1), layer in zip(zip(mns, mns[1:]), layers):
             if layer:
                 self.design.route(grid=self.grids[layer if layer != "met3" else row], mn=[list(p0), list(p1)])
+                self._mark(net, layer, _wire(p0, p1), wire=True)
                 meeting[p0].add(layer)
                 meeting[p1].add(layer)
         for point in points:
@@ -319,9 +355,15 @@ class Block:
         for mn, metals in meeting.items():
             if metals == {"met2", "met4"}:
                 raise BlockError(f"route of {net}: met2 and met4 meet at {mn} without met3")
+            # and the net's wires and stubs drawn before, which meet this route at its points
+            x, y = mn[0] * P, mn[1] * P
+            probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+            for metal, region in self.wires.get(net, {}).items():
+                if not region.interacting(probe).is_empty():
+                    metals.add(metal)
             if len(metals) > 1:
                 ordered = sorted(metals, key=["met2", "met3", "met4"].index)
-                self._stack(ordered[0], ordered[-1], mn[0] * P, mn[1] * P)
+                self._stack(ordered[0], ordered[-1], mn[0] * P, mn[1] * P, net)
 
     # ------------------------------------------------------------ pins and ties
 
@@ -338,20 +380,47 @@ class Block:
         draw_pin(self.design, box.left, box.bottom, box.right, box.top, layer, net)
         self.ports.append(net)
 
-    def guard(self, kind="ptap"):
-        """A guard ring around everything placed and drawn, on the substrate net (ptap); returns the
-        box of its top strip's metal."""
-        if kind != "ptap":
-            raise BlockError(f"a block's own guard ring is a ptap ring on {self.substrate}, not {kind}")
-        if self.substrate in self.ports:
-            raise BlockError(f"port {self.substrate} is named twice")
-        grown = self.box().enlarged(R.IMPLANT_SPACE, R.IMPLANT_SPACE)
-        box = [grown.left, grown.bottom, grown.right, grown.top]
-        promise = ring.guard(self.design, kind, self.substrate, box)
+    def guard(self, kind="ptap", net=None, around=None, port=False):
+        """A guard ring around some instances, or around everything placed and drawn, whose ring
+        then carries the substrate's port; returns the ring's outer box. A ptap ring is on the
+        substrate net, an ntap ring on `net` in an N-well loop of its own. port: the ring's pin is
+        the block's port of its net."""
+        net = net or self.substrate
+        if kind == "ptap" and net != self.substrate:
+            raise BlockError(f"a ptap ring taps the substrate, which is {self.substrate}, not {net}")
+        if kind == "ntap" and net == self.substrate:
+            raise BlockError(f"an ntap ring on the substrate net {net} would short the N-well to it")
+        if kind not in ("ptap", "ntap"):
+            raise BlockError(f"a guard ring is ptap or ntap, not {kind}")
+        port = port or around is None
+        if port and net in self.ports:
+            raise BlockError(f"port {net} is named twice")
+        if around is None:
+            if kind != "ptap":
+                raise BlockError(f"a block's own guard ring is a ptap ring on {self.substrate}, not {kind}")
+            box = self.box()
+            wells = not self.metal("nwell").is_empty()
+        else:
+            unknown = [name for name in around if name not in self.instances]
+            if unknown or not around:
+                raise BlockError(f"a guard ring goes around placed instances; {', '.join(unknown) or 'none'} given")
+            box = db.Box()
+            for name in around:
+                box += self.instances[name].box
+            wells = any(not self.instances[name].region("nwell").is_empty() for name in around)
+        # psd.2 from implant; an N-well loop keeps nwell.2a from a well inside, difftap.9 else
+        gap = R.IMPLANT_SPACE if kind == "ptap" else (R.NWELL_SPACE if wells else R.DIFF_NWELL_SPACE)
+        grown = box.enlarged(gap, gap)
+        promise = ring.guard(self.design, kind, net, [R.snap(grown.left), R.snap(grown.bottom),
+                                                      R.snap(grown.right), R.snap(grown.top)],
+                             tag=f"guard{len(self.rings)}_")
         self.rings.append(promise)
-        self.ports.append(self.substrate)
-        x0, _, x1, y1 = (round(v * 1000) for v in promise["box_um"])
-        return db.Box(x0, y1 - R.TAP_W, x1, y1)
+        ring_box = db.Box(*(round(v * 1000) for v in promise["box_um"]))
+        for side in SIDES:
+            self._mark(net, "met1", strip(ring_box, side))
+        if port:
+            self.ports.append(net)
+        return ring_box
 
     # ------------------------------------------------------------ views
 
@@ -381,6 +450,21 @@ class Block:
         return {"gds": gds, "json": json_path}
 
 
+def strip(ring_box, side):
+    """The box of a guard ring's strip on one side, from the ring's outer box."""
+    x0, y0, x1, y1 = ring_box.left, ring_box.bottom, ring_box.right, ring_box.top
+    width = R.TAP_W
+    return {"top": db.Box(x0, y1 - width, x1, y1), "bottom": db.Box(x0, y0, x1, y0 + width),
+            "left": db.Box(x0, y0, x0 + width, y1), "right": db.Box(x1 - width, y0, x1, y1)}[side]
+
+
+def corner(start, end):
+    """The grid point where a route from one access turns toward another; none on one line."""
+    if start.mn[0] == end.mn[0] or start.mn[1] == end.mn[1]:
+        return []
+    return [(start.mn[0], end.mn[1])] if start.layer == "met3" else [(end.mn[0], start.mn[1])]
+
+
 def _drawn(design, layer):
     """Boxes (nm) of a design's drawn shapes on a layer, its templates' included."""
     for _, obj in design.items():
@@ -389,6 +473,15 @@ def _drawn(design, layer):
         for element in getattr(obj, "native_elements", {}).values():
             if list(element.layer) == [layer, "drawing"]:
                 yield rect_box(element).transformed(placed(obj))
+
+
+def _wire(p0, p1):
+    """The box of a route's wire between two grid points."""
+    (m0, n0), (m1, n1) = sorted([p0, p1])
+    half = R.BLOCK_WIRE // 2
+    if n0 == n1:
+        return db.Box(m0 * P - EXT, n0 * P - half, m1 * P + EXT, n0 * P + half)
+    return db.Box(m0 * P - half, n0 * P - EXT, m0 * P + half, n1 * P + EXT)
 
 
 def _segment(horizontal, along0, across0, along1, across1):

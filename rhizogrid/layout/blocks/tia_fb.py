@@ -12,7 +12,7 @@ from ... import passives
 from .. import netlist
 from ..prims import capmim, centroid
 from ..tech.sky130a import rules as R
-from .block import Block, BlockError
+from .block import Block, BlockError, corner, strip
 
 PORTS = ["a", "b", "sub"]
 RES_DUMMIES = 1            # dummy segments at each end of R_f
@@ -122,7 +122,7 @@ def draw(feedback, command=None):
     # a across the gap
     a_rf = block.access("a", "rf", "a", "right")
     a_cf = block.access("a", "cf", "top1", "left", near=a_rf.mn[1])
-    block.route("a", a_rf, *_corner(a_rf, a_cf), a_cf)
+    block.route("a", a_rf, *corner(a_rf, a_cf), a_cf)
     block.port("a", "met2", a_rf.mn)
 
     # b around below
@@ -136,16 +136,9 @@ def draw(feedback, command=None):
     # sub to the dummies' collector and the guard ring
     s_rf = block.access("sub", "rf", "sub", "top")
     s_cf = block.access("sub", "cf", "tie", "left", near=s_rf.mn[1])
-    block.route("sub", s_rf, *_corner(s_rf, s_cf), s_cf)
+    block.route("sub", s_rf, *corner(s_rf, s_cf), s_cf)
     top = block.access("sub", "cf", "tie", "top")
-    strip = block.guard("ptap")
-    ring = block.reach("met1", strip, "bottom", keep=strip, near=top.mn[0], halo=0)
+    top_strip = strip(block.guard("ptap"), "top")
+    ring = block.reach("met1", top_strip, "bottom", keep=top_strip, near=top.mn[0], halo=0, net="sub")
     block.route("sub", top, ring)
     return block
-
-
-def _corner(start, end):
-    """The grid point where a route from one access turns toward another."""
-    if start.mn[1] == end.mn[1]:
-        return []
-    return [(start.mn[0], end.mn[1])] if start.layer == "met3" else [(end.mn[0], start.mn[1])]

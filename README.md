@@ -59,17 +59,19 @@ as drawn. Every other bench joins fb to `out`.
 
 The op-amp's devices are drawn in five groups, each a primitive with its own subcircuit taken from
 cells/ota.spice: ota_pair (M1, M2), ota_mirror (M3, M4), ota_m6, ota_bias (M8, M5 and M7 in one row)
-and ota_cc. Each passes drc, lvs and pex in signoff/tia.toml. They are not yet placed and routed as one
-op-amp. The feedback network tia_fb is laid out as one block, R_f and C_f placed and routed in one
+and ota_cc. The op-amp is laid out as one block of the five, with an N-well ring around its PMOS rows
+and a ptap ring around its NMOS rows, and passes drc, lvs and pex (*The op-amp's layout*). The
+feedback network tia_fb is laid out as one block, R_f and C_f placed and routed in one
 cell, and passes drc, lvs and pex, with R_f and C_f held after extraction by its own bench (*The
 feedback network's layout*). The TIA's benches simulate its extracted netlist inside the schematic TIA.
 
 Every row of the specification is met on the schematics at tt, ss_hot and ff_cold (*Benches on the
-schematic*), and at the 87 crossings of process, temperature, supply and passives where Z_t also
-holds, which signoff/tia.toml adds as corners (*Crossings on the schematic*). At the other 45 crossings
-only Z_t misses, because R_f's temperature and res corner do not cancel there. The op-amp's and the
-TIA's layouts do not exist yet, so the rows on extracted netlists stay open. signoff/pending lists what
-is open, with its reason.
+schematic and the extracted op-amp*), and at the 87 crossings of process, temperature, supply and
+passives where Z_t also holds, which signoff/tia.toml adds as corners (*Crossings on the schematic*).
+At the other 45 crossings only Z_t misses, because R_f's temperature and res corner do not cancel
+there. The op-amp's three rows (DC gain, UGF, its own margin) are met on its extracted netlist at all
+90 corners. The TIA's layout does not exist yet, so its five rows on extracted netlists stay open.
+signoff/pending lists what is open, with its reason.
 
 ## Set up, build, test
 
@@ -79,8 +81,8 @@ On a fresh machine, from the clone's root, two commands:
     make test
 
 `make tia` is the main job. It writes every layout and netlist that exists into build/. Today that is
-the op-amp's five device groups, drawn from cells/ota.spice by `rhizogrid groups`, and the feedback
-network tia_fb, drawn from cells/tia_fb.spice by `rhizogrid block`. The first time, it makes the project's venv in .venv (Python 3.11,
+the op-amp ota with its five device groups, drawn from cells/ota.spice, and the feedback network
+tia_fb, drawn from cells/tia_fb.spice, both by `rhizogrid block`. The first time, it makes the project's venv in .venv (Python 3.11,
 then `pip install -e ".[test]"` from the registry). Later runs reuse it, and a changed pyproject.toml
 installs again. Nothing needs to be activated.
 
@@ -105,7 +107,7 @@ or uS, or with `abs=0`.
 |---|---|---|---|
 | device fit | `make fit` | the PDK's models | build/fit/DEVICE.json and .png, doc/fit.md |
 | sizing | `make size` | build/fit (fitted first when missing) | cells/*.spice, doc/sizing.md, build/size/tia.json |
-| the op-amp's device groups | `make tia` | cells/ota.spice | build/prims (GDS, each group's subcircuit, promise file) |
+| the op-amp | `make ota` (and `make tia`) | cells/ota.spice | build/prims (its five groups: GDS, subcircuit, promise file), build/blocks (GDS, promise file) |
 | the feedback network | `make tia_fb` (and `make tia`) | cells/tia_fb.spice | build/prims (its two primitives), build/blocks (GDS, promise file) |
 | primitive variants | `make prims` | the command lines in the Makefile | build/sweep (GDS, netlist, promise file) |
 | promises rule | `make check` | build/prims, build/sweep, build/blocks | a line a promise |
@@ -193,13 +195,14 @@ it writes is headed with the command that wrote it.
 
 benches/ holds one ngspice deck a bench of the specification (ol, loop, op, zt, noise, offset, slew,
 psrr), each printing its figures as `name = value`, and fb_value, which holds tia_fb's R_f and C_f
-after extraction. signoff/tia.toml lists them with the cells ota, tia_fb and tia. Until ota and tia
-are laid out, `signoff run signoff/tia.toml` holds their rows to the schematics, with tia_fb
-extracted, and leaves the rows on extracted netlists open in signoff/pending. To print one bench:
+after extraction. signoff/tia.toml lists them with the cells ota, tia_fb and tia. The op-amp's rows
+are judged on the extracted ota. Until tia is laid out, `signoff run signoff/tia.toml` holds its rows
+to its schematic, with tia_fb extracted, and leaves them open in signoff/pending. To print one bench,
+on the extracted netlists or with `--schematic` on the schematics:
 
-    signoff sim signoff/tia.toml BENCH --corner tt --schematic
+    signoff sim signoff/tia.toml BENCH --corner tt [--schematic]
 
-*Benches on the schematic* describes each bench, gives the figures of one run and names the second
+*Benches on the schematic and the extracted op-amp* describes each bench, gives the figures of one run and names the second
 measurement that holds it (tests/test_benches.py). The kit's res_xhigh_po has neither a temperature
 coefficient nor thermal noise in ngspice, so loop, zt and noise correct for both through
 benches/rf_temperature.inc (*R_f's temperature coefficient in the noise and loop benches*).
@@ -254,19 +257,22 @@ sides of what it holds.
 *Passive primitives* gives each passive variant's area, wiring capacitance and value error.
 
 `rhizogrid groups cells/ota.spice [--only pair|mirror|m6|bias|cc] [--out build/prims]` draws the
-op-amp's device groups with these primitives. It reads the finger counts, widths and lengths from the
+op-amp's device groups with these primitives, unplaced (`make pair` draws the pair so). It reads the finger counts, widths and lengths from the
 netlist, chooses each row's pattern, and writes each group's subcircuit from the netlist's own lines,
 with every terminal on the primitive's port. A netlist it cannot draw is refused with the reason and
 no file (*The op-amp's device rows*).
 
-`rhizogrid block tia_fb cells/tia_fb.spice [--prims build/prims] [--out build/blocks]` draws a block.
+`rhizogrid block ota|tia_fb NETLIST [--prims build/prims] [--out build/blocks]` draws a block.
 It reads the block's parts from its netlist, draws each as a primitive (one cell for each set of
 parameters, into the primitives' folder), places them by their bounding boxes and joins them on the
 block grid: met2 and met4 rows and met3 columns 680 nm apart, with via2 and via3 wherever the metal
-changes. A net leaves a primitive by a via stack on its pin and a stub out past the primitive's halo.
-The block's ports are labelled on metal in its top cell, every ptap ring is on its one substrate net,
-and its promise file lists each instance with its transform and nets. A netlist it cannot draw is
-refused with the reason and no file (*The feedback network's layout*).
+changes. A net leaves a primitive by a via stack on its pin and a stub out past the primitive's halo,
+clear of the primitive's metal and of the block's wires on other nets. A route gets a via wherever it
+meets a wire of its own net on another metal. Guard rings go around chosen instances (ptap on the
+substrate net, ntap on another) or around the whole block. The block's ports are labelled on metal in
+its top cell, every ptap ring is on its one substrate net, and its promise file lists each instance
+with its transform and nets. A netlist it cannot draw is refused with the reason and no file (*The
+feedback network's layout*, *The op-amp's layout*).
 
 `rhizogrid check promises GDS JSON` is the promises rule, and `make check` runs it on every primitive
 built. It finds in the GDS every ring and dummy that NAME.json promises. A ring must be a closed loop
@@ -285,9 +291,10 @@ spacing and matching are signoff's.
 | *Design review table* | each finding of the design reviews, its severity, fix, test or run, and state |
 | *Square-law fit of the TIA's devices* | K, V_t and V_A per corner (generated by `make fit`) |
 | *Sizing of the TIA* | the procedure, sizes, predictions against ngspice (generated by `make size`) |
-| *Benches on the schematic* | each bench, the figures of one sign-off run, the second measurements |
+| *Benches on the schematic and the extracted op-amp* | each bench, the figures of one sign-off run on each, the second measurements |
 | *The op-amp's device rows* | the five groups as drawn, the sizes the rows take, junction areas and their effect, the pair's symmetry |
 | *The feedback network's layout* | tia_fb as placed and routed, its values and wiring capacitance after extraction |
+| *The op-amp's layout* | ota as placed and routed, its rows after extraction, its wiring capacitance and what it costs, the faults cc_quarter and pair_lmin |
 | *Offset over mismatch samples* | the offset's statistics over mismatch (generated by `make mc`) |
 | *Crossings on the schematic* | every bench at 135 crossings (table generated by `make crossings`), the mends, R_f's trim and composite |
 | *Passive primitives* | the MiM and resistor arrays' variants after extraction |

@@ -1,11 +1,12 @@
-# Benches on the schematic
+# Benches on the schematic and the extracted op-amp
 
 The TIA is measured by eight benches, one ngspice deck each in benches/. Every bench biases the TIA at
 V_b = 0.9 V, sinks I_bias = 12 uA from ibias and loads out with 2 pF. Where the TIA is measured, 5 pF
 at `in` stands for the sensor. A unit test holds each bench's bias source to the value that the op-amp's
-netlist states. Every bench but loop joins the TIA's fb pin to out. The op-amp and the TIA are not
-laid out yet (only the op-amp's device groups are drawn), so signoff holds every row to the schematics
-that `rhizogrid size tia` wrote (*Sizing of the TIA*), and no row has been run on an extracted netlist.
+netlist states. Every bench but loop joins the TIA's fb pin to out. The op-amp is laid out (*The
+op-amp's layout*), so signoff judges its three rows (dc_gain, ugf, pm_ol) on its extracted netlist.
+The TIA is not laid out yet, so its rows are held to the schematic of cells/tia.spice that `rhizogrid
+size tia` wrote (*Sizing of the TIA*), with tia_fb extracted inside it.
 
 | bench | cell | figures | method |
 |---|---|---|---|
@@ -65,10 +66,29 @@ passives typical and 33.4 dB with them low, where the tail source is in triode. 
 (*The op-amp's device rows*), which lowered the gain by 2.4 % and pm_ol by about 0.8 deg and raised
 the supply current by 3.4 uA.
 
+### The op-amp extracted
+
+The benches on ota alone now run on its extracted netlist. The schematic's figures are those of the
+table above (e8fa49a), the extracted ones from `signoff run signoff/tia.toml --only pex,spec` on the
+work tree of the op-amp's layout (*The op-amp's layout*). The TIA's rows still run on its schematic,
+with the op-amp's schematic inside it.
+
+| row | figure | limit | schematic tt | extracted tt | schematic ss_hot | extracted ss_hot | schematic ff_cold | extracted ff_cold | extracted, least of 90 |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|
+| dc_gain | ol.gain_vv, V/V | >= 3000 | 3800 | 3800 | 4009 | 4009 | 3613 | 3613 | 3248 |
+| ugf | ol.ugf_mhz | >= 5 | 8.48 | 8.30 | 6.72 | 6.59 | 10.64 | 10.40 | 6.46 |
+| pm_ol | ol.pm_ol_deg | >= 60 | 70.8 | 67.6 | 70.6 | 67.5 | 70.7 | 67.2 | 64.6 |
+| slew (stretch) | slew.slew_vus | >= 1 | 4.87 | 4.38 | 4.42 | 4.03 | 5.51 | 4.87 | 3.80 |
+
+The least gain and UGF are at fs, 125 C, 1.62 V with passives high, the least pm_ol at ss, 27 C,
+1.98 V with passives low, and the least slew at sf, 27 C, 1.62 V with passives high. The wiring
+capacitance behind the margin's 3.2 deg is in *The op-amp's layout*.
+
 ## Second measurements
 
 Each bench is held at tt by a second measurement in tests/test_benches.py (`make unit`), against the
-figure that `signoff sim` prints.
+figure that `signoff sim` prints. ugf_mhz and pm_ol_deg are held so on the extracted op-amp too
+(*The op-amp's layout*).
 
 | figure | second measurement | agreement asked |
 |---|---|---|
@@ -100,5 +120,5 @@ runs were `signoff sim` and ngspice decks run once while designing, and they are
 ## Not run
 
 - Any corner but the three of the specification. The crossings are their own pending row.
-- The extracted netlists.
+- The TIA's extracted netlist: the TIA is not laid out yet.
 - Mismatch at ss_hot and ff_cold in `signoff run`.

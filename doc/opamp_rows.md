@@ -1,11 +1,11 @@
 # The op-amp's device rows
 
 Every transistor and the Miller capacitor of the op-amp are drawn as five primitives, one for each group
-of devices that must match. `make tia` reads the groups from cells/ota.spice, the netlist that `make
+of devices that must match. `make ota` reads the groups from cells/ota.spice, the netlist that `make
 size` writes, and draws each into build/prims with a subcircuit of its own devices taken from that
 netlist. signoff/tia.toml lists the five cells, so drc, lvs and pex hold each layout to the sized
-schematic. No size is typed in the Makefile or in the sign-off files. The groups are not placed or
-routed together yet. That is the op-amp's layout, which comes after the block layer.
+schematic. No size is typed in the Makefile or in the sign-off files. `make ota` also places and
+routes the groups as the op-amp (*The op-amp's layout*).
 
 | cell | devices | primitive | fingers | W per finger, um | L, um | drawn as | area, um2 |
 |---|---|---|---|---:|---:|---|---:|
@@ -17,7 +17,7 @@ routed together yet. That is the op-amp's layout, which comes after the block la
 
 Each MOS row has two dummy fingers at each end, tied to its source, and its body ring. The areas are
 the figures of `signoff run signoff/tia.toml` on the work tree of this change (the run described in
-*Benches on the schematic*), where all five cells passed drc, lvs and pex.
+*Benches on the schematic and the extracted op-amp*), where all five cells passed drc, lvs and pex.
 
 ## Sizes the rows can draw
 
