@@ -69,9 +69,9 @@ the supply current by 3.4 uA.
 ### The op-amp extracted
 
 The benches on ota alone now run on its extracted netlist. The schematic's figures are those of the
-table above (e8fa49a), the extracted ones from `signoff run signoff/tia.toml --only pex,spec` on the
-work tree of the op-amp's layout (*The op-amp's layout*). The TIA's rows still run on its schematic,
-with the op-amp's schematic inside it.
+table above (e8fa49a), the extracted ones from the `signoff run signoff/tia.toml` of CI on a clean
+clone of 205f429 (*The op-amp's layout*). The TIA's rows still run on its schematic, with the
+op-amp's schematic inside it.
 
 | row | figure | limit | schematic tt | extracted tt | schematic ss_hot | extracted ss_hot | schematic ff_cold | extracted ff_cold | extracted, least of 90 |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|

@@ -19,10 +19,18 @@ mirror and M6. A ptap ring on vss around the whole block holds the substrate and
 pair's well keeps nwell.2a's 1.27 um from the ring's, and between the PMOS and the NMOS rows lie both
 rings and eight tracks. vss is the one substrate net: the rows' body rings, the NMOS ring, C_c's 16
 dummy units and the outer ring are joined in metal. The block is 255.5 x 114.9 um, 29439 um2 by
-signoff's figure (`signoff run signoff/tia.toml --only drc,lvs` on the work tree of this change). The
-bias column's 104 fingers (M7 alone has 88) set its width, and C_c's 5 x 5 units its height. The
-stretch row on the TIA's area, at most 20000 um2, is therefore out of reach with this op-amp, and
-most of the block right of C_c is empty.
+signoff's figure. The bias column's 104 fingers (M7 alone has 88) set its width, and C_c's 5 x 5
+units its height. The stretch row on the TIA's area, at most 20000 um2, is therefore out of reach
+with this op-amp, and most of the block right of C_c is empty.
+
+| pin | metal | where |
+|---|---|---|
+| inp | met2 | left of the pair, at the end of the stub from its lower gate strip |
+| inn | met2 | left of the pair, at the end of the stub from its upper gate strip |
+| out | met2 | right of C_c, at the end of the stub from its bottom plates |
+| ibias | met3 | above M8's end of the bias column |
+| vdd | met1 | the N-well ring's top strip |
+| vss | met1 | the outer ptap ring's top strip |
 
 ## Routing
 
@@ -34,9 +42,7 @@ most of the block right of C_c is empty.
 - out leaves M7's bus twice: right of the pair down to M6's drain, and at the far right down to C_c's
   bottom plates, so the bottom plates, which carry the larger capacitance to the substrate, are on
   the driven node. No out wire comes within 2 um of the pair, the inputs or d1.
-- inp and inn leave the pair's gate strips to the left, their pins at the stubs' ends (met2); ibias
-  (met3) is above M8's end of the bias column, out (met2) right of C_c, vdd on the N-well ring and vss
-  on the outer ring (met1).
+- inp and inn leave the pair's gate strips to the left, away from out.
 
 The block layer grew three things for the op-amp. An access keeps clear of the block's own wires and
 vias on other nets, as it already kept clear of its instance's metal. A route puts a via at each of
@@ -46,9 +52,10 @@ port.
 
 ## Values after extraction
 
-The op-amp rows, from the ol bench on the schematic and on the extracted ota (`signoff sim
-signoff/tia.toml ol --corner tt`, with and without `--schematic`, and `signoff run signoff/tia.toml
---only pex,spec` for all 90 corners, on the work tree of this change):
+The op-amp rows, from the ol bench on the schematic and on the extracted ota. The schematic's figure
+is from `signoff sim signoff/tia.toml ol --corner tt --schematic`, and the extracted ones from the
+`signoff run signoff/tia.toml` of CI on a clean clone of 205f429, as are the area above and the
+faults below.
 
 | row | limit | schematic, tt | extracted, tt | extracted, ss_hot | extracted, ff_cold | extracted, least of 90 corners |
 |---|---|---:|---:|---:|---:|---:|
@@ -61,8 +68,9 @@ The extraction costs pm_ol 3.2 deg and the UGF 2 % at tt, and leaves the gain as
 ## Wiring capacitance
 
 The capacitance from each node to every other net, summed from the extracted netlists (`signoff
-extract signoff/tia.toml ota ota_pair ota_mirror ota_m6 ota_bias ota_cc`, with each group's ports
-mapped to the op-amp's nets and its substrate to vss). The groups' part is the capacitance inside the
+extract signoff/tia.toml ota ota_pair ota_mirror ota_m6 ota_bias ota_cc` on the GDS of 205f429,
+which `python -m rhizogrid.couplings` reads, with each group's ports mapped to the op-amp's nets and
+its substrate to vss). The groups' part is the capacitance inside the
 five primitives, the block's the rest. Beside it, pm_ol and the UGF of the schematic at tt with that
 node's whole capacitance added as one capacitor to vss (`signoff sim ... ol --corner tt --schematic`
 on copies of the tree, run once while writing this and not kept).
@@ -80,13 +88,14 @@ d1, the mirror's gate, sets the mirror pole, and its capacitance moves pm_ol the
 the smallest of the four. At out the 208 fF stands beside the 2 pF load. The block's own wiring adds
 under 12 fF at any node. The tail reads 18 fF less in the block than in ota_pair alone: the pair's
 well to the substrate is 116.6 fF there against 143.5 fF alone, with the N-well ring and the guard
-rings around it. The four lumped capacitors give 67.97 deg against the extracted 67.59: the rest is
+rings around it. The four lumped capacitors give 67.97 deg against the extracted 67.59. The rest is
 coupling between the nodes (d2 to inp 17.6 fF, d2 to out 5.2 fF beside C_c's 1.86 pF), which a
 capacitor to vss does not stand for.
 
 ## Second measurements
 
-Both at tt in tests/test_benches.py, on ota drawn and extracted by signoff in a copy of the tree:
+Both at tt in tests/test_benches.py, on ota drawn and extracted by signoff in a copy of the tree (the
+figures printed once from those tests at 205f429):
 
 | figure | second measurement | found | agreement asked |
 |---|---|---|---|
@@ -96,8 +105,7 @@ Both at tt in tests/test_benches.py, on ota drawn and extracted by signoff in a 
 ## Faults
 
 Each is a patch of cells/ota.spice, so that `make ota` redraws both views and signoff extracts the
-faulty layout and simulates it (`signoff run signoff/tia.toml --only faults` on the work tree of this
-change):
+faulty layout and simulates it. The figures are from the faults' own runs in that CI:
 
 | fault | change | caught by | tt | ss_hot | ff_cold | 90 corners |
 |---|---|---|---:|---:|---:|---:|
@@ -106,7 +114,9 @@ change):
 
 A quarter of the area gives 25.7 % of C_c by the card's formula, because the perimeter term shrinks
 by half only. The extracted C_c, with the wiring from d2 to out, is 482.3 fF against 1859.6 fF, or
-25.9 %. Under cc_quarter the UGF rises to 22.6 MHz at tt.
+25.9 % (the fault's extracted netlist in that CI, read as the second measurement of the UGF reads
+it). Under cc_quarter the UGF rises to 22.6 MHz at tt. Each
+fault's build, `make ota` on a copy with its patch, took under 7 s on 2 CPUs (the README's table).
 
 ## Tests and runs
 
