@@ -7,10 +7,9 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-import sys
-
 import pytest
 
+from drawing import draw_block
 from rhizogrid import corners, kit, passives, units
 from rhizogrid.fit import ngspice
 
@@ -96,10 +95,7 @@ def extracted(tmp_path_factory):
     """A copy of the tree with both blocks drawn, ota extracted by signoff, and ol run on it at tt."""
     folder = copy_tree(tmp_path_factory.mktemp("extracted"))
     for block in ("ota", "tia_fb"):
-        result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "block", block, f"cells/{block}.spice",
-                                 "--prims", "build/prims", "--out", "build/blocks"],
-                                cwd=folder, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
+        draw_block(block, f"cells/{block}.spice", "build", cwd=folder)
     result = subprocess.run(["signoff", "extract", "signoff/tia.toml", "ota", "--out", "build/signoff/extract"],
                             cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

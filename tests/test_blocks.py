@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from drawing import draw_block
 from rhizogrid import cli, units
 from rhizogrid.checks import promises as rule
 from rhizogrid.layout import promises as promise_file
@@ -365,12 +366,7 @@ def test_guard_refuses(kind, net, around, match):
 
 @pytest.fixture(scope="module")
 def drawn_fb(tmp_path_factory):
-    out = tmp_path_factory.mktemp("tia_fb")
-    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "block", "tia_fb", str(NETLIST),
-                             "--prims", str(out / "prims"), "--out", str(out / "blocks")],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return out
+    return draw_block("tia_fb", NETLIST, tmp_path_factory.mktemp("tia_fb"))
 
 
 def run_rule(folder):

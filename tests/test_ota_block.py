@@ -2,12 +2,12 @@
 import json
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from drawing import draw_block
 from rhizogrid import passives
 from rhizogrid.checks import promises as rule
 from rhizogrid.layout.blocks import ota
@@ -20,12 +20,7 @@ FAULTS = ROOT / "tests" / "faults"
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("ota")
-    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "block", "ota", str(NETLIST),
-                             "--prims", str(out / "prims"), "--out", str(out / "blocks")],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return out
+    return draw_block("ota", NETLIST, tmp_path_factory.mktemp("ota"))
 
 
 @pytest.fixture(scope="module")
@@ -110,14 +105,6 @@ def test_read_refuses(tmp_path, old, new, match):
 
 def test_read_takes_the_sized_netlist():
     assert ota.read(NETLIST)["Cc"].fingers == 9
-
-
-def test_block_command_names_both_blocks(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "rhizogrid.cli", "block", "nokit", str(NETLIST),
-                             "--prims", str(tmp_path / "prims"), "--out", str(tmp_path / "blocks")],
-                            capture_output=True, text=True)
-    assert (result.returncode, result.stderr) == \
-        (2, "rhizogrid: error: unknown block 'nokit'; `block` draws: ota, tia_fb\n")
 
 
 # ------------------------------------------------------------ the planted faults

@@ -355,7 +355,7 @@ class Block:
         for mn, metals in meeting.items():
             if metals == {"met2", "met4"}:
                 raise BlockError(f"route of {net}: met2 and met4 meet at {mn} without met3")
-            # and the net's wires and stubs drawn before, which meet this route at its points
+            # and the net's earlier wires
             x, y = mn[0] * P, mn[1] * P
             probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
             for metal, region in self.wires.get(net, {}).items():

@@ -11,7 +11,7 @@ from ..tech.sky130a import rules as R
 from .block import Block, BlockError, corner, strip
 
 P = R.BLOCK_PITCH
-# between instances: both halos, and tracks for the routes that run there
+# gaps: both halos and the routes' tracks
 ROW_GAP = 2 * R.BLOCK_HALO + 4 * P
 RING_GAP = 2 * R.BLOCK_HALO + 8 * P
 SIDE_GAP = 2 * R.BLOCK_HALO + 2 * P
@@ -55,7 +55,7 @@ def draw(devices, command=None):
     block.place("cc", cells["cc"], {"top1": "d2", "bot1": "out", "tie": "vss"}, at=(R.snap(x), R.snap(y)))
     centre = _centre(block.instances["pair"].box)
 
-    # tail: the bias column's M5 down to the pair's sources and its well
+    # tail, M5 to the pair
     tail_bias = block.access("tail", "bias", "dout1", "bottom", near=centre)
     tail_s = block.access("tail", "pair", "s", "top", near=tail_bias.mn[0])
     tail_b = block.access("tail", "pair", "b", "top", near=tail_bias.mn[0] + 2)
@@ -80,7 +80,7 @@ def draw(devices, command=None):
     inn = block.access("inn", "pair", "ga", "left")
     block.port("inn", inn.layer, inn.mn)
 
-    # out: to M6 right of the pair, and around C_c to its bottom plates
+    # out, to M6 and around C_c
     out_m6 = block.access("out", "m6", "d", "right")
     out_bias = block.access("out", "bias", "dout2", "bottom", near=out_m6.mn[0])
     block.route("out", out_bias, *corner(out_bias, out_m6), out_m6)
@@ -101,8 +101,7 @@ def draw(devices, command=None):
     vdd_ring = block.reach("met1", well, "top", keep=well, near=vdd_s.mn[0] + 1, halo=0, net="vdd")
     block.route("vdd", vdd_ring, (vdd_ring.mn[0], above))
 
-    # vss: the NMOS rows' sources and body rings on one row under them, their guard ring, and
-    # C_c's dummies, each down to the block's own ring
+    # vss, down to the outer ring
     nmos = block.guard("ptap", around=["mirror", "m6"])
     vss = [block.access("vss", "mirror", "s", "bottom"),
            block.access("vss", "mirror", "b", "bottom", near=_centre(block.instances["mirror"].box) + 3),
