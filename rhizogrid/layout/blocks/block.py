@@ -363,7 +363,7 @@ class Block:
                     metals.add(metal)
             if len(metals) > 1:
                 ordered = sorted(metals, key=["met2", "met3", "met4"].index)
-                self._stack(ordered[0], ordered[-1], mn[0] * P, mn[1] * P, net)
+                self._stack(ordered[0], ordered[-1], x, y, net)
 
     # ------------------------------------------------------------ pins and ties
 
@@ -399,7 +399,6 @@ class Block:
             if kind != "ptap":
                 raise BlockError(f"a block's own guard ring is a ptap ring on {self.substrate}, not {kind}")
             box = self.box()
-            wells = not self.metal("nwell").is_empty()
         else:
             unknown = [name for name in around if name not in self.instances]
             if unknown or not around:
@@ -407,9 +406,9 @@ class Block:
             box = db.Box()
             for name in around:
                 box += self.instances[name].box
-            wells = any(not self.instances[name].region("nwell").is_empty() for name in around)
-        # psd.2 from implant; an N-well loop keeps nwell.2a from a well inside, difftap.9 else
-        gap = R.IMPLANT_SPACE if kind == "ptap" else (R.NWELL_SPACE if wells else R.DIFF_NWELL_SPACE)
+        # a block's own ring is ptap, so wells matter only around chosen instances
+        wells = kind == "ntap" and any(not self.instances[name].region("nwell").is_empty() for name in around)
+        gap = ring.guard_gap(kind, wells)
         grown = box.enlarged(gap, gap)
         promise = ring.guard(self.design, kind, net, [R.snap(grown.left), R.snap(grown.bottom),
                                                       R.snap(grown.right), R.snap(grown.top)],

@@ -49,7 +49,7 @@ def draw(devices, command=None):
                 beside=("mirror", "right"), gap=SIDE_GAP, align="high")
     # C_c below the PMOS ring, right of the NMOS one
     nmos = block.instances["m6"].box
-    cc_box = _box(cells["cc"])
+    cc_box = ring.design_box(cells["cc"].design)
     x = nmos.right + RING_GAP - cc_box.left
     y = block.instances["pair"].box.bottom - RING_GAP - cc_box.top
     block.place("cc", cells["cc"], {"top1": "d2", "bot1": "out", "tie": "vss"}, at=(R.snap(x), R.snap(y)))
@@ -120,10 +120,6 @@ def draw(devices, command=None):
         ring_vss = block.reach("met1", outer, "top", keep=outer, near=m, halo=0, net="vss")
         block.route("vss", ring_vss, (ring_vss.mn[0], n), *([] if ring_vss.mn[0] == m else [(m, n)]))
     return block
-
-
-def _box(cell):
-    return ring.design_box(cell.design)
 
 
 def _centre(box):

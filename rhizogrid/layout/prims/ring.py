@@ -99,14 +99,18 @@ def guard(design, kind, net, box, width=R.TAP_W, tag="guard"):
     return promise
 
 
-def guard_around(design, kind, net, width=R.TAP_W):
-    """A guard ring around everything drawn, kept from it by the kit's spacings."""
+def guard_gap(kind, wells):
+    """A guard ring's room from the box it holds, nm; wells: an N-well lies inside."""
     # ptap by psd.2; ntap by nwell.2a from a core N-well, else difftap.9 from a diffusion that lies
     # 125 nm inside the box (its implant).
     if kind == "ptap":
-        gap = R.IMPLANT_SPACE
-    else:
-        gap = R.NWELL_SPACE if has_layer(design, "nwell") else R.DIFF_NWELL_SPACE
+        return R.IMPLANT_SPACE
+    return R.NWELL_SPACE if wells else R.DIFF_NWELL_SPACE
+
+
+def guard_around(design, kind, net, width=R.TAP_W):
+    """A guard ring around everything drawn, kept from it by the kit's spacings."""
+    gap = guard_gap(kind, kind == "ntap" and has_layer(design, "nwell"))
     return guard(design, kind, net, _grown(design, gap), width)
 
 
