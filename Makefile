@@ -15,10 +15,15 @@ BLOCKS := build/blocks
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # All phony, because a build takes a second and a stale GDS is worse.
-.PHONY: tia ota tia_fb pair prims fit size signoff mc crossings unit check test clean
+.PHONY: tia top ota tia_fb pair prims fit size signoff mc crossings unit check test clean
 
-# the blocks
+# both blocks, then the TIA from their GDS
 tia: ota tia_fb
+	@$(MAKE) --no-print-directory top
+
+# the TIA alone, from the blocks in build/blocks
+top: | $(BOOT)
+	$(RHIZOGRID) block tia cells/tia.spice --prims $(PRIMS) --out $(BLOCKS)
 
 # the op-amp and its device groups, from cells/ota.spice
 ota: | $(BOOT)

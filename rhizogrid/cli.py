@@ -287,7 +287,7 @@ def _groups(args):
     return {"netlist": path, "only": args.only}, _out(args.out)
 
 
-BLOCKS = ("ota", "tia_fb")
+BLOCKS = ("ota", "tia_fb", "tia")
 
 
 def _block(args):
@@ -417,7 +417,7 @@ def _add_groups(commands):
 def _add_block(commands):
     block = commands.add_parser("block", help="draw a block from its netlist: the primitives' views, and "
                                               "the block's GDS and promise file")
-    block.add_argument("block", help="the block: ota or tia_fb")
+    block.add_argument("block", help="the block: ota, tia_fb, or tia (which places the first two from --out)")
     block.add_argument("netlist", help="its netlist, such as cells/ota.spice")
     block.add_argument("--prims", default="build/prims", help="the primitives' folder (default build/prims)")
     block.add_argument("--out", default="build/blocks", help="output folder (default build/blocks)")
@@ -495,7 +495,10 @@ def main(argv=None):
         if args.command == "block":
             # drawn in memory, so that a block that cannot be drawn writes nothing
             try:
-                block = params["module"].draw(params["module"].read(params["netlist"]), command)
+                module = params["module"]
+                # tia places the blocks that --out already holds
+                extra = {"blocks": out} if args.block == "tia" else {}
+                block = module.draw(module.read(params["netlist"]), command, **extra)
             except params["module"].BlockError as exc:
                 raise UsageError(str(exc)) from None
     except (UsageError, units.UnitError, kit.KitError, PatternError, corners.CornerError,

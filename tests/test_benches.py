@@ -82,9 +82,10 @@ def sizes():
     return devices, [(float(w), float(l)) for w, l in cc_units]
 
 
-def run(folder, lines, names, ota=None):
-    """A deck at tt on the cells' netlists; ota: an extracted op-amp in place of its schematic."""
-    includes = [ota or CELLS / "ota.spice"] + [CELLS / f"{cell}.spice" for cell in ("tia_fb", "tia")]
+def run(folder, lines, names, ota=None, netlists=None):
+    """A deck at tt on the cells' netlists; ota: an extracted op-amp in place of its schematic;
+    netlists: every cell's netlist in place of the schematics."""
+    includes = netlists or [ota or CELLS / "ota.spice"] + [CELLS / f"{cell}.spice" for cell in ("tia_fb", "tia")]
     text = "\n".join(["* second measurement"] + corners.header("tt")
                      + [f'.include "{path}"' for path in includes] + lines)
     return ngspice.measure(folder, text, names)
@@ -92,16 +93,21 @@ def run(folder, lines, names, ota=None):
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """A copy of the tree with both blocks drawn, ota extracted by signoff, and ol run on it at tt."""
+    """A copy of the tree with every block drawn, ota, tia_fb and tia extracted by signoff, and ol and
+    loop run on them at tt."""
     folder = copy_tree(tmp_path_factory.mktemp("extracted"))
-    for block in ("ota", "tia_fb"):
+    for block in ("ota", "tia_fb", "tia"):
         draw_block(block, f"cells/{block}.spice", "build", cwd=folder)
-    result = subprocess.run(["signoff", "extract", "signoff/tia.toml", "ota", "--out", "build/signoff/extract"],
+    cells = ("ota", "tia_fb", "tia")
+    result = subprocess.run(["signoff", "extract", "signoff/tia.toml", *cells, "--out", "build/signoff/extract"],
                             cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    netlist = folder / "build" / "extracted" / "ota.spice"
-    assert netlist.is_file(), result.stdout + result.stderr
-    return {"netlist": netlist, "ol": figures(sim(folder, ["ol"], schematic=False)["ol"])}
+    netlists = {cell: folder / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    for path in netlists.values():
+        assert path.is_file(), result.stdout + result.stderr
+    printed = sim(folder, ["ol", "loop"], schematic=False)
+    return {"netlist": netlists["ota"], "netlists": netlists, "ol": figures(printed["ol"]),
+            "loop": figures(printed["loop"])}
 
 
 def extracted_devices(path):
@@ -259,7 +265,7 @@ def test_loop_margin_against_the_whole_tia(tmp_path):
     assert _h_beta_margin(tmp_path, []) == pytest.approx(loop["pm_deg"], abs=3.0)
 
 
-def _h_beta_margin(folder, beta_extra):
+def _h_beta_margin(folder, beta_extra, netlists=None):
     rsim, rt = _rf_at_27()
     dg = 1 / rt - 1 / rsim
     lines = ["Vdd vdd 0 1.8", f"Ib ibias 0 {ibias_a():.6g}", "Vb vb 0 dc 0.9 ac 1", "Cs in 0 5p",
@@ -269,7 +275,7 @@ def _h_beta_margin(folder, beta_extra):
              ".control", "ac dec 200 1e3 1e9", "let hb = v(out)*v(inb)/v(ob)", "let t = hb/(1 - hb)",
              "let tm = abs(t)", "let tp = 180/pi*cph(t)", "meas ac fc when tm=1 fall=1",
              "meas ac pc find tp at=fc", "let pm = 180 + pc", 'echo "pm_h = $&pm"', ".endc", ".end", ""]
-    return run(folder, lines, ["pm_h"])["pm_h"]
+    return run(folder, lines, ["pm_h"], netlists=netlists)["pm_h"]
 
 
 def test_loop_margin_whole_tia_with_the_opamp_input_in_beta(tmp_path):
@@ -278,6 +284,16 @@ def test_loop_margin_whole_tia_with_the_opamp_input_in_beta(tmp_path):
     margin = _h_beta_margin(tmp_path, [f"Ib2 ibias2 0 {ibias_a():.6g}", "Vb2 vb2 0 dc 0.9",
                                        "Xota2 vb2 inb o2 ibias2 vdd 0 ota", "CL2 o2 0 2p"])
     assert margin == pytest.approx(loop["pm_deg"], abs=3.0)
+
+
+def test_extracted_loop_margin_against_the_whole_tia(tmp_path, extracted):
+    # beta from the extracted tia_fb with C_s and a biased extracted op-amp's input, H from the
+    # extracted tia
+    netlists = extracted["netlists"]
+    margin = _h_beta_margin(tmp_path, [f"Ib2 ibias2 0 {ibias_a():.6g}", "Vb2 vb2 0 dc 0.9",
+                                       "Xota2 vb2 inb o2 ibias2 vdd 0 ota", "CL2 o2 0 2p"],
+                            netlists=[netlists[cell] for cell in ("ota", "tia_fb", "tia")])
+    assert margin == pytest.approx(extracted["loop"]["pm_deg"], abs=3.0)
 
 
 def test_offset_sigma_against_pelgrom(tmp_path):

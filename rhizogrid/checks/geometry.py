@@ -33,9 +33,9 @@ class Geometry:
         if top is None:
             raise GeometryError(f"{path}: no cell {cell!r}")
 
-        # Placements and each cell's own labels are read before flattening removes the hierarchy. An
-        # instance's port is its cell's label, moved.
-        self.placements = [(instance.cell.name, instance.dcplx_trans) for instance in top.each_inst()]
+        # Placements at every depth and each cell's own labels are read before flattening removes the
+        # hierarchy. An instance's port is its cell's label, moved.
+        self.placements = list(_placements(top, db.DCplxTrans()))
         self.labels = {each.name: _texts(self.layout, each) for each in self.layout.each_cell()}
         top.flatten(-1, True)
         self.top = top
@@ -86,6 +86,14 @@ class Geometry:
         """The net (its cluster id) of the conductor's shape at point (nm), or None where it has none."""
         net = self.l2n.probe_net(self.conductors[conductor], db.Point(*point))
         return None if net is None else net.cluster_id
+
+
+def _placements(cell, transform):
+    """(cell name, transform from the top, um) of every instance below a cell, at any depth."""
+    for instance in cell.each_inst():
+        moved = transform * instance.dcplx_trans
+        yield instance.cell.name, moved
+        yield from _placements(instance.cell, moved)
 
 
 def _texts(layout, cell):

@@ -17,33 +17,40 @@ class RuleError(ValueError):
     pass
 
 
-def _instances(data, path):
-    """(label, cell, primitive's data, transform in um, port -> net) for each instance."""
-    own = [(data["cell"], data["cell"], data, db.DCplxTrans(), {port: port for port in data["ports"]})]
-    if "instances" not in data:
-        return own
-    # a block's own rings first
-    out = own
-    for instance in data["instances"]:
+def _instances(data, path, transform=None, nets=None, label=None, cell=None, seen=()):
+    """(label, cell, its data, transform in um, port -> net) for the cell itself and, in a block's file,
+    each instance, a placed block's own instances included. An instance's cell is the one its entry
+    names, which may be a copy of the cell its promise file describes."""
+    transform = transform or db.DCplxTrans()
+    nets = nets or {port: port for port in data["ports"]}
+    path = Path(path)
+    if path.resolve() in seen:
+        raise RuleError(f"{path}: the block places itself, through {' and '.join(str(p) for p in seen)}")
+    out = [(label or data["cell"], cell or data["cell"], data, transform, nets)]
+    for instance in data.get("instances", []):
+        where = path.parent / instance["promises"]
         try:
-            primitive = promise_file.read(Path(path).parent / instance["promises"])
+            placed = promise_file.read_any(where)
         except promise_file.PromiseError as exc:
             raise RuleError(f"{path}: instance {instance['name']}: {exc}") from None
-        unnamed = [port for port in primitive["ports"] if port not in instance["nets"]]
-        unknown = [port for port in instance["nets"] if port not in primitive["ports"]]
+        unnamed = [port for port in placed["ports"] if port not in instance["nets"]]
+        unknown = [port for port in instance["nets"] if port not in placed["ports"]]
         if unnamed or unknown:
             raise RuleError(f"{path}: instance {instance['name']}: "
                             + (f"no net for port {', '.join(unnamed)}" if unnamed else
-                               f"{', '.join(unknown)} is not a port of {primitive['cell']}"))
-        transform = db.DCplxTrans(1, instance["rot"], instance["mirror"], instance["x_um"],
-                                  instance["y_um"])
-        out.append((f"{instance['name']} ({instance['cell']})", instance["cell"], primitive, transform,
-                    instance["nets"]))
+                               f"{', '.join(unknown)} is not a port of {placed['cell']}"))
+        moved = transform * db.DCplxTrans(1, instance["rot"], instance["mirror"], instance["x_um"],
+                                          instance["y_um"])
+        # a net of the block that is one of its ports takes the name from the level above
+        named = {port: nets.get(net, net) for port, net in instance["nets"].items()}
+        text = f"{instance['name']} ({instance['cell']})"
+        out += _instances(placed, where, moved, named, text if label is None else f"{label}/{text}",
+                          instance["cell"], seen + (path.resolve(),))
     return out
 
 
 def _placed(geometry, cell, transform):
-    # within half a nanometre
+    # within half a nanometre, at any depth
     return any(name == cell and (placement.disp - transform.disp).length() < 5e-4
                and placement.angle == transform.angle and placement.is_mirror() == transform.is_mirror()
                for name, placement in geometry.placements)

@@ -2,7 +2,8 @@
 
 Each VirtualInstance becomes a subcell named after its template and a digest of its parameters, and
 each Pin a pin shape and a label in its cell. An Instance places a design defined before as a cell
-of its own (a block's primitive). laygo2 integers are nm, and the GDS database unit is 1 nm.
+of its own (a block's primitive), or a block merged whole from its GDS. laygo2 integers are nm, and
+the GDS database unit is 1 nm.
 """
 import hashlib
 import json
@@ -71,6 +72,31 @@ class Writer:
         if name in self._cells:
             raise ValueError(f"cell {name} is defined twice")
         self._cells[name] = self._fill(self.layout.create_cell(name), design)
+        return self._cells[name]
+
+    def merge(self, layout, name):
+        """A cell of another layout, with its subcells, as a cell of the file. A subcell whose name is
+        already here is taken as the same cell, since names carry a digest of the parameters."""
+        if name in self._cells:
+            raise ValueError(f"cell {name} is defined twice")
+        source = layout.cell(name)
+        if source is None:
+            raise ValueError(f"the layout to merge holds no cell {name}")
+        layers = {index: self.layout.layer(layout.get_info(index)) for index in layout.layer_indexes()}
+        # leaves first, so that every instance finds its cell
+        called = sorted((layout.cell(index) for index in source.called_cells()),
+                        key=lambda cell: (cell.hierarchy_levels(), cell.name))
+        for cell in called + [source]:
+            if cell.name in self._cells:
+                continue
+            target = self.layout.create_cell(cell.name)
+            for index, mapped in layers.items():
+                target.shapes(mapped).insert(cell.shapes(index))
+            for instance in cell.each_inst():
+                array = instance.cell_inst.dup()
+                array.cell_index = self._cells[instance.cell.name].cell_index()
+                target.insert(array)
+            self._cells[cell.name] = target
         return self._cells[name]
 
     def _fill(self, cell, design):

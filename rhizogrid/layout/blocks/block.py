@@ -2,7 +2,8 @@
 parameters. A net leaves a primitive's pin by an access, a via stack on the pin's metal and a stub
 along a grid track out past the primitive's halo, and between accesses runs on the block grid with a
 via wherever the metal changes. Ports are labelled on metal in the top cell, and every tap of the
-substrate is on the block's one substrate net.
+substrate is on the block's one substrate net. A block drawn before may be placed in another, read back
+from its GDS and promise file.
 """
 import math
 import os
@@ -20,6 +21,7 @@ from ..prims import capmim, diffpair, mirror, resarray, ring, row
 from ..prims.emit import command_line, write as write_views
 from ..prims.shapes import pin as draw_pin
 from ..tech.sky130a import grids, rules as R
+from ..tech.sky130a.layers import gds as gds_layer
 from ..tech.sky130a.templates import BLOCK_METALS, CUT_ABOVE, between, block_via
 
 P = R.BLOCK_PITCH
@@ -75,6 +77,12 @@ class Cell:
         """Boxes (nm, the cell's own frame) of every drawn shape on a layer."""
         return list(_drawn(self.design, layer))
 
+    def region(self, layer):
+        return db.Region(self.shapes(layer))
+
+    def box(self):
+        return ring.design_box(self.design)
+
     def pins(self, port):
         return [(obj.layer[0], rect_box(obj)) for _, obj in self.design.items()
                 if isinstance(obj, Pin) and obj.netname == port]
@@ -87,10 +95,93 @@ class Cell:
                 path = Path(folder) / f"{self.name}.gds"
                 Writer().write(self.design, self.name, path)
                 self.geometry = Geometry(path, self.name)
-        geometry = self.geometry
-        region = geometry.conductor_region(layer)
-        net = geometry.l2n.probe_net(geometry.conductors[pin_layer], db.Point(*point))
-        return region if net is None else region - geometry.l2n.shapes_of_net(net, geometry.conductors[layer], True)
+        return _others(self.geometry, layer, pin_layer, point)
+
+    def define(self, writer):
+        writer.define(self.name, self.design)
+
+    def views(self, prims_dir):
+        """Its GDS, subcircuit and promise file; returns the promise file's path."""
+        return write_views(self.design, self.name, self.prim, self.params, self.ports, self.netlist,
+                           self.promised, prims_dir)["json"]
+
+    def promise_path(self, prims_dir, out_dir):
+        return Path(prims_dir) / f"{self.name}.json"
+
+
+class SubBlock:
+    """A block drawn before, placed in another from its GDS and promise file. Its shapes are read
+    flat, its pins are the labelled pin shapes of its top cell, and the file it is written into
+    takes its cells whole."""
+
+    prim = "block"
+
+    def __init__(self, name, gds, promises):
+        self.gds, self.promises = Path(gds), Path(promises)
+        for path, what in ((self.gds, "GDS"), (self.promises, "promise file")):
+            if not path.is_file():
+                raise BlockError(f"{path}: no such {what}; draw the block {name} first")
+        try:
+            data = promise_file.read_any(self.promises)
+        except promise_file.PromiseError as exc:
+            raise BlockError(str(exc)) from None
+        if "instances" not in data or data["cell"] != name:
+            raise BlockError(f"{self.promises}: not the promise file of the block {name}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(self.gds))
+        except RuntimeError as exc:
+            raise BlockError(f"{self.gds}: not a GDS file KLayout reads ({exc})") from None
+        self.top = self.layout.cell(name)
+        if self.top is None:
+            raise BlockError(f"{self.gds}: no cell {name}")
+        self.name, self.ports, self.promised = name, list(data["ports"]), data["promises"]
+        self.params = {"gds": str(self.gds)}
+        self.netlist = None
+        self.geometry = None
+        self._regions = {}
+
+    def region(self, layer):
+        """Every shape on a layer, its subcells' included, flat, nm."""
+        if layer not in self._regions:
+            index = self.layout.find_layer(*gds_layer(layer))
+            self._regions[layer] = db.Region() if index is None else \
+                db.Region(self.top.begin_shapes_rec(index))
+        return self._regions[layer]
+
+    def shapes(self, layer):
+        return [polygon.bbox() for polygon in self.region(layer).each()]
+
+    def box(self):
+        return self.top.bbox()
+
+    def pins(self, port):
+        """(metal, box) of each pin shape of the top cell under a label of port."""
+        out = []
+        for metal in BLOCK_METALS:
+            labels = self.layout.find_layer(*gds_layer(metal, "label"))
+            pins = self.layout.find_layer(*gds_layer(metal, "pin"))
+            if labels is None or pins is None:
+                continue
+            points = [shape.text.trans.disp for shape in self.top.shapes(labels).each(db.Shapes.STexts)
+                      if shape.text.string == port]
+            out += [(metal, shape.bbox()) for shape in self.top.shapes(pins).each()
+                    if any(shape.bbox().contains(point) for point in points)]
+        return out
+
+    def others(self, layer, pin_layer, point):
+        if self.geometry is None:
+            self.geometry = Geometry(self.gds, self.name)
+        return _others(self.geometry, layer, pin_layer, point)
+
+    def define(self, writer):
+        writer.merge(self.layout, self.name)
+
+    def views(self, prims_dir):
+        return self.promises
+
+    def promise_path(self, prims_dir, out_dir):
+        return self.promises
 
 
 @dataclass
@@ -108,10 +199,10 @@ class Placed:
 
     @property
     def box(self):
-        return ring.design_box(self.cell.design).transformed(self.trans)
+        return self.cell.box().transformed(self.trans)
 
     def region(self, layer):
-        return db.Region(self.cell.shapes(layer)).transformed(self.trans)
+        return self.cell.region(layer).transformed(self.trans)
 
 
 @dataclass(frozen=True)
@@ -152,6 +243,16 @@ class Block:
             raise BlockError(f"a block places {', '.join(DRAW)}, not {prim}")
         design, ports, own, promised = DRAW[prim](params, command_line(prim, params, command))
         self.cells[name] = Cell(name, prim, params, design, list(ports), netlist or own, promised)
+        return self.cells[name]
+
+    def subblock(self, name, gds, promises):
+        """A block drawn before, from its GDS and promise file, as a cell of this one."""
+        if name in self.cells:
+            known = self.cells[name]
+            if not isinstance(known, SubBlock) or (known.gds, known.promises) != (Path(gds), Path(promises)):
+                raise BlockError(f"cell {name} is asked for twice, from different sources")
+            return known
+        self.cells[name] = SubBlock(name, gds, promises)
         return self.cells[name]
 
     def place(self, name, cell, nets, transform="R0", at=None, beside=None, gap=0, align="centre"):
@@ -259,6 +360,29 @@ class Block:
         holders = [box for box in part.cell.shapes(layer) if box.contains(pin_box.p1) and box.contains(pin_box.p2)]
         box = max(holders, key=lambda holder: holder.area()) if holders else pin_box
         return layer, box.transformed(part.trans)
+
+    def pin(self, instance, port):
+        """(metal, box) of an instance's pin of a port, where it is placed."""
+        part = self.instances[instance]
+        pins = part.cell.pins(port)
+        if not pins:
+            raise BlockError(f"{part.cell.name} has no pin {port}")
+        layer, box = pins[0]
+        return layer, box.transformed(part.trans)
+
+    def outer_ring(self, instance):
+        """The outer box, where it is placed, of the widest ptap ring that an instance promises on
+        the substrate net."""
+        part = self.instances[instance]
+        boxes = [db.Box(*(round(v * 1000) for v in promise["box_um"])) for promise in part.cell.promised["rings"]
+                 if promise["kind"] == "ptap" and part.nets[promise["net"]] == self.substrate]
+        if not boxes:
+            raise BlockError(f"{part.cell.name} promises no ptap ring on the substrate net {self.substrate}")
+        return max(boxes, key=lambda box: box.area()).transformed(part.trans)
+
+    def strap(self, net, layer, box):
+        """A plain shape of a net, such as met1 between two rings."""
+        self._rect(layer, box, net)
 
     def access(self, net, instance, port, side, near=None):
         """A via stack on the port's conductor and a stub along a grid track, out past the instance's
@@ -428,11 +552,10 @@ class Block:
         prims_dir, out_dir = Path(prims_dir), Path(out_dir)
         out_dir.mkdir(parents=True, exist_ok=True)
         for cell in self.cells.values():
-            write_views(cell.design, cell.name, cell.prim, cell.params, cell.ports, cell.netlist,
-                        cell.promised, prims_dir)
+            cell.views(prims_dir)
         writer = Writer()
         for cell in self.cells.values():
-            writer.define(cell.name, cell.design)
+            cell.define(writer)
         gds = out_dir / f"{self.name}.gds"
         writer.write(self.design, self.name, gds)
         instances = []
@@ -440,13 +563,20 @@ class Block:
             rotation, mirror = TRANSFORMS[instance.transform]
             instances.append(dict(
                 name=instance.name, cell=instance.cell.name,
-                promises=os.path.relpath(prims_dir / f"{instance.cell.name}.json", out_dir),
+                promises=os.path.relpath(instance.cell.promise_path(prims_dir, out_dir), out_dir),
                 x_um=instance.origin[0] / 1000, y_um=instance.origin[1] / 1000, rot=rotation, mirror=mirror,
                 nets=instance.nets))
         json_path = promise_file.write(out_dir / f"{self.name}.json", dict(
             cell=self.name, ports=list(self.ports), instances=instances,
             promises=dict(dummies=[], rings=self.rings)))
         return {"gds": gds, "json": json_path}
+
+
+def _others(geometry, layer, pin_layer, point):
+    """A layer's conductor less the net of the pin metal at point (nm), from a flat geometry."""
+    region = geometry.conductor_region(layer)
+    net = geometry.l2n.probe_net(geometry.conductors[pin_layer], db.Point(*point))
+    return region if net is None else region - geometry.l2n.shapes_of_net(net, geometry.conductors[layer], True)
 
 
 def strip(ring_box, side):
