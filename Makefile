@@ -99,12 +99,17 @@ mc: | $(BOOT)
 		--command "make mc N=$(N) CORNERS=$(CORNERS)" --out doc/offset_mismatch.md || exit 1; \
 	exit $$rc
 
-# Every bench at the 135 crossings on the schematic. The report is written even when a crossing was
-# not run, and make fails after.
-CROSSINGS := build/crossings
-crossings: | $(BOOT)
-	@rc=0; $(PYTHON) -m rhizogrid.crossings run --out $(CROSSINGS) || rc=$$?; \
-	$(PYTHON) -m rhizogrid.crossings doc --runs $(CROSSINGS) --doc doc/crossings.md || exit 1; \
+# Every bench at the 135 crossings, on the extracted netlists (the layouts built first), or on the
+# schematic with SCHEMATIC=1. The report is written even when a crossing was not run, and make fails after.
+SCHEMATIC ?=
+ifneq ($(filter-out 1,$(SCHEMATIC))$(word 2,$(SCHEMATIC)),)
+$(error SCHEMATIC is 1 or unset, not '$(SCHEMATIC)')
+endif
+NETLISTS := $(if $(SCHEMATIC), --schematic)
+CROSSINGS := build/crossings$(if $(SCHEMATIC),-schematic)
+crossings: $(if $(SCHEMATIC),,tia) | $(BOOT)
+	@rc=0; $(PYTHON) -m rhizogrid.crossings run$(NETLISTS) --out $(CROSSINGS) || rc=$$?; \
+	$(PYTHON) -m rhizogrid.crossings doc$(NETLISTS) --runs $(CROSSINGS) --doc doc/crossings.md || exit 1; \
 	exit $$rc
 
 # exit 5 (no tests) fails

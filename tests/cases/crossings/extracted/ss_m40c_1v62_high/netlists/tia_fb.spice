@@ -1,0 +1,1 @@
+* tia_fb: a stand-in for its netlist as extracted by Magic, which is not kept

@@ -1,0 +1,1 @@
+* ota: a stand-in for its netlist as extracted by Magic, which is not kept
