@@ -287,14 +287,14 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - R_f(T) spreads 2.0:1 over the crossings against the Z_t row's 1.5:1: 338 kOhm at 125 C with res
        low, 670 kOhm at -40 C with res high, 390 kOhm at tt and 125 C.
      - high
-     - No nominal res_xhigh_po value fits, and no mend of the op-amp moves R_f. *Crossings on the
-       schematic* weighs a trim (no value fits a res-high die) and a composite with the kit's n+
+     - No nominal res_xhigh_po value fits, and no mend of the op-amp moves R_f. *Crossings of the
+       TIA* weighs a trim (no value fits a res-high die) and a composite with the kit's n+
        diffusion resistor (422 to 581 kOhm over the crossings with an ideal op-amp). The composite is
        favoured but not built, because the benches' R_f correction and noise sum must first split R_f
        into its two parts. The 45 crossings that miss Z_t are rows of signoff/pending.
-     - ``make crossings`` (*Crossings on the schematic*): Z_t misses at every crossing of -40 C with
-       res high (662.9 to 663.5 kOhm), 125 C with res typical (388.0 kOhm) and 125 C with res low
-       (337.0 kOhm), and at no other.
+     - ``make crossings`` (*Crossings of the TIA*, On the schematic): Z_t misses at every crossing
+       of -40 C with res high (662.9 to 663.5 kOhm), 125 C with res typical (388.0 kOhm) and 125 C
+       with res low (337.0 kOhm), and at no other.
      - open: listed with its numbers
    * - C2
      - The loop margin falls to 56.5 to 58.8 deg at 125 C with res and cap low (C_c low, and R_f(T)

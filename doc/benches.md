@@ -39,9 +39,10 @@ benches/rf_temperature.inc, which stops the run when R_f as simulated moves by m
 
 These are the figures of `signoff run signoff/tia.toml` on a tree whose cells, benches and sign-off
 files are those of commit e8fa49a (ngspice-45, sky130A), taken from that run's spec/values.csv. That run
-holds 90 corners, the specification's three and the 87 crossings of *Crossings on the schematic* where
-every binding row holds. The table gives the specification's three. In `signoff run` the offset row
-runs 40 mismatch samples at tt only. *Offset over mismatch samples* gives 300 samples at tt.
+holds 90 corners, the specification's three and the 87 crossings where every binding row holds on
+the schematic (*Crossings of the TIA*, On the schematic). The table gives the specification's three.
+In `signoff run` the offset row runs 40 mismatch samples at tt only. *Offset over mismatch samples*
+gives 300 samples at tt.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---:|---:|---:|

@@ -92,7 +92,7 @@ against 4.8 fF) was the guessed size of 6 fingers a side.
 ## What was run and what was not
 
 - `make size`, `make tia`, `signoff run signoff/tia.toml` and `signoff run signoff/prims.toml` on the
-  work tree, and `make crossings` (*Crossings on the schematic*).
+  work tree, and `make crossings` on the schematic (*Crossings of the TIA*).
 - The three-copy `signoff sim` above, run once and not kept.
 - The extraction of the pair at each of the three layouts, run once. Only the last is in the tree.
 - The groups are not placed or routed as one op-amp, so no figure of the op-amp comes from an
