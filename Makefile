@@ -107,12 +107,11 @@ mc: | $(BOOT)
 # Every bench at the 135 crossings, on the extracted netlists (the layouts built first), or on the
 # schematic with SCHEMATIC=1. The report is written even when a crossing was not run, and make fails after.
 SCHEMATIC ?=
-ifneq ($(filter-out 1,$(SCHEMATIC))$(word 2,$(SCHEMATIC)),)
-$(error SCHEMATIC is 1 or unset, not '$(SCHEMATIC)')
-endif
 NETLISTS := $(if $(SCHEMATIC), --schematic)
 CROSSINGS := build/crossings$(if $(SCHEMATIC),-schematic)
 crossings: $(if $(SCHEMATIC),,tia) | $(BOOT)
+	@if [ -n "$(filter-out 1,$(SCHEMATIC))$(word 2,$(SCHEMATIC))" ]; then \
+		echo "make crossings: SCHEMATIC is 1 or unset, not '$(SCHEMATIC)'" >&2; exit 2; fi
 	@rc=0; $(PYTHON) -m rhizogrid.crossings run$(NETLISTS) --out $(CROSSINGS) || rc=$$?; \
 	$(PYTHON) -m rhizogrid.crossings doc$(NETLISTS) --runs $(CROSSINGS) --doc doc/crossings.md || exit 1; \
 	exit $$rc

@@ -5,7 +5,8 @@ Each row is a finding of a review of the TIA's design: the plan's first review (
 p2 fit), its second review (S1, S2), the review of the layout step and the schematic's benches (L1 to
 L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4), the review of the project's own tests (T1 to
 T3), the extraction of the op-amp's device rows (D1), the leftovers of the style pass (P1 to P5) and
-the fifth review, of the code that came with the crossings and the device rows (F1 to F5).
+the fifth review, of the code that came with the crossings and the device rows (F1 to F5), and the
+TIA's extraction (X1, X2).
 A finding is *high*
 where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
 would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
@@ -49,7 +50,8 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        sqrt(4kTR) at 1 kHz); ``test_in_pa_against_a_noisy_plain_resistor`` (in_pa within 3 % of one
        .noise run with R_f(T)'s noise from a plain resistor through a G-element);
        ``test_zt_against_rf_and_cf_by_formula``.
-     - holds on the schematic (``make unit``). The extracted TIA waits for its layout
+     - holds on the schematic (``make unit``). On the extracted TIA the same correction runs in
+       ``signoff run`` at every corner, with no second measurement there
    * - R3
      - CI on 2 CPUs would run past 60 min: a pool of nproc workers is 4x slower there than on 8 cores,
        and each fault rebuilt everything.
@@ -98,7 +100,9 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        biased copy of ota loading tia_fb's end), the method reads about 4 deg
        over the probe: a listed miss (``test_loop_margin_whole_tia_with_the_opamp_input_in_beta``),
        since in the H run vb drives the pair's tail and so bootstraps its gate capacitance.
-     - holds on the schematic without the op-amp's input in beta. The extracted TIA waits
+     - holds on the schematic without the op-amp's input in beta, and on the extracted TIA with it:
+       ``test_extracted_loop_margin_against_the_whole_tia`` reads 77.8 against the probe's 75.3 deg
+       at tt (beta from the extracted tia_fb, C_s and an extracted op-amp's input, *The TIA's layout*)
    * - R8
      - The promises rule knew only MOS dummies, while resarray promises poly dummies and capmim MiM
        dummies, and a plain union of promises checks the wrong place and net inside a block.
@@ -112,8 +116,10 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        top plate floating or removed; a diffpair placed twice, once mirrored, with the dummy removed
        from either instance; a missing GDS, a missing or garbled file, a kind not known. ``make
        check`` runs the rule on every primitive that ``make tia`` and ``make prims`` build.
-     - holds (``make unit``, ``make check``). No block is laid out yet, so the block case is the
-       test's own
+     - holds (``make unit``, ``make check``). A block placed in a block is read through it: ``make
+       check`` finds the TIA's 51 promises, and ``tests/test_tia_block.py`` finds a ring missing inside
+       the placed op-amp and refuses a placed block or its primitive moved in a file. The twice-placed
+       case is the test's own
    * - R9
      - The lvt pair's mismatch (10.89 mV um) puts 3 sigma over the offset budget at W/L = 40/1, and a
        longer L eats the tail's headroom.
@@ -126,7 +132,8 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        offset row (3 sigma of 40 samples) met on the schematic at every corner, and
        ``tests/test_benches.py``, ``test_offset_sigma_against_pelgrom`` (within a factor of 2). ``make
        pair`` still draws the guess from before the sizing, to be redrawn with the op-amp's layout.
-     - holds on the schematic. The extracted TIA waits
+     - holds on the schematic and on the extracted TIA (-4.68 to 3.64 mV over 40 samples at tt, *The
+       TIA's layout*)
    * - V_A
      - Under eq. 1 of *Cryogenic transimpedance amplifier for micromechanical capacitive sensors*
        (Sec. III.A), I_D/g_ds = V_A + V_DS, so a V_A cross-check that does not subtract V_DS is off.
@@ -218,8 +225,8 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        that source and remake both views. On the schematic, C_c of 2 units gives pm_ol 18.5 to
        25.4 deg and L 0.35 um gives 555 to 887 V/V (the review's runs).
      - The [[fault]] entries cc_quarter (caught by spec:pm_ol, 29.5 to 38.7 deg) and pair_lmin
-       (caught by spec:dc_gain, 387 to 2021 V/V), whose build ``make ota`` redraws both views of the
-       op-amp; ``signoff run signoff/tia.toml --only faults``.
+       (caught by spec:dc_gain, 387 to 2021 V/V), whose build ``make ota top`` redraws both views of the
+       op-amp and the TIA that places it; ``signoff run signoff/tia.toml --only faults``.
      - holds
    * - L5
      - rf_short_zt as a full a-b short cannot fail Z_t, for the reason of L4.
@@ -227,8 +234,9 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - rf_short_lvs shorts a to b in the layout (lvs fails), and rf_short_zt straps half of R_f's segments
        in the layout only (Z_t about 250 kOhm), which lvs does not see and zt does.
      - The [[fault]] entries rf_short_lvs (with tia_fb's layout: caught by lvs, "the ports a and b are
-       shorted") and rf_short_zt, with the TIA's layout.
-     - rf_short_lvs holds. rf_short_zt open: no TIA layout
+       shorted") and rf_short_zt (with the TIA's layout, built by ``make tia_fb top``).
+     - holds. rf_short_zt fails spec:zt at all 90 corners (211.4 to 292.3 kOhm, *The TIA's layout*).
+       The premise that lvs does not see it is wrong (X2), which leaves the catch by Z_t as it is
    * - B1
      - The loop bench built its loop from ota and tia_fb and never used the tia cell: a copy of
        cells/tia.spice with the op-amp's inputs swapped (positive feedback) still printed pm_deg =
@@ -240,8 +248,9 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        hold, and signoff refuses a bench that does not.
      - ``tests/test_benches.py``, ``test_tia_with_swapped_inputs_fails_loop_and_op`` (the patch
        ``tests/cases/tia_inputs_swapped.patch`` on a copy: loop and op void, and without it pm is 69.5 deg);
-       ``test_loop_margin_against_the_whole_tia``.
-     - holds on the schematic. The extracted TIA waits
+       ``test_loop_margin_against_the_whole_tia``; ``tests/test_tia_block.py``,
+       ``test_draw_takes_swapped_inputs`` (the layout joins the inputs as cells/tia.spice does).
+     - holds on the schematic, and the loop bench runs on the extracted tia as drawn
    * - B2
      - The op bench passed idd with the output at the rail: 23.8 uA on the miswired copy of B1.
      - high
@@ -281,8 +290,9 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        ``make mc N=200`` runs the bench over N samples and writes *Offset over mismatch samples*.
      - ``make mc N=300`` at tt, not in CI: 300 values, no operating point stepped.
        ``tests/test_mismatch.py`` holds the report's reader and statistics.
-     - holds on the schematic. The .nodeset names the schematic's inner nets, to be checked on the
-       extracted TIA
+     - holds on the schematic, and on the extracted TIA, whose netlist keeps the op-amp's labelled
+       tail, d1 and d2 (xota_tail, xota_d1, xota_d2), so the .nodeset reaches them: signoff's 40
+       samples at tt gave 40 values
    * - C1
      - R_f(T) spreads 2.0:1 over the crossings against the Z_t row's 1.5:1: 338 kOhm at 125 C with res
        low, 670 kOhm at -40 C with res high, 390 kOhm at tt and 125 C.
@@ -475,6 +485,26 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        ``test_fit_decks_load_each_crossing_from_its_process_section`` and
        ``test_corner_header_loads_its_passives_at_its_temperature``. Each failed once with its mutant.
      - holds
+   * - X1
+     - The headroom bench read M5's V_dsat from its first finger by device name. An extracted netlist
+       numbers its devices anew, so on the extracted TIA the bench stopped with "no such device" at
+       every crossing, and the crossings could not give the tail's headroom.
+     - medium
+     - The bench biases a replica of one finger of M5 at the V_SG and V_SD that the TIA's labelled
+       nets ibias and tail give, and reads its V_dsat.
+     - ``tests/test_benches.py``, ``test_headroom_replica_is_a_finger_of_m5`` (the replica's line is
+       M5's first finger in cells/ota.spice) and ``test_headroom_replica_vdsat_against_m5_itself``
+       (on the schematic, within 0.1 % of M5's own probe: 0.10284 V and 244.08 mV of headroom at
+       1.62 V either way).
+     - holds
+   * - X2
+     - L5's fix rests on lvs not seeing rf_short_zt. signoff's lvs merges R_f's series segments and
+       compares the merged length, so it fails the patched layout too (79.26 against 158.52 um).
+     - low
+     - None needed: the fault is entered for spec:zt, which signoff simulates on the extracted netlist
+       whether or not lvs matches, and Z_t fails there. *The TIA's layout* says so.
+     - ``signoff run signoff/tia.toml --only faults``: rf_short_zt caught by spec:zt.
+     - holds
 
 The runs behind this table:
 
@@ -502,5 +532,5 @@ F5                  each mutant on its own copy, or in the work tree and restore
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not
-run again here. The TIA's benches simulate the extracted tia_fb inside the schematic TIA. The
-extracted op-amp and TIA do not exist, so no row was run on them.
+run again here. The op-amp, the feedback network and the TIA are laid out, and signoff judges every
+row on their extracted netlists.

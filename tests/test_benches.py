@@ -296,6 +296,31 @@ def test_extracted_loop_margin_against_the_whole_tia(tmp_path, extracted):
     assert margin == pytest.approx(extracted["loop"]["pm_deg"], abs=3.0)
 
 
+def test_headroom_replica_is_a_finger_of_m5():
+    # the replica's device and sizes, as cells/ota.spice writes M5's first finger
+    text = (CELLS / "ota.spice").read_text()
+    (m5,) = re.findall(r"^XM5_0 tail ibias vdd vdd (.+)$", text, re.MULTILINE)
+    (replica,) = re.findall(r"^Xrep rep_d rep_g vdd vdd (.+)$", (ROOT / "benches" / "headroom.sp").read_text(),
+                            re.MULTILINE)
+    assert replica == m5
+
+
+def test_headroom_replica_vdsat_against_m5_itself(tmp_path):
+    # on the schematic, where M5's own finger can be probed
+    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", "headroom", "--corner", "tt", "--schematic",
+                             "--out", str(tmp_path / "sim")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("headroom tt:"))
+    headroom = figures(line.split(":", 1)[1].strip())
+    devices, _ = sizes()
+    lines = _tia_lines(0, [".control", "op", "let vd = abs(@m.xtia.xota.xm5_0.m{}[vdsat])".format(devices["M5"][0]),
+                           "let vsd = v(vdd) - v(xtia.xota.tail)", 'echo "vd = $&vd"', 'echo "vsd = $&vsd"',
+                           ".endc", ".end", ""])
+    values = run(tmp_path, lines, ["vd", "vsd"])
+    assert headroom["m5_vdsat_v"] == pytest.approx(values["vd"], rel=1e-3)
+    assert headroom["tail_vsd_v"] == pytest.approx(values["vsd"], rel=1e-3)
+
+
 def test_offset_sigma_against_pelgrom(tmp_path):
     # 40-sample sigma against Pelgrom
     result = subprocess.run(["signoff", "sim", "signoff/tia.toml", "offset", "--corner", "tt", "--schematic"],

@@ -796,6 +796,7 @@ def test_make_crossings_runs_the_extracted_netlists_unless_schematic_is_set(sche
 
 @pytest.mark.parametrize("schematic", ["yes", "0", "1 1"])
 def test_make_crossings_refuses_any_other_choice(schematic):
-    result = subprocess.run(["make", "-n", "crossings", f"SCHEMATIC={schematic}", "PYTHON=python3"], cwd=ROOT,
+    # PYTHON=false, so that a recipe that went on would fail with another message
+    result = subprocess.run(["make", "crossings", f"SCHEMATIC={schematic}", "PYTHON=false"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "SCHEMATIC is 1 or unset" in result.stderr

@@ -50,6 +50,15 @@ def test_every_promise_of_tia_is_found(drawn):
     assert any(line.startswith("found    ota (ota)/pair (ota_pair): ring") for line in lines)
 
 
+def test_each_placed_block_reports_its_promises_on_the_tia_nets(drawn):
+    # tia_fb's sub is the TIA's vss, its a the TIA's in
+    lines = []
+    rule.check(drawn / "blocks" / "tia.gds", drawn / "blocks" / "tia.json", out=lines.append)
+    assert "found    fb (tia_fb): ring ptap, on vss" in lines
+    assert "found    fb (tia_fb)/rf (tia_fb_rf): ring ptap, on vss" in lines
+    assert not any(line.endswith(" on sub") for line in lines), lines
+
+
 def test_ports_in_the_subcircuit_order(drawn):
     data = json.loads((drawn / "blocks" / "tia.json").read_text())
     assert data["ports"] == ["in", "vb", "out", "fb", "ibias", "vdd", "vss"]
@@ -87,6 +96,16 @@ def test_one_substrate_net_joins_every_ring(geometry, block):
         ring = block.outer_ring(instance)
         point = strip(ring, "bottom").center()
         assert geometry.net_at("met1", (point.x, point.y)) == vss, instance
+
+
+@pytest.mark.parametrize("instance", ["ota", "fb"])
+def test_the_strap_reaches_each_block_outermost_ring(block, instance):
+    # the outermost ring lies its implant's enclosure inside the block's box, and a strap lands on
+    # one of its strips
+    ring = block.outer_ring(instance)
+    assert ring.enlarged(R.IMPLANT_ENC, R.IMPLANT_ENC) == block.instances[instance].box
+    strips = db.Region(ring) - db.Region(ring.enlarged(-R.TAP_W, -R.TAP_W))
+    assert not (block.wires["vss"]["met1"] & strips).is_empty()
 
 
 def test_the_sense_node_keeps_away_from_fb_and_out(geometry, block):

@@ -63,15 +63,17 @@ and ota_cc. The op-amp is laid out as one block of the five, with an N-well ring
 and a ptap ring around its NMOS rows, and passes drc, lvs and pex (*The op-amp's layout*). The
 feedback network tia_fb is laid out as one block, R_f and C_f placed and routed in one
 cell, and passes drc, lvs and pex, with R_f and C_f held after extraction by its own bench (*The
-feedback network's layout*). The TIA's benches simulate its extracted netlist inside the schematic TIA.
+feedback network's layout*). The TIA places both blocks whole, tia_fb mirrored left of the op-amp with
+the sensor node run above it to the inverting input, and a ptap ring on vss around both. It passes
+drc, lvs and pex, and its benches simulate its extracted netlist (*The TIA's layout*).
 
-Every row of the specification is met on the schematics at tt, ss_hot and ff_cold (*Benches on the
-schematic and the extracted op-amp*), and at the 87 crossings of process, temperature, supply and
-passives where Z_t also holds, which signoff/tia.toml adds as corners (*Crossings of the TIA*, On the
-schematic). At the other 45 crossings only Z_t misses, because R_f's temperature and res corner do not
-cancel there. The op-amp's three rows (DC gain, UGF, its own margin) are met on its extracted netlist at
-all 90 corners. The TIA's layout does not exist yet, so its five rows on extracted netlists stay open.
-signoff/pending lists what is open, with its reason.
+Every binding row of the specification is met on the extracted netlists at tt, ss_hot and ff_cold
+(*Benches on the schematic and after extraction*), and at the 87 crossings of process, temperature,
+supply and passives where Z_t also holds on the schematic, which signoff/tia.toml adds as corners
+(*Crossings of the TIA*). At the other 45 crossings Z_t misses, because R_f's temperature and res
+corner do not cancel there. The op-amp's three rows (DC gain, UGF, its own margin) are judged on the
+extracted ota, which is the very cell that the TIA places. Two stretch rows miss: the area (40252 um2
+against 20000) and PSRR at sf, -40 C and 1.62 V. signoff/pending lists what is open, with its reason.
 
 ## Set up, build, test
 
@@ -80,9 +82,10 @@ On a fresh machine, from the clone's root, two commands:
     make tia
     make test
 
-`make tia` is the main job. It writes every layout and netlist that exists into build/. Today that is
-the op-amp ota with its five device groups, drawn from cells/ota.spice, and the feedback network
-tia_fb, drawn from cells/tia_fb.spice, both by `rhizogrid block`. The first time, it makes the project's venv in .venv (Python 3.11,
+`make tia` is the main job. It writes every layout and netlist that exists into build/: the op-amp ota
+with its five device groups, drawn from cells/ota.spice, the feedback network tia_fb, drawn from
+cells/tia_fb.spice, and then the TIA, which places both from build/blocks as cells/tia.spice joins
+them, all by `rhizogrid block`. The first time, it makes the project's venv in .venv (Python 3.11,
 then `pip install -e ".[test]"` from the registry). Later runs reuse it, and a changed pyproject.toml
 installs again. Nothing needs to be activated.
 
@@ -109,6 +112,7 @@ or uS, or with `abs=0`.
 | sizing | `make size` | build/fit (fitted first when missing) | cells/*.spice, doc/sizing.md, build/size/tia.json |
 | the op-amp | `make ota` (and `make tia`) | cells/ota.spice | build/prims (its five groups: GDS, subcircuit, promise file), build/blocks (GDS, promise file) |
 | the feedback network | `make tia_fb` (and `make tia`) | cells/tia_fb.spice | build/prims (its two primitives), build/blocks (GDS, promise file) |
+| the TIA | `make top` (and `make tia`, after the two blocks) | cells/tia.spice, build/blocks/ota.* and tia_fb.* | build/blocks (GDS, promise file) |
 | primitive variants | `make prims` | the command lines in the Makefile | build/sweep (GDS, netlist, promise file) |
 | promises rule | `make check` | build/prims, build/sweep, build/blocks | a line a promise |
 | sign-off | `make signoff` | signoff/tia.toml, cells/, benches/, build/ | build/signoff/ |
@@ -198,21 +202,19 @@ it writes is headed with the command that wrote it.
 
 benches/ holds one ngspice deck a bench of the specification (ol, loop, op, zt, noise, offset, slew,
 psrr), each printing its figures as `name = value`, and fb_value, which holds tia_fb's R_f and C_f
-after extraction. signoff/tia.toml lists them with the cells ota, tia_fb and tia. The op-amp's rows
-are judged on the extracted ota. Until tia is laid out, `signoff run signoff/tia.toml` holds its rows
-to its schematic, with tia_fb extracted, and leaves them open in signoff/pending. To print one bench,
-on the extracted netlists or with `--schematic` on the schematics:
+after extraction. signoff/tia.toml lists them with the cells ota, tia_fb and tia, each with its
+layout, and judges every row on the extracted netlists. To print one bench, on the extracted netlists
+or with `--schematic` on the schematics:
 
     signoff sim signoff/tia.toml BENCH --corner tt [--schematic]
 
-*Benches on the schematic and the extracted op-amp* describes each bench, gives the figures of one run and names the second
+*Benches on the schematic and after extraction* describes each bench, gives the figures of one run and names the second
 measurement that holds it (tests/test_benches.py). The kit's res_xhigh_po has neither a temperature
 coefficient nor thermal noise in ngspice, so loop, zt and noise correct for both through
 benches/rf_temperature.inc (*R_f's temperature coefficient in the noise and loop benches*).
 
 `make mc` runs the offset bench over N mismatch samples at each corner, into build/mc, on the
-extracted TIA once it is laid out and on its schematic until then. It writes *Offset over mismatch
-samples*.
+extracted TIA. It writes *Offset over mismatch samples*.
 
 `make crossings` runs every bench at the 135 crossings of process (tt, ss, ff, sf, fs), temperature
 (-40, 27, 125 C), supply (1.62, 1.8, 1.98 V) and passives (typical, low, high), one `signoff sim` a
@@ -272,7 +274,7 @@ netlist, chooses each row's pattern, and writes each group's subcircuit from the
 with every terminal on the primitive's port. A netlist it cannot draw is refused with the reason and
 no file (*The op-amp's device rows*).
 
-`rhizogrid block ota|tia_fb NETLIST [--prims build/prims] [--out build/blocks]` draws a block.
+`rhizogrid block ota|tia_fb|tia NETLIST [--prims build/prims] [--out build/blocks]` draws a block.
 It reads the block's parts from its netlist, draws each as a primitive (one cell for each set of
 parameters, into the primitives' folder), places them by their bounding boxes and joins them on the
 block grid: met2 and met4 rows and met3 columns 680 nm apart, with via2 and via3 wherever the metal
@@ -281,8 +283,9 @@ clear of the primitive's metal and of the block's wires on other nets. A route g
 meets a wire of its own net on another metal. Guard rings go around chosen instances (ptap on the
 substrate net, ntap on another) or around the whole block. The block's ports are labelled on metal in
 its top cell, every ptap ring is on its one substrate net, and its promise file lists each instance
-with its transform and nets. A netlist it cannot draw is refused with the reason and no file (*The
-feedback network's layout*, *The op-amp's layout*).
+with its transform and nets. tia places ota and tia_fb whole, read back from the GDS and promise files
+in --out, and copies their cells into its own file. A netlist it cannot draw is refused with the reason
+and no file (*The feedback network's layout*, *The op-amp's layout*, *The TIA's layout*).
 
 `rhizogrid check promises GDS JSON` is the promises rule, and `make check` runs it on every primitive
 built. It finds in the GDS every ring and dummy that NAME.json promises. A ring must be a closed loop
@@ -290,7 +293,8 @@ of its tap, under its implant, in (ntap) or out of (ptap) N-well, with contacts 
 its port's net. A MOS dummy must have its count of gates over diffusion, with gates, sources and
 drains on the tie net. A poly dummy is a resistor body with both heads on the tie, and a MiM dummy is
 capm over met3 with both plates on the tie. A block's file lists its own rings and its instances (cell,
-promise file, transform, nets), and each instance is checked where it is placed. The rule prints one line a promise and exits
+promise file, transform, nets), and each instance is checked where it is placed. An instance may be a
+block itself, whose own rings and instances are then checked through it. The rule prints one line a promise and exits
 1 if one is missing, 2 if a file cannot be read. It checks presence, closure and tie only, because
 spacing and matching are signoff's.
 
@@ -301,9 +305,10 @@ spacing and matching are signoff's.
 | *Design review table* | each finding of the design reviews, its severity, fix, test or run, and state |
 | *Square-law fit of the TIA's devices* | K, V_t and V_A per corner (generated by `make fit`) |
 | *Sizing of the TIA* | the procedure, sizes, predictions against ngspice (generated by `make size`) |
-| *Benches on the schematic and the extracted op-amp* | each bench, the figures of one sign-off run on each, the second measurements |
+| *Benches on the schematic and after extraction* | each bench, the figures of one sign-off run on each, the second measurements |
 | *The op-amp's device rows* | the five groups as drawn, the sizes the rows take, junction areas and their effect, the pair's symmetry |
 | *The feedback network's layout* | tia_fb as placed and routed, its values and wiring capacitance after extraction |
+| *The TIA's layout* | tia as placed from its two blocks, the sensor node, its rows after extraction, the fault rf_short_zt |
 | *The op-amp's layout* | ota as placed and routed, its rows after extraction, its wiring capacitance and what it costs, the faults cc_quarter and pair_lmin |
 | *Offset over mismatch samples* | the offset's statistics over mismatch (generated by `make mc`) |
 | *Crossings of the TIA* | every bench at 135 crossings on the schematic and on the extracted TIA (tables generated by `make crossings SCHEMATIC=1` and `make crossings`), the mends, R_f's trim and composite |

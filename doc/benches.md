@@ -1,12 +1,11 @@
-# Benches on the schematic and the extracted op-amp
+# Benches on the schematic and after extraction
 
 The TIA is measured by eight benches, one ngspice deck each in benches/. Every bench biases the TIA at
 V_b = 0.9 V, sinks I_bias = 12 uA from ibias and loads out with 2 pF. Where the TIA is measured, 5 pF
 at `in` stands for the sensor. A unit test holds each bench's bias source to the value that the op-amp's
-netlist states. Every bench but loop joins the TIA's fb pin to out. The op-amp is laid out (*The
-op-amp's layout*), so signoff judges its three rows (dc_gain, ugf, pm_ol) on its extracted netlist.
-The TIA is not laid out yet, so its rows are held to the schematic of cells/tia.spice that `rhizogrid
-size tia` wrote (*Sizing of the TIA*), with tia_fb extracted inside it.
+netlist states. Every bench but loop joins the TIA's fb pin to out. The op-amp and the TIA are laid out
+(*The op-amp's layout*, *The TIA's layout*), so signoff judges the op-amp's three rows (dc_gain, ugf,
+pm_ol) on the extracted ota and the TIA's five on the extracted tia, which holds that same ota cell.
 
 | bench | cell | figures | method |
 |---|---|---|---|
@@ -71,8 +70,7 @@ the supply current by 3.4 uA.
 
 The benches on ota alone now run on its extracted netlist. The schematic's figures are those of the
 table above (e8fa49a), the extracted ones from the `signoff run signoff/tia.toml` of CI on a clean
-clone of 205f429 (*The op-amp's layout*). The TIA's rows still run on its schematic, with the
-op-amp's schematic inside it.
+clone of 205f429 (*The op-amp's layout*).
 
 | row | figure | limit | schematic tt | extracted tt | schematic ss_hot | extracted ss_hot | schematic ff_cold | extracted ff_cold | extracted, least of 90 |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|
@@ -85,11 +83,33 @@ The least gain and UGF are at fs, 125 C, 1.62 V with passives high, the least pm
 1.98 V with passives low, and the least slew at sf, 27 C, 1.62 V with passives high. The wiring
 capacitance behind the margin's 3.2 deg is in *The op-amp's layout*.
 
+### The TIA extracted
+
+The TIA's benches now run on the extracted tia. The schematic's figures are those of the first table
+(e8fa49a), the extracted ones from `signoff run signoff/tia.toml` on the work tree of 96c2f4b (*The
+TIA's layout*, where the sensor node's wiring is given too).
+
+| row | figure | limit | schematic tt | extracted tt | schematic ss_hot | extracted ss_hot | schematic ff_cold | extracted ff_cold | extracted, worst of 90 |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|
+| pm | loop.pm_deg | >= 60 | 76.2 | 75.3 | 74.7 | 73.7 | 76.2 | 75.2 | 71.8 |
+| idd | op.idd_ua | <= 300 | 155.5 | 155.5 | 155.8 | 155.8 | 155.3 | 155.3 | 156.3 |
+| noise | noise.in_pa, pA/rtHz | <= 0.3 | 0.195 | 0.195 | 0.241 | 0.241 | 0.172 | 0.172 | 0.241 |
+| offset | offset.vos_mv, mean +- 3 sigma of 40 | -6 to 6 | -3.63 to 2.35 | -4.68 to 3.64 | | | | | at tt only |
+| zt | zt.zt_kohm | 400 to 600 | 493.2 | 493.2 | 435.9 | 436.0 | 490.7 | 490.7 | 421.3 and 578.6 |
+| psrr (stretch) | psrr.psrr_db | >= 40 | 76.1 | 73.3 | 74.9 | 72.1 | 77.6 | 74.9 | 31.4 |
+| flicker_corner (stretch) | noise.fc_khz | <= 50 | 12.1 | 12.1 | 9.0 | 9.0 | 14.8 | 14.8 | 16.0 |
+| area (stretch) | tia.area_um2 | <= 20000 | | 40252 | | | | | |
+
+The worst pm is at fs, 27 C, 1.62 V with passives low, the highest idd at fs, 125 C, 1.98 V with
+passives high, the worst noise at ff, 125 C, 1.62 V with passives high, and Z_t's extremes at sf,
+27 C, 1.98 V with passives low and high. The offset's samples fall on the extracted devices in
+another order, so they are other draws than the schematic's (*Offset over mismatch samples*).
+
 ## Second measurements
 
 Each bench is held at tt by a second measurement in tests/test_benches.py (`make unit`), against the
 figure that `signoff sim` prints. ugf_mhz and pm_ol_deg are held so on the extracted op-amp too
-(*The op-amp's layout*).
+(*The op-amp's layout*), and pm_deg on the extracted TIA (*The TIA's layout*).
 
 | figure | second measurement | agreement asked |
 |---|---|---|
@@ -100,7 +120,7 @@ figure that `signoff sim` prints. ugf_mhz and pm_ol_deg are held so on the extra
 | idd_ua | the sum of the bias, tail and second-stage currents | 1 % |
 | in_pa | one .noise run with R_f(T)'s noise injected from a plain resistor through a G-element | 3 % |
 | in_pa | the kit resistor's own noise, under a tenth of sqrt(4kTR) | |
-| pm_deg | the whole-TIA method, H beta / (1 - H beta), with beta from tia_fb and C_s, and again with the op-amp's input in beta too (78.6 against 76.2 deg) | 3 deg |
+| pm_deg | the whole-TIA method, H beta / (1 - H beta), with beta from tia_fb and C_s, and again with the op-amp's input in beta too (78.6 against 76.2 deg); on the extracted tia, with beta from the extracted tia_fb, C_s and an extracted op-amp's input (77.8 against 75.3 deg) | 3 deg |
 | vos_mv | 3 sigma against a Pelgrom estimate from the kit's coefficients | a factor of 2 |
 
 With the op-amp's input capacitance in beta too, the whole-TIA method read 3.6 deg over the probe on
@@ -120,6 +140,5 @@ runs were `signoff sim` and ngspice decks run once while designing, and they are
 
 ## Not run
 
-- Any corner but the three of the specification. The crossings are their own pending row.
-- The TIA's extracted netlist: the TIA is not laid out yet.
+- The 45 crossings outside the configuration's 90 corners, which are in *Crossings of the TIA*.
 - Mismatch at ss_hot and ff_cold in `signoff run`.

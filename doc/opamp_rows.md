@@ -17,7 +17,7 @@ routes the groups as the op-amp (*The op-amp's layout*).
 
 Each MOS row has two dummy fingers at each end, tied to its source, and its body ring. The areas are
 the figures of `signoff run signoff/tia.toml` on the work tree of this change (the run described in
-*Benches on the schematic and the extracted op-amp*), where all five cells passed drc, lvs and pex.
+*Benches on the schematic and after extraction*), where all five cells passed drc, lvs and pex.
 
 ## Sizes the rows can draw
 
