@@ -304,7 +304,8 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        into its two parts. The 45 crossings that miss Z_t are rows of signoff/pending.
      - ``make crossings`` (*Crossings of the TIA*, On the schematic): Z_t misses at every crossing
        of -40 C with res high (662.9 to 663.5 kOhm), 125 C with res typical (388.0 kOhm) and 125 C
-       with res low (337.0 kOhm), and at no other.
+       with res low (337.0 kOhm), and at no other. On the extracted TIA (On the extracted TIA) the
+       same 45 miss, within 0.08 kOhm of those figures.
      - open: listed with its numbers
    * - C2
      - The loop margin falls to 56.5 to 58.8 deg at 125 C with res and cap low (C_c low, and R_f(T)
@@ -315,7 +316,8 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        up, where C_f's zero leads more.
      - ``make crossings``: the loop margin is at least 68.0 deg over all 135 crossings, 68.1 deg at
        1.8 V and 68.2 deg at ff, 125 C, 1.62 V with cap low. ``test_cf_for_the_hot_corner``.
-     - holds on the schematic. Each crossing where every row holds is a corner of signoff/tia.toml
+     - holds on the schematic and on the extracted TIA (at least 66.7 deg over all 135 crossings, 71.8
+       deg over the 90 held). Each crossing where every row holds is a corner of signoff/tia.toml
    * - C3
      - At 1.62 V, -40 C and slow PMOS the tail source leaves saturation (V_DS 11 to 67 mV against
        V_dsat 117 mV): UGF down to 1.95 MHz, loop margin 48 deg, PSRR 18.7 dB.
@@ -328,7 +330,7 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        V_SG1, V_DS5 and V_dsat5). ``make crossings``: headroom 37.4 mV at ss, -40 C, 1.62 V and -10.6
        mV at sf, where PSRR (stretch) reads 31.2 to 33.6 dB and every binding row holds (UGF 7.31 MHz
        or more).
-     - holds at ss. At sf the tail is in triode by 10.6 mV, a stretch miss only
+     - holds at ss. At sf the tail is in triode by 10.6 mV (10.8 mV extracted), a stretch miss only
    * - C4
      - At ss, 27 C and 1.98 V the zt bench read 0.005 kOhm and the loop bench found no crossing: after
        ``alterparam`` and ``reset`` the operating point settled with ``in`` near 224 kV. The same deck

@@ -14,7 +14,7 @@ import klayout.db as db
 
 from .. import netlist
 from ..tech.sky130a import rules as R
-from .block import Block, BlockError
+from .block import TRANSFORMS, Block, BlockError
 
 PORTS = ["in", "vb", "out", "fb", "ibias", "vdd", "vss"]
 CELLS = ("ota", "tia_fb")
@@ -90,7 +90,8 @@ def draw(top, command=None, blocks="build/blocks"):
     # the feedback network's top a track and a halo under the input's row
     _, pin = block.pin("ota", sense)
     row = round(pin.center().y / P)
-    mirrored = fb.box().transformed(db.Trans(2, True, 0, 0))
+    rotation, mirror = TRANSFORMS[FB_TRANSFORM]
+    mirrored = fb.box().transformed(db.Trans(rotation // 90, mirror, 0, 0))
     top_y = (row - 1) * P - R.BLOCK_HALO
     x = block.instances["ota"].box.left - GAP - mirrored.right
     y = math.floor((top_y - mirrored.top) / R.GRID) * R.GRID

@@ -219,12 +219,11 @@ extracted TIA. It writes *Offset over mismatch samples*.
 `make crossings` runs every bench at the 135 crossings of process (tt, ss, ff, sf, fs), temperature
 (-40, 27, 125 C), supply (1.62, 1.8, 1.98 V) and passives (typical, low, high), one `signoff sim` a
 crossing in a pool as wide as the CPUs. It builds the layouts first and runs the extracted netlists into
-build/crossings. The rows of a cell with no layout yet (today the top cell tia) are judged on its
-schematic, marked so in the table, and hold no crossing on the extracted TIA. `make crossings
-SCHEMATIC=1` runs the schematic instead, into build/crossings-schematic. Each rewrites its own generated
-part of *Crossings of the TIA*. The run on the schematic took 10 minutes on 7 CPUs. On the extracted
-netlists one crossing took 33 s with `-j 1` at f121168, and the run of all 135 has not been made.
-Neither is part of CI.
+build/crossings. The rows of a cell with no layout would be judged on its schematic, marked so in the
+table, and hold no crossing on the extracted TIA. `make crossings SCHEMATIC=1` runs the schematic
+instead, into build/crossings-schematic. Each rewrites its own generated part of *Crossings of the
+TIA*. The run on the schematic took 10 minutes on 7 CPUs, and the run on the extracted TIA 22 minutes
+on 4 CPUs, about 38 s a crossing. Neither is part of CI.
 
 The subcommands of `python -m rhizogrid.crossings` also write the held crossings as corners (`held`),
 the configuration of the rest (`config`) and a pending row for each crossing not held (`pending`), with
