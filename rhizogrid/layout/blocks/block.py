@@ -350,25 +350,26 @@ class Block:
 
     # ------------------------------------------------------------ access and routes
 
-    def conductor(self, instance, port):
-        """(metal, box) of a port: its pin's box, or the drawn shape on the pin's metal that holds it."""
+    def _first_pin(self, instance, port):
+        """(metal, box in the cell's own frame) of an instance's first pin of a port."""
         part = self.instances[instance]
         pins = part.cell.pins(port)
         if not pins:
             raise BlockError(f"{part.cell.name} has no pin {port}")
-        layer, pin_box = pins[0]
+        return pins[0]
+
+    def conductor(self, instance, port):
+        """(metal, box) of a port: its pin's box, or the drawn shape on the pin's metal that holds it."""
+        part = self.instances[instance]
+        layer, pin_box = self._first_pin(instance, port)
         holders = [box for box in part.cell.shapes(layer) if box.contains(pin_box.p1) and box.contains(pin_box.p2)]
         box = max(holders, key=lambda holder: holder.area()) if holders else pin_box
         return layer, box.transformed(part.trans)
 
     def pin(self, instance, port):
         """(metal, box) of an instance's pin of a port, where it is placed."""
-        part = self.instances[instance]
-        pins = part.cell.pins(port)
-        if not pins:
-            raise BlockError(f"{part.cell.name} has no pin {port}")
-        layer, box = pins[0]
-        return layer, box.transformed(part.trans)
+        layer, box = self._first_pin(instance, port)
+        return layer, box.transformed(self.instances[instance].trans)
 
     def outer_ring(self, instance):
         """The outer box, where it is placed, of the widest ptap ring that an instance promises on
