@@ -531,6 +531,9 @@ P5                  both review decks with ngspice-45 before and after, run once
 F2                  ``make prims`` and ``make tia`` before and after: KLayout XOR per layer,    no
                     and the guard rings' gaps on the tap layer, run once
 F5                  each mutant on its own copy, or in the work tree and restored after         no
+C1 to C3, X1        ``make crossings`` on the extracted TIA, 135 crossings, on the work tree    no
+                    after ee88825 (*Crossings of the TIA*, On the extracted TIA)
+X2                  ``signoff run signoff/tia.toml`` in CI on a clean clone of 2a68657          yes
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not

@@ -125,25 +125,28 @@ fits committed in tests/cases/fit.
 ## Stage times on 2 CPUs
 
 The budget is the whole of CI within 50 minutes on 2 CPUs, the smallest machine CI may get. The whole
-CI below comes from one run of `.ci/run` on a fresh clone of commit 205f429 with an empty HOME and
+CI below comes from one run of `.ci/run` on a fresh clone of commit 2a68657 with an empty HOME and
 every process pinned by `taskset -c 0,1`. The stages come from a second clone of the same commit, each
-stage alone in turn (venv and build/ absent at the start), pinned by `taskset -c 2,3` while that CI
-ran on CPUs 0 and 1. Each fault's build ran in the same clone's venv on a copy of the commit with the
+stage alone in turn (build/ absent at the start), pinned by `taskset -c 2,3` while that CI ran on CPUs
+0 and 1. The venv was made in a third clone afterwards, on the same two CPUs, and `make unit`'s figure
+is pytest's own. Each fault's build ran in the second clone's venv on a copy of the commit with the
 fault's patch applied. The three rows not in CI are from the clone of commit 0dc9e27 and were not
 rerun here. They are a benchmark, not a test.
 
 | stage | seconds |
 |---|---:|
-| venv and `pip install -e ".[test]"` (from the registry, no cache) | 25 |
-| `make unit` (768 tests, of which 4 are listed misses) | 323 |
-| `make tia` (the op-amp with its five groups, and tia_fb) | 11.6 |
-| `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 936 |
+| venv and `pip install -e ".[test]"` (from the registry, no cache) | 16 |
+| `make unit` (874 tests, of which 4 are listed misses) | 285 |
+| `make tia` (the op-amp with its five groups, tia_fb, and the TIA from both) | 9.3 |
+| `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 924 |
 | `make prims` (25 variants) | 20 |
-| `signoff run signoff/prims.toml` | 9.1 |
-| `make check` (32 primitives and two blocks) | 8.6 |
-| the build of the fault cc_quarter, `make ota` on a copy with its patch | 6.7 |
-| the build of the fault pair_lmin, `make ota` on a copy with its patch | 6.2 |
-| whole CI (`.ci/run`) | 1338 |
+| `signoff run signoff/prims.toml` | 8.7 |
+| `make check` (32 primitives and three blocks) | 9.5 |
+| the build of the fault cc_quarter, `make ota top` on a copy with its patch | 7.5 |
+| the build of the fault pair_lmin, `make ota top` on a copy with its patch | 7.6 |
+| the build of the fault rf_short_zt, `make tia_fb top` on a copy with its patch | 2.5 |
+| the build of the fault rf_short_lvs, `make tia_fb top` on a copy with its patch | 2.4 |
+| whole CI (`.ci/run`) | 1275 |
 | not in CI: `make fit` (three devices, four or six corners) | 71 |
 | not in CI: `make size`, with the fits in build/fit | 2.8 |
 | not in CI: `make mc N=200` | 49 |
@@ -152,14 +155,14 @@ rerun here. They are a benchmark, not a test.
 
 | check | what it ran | seconds |
 |---|---|---:|
-| drc | nine cells: the op-amp and its five groups, tia_fb and its two primitives | 13 |
-| lvs | the same nine | 15 |
-| pex | the same nine | 15 |
-| spec | every bench at 90 corners, fb_value among them | 687 |
-| faults | pair_cut_spacing (drc), rf_short_lvs (lvs), cc_quarter (spec:pm_ol) and pair_lmin (spec:dc_gain), each on its own copy | 249 |
+| drc | ten cells: the TIA, the op-amp and its five groups, tia_fb and its two primitives | 16 |
+| lvs | the same ten | 23 |
+| pex | the same ten | 22 |
+| spec | every bench at 90 corners, fb_value among them, the TIA's on its extracted netlist | 602 |
+| faults | pair_cut_spacing (drc), rf_short_lvs (lvs), cc_quarter (spec:pm_ol), pair_lmin (spec:dc_gain) and rf_short_zt (spec:zt), each on its own copy | 321 |
 
 The 87 crossings that signoff/tia.toml holds as corners take most of `signoff run`: it was 24 s with
-the specification's three corners alone.
+the specification's three corners alone, before the TIA was laid out.
 
 ## Device fit
 

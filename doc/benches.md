@@ -86,8 +86,8 @@ capacitance behind the margin's 3.2 deg is in *The op-amp's layout*.
 ### The TIA extracted
 
 The TIA's benches now run on the extracted tia. The schematic's figures are those of the first table
-(e8fa49a), the extracted ones from `signoff run signoff/tia.toml` on the work tree of 96c2f4b (*The
-TIA's layout*, where the sensor node's wiring is given too).
+(e8fa49a), the extracted ones from the `signoff run signoff/tia.toml` of CI on a clean clone of 2a68657
+(*The TIA's layout*, where the sensor node's wiring is given too).
 
 | row | figure | limit | schematic tt | extracted tt | schematic ss_hot | extracted ss_hot | schematic ff_cold | extracted ff_cold | extracted, worst of 90 |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|

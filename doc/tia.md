@@ -56,9 +56,9 @@ array, adds 0.1 % to C_f. No capacitance from in to out was extracted.
 
 ## Rows after extraction
 
-From `signoff run signoff/tia.toml` on the work tree of 96c2f4b with the pending rows of the TIA
-removed (spec in 214 s on 8 CPUs, every binding row met at all 90 corners of the configuration). The
-schematic's figures are those of *Benches on the schematic and after extraction*, Figures.
+From the `signoff run signoff/tia.toml` of CI on a clean clone of 2a68657 (spec in 602 s on 2 CPUs,
+every binding row met at all 90 corners of the configuration, SIGNOFF PASS for tia). The schematic's
+figures are those of *Benches on the schematic and after extraction*, Figures.
 
 | row | limit | schematic tt | extracted tt | extracted ss_hot | extracted ff_cold | extracted, worst of 90 |
 |---|---|---:|---:|---:|---:|---:|
@@ -89,8 +89,7 @@ test's decks at 96c2f4b). beta leaves out the TIA's own 5.7 fF at the sensor nod
 The patch draws met1 from head to head over the first four of R_f's eight segments in the resarray
 primitive, so that each of them is shorted in the layout and none in cells/tia_fb.spice. Its build,
 `make tia_fb top`, redraws the feedback network and the TIA. The transimpedance row fails at all 90
-corners, from 211.4 to 292.3 kOhm (`signoff run signoff/tia.toml --only faults` on the work tree of
-96c2f4b). The zt bench reads |v(out)| at 50 kHz with `find ... at=`, which a low R_f cannot leave
+corners, from 211.4 to 292.3 kOhm (the same CI run). The zt bench reads |v(out)| at 50 kHz with `find ... at=`, which a low R_f cannot leave
 unresolved, and its bandwidth measure resolves too (833 kHz at tt). Note that signoff's lvs sees this
 fault as well: it merges the series segments and compares their length, 79.26 um in the layout
 against 158.52 um in the schematic. The fault is entered for spec:zt, which signoff simulates on the
@@ -111,5 +110,13 @@ extracted netlist whether or not lvs matches.
 - The strap's side is held in both orders of unequal gaps.
 - rf_short_zt is held as a patch that says what it is, and its primitive as drawn: eight segments in
   the netlist, four bodies crossed by met1.
+- Before closing, 15 bugs were planted one at a time in scratch copies of the tree (the strap's side,
+  the feedback network's gap and halo, the refusals of the inputs and the substrate, the promises
+  rule's order of transforms, its net names, its refusal of a block that places itself and its
+  placements below the top, the merged file's shared cells, the widest ring, the pin's label, the
+  mirror, and the headroom replica's width and gate). A test failed for each.
 
-Not run: the crossings on the extracted TIA are in *Crossings of the TIA*, On the extracted TIA.
+The crossings on the extracted TIA are in *Crossings of the TIA*, On the extracted TIA. Not run:
+mismatch at any corner but tt, and a second measurement of the TIA's noise, Z_t or supply current on
+the extracted netlist (those of *Benches on the schematic and after extraction* run on the
+schematic).
