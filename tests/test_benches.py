@@ -96,9 +96,9 @@ def extracted(tmp_path_factory):
     """A copy of the tree with every block drawn, ota, tia_fb and tia extracted by signoff, and ol and
     loop run on them at tt."""
     folder = copy_tree(tmp_path_factory.mktemp("extracted"))
-    for block in ("ota", "tia_fb", "tia"):
-        draw_block(block, f"cells/{block}.spice", "build", cwd=folder)
     cells = ("ota", "tia_fb", "tia")
+    for block in cells:
+        draw_block(block, f"cells/{block}.spice", "build", cwd=folder)
     result = subprocess.run(["signoff", "extract", "signoff/tia.toml", *cells, "--out", "build/signoff/extract"],
                             cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

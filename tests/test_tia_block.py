@@ -14,7 +14,7 @@ from drawing import draw_block
 from rhizogrid.checks import promises as rule
 from rhizogrid.checks.geometry import Geometry
 from rhizogrid.layout.blocks import tia
-from rhizogrid.layout.blocks.block import BlockError, strip
+from rhizogrid.layout.blocks.block import Block, BlockError, strip
 from rhizogrid.layout.tech.sky130a import rules as R
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -201,6 +201,16 @@ def test_draw_refuses_a_block_not_drawn(tmp_path, drawn, missing):
     (tmp_path / "blocks" / missing).unlink()
     with pytest.raises(BlockError, match="draw the block"):
         tia.draw(tia.read(NETLIST), blocks=tmp_path / "blocks")
+
+
+def test_a_block_asked_again_from_its_files_is_the_same_cell(tmp_path, drawn):
+    blocks = copied(drawn, tmp_path)
+    block = Block("t", substrate="vss")
+    first = block.subblock("ota", blocks / "ota.gds", blocks / "ota.json")
+    assert block.subblock("ota", blocks / "ota.gds", blocks / "ota.json") is first
+    shutil.copy(blocks / "ota.gds", tmp_path / "other.gds")
+    with pytest.raises(BlockError, match="asked for twice, from different sources"):
+        block.subblock("ota", tmp_path / "other.gds", blocks / "ota.json")
 
 
 def test_draw_refuses_a_primitive_file_for_a_block(tmp_path, drawn):

@@ -1,9 +1,8 @@
 """tia, the transimpedance amplifier: the op-amp and the feedback network, each placed whole from the
-GDS that `rhizogrid block` drew, and joined at the sensor node. tia_fb stands mirrored left of the op-amp,
-so R_f faces it, and its top lies below the op-amp's inverting input. in leaves the gap between C_f
-and R_f upward, above the feedback network, and runs straight across to that input, while fb and out
-stay at the far ends, fb below the feedback network and out right of C_c. A ptap ring on the
-substrate net goes around both blocks, strapped in met1 to the ring of each.
+GDS that `rhizogrid block` drew. tia_fb stands mirrored left of the op-amp, so that R_f faces it, with
+its top under the row of the op-amp's inverting input. The sensor node leaves the gap between C_f and
+R_f upward and runs across to that input, far from fb and out. A ptap ring on the substrate net goes
+around both blocks, strapped in met1 to the outer ring of each.
 """
 import math
 import re

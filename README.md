@@ -136,7 +136,7 @@ rerun here. They are a benchmark, not a test.
 | stage | seconds |
 |---|---:|
 | venv and `pip install -e ".[test]"` (from the registry, no cache) | 16 |
-| `make unit` (874 tests, of which 4 are listed misses) | 285 |
+| `make unit` (875 tests, of which 4 are listed misses; 874 when timed) | 285 |
 | `make tia` (the op-amp with its five groups, tia_fb, and the TIA from both) | 9.3 |
 | `signoff run signoff/tia.toml` (benches at 90 corners, 40 offset samples) | 924 |
 | `make prims` (25 variants) | 20 |

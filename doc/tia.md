@@ -10,7 +10,7 @@ benches is judged on its extracted netlist.
 | instance | cell | nets | place |
 |---|---|---|---|
 | ota | ota | inp vb, inn in, out out, ibias ibias, vdd vdd, vss vss | at the origin, as drawn alone |
-| fb | tia_fb | a in, b fb, sub vss | mirrored (MY) left of the op-amp, 3.46 um between the two outer rings, its top 2.4 um under the row of the op-amp's inverting input |
+| fb | tia_fb | a in, b fb, sub vss | mirrored (MY) left of the op-amp, 3.46 um between the two blocks' boxes (both halos and a track), its top a track and a halo (2.07 um) under the row of the op-amp's inverting input |
 
 A ptap ring on vss goes around both blocks and carries the pin vss. The outer ptap ring of each block
 is strapped to it in met1 (1 um wide, across the side where the two rings lie closest), so that vss
