@@ -104,8 +104,8 @@ mc: | $(BOOT)
 		--command "make mc N=$(N) CORNERS=$(CORNERS)" --out doc/offset_mismatch.md || exit 1; \
 	exit $$rc
 
-# Every bench at the 135 crossings, on the extracted netlists (the layouts built first), or on the
-# schematic with SCHEMATIC=1. The report is written even when a crossing was not run, and make fails after.
+# every bench at the 135 crossings, extracted or with SCHEMATIC=1 on the schematic
+# The report is written even when a crossing was not run, and make fails after.
 SCHEMATIC ?=
 NETLISTS := $(if $(SCHEMATIC), --schematic)
 CROSSINGS := build/crossings$(if $(SCHEMATIC),-schematic)

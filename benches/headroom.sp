@@ -6,8 +6,7 @@ Cs in 0 5p
 Xtia in vb out out ibias vdd 0 tia
 CL out 0 2p
 
-* Replica of one finger of M5, biased in the second op at M5's V_SG and V_SD. An extracted TIA numbers
-* its devices anew, so M5 itself cannot be probed there, while the tail and ibias nets are labelled.
+* One finger of M5 as a replica, because an extracted TIA renumbers M5 and labels only its nets.
 Vrep_g rep_g 0 0
 Vrep_d rep_d 0 0
 Xrep rep_d rep_g vdd vdd sky130_fd_pr__pfet_01v8 W=8.74 L=2 nf=1 ad=1.2673 as=1.2673 pd=9.03 ps=9.03
@@ -22,7 +21,7 @@ set tail_v = $&tail_v
 set gate_v = $&gate_v
 set vsd_v = $&vsd_v
 
-* the TIA's operating point is unchanged by the replica's
+* replica at M5's bias
 alter vrep_g dc = $gate_v
 alter vrep_d dc = $tail_v
 op

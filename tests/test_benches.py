@@ -287,8 +287,7 @@ def test_loop_margin_whole_tia_with_the_opamp_input_in_beta(tmp_path):
 
 
 def test_extracted_loop_margin_against_the_whole_tia(tmp_path, extracted):
-    # beta from the extracted tia_fb with C_s and a biased extracted op-amp's input, H from the
-    # extracted tia
+    # all extracted, the op-amp's input in beta
     netlists = extracted["netlists"]
     margin = _h_beta_margin(tmp_path, [f"Ib2 ibias2 0 {ibias_a():.6g}", "Vb2 vb2 0 dc 0.9",
                                        "Xota2 vb2 inb o2 ibias2 vdd 0 ota", "CL2 o2 0 2p"],
@@ -297,7 +296,7 @@ def test_extracted_loop_margin_against_the_whole_tia(tmp_path, extracted):
 
 
 def test_headroom_replica_is_a_finger_of_m5():
-    # the replica's device and sizes, as cells/ota.spice writes M5's first finger
+    # M5's first finger
     text = (CELLS / "ota.spice").read_text()
     (m5,) = re.findall(r"^XM5_0 tail ibias vdd vdd (.+)$", text, re.MULTILINE)
     (replica,) = re.findall(r"^Xrep rep_d rep_g vdd vdd (.+)$", (ROOT / "benches" / "headroom.sp").read_text(),

@@ -151,7 +151,7 @@ def test_report_lists_a_void_sample_and_stops_on_a_missing_one(tmp_path):
 
 
 def test_report_against_signoffs_own_figure(tmp_path):
-    # signoff's mean +- 3 sigma, on the schematic, which needs no layout built before the unit tests
+    # signoff's mean +- 3 sigma, on the schematic: no layout exists before the unit tests
     folder = tmp_path / "runs"
     result = subprocess.run(["signoff", "sim", "signoff/tia.toml", "offset", "--corner", "tt", "--samples",
                              "5", "--schematic", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)

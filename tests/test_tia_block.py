@@ -43,7 +43,7 @@ def geometry(drawn):
 
 
 def test_every_promise_of_tia_is_found(drawn):
-    # the TIA's own ring, the op-amp's 31 and the feedback network's 19, each where it is placed
+    # own ring, ota's 31, tia_fb's 19
     lines = []
     found, missing = rule.check(drawn / "blocks" / "tia.gds", drawn / "blocks" / "tia.json", out=lines.append)
     assert (found, missing) == (51, 0), lines
@@ -100,8 +100,7 @@ def test_one_substrate_net_joins_every_ring(geometry, block):
 
 @pytest.mark.parametrize("instance", ["ota", "fb"])
 def test_the_strap_reaches_each_block_outermost_ring(block, instance):
-    # the outermost ring lies its implant's enclosure inside the block's box, and a strap lands on
-    # one of its strips
+    # outermost ring, and a strap on it
     ring = block.outer_ring(instance)
     assert ring.enlarged(R.IMPLANT_ENC, R.IMPLANT_ENC) == block.instances[instance].box
     strips = db.Region(ring) - db.Region(ring.enlarged(-R.TAP_W, -R.TAP_W))
@@ -109,7 +108,7 @@ def test_the_strap_reaches_each_block_outermost_ring(block, instance):
 
 
 def test_the_sense_node_keeps_away_from_fb_and_out(geometry, block):
-    # the TIA's own wires of in, at least 8 um from any metal of fb or out
+    # in's own wires, 8 um from fb and out
     own = db.Region()
     for region in block.wires["in"].values():
         own += region
@@ -119,7 +118,7 @@ def test_the_sense_node_keeps_away_from_fb_and_out(geometry, block):
 
 
 def test_the_sense_node_runs_above_the_feedback_network(block):
-    # up from the gap between C_f and R_f, then across to the op-amp's inverting input
+    # up from the gap, then across
     fb, ota = block.instances["fb"].box, block.instances["ota"].box
     column = block.wires["in"]["met3"].merged().bbox()
     row = block.wires["in"]["met2"].merged().bbox()
@@ -307,7 +306,7 @@ def test_a_subcell_shared_by_both_blocks_is_written_once(drawn):
 
 
 def test_each_placed_block_is_its_own_gds_cell_unchanged(drawn):
-    # the TIA's copy of each block, XOR against the block's own file, empty on every layer
+    # XOR against each block's own file
     whole = db.Layout()
     whole.read(str(drawn / "blocks" / "tia.gds"))
     for name in ("ota", "tia_fb"):
@@ -329,7 +328,7 @@ def test_rf_short_zt_patch_says_what_it_is():
 
 
 def test_rf_short_zt_straps_half_of_the_segments_in_the_layout_only(tmp_path):
-    # the patched resarray straps the first four segments head to head; the netlist keeps all eight
+    # eight segments written, four strapped
     shutil.copytree(ROOT / "rhizogrid", tmp_path / "rhizogrid", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "rf_short_zt.patch")], cwd=tmp_path,
                             capture_output=True, text=True)
@@ -341,7 +340,7 @@ def test_rf_short_zt_straps_half_of_the_segments_in_the_layout_only(tmp_path):
     geometry = Geometry(tmp_path / "build" / "prims" / "tia_fb_rf.gds", "tia_fb_rf")
     data = json.loads((tmp_path / "build" / "prims" / "tia_fb_rf.json").read_text())
     assert data["params"]["segments"] == 8
-    # met1 across a body's middle joins its two heads; a head's own met1 stops near its end
+    # a head's own met1 stops near the body's end
     met1 = geometry.regions["met1"].merged()
     middles = [db.Box(box.left, box.center().y - 100, box.right, box.center().y + 100)
                for box in (body.bbox() for body in geometry.regions["res"].merged().each())]

@@ -41,7 +41,7 @@ def _instances(data, path, transform=None, nets=None, label=None, cell=None, see
                                f"{', '.join(unknown)} is not a port of {placed['cell']}"))
         moved = transform * db.DCplxTrans(1, instance["rot"], instance["mirror"], instance["x_um"],
                                           instance["y_um"])
-        # a net of the block that is one of its ports takes the name from the level above
+        # port nets named as above
         named = {port: nets.get(net, net) for port, net in instance["nets"].items()}
         text = f"{instance['name']} ({instance['cell']})"
         out += _instances(placed, where, moved, named, text if label is None else f"{label}/{text}",

@@ -105,9 +105,6 @@ class Cell:
         return write_views(self.design, self.name, self.prim, self.params, self.ports, self.netlist,
                            self.promised, prims_dir)["json"]
 
-    def promise_path(self, prims_dir, out_dir):
-        return Path(prims_dir) / f"{self.name}.json"
-
 
 class SubBlock:
     """A block drawn before, placed in another from its GDS and promise file. Its shapes are read
@@ -178,9 +175,7 @@ class SubBlock:
         writer.merge(self.layout, self.name)
 
     def views(self, prims_dir):
-        return self.promises
-
-    def promise_path(self, prims_dir, out_dir):
+        """Nothing to write, since the block drew its own; returns its promise file's path."""
         return self.promises
 
 
@@ -375,7 +370,7 @@ class Block:
         """The outer box, where it is placed, of the widest ptap ring that an instance promises on
         the substrate net."""
         part = self.instances[instance]
-        boxes = [db.Box(*(round(v * 1000) for v in promise["box_um"])) for promise in part.cell.promised["rings"]
+        boxes = [promised_box(promise) for promise in part.cell.promised["rings"]
                  if promise["kind"] == "ptap" and part.nets[promise["net"]] == self.substrate]
         if not boxes:
             raise BlockError(f"{part.cell.name} promises no ptap ring on the substrate net {self.substrate}")
@@ -539,12 +534,12 @@ class Block:
                                                       R.snap(grown.right), R.snap(grown.top)],
                              tag=f"guard{len(self.rings)}_")
         self.rings.append(promise)
-        ring_box = db.Box(*(round(v * 1000) for v in promise["box_um"]))
+        outer = promised_box(promise)
         for side in SIDES:
-            self._mark(net, "met1", strip(ring_box, side))
+            self._mark(net, "met1", strip(outer, side))
         if port:
             self.ports.append(net)
-        return ring_box
+        return outer
 
     # ------------------------------------------------------------ views
 
@@ -552,8 +547,7 @@ class Block:
         """The primitives' views into prims_dir; the block's GDS and promise file into out_dir."""
         prims_dir, out_dir = Path(prims_dir), Path(out_dir)
         out_dir.mkdir(parents=True, exist_ok=True)
-        for cell in self.cells.values():
-            cell.views(prims_dir)
+        promises = {name: cell.views(prims_dir) for name, cell in self.cells.items()}
         writer = Writer()
         for cell in self.cells.values():
             cell.define(writer)
@@ -564,7 +558,7 @@ class Block:
             rotation, mirror = TRANSFORMS[instance.transform]
             instances.append(dict(
                 name=instance.name, cell=instance.cell.name,
-                promises=os.path.relpath(instance.cell.promise_path(prims_dir, out_dir), out_dir),
+                promises=os.path.relpath(promises[instance.cell.name], out_dir),
                 x_um=instance.origin[0] / 1000, y_um=instance.origin[1] / 1000, rot=rotation, mirror=mirror,
                 nets=instance.nets))
         json_path = promise_file.write(out_dir / f"{self.name}.json", dict(
@@ -578,6 +572,11 @@ def _others(geometry, layer, pin_layer, point):
     region = geometry.conductor_region(layer)
     net = geometry.l2n.probe_net(geometry.conductors[pin_layer], db.Point(*point))
     return region if net is None else region - geometry.l2n.shapes_of_net(net, geometry.conductors[layer], True)
+
+
+def promised_box(promise):
+    """A promise's box, nm, from its box_um."""
+    return db.Box(*(round(v * 1000) for v in promise["box_um"]))
 
 
 def strip(ring_box, side):

@@ -86,7 +86,7 @@ def draw(top, command=None, blocks="build/blocks"):
             raise BlockError(f"{top.where['ota']}: the port {port} is on neither block")
 
     block.place("ota", ota, ota_nets, at=(0, 0))
-    # the feedback network's top a track and a halo under the input's row
+    # fb's top a track and a halo under the input's row
     _, pin = block.pin("ota", sense)
     row = round(pin.center().y / P)
     rotation, mirror = TRANSFORMS[FB_TRANSFORM]
@@ -96,7 +96,7 @@ def draw(top, command=None, blocks="build/blocks"):
     y = math.floor((top_y - mirrored.top) / R.GRID) * R.GRID
     block.place("fb", fb, fb_nets, transform=FB_TRANSFORM, at=(R.snap(x), y))
 
-    # in, up from the gap and across to the op-amp's input
+    # in, up and across
     up = block.access(node, "fb", "a", "top")
     across = block.access(node, "ota", sense, "left", near=row)
     block.route(node, up, (up.mn[0], across.mn[1]), across)
@@ -109,7 +109,7 @@ def draw(top, command=None, blocks="build/blocks"):
                 layer, box = block.pin(instance, port)
                 block.port(net, layer, box=box)
 
-    # substrate ring around both, strapped to each block's outer ring
+    # substrate ring and straps
     outer = block.guard("ptap")
     for instance in ("ota", "fb"):
         block.strap(block.substrate, "met1", _strap(outer, block.outer_ring(instance)))
@@ -121,7 +121,7 @@ def _strap(outer, inner):
     """met1 across the gap between two rings, on the side where they lie closest, at its middle."""
     gaps = {"left": inner.left - outer.left, "right": outer.right - inner.right,
             "bottom": inner.bottom - outer.bottom, "top": outer.top - inner.top}
-    side = min(gaps, key=lambda key: (gaps[key], list(gaps).index(key)))
+    side = min(gaps, key=gaps.get)
     half = STRAP // 2
     x = R.snap((inner.left + inner.right) / 2)
     y = R.snap((inner.bottom + inner.top) / 2)
