@@ -6,7 +6,7 @@ p2 fit), its second review (S1, S2), the review of the layout step and the schem
 L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4), the review of the project's own tests (T1 to
 T3), the extraction of the op-amp's device rows (D1), the leftovers of the style pass (P1 to P5) and
 the fifth review, of the code that came with the crossings and the device rows (F1 to F5), and the
-TIA's extraction (X1, X2).
+TIA's extraction (X1 to X3).
 A finding is *high*
 where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
 would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
@@ -507,6 +507,19 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
        whether or not lvs matches, and Z_t fails there. *The TIA's layout* says so.
      - ``signoff run signoff/tia.toml --only faults``: rf_short_zt caught by spec:zt.
      - holds
+   * - X3
+     - The stretch rows missed on the extracted TIA (area, and PSRR at sf, -40 C, 1.62 V) were given
+       rows of their own, rhizogrid:stretch:area and rhizogrid:stretch:psrr. Neither is on the locked
+       pending list nor narrows a row of it, so signoff's lock check failed and CI with it.
+     - medium
+     - The PSRR misses are misses at crossings, so ``python -m rhizogrid.crossings pending`` now lists
+       a crossing that misses a stretch row too, with the mends said for stretch rows
+       (``--stretch-mends``). The three crossings of sf, -40 C and 1.62 V have rows under
+       rhizogrid:crossings. The area's row is dropped, because no locked row fits it. signoff prints
+       its miss on every run, and the README says so.
+     - ``tests/test_crossings.py``, ``test_pending_rows_list_each_miss_with_the_mends_of_its_kind``
+       and ``test_pending_rows_refuse_a_stretch_miss_without_its_mends``, and ``signoff lock``.
+     - holds
 
 The runs behind this table:
 
@@ -534,6 +547,7 @@ F5                  each mutant on its own copy, or in the work tree and restore
 C1 to C3, X1        ``make crossings`` on the extracted TIA, 135 crossings, on the work tree    no
                     after ee88825 (*Crossings of the TIA*, On the extracted TIA)
 X2                  ``signoff run signoff/tia.toml`` in CI on a clean clone of 2a68657          yes
+X3                  ``signoff lock``, and ``.ci/run`` on a clean clone                          yes
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not

@@ -721,25 +721,35 @@ def _undecided(outcome):
     return "; ".join(reasons)
 
 
-def pending_rows(outcomes, mends):
-    """A signoff/pending row for each crossing not held: its missed rows with their figures and mends,
-    or why it was not decided."""
+def _listed(outcome, rows):
+    figures = []
+    for row in rows:
+        explained = [f"{figure} = {outcome.bench_figure(bench, figure) or VOID}"
+                     for bench, figure in EXPLAINED_BY.get(row.name, [])]
+        figures.append(f"{row.name}{' (stretch)' * row.stretch} {row.figure(outcome.kind)}"
+                       + (f", {', '.join(explained)}" if explained else ""))
+    return "; ".join(figures)
+
+
+def pending_rows(outcomes, mends, stretch_mends=None):
+    """A signoff/pending row for each crossing not held, or held with a stretch row missed: its missed rows
+    with their figures and mends, or why it was not decided."""
     rows = []
     for outcome in outcomes:
-        if held(outcome):
+        stretched = [row for row in outcome.rows.values() if row.status == "missed" and row.stretch]
+        if held(outcome) and not stretched:
             continue
         name = f"rhizogrid:crossings:{outcome.crossing.name:<20s}"
         missed = binding_misses(outcome)
-        if not missed:
+        if not held(outcome) and not missed:
             rows.append(f"{name} not decided: {_undecided(outcome)}")
             continue
-        figures = []
-        for row in missed:
-            explained = [f"{figure} = {outcome.bench_figure(bench, figure) or VOID}"
-                         for bench, figure in EXPLAINED_BY.get(row.name, [])]
-            figures.append(f"{row.name} {row.figure(outcome.kind)}"
-                           + (f", {', '.join(explained)}" if explained else ""))
-        rows.append(f"{name} " + "; ".join(figures) + f"; mends tried: {mends}")
+        if stretched and stretch_mends is None:
+            raise ReadError(f"{outcome.crossing.name} misses the stretch row "
+                            f"{', '.join(row.name for row in stretched)}, and no mends were given for a stretch row")
+        parts = [f"{_listed(outcome, missed)}; mends tried: {mends}"] if missed else []
+        parts += [f"{_listed(outcome, stretched)}; mends tried: {stretch_mends}"] if stretched else []
+        rows.append(f"{name} " + "; ".join(parts))
     return rows
 
 
@@ -789,8 +799,9 @@ def main(argv=None):
     keep = _reader(commands, "held", "write the held crossings as [[corner]] entries")
     keep.add_argument("--out", default="signoff/tia.crossings.toml")
 
-    listed = _reader(commands, "pending", "print a pending row for each crossing not held")
-    listed.add_argument("--mends", required=True, help="the mends tried, said once for every row")
+    listed = _reader(commands, "pending", "print a pending row for each crossing not held or with a stretch row missed")
+    listed.add_argument("--mends", required=True, help="the mends tried for a binding row, said once for every row")
+    listed.add_argument("--stretch-mends", help="the mends tried for a stretch row, said once for every row")
 
     args = parser.parse_args(argv)
     crossings = list(GRID)
@@ -828,7 +839,8 @@ def main(argv=None):
             print(f"held = {len(kept)} of {len(outcomes)} crossings, in {Path(args.runs) / 'held.txt'}")
             print(f"missed = {len(missed)} crossings with a binding row missed, in {Path(args.runs) / 'missed.txt'}")
         elif args.command == "pending":
-            print("\n".join(pending_rows(read_all(args.runs, crossings, kind), args.mends)))
+            print("\n".join(pending_rows(read_all(args.runs, crossings, kind), args.mends,
+                                         args.stretch_mends)))
         else:
             outcomes = read_all(args.runs, crossings, kind)
             command = _command(["held", *(["--schematic"] if args.schematic else [])],

@@ -413,19 +413,33 @@ def test_held_command_leaves_out_the_locks_corners(tmp_path):
     assert tomllib.loads(text)["corner"] == [crossings.parse_name("sf_m40c_1v98_typ").corner()]
 
 
-def test_pending_rows_list_each_binding_miss_and_skip_a_stretch_miss(tmp_path, capsys):
-    stretch = [("row psrr, met on the schematic: 63.4387 dB", "row psrr, missed on the schematic: 39.99 dB"),
-               ("| 63.439 | dB | tt_27c_1v80_typ | 63.439 | 63.439 | met on the schematic (stretch) |",
-                "| 39.99 | dB | tt_27c_1v80_typ | 39.99 | 39.99 | missed on the schematic (stretch) |")]
-    runs = put(put(tmp_path / "runs", MISSED), MET, "ff_27c_1v80_typ", edits=stretch)
+STRETCH_MISS = [("row psrr, met on the schematic: 63.4387 dB", "row psrr, missed on the schematic: 39.99 dB"),
+                ("| 63.439 | dB | tt_27c_1v80_typ | 63.439 | 63.439 | met on the schematic (stretch) |",
+                 "| 39.99 | dB | tt_27c_1v80_typ | 39.99 | 39.99 | missed on the schematic (stretch) |")]
+
+
+def test_pending_rows_list_each_miss_with_the_mends_of_its_kind(tmp_path, capsys):
+    runs = put(put(put(tmp_path / "runs", MISSED), MET, "ff_27c_1v80_typ", edits=STRETCH_MISS), MET)
     code = crossings.main(["pending", "--schematic", "--runs", str(runs), "--mends", "none yet",
-                           "--corners", f"{MISSED},ff_27c_1v80_typ"])
+                           "--stretch-mends", "none of the tail", "--corners", f"{MISSED},ff_27c_1v80_typ,{MET}"])
     rows = capsys.readouterr().out.splitlines()
-    assert code == 0 and len(rows) == 1
-    assert rows[0].startswith(f"rhizogrid:crossings:{MISSED} ")
+    assert code == 0 and [row.split()[0] for row in rows] == [
+        f"rhizogrid:crossings:{name}" for name in (MISSED, "ff_27c_1v80_typ")]
     assert "ugf 3.69126 MHz (at least 5), headroom_mv = " in rows[0]
     assert "zt 676.239 kOhm (at least 400, at most 600), rf_t_kohm = " in rows[0]
-    assert rows[0].endswith("; mends tried: none yet")
+    assert "; mends tried: none yet; psrr (stretch) 20.2745 dB (at least 40), headroom_mv = " in rows[0]
+    assert rows[0].endswith("; mends tried: none of the tail")
+    assert rows[1].endswith(" psrr (stretch) 39.99 dB (at least 40), headroom_mv = 206.08, loop_ugf_mhz = "
+                            "1.0884; mends tried: none of the tail")
+
+
+def test_pending_rows_refuse_a_stretch_miss_without_its_mends(tmp_path, capsys):
+    runs = put(tmp_path / "runs", MET, "ff_27c_1v80_typ", edits=STRETCH_MISS)
+    code = crossings.main(["pending", "--schematic", "--runs", str(runs), "--mends", "none yet",
+                           "--corners", "ff_27c_1v80_typ"])
+    captured = capsys.readouterr()
+    assert code == 1 and captured.out == ""
+    assert "ff_27c_1v80_typ misses the stretch row psrr, and no mends were given for a stretch row" in captured.err
 
 
 def test_the_locks_corners_are_those_crossings():

@@ -74,6 +74,8 @@ supply and passives where Z_t also holds on the schematic, which signoff/tia.tom
 corner do not cancel there. The op-amp's three rows (DC gain, UGF, its own margin) are judged on the
 extracted ota, which is the very cell that the TIA places. Two stretch rows miss: the area (40252 um2
 against 20000) and PSRR at sf, -40 C and 1.62 V. signoff/pending lists what is open, with its reason.
+The three crossings where PSRR misses have rows there. The area has none, because the locked pending
+list holds no row that it could narrow, so signoff's own line on each run is its record.
 
 ## Set up, build, test
 
@@ -229,9 +231,10 @@ TIA*. The run on the schematic took 10 minutes on 7 CPUs, and the run on the ext
 on 4 CPUs, about 38 s a crossing. Neither is part of CI.
 
 The subcommands of `python -m rhizogrid.crossings` also write the held crossings as corners (`held`),
-the configuration of the rest (`config`) and a pending row for each crossing not held (`pending`), with
-its missed rows or why it was not decided. `held` and `pending` read build/crossings, or
-build/crossings-schematic with `--schematic`.
+the configuration of the rest (`config`) and a pending row for each crossing not held or with a
+stretch row missed (`pending`), with its missed rows or why it was not decided. The mends tried are
+said once for the binding rows (`--mends`) and once for the stretch rows (`--stretch-mends`). `held`
+and `pending` read build/crossings, or build/crossings-schematic with `--schematic`.
 
 ## Layout
 

@@ -607,7 +607,9 @@ crossing lies far below the op-amp's second pole. The offset's 40 samples fall o
 devices in another order, so they are other draws than the schematic's, and the wider spread is that
 of the draws (*Offset over mismatch samples* gives sigma 1.20 mV over 300 samples at tt, against
 1.10 mV on the schematic). PSRR misses its stretch row at the three crossings of sf, -40 C and 1.62 V,
-as on the schematic, where the tail source is 10.8 mV into triode.
+as on the schematic, where the tail source is 10.8 mV into triode. These three crossings keep a row in
+signoff/pending with the PSRR figure and its mends (`python -m rhizogrid.crossings pending`, with
+`--stretch-mends`), one of them beside its Z_t miss.
 
 ## Not run
 
