@@ -510,13 +510,16 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
    * - X3
      - The stretch rows missed on the extracted TIA (area, and PSRR at sf, -40 C, 1.62 V) were given
        rows of their own, rhizogrid:stretch:area and rhizogrid:stretch:psrr. Neither is on the locked
-       pending list nor narrows a row of it, so signoff's lock check failed and CI with it.
+       pending list nor narrows a row of it, so signoff's lock check failed and CI with it. The
+       clean clones of the runs here sat where no locked list is, so signoff read the lock as not
+       applicable there and the runs were green.
      - medium
      - The PSRR misses are misses at crossings, so ``python -m rhizogrid.crossings pending`` now lists
        a crossing that misses a stretch row too, with the mends said for stretch rows
        (``--stretch-mends``). The three crossings of sf, -40 C and 1.62 V have rows under
        rhizogrid:crossings. The area's row is dropped, because no locked row fits it. signoff prints
-       its miss on every run, and the README says so.
+       its miss on every run, and the README says so. A clean clone for a run here now sits beside
+       the locked list, as CI's does.
      - ``tests/test_crossings.py``, ``test_pending_rows_list_each_miss_with_the_mends_of_its_kind``
        and ``test_pending_rows_refuse_a_stretch_miss_without_its_mends``, and ``signoff lock``.
      - holds
@@ -547,7 +550,8 @@ F5                  each mutant on its own copy, or in the work tree and restore
 C1 to C3, X1        ``make crossings`` on the extracted TIA, 135 crossings, on the work tree    no
                     after ee88825 (*Crossings of the TIA*, On the extracted TIA)
 X2                  ``signoff run signoff/tia.toml`` in CI on a clean clone of 2a68657          yes
-X3                  ``signoff lock``, and ``.ci/run`` on a clean clone                          yes
+X3                  ``signoff lock``, and ``.ci/run`` on a clean clone after 91a1eb2, beside  yes
+                    the locked list
 ==================  ==========================================================================  =========
 
 The figures of L4 and L5, and the failing cases of C1 to C3, are the review's own runs and were not

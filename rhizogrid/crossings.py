@@ -799,8 +799,10 @@ def main(argv=None):
     keep = _reader(commands, "held", "write the held crossings as [[corner]] entries")
     keep.add_argument("--out", default="signoff/tia.crossings.toml")
 
-    listed = _reader(commands, "pending", "print a pending row for each crossing not held or with a stretch row missed")
-    listed.add_argument("--mends", required=True, help="the mends tried for a binding row, said once for every row")
+    listed = _reader(commands, "pending",
+                     "print a pending row for each crossing not held or with a stretch row missed")
+    listed.add_argument("--mends", required=True,
+                        help="the mends tried for a binding row, said once for every row")
     listed.add_argument("--stretch-mends", help="the mends tried for a stretch row, said once for every row")
 
     args = parser.parse_args(argv)
