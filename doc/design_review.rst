@@ -550,7 +550,7 @@ F5                  each mutant on its own copy, or in the work tree and restore
 C1 to C3, X1        ``make crossings`` on the extracted TIA, 135 crossings, on the work tree    no
                     after ee88825 (*Crossings of the TIA*, On the extracted TIA)
 X2                  ``signoff run signoff/tia.toml`` in CI on a clean clone of 2a68657          yes
-X3                  ``signoff lock``, and ``.ci/run`` on a clean clone after 91a1eb2, beside  yes
+X3                  ``signoff lock``, and ``.ci/run`` on a clean clone after 91a1eb2, beside    yes
                     the locked list
 ==================  ==========================================================================  =========
 
