@@ -553,6 +553,12 @@ def _opening(outcomes, runs, kind):
             f"`{MAKE[kind]}` again.{same}")
 
 
+def _explained(outcome, name):
+    """The bench figures listed beside a miss of a row, as name = value."""
+    return [f"{figure} = {outcome.bench_figure(bench, figure) or VOID}"
+            for bench, figure in EXPLAINED_BY.get(name, [])]
+
+
 def _misses(outcomes):
     lines = ["", "Misses by row, with the figures beside each that explain it:"]
     count = 0
@@ -563,8 +569,7 @@ def _misses(outcomes):
             continue
         lines += ["", f"**{name}**" + " (stretch)" * (name in STRETCH), ""]
         for outcome in missed:
-            explained = [f"{figure} = {outcome.bench_figure(bench, figure) or VOID}"
-                         for bench, figure in EXPLAINED_BY.get(name, [])]
+            explained = _explained(outcome, name)
             lines.append(f"- {outcome.crossing.name}: {outcome.rows[name].figure(outcome.kind)}"
                          + (f"; {', '.join(explained)}" if explained else ""))
             count += 1
@@ -724,8 +729,7 @@ def _undecided(outcome):
 def _listed(outcome, rows):
     figures = []
     for row in rows:
-        explained = [f"{figure} = {outcome.bench_figure(bench, figure) or VOID}"
-                     for bench, figure in EXPLAINED_BY.get(row.name, [])]
+        explained = _explained(outcome, row.name)
         figures.append(f"{row.name}{' (stretch)' * row.stretch} {row.figure(outcome.kind)}"
                        + (f", {', '.join(explained)}" if explained else ""))
     return "; ".join(figures)
@@ -736,12 +740,13 @@ def pending_rows(outcomes, mends, stretch_mends=None):
     with their figures and mends, or why it was not decided."""
     rows = []
     for outcome in outcomes:
+        kept = held(outcome)
         stretched = [row for row in outcome.rows.values() if row.status == "missed" and row.stretch]
-        if held(outcome) and not stretched:
+        if kept and not stretched:
             continue
         name = f"rhizogrid:crossings:{outcome.crossing.name:<20s}"
         missed = binding_misses(outcome)
-        if not held(outcome) and not missed:
+        if not kept and not missed:
             rows.append(f"{name} not decided: {_undecided(outcome)}")
             continue
         if stretched and stretch_mends is None:
