@@ -6,7 +6,7 @@ p2 fit), its second review (S1, S2), the review of the layout step and the schem
 L5, B1 to B4, M1, C1 to C3), the crossings' own run (C4), the review of the project's own tests (T1 to
 T3), the extraction of the op-amp's device rows (D1), the leftovers of the style pass (P1 to P5) and
 the fifth review, of the code that came with the crossings and the device rows (F1 to F5), and the
-TIA's extraction (X1 to X3).
+TIA's extraction (X1 to X4).
 A finding is *high*
 where it lets a binding row or a fault pass that should fail, *medium* where a check or a budget
 would fail, skip or run on the wrong thing with no wrong figure signed off, and *low* where a reported
@@ -523,6 +523,14 @@ in the noise and loop benches*, and the run behind M1 is *Offset over mismatch s
      - ``tests/test_crossings.py``, ``test_pending_rows_list_each_miss_with_the_mends_of_its_kind``
        and ``test_pending_rows_refuse_a_stretch_miss_without_its_mends``, and ``signoff lock``.
      - holds
+   * - X4
+     - Nothing said what drives vb. Through the pair's gate capacitance, a resistance there costs loop
+       margin.
+     - low
+     - The README asks for a quiet, low-impedance V_b. *Benches on the schematic and after
+       extraction* names the ideal sources.
+     - documents only
+     - closed
 
 The runs behind this table:
 

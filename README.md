@@ -12,7 +12,9 @@ The TIA holds the sensor plate (`in`) at a fixed bias V_b and turns the plate's 
 near 50 kHz into a voltage at `out`. A two-stage Miller op-amp (`ota`) has its non-inverting input on
 V_b and its inverting input on the plate. The feedback network (`tia_fb`) is R_f of 500 kOhm in
 parallel with C_f, so the transimpedance is R_f up to the pole of R_f and C_f. The sensor itself
-(C_s, 5 pF) hangs on `in`, and we load `out` with 2 pF.
+(C_s, 5 pF) hangs on `in`, and we load `out` with 2 pF. Every figure holds with V_b from an ideal,
+noiseless source. A resistance at vb lowers the loop margin, because the pair's gate capacitance then
+moves vb, and V_b's own noise adds to the input noise through the sensor.
 
 The op-amp is that of Fig. 4 of the paper. A pfet_01v8_lvt pair (M1, M2) drives an nfet_01v8_lvt
 mirror (M3, M4). The second stage M6 is compensated by C_c from its gate to `out`, with the Miller zero
@@ -49,7 +51,7 @@ The cells, each a subcircuit in cells/:
 | tia_fb | a, b | R_f parallel C_f, from `in` (a) to `out` (b) |
 | tia_fb | sub | body terminal of R_f, tied to vss in the TIA |
 | tia | in | sensor plate, held at V_b |
-| tia | vb | bias voltage V_b (0.9 V) |
+| tia | vb | bias voltage V_b (0.9 V), from a low-impedance, low-noise source or bypassed to vss |
 | tia | out | output |
 | tia | fb | output end of tia_fb, joined to `out` by the level above |
 | tia | ibias, vdd, vss | as in ota |

@@ -1,11 +1,12 @@
 # Benches on the schematic and after extraction
 
 The TIA is measured by eight benches, one ngspice deck each in benches/. Every bench biases the TIA at
-V_b = 0.9 V, sinks I_bias = 12 uA from ibias and loads out with 2 pF. Where the TIA is measured, 5 pF
-at `in` stands for the sensor. A unit test holds each bench's bias source to the value that the op-amp's
-netlist states. Every bench but loop joins the TIA's fb pin to out. The op-amp and the TIA are laid out
-(*The op-amp's layout*, *The TIA's layout*), so signoff judges the op-amp's three rows (dc_gain, ugf,
-pm_ol) on the extracted ota and the TIA's five on the extracted tia, which holds that same ota cell.
+V_b = 0.9 V from an ideal voltage source, sinks I_bias = 12 uA from ibias with an ideal current source
+and loads out with 2 pF. Where the TIA is measured, 5 pF at `in` stands for the sensor. A unit test
+holds each bench's bias source to the value that the op-amp's netlist states. Every bench but loop
+joins the TIA's fb pin to out. The op-amp and the TIA are laid out (*The op-amp's layout*, *The TIA's
+layout*), so signoff judges the op-amp's three rows (dc_gain, ugf, pm_ol) on the extracted ota and the
+TIA's five on the extracted tia, which holds that same ota cell.
 
 | bench | cell | figures | method |
 |---|---|---|---|
